@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# Makefile: builds netlists, logic and runs soar-quad benches
+# ------------------------------------------------------------------------------
+
+SHELL     := /bin/bash
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG    := signoff/soar_quad.toml
+CORNER    ?= tt
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+
+.PHONY: all netlists rtl loop test signoff test-all bench-% clean
+
+all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Leaf netlists
+# ------------------------------------------------------------------------------
+
+netlists: $(NETLISTS)
+
+# xschem can exit 1 with no netlist when HOME has no .xschem, so make it first.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+bench-%: netlists rtl
+	signoff sim $(CONFIG) $* --corner $(CORNER)
+
+loop: bench-loop
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: all
+	python3 -m pytest -q tests
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test-all: test signoff
+
+clean:
+	rm -rf build
