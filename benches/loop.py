@@ -1,0 +1,301 @@
+# ------------------------------------------------------------------------------
+# loop.py: closed loop of the whole transistor IP from a warm start
+# ------------------------------------------------------------------------------
+
+import os
+import resource
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sqmeasure  # noqa: E402
+
+ROOT = Path.cwd()
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+STEP = 10e-12            # fixed trap step of every oscillator bench
+STOP = 1.6e-6            # run length
+PHASE_STEP = 20e-12      # reference phase step
+STEP_AT = 1.2e-6         # time of the phase step
+EDGE = 200e-12           # reference edge time
+REF_VPPD = 0.8           # reference swing, inside 0.4 to 1.2 Vppd
+REF_CM = 0.9             # reference common mode
+RESET_TIME = 2e-9        # rst_n low at the start
+SEARCH_STOP = 50e-9      # free-running run of the preset search
+SEARCH_FROM = 25e-9      # start of the frequency window
+ERROR_DEG = 135.0        # starting 2 f0 phase error from the lock point
+LOCK_POINT = float(os.environ.get("LOOP_LOCK_POINT_PS", "0")) * 1e-12
+
+# Blocks that a run takes from spice/behavioural/ (LOOP_VIEWS="sq_bbd sq_dac"),
+# used while swapping the blocks to transistors one at a time.
+BEHAVIOURAL = os.environ.get("LOOP_VIEWS", "").split()
+
+CELLS = ["sq_bias", "sq_refbuf", "sq_pulser", "sq_qvco", "sq_outbuf", "sq_div2", "sq_div10",
+         "sq_bbd", "sq_quadflop", "sq_peakdet", "sq_dac"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def top_netlist():
+    """sq_top with the blocks named in LOOP_VIEWS taken from their behavioural views."""
+    text = (ROOT / "spice" / "sq_top.spice").read_text()
+    includes = []
+    for cell in BEHAVIOURAL:
+        if cell not in CELLS:
+            raise BenchError(f"unknown block {cell} in LOOP_VIEWS")
+        text = re.sub(rf"\b{cell}\s*$", f"{cell}_bhv", text, flags=re.M)
+        includes.append(f".include {ROOT}/spice/behavioural/{cell}.spice")
+    return "\n".join(includes) + "\n" + text
+
+
+def reference_pwl(fref, delay, stop):
+    """Differential reference edges (ref_p - ref_n) with the phase step at STEP_AT."""
+    period = 1.0 / fref
+    points = [(0.0, -1.0)]
+    edge_times = []
+    k = 0
+    while True:
+        start = delay + k * period + (PHASE_STEP if delay + k * period >= STEP_AT else 0.0)
+        if start > stop:
+            break
+        edge_times.append(start + EDGE / 2)
+        points += [(start, -1.0), (start + EDGE, 1.0),
+                   (start + period / 2, 1.0), (start + period / 2 + EDGE, -1.0)]
+        k += 1
+    text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
+    return text, np.array(edge_times)
+
+
+def common_deck(title, fref, vdd, delay, stop):
+    pwl, edges = reference_pwl(fref, delay, stop)
+    half = REF_VPPD / 4
+    deck = f"""* {title}
+.include {env('SIGNOFF_HEADER')}
+.include {env('SIGNOFF_NETLIST')}
+.include {ROOT}/spice/sq_coil.spice
+.include {ROOT}/spice/sq_qvco.spice
+.include {ROOT}/benches/sq_injload.spice
+{top_netlist()}
+
+* ---- supplies ----------------------------------------------------------------
+vdd   vdd   0 {vdd}
+vload vload 0 {vdd}
+
+* ---- reference from 50 ohm, 200 ps edges ---------------------------------------
+vsig  refd 0 pwl({pwl})
+eref_p ref_ps 0 vol = '{REF_CM} + {half} * v(refd)'
+eref_n ref_ns 0 vol = '{REF_CM} - {half} * v(refd)'
+rref_p ref_ps ref_p 50
+rref_n ref_ns ref_n 50
+
+* ---- the IP and the injection-stage load ---------------------------------------
+xip vdd 0 ref_p ref_n out_p out_n ip in qp qn
++ clk_logic div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger
++ lg_b0 lg_b1 lg_b2 lg_b3 lg_b4 lg_d0 lg_d1 lg_d2 lg_d3 lg_d4 lg_d5 lg_d6
++ lg_t0 lg_t1 lg_inj lg_pdc lg_pdl sq_top
+xload out_p out_n vload 0 sq_injload
+"""
+    return deck, edges
+
+
+def initial_conditions(vdd):
+    """Tank kick: core I at its positive peak, core Q at its crossing."""
+    return f".ic v(ip)={vdd + 0.5} v(in)={vdd - 0.5} v(qp)={vdd} v(qn)={vdd}\n"
+
+
+def run_ngspice(deck_path, log_path):
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
+                                stderr=subprocess.STDOUT, cwd=deck_path.parent)
+    text = Path(log_path).read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small",
+                                           text, flags=re.M | re.I):
+        raise BenchError(f"ngspice failed on {deck_path.name}; see {log_path}")
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+# ------------------------------------------------------------------------------
+# Preset search: free-running f0 of the whole IP at the loop's own step
+# ------------------------------------------------------------------------------
+
+def free_running(folder, fref, vdd, band, code, trim):
+    deck, _ = common_deck(f"free-running f0, band {band}, code {code}", fref, vdd, 5e-9,
+                          SEARCH_STOP)
+    levels = (bits(band, 5), bits(code, 7), bits(trim, 2))
+    names = ([f"lg_b{i}" for i in range(5)] + [f"lg_d{i}" for i in range(7)]
+             + [f"lg_t{i}" for i in range(2)])
+    values = levels[0] + levels[1] + levels[2]
+    drives = "\n".join(f"v{name} {name} 0 {vdd * value}" for name, value in zip(names, values))
+    data = folder / f"free_{band}_{code}.dat"
+    deck += f"""
+* ---- codes held, injection off -------------------------------------------------
+{drives}
+vlg_inj lg_inj 0 0
+vlg_pdc lg_pdc 0 0
+vlg_pdl lg_pdl 0 0
+{initial_conditions(vdd)}
+.options method=trap
+.control
+set num_threads=1
+tran {STEP} {SEARCH_STOP} 0 {STEP}
+wrdata {data} v(ip)-v(in)
+.endc
+.end
+"""
+    path = folder / f"free_{band}_{code}.sp"
+    path.write_text(deck)
+    run_ngspice(path, folder / f"free_{band}_{code}.log")
+    wave = sqmeasure.read_wrdata(data, ["i"])
+    return sqmeasure.frequency(wave["time"], wave["i"], SEARCH_FROM)
+
+
+def preset_search(folder, fref, vdd, trim):
+    """Band and DAC code that put the free-running f0 on 20 fref."""
+    target = 20 * fref
+    band, code = 16, 64
+    f_mid = free_running(folder, fref, vdd, band, code, trim)
+    for _ in range(3):
+        f_low = free_running(folder, fref, vdd, band, 0, trim) if band else None
+        f_high = free_running(folder, fref, vdd, band, 127, trim)
+        if f_low is not None and f_low <= target <= f_high:
+            break
+        # a band step is about 10 MHz and a 1 adds capacitance
+        step = 10e6
+        move = int(round((f_mid - target) / step))
+        band = min(31, max(0, band + (move if move else (1 if f_mid > target else -1))))
+        f_mid = free_running(folder, fref, vdd, band, code, trim)
+    else:
+        raise BenchError("no band brings 20 fref inside its DAC range")
+    code = int(round((target - f_low) / (f_high - f_low) * 127))
+    code = min(127, max(0, code))
+    f_code = free_running(folder, fref, vdd, band, code, trim)
+    slope = (f_high - f_low) / 127
+    code = min(127, max(0, int(round(code + (target - f_code) / slope))))
+    return band, code, f_code, slope
+
+
+# ------------------------------------------------------------------------------
+# Closed-loop run
+# ------------------------------------------------------------------------------
+
+def cosim_lines(band, code, trim):
+    vvp = ROOT / "build" / "rtl" / "sq_logic_cosim.vvp"
+    if not vvp.exists():
+        raise BenchError(f"{vvp} is missing: run make rtl")
+    return f"""
+* ---- logic through d_cosim -------------------------------------------------------
+vrst rst_a 0 pwl(0 0 {RESET_TIME} 0 {RESET_TIME + 50e-12} {{vdd}})
+abridge_in [clk_logic rst_a div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger]
++ [d_clk d_rst d_div20 d_j0 d_j1 d_j2 d_j3 d_j4 d_l2 d_imq d_ipq d_i d_sense d_bigger] adc_in
+.model adc_in adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1e-12 fall_delay=1e-12
+alogic [d_clk d_rst d_div20 d_j0 d_j1 d_j2 d_j3 d_j4 d_l2 d_imq d_ipq d_i d_sense d_bigger]
++ [o_b0 o_b1 o_b2 o_b3 o_b4 o_d0 o_d1 o_d2 o_d3 o_d4 o_d5 o_d6 o_t0 o_t1 o_inj o_pdc o_pdl
++ o_locked o_lost o_calfail] logic
+.model logic d_cosim simulation="ivlng"
++ sim_args=["{vvp}" "+band={band}" "+dac={code}" "+trim={trim}" "+warm"]
+abridge_out [o_b0 o_b1 o_b2 o_b3 o_b4 o_d0 o_d1 o_d2 o_d3 o_d4 o_d5 o_d6 o_t0 o_t1 o_inj
++ o_pdc o_pdl o_locked o_lost o_calfail]
++ [lg_b0 lg_b1 lg_b2 lg_b3 lg_b4 lg_d0 lg_d1 lg_d2 lg_d3 lg_d4 lg_d5 lg_d6 lg_t0 lg_t1 lg_inj
++ lg_pdc lg_pdl locked lost cal_fail] dac_out
+.model dac_out dac_bridge out_low=0 out_high={{vdd}} t_rise=50e-12 t_fall=50e-12
+"""
+
+
+def closed_loop(folder, fref, vdd, band, code, trim, delay):
+    deck, edges = common_deck("soar-quad closed loop from a warm start", fref, vdd, delay, STOP)
+    data = folder / "loop.dat"
+    dac_bits = " ".join(f"v(lg_d{i})" for i in range(7))
+    deck += cosim_lines(band, code, trim)
+    deck += f"""
+{initial_conditions(vdd)}
+.options method=trap
+.control
+set num_threads=1
+tran {STEP} {STOP} 0 {STEP}
+wrdata {data} v(ip)-v(in) i(vdd) v(locked) v(lost) {dac_bits} v(lg_inj)
+.endc
+.end
+"""
+    path = folder / "loop.sp"
+    path.write_text(deck)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run_ngspice(path, folder / "loop.log")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    names = ["i", "idd", "locked", "lost"] + [f"d{i}" for i in range(7)] + ["inj"]
+    wave = sqmeasure.read_wrdata(data, names)
+    return wave, edges, cpu
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    fref = float(env("SIGNOFF_FREF"))
+    vdd = float(env("SIGNOFF_VDD"))
+    trim = int(os.environ.get("LOOP_TRIM", "1"))
+
+    band, code, f_code, slope = preset_search(folder, fref, vdd, trim)
+    print(f"preset band {band}, code {code}, f0 {f_code / 1e9:.6f} GHz at the code before the "
+          f"last correction, {slope / 1e3:.1f} kHz per LSB")
+
+    # Reference delay placing the first reference edge ERROR_DEG of 2 f0 off the lock point.
+    t0 = 1.0 / (20 * fref)
+    delay = 5e-9 + LOCK_POINT + ERROR_DEG / 360 * t0 / 2
+    wave, edges, cpu = closed_loop(folder, fref, vdd, band, code, trim, delay)
+
+    t = wave["time"]
+    offsets = sqmeasure.phase_at_edges(t, wave["i"], edges, t0)
+    before = np.nonzero(edges < STEP_AT)[0]
+    drift = sqmeasure.drift(offsets[before], 20)
+    power = sqmeasure.mean_power(t, wave["idd"], vdd, edges[before[-20]], edges[before[-1]])
+    locked = int(wave["locked"][-1] > vdd / 2)
+    lost = int(wave["lost"][-1] > vdd / 2)
+    final = sum(int(wave[f"d{i}"][-1] > vdd / 2) << i for i in range(7))
+    settled = offsets[before[-20:]].mean()
+    error_deg = ((offsets[0] - settled) / (t0 / 2) * 360 + 180) % 360 - 180
+    step = sqmeasure.step_response(offsets, int(before[-1]) + 1, PHASE_STEP)
+
+    print(f"initial_error_deg = {abs(error_deg):.1f}")
+    print(f"phase_drift_ps = {drift * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"locked = {locked}")
+    print(f"lost = {lost}")
+    print(f"dac_code_end = {final}")
+    print(f"dac_code_start = {code}")
+    for index, share in enumerate(step[:12]):
+        print(f"step response cycle {index + 1}: {share:.3f} of the step")
+    print(f"CPU time of the closed-loop run: {cpu / 60:.1f} min")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, sqmeasure.MeasureError) as error:
+        print(f"loop bench failed: {error}")
+        sys.exit(1)
