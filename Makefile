@@ -28,6 +28,21 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+# ngspice's ivlng loads the libvvp of Icarus 13, so its iverilog compiles.
+IVERILOG    ?= $(firstword $(wildcard /usr/local/bin/iverilog) iverilog)
+RTL_SOURCES := rtl/sq_pkg.sv $(filter-out rtl/sq_pkg.sv,$(sort $(wildcard rtl/*.sv)))
+
+rtl: build/rtl/sq_logic_cosim.vvp
+
+# The shim goes first, so its timescale carries over to the logic.
+build/rtl/sq_logic_cosim.vvp: tb/cosim/sq_logic_cosim.sv $(RTL_SOURCES)
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s sq_logic_cosim -o $@ $^
+
+# ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 

@@ -1,0 +1,243 @@
+// ==============================================================================
+// sq_logic.sv: start-up, tracking and lock logic of soar-quad
+// ==============================================================================
+
+module sq_logic
+  import sq_pkg::*;
+#(
+  parameter logic EARLY_POLARITY = 1'b0,
+  parameter logic PAIR_SWAP      = 1'b0
+) (
+  input  logic        clk_logic,
+  input  logic        rst_n,
+
+  input  logic        div20,
+  input  logic        j0,
+  input  logic        j1,
+  input  logic        j2,
+  input  logic        j3,
+  input  logic        j4,
+  input  logic        l2,
+  input  logic        e_imq,
+  input  logic        e_ipq,
+  input  logic        e_i,
+  input  logic        sense,
+  input  logic        bigger,
+
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  input  logic        reg_we,
+  output logic [15:0] reg_rdata,
+
+  output logic [4:0]  band,
+  output logic [6:0]  dac,
+  output logic [1:0]  trim,
+  output logic        inj_en,
+  output logic        pd_clear,
+  output logic        pd_load,
+  output logic        locked,
+  output logic        lost,
+  output logic        cal_fail
+);
+
+  // ----------------------------------------------------------------------------
+  // Synchronisers
+  // ----------------------------------------------------------------------------
+
+  logic e_imq_sync, e_ipq_sync, e_i_sync;
+  logic sense_sync;
+  logic bigger_sync;
+  logic [5:0] divider_state;
+
+  sq_sync #(.WIDTH(3)) u_sign_sync (
+    .clk   (clk_logic),
+    .rst_n (rst_n),
+    .d     ({e_i, e_ipq, e_imq}),
+    .q     ({e_i_sync, e_ipq_sync, e_imq_sync})
+  );
+
+  sq_sync #(.WIDTH(1)) u_sense_sync (
+    .clk   (clk_logic),
+    .rst_n (rst_n),
+    .d     (sense),
+    .q     (sense_sync)
+  );
+
+  sq_sync #(.WIDTH(1)) u_bigger_sync (
+    .clk   (clk_logic),
+    .rst_n (rst_n),
+    .d     (bigger),
+    .q     (bigger_sync)
+  );
+
+  sq_sync #(.WIDTH(6)) u_state_sync (
+    .clk   (clk_logic),
+    .rst_n (rst_n),
+    .d     ({l2, j4, j3, j2, j1, j0}),
+    .q     (divider_state)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Registers
+  // ----------------------------------------------------------------------------
+
+  logic        warm, inject, track, polarity, pair_swap;
+  logic [4:0]  preset_band;
+  logic [6:0]  preset_dac;
+  logic [1:0]  preset_trim;
+  logic [7:0]  window_cold, window_warm, rail_window;
+  logic        lost_clear;
+  logic        tracking;
+  logic [10:0] accumulator;
+  logic [3:0]  count;
+
+  sq_regs #(
+    .EARLY_POLARITY (EARLY_POLARITY),
+    .PAIR_SWAP      (PAIR_SWAP)
+  ) u_regs (
+    .clk_logic     (clk_logic),
+    .rst_n         (rst_n),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_we        (reg_we),
+    .reg_rdata     (reg_rdata),
+    .warm          (warm),
+    .inject        (inject),
+    .track         (track),
+    .polarity      (polarity),
+    .pair_swap     (pair_swap),
+    .preset_band   (preset_band),
+    .preset_dac    (preset_dac),
+    .preset_trim   (preset_trim),
+    .window_cold   (window_cold),
+    .window_warm   (window_warm),
+    .rail_window   (rail_window),
+    .lost_clear    (lost_clear),
+    .locked        (locked),
+    .lost          (lost),
+    .cal_fail      (cal_fail),
+    .sense         (sense_sync),
+    .tracking      (tracking),
+    .bigger        (bigger_sync),
+    .accumulator   (accumulator),
+    .count         (count),
+    .divider_state (divider_state)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Sequencer
+  // ----------------------------------------------------------------------------
+
+  typedef enum logic [1:0] {
+    SEQ_IDLE,
+    SEQ_TRACK
+  } seq_state_t;
+
+  localparam logic [2:0] SETTLE_CYCLES = 3'd4;
+
+  seq_state_t state;
+  logic [2:0] settle;
+  logic       armed;
+  logic       warm_start;
+  logic [4:0] band_code;
+  logic [1:0] trim_code;
+
+  assign tracking = state == SEQ_TRACK;
+  assign armed    = tracking && settle == SETTLE_CYCLES;
+
+  always_ff @(posedge clk_logic or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= SEQ_IDLE;
+      settle     <= '0;
+      warm_start <= 1'b0;
+      band_code  <= BAND_RESET;
+      trim_code  <= TRIM_RESET;
+      inj_en     <= 1'b0;
+    end else begin
+      case (state)
+        SEQ_IDLE: begin
+          band_code <= preset_band;
+          trim_code <= preset_trim;
+          settle    <= '0;
+          inj_en    <= 1'b0;
+          if (warm) begin
+            state      <= SEQ_TRACK;
+            warm_start <= 1'b1;
+            inj_en     <= inject;
+          end
+        end
+        SEQ_TRACK: begin
+          if (settle != SETTLE_CYCLES) settle <= settle + 3'd1;
+          inj_en <= inject;
+        end
+        default: state <= SEQ_IDLE;
+      endcase
+    end
+  end
+
+  // The codes follow the presets combinationally while idle, so a preset
+  // written before the first clk_logic edge is on the outputs at once.
+  logic [6:0] track_code;
+
+  assign band = tracking ? band_code  : preset_band;
+  assign trim = tracking ? trim_code  : preset_trim;
+  assign dac  = tracking ? track_code : preset_dac;
+
+  assign pd_clear = 1'b0;
+  assign pd_load  = 1'b0;
+  assign cal_fail = 1'b0;
+
+  // ----------------------------------------------------------------------------
+  // Tracking
+  // ----------------------------------------------------------------------------
+
+  logic early;
+  logic at_rail;
+
+  assign early = sq_early(e_imq_sync, e_ipq_sync, e_i_sync, sense_sync, pair_swap, polarity);
+
+  sq_track u_track (
+    .clk_logic   (clk_logic),
+    .rst_n       (rst_n),
+    .load        (!tracking),
+    .preset      (preset_dac),
+    .update      (armed && track),
+    .early       (early),
+    .accumulator (accumulator),
+    .code        (track_code),
+    .at_rail     (at_rail)
+  );
+
+  // ----------------------------------------------------------------------------
+  // Count and lock
+  // ----------------------------------------------------------------------------
+
+  logic slip;
+  logic counting;
+
+  sq_count u_count (
+    .clk_logic (clk_logic),
+    .rst_n     (rst_n),
+    .div20     (div20),
+    .arm       (armed),
+    .running   (counting),
+    .count     (count),
+    .slip      (slip)
+  );
+
+  sq_lock u_lock (
+    .clk_logic   (clk_logic),
+    .rst_n       (rst_n),
+    .run         (armed),
+    .counting    (counting),
+    .code        (accumulator[10:4]),
+    .at_rail     (at_rail),
+    .slip        (slip),
+    .window      (warm_start ? window_warm : window_cold),
+    .rail_window (rail_window),
+    .lost_clear  (lost_clear),
+    .locked      (locked),
+    .lost        (lost)
+  );
+
+endmodule
