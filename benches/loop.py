@@ -205,22 +205,23 @@ def cosim_lines(band, code, trim):
     vvp = ROOT / "build" / "rtl" / "sq_logic_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run make rtl")
+    extra = " ".join(f'"{arg}"' for arg in os.environ.get("LOOP_PLUSARGS", "").split())
+    # ivlng maps the first node of a vector to its highest bit, so both lists run from the top bit.
     return f"""
 * ---- logic through d_cosim -------------------------------------------------------
-vrst rst_a 0 pwl(0 0 {RESET_TIME} 0 {RESET_TIME + 50e-12} {{vdd}})
-abridge_in [clk_logic rst_a div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger]
-+ [d_clk d_rst d_div20 d_j0 d_j1 d_j2 d_j3 d_j4 d_l2 d_imq d_ipq d_i d_sense d_bigger] adc_in
-.model adc_in adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1e-12 fall_delay=1e-12
-alogic [d_clk d_rst d_div20 d_j0 d_j1 d_j2 d_j3 d_j4 d_l2 d_imq d_ipq d_i d_sense d_bigger]
-+ [o_b0 o_b1 o_b2 o_b3 o_b4 o_d0 o_d1 o_d2 o_d3 o_d4 o_d5 o_d6 o_t0 o_t1 o_inj o_pdc o_pdl
-+ o_locked o_lost o_calfail] logic
-.model logic d_cosim simulation="ivlng"
-+ sim_args=["{vvp}" "+band={band}" "+dac={code}" "+trim={trim}" "+warm"]
-abridge_out [o_b0 o_b1 o_b2 o_b3 o_b4 o_d0 o_d1 o_d2 o_d3 o_d4 o_d5 o_d6 o_t0 o_t1 o_inj
-+ o_pdc o_pdl o_locked o_lost o_calfail]
-+ [lg_b0 lg_b1 lg_b2 lg_b3 lg_b4 lg_d0 lg_d1 lg_d2 lg_d3 lg_d4 lg_d5 lg_d6 lg_t0 lg_t1 lg_inj
-+ lg_pdc lg_pdl locked lost cal_fail] dac_out
-.model dac_out dac_bridge out_low=0 out_high={{vdd}} t_rise=50e-12 t_fall=50e-12
+vrst rst_a 0 pwl(0 0 {RESET_TIME} 0 {RESET_TIME + 100e-12} {{vdd}})
+aadc [clk_logic rst_a div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger]
++    [dclk drst ddiv dj0 dj1 dj2 dj3 dj4 dl2 dimq dipq di dsense dbigger] to_logic
+.model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
+alogic [dbigger dsense di dipq dimq dl2 dj4 dj3 dj2 dj1 dj0 ddiv drst dclk]
++      [dcal dlost dlocked dpdl dpdc dinj dt1 dt0 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db4 db3 db2 db1 db0]
++      sq_logic
+.model sq_logic d_cosim(simulation="ivlng" delay=300p
++      sim_args=["{vvp}" "+warm" "+band={band}" "+dac={code}" "+trim={trim}" {extra}])
+adac [dcal dlost dlocked dpdl dpdc dinj dt1 dt0 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db4 db3 db2 db1 db0]
++    [cal_fail lost locked lg_pdl lg_pdc lg_inj lg_t1 lg_t0 lg_d6 lg_d5 lg_d4 lg_d3 lg_d2 lg_d1
++    lg_d0 lg_b4 lg_b3 lg_b2 lg_b1 lg_b0] from_logic
+.model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p)
 """
 
 

@@ -12,111 +12,112 @@ C {ipin.sym} -400 -280 0 0 {name=p4 lab=ti}
 C {ipin.sym} -400 -260 0 0 {name=p5 lab=tq}
 C {opin.sym} -400 -240 0 0 {name=p6 lab=out_p}
 C {opin.sym} -400 -220 0 0 {name=p7 lab=out_n}
-C {sky130_fd_pr/res_generic_po.sym} 0 -300 0 0 {name=R1 W=2 L=6.2 model=res_generic_po spiceprefix=X mult=1}
-T {load, about 150 ohm, 0.6 V pp a side at full switching} 20 -310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 0 -300 0 0 {name=R1 W=2 L=10.4 model=res_generic_po spiceprefix=X mult=1}
+T {load, 257 ohm, output common mode 1.30 V} 20 -310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=out_n}
-C {sky130_fd_pr/res_generic_po.sym} 300 -300 0 0 {name=R2 W=2 L=6.2 model=res_generic_po spiceprefix=X mult=1}
-T {load, equal to R1} 320 -310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 300 -330 0 0 {name=l3 lab=vdd}
-C {lab_pin.sym} 300 -270 0 0 {name=l4 lab=out_p}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/res_generic_po.sym} 500 -300 0 0 {name=R2 W=2 L=10.4 model=res_generic_po spiceprefix=X mult=1}
+T {load, equal to R1} 520 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 -330 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 500 -270 0 0 {name=l4 lab=out_p}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {input pair, 1.95 mA a side, short L for gm} 40 -110 0 0 0.2 0.2 {}
+T {input pair, 1.9 mA a side, ti sees 34 fF and 8 kohm} 40 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=out_n}
 C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=gate_p}
 C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -100 0 0 {name=M2 L=0.15 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 -100 0 0 {name=M2 L=0.15 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {input pair, equal to M1} 340 -110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 320 -130 0 0 {name=l9 lab=out_p}
-C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=gate_n}
-C {lab_pin.sym} 320 -70 0 0 {name=l11 lab=tail}
-C {lab_pin.sym} 320 -100 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 150 100 0 0 {name=M3 L=0.5 W=156 nf=39 mult=1 model=nfet_01v8 spiceprefix=X
+T {input pair, equal to M1} 540 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -130 0 0 {name=l9 lab=out_p}
+C {lab_pin.sym} 480 -100 0 0 {name=l10 lab=gate_n}
+C {lab_pin.sym} 520 -70 0 0 {name=l11 lab=tail}
+C {lab_pin.sym} 520 -100 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 250 100 0 0 {name=M3 L=0.5 W=168 nf=42 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {tail, 39 fingers of M4, 3.9 mA} 190 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 170 70 0 0 {name=l13 lab=tail}
-C {lab_pin.sym} 130 100 0 0 {name=l14 lab=mirror}
-C {lab_pin.sym} 170 130 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 170 100 0 0 {name=l16 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -100 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {AC coupling from ti, 200 fF} -280 -110 0 0 0.2 0.2 {}
-C {lab_pin.sym} -300 -130 0 0 {name=l17 lab=ti}
-C {lab_pin.sym} -300 -70 0 0 {name=l18 lab=gate_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -100 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {AC coupling from tq, equal to C1} 620 -110 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -130 0 0 {name=l19 lab=tq}
-C {lab_pin.sym} 600 -70 0 0 {name=l20 lab=gate_n}
-C {sky130_fd_pr/res_high_po.sym} -200 100 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} -220 100 0 0 {name=l21 lab=vss}
-T {gate bias feed, corner near 40 MHz with C1} -180 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} -200 70 0 0 {name=l22 lab=gate_bias}
-C {lab_pin.sym} -200 130 0 0 {name=l23 lab=gate_p}
-C {sky130_fd_pr/res_high_po.sym} 500 100 0 0 {name=R4 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 480 100 0 0 {name=l24 lab=vss}
-T {gate bias feed, equal to R3} 520 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 500 70 0 0 {name=l25 lab=gate_bias}
-C {lab_pin.sym} 500 130 0 0 {name=l26 lab=gate_n}
-C {sky130_fd_pr/pfet_01v8.sym} -200 300 0 0 {name=M6 L=1 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+T {tail, 42 fingers of M4, 3.85 mA at 0.40 V} 290 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 270 70 0 0 {name=l13 lab=tail}
+C {lab_pin.sym} 230 100 0 0 {name=l14 lab=mirror}
+C {lab_pin.sym} 270 130 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 270 100 0 0 {name=l16 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 -100 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {AC coupling from ti, 200 fF, several times the gate} -680 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} -700 -130 0 0 {name=l17 lab=ti}
+C {lab_pin.sym} -700 -70 0 0 {name=l18 lab=gate_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -100 0 0 {name=C2 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {AC coupling from tq, equal to C1} 1020 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 -130 0 0 {name=l19 lab=tq}
+C {lab_pin.sym} 1000 -70 0 0 {name=l20 lab=gate_n}
+C {sky130_fd_pr/res_high_po.sym} -600 100 0 0 {name=R3 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -620 100 0 0 {name=l21 lab=vss}
+T {gate bias feed, 21 kohm, corner near 35 MHz with C1} -580 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} -600 70 0 0 {name=l22 lab=gate_bias}
+C {lab_pin.sym} -600 130 0 0 {name=l23 lab=gate_p}
+C {sky130_fd_pr/res_high_po.sym} 900 100 0 0 {name=R4 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 880 100 0 0 {name=l24 lab=vss}
+T {gate bias feed, equal to R3} 920 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 70 0 0 {name=l25 lab=gate_bias}
+C {lab_pin.sym} 900 130 0 0 {name=l26 lab=gate_n}
+C {sky130_fd_pr/pfet_01v8.sym} -600 300 0 0 {name=M6 L=1 W=20 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {two bias units from vbp, 100 uA} -160 290 0 0 0.2 0.2 {}
-C {lab_pin.sym} -180 330 0 0 {name=l27 lab=gate_bias}
-C {lab_pin.sym} -220 300 0 0 {name=l28 lab=vbp}
-C {lab_pin.sym} -180 270 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} -180 300 0 0 {name=l30 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} -200 400 0 0 {name=M5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {two bias units from vbp, 100 uA} -560 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} -580 330 0 0 {name=l27 lab=mirror}
+C {lab_pin.sym} -620 300 0 0 {name=l28 lab=vbp}
+C {lab_pin.sym} -580 270 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} -580 300 0 0 {name=l30 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -600 450 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pair replica, sets the gate bias one Vgs above the tail gate} -160 390 0 0 0.2 0.2 {}
-C {lab_pin.sym} -180 370 0 0 {name=l31 lab=gate_bias}
-C {lab_pin.sym} -220 400 0 0 {name=l32 lab=gate_bias}
-C {lab_pin.sym} -180 430 0 0 {name=l33 lab=mirror}
-C {lab_pin.sym} -180 400 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 500 0 0 {name=M4 L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {mirror diode, one finger of M3} -160 490 0 0 0.2 0.2 {}
-C {lab_pin.sym} -180 470 0 0 {name=l35 lab=mirror}
-C {lab_pin.sym} -220 500 0 0 {name=l36 lab=mirror}
-C {lab_pin.sym} -180 530 0 0 {name=l37 lab=vss}
-C {lab_pin.sym} -180 500 0 0 {name=l38 lab=vss}
-T {estimated wire loads} 800 -360 0 0 0.3 0.3 {}
-C {capa.sym} 800 -300 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} 800 -330 0 0 {name=l39 lab=out_p}
-C {lab_pin.sym} 800 -270 0 0 {name=l40 lab=vss}
-C {capa.sym} 900 -300 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 900 -330 0 0 {name=l41 lab=out_n}
-C {lab_pin.sym} 900 -270 0 0 {name=l42 lab=vss}
-C {capa.sym} 1000 -300 0 0 {name=CW3 m=1 value=3f}
-C {lab_pin.sym} 1000 -330 0 0 {name=l43 lab=gate_p}
-C {lab_pin.sym} 1000 -270 0 0 {name=l44 lab=vss}
-C {capa.sym} 1100 -300 0 0 {name=CW4 m=1 value=3f}
-C {lab_pin.sym} 1100 -330 0 0 {name=l45 lab=gate_n}
-C {lab_pin.sym} 1100 -270 0 0 {name=l46 lab=vss}
-C {capa.sym} 1200 -300 0 0 {name=CW5 m=1 value=5f}
-C {lab_pin.sym} 1200 -330 0 0 {name=l47 lab=ti}
-C {lab_pin.sym} 1200 -270 0 0 {name=l48 lab=vss}
-C {capa.sym} 1300 -300 0 0 {name=CW6 m=1 value=5f}
-C {lab_pin.sym} 1300 -330 0 0 {name=l49 lab=tq}
-C {lab_pin.sym} 1300 -270 0 0 {name=l50 lab=vss}
-C {capa.sym} 1400 -300 0 0 {name=CW7 m=1 value=20f}
-C {lab_pin.sym} 1400 -330 0 0 {name=l51 lab=tail}
-C {lab_pin.sym} 1400 -270 0 0 {name=l52 lab=vss}
-C {capa.sym} 1500 -300 0 0 {name=CW8 m=1 value=5f}
-C {lab_pin.sym} 1500 -330 0 0 {name=l53 lab=mirror}
-C {lab_pin.sym} 1500 -270 0 0 {name=l54 lab=vss}
-C {capa.sym} 1600 -300 0 0 {name=CW9 m=1 value=5f}
-C {lab_pin.sym} 1600 -330 0 0 {name=l55 lab=gate_bias}
-C {lab_pin.sym} 1600 -270 0 0 {name=l56 lab=vss}
+T {mirror diode, one finger of M3} -560 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} -580 420 0 0 {name=l31 lab=mirror}
+C {lab_pin.sym} -620 450 0 0 {name=l32 lab=mirror}
+C {lab_pin.sym} -580 480 0 0 {name=l33 lab=vss}
+C {lab_pin.sym} -580 450 0 0 {name=l34 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 100 300 0 0 {name=R5 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 80 300 0 0 {name=l35 lab=vss}
+T {gate bias divider top, 15 kohm} 120 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 270 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 100 330 0 0 {name=l37 lab=gate_bias}
+C {sky130_fd_pr/res_high_po.sym} 100 450 0 0 {name=R6 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 80 450 0 0 {name=l38 lab=vss}
+T {gate bias divider bottom, 83 kohm, 1.52 V keeps a 400 mV input under 1.95 V} 120 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 420 0 0 {name=l39 lab=gate_bias}
+C {lab_pin.sym} 100 480 0 0 {name=l40 lab=vss}
+T {estimated wire loads} 1400 -400 0 0 0.3 0.3 {}
+C {capa.sym} 1400 -300 0 0 {name=CW1 m=1 value=10f}
+C {lab_pin.sym} 1400 -330 0 0 {name=l41 lab=out_p}
+C {lab_pin.sym} 1400 -270 0 0 {name=l42 lab=vss}
+C {capa.sym} 1500 -300 0 0 {name=CW2 m=1 value=10f}
+C {lab_pin.sym} 1500 -330 0 0 {name=l43 lab=out_n}
+C {lab_pin.sym} 1500 -270 0 0 {name=l44 lab=vss}
+C {capa.sym} 1600 -300 0 0 {name=CW3 m=1 value=3f}
+C {lab_pin.sym} 1600 -330 0 0 {name=l45 lab=gate_p}
+C {lab_pin.sym} 1600 -270 0 0 {name=l46 lab=vss}
+C {capa.sym} 1700 -300 0 0 {name=CW4 m=1 value=3f}
+C {lab_pin.sym} 1700 -330 0 0 {name=l47 lab=gate_n}
+C {lab_pin.sym} 1700 -270 0 0 {name=l48 lab=vss}
+C {capa.sym} 1800 -300 0 0 {name=CW5 m=1 value=5f}
+C {lab_pin.sym} 1800 -330 0 0 {name=l49 lab=ti}
+C {lab_pin.sym} 1800 -270 0 0 {name=l50 lab=vss}
+C {capa.sym} 1900 -300 0 0 {name=CW6 m=1 value=5f}
+C {lab_pin.sym} 1900 -330 0 0 {name=l51 lab=tq}
+C {lab_pin.sym} 1900 -270 0 0 {name=l52 lab=vss}
+C {capa.sym} 2000 -300 0 0 {name=CW7 m=1 value=20f}
+C {lab_pin.sym} 2000 -330 0 0 {name=l53 lab=tail}
+C {lab_pin.sym} 2000 -270 0 0 {name=l54 lab=vss}
+C {capa.sym} 2100 -300 0 0 {name=CW8 m=1 value=5f}
+C {lab_pin.sym} 2100 -330 0 0 {name=l55 lab=mirror}
+C {lab_pin.sym} 2100 -270 0 0 {name=l56 lab=vss}
+C {capa.sym} 2200 -300 0 0 {name=CW9 m=1 value=5f}
+C {lab_pin.sym} 2200 -330 0 0 {name=l57 lab=gate_bias}
+C {lab_pin.sym} 2200 -270 0 0 {name=l58 lab=vss}

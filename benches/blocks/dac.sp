@@ -1,0 +1,117 @@
+* dac: sq_dac linearity, settling and dither ripple
+* ------------------------------------------------------------------------------
+* dac.sp: static transfer, step settling and LSB dither ripple of sq_dac
+* ------------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------------
+* Supplies: the DAC on its own source to read its current
+* ------------------------------------------------------------------------------
+vsup vdd 0 {vdd}
+vdac vdd vdda 0
+
+* ------------------------------------------------------------------------------
+* Code: swept in DC; in the transient 63, then 64 at 200 ns, 65 at 500 ns, and
+* from 800 ns the LSB alternates on every 40 ns update (64, 65, 64, ...)
+* ------------------------------------------------------------------------------
+vcode code 0 dc 0 pwl(0 63 200n 63 200.001n 64 500n 64 500.001n 65 800n 65 800.001n 64
++ 840n 64 840.001n 65 880n 65 880.001n 64 920n 64 920.001n 65 960n 65 960.001n 64
++ 1000n 64 1000.001n 65 1040n 65 1040.001n 64 1080n 64 1080.001n 65 1120n 65 1120.001n 64
++ 1160n 64 1160.001n 65 1200n 65 1200.001n 64 1240n 64 1240.001n 65 1280n 65 1280.001n 64
++ 1320n 64 1320.001n 65 1360n 65 1360.001n 64 1400n 64 1400.001n 65 1440n 65 1440.001n 64
++ 1480n 64 1480.001n 65 1520n 65 1520.001n 64 1560n 64 1560.001n 65 1600n 65)
+
+ba0 a0 0 v = {vdd} * (floor(v(code) / 1 + 1e-3) - 2 * floor(v(code) / 2 + 1e-3))
+ba1 a1 0 v = {vdd} * (floor(v(code) / 2 + 1e-3) - 2 * floor(v(code) / 4 + 1e-3))
+ba2 a2 0 v = {vdd} * (floor(v(code) / 4 + 1e-3) - 2 * floor(v(code) / 8 + 1e-3))
+ba3 a3 0 v = {vdd} * (floor(v(code) / 8 + 1e-3) - 2 * floor(v(code) / 16 + 1e-3))
+ba4 a4 0 v = {vdd} * (floor(v(code) / 16 + 1e-3) - 2 * floor(v(code) / 32 + 1e-3))
+ba5 a5 0 v = {vdd} * (floor(v(code) / 32 + 1e-3) - 2 * floor(v(code) / 64 + 1e-3))
+ba6 a6 0 v = {vdd} * (floor(v(code) / 64 + 1e-3) - 2 * floor(v(code) / 128 + 1e-3))
+
+* ------------------------------------------------------------------------------
+* Logic drivers, the DAC, and the varactor load
+* ------------------------------------------------------------------------------
+xb0 a0 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
+xb1 a1 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
+xb2 a2 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
+xb3 a3 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
+xb4 a4 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
+xb5 a5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
+xb6 a6 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
+
+xdac vdda 0 d0 d1 d2 d3 d4 d5 d6 vtune sq_dac
+cvar vtune 0 2p
+
+.control
+set num_threads=1
+option klu=0
+
+* ------------------------------------------------------------------------------
+* Static transfer over all 128 codes
+* ------------------------------------------------------------------------------
+dc vcode 0 127 1
+let vt = v(vtune)
+let lsb = (vt[127] - vt[0]) / 127
+let step = (vt[1,127] - vt[0,126]) / lsb
+let dnl = abs(step - 1)
+let ramp = vector(128)
+let inl = abs((vt - vt[0]) / lsb - ramp)
+let dnl_max = vecmax(dnl)
+let inl_max = vecmax(inl)
+let mono = 0
+if vecmin(step) > 0
+  let mono = 1
+end
+let ideal_lsb = v(vdd)[0] / 128
+let gain_err = 100 * (lsb / ideal_lsb - 1)
+let zero_mv = 1000 * vt[0]
+let idd = abs(i(vdac)) * 1e6
+let idd_max = vecmax(idd)
+let v63 = vt[63]
+let v64 = vt[64]
+let v65 = vt[65]
+
+* ------------------------------------------------------------------------------
+* Steps and dither
+* ------------------------------------------------------------------------------
+tran 10p 1.6u 0 20p
+let lsb_t = dc1.lsb
+let lo64 = dc1.v64 - 0.5 * lsb_t
+let hi64 = dc1.v64 + 0.5 * lsb_t
+let lo65 = dc1.v65 - 0.5 * lsb_t
+let hi65 = dc1.v65 + 0.5 * lsb_t
+
+let t64lo = 1
+let t64hi = 200e-9
+meas tran t64lo when v(vtune)=$&lo64 cross=LAST from=200n to=495n
+meas tran t64hi when v(vtune)=$&hi64 cross=LAST from=200n to=495n
+let t65lo = 1
+let t65hi = 500e-9
+meas tran t65lo when v(vtune)=$&lo65 cross=LAST from=500n to=795n
+meas tran t65hi when v(vtune)=$&hi65 cross=LAST from=500n to=795n
+let settle_mid = 1e9 * (t64lo - 200e-9)
+if t64hi > t64lo
+  let settle_mid = 1e9 * (t64hi - 200e-9)
+end
+let settle_lsb = 1e9 * (t65lo - 500e-9)
+if t65hi > t65lo
+  let settle_lsb = 1e9 * (t65hi - 500e-9)
+end
+meas tran vpp pp v(vtune) from=1.28u to=1.6u
+meas tran glitch_lo min v(vtune) from=200n to=260n
+let glitch_mv = 1000 * (dc1.v63 - glitch_lo)
+let ripple = 1000 * vpp
+
+echo "lsb_mv = $&dc1.lsb"
+echo "dnl_max_lsb = $&dc1.dnl_max"
+echo "inl_max_lsb = $&dc1.inl_max"
+echo "monotonic = $&dc1.mono"
+echo "gain_err_pct = $&dc1.gain_err"
+echo "zero_mv = $&dc1.zero_mv"
+echo "idd_max_ua = $&dc1.idd_max"
+echo "settle_ns = $&settle_mid"
+echo "settle_lsb_ns = $&settle_lsb"
+echo "glitch_mv = $&glitch_mv"
+echo "ripple_mv = $&ripple"
+.endc
+.end

@@ -1,0 +1,145 @@
+div2 block bench
+* ------------------------------------------------------------------------------
+* div2.sp: CML divide-by-2 on a tank-like source
+* ------------------------------------------------------------------------------
+
+.param fin=2.05e9 amp=0.6 rtank=200
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+
+Vdd2    vdd2   0  {vdd}
+Vdd10   vdd10  0  {vdd}
+Vddb    vddb   0  {vdd}
+Ibias   vbp    0  50u
+XMbias  vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
++       nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+
+* ------------------------------------------------------------------------------
+* Cores I and Q, each side through the tank's own impedance
+* ------------------------------------------------------------------------------
+
+Vip  sip  0  dc {vdd} sin({vdd} {amp} {fin} 0 0 0)
+Vin  sin  0  dc {vdd} sin({vdd} {amp} {fin} 0 0 180)
+Vqp  sqp  0  dc {vdd} sin({vdd} {amp} {fin} 0 0 -90)
+Vqn  sqn  0  dc {vdd} sin({vdd} {amp} {fin} 0 0 90)
+Rip  sip  ip  {rtank}
+Rin  sin  in  {rtank}
+Rqp  sqp  qp  {rtank}
+Rqn  sqn  qn  {rtank}
+
+* ------------------------------------------------------------------------------
+* Divider and its real load
+* ------------------------------------------------------------------------------
+
+Xdiv2   vdd2 0 vbp ip in qp qn d2p d2n d2s sq_div2
+Xdiv10  vdd10 0 vbp d2p d2n d2s refclk div20 j0 j1 j2 j3 j4 l2 sq_div10
+
+* The balanced start is a valid but unstable state in a noiseless run: kick it once.
+Ikick   d2n 0 pulse(0 300u 0.1n 20p 20p 200p 1)
+
+Vref    refsrc 0 pulse(0 {vdd} 1n 200p 200p {0.5/fref-200p} {1/fref})
+Xrefinv refsrc 0 0 vdd10 vdd10 refclk sky130_fd_sc_hd__inv_2
+
+* ------------------------------------------------------------------------------
+* Ratio, swing and current at each frequency, then the lowest swing that divides
+* ------------------------------------------------------------------------------
+
+.options method=trap
+.control
+set num_threads=1
+set tags = ( "1g8" "2g05" "2g3" )
+set freqs = ( 1.8e9 2.05e9 2.3e9 )
+set amps = ( 0.4 0.3 0.2 0.15 0.1 0.07 0.05 0.035 0.025 )
+let failures = 0
+let n = 1
+
+foreach f $freqs
+  set tag = "$tags[$&n]"
+  alterparam fin=$f
+  alterparam amp=0.6
+  reset
+  tran 10p 30n 0 10p
+  let vd = v(d2p) - v(d2n)
+
+  let t1 = 0
+  let t2 = 0
+  let s1 = 0
+  let s2 = 0
+  let idd = 0
+  let vhi = 0
+  let vlo = 0
+  meas tran t1 when vd=0 rise=8
+  meas tran t2 when vd=0 rise=28
+  meas tran s1 when v(d2s)=0.9 rise=8
+  meas tran s2 when v(d2s)=0.9 rise=28
+  meas tran idd avg i(Vdd2) from=5n to=30n
+  meas tran vhi max vd from=10n to=30n
+  meas tran vlo min vd from=10n to=30n
+
+  let ratio = 0
+  let sratio = 0
+  if t2 > t1
+    let ratio = (t2 - t1) * $f / 20
+  end
+  if s2 > s1
+    let sratio = (s2 - s1) * $f / 20
+  end
+  let ok = 0
+  if abs(ratio - 2) < 0.002 & abs(sratio - 2) < 0.002 & (vhi - vlo) > 0.3
+    let ok = 1
+  end
+  if ok < 1
+    let failures = failures + 1
+  end
+  let div2_ratio_{$tag} = ratio
+  let div2_d2s_ratio_{$tag} = sratio
+  let div2_swing_vppd_{$tag} = vhi - vlo
+  let div2_ok_{$tag} = ok
+  let div2_ma_{$tag} = -1000 * idd
+  print div2_ratio_{$tag} div2_d2s_ratio_{$tag} div2_swing_vppd_{$tag} div2_ok_{$tag}
+  print div2_ma_{$tag}
+  if n = 2
+    let div2_ma = -1000 * idd
+    print div2_ma
+  end
+  let n = n + 1
+end
+
+let n = 1
+foreach f $freqs
+  set tag = "$tags[$&n]"
+  let lowest = 0.6
+  let still = 1
+  foreach a $amps
+    if still > 0
+      alterparam fin=$f
+      alterparam amp=$a
+      reset
+      tran 10p 20n 0 10p
+      let vd = v(d2p) - v(d2n)
+      let t1 = 0
+      let t2 = 0
+      meas tran t1 when vd=0 rise=5
+      meas tran t2 when vd=0 rise=15
+      let ratio = 0
+      if t2 > t1
+        let ratio = (t2 - t1) * $f / 10
+      end
+      if abs(ratio - 2) < 0.002
+        let lowest = $a
+      else
+        let still = 0
+      end
+    end
+  end
+  let div2_min_vpk_{$tag} = lowest
+  print div2_min_vpk_{$tag}
+  let n = n + 1
+end
+
+let div2_failures = failures
+print div2_failures
+.endc
+.end

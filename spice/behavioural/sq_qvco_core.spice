@@ -1,0 +1,71 @@
+* ------------------------------------------------------------------------------
+* sq_qvco_core.spice: phase-domain view of the quadrature core pair
+* ------------------------------------------------------------------------------
+
+* The node acc holds the excess phase of core I against a carrier at fnom, so
+* the integrator never wraps and its value stays small. It is frozen at the
+* operating point (time = 0) because it has no DC path.
+*
+* Injection follows a charge on a resonant node: the differential current of
+* the pulser (drawn from ti, delivered to tq) moves the phase by
+* -kinj i sin(2 phi - theta_lock), one stable point per 2 f0 cycle, with kinj
+* set so that one pulse of qref removes a share beta of a small phase error.
+* kshape corrects for the pulse's own width (1.17 for the 60 ps pulse of sq_pulser_bhv at 4.1 GHz).
+* The tail sits at its negative differential peak at the lock point, which is
+* where a charge pulse of that polarity locks a resonator (tail_phase).
+
+.subckt sq_qvco_core_bhv vdd vss vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1
++ fnom=2.05e9 fbase=1.90e9 fstep=10e6 kv=10.667e6 vmid=0.9
++ ftrim=-1.5e6 fshift=0 amp=0.4 atail=0.15 vtail=0.9 trim_gain=0.05
++ qsense=1 beta=0.1 qref=0.2e-12 kshape=1.17 theta_lock=-1.5707963
++ phase0=0 rsense=1
+
+* ------------------------------------------------------------------------------
+* Codes
+* ------------------------------------------------------------------------------
+
+* a 1 on a bank bit adds capacitance and lowers the frequency
+bb0   ub0  vss v = 0.5*(1+tanh(40*(v(b0,vss)/v(vdd,vss)-0.5)))
+bb1   ub1  vss v = 0.5*(1+tanh(40*(v(b1,vss)/v(vdd,vss)-0.5)))
+bb2   ub2  vss v = 0.5*(1+tanh(40*(v(b2,vss)/v(vdd,vss)-0.5)))
+bb3   ub3  vss v = 0.5*(1+tanh(40*(v(b3,vss)/v(vdd,vss)-0.5)))
+bb4   ub4  vss v = 0.5*(1+tanh(40*(v(b4,vss)/v(vdd,vss)-0.5)))
+bt0   ut0  vss v = 0.5*(1+tanh(40*(v(t0,vss)/v(vdd,vss)-0.5)))
+bt1   ut1  vss v = 0.5*(1+tanh(40*(v(t1,vss)/v(vdd,vss)-0.5)))
+bband band vss v = v(ub0,vss)+2*v(ub1,vss)+4*v(ub2,vss)+8*v(ub3,vss)+16*v(ub4,vss)
+btrim trim vss v = v(ut0,vss)+2*v(ut1,vss)
+
+* frequency offset from fnom in MHz, to keep the node small
+bfreq dfreq vss v = 1e-6*({fbase-fnom}+(31-v(band,vss))*{fstep}+{kv}*(v(vtune,vss)-{vmid})
++                        +{ftrim}*(v(trim,vss)-1)+{fshift})
+
+* ------------------------------------------------------------------------------
+* Phase of core I
+* ------------------------------------------------------------------------------
+
+* acc in rad, 1 pF so that 1 pA is 1 rad/s
+bacc  vss acc i = (time > 0) * 1e-12 * (6.2831853e6*v(dfreq,vss)
++                 - {1e-3*beta/(2*qref)*kshape}*v(iinj,vss)*sin(2*(6.2831853*{fnom}*time+v(acc,vss)+{phase0})-{theta_lock}))
+cacc  acc  vss 1p
+racc  acc  vss 1e13
+
+* injection current in mA, from the drops across the tail sense resistors
+binj  iinj vss v = 500*(v(tq,tqs)-v(ti,tis))/{rsense}
+
+* ------------------------------------------------------------------------------
+* Tank and tail outputs
+* ------------------------------------------------------------------------------
+
+bip   ip   vss v = v(vdd,vss)+{amp}*cos(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
+bin   in   vss v = v(vdd,vss)-{amp}*cos(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
+bqp   qp   vss v = v(vdd,vss)+{(1-2*qsense)*amp}*sin(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
+bqn   qn   vss v = v(vdd,vss)-{(1-2*qsense)*amp}*sin(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
+
+bti   tis  vss v = {vtail}+{atail}*(1+{trim_gain}*(v(trim,vss)-1))
++                  *cos(2*(6.2831853*{fnom}*time+v(acc,vss)+{phase0})+{3.1415927-theta_lock})
+btq   tqs  vss v = {vtail}-{atail}*(1+{trim_gain}*(v(trim,vss)-1))
++                  *cos(2*(6.2831853*{fnom}*time+v(acc,vss)+{phase0})+{3.1415927-theta_lock})
+rti   ti   tis {rsense}
+rtq   tq   tqs {rsense}
+
+.ends sq_qvco_core_bhv
