@@ -280,7 +280,10 @@ def main():
     final = sum(int(wave[f"d{i}"][-1] > vdd / 2) << i for i in range(7))
     settled = offsets[before[-20:]].mean()
     error_deg = ((offsets[0] - settled) / (t0 / 2) * 360 + 180) % 360 - 180
-    step = sqmeasure.step_response(offsets, int(before[-1]) + 1, PHASE_STEP)
+    # Against the unstepped reference grid the core moves from 0 to the whole step.
+    core = offsets.copy()
+    core[int(before[-1]) + 1:] += PHASE_STEP
+    step = sqmeasure.step_response(core, int(before[-1]) + 1, PHASE_STEP)
 
     print(f"initial_error_deg = {abs(error_deg):.1f}")
     print(f"phase_drift_ps = {drift * 1e12:.3f}")

@@ -20,7 +20,7 @@ C {sky130_stdcells/inv_2.sym} 0 -300 0 0 {name=x0 VGND=vss VNB=vss VPB=vdd VPWR=
 T {pre-inverter} -40 -340 0 0 0.2 0.2 {}
 C {lab_pin.sym} -40 -300 0 0 {name=l1 lab=d0}
 C {lab_pin.sym} 40 -300 0 0 {name=l2 lab=db0}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MP0 L=0.15 W=22 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 -200 0 0 {name=MP0 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -29,11 +29,11 @@ C {lab_pin.sym} 120 -170 0 0 {name=l3 lab=s0}
 C {lab_pin.sym} 80 -200 0 0 {name=l4 lab=db0}
 C {lab_pin.sym} 120 -230 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 120 -200 0 0 {name=l6 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=MN0 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 -80 0 0 {name=MN0 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pull-down, Ron 1 % of 2R} 140 -90 0 0 0.2 0.2 {}
+T {pull-down, 90 ohm, 0.6 % of 2R} 140 -90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -110 0 0 {name=l7 lab=s0}
 C {lab_pin.sym} 80 -80 0 0 {name=l8 lab=db0}
 C {lab_pin.sym} 120 -50 0 0 {name=l9 lab=vss}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 120 -80 0 0 {name=l10 lab=vss}
 C {sky130_stdcells/inv_2.sym} 400 -300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 360 -300 0 0 {name=l11 lab=d1}
 C {lab_pin.sym} 440 -300 0 0 {name=l12 lab=db1}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MP1 L=0.15 W=22 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 500 -200 0 0 {name=MP1 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 520 -170 0 0 {name=l13 lab=s1}
 C {lab_pin.sym} 480 -200 0 0 {name=l14 lab=db1}
 C {lab_pin.sym} 520 -230 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 520 -200 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=MN1 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 500 -80 0 0 {name=MN1 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 520 -80 0 0 {name=l20 lab=vss}
 C {sky130_stdcells/inv_2.sym} 800 -300 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 760 -300 0 0 {name=l21 lab=d2}
 C {lab_pin.sym} 840 -300 0 0 {name=l22 lab=db2}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MP2 L=0.15 W=22 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 -200 0 0 {name=MP2 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -68,7 +68,7 @@ C {lab_pin.sym} 920 -170 0 0 {name=l23 lab=s2}
 C {lab_pin.sym} 880 -200 0 0 {name=l24 lab=db2}
 C {lab_pin.sym} 920 -230 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 920 -200 0 0 {name=l26 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=MN2 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 900 -80 0 0 {name=MN2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,7 +79,7 @@ C {lab_pin.sym} 920 -80 0 0 {name=l30 lab=vss}
 C {sky130_stdcells/inv_2.sym} 1200 -300 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1160 -300 0 0 {name=l31 lab=d3}
 C {lab_pin.sym} 1240 -300 0 0 {name=l32 lab=db3}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MP3 L=0.15 W=22 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=MP3 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +87,7 @@ C {lab_pin.sym} 1320 -170 0 0 {name=l33 lab=s3}
 C {lab_pin.sym} 1280 -200 0 0 {name=l34 lab=db3}
 C {lab_pin.sym} 1320 -230 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1320 -200 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -80 0 0 {name=MN3 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -80 0 0 {name=MN3 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 1320 -80 0 0 {name=l40 lab=vss}
 C {sky130_stdcells/inv_2.sym} 1600 -300 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1560 -300 0 0 {name=l41 lab=d4}
 C {lab_pin.sym} 1640 -300 0 0 {name=l42 lab=db4}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=MP4 L=0.15 W=22 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -200 0 0 {name=MP4 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 1720 -170 0 0 {name=l43 lab=s4}
 C {lab_pin.sym} 1680 -200 0 0 {name=l44 lab=db4}
 C {lab_pin.sym} 1720 -230 0 0 {name=l45 lab=vdd}
 C {lab_pin.sym} 1720 -200 0 0 {name=l46 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -80 0 0 {name=MN4 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -80 0 0 {name=MN4 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1720 -80 0 0 {name=l50 lab=vss}
 C {sky130_stdcells/inv_2.sym} 2000 -300 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1960 -300 0 0 {name=l51 lab=d5}
 C {lab_pin.sym} 2040 -300 0 0 {name=l52 lab=db5}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=MP5 L=0.15 W=22 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=MP5 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 2120 -170 0 0 {name=l53 lab=s5}
 C {lab_pin.sym} 2080 -200 0 0 {name=l54 lab=db5}
 C {lab_pin.sym} 2120 -230 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 2120 -200 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 -80 0 0 {name=MN5 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2100 -80 0 0 {name=MN5 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 2120 -80 0 0 {name=l60 lab=vss}
 C {sky130_stdcells/inv_2.sym} 2400 -300 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 2360 -300 0 0 {name=l61 lab=d6}
 C {lab_pin.sym} 2440 -300 0 0 {name=l62 lab=db6}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=MP6 L=0.15 W=22 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2500 -200 0 0 {name=MP6 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 2520 -170 0 0 {name=l63 lab=s6}
 C {lab_pin.sym} 2480 -200 0 0 {name=l64 lab=db6}
 C {lab_pin.sym} 2520 -230 0 0 {name=l65 lab=vdd}
 C {lab_pin.sym} 2520 -200 0 0 {name=l66 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -80 0 0 {name=MN6 L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2500 -80 0 0 {name=MN6 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -162,8 +162,8 @@ C {sky130_fd_pr/res_high_po.sym} 100 250 0 0 {name=RL0B W=2 L=48 model=res_high_
 C {lab_pin.sym} 100 220 0 0 {name=l74 lab=m0}
 C {lab_pin.sym} 100 280 0 0 {name=l75 lab=n0}
 C {lab_pin.sym} 80 250 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 350 0 0 {name=RS0 W=2 L=48 model=res_high_po spiceprefix=X mult=1}
-T {series R, one unit} 320 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 350 0 0 {name=RS0 W=2 L=48.27 model=res_high_po spiceprefix=X mult=1}
+T {series R, one unit plus Ron/2, so the ladder stays exactly R-2R} 320 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 320 0 0 {name=l77 lab=n0}
 C {lab_pin.sym} 300 380 0 0 {name=l78 lab=n1}
 C {lab_pin.sym} 280 350 0 0 {name=l79 lab=vss}
@@ -175,7 +175,7 @@ C {sky130_fd_pr/res_high_po.sym} 500 250 0 0 {name=RL1B W=2 L=48 model=res_high_
 C {lab_pin.sym} 500 220 0 0 {name=l83 lab=m1}
 C {lab_pin.sym} 500 280 0 0 {name=l84 lab=n1}
 C {lab_pin.sym} 480 250 0 0 {name=l85 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 700 350 0 0 {name=RS1 W=2 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 350 0 0 {name=RS1 W=2 L=48.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 700 320 0 0 {name=l86 lab=n1}
 C {lab_pin.sym} 700 380 0 0 {name=l87 lab=n2}
 C {lab_pin.sym} 680 350 0 0 {name=l88 lab=vss}
@@ -187,7 +187,7 @@ C {sky130_fd_pr/res_high_po.sym} 900 250 0 0 {name=RL2B W=2 L=48 model=res_high_
 C {lab_pin.sym} 900 220 0 0 {name=l92 lab=m2}
 C {lab_pin.sym} 900 280 0 0 {name=l93 lab=n2}
 C {lab_pin.sym} 880 250 0 0 {name=l94 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1100 350 0 0 {name=RS2 W=2 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 350 0 0 {name=RS2 W=2 L=48.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 320 0 0 {name=l95 lab=n2}
 C {lab_pin.sym} 1100 380 0 0 {name=l96 lab=n3}
 C {lab_pin.sym} 1080 350 0 0 {name=l97 lab=vss}
@@ -199,7 +199,7 @@ C {sky130_fd_pr/res_high_po.sym} 1300 250 0 0 {name=RL3B W=2 L=48 model=res_high
 C {lab_pin.sym} 1300 220 0 0 {name=l101 lab=m3}
 C {lab_pin.sym} 1300 280 0 0 {name=l102 lab=n3}
 C {lab_pin.sym} 1280 250 0 0 {name=l103 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1500 350 0 0 {name=RS3 W=2 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 350 0 0 {name=RS3 W=2 L=48.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 320 0 0 {name=l104 lab=n3}
 C {lab_pin.sym} 1500 380 0 0 {name=l105 lab=n4}
 C {lab_pin.sym} 1480 350 0 0 {name=l106 lab=vss}
@@ -211,7 +211,7 @@ C {sky130_fd_pr/res_high_po.sym} 1700 250 0 0 {name=RL4B W=2 L=48 model=res_high
 C {lab_pin.sym} 1700 220 0 0 {name=l110 lab=m4}
 C {lab_pin.sym} 1700 280 0 0 {name=l111 lab=n4}
 C {lab_pin.sym} 1680 250 0 0 {name=l112 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1900 350 0 0 {name=RS4 W=2 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 350 0 0 {name=RS4 W=2 L=48.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 320 0 0 {name=l113 lab=n4}
 C {lab_pin.sym} 1900 380 0 0 {name=l114 lab=n5}
 C {lab_pin.sym} 1880 350 0 0 {name=l115 lab=vss}
@@ -223,7 +223,7 @@ C {sky130_fd_pr/res_high_po.sym} 2100 250 0 0 {name=RL5B W=2 L=48 model=res_high
 C {lab_pin.sym} 2100 220 0 0 {name=l119 lab=m5}
 C {lab_pin.sym} 2100 280 0 0 {name=l120 lab=n5}
 C {lab_pin.sym} 2080 250 0 0 {name=l121 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2300 350 0 0 {name=RS5 W=2 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 350 0 0 {name=RS5 W=2 L=48.27 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 320 0 0 {name=l122 lab=n5}
 C {lab_pin.sym} 2300 380 0 0 {name=l123 lab=n6}
 C {lab_pin.sym} 2280 350 0 0 {name=l124 lab=vss}
@@ -235,7 +235,7 @@ C {sky130_fd_pr/res_high_po.sym} 2500 250 0 0 {name=RL6B W=2 L=48 model=res_high
 C {lab_pin.sym} 2500 220 0 0 {name=l128 lab=m6}
 C {lab_pin.sym} 2500 280 0 0 {name=l129 lab=n6}
 C {lab_pin.sym} 2480 250 0 0 {name=l130 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -300 150 0 0 {name=MT L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -300 150 0 0 {name=MT L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -260,7 +260,7 @@ C {lab_pin.sym} 2800 120 0 0 {name=l141 lab=n6}
 C {lab_pin.sym} 2800 180 0 0 {name=l142 lab=vtune}
 C {lab_pin.sym} 2780 150 0 0 {name=l143 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 150 0 0 {name=CF model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-T {smooths the LSB dither} 3020 140 0 0 0.2 0.2 {}
+T {with about 2 pF of varactors, tau near 20 ns} 3020 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3000 120 0 0 {name=l144 lab=vtune}
 C {lab_pin.sym} 3000 180 0 0 {name=l145 lab=vss}
 T {estimated wire loads} 3300 -460 0 0 0.3 0.3 {}

@@ -108,7 +108,7 @@ C {lab_pin.sym} 620 1400 0 0 {name=l41 lab=ckn}
 C {lab_pin.sym} 660 1430 0 0 {name=l42 lab=ta}
 C {lab_pin.sym} 660 1400 0 0 {name=l43 lab=vss}
 T {clock, steers the full tail} 680 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1400 0 0 {name=MA3 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 1400 0 0 {name=MA3 L=0.15 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 940 1400 0 0 {name=l45 lab=d2n}
 C {lab_pin.sym} 980 1430 0 0 {name=l46 lab=sa}
 C {lab_pin.sym} 980 1400 0 0 {name=l47 lab=vss}
 T {sense pair, takes the inverted slave} 1000 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1400 0 0 {name=MA4 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1400 0 0 {name=MA4 L=0.15 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 1260 1400 0 0 {name=l49 lab=d2p}
 C {lab_pin.sym} 1300 1430 0 0 {name=l50 lab=sa}
 C {lab_pin.sym} 1300 1400 0 0 {name=l51 lab=vss}
 T {sense pair} 1320 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=MA5 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=MA5 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 1580 1400 0 0 {name=l53 lab=mp}
 C {lab_pin.sym} 1620 1430 0 0 {name=l54 lab=ha}
 C {lab_pin.sym} 1620 1400 0 0 {name=l55 lab=vss}
 T {hold pair, loop gain about 2} 1640 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1400 0 0 {name=MA6 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1400 0 0 {name=MA6 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 620 2100 0 0 {name=l75 lab=ckp}
 C {lab_pin.sym} 660 2130 0 0 {name=l76 lab=tb}
 C {lab_pin.sym} 660 2100 0 0 {name=l77 lab=vss}
 T {clock} 680 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 2100 0 0 {name=MS3 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 2100 0 0 {name=MS3 L=0.15 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 940 2100 0 0 {name=l79 lab=mp}
 C {lab_pin.sym} 980 2130 0 0 {name=l80 lab=sb}
 C {lab_pin.sym} 980 2100 0 0 {name=l81 lab=vss}
 T {sense pair} 1000 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 2100 0 0 {name=MS4 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1280 2100 0 0 {name=MS4 L=0.15 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 1260 2100 0 0 {name=l83 lab=mn}
 C {lab_pin.sym} 1300 2130 0 0 {name=l84 lab=sb}
 C {lab_pin.sym} 1300 2100 0 0 {name=l85 lab=vss}
 T {sense pair} 1320 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=MS5 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2100 0 0 {name=MS5 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -209,7 +209,7 @@ C {lab_pin.sym} 1580 2100 0 0 {name=l87 lab=d2p}
 C {lab_pin.sym} 1620 2130 0 0 {name=l88 lab=hb}
 C {lab_pin.sym} 1620 2100 0 0 {name=l89 lab=vss}
 T {hold pair} 1640 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 2100 0 0 {name=MS6 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1920 2100 0 0 {name=MS6 L=0.15 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 1900 2800 0 0 {name=l119 lab=dkn}
 C {lab_pin.sym} 1940 2830 0 0 {name=l120 lab=tc}
 C {lab_pin.sym} 1940 2800 0 0 {name=l121 lab=vss}
 T {as MA2} 1960 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 2800 0 0 {name=MD3 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2240 2800 0 0 {name=MD3 L=0.15 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -283,7 +283,7 @@ C {lab_pin.sym} 2220 2800 0 0 {name=l123 lab=vdd}
 C {lab_pin.sym} 2260 2830 0 0 {name=l124 lab=sc}
 C {lab_pin.sym} 2260 2800 0 0 {name=l125 lab=vss}
 T {holds the clock drain near its level in a latch} 2280 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2560 2800 0 0 {name=MD4 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2560 2800 0 0 {name=MD4 L=0.15 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -319,7 +319,7 @@ C {lab_pin.sym} 3500 2800 0 0 {name=l139 lab=dkp}
 C {lab_pin.sym} 3540 2830 0 0 {name=l140 lab=td}
 C {lab_pin.sym} 3540 2800 0 0 {name=l141 lab=vss}
 T {as MS2} 3560 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3840 2800 0 0 {name=MD8 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3840 2800 0 0 {name=MD8 L=0.15 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 3820 2800 0 0 {name=l143 lab=vdd}
 C {lab_pin.sym} 3860 2830 0 0 {name=l144 lab=sd}
 C {lab_pin.sym} 3860 2800 0 0 {name=l145 lab=vss}
 T {as MD3} 3880 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 4160 2800 0 0 {name=MD9 L=0.15 W=3 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4160 2800 0 0 {name=MD9 L=0.15 W=5 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -337,9 +337,9 @@ C {lab_pin.sym} 4140 2800 0 0 {name=l147 lab=vdd}
 C {lab_pin.sym} 4180 2830 0 0 {name=l148 lab=hd}
 C {lab_pin.sym} 4180 2800 0 0 {name=l149 lab=vss}
 T {as MD3} 4200 2740 0 0 0.2 0.2 {}
-T {state copy to CMOS, on the master so both latches carry equal loads} 0 3350 0 0 0.3 0.3 {}
+T {state copy to CMOS, delayed like the Johnson bits of sq_div10} 0 3350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3500 0 0 {name=CC1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 3470 0 0 {name=l150 lab=mp}
+C {lab_pin.sym} 0 3470 0 0 {name=l150 lab=d2p}
 C {lab_pin.sym} 0 3530 0 0 {name=l151 lab=cp}
 T {AC coupling into a self-biased inverter} 40 3440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 320 3500 0 0 {name=RC1 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
@@ -365,132 +365,247 @@ C {lab_pin.sym} 940 3500 0 0 {name=l160 lab=cp}
 C {lab_pin.sym} 980 3530 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 980 3500 0 0 {name=l162 lab=vss}
 T {self-biased inverter} 1000 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 3500 0 0 {name=MC3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1280 3500 0 0 {name=MC3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1300 3530 0 0 {name=l163 lab=d2s}
+C {lab_pin.sym} 1300 3530 0 0 {name=l163 lab=cs1}
 C {lab_pin.sym} 1260 3500 0 0 {name=l164 lab=cpo}
 C {lab_pin.sym} 1300 3470 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 1300 3500 0 0 {name=l166 lab=vdd}
-T {output inverter, squares the edge} 1320 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 3500 0 0 {name=MC4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {delay chain, matches the Johnson path of sq_div10} 1320 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3500 0 0 {name=MC4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 3470 0 0 {name=l167 lab=d2s}
+C {lab_pin.sym} 1620 3470 0 0 {name=l167 lab=cs1}
 C {lab_pin.sym} 1580 3500 0 0 {name=l168 lab=cpo}
 C {lab_pin.sym} 1620 3530 0 0 {name=l169 lab=vss}
 C {lab_pin.sym} 1620 3500 0 0 {name=l170 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1920 3500 0 0 {name=CC2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1920 3470 0 0 {name=l171 lab=mn}
-C {lab_pin.sym} 1920 3530 0 0 {name=l172 lab=cn}
-T {same load on mn} 1960 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2240 3500 0 0 {name=RC2 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2240 3470 0 0 {name=l173 lab=cn}
-C {lab_pin.sym} 2240 3530 0 0 {name=l174 lab=cno}
-C {lab_pin.sym} 2220 3500 0 0 {name=l175 lab=vss}
-T {as RC1} 2280 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2560 3500 0 0 {name=MC5 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1920 3500 0 0 {name=MC5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2580 3530 0 0 {name=l176 lab=cno}
-C {lab_pin.sym} 2540 3500 0 0 {name=l177 lab=cn}
-C {lab_pin.sym} 2580 3470 0 0 {name=l178 lab=vdd}
-C {lab_pin.sym} 2580 3500 0 0 {name=l179 lab=vdd}
-T {as MC1} 2600 3440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2880 3500 0 0 {name=MC6 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1940 3530 0 0 {name=l171 lab=cs2}
+C {lab_pin.sym} 1900 3500 0 0 {name=l172 lab=cs1}
+C {lab_pin.sym} 1940 3470 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} 1940 3500 0 0 {name=l174 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 3500 0 0 {name=MC6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2900 3470 0 0 {name=l180 lab=cno}
-C {lab_pin.sym} 2860 3500 0 0 {name=l181 lab=cn}
-C {lab_pin.sym} 2900 3530 0 0 {name=l182 lab=vss}
-C {lab_pin.sym} 2900 3500 0 0 {name=l183 lab=vss}
-T {as MC2} 2920 3440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2260 3470 0 0 {name=l175 lab=cs2}
+C {lab_pin.sym} 2220 3500 0 0 {name=l176 lab=cs1}
+C {lab_pin.sym} 2260 3530 0 0 {name=l177 lab=vss}
+C {lab_pin.sym} 2260 3500 0 0 {name=l178 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2560 3500 0 0 {name=MC7 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2580 3530 0 0 {name=l179 lab=cs3}
+C {lab_pin.sym} 2540 3500 0 0 {name=l180 lab=cs2}
+C {lab_pin.sym} 2580 3470 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 2580 3500 0 0 {name=l182 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 3500 0 0 {name=MC8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2900 3470 0 0 {name=l183 lab=cs3}
+C {lab_pin.sym} 2860 3500 0 0 {name=l184 lab=cs2}
+C {lab_pin.sym} 2900 3530 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 2900 3500 0 0 {name=l186 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 3500 0 0 {name=MC9 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3220 3530 0 0 {name=l187 lab=cs4}
+C {lab_pin.sym} 3180 3500 0 0 {name=l188 lab=cs3}
+C {lab_pin.sym} 3220 3470 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 3220 3500 0 0 {name=l190 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 3520 3500 0 0 {name=MC10 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3540 3470 0 0 {name=l191 lab=cs4}
+C {lab_pin.sym} 3500 3500 0 0 {name=l192 lab=cs3}
+C {lab_pin.sym} 3540 3530 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 3540 3500 0 0 {name=l194 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 3840 3500 0 0 {name=MC15 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 3860 3530 0 0 {name=l195 lab=cs5}
+C {lab_pin.sym} 3820 3500 0 0 {name=l196 lab=cs4}
+C {lab_pin.sym} 3860 3470 0 0 {name=l197 lab=vdd}
+C {lab_pin.sym} 3860 3500 0 0 {name=l198 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 3500 0 0 {name=MC16 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4180 3470 0 0 {name=l199 lab=cs5}
+C {lab_pin.sym} 4140 3500 0 0 {name=l200 lab=cs4}
+C {lab_pin.sym} 4180 3530 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 4180 3500 0 0 {name=l202 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 4480 3500 0 0 {name=MC17 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4500 3530 0 0 {name=l203 lab=cs6}
+C {lab_pin.sym} 4460 3500 0 0 {name=l204 lab=cs5}
+C {lab_pin.sym} 4500 3470 0 0 {name=l205 lab=vdd}
+C {lab_pin.sym} 4500 3500 0 0 {name=l206 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 4800 3500 0 0 {name=MC18 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 4820 3470 0 0 {name=l207 lab=cs6}
+C {lab_pin.sym} 4780 3500 0 0 {name=l208 lab=cs5}
+C {lab_pin.sym} 4820 3530 0 0 {name=l209 lab=vss}
+C {lab_pin.sym} 4820 3500 0 0 {name=l210 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 5120 3500 0 0 {name=MC11 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5140 3530 0 0 {name=l211 lab=d2s}
+C {lab_pin.sym} 5100 3500 0 0 {name=l212 lab=cs6}
+C {lab_pin.sym} 5140 3470 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 5140 3500 0 0 {name=l214 lab=vdd}
+T {output inverter} 5160 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5440 3500 0 0 {name=MC12 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 5460 3470 0 0 {name=l215 lab=d2s}
+C {lab_pin.sym} 5420 3500 0 0 {name=l216 lab=cs6}
+C {lab_pin.sym} 5460 3530 0 0 {name=l217 lab=vss}
+C {lab_pin.sym} 5460 3500 0 0 {name=l218 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5760 3500 0 0 {name=CC2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5760 3470 0 0 {name=l219 lab=d2n}
+C {lab_pin.sym} 5760 3530 0 0 {name=l220 lab=cn}
+T {same load on d2n} 5800 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 6080 3500 0 0 {name=RC2 W=0.35 L=60 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 6080 3470 0 0 {name=l221 lab=cn}
+C {lab_pin.sym} 6080 3530 0 0 {name=l222 lab=cno}
+C {lab_pin.sym} 6060 3500 0 0 {name=l223 lab=vss}
+T {as RC1} 6120 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 6400 3500 0 0 {name=MC13 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6420 3530 0 0 {name=l224 lab=cno}
+C {lab_pin.sym} 6380 3500 0 0 {name=l225 lab=cn}
+C {lab_pin.sym} 6420 3470 0 0 {name=l226 lab=vdd}
+C {lab_pin.sym} 6420 3500 0 0 {name=l227 lab=vdd}
+T {as MC1} 6440 3440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 6720 3500 0 0 {name=MC14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 6740 3470 0 0 {name=l228 lab=cno}
+C {lab_pin.sym} 6700 3500 0 0 {name=l229 lab=cn}
+C {lab_pin.sym} 6740 3530 0 0 {name=l230 lab=vss}
+C {lab_pin.sym} 6740 3500 0 0 {name=l231 lab=vss}
+T {as MC2} 6760 3440 0 0 0.2 0.2 {}
 T {estimated wire loads} 0 4300 0 0 0.3 0.3 {}
 C {capa.sym} 0 4400 0 0 {name=CW1 m=1 value=5f}
-C {lab_pin.sym} 0 4370 0 0 {name=l184 lab=ckp}
-C {lab_pin.sym} 0 4430 0 0 {name=l185 lab=vss}
+C {lab_pin.sym} 0 4370 0 0 {name=l232 lab=ckp}
+C {lab_pin.sym} 0 4430 0 0 {name=l233 lab=vss}
 C {capa.sym} 120 4400 0 0 {name=CW2 m=1 value=5f}
-C {lab_pin.sym} 120 4370 0 0 {name=l186 lab=ckn}
-C {lab_pin.sym} 120 4430 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 120 4370 0 0 {name=l234 lab=ckn}
+C {lab_pin.sym} 120 4430 0 0 {name=l235 lab=vss}
 C {capa.sym} 240 4400 0 0 {name=CW3 m=1 value=5f}
-C {lab_pin.sym} 240 4370 0 0 {name=l188 lab=dkp}
-C {lab_pin.sym} 240 4430 0 0 {name=l189 lab=vss}
+C {lab_pin.sym} 240 4370 0 0 {name=l236 lab=dkp}
+C {lab_pin.sym} 240 4430 0 0 {name=l237 lab=vss}
 C {capa.sym} 360 4400 0 0 {name=CW4 m=1 value=5f}
-C {lab_pin.sym} 360 4370 0 0 {name=l190 lab=dkn}
-C {lab_pin.sym} 360 4430 0 0 {name=l191 lab=vss}
+C {lab_pin.sym} 360 4370 0 0 {name=l238 lab=dkn}
+C {lab_pin.sym} 360 4430 0 0 {name=l239 lab=vss}
 C {capa.sym} 480 4400 0 0 {name=CW5 m=1 value=5f}
-C {lab_pin.sym} 480 4370 0 0 {name=l192 lab=vck}
-C {lab_pin.sym} 480 4430 0 0 {name=l193 lab=vss}
+C {lab_pin.sym} 480 4370 0 0 {name=l240 lab=vck}
+C {lab_pin.sym} 480 4430 0 0 {name=l241 lab=vss}
 C {capa.sym} 600 4400 0 0 {name=CW6 m=1 value=10f}
-C {lab_pin.sym} 600 4370 0 0 {name=l194 lab=vt}
-C {lab_pin.sym} 600 4430 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 600 4370 0 0 {name=l242 lab=vt}
+C {lab_pin.sym} 600 4430 0 0 {name=l243 lab=vss}
 C {capa.sym} 720 4400 0 0 {name=CW7 m=1 value=5f}
-C {lab_pin.sym} 720 4370 0 0 {name=l196 lab=ta}
-C {lab_pin.sym} 720 4430 0 0 {name=l197 lab=vss}
+C {lab_pin.sym} 720 4370 0 0 {name=l244 lab=ta}
+C {lab_pin.sym} 720 4430 0 0 {name=l245 lab=vss}
 C {capa.sym} 840 4400 0 0 {name=CW8 m=1 value=5f}
-C {lab_pin.sym} 840 4370 0 0 {name=l198 lab=tb}
-C {lab_pin.sym} 840 4430 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 840 4370 0 0 {name=l246 lab=tb}
+C {lab_pin.sym} 840 4430 0 0 {name=l247 lab=vss}
 C {capa.sym} 960 4400 0 0 {name=CW9 m=1 value=5f}
-C {lab_pin.sym} 960 4370 0 0 {name=l200 lab=tc}
-C {lab_pin.sym} 960 4430 0 0 {name=l201 lab=vss}
+C {lab_pin.sym} 960 4370 0 0 {name=l248 lab=tc}
+C {lab_pin.sym} 960 4430 0 0 {name=l249 lab=vss}
 C {capa.sym} 1080 4400 0 0 {name=CW10 m=1 value=5f}
-C {lab_pin.sym} 1080 4370 0 0 {name=l202 lab=td}
-C {lab_pin.sym} 1080 4430 0 0 {name=l203 lab=vss}
+C {lab_pin.sym} 1080 4370 0 0 {name=l250 lab=td}
+C {lab_pin.sym} 1080 4430 0 0 {name=l251 lab=vss}
 C {capa.sym} 1200 4400 0 0 {name=CW11 m=1 value=3f}
-C {lab_pin.sym} 1200 4370 0 0 {name=l204 lab=sa}
-C {lab_pin.sym} 1200 4430 0 0 {name=l205 lab=vss}
+C {lab_pin.sym} 1200 4370 0 0 {name=l252 lab=sa}
+C {lab_pin.sym} 1200 4430 0 0 {name=l253 lab=vss}
 C {capa.sym} 1320 4400 0 0 {name=CW12 m=1 value=3f}
-C {lab_pin.sym} 1320 4370 0 0 {name=l206 lab=ha}
-C {lab_pin.sym} 1320 4430 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 1320 4370 0 0 {name=l254 lab=ha}
+C {lab_pin.sym} 1320 4430 0 0 {name=l255 lab=vss}
 C {capa.sym} 1440 4400 0 0 {name=CW13 m=1 value=3f}
-C {lab_pin.sym} 1440 4370 0 0 {name=l208 lab=sb}
-C {lab_pin.sym} 1440 4430 0 0 {name=l209 lab=vss}
+C {lab_pin.sym} 1440 4370 0 0 {name=l256 lab=sb}
+C {lab_pin.sym} 1440 4430 0 0 {name=l257 lab=vss}
 C {capa.sym} 1560 4400 0 0 {name=CW14 m=1 value=3f}
-C {lab_pin.sym} 1560 4370 0 0 {name=l210 lab=hb}
-C {lab_pin.sym} 1560 4430 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 1560 4370 0 0 {name=l258 lab=hb}
+C {lab_pin.sym} 1560 4430 0 0 {name=l259 lab=vss}
 C {capa.sym} 1680 4400 0 0 {name=CW15 m=1 value=3f}
-C {lab_pin.sym} 1680 4370 0 0 {name=l212 lab=sc}
-C {lab_pin.sym} 1680 4430 0 0 {name=l213 lab=vss}
+C {lab_pin.sym} 1680 4370 0 0 {name=l260 lab=sc}
+C {lab_pin.sym} 1680 4430 0 0 {name=l261 lab=vss}
 C {capa.sym} 1800 4400 0 0 {name=CW16 m=1 value=3f}
-C {lab_pin.sym} 1800 4370 0 0 {name=l214 lab=hc}
-C {lab_pin.sym} 1800 4430 0 0 {name=l215 lab=vss}
+C {lab_pin.sym} 1800 4370 0 0 {name=l262 lab=hc}
+C {lab_pin.sym} 1800 4430 0 0 {name=l263 lab=vss}
 C {capa.sym} 1920 4400 0 0 {name=CW17 m=1 value=3f}
-C {lab_pin.sym} 1920 4370 0 0 {name=l216 lab=sd}
-C {lab_pin.sym} 1920 4430 0 0 {name=l217 lab=vss}
+C {lab_pin.sym} 1920 4370 0 0 {name=l264 lab=sd}
+C {lab_pin.sym} 1920 4430 0 0 {name=l265 lab=vss}
 C {capa.sym} 2040 4400 0 0 {name=CW18 m=1 value=3f}
-C {lab_pin.sym} 2040 4370 0 0 {name=l218 lab=hd}
-C {lab_pin.sym} 2040 4430 0 0 {name=l219 lab=vss}
+C {lab_pin.sym} 2040 4370 0 0 {name=l266 lab=hd}
+C {lab_pin.sym} 2040 4430 0 0 {name=l267 lab=vss}
 C {capa.sym} 2160 4400 0 0 {name=CW19 m=1 value=10f}
-C {lab_pin.sym} 2160 4370 0 0 {name=l220 lab=mp}
-C {lab_pin.sym} 2160 4430 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 2160 4370 0 0 {name=l268 lab=mp}
+C {lab_pin.sym} 2160 4430 0 0 {name=l269 lab=vss}
 C {capa.sym} 2280 4400 0 0 {name=CW20 m=1 value=10f}
-C {lab_pin.sym} 2280 4370 0 0 {name=l222 lab=mn}
-C {lab_pin.sym} 2280 4430 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 2280 4370 0 0 {name=l270 lab=mn}
+C {lab_pin.sym} 2280 4430 0 0 {name=l271 lab=vss}
 C {capa.sym} 2400 4400 0 0 {name=CW21 m=1 value=10f}
-C {lab_pin.sym} 2400 4370 0 0 {name=l224 lab=d2p}
-C {lab_pin.sym} 2400 4430 0 0 {name=l225 lab=vss}
+C {lab_pin.sym} 2400 4370 0 0 {name=l272 lab=d2p}
+C {lab_pin.sym} 2400 4430 0 0 {name=l273 lab=vss}
 C {capa.sym} 2520 4400 0 0 {name=CW22 m=1 value=10f}
-C {lab_pin.sym} 2520 4370 0 0 {name=l226 lab=d2n}
-C {lab_pin.sym} 2520 4430 0 0 {name=l227 lab=vss}
+C {lab_pin.sym} 2520 4370 0 0 {name=l274 lab=d2n}
+C {lab_pin.sym} 2520 4430 0 0 {name=l275 lab=vss}
 C {capa.sym} 2640 4400 0 0 {name=CW23 m=1 value=2f}
-C {lab_pin.sym} 2640 4370 0 0 {name=l228 lab=vx}
-C {lab_pin.sym} 2640 4430 0 0 {name=l229 lab=vss}
+C {lab_pin.sym} 2640 4370 0 0 {name=l276 lab=vx}
+C {lab_pin.sym} 2640 4430 0 0 {name=l277 lab=vss}
 C {capa.sym} 2760 4400 0 0 {name=CW24 m=1 value=3f}
-C {lab_pin.sym} 2760 4370 0 0 {name=l230 lab=cp}
-C {lab_pin.sym} 2760 4430 0 0 {name=l231 lab=vss}
+C {lab_pin.sym} 2760 4370 0 0 {name=l278 lab=cp}
+C {lab_pin.sym} 2760 4430 0 0 {name=l279 lab=vss}
 C {capa.sym} 2880 4400 0 0 {name=CW25 m=1 value=3f}
-C {lab_pin.sym} 2880 4370 0 0 {name=l232 lab=cn}
-C {lab_pin.sym} 2880 4430 0 0 {name=l233 lab=vss}
+C {lab_pin.sym} 2880 4370 0 0 {name=l280 lab=cn}
+C {lab_pin.sym} 2880 4430 0 0 {name=l281 lab=vss}
 C {capa.sym} 3000 4400 0 0 {name=CW26 m=1 value=3f}
-C {lab_pin.sym} 3000 4370 0 0 {name=l234 lab=cpo}
-C {lab_pin.sym} 3000 4430 0 0 {name=l235 lab=vss}
+C {lab_pin.sym} 3000 4370 0 0 {name=l282 lab=cpo}
+C {lab_pin.sym} 3000 4430 0 0 {name=l283 lab=vss}
 C {capa.sym} 3120 4400 0 0 {name=CW27 m=1 value=3f}
-C {lab_pin.sym} 3120 4370 0 0 {name=l236 lab=cno}
-C {lab_pin.sym} 3120 4430 0 0 {name=l237 lab=vss}
-C {capa.sym} 3240 4400 0 0 {name=CW28 m=1 value=10f}
-C {lab_pin.sym} 3240 4370 0 0 {name=l238 lab=d2s}
-C {lab_pin.sym} 3240 4430 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 3120 4370 0 0 {name=l284 lab=cno}
+C {lab_pin.sym} 3120 4430 0 0 {name=l285 lab=vss}
+C {capa.sym} 3240 4400 0 0 {name=CW28 m=1 value=2f}
+C {lab_pin.sym} 3240 4370 0 0 {name=l286 lab=cs1}
+C {lab_pin.sym} 3240 4430 0 0 {name=l287 lab=vss}
+C {capa.sym} 3360 4400 0 0 {name=CW29 m=1 value=2f}
+C {lab_pin.sym} 3360 4370 0 0 {name=l288 lab=cs2}
+C {lab_pin.sym} 3360 4430 0 0 {name=l289 lab=vss}
+C {capa.sym} 3480 4400 0 0 {name=CW30 m=1 value=2f}
+C {lab_pin.sym} 3480 4370 0 0 {name=l290 lab=cs3}
+C {lab_pin.sym} 3480 4430 0 0 {name=l291 lab=vss}
+C {capa.sym} 3600 4400 0 0 {name=CW31 m=1 value=2f}
+C {lab_pin.sym} 3600 4370 0 0 {name=l292 lab=cs4}
+C {lab_pin.sym} 3600 4430 0 0 {name=l293 lab=vss}
+C {capa.sym} 3720 4400 0 0 {name=CW32 m=1 value=2f}
+C {lab_pin.sym} 3720 4370 0 0 {name=l294 lab=cs5}
+C {lab_pin.sym} 3720 4430 0 0 {name=l295 lab=vss}
+C {capa.sym} 3840 4400 0 0 {name=CW33 m=1 value=2f}
+C {lab_pin.sym} 3840 4370 0 0 {name=l296 lab=cs6}
+C {lab_pin.sym} 3840 4430 0 0 {name=l297 lab=vss}
+C {capa.sym} 3960 4400 0 0 {name=CW34 m=1 value=10f}
+C {lab_pin.sym} 3960 4370 0 0 {name=l298 lab=d2s}
+C {lab_pin.sym} 3960 4430 0 0 {name=l299 lab=vss}

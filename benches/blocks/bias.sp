@@ -45,7 +45,7 @@ let inw = abs(i(vmn)) * 1e6
 let dp = 100 * (vecmax(ipw) - vecmin(ipw)) / op1.ip
 let dn = 100 * (vecmax(inw) - vecmin(inw)) / op1.in
 let supply = dp
-if dn > dp
+if dn gt dp
   let supply = dn
 end
 let ip = op1.ip

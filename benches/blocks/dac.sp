@@ -59,7 +59,7 @@ let inl = abs((vt - vt[0]) / lsb - ramp)
 let dnl_max = vecmax(dnl)
 let inl_max = vecmax(inl)
 let mono = 0
-if vecmin(step) > 0
+if vecmin(step) gt 0
   let mono = 1
 end
 let ideal_lsb = v(vdd)[0] / 128
@@ -74,35 +74,23 @@ let v65 = vt[65]
 * ------------------------------------------------------------------------------
 * Steps and dither
 * ------------------------------------------------------------------------------
-tran 10p 1.6u 0 20p
+tran 50p 1.6u
 let lsb_t = dc1.lsb
-let lo64 = dc1.v64 - 0.5 * lsb_t
-let hi64 = dc1.v64 + 0.5 * lsb_t
-let lo65 = dc1.v65 - 0.5 * lsb_t
-let hi65 = dc1.v65 + 0.5 * lsb_t
+let err64 = abs(v(vtune) - dc1.v64) - 0.5 * lsb_t
+let err65 = abs(v(vtune) - dc1.v65) - 0.5 * lsb_t
+let win64 = (time gt 200e-9) * (time lt 495e-9)
+let win65 = (time gt 500e-9) * (time lt 795e-9)
+let out64 = (err64 gt 0) * win64
+let out65 = (err65 gt 0) * win65
+let settle_mid = 1e9 * (vecmax(out64 * time) - 200e-9)
+let settle_lsb = 1e9 * (vecmax(out65 * time) - 500e-9)
+let winr = (time gt 1.28e-6)
+let ripple = 1000 * (vecmax(v(vtune) * winr) + vecmax(-v(vtune) * winr - 10 * (1 - winr)))
+let wing = (time gt 200e-9) * (time lt 260e-9)
+let glitch_mv = 1000 * (vecmax(v(vtune) * wing) - dc1.v64)
 
-let t64lo = 1
-let t64hi = 200e-9
-meas tran t64lo when v(vtune)=$&lo64 cross=LAST from=200n to=495n
-meas tran t64hi when v(vtune)=$&hi64 cross=LAST from=200n to=495n
-let t65lo = 1
-let t65hi = 500e-9
-meas tran t65lo when v(vtune)=$&lo65 cross=LAST from=500n to=795n
-meas tran t65hi when v(vtune)=$&hi65 cross=LAST from=500n to=795n
-let settle_mid = 1e9 * (t64lo - 200e-9)
-if t64hi > t64lo
-  let settle_mid = 1e9 * (t64hi - 200e-9)
-end
-let settle_lsb = 1e9 * (t65lo - 500e-9)
-if t65hi > t65lo
-  let settle_lsb = 1e9 * (t65hi - 500e-9)
-end
-meas tran vpp pp v(vtune) from=1.28u to=1.6u
-meas tran glitch_lo min v(vtune) from=200n to=260n
-let glitch_mv = 1000 * (dc1.v63 - glitch_lo)
-let ripple = 1000 * vpp
-
-echo "lsb_mv = $&dc1.lsb"
+let lsb_mv = 1000 * dc1.lsb
+echo "lsb_mv = $&lsb_mv"
 echo "dnl_max_lsb = $&dc1.dnl_max"
 echo "inl_max_lsb = $&dc1.inl_max"
 echo "monotonic = $&dc1.mono"

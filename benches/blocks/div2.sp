@@ -71,27 +71,30 @@ foreach f $freqs
   let vhi = 0
   let vlo = 0
   meas tran t1 when vd=0 rise=8
-  meas tran t2 when vd=0 rise=28
+  meas tran t2 when vd=0 rise=24
   meas tran s1 when v(d2s)=0.9 rise=8
-  meas tran s2 when v(d2s)=0.9 rise=28
+  meas tran s2 when v(d2s)=0.9 rise=24
   meas tran idd avg i(Vdd2) from=5n to=30n
   meas tran vhi max vd from=10n to=30n
   meas tran vlo min vd from=10n to=30n
+  let vgs = v(xdiv2.ckp) - v(xdiv2.ta)
+  let vgd = v(xdiv2.ckp) - v(xdiv2.sa)
+  let vgs_max = 0
+  let vgd_max = 0
+  meas tran vgs_max max vgs from=10n to=30n
+  meas tran vgd_max max vgd from=10n to=30n
 
   let ratio = 0
   let sratio = 0
   if t2 > t1
-    let ratio = (t2 - t1) * $f / 20
+    let ratio = (t2 - t1) * $f / 16
   end
   if s2 > s1
-    let sratio = (s2 - s1) * $f / 20
+    let sratio = (s2 - s1) * $f / 16
   end
   let ok = 0
   if abs(ratio - 2) < 0.002 & abs(sratio - 2) < 0.002 & (vhi - vlo) > 0.3
     let ok = 1
-  end
-  if ok < 1
-    let failures = failures + 1
   end
   let div2_ratio_{$tag} = ratio
   let div2_d2s_ratio_{$tag} = sratio
@@ -99,46 +102,55 @@ foreach f $freqs
   let div2_ok_{$tag} = ok
   let div2_ma_{$tag} = -1000 * idd
   print div2_ratio_{$tag} div2_d2s_ratio_{$tag} div2_swing_vppd_{$tag} div2_ok_{$tag}
-  print div2_ma_{$tag}
+  let div2_clock_vgs_max_{$tag} = vgs_max
+  let div2_clock_vgd_max_{$tag} = vgd_max
+  print div2_ma_{$tag} div2_clock_vgs_max_{$tag} div2_clock_vgd_max_{$tag}
   if n = 2
     let div2_ma = -1000 * idd
     print div2_ma
   end
+
+  * Keep the counters in the const plot, because every run opens a new plot.
+  set okv = "$&ok"
+  setplot const
+  let failures = failures + 1 - $okv
   let n = n + 1
 end
 
 let n = 1
 foreach f $freqs
   set tag = "$tags[$&n]"
-  let lowest = 0.6
-  let still = 1
+  set lowest = 0.6
+  set still = 1
   foreach a $amps
-    if still > 0
+    if $still > 0
       alterparam fin=$f
       alterparam amp=$a
       reset
-      tran 10p 20n 0 10p
+      tran 10p 25n 0 10p
       let vd = v(d2p) - v(d2n)
       let t1 = 0
       let t2 = 0
-      meas tran t1 when vd=0 rise=5
-      meas tran t2 when vd=0 rise=15
+      meas tran t1 when vd=0 rise=10
+      meas tran t2 when vd=0 rise=20
       let ratio = 0
       if t2 > t1
         let ratio = (t2 - t1) * $f / 10
       end
       if abs(ratio - 2) < 0.002
-        let lowest = $a
+        set lowest = $a
       else
-        let still = 0
+        set still = 0
       end
     end
   end
-  let div2_min_vpk_{$tag} = lowest
+  let div2_min_vpk_{$tag} = $lowest
   print div2_min_vpk_{$tag}
+  setplot const
   let n = n + 1
 end
 
+setplot const
 let div2_failures = failures
 print div2_failures
 .endc

@@ -3,10 +3,11 @@
 * ------------------------------------------------------------------------------
 
 * The pulse is refclk less a copy delayed by its width, rising edges only, so
-* its charge is exactly qpulse whatever the edge shape. Its centre is width/2
-* after refclk crosses half supply. The delays are lossless lines.
+* its charge is exactly qpulse whatever the edge shape. Its centroid falls
+* 34 ps after refclk crosses half supply; sample_delay (36 ps) puts the null of
+* sq_bbd_bhv on the injection's stable zero. The delays are lossless lines.
 
-.subckt sq_pulser_bhv vdd vss refclk inj_en ti tq sclk qpulse=0.2e-12 width=60p sample_delay=30p
+.subckt sq_pulser_bhv vdd vss refclk inj_en ti tq sclk qpulse=0.2e-12 width=60p sample_delay=36p
 
 * ------------------------------------------------------------------------------
 * Charge pulse

@@ -10,14 +10,14 @@
 * the pulser (drawn from ti, delivered to tq) moves the phase by
 * -kinj i sin(2 phi - theta_lock), one stable point per 2 f0 cycle, with kinj
 * set so that one pulse of qref removes a share beta of a small phase error.
-* kshape corrects for the pulse's own width (1.17 for the 60 ps pulse of sq_pulser_bhv at 4.1 GHz).
+* kshape corrects for the pulse's own width (1.23 for the 60 ps pulse of sq_pulser_bhv, measured).
 * The tail sits at its negative differential peak at the lock point, which is
 * where a charge pulse of that polarity locks a resonator (tail_phase).
 
 .subckt sq_qvco_core_bhv vdd vss vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1
 + fnom=2.05e9 fbase=1.90e9 fstep=10e6 kv=10.667e6 vmid=0.9
 + ftrim=-1.5e6 fshift=0 amp=0.4 atail=0.15 vtail=0.9 trim_gain=0.05
-+ qsense=1 beta=0.1 qref=0.2e-12 kshape=1.17 theta_lock=-1.5707963
++ qsense=1 beta=0.1 qref=0.2e-12 kshape=1.23 theta_lock=-1.5707963
 + phase0=0 rsense=1
 
 * ------------------------------------------------------------------------------

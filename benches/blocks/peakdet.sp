@@ -1,0 +1,92 @@
+* peakdet: sq_peakdet clear, load and swing resolution
+* ------------------------------------------------------------------------------
+* peakdet.sp: clear, load and 3 % to 0.5 % swing decisions of sq_peakdet
+* ------------------------------------------------------------------------------
+
+.param fti = 4.1e9
+.param vti = 0.95
+.param amp0 = 0.15
+
+* ------------------------------------------------------------------------------
+* Supply and bias
+* ------------------------------------------------------------------------------
+vsup vdd 0 {vdd}
+xbias vdd 0 vbn vbp sq_bias
+
+* ------------------------------------------------------------------------------
+* TI-TQ: antiphase 2 f0 through 100 ohm, amplitude stepped after the load
+* (rising clk edges at k 40 ns; each phase starts and ends on an edge)
+* ------------------------------------------------------------------------------
+vamp amp 0 pwl(0 {amp0} 440n {amp0}
++ 440.01n {amp0*1.03}  840n {amp0*1.03}  840.01n {amp0*0.97} 1240n {amp0*0.97}
++ 1240.01n {amp0*1.02} 1640n {amp0*1.02} 1640.01n {amp0*0.98} 2040n {amp0*0.98}
++ 2040.01n {amp0*1.01} 2440n {amp0*1.01} 2440.01n {amp0*0.99} 2840n {amp0*0.99}
++ 2840.01n {amp0*1.005} 3240n {amp0*1.005} 3240.01n {amp0*0.995} 3640n {amp0*0.995})
+bti tis 0 v = {vti} + v(amp) * sin(6.283185307 * {fti} * time)
+btq tqs 0 v = {vti} - v(amp) * sin(6.283185307 * {fti} * time)
+rti tis ti 100
+rtq tqs tq 100
+
+* ------------------------------------------------------------------------------
+* Clock and controls from kit cells, 0.5 ns after the rising clk edge
+* ------------------------------------------------------------------------------
+vclk clkin 0 pulse({vdd} 0 0 100p 100p 19.9n 40n)
+xclk clkin 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
+vclr clrin 0 pwl(0 {vdd} 240.5n {vdd} 240.6n 0)
+xclr clrin 0 0 vdd vdd pd_clear sky130_fd_sc_hd__buf_2
+vld ldin 0 pwl(0 0 360.5n 0 360.6n {vdd} 400.5n {vdd} 400.6n 0)
+xld ldin 0 0 vdd vdd pd_load sky130_fd_sc_hd__buf_2
+
+xpd vdd 0 vbp ti tq clk pd_clear pd_load bigger sq_peakdet
+xout bigger 0 0 vdd vdd bigger_buf sky130_fd_sc_hd__buf_2
+
+.control
+set num_threads=1
+option klu=0
+tran 10p 3640n 0 10p
+
+* ------------------------------------------------------------------------------
+* Decisions, read 1 ns before the rising edge that the logic samples on;
+* the compare at 360 ns still sees the cleared hold
+* ------------------------------------------------------------------------------
+let half = v(vdd)[0] / 2
+meas tran b_clear find v(bigger) at=379n
+meas tran b_up3 find v(bigger) at=839n
+meas tran b_dn3 find v(bigger) at=1239n
+meas tran b_up2 find v(bigger) at=1639n
+meas tran b_dn2 find v(bigger) at=2039n
+meas tran b_up1 find v(bigger) at=2439n
+meas tran b_dn1 find v(bigger) at=2839n
+meas tran b_up05 find v(bigger) at=3239n
+meas tran b_dn05 find v(bigger) at=3639n
+meas tran pk_base find v(xpd.pkf) at=439n
+meas tran pk_up3 find v(xpd.pkf) at=839n
+
+let clear = 0
+if b_clear > half
+  let clear = 1
+end
+let ok3 = (b_up3 gt half) * (b_dn3 lt half)
+let ok2 = (b_up2 gt half) * (b_dn2 lt half)
+let ok1 = (b_up1 gt half) * (b_dn1 lt half)
+let ok05 = (b_up05 gt half) * (b_dn05 lt half)
+let resolve = 100
+if ok3 > 0
+  let resolve = 3
+  if ok2 > 0
+    let resolve = 2
+    if ok1 > 0
+      let resolve = 1
+      if ok05 > 0
+        let resolve = 0.5
+      end
+    end
+  end
+end
+let sens = 1000 * (pk_up3 - pk_base) / 3
+
+echo "clear_ok = $&clear"
+echo "resolve_pct = $&resolve"
+echo "sens_mv_per_pct = $&sens"
+.endc
+.end

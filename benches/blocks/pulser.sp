@@ -1,0 +1,73 @@
+* pulser.sp: charge pulse, charge and sample clock placement
+* ------------------------------------------------------------------------------
+
+* ---- supplies and refclk driver -----------------------------------------------
+.param tref = {1/fref}
+vsup  vdd  0 dc {vdd}
+ven   en   0 dc {vdd}
+vdrv  drv  0 pulse({vdd} 0 2n 60p 60p {tref/2} {tref})
+xdrv  drv  0 0 vdd vdd refclk sky130_fd_sc_hd__inv_2
+xen   en   0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
+
+* ---- pulser -------------------------------------------------------------------
+xdut  vdd 0 refclk inj_en tin tqn sclk sq_pulser
+
+* ---- tail stand-in: 1 pF a side, Lt across, DC path to 0.9 V ----------------
+vpti  tin  ti  0
+vptq  tqn  tq  0
+cti   ti   0   1p
+ctq   tq   0   1p
+rti   ti   vt  1k
+rtq   tq   vt  1k
+vt    vt   0   0.9
+lt    ti   lm  1.5n
+rlt   lm   tq  4
+
+* ---- sample clock load: three comparator clock inputs ------------------------
+csclk sclk 0 30f
+
+.control
+set num_threads=1
+option klu=0
+tran 1p 5n
+
+* sink current on TI and source current on TQ, both positive
+let isink = -i(vpti)
+let isrc  = i(vptq)
+meas tran ipk   max isink from=1.9n to=2.6n
+meas tran ipkq  max isrc  from=1.9n to=2.6n
+meas tran qti   integ isink from=1.9n to=2.6n
+meas tran qtq   integ isrc  from=1.9n to=2.6n
+let thalf = ipk / 2
+meas tran tr when isink=thalf rise=1 from=1.9n
+meas tran tf when isink=thalf fall=1 from=1.9n
+let tis = time * isink
+let tqs = time * isrc
+meas tran mti integ tis from=1.9n to=2.6n
+meas tran mtq integ tqs from=1.9n to=2.6n
+meas tran tsclk when v(sclk)={vdd/2} rise=1 from=1.9n
+meas tran tref_edge when v(refclk)={vdd/2} rise=1 from=1.9n
+
+let centre  = (mti / qti + mtq / qtq) / 2
+let skew    = (mtq / qtq - mti / qti) * 1e12
+let pulse   = (tf - tr) * 1e12
+let qpc_ti  = qti * 1e12
+let qpc_tq  = qtq * 1e12
+let sdelay  = (tsclk - centre) * 1e12
+let edge_to_centre = (centre - tref_edge) * 1e12
+echo "pulse_ps = $&pulse"
+echo "charge_pc = $&qpc_ti"
+echo "charge_tq_pc = $&qpc_tq"
+echo "sink_source_skew_ps = $&skew"
+echo "sclk_delay_ps = $&sdelay"
+echo "refclk_to_centre_ps = $&edge_to_centre"
+
+* inj_en low: no charge
+alter ven dc = 0
+tran 1p 5n
+let isink = -i(vpti)
+meas tran qoff integ isink from=1.9n to=2.6n
+let qoff_fc = qoff * 1e15
+echo "charge_off_fc = $&qoff_fc"
+.endc
+.end

@@ -1,0 +1,507 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sq_peakdet: TI-TQ peak detector with hold and comparator} -400 -600 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -540 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -520 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -500 0 0 {name=p3 lab=vbp}
+C {ipin.sym} -400 -480 0 0 {name=p4 lab=ti}
+C {ipin.sym} -400 -460 0 0 {name=p5 lab=tq}
+C {ipin.sym} -400 -440 0 0 {name=p6 lab=clk}
+C {ipin.sym} -400 -420 0 0 {name=p7 lab=pd_clear}
+C {ipin.sym} -400 -400 0 0 {name=p8 lab=pd_load}
+C {opin.sym} -400 -380 0 0 {name=p9 lab=bigger}
+T {rectifier bias} 0 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -450 0 0 {name=MB1 L=1 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {one vbp finger, 25 uA} 40 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -420 0 0 {name=l1 lab=vg}
+C {lab_pin.sym} -20 -450 0 0 {name=l2 lab=vbp}
+C {lab_pin.sym} 20 -480 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 20 -450 0 0 {name=l4 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=MB2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {replica of the rectifier devices} 40 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -330 0 0 {name=l5 lab=vg}
+C {lab_pin.sym} -20 -300 0 0 {name=l6 lab=vg}
+C {lab_pin.sym} 20 -270 0 0 {name=l7 lab=vm}
+C {lab_pin.sym} 20 -300 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 20 -150 0 0 {name=RM W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+T {sets vm, the cleared hold level} 40 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -180 0 0 {name=l9 lab=vm}
+C {lab_pin.sym} 20 -120 0 0 {name=l10 lab=vss}
+C {lab_pin.sym} 0 -150 0 0 {name=l11 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -300 0 0 {name=CB model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {holds vg against the gate feeds} 220 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 200 -330 0 0 {name=l12 lab=vg}
+C {lab_pin.sym} 200 -270 0 0 {name=l13 lab=vss}
+T {full-wave rectifier} 500 -560 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -450 0 0 {name=CI model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {AC coupling from TI, 50 fF} 520 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 -480 0 0 {name=l14 lab=gi}
+C {lab_pin.sym} 500 -420 0 0 {name=l15 lab=ti}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -450 0 0 {name=CQ model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {AC coupling from TQ, 50 fF} 720 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 -480 0 0 {name=l16 lab=gq}
+C {lab_pin.sym} 700 -420 0 0 {name=l17 lab=tq}
+C {sky130_fd_pr/res_high_po.sym} 500 -300 0 0 {name=RI W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+T {gate feed, 47 kohm} 520 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 -330 0 0 {name=l18 lab=vg}
+C {lab_pin.sym} 500 -270 0 0 {name=l19 lab=gi}
+C {lab_pin.sym} 480 -300 0 0 {name=l20 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 700 -300 0 0 {name=RQ W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 700 -330 0 0 {name=l21 lab=vg}
+C {lab_pin.sym} 700 -270 0 0 {name=l22 lab=gq}
+C {lab_pin.sym} 680 -300 0 0 {name=l23 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -150 0 0 {name=MRI L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {follower on TI} 540 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 520 -180 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 480 -150 0 0 {name=l25 lab=gi}
+C {lab_pin.sym} 520 -120 0 0 {name=l26 lab=pk}
+C {lab_pin.sym} 520 -150 0 0 {name=l27 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -150 0 0 {name=MRQ L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {follower on TQ, shares pk} 740 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -180 0 0 {name=l28 lab=vdd}
+C {lab_pin.sym} 680 -150 0 0 {name=l29 lab=gq}
+C {lab_pin.sym} 720 -120 0 0 {name=l30 lab=pk}
+C {lab_pin.sym} 720 -150 0 0 {name=l31 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=CPK model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+T {peak store} 920 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 -180 0 0 {name=l32 lab=pk}
+C {lab_pin.sym} 900 -120 0 0 {name=l33 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1000 -150 0 0 {name=RS W=0.35 L=17 model=res_high_po spiceprefix=X mult=1}
+T {discharge, about 40 uA, sets the recovery time} 1020 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 -180 0 0 {name=l34 lab=pk}
+C {lab_pin.sym} 1000 -120 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 980 -150 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1100 -300 0 0 {name=RF W=1 L=6 model=res_high_po spiceprefix=X mult=1}
+T {ripple filter, 2 kohm} 1120 -310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 -330 0 0 {name=l37 lab=pk}
+C {lab_pin.sym} 1100 -270 0 0 {name=l38 lab=pkf}
+C {lab_pin.sym} 1080 -300 0 0 {name=l39 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -150 0 0 {name=CF model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+T {2 pF, ten times a sample cap} 1120 -160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1100 -180 0 0 {name=l40 lab=pkf}
+C {lab_pin.sym} 1100 -120 0 0 {name=l41 lab=vss}
+T {sample gates, identical NOR2 for both paths} 0 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 100 0 0 {name=MGP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {input tied low} 40 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 130 0 0 {name=l42 lab=gpm}
+C {lab_pin.sym} -20 100 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 20 70 0 0 {name=l44 lab=vdd}
+C {lab_pin.sym} 20 100 0 0 {name=l45 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MGP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 230 0 0 {name=l46 lab=gp}
+C {lab_pin.sym} -20 200 0 0 {name=l47 lab=clk}
+C {lab_pin.sym} 20 170 0 0 {name=l48 lab=gpm}
+C {lab_pin.sym} 20 200 0 0 {name=l49 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MGP3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {present switch on while clk is low} 40 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 270 0 0 {name=l50 lab=gp}
+C {lab_pin.sym} -20 300 0 0 {name=l51 lab=clk}
+C {lab_pin.sym} 20 330 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l53 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MGP4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 220 270 0 0 {name=l54 lab=gp}
+C {lab_pin.sym} 180 300 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 220 330 0 0 {name=l56 lab=vss}
+C {lab_pin.sym} 220 300 0 0 {name=l57 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MGH1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 130 0 0 {name=l58 lab=ghm}
+C {lab_pin.sym} 380 100 0 0 {name=l59 lab=ldb}
+C {lab_pin.sym} 420 70 0 0 {name=l60 lab=vdd}
+C {lab_pin.sym} 420 100 0 0 {name=l61 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MGH2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 230 0 0 {name=l62 lab=gh}
+C {lab_pin.sym} 380 200 0 0 {name=l63 lab=clk}
+C {lab_pin.sym} 420 170 0 0 {name=l64 lab=ghm}
+C {lab_pin.sym} 420 200 0 0 {name=l65 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MGH3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {hold switch on while clk is low and pd_load is high} 440 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 270 0 0 {name=l66 lab=gh}
+C {lab_pin.sym} 380 300 0 0 {name=l67 lab=clk}
+C {lab_pin.sym} 420 330 0 0 {name=l68 lab=vss}
+C {lab_pin.sym} 420 300 0 0 {name=l69 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MGH4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 270 0 0 {name=l70 lab=gh}
+C {lab_pin.sym} 580 300 0 0 {name=l71 lab=ldb}
+C {lab_pin.sym} 620 330 0 0 {name=l72 lab=vss}
+C {lab_pin.sym} 620 300 0 0 {name=l73 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 100 0 0 {name=MLD1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 130 0 0 {name=l74 lab=ldb}
+C {lab_pin.sym} 780 100 0 0 {name=l75 lab=pd_load}
+C {lab_pin.sym} 820 70 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 820 100 0 0 {name=l77 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MLD2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {load inverter} 840 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 820 270 0 0 {name=l78 lab=ldb}
+C {lab_pin.sym} 780 300 0 0 {name=l79 lab=pd_load}
+C {lab_pin.sym} 820 330 0 0 {name=l80 lab=vss}
+C {lab_pin.sym} 820 300 0 0 {name=l81 lab=vss}
+T {track-and-hold, present and held alike} 1000 0 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 150 0 0 {name=MSP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {present sample} 1040 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 120 0 0 {name=l82 lab=pkf}
+C {lab_pin.sym} 980 150 0 0 {name=l83 lab=gp}
+C {lab_pin.sym} 1020 180 0 0 {name=l84 lab=pr}
+C {lab_pin.sym} 1020 150 0 0 {name=l85 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 150 0 0 {name=MSH L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {hold sample} 1340 140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 120 0 0 {name=l86 lab=pkf}
+C {lab_pin.sym} 1280 150 0 0 {name=l87 lab=gh}
+C {lab_pin.sym} 1320 180 0 0 {name=l88 lab=hd}
+C {lab_pin.sym} 1320 150 0 0 {name=l89 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=CP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {sample cap} 1020 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 270 0 0 {name=l90 lab=pr}
+C {lab_pin.sym} 1000 330 0 0 {name=l91 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CH model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {hold cap, equal to CP} 1320 290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 270 0 0 {name=l92 lab=hd}
+C {lab_pin.sym} 1300 330 0 0 {name=l93 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 450 0 0 {name=MCP L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {dummy of the clear switch} 1040 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 420 0 0 {name=l94 lab=vm}
+C {lab_pin.sym} 980 450 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 1020 480 0 0 {name=l96 lab=pr}
+C {lab_pin.sym} 1020 450 0 0 {name=l97 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 450 0 0 {name=MCH L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {clear to vm, below any peak} 1340 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 420 0 0 {name=l98 lab=vm}
+C {lab_pin.sym} 1280 450 0 0 {name=l99 lab=pd_clear}
+C {lab_pin.sym} 1320 480 0 0 {name=l100 lab=hd}
+C {lab_pin.sym} 1320 450 0 0 {name=l101 lab=vss}
+T {StrongARM comparator, evaluates while clk is high} 0 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MC1 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {input pair} 40 990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 970 0 0 {name=l102 lab=x1}
+C {lab_pin.sym} -20 1000 0 0 {name=l103 lab=pr}
+C {lab_pin.sym} 20 1030 0 0 {name=l104 lab=tl}
+C {lab_pin.sym} 20 1000 0 0 {name=l105 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MC2 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 970 0 0 {name=l106 lab=x2}
+C {lab_pin.sym} 280 1000 0 0 {name=l107 lab=hd}
+C {lab_pin.sym} 320 1030 0 0 {name=l108 lab=tl}
+C {lab_pin.sym} 320 1000 0 0 {name=l109 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 150 1150 0 0 {name=MC3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {tail} 190 1140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 170 1120 0 0 {name=l110 lab=tl}
+C {lab_pin.sym} 130 1150 0 0 {name=l111 lab=clkd}
+C {lab_pin.sym} 170 1180 0 0 {name=l112 lab=vss}
+C {lab_pin.sym} 170 1150 0 0 {name=l113 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MC4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 20 820 0 0 {name=l114 lab=o1}
+C {lab_pin.sym} -20 850 0 0 {name=l115 lab=o2}
+C {lab_pin.sym} 20 880 0 0 {name=l116 lab=x1}
+C {lab_pin.sym} 20 850 0 0 {name=l117 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 850 0 0 {name=MC5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 820 0 0 {name=l118 lab=o2}
+C {lab_pin.sym} 280 850 0 0 {name=l119 lab=o1}
+C {lab_pin.sym} 320 880 0 0 {name=l120 lab=x2}
+C {lab_pin.sym} 320 850 0 0 {name=l121 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 700 0 0 {name=MC6 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {latch} 40 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 730 0 0 {name=l122 lab=o1}
+C {lab_pin.sym} -20 700 0 0 {name=l123 lab=o2}
+C {lab_pin.sym} 20 670 0 0 {name=l124 lab=vdd}
+C {lab_pin.sym} 20 700 0 0 {name=l125 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 700 0 0 {name=MC7 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 320 730 0 0 {name=l126 lab=o2}
+C {lab_pin.sym} 280 700 0 0 {name=l127 lab=o1}
+C {lab_pin.sym} 320 670 0 0 {name=l128 lab=vdd}
+C {lab_pin.sym} 320 700 0 0 {name=l129 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 700 0 0 {name=MC8 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {reset while clk is low} 640 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 730 0 0 {name=l130 lab=o1}
+C {lab_pin.sym} 580 700 0 0 {name=l131 lab=clkd}
+C {lab_pin.sym} 620 670 0 0 {name=l132 lab=vdd}
+C {lab_pin.sym} 620 700 0 0 {name=l133 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=MC9 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 730 0 0 {name=l134 lab=o2}
+C {lab_pin.sym} 780 700 0 0 {name=l135 lab=clkd}
+C {lab_pin.sym} 820 670 0 0 {name=l136 lab=vdd}
+C {lab_pin.sym} 820 700 0 0 {name=l137 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 850 0 0 {name=MC10 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 620 880 0 0 {name=l138 lab=x1}
+C {lab_pin.sym} 580 850 0 0 {name=l139 lab=clkd}
+C {lab_pin.sym} 620 820 0 0 {name=l140 lab=vdd}
+C {lab_pin.sym} 620 850 0 0 {name=l141 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 800 850 0 0 {name=MC11 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 820 880 0 0 {name=l142 lab=x2}
+C {lab_pin.sym} 780 850 0 0 {name=l143 lab=clkd}
+C {lab_pin.sym} 820 820 0 0 {name=l144 lab=vdd}
+C {lab_pin.sym} 820 850 0 0 {name=l145 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1200 0 0 {name=MD1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {delay, so the sample switches open first} 1040 1190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1230 0 0 {name=l146 lab=clkb}
+C {lab_pin.sym} 980 1200 0 0 {name=l147 lab=clk}
+C {lab_pin.sym} 1020 1170 0 0 {name=l148 lab=vdd}
+C {lab_pin.sym} 1020 1200 0 0 {name=l149 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1350 0 0 {name=MD2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 1320 0 0 {name=l150 lab=clkb}
+C {lab_pin.sym} 980 1350 0 0 {name=l151 lab=clk}
+C {lab_pin.sym} 1020 1380 0 0 {name=l152 lab=vss}
+C {lab_pin.sym} 1020 1350 0 0 {name=l153 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1200 0 0 {name=MD3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 1230 0 0 {name=l154 lab=clkd}
+C {lab_pin.sym} 1280 1200 0 0 {name=l155 lab=clkb}
+C {lab_pin.sym} 1320 1170 0 0 {name=l156 lab=vdd}
+C {lab_pin.sym} 1320 1200 0 0 {name=l157 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1350 0 0 {name=MD4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1320 1320 0 0 {name=l158 lab=clkd}
+C {lab_pin.sym} 1280 1350 0 0 {name=l159 lab=clkb}
+C {lab_pin.sym} 1320 1380 0 0 {name=l160 lab=vss}
+C {lab_pin.sym} 1320 1350 0 0 {name=l161 lab=vss}
+T {NAND latch holds the decision through reset} 1000 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=ML1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {q = 1 when o1 falls} 1040 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 730 0 0 {name=l162 lab=q}
+C {lab_pin.sym} 980 700 0 0 {name=l163 lab=o1}
+C {lab_pin.sym} 1020 670 0 0 {name=l164 lab=vdd}
+C {lab_pin.sym} 1020 700 0 0 {name=l165 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=ML2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1220 730 0 0 {name=l166 lab=q}
+C {lab_pin.sym} 1180 700 0 0 {name=l167 lab=qb}
+C {lab_pin.sym} 1220 670 0 0 {name=l168 lab=vdd}
+C {lab_pin.sym} 1220 700 0 0 {name=l169 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 850 0 0 {name=ML3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 820 0 0 {name=l170 lab=q}
+C {lab_pin.sym} 980 850 0 0 {name=l171 lab=o1}
+C {lab_pin.sym} 1020 880 0 0 {name=l172 lab=lq}
+C {lab_pin.sym} 1020 850 0 0 {name=l173 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=ML4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1020 970 0 0 {name=l174 lab=lq}
+C {lab_pin.sym} 980 1000 0 0 {name=l175 lab=qb}
+C {lab_pin.sym} 1020 1030 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 1020 1000 0 0 {name=l177 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 700 0 0 {name=ML5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 730 0 0 {name=l178 lab=qb}
+C {lab_pin.sym} 1380 700 0 0 {name=l179 lab=o2}
+C {lab_pin.sym} 1420 670 0 0 {name=l180 lab=vdd}
+C {lab_pin.sym} 1420 700 0 0 {name=l181 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=ML6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1620 730 0 0 {name=l182 lab=qb}
+C {lab_pin.sym} 1580 700 0 0 {name=l183 lab=q}
+C {lab_pin.sym} 1620 670 0 0 {name=l184 lab=vdd}
+C {lab_pin.sym} 1620 700 0 0 {name=l185 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 850 0 0 {name=ML7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 820 0 0 {name=l186 lab=qb}
+C {lab_pin.sym} 1380 850 0 0 {name=l187 lab=o2}
+C {lab_pin.sym} 1420 880 0 0 {name=l188 lab=lqb}
+C {lab_pin.sym} 1420 850 0 0 {name=l189 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=ML8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 970 0 0 {name=l190 lab=lqb}
+C {lab_pin.sym} 1380 1000 0 0 {name=l191 lab=q}
+C {lab_pin.sym} 1420 1030 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 1420 1000 0 0 {name=l193 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=MO1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {output inverter} 1840 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 730 0 0 {name=l194 lab=bigger}
+C {lab_pin.sym} 1780 700 0 0 {name=l195 lab=qb}
+C {lab_pin.sym} 1820 670 0 0 {name=l196 lab=vdd}
+C {lab_pin.sym} 1820 700 0 0 {name=l197 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 850 0 0 {name=MO2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1820 820 0 0 {name=l198 lab=bigger}
+C {lab_pin.sym} 1780 850 0 0 {name=l199 lab=qb}
+C {lab_pin.sym} 1820 880 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 1820 850 0 0 {name=l201 lab=vss}
+T {estimated wire loads} 2200 -590 0 0 0.3 0.3 {}
+C {capa.sym} 2200 -450 0 0 {name=CW1 m=1 value=10f}
+C {lab_pin.sym} 2200 -480 0 0 {name=l202 lab=ti}
+C {lab_pin.sym} 2200 -420 0 0 {name=l203 lab=vss}
+C {capa.sym} 2300 -450 0 0 {name=CW2 m=1 value=10f}
+C {lab_pin.sym} 2300 -480 0 0 {name=l204 lab=tq}
+C {lab_pin.sym} 2300 -420 0 0 {name=l205 lab=vss}
+C {capa.sym} 2400 -450 0 0 {name=CW3 m=1 value=2f}
+C {lab_pin.sym} 2400 -480 0 0 {name=l206 lab=gi}
+C {lab_pin.sym} 2400 -420 0 0 {name=l207 lab=vss}
+C {capa.sym} 2500 -450 0 0 {name=CW4 m=1 value=2f}
+C {lab_pin.sym} 2500 -480 0 0 {name=l208 lab=gq}
+C {lab_pin.sym} 2500 -420 0 0 {name=l209 lab=vss}
+C {capa.sym} 2600 -450 0 0 {name=CW5 m=1 value=5f}
+C {lab_pin.sym} 2600 -480 0 0 {name=l210 lab=vg}
+C {lab_pin.sym} 2600 -420 0 0 {name=l211 lab=vss}
+C {capa.sym} 2700 -450 0 0 {name=CW6 m=1 value=5f}
+C {lab_pin.sym} 2700 -480 0 0 {name=l212 lab=vm}
+C {lab_pin.sym} 2700 -420 0 0 {name=l213 lab=vss}
+C {capa.sym} 2800 -450 0 0 {name=CW7 m=1 value=5f}
+C {lab_pin.sym} 2800 -480 0 0 {name=l214 lab=pk}
+C {lab_pin.sym} 2800 -420 0 0 {name=l215 lab=vss}
+C {capa.sym} 2900 -450 0 0 {name=CW8 m=1 value=5f}
+C {lab_pin.sym} 2900 -480 0 0 {name=l216 lab=pkf}
+C {lab_pin.sym} 2900 -420 0 0 {name=l217 lab=vss}
+C {capa.sym} 3000 -450 0 0 {name=CW9 m=1 value=2f}
+C {lab_pin.sym} 3000 -480 0 0 {name=l218 lab=pr}
+C {lab_pin.sym} 3000 -420 0 0 {name=l219 lab=vss}
+C {capa.sym} 3100 -450 0 0 {name=CW10 m=1 value=2f}
+C {lab_pin.sym} 3100 -480 0 0 {name=l220 lab=hd}
+C {lab_pin.sym} 3100 -420 0 0 {name=l221 lab=vss}
+C {capa.sym} 2200 -300 0 0 {name=CW11 m=1 value=3f}
+C {lab_pin.sym} 2200 -330 0 0 {name=l222 lab=gp}
+C {lab_pin.sym} 2200 -270 0 0 {name=l223 lab=vss}
+C {capa.sym} 2300 -300 0 0 {name=CW12 m=1 value=3f}
+C {lab_pin.sym} 2300 -330 0 0 {name=l224 lab=gh}
+C {lab_pin.sym} 2300 -270 0 0 {name=l225 lab=vss}
+C {capa.sym} 2400 -300 0 0 {name=CW13 m=1 value=2f}
+C {lab_pin.sym} 2400 -330 0 0 {name=l226 lab=ldb}
+C {lab_pin.sym} 2400 -270 0 0 {name=l227 lab=vss}
+C {capa.sym} 2500 -300 0 0 {name=CW14 m=1 value=2f}
+C {lab_pin.sym} 2500 -330 0 0 {name=l228 lab=x1}
+C {lab_pin.sym} 2500 -270 0 0 {name=l229 lab=vss}
+C {capa.sym} 2600 -300 0 0 {name=CW15 m=1 value=2f}
+C {lab_pin.sym} 2600 -330 0 0 {name=l230 lab=x2}
+C {lab_pin.sym} 2600 -270 0 0 {name=l231 lab=vss}
+C {capa.sym} 2700 -300 0 0 {name=CW16 m=1 value=3f}
+C {lab_pin.sym} 2700 -330 0 0 {name=l232 lab=o1}
+C {lab_pin.sym} 2700 -270 0 0 {name=l233 lab=vss}
+C {capa.sym} 2800 -300 0 0 {name=CW17 m=1 value=3f}
+C {lab_pin.sym} 2800 -330 0 0 {name=l234 lab=o2}
+C {lab_pin.sym} 2800 -270 0 0 {name=l235 lab=vss}
+C {capa.sym} 2900 -300 0 0 {name=CW18 m=1 value=2f}
+C {lab_pin.sym} 2900 -330 0 0 {name=l236 lab=tl}
+C {lab_pin.sym} 2900 -270 0 0 {name=l237 lab=vss}
+C {capa.sym} 3000 -300 0 0 {name=CW19 m=1 value=3f}
+C {lab_pin.sym} 3000 -330 0 0 {name=l238 lab=q}
+C {lab_pin.sym} 3000 -270 0 0 {name=l239 lab=vss}
+C {capa.sym} 3100 -300 0 0 {name=CW20 m=1 value=3f}
+C {lab_pin.sym} 3100 -330 0 0 {name=l240 lab=qb}
+C {lab_pin.sym} 3100 -270 0 0 {name=l241 lab=vss}
+C {capa.sym} 2200 -150 0 0 {name=CW21 m=1 value=2f}
+C {lab_pin.sym} 2200 -180 0 0 {name=l242 lab=clkb}
+C {lab_pin.sym} 2200 -120 0 0 {name=l243 lab=vss}
+C {capa.sym} 2300 -150 0 0 {name=CW22 m=1 value=5f}
+C {lab_pin.sym} 2300 -180 0 0 {name=l244 lab=clkd}
+C {lab_pin.sym} 2300 -120 0 0 {name=l245 lab=vss}
+C {capa.sym} 2400 -150 0 0 {name=CW23 m=1 value=5f}
+C {lab_pin.sym} 2400 -180 0 0 {name=l246 lab=bigger}
+C {lab_pin.sym} 2400 -120 0 0 {name=l247 lab=vss}

@@ -11,10 +11,11 @@ divider at 0.84 of vdd (1.52 V), and the mirror diode takes the 100 uA alone.
 
 ## 2. Gate voltage at the largest input
 
-With the divider at 1.59 V, a 400 mV peak input on ti lifted the gate to 1.97 V at tt, above the
+With the divider at 1.62 V, a 400 mV peak input on ti lifted the gate to 1.96 V at tt, above the
 1.95 V device limit. The divider was lowered to 1.52 V, which gives 1.86 V at 400 mV peak and
-leaves the tail 0.40 V against a saturation voltage of 0.24 V. The tail got 42 fingers of the
-mirror unit instead of 39 to keep 4.0 mA at that lower drain voltage.
+leaves the tail 0.40 V against a saturation voltage of 0.24 V. The tail was lengthened to
+L = 0.5 um and given 42 fingers of the mirror unit, which keeps the block at 4.0 mA at that
+lower drain voltage.
 
 ## 3. Scratch runs disagreed with signoff sim
 
