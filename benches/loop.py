@@ -230,8 +230,9 @@ def closed_loop(folder, fref, vdd, band, code, trim, delay):
     data = folder / "loop.dat"
     dac_bits = " ".join(f"v(lg_d{i})" for i in range(7))
     deck += cosim_lines(band, code, trim)
+    # The DAC filter starts charged at the warm-start code, as in a warm start from standby.
     deck += f"""
-{initial_conditions(vdd)}
+{initial_conditions(vdd)}.ic v(xip.vtune)={vdd * code / 128:.4f}
 .options method=trap
 .control
 set num_threads=1

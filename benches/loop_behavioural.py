@@ -31,6 +31,9 @@ STOP = 1.6e-6
 STEP_TIME = 1.2e-6
 STEP = 20e-12
 STEP_TRAN = 10e-12
+
+# The core phase is held until the logic's codes have reached the views.
+START = 2e-9
 DRIFT_CYCLES = 20
 LSB_HZ = 150e3
 
@@ -60,8 +63,12 @@ DRIVEN = ["b0", "b1", "b2", "b3", "b4", "d0", "d1", "d2", "d3", "d4", "d5", "d6"
 FLAGS = ["locked", "lost", "cal_fail"]
 
 PROBES = [("ref", "v(ref_p,ref_n)"), ("core_i", "v(i_p,i_n)"), ("code", "v(code)"),
-          ("locked", "v(locked)"), ("lost", "v(lost)"), ("detuning", "v(xtop.xqvco.xcore.dfreq)"),
-          ("sense", "v(sense)"), ("inj_en", "v(inj_en)")]
+          ("locked", "v(locked)"), ("lost", "v(lost)"), ("sense", "v(sense)"),
+          ("inj_en", "v(inj_en)")]
+
+# free-running detuning in MHz, only while the QVCO is the behavioural view
+if "sq_qvco_bhv" in (BEHAVIOURAL / "sq_top_bhv.spice").read_text():
+    PROBES.append(("detuning", "v(xtop.xqvco.xcore.dfreq)"))
 
 
 # ------------------------------------------------------------------------------
@@ -190,7 +197,7 @@ vdd vdd 0 {{vdd}}
 xtop vdd 0 ref_p ref_n out_p out_n i_p i_n q_p q_n
 + b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 t0 t1 inj_en pd_clear pd_load
 + clk_logic div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger
-+ sq_top_bhv qsense={qsense} phase0={phase0:.6f} fnom={{20*fref}}
++ sq_top_bhv qsense={qsense} phase0={phase0:.6f} fnom={{20*fref}} tstart={START:g}
 
 * injection-stage load, 60 fF of wire each side
 cout_p out_p 0 60f
@@ -254,7 +261,8 @@ def measure(case, folder, fref):
         "sense": 1 if at("sense", time[-1]) > 0.9 else 0,
         "codes": [(moment, mean("code", moment - 40e-9, moment)) for moment in
                   np.arange(0.1e-6, STOP + 1e-12, 0.1e-6)],
-        "detuning_khz": 1e3 * mean("detuning", STEP_TIME - 200e-9, STEP_TIME),
+        "detuning_khz": (1e3 * mean("detuning", STEP_TIME - 200e-9, STEP_TIME)
+                         if "detuning" in columns else None),
         "lock_time": None,
     }
     high = np.nonzero(columns["locked"] > 0.9)[0]
@@ -270,7 +278,8 @@ def report(case, logic, result, cpu):
           f"CPU {cpu:.0f} s")
     print("#   DAC code, mean over the 40 ns before each time:")
     print("#   " + "  ".join(f"{moment * 1e6:.1f}us:{code:6.2f}" for moment, code in result["codes"]))
-    print(f"#   free-running detuning before the step {result['detuning_khz']:.0f} kHz")
+    if result["detuning_khz"] is not None:
+        print(f"#   free-running detuning before the step {result['detuning_khz']:.0f} kHz")
     lock_time = result["lock_time"]
     print(f"#   locked at {lock_time * 1e6:.3f} us" if lock_time else "#   locked never asserted")
     print(f"#   drift over the {DRIFT_CYCLES} cycles before the step "

@@ -28,7 +28,7 @@ C {sky130_fd_pr/res_high_po.sym} 320 700 0 0 {name=RC1 W=0.35 L=60 model=res_hig
 C {lab_pin.sym} 320 670 0 0 {name=l3 lab=cn}
 C {lab_pin.sym} 320 730 0 0 {name=l4 lab=cno}
 C {lab_pin.sym} 300 700 0 0 {name=l5 lab=vss}
-T {feedback bias, about 65 kohm} 360 640 0 0 0.2 0.2 {}
+T {feedback bias, about 55 kohm} 360 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 700 0 0 {name=MC1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -37,7 +37,7 @@ C {lab_pin.sym} 660 730 0 0 {name=l6 lab=cno}
 C {lab_pin.sym} 620 700 0 0 {name=l7 lab=cn}
 C {lab_pin.sym} 660 670 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 660 700 0 0 {name=l9 lab=vdd}
-T {self-biased inverter, gain near 6} 680 640 0 0 0.2 0.2 {}
+T {self-biased inverter, sits at its threshold} 680 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 960 700 0 0 {name=MC2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -635,6 +635,7 @@ C {lab_pin.sym} 940 4900 0 0 {name=l292 lab=nq4}
 C {lab_pin.sym} 980 4930 0 0 {name=l293 lab=vss}
 C {lab_pin.sym} 980 4900 0 0 {name=l294 lab=vss}
 T {state latches on the rising edge of refclk} 0 5450 0 0 0.3 0.3 {}
+T {d2s arrives delayed to change with the Johnson bits, so the f0 count is 2 index(j) + 1 - l2, off by one at most} 0 5490 0 0 0.25 0.25 {}
 C {sky130_stdcells/dfxtp_1.sym} 0 5600 0 0 {name=xl0 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} -90 5590 0 0 {name=l295 lab=refclk}
 C {lab_pin.sym} -90 5610 0 0 {name=l296 lab=q0}

@@ -43,7 +43,7 @@ C {lab_pin.sym} 620 0 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 660 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vdd}
 T {50 uA mirror of vbp} 680 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MB4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MB4 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -62,24 +62,24 @@ C {lab_pin.sym} 1600 -30 0 0 {name=l20 lab=vck}
 C {lab_pin.sym} 1600 30 0 0 {name=l21 lab=vss}
 T {holds vck against clock feedthrough} 1640 -60 0 0 0.2 0.2 {}
 T {clock coupling from core I} 0 550 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CI1 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CI1 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 0 {name=l22 lab=ip}
 C {lab_pin.sym} 0 730 0 0 {name=l23 lab=ckp}
-T {AC coupling, about 40 fF} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 700 0 0 {name=CI2 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+T {AC coupling, about 60 fF} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 700 0 0 {name=CI2 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 670 0 0 {name=l24 lab=in}
 C {lab_pin.sym} 320 730 0 0 {name=l25 lab=ckn}
-T {AC coupling, about 40 fF} 360 640 0 0 0.2 0.2 {}
+T {AC coupling, about 60 fF} 360 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 640 700 0 0 {name=RI1 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 670 0 0 {name=l26 lab=vck}
 C {lab_pin.sym} 640 730 0 0 {name=l27 lab=ckp}
 C {lab_pin.sym} 620 700 0 0 {name=l28 lab=vss}
-T {gate bias feed, about 32 kohm} 680 640 0 0 0.2 0.2 {}
+T {gate bias feed, about 29 kohm} 680 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 700 0 0 {name=RI2 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 670 0 0 {name=l29 lab=vck}
 C {lab_pin.sym} 960 730 0 0 {name=l30 lab=ckn}
 C {lab_pin.sym} 940 700 0 0 {name=l31 lab=vss}
-T {gate bias feed, about 32 kohm} 1000 640 0 0 0.2 0.2 {}
+T {gate bias feed, about 29 kohm} 1000 640 0 0 0.2 0.2 {}
 T {master latch, transparent while I is high} 0 1250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MA0 L=0.5 W=28 nf=14 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -90,7 +90,7 @@ C {lab_pin.sym} -20 1400 0 0 {name=l33 lab=vt}
 C {lab_pin.sym} 20 1430 0 0 {name=l34 lab=vss}
 C {lab_pin.sym} 20 1400 0 0 {name=l35 lab=vss}
 T {tail, 350 uA, seven times MB2} 40 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1400 0 0 {name=MA1 L=0.15 W=3.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 320 1400 0 0 {name=MA1 L=0.15 W=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 300 1400 0 0 {name=l37 lab=ckp}
 C {lab_pin.sym} 340 1430 0 0 {name=l38 lab=ta}
 C {lab_pin.sym} 340 1400 0 0 {name=l39 lab=vss}
 T {clock, steers the full tail} 360 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1400 0 0 {name=MA2 L=0.15 W=3.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 640 1400 0 0 {name=MA2 L=0.15 W=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -164,7 +164,7 @@ C {lab_pin.sym} -20 2100 0 0 {name=l67 lab=vt}
 C {lab_pin.sym} 20 2130 0 0 {name=l68 lab=vss}
 C {lab_pin.sym} 20 2100 0 0 {name=l69 lab=vss}
 T {tail, 350 uA, seven times MB2} 40 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 2100 0 0 {name=MS1 L=0.15 W=3.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 320 2100 0 0 {name=MS1 L=0.15 W=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 300 2100 0 0 {name=l71 lab=ckn}
 C {lab_pin.sym} 340 2130 0 0 {name=l72 lab=tb}
 C {lab_pin.sym} 340 2100 0 0 {name=l73 lab=vss}
 T {clock} 360 2040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 2100 0 0 {name=MS2 L=0.15 W=3.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 640 2100 0 0 {name=MS2 L=0.15 W=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -229,11 +229,11 @@ C {lab_pin.sym} 2560 2130 0 0 {name=l98 lab=d2n}
 C {lab_pin.sym} 2540 2100 0 0 {name=l99 lab=vss}
 T {load} 2600 2040 0 0 0.2 0.2 {}
 T {dummy load on core Q, same coupling and clock devices, drains idle} 0 2650 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2800 0 0 {name=CQ1 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2800 0 0 {name=CQ1 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2770 0 0 {name=l100 lab=qp}
 C {lab_pin.sym} 0 2830 0 0 {name=l101 lab=dkp}
 T {as CI1} 40 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 2800 0 0 {name=CQ2 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 2800 0 0 {name=CQ2 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 2770 0 0 {name=l102 lab=qn}
 C {lab_pin.sym} 320 2830 0 0 {name=l103 lab=dkn}
 T {as CI2} 360 2740 0 0 0.2 0.2 {}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 1260 2800 0 0 {name=l111 lab=vt}
 C {lab_pin.sym} 1300 2830 0 0 {name=l112 lab=vss}
 C {lab_pin.sym} 1300 2800 0 0 {name=l113 lab=vss}
 T {as MA0} 1320 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 2800 0 0 {name=MD1 L=0.15 W=3.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 2800 0 0 {name=MD1 L=0.15 W=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -265,7 +265,7 @@ C {lab_pin.sym} 1580 2800 0 0 {name=l115 lab=dkp}
 C {lab_pin.sym} 1620 2830 0 0 {name=l116 lab=tc}
 C {lab_pin.sym} 1620 2800 0 0 {name=l117 lab=vss}
 T {as MA1} 1640 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 2800 0 0 {name=MD2 L=0.15 W=3.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1920 2800 0 0 {name=MD2 L=0.15 W=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 2860 2800 0 0 {name=l131 lab=vt}
 C {lab_pin.sym} 2900 2830 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 2900 2800 0 0 {name=l133 lab=vss}
 T {as MS0} 2920 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3200 2800 0 0 {name=MD6 L=0.15 W=3.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3200 2800 0 0 {name=MD6 L=0.15 W=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -310,7 +310,7 @@ C {lab_pin.sym} 3180 2800 0 0 {name=l135 lab=dkn}
 C {lab_pin.sym} 3220 2830 0 0 {name=l136 lab=td}
 C {lab_pin.sym} 3220 2800 0 0 {name=l137 lab=vss}
 T {as MS1} 3240 2740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3520 2800 0 0 {name=MD7 L=0.15 W=3.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3520 2800 0 0 {name=MD7 L=0.15 W=7 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -346,7 +346,7 @@ C {sky130_fd_pr/res_high_po.sym} 320 3500 0 0 {name=RC1 W=0.35 L=60 model=res_hi
 C {lab_pin.sym} 320 3470 0 0 {name=l152 lab=cp}
 C {lab_pin.sym} 320 3530 0 0 {name=l153 lab=cpo}
 C {lab_pin.sym} 300 3500 0 0 {name=l154 lab=vss}
-T {feedback bias, about 65 kohm} 360 3440 0 0 0.2 0.2 {}
+T {feedback bias, about 55 kohm} 360 3440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 3500 0 0 {name=MC1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -227,16 +227,16 @@ C {lab_pin.sym} 1280 450 0 0 {name=l99 lab=pd_clear}
 C {lab_pin.sym} 1320 480 0 0 {name=l100 lab=hd}
 C {lab_pin.sym} 1320 450 0 0 {name=l101 lab=vss}
 T {StrongARM comparator, evaluates while clk is high} 0 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MC1 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MC1 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {input pair} 40 990 0 0 0.2 0.2 {}
+T {input pair, low threshold for inputs near 0.6 V} 40 990 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 970 0 0 {name=l102 lab=x1}
 C {lab_pin.sym} -20 1000 0 0 {name=l103 lab=pr}
 C {lab_pin.sym} 20 1030 0 0 {name=l104 lab=tl}
 C {lab_pin.sym} 20 1000 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MC2 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MC2 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -352,156 +352,201 @@ C {lab_pin.sym} 1320 1320 0 0 {name=l158 lab=clkd}
 C {lab_pin.sym} 1280 1350 0 0 {name=l159 lab=clkb}
 C {lab_pin.sym} 1320 1380 0 0 {name=l160 lab=vss}
 C {lab_pin.sym} 1320 1350 0 0 {name=l161 lab=vss}
-T {NAND latch holds the decision through reset} 1000 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 700 0 0 {name=ML1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {buffered NOR latch holds the decision through reset} 1600 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=MB3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {q = 1 when o1 falls} 1040 690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1020 730 0 0 {name=l162 lab=q}
-C {lab_pin.sym} 980 700 0 0 {name=l163 lab=o1}
-C {lab_pin.sym} 1020 670 0 0 {name=l164 lab=vdd}
-C {lab_pin.sym} 1020 700 0 0 {name=l165 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=ML2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {equal loads on o1 and o2 in every state} 1640 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 730 0 0 {name=l162 lab=s1}
+C {lab_pin.sym} 1580 700 0 0 {name=l163 lab=o1}
+C {lab_pin.sym} 1620 670 0 0 {name=l164 lab=vdd}
+C {lab_pin.sym} 1620 700 0 0 {name=l165 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 850 0 0 {name=MB4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 730 0 0 {name=l166 lab=q}
-C {lab_pin.sym} 1180 700 0 0 {name=l167 lab=qb}
-C {lab_pin.sym} 1220 670 0 0 {name=l168 lab=vdd}
-C {lab_pin.sym} 1220 700 0 0 {name=l169 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 850 0 0 {name=ML3 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1620 820 0 0 {name=l166 lab=s1}
+C {lab_pin.sym} 1580 850 0 0 {name=l167 lab=o1}
+C {lab_pin.sym} 1620 880 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 1620 850 0 0 {name=l169 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=MB5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 820 0 0 {name=l170 lab=q}
-C {lab_pin.sym} 980 850 0 0 {name=l171 lab=o1}
-C {lab_pin.sym} 1020 880 0 0 {name=l172 lab=lq}
-C {lab_pin.sym} 1020 850 0 0 {name=l173 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=ML4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1820 730 0 0 {name=l170 lab=s2}
+C {lab_pin.sym} 1780 700 0 0 {name=l171 lab=o2}
+C {lab_pin.sym} 1820 670 0 0 {name=l172 lab=vdd}
+C {lab_pin.sym} 1820 700 0 0 {name=l173 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 850 0 0 {name=MB6 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 970 0 0 {name=l174 lab=lq}
-C {lab_pin.sym} 980 1000 0 0 {name=l175 lab=qb}
-C {lab_pin.sym} 1020 1030 0 0 {name=l176 lab=vss}
-C {lab_pin.sym} 1020 1000 0 0 {name=l177 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 700 0 0 {name=ML5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1820 820 0 0 {name=l174 lab=s2}
+C {lab_pin.sym} 1780 850 0 0 {name=l175 lab=o2}
+C {lab_pin.sym} 1820 880 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 1820 850 0 0 {name=l177 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=ML1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 730 0 0 {name=l178 lab=qb}
-C {lab_pin.sym} 1380 700 0 0 {name=l179 lab=o2}
-C {lab_pin.sym} 1420 670 0 0 {name=l180 lab=vdd}
-C {lab_pin.sym} 1420 700 0 0 {name=l181 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=ML6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {q = 1 once s1 rises} 2040 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 730 0 0 {name=l178 lab=lq}
+C {lab_pin.sym} 1980 700 0 0 {name=l179 lab=s2}
+C {lab_pin.sym} 2020 670 0 0 {name=l180 lab=vdd}
+C {lab_pin.sym} 2020 700 0 0 {name=l181 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 850 0 0 {name=ML2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1620 730 0 0 {name=l182 lab=qb}
-C {lab_pin.sym} 1580 700 0 0 {name=l183 lab=q}
-C {lab_pin.sym} 1620 670 0 0 {name=l184 lab=vdd}
-C {lab_pin.sym} 1620 700 0 0 {name=l185 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 850 0 0 {name=ML7 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2020 880 0 0 {name=l182 lab=q}
+C {lab_pin.sym} 1980 850 0 0 {name=l183 lab=qb}
+C {lab_pin.sym} 2020 820 0 0 {name=l184 lab=lq}
+C {lab_pin.sym} 2020 850 0 0 {name=l185 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1000 0 0 {name=ML3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 820 0 0 {name=l186 lab=qb}
-C {lab_pin.sym} 1380 850 0 0 {name=l187 lab=o2}
-C {lab_pin.sym} 1420 880 0 0 {name=l188 lab=lqb}
-C {lab_pin.sym} 1420 850 0 0 {name=l189 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=ML8 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2020 970 0 0 {name=l186 lab=q}
+C {lab_pin.sym} 1980 1000 0 0 {name=l187 lab=s2}
+C {lab_pin.sym} 2020 1030 0 0 {name=l188 lab=vss}
+C {lab_pin.sym} 2020 1000 0 0 {name=l189 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1000 0 0 {name=ML4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1420 970 0 0 {name=l190 lab=lqb}
-C {lab_pin.sym} 1380 1000 0 0 {name=l191 lab=q}
-C {lab_pin.sym} 1420 1030 0 0 {name=l192 lab=vss}
-C {lab_pin.sym} 1420 1000 0 0 {name=l193 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=MO1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2220 970 0 0 {name=l190 lab=q}
+C {lab_pin.sym} 2180 1000 0 0 {name=l191 lab=qb}
+C {lab_pin.sym} 2220 1030 0 0 {name=l192 lab=vss}
+C {lab_pin.sym} 2220 1000 0 0 {name=l193 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 700 0 0 {name=ML5 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {output inverter} 1840 690 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1820 730 0 0 {name=l194 lab=bigger}
-C {lab_pin.sym} 1780 700 0 0 {name=l195 lab=qb}
-C {lab_pin.sym} 1820 670 0 0 {name=l196 lab=vdd}
-C {lab_pin.sym} 1820 700 0 0 {name=l197 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 850 0 0 {name=MO2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2420 730 0 0 {name=l194 lab=lqb}
+C {lab_pin.sym} 2380 700 0 0 {name=l195 lab=s1}
+C {lab_pin.sym} 2420 670 0 0 {name=l196 lab=vdd}
+C {lab_pin.sym} 2420 700 0 0 {name=l197 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 850 0 0 {name=ML6 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1820 820 0 0 {name=l198 lab=bigger}
-C {lab_pin.sym} 1780 850 0 0 {name=l199 lab=qb}
-C {lab_pin.sym} 1820 880 0 0 {name=l200 lab=vss}
-C {lab_pin.sym} 1820 850 0 0 {name=l201 lab=vss}
-T {estimated wire loads} 2200 -590 0 0 0.3 0.3 {}
-C {capa.sym} 2200 -450 0 0 {name=CW1 m=1 value=10f}
-C {lab_pin.sym} 2200 -480 0 0 {name=l202 lab=ti}
-C {lab_pin.sym} 2200 -420 0 0 {name=l203 lab=vss}
-C {capa.sym} 2300 -450 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 2300 -480 0 0 {name=l204 lab=tq}
-C {lab_pin.sym} 2300 -420 0 0 {name=l205 lab=vss}
-C {capa.sym} 2400 -450 0 0 {name=CW3 m=1 value=2f}
-C {lab_pin.sym} 2400 -480 0 0 {name=l206 lab=gi}
-C {lab_pin.sym} 2400 -420 0 0 {name=l207 lab=vss}
-C {capa.sym} 2500 -450 0 0 {name=CW4 m=1 value=2f}
-C {lab_pin.sym} 2500 -480 0 0 {name=l208 lab=gq}
-C {lab_pin.sym} 2500 -420 0 0 {name=l209 lab=vss}
-C {capa.sym} 2600 -450 0 0 {name=CW5 m=1 value=5f}
-C {lab_pin.sym} 2600 -480 0 0 {name=l210 lab=vg}
-C {lab_pin.sym} 2600 -420 0 0 {name=l211 lab=vss}
-C {capa.sym} 2700 -450 0 0 {name=CW6 m=1 value=5f}
-C {lab_pin.sym} 2700 -480 0 0 {name=l212 lab=vm}
-C {lab_pin.sym} 2700 -420 0 0 {name=l213 lab=vss}
-C {capa.sym} 2800 -450 0 0 {name=CW7 m=1 value=5f}
-C {lab_pin.sym} 2800 -480 0 0 {name=l214 lab=pk}
-C {lab_pin.sym} 2800 -420 0 0 {name=l215 lab=vss}
-C {capa.sym} 2900 -450 0 0 {name=CW8 m=1 value=5f}
-C {lab_pin.sym} 2900 -480 0 0 {name=l216 lab=pkf}
-C {lab_pin.sym} 2900 -420 0 0 {name=l217 lab=vss}
-C {capa.sym} 3000 -450 0 0 {name=CW9 m=1 value=2f}
-C {lab_pin.sym} 3000 -480 0 0 {name=l218 lab=pr}
-C {lab_pin.sym} 3000 -420 0 0 {name=l219 lab=vss}
-C {capa.sym} 3100 -450 0 0 {name=CW10 m=1 value=2f}
-C {lab_pin.sym} 3100 -480 0 0 {name=l220 lab=hd}
-C {lab_pin.sym} 3100 -420 0 0 {name=l221 lab=vss}
-C {capa.sym} 2200 -300 0 0 {name=CW11 m=1 value=3f}
-C {lab_pin.sym} 2200 -330 0 0 {name=l222 lab=gp}
-C {lab_pin.sym} 2200 -270 0 0 {name=l223 lab=vss}
-C {capa.sym} 2300 -300 0 0 {name=CW12 m=1 value=3f}
-C {lab_pin.sym} 2300 -330 0 0 {name=l224 lab=gh}
-C {lab_pin.sym} 2300 -270 0 0 {name=l225 lab=vss}
-C {capa.sym} 2400 -300 0 0 {name=CW13 m=1 value=2f}
-C {lab_pin.sym} 2400 -330 0 0 {name=l226 lab=ldb}
-C {lab_pin.sym} 2400 -270 0 0 {name=l227 lab=vss}
-C {capa.sym} 2500 -300 0 0 {name=CW14 m=1 value=2f}
-C {lab_pin.sym} 2500 -330 0 0 {name=l228 lab=x1}
-C {lab_pin.sym} 2500 -270 0 0 {name=l229 lab=vss}
-C {capa.sym} 2600 -300 0 0 {name=CW15 m=1 value=2f}
-C {lab_pin.sym} 2600 -330 0 0 {name=l230 lab=x2}
-C {lab_pin.sym} 2600 -270 0 0 {name=l231 lab=vss}
-C {capa.sym} 2700 -300 0 0 {name=CW16 m=1 value=3f}
-C {lab_pin.sym} 2700 -330 0 0 {name=l232 lab=o1}
-C {lab_pin.sym} 2700 -270 0 0 {name=l233 lab=vss}
-C {capa.sym} 2800 -300 0 0 {name=CW17 m=1 value=3f}
-C {lab_pin.sym} 2800 -330 0 0 {name=l234 lab=o2}
-C {lab_pin.sym} 2800 -270 0 0 {name=l235 lab=vss}
-C {capa.sym} 2900 -300 0 0 {name=CW18 m=1 value=2f}
-C {lab_pin.sym} 2900 -330 0 0 {name=l236 lab=tl}
-C {lab_pin.sym} 2900 -270 0 0 {name=l237 lab=vss}
-C {capa.sym} 3000 -300 0 0 {name=CW19 m=1 value=3f}
-C {lab_pin.sym} 3000 -330 0 0 {name=l238 lab=q}
-C {lab_pin.sym} 3000 -270 0 0 {name=l239 lab=vss}
-C {capa.sym} 3100 -300 0 0 {name=CW20 m=1 value=3f}
-C {lab_pin.sym} 3100 -330 0 0 {name=l240 lab=qb}
-C {lab_pin.sym} 3100 -270 0 0 {name=l241 lab=vss}
-C {capa.sym} 2200 -150 0 0 {name=CW21 m=1 value=2f}
-C {lab_pin.sym} 2200 -180 0 0 {name=l242 lab=clkb}
-C {lab_pin.sym} 2200 -120 0 0 {name=l243 lab=vss}
-C {capa.sym} 2300 -150 0 0 {name=CW22 m=1 value=5f}
-C {lab_pin.sym} 2300 -180 0 0 {name=l244 lab=clkd}
-C {lab_pin.sym} 2300 -120 0 0 {name=l245 lab=vss}
-C {capa.sym} 2400 -150 0 0 {name=CW23 m=1 value=5f}
-C {lab_pin.sym} 2400 -180 0 0 {name=l246 lab=bigger}
-C {lab_pin.sym} 2400 -120 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 2420 880 0 0 {name=l198 lab=qb}
+C {lab_pin.sym} 2380 850 0 0 {name=l199 lab=q}
+C {lab_pin.sym} 2420 820 0 0 {name=l200 lab=lqb}
+C {lab_pin.sym} 2420 850 0 0 {name=l201 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 1000 0 0 {name=ML7 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2420 970 0 0 {name=l202 lab=qb}
+C {lab_pin.sym} 2380 1000 0 0 {name=l203 lab=s1}
+C {lab_pin.sym} 2420 1030 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 2420 1000 0 0 {name=l205 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 1000 0 0 {name=ML8 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2620 970 0 0 {name=l206 lab=qb}
+C {lab_pin.sym} 2580 1000 0 0 {name=l207 lab=q}
+C {lab_pin.sym} 2620 1030 0 0 {name=l208 lab=vss}
+C {lab_pin.sym} 2620 1000 0 0 {name=l209 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 700 0 0 {name=MO1 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {output inverter} 2840 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2820 730 0 0 {name=l210 lab=bigger}
+C {lab_pin.sym} 2780 700 0 0 {name=l211 lab=qb}
+C {lab_pin.sym} 2820 670 0 0 {name=l212 lab=vdd}
+C {lab_pin.sym} 2820 700 0 0 {name=l213 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 850 0 0 {name=MO2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 2820 820 0 0 {name=l214 lab=bigger}
+C {lab_pin.sym} 2780 850 0 0 {name=l215 lab=qb}
+C {lab_pin.sym} 2820 880 0 0 {name=l216 lab=vss}
+C {lab_pin.sym} 2820 850 0 0 {name=l217 lab=vss}
+T {estimated wire loads} 3200 -590 0 0 0.3 0.3 {}
+C {capa.sym} 3200 -450 0 0 {name=CW1 m=1 value=10f}
+C {lab_pin.sym} 3200 -480 0 0 {name=l218 lab=ti}
+C {lab_pin.sym} 3200 -420 0 0 {name=l219 lab=vss}
+C {capa.sym} 3300 -450 0 0 {name=CW2 m=1 value=10f}
+C {lab_pin.sym} 3300 -480 0 0 {name=l220 lab=tq}
+C {lab_pin.sym} 3300 -420 0 0 {name=l221 lab=vss}
+C {capa.sym} 3400 -450 0 0 {name=CW3 m=1 value=2f}
+C {lab_pin.sym} 3400 -480 0 0 {name=l222 lab=gi}
+C {lab_pin.sym} 3400 -420 0 0 {name=l223 lab=vss}
+C {capa.sym} 3500 -450 0 0 {name=CW4 m=1 value=2f}
+C {lab_pin.sym} 3500 -480 0 0 {name=l224 lab=gq}
+C {lab_pin.sym} 3500 -420 0 0 {name=l225 lab=vss}
+C {capa.sym} 3600 -450 0 0 {name=CW5 m=1 value=5f}
+C {lab_pin.sym} 3600 -480 0 0 {name=l226 lab=vg}
+C {lab_pin.sym} 3600 -420 0 0 {name=l227 lab=vss}
+C {capa.sym} 3700 -450 0 0 {name=CW6 m=1 value=5f}
+C {lab_pin.sym} 3700 -480 0 0 {name=l228 lab=vm}
+C {lab_pin.sym} 3700 -420 0 0 {name=l229 lab=vss}
+C {capa.sym} 3800 -450 0 0 {name=CW7 m=1 value=5f}
+C {lab_pin.sym} 3800 -480 0 0 {name=l230 lab=pk}
+C {lab_pin.sym} 3800 -420 0 0 {name=l231 lab=vss}
+C {capa.sym} 3900 -450 0 0 {name=CW8 m=1 value=5f}
+C {lab_pin.sym} 3900 -480 0 0 {name=l232 lab=pkf}
+C {lab_pin.sym} 3900 -420 0 0 {name=l233 lab=vss}
+C {capa.sym} 4000 -450 0 0 {name=CW9 m=1 value=2f}
+C {lab_pin.sym} 4000 -480 0 0 {name=l234 lab=pr}
+C {lab_pin.sym} 4000 -420 0 0 {name=l235 lab=vss}
+C {capa.sym} 4100 -450 0 0 {name=CW10 m=1 value=2f}
+C {lab_pin.sym} 4100 -480 0 0 {name=l236 lab=hd}
+C {lab_pin.sym} 4100 -420 0 0 {name=l237 lab=vss}
+C {capa.sym} 3200 -300 0 0 {name=CW11 m=1 value=3f}
+C {lab_pin.sym} 3200 -330 0 0 {name=l238 lab=gp}
+C {lab_pin.sym} 3200 -270 0 0 {name=l239 lab=vss}
+C {capa.sym} 3300 -300 0 0 {name=CW12 m=1 value=3f}
+C {lab_pin.sym} 3300 -330 0 0 {name=l240 lab=gh}
+C {lab_pin.sym} 3300 -270 0 0 {name=l241 lab=vss}
+C {capa.sym} 3400 -300 0 0 {name=CW13 m=1 value=2f}
+C {lab_pin.sym} 3400 -330 0 0 {name=l242 lab=ldb}
+C {lab_pin.sym} 3400 -270 0 0 {name=l243 lab=vss}
+C {capa.sym} 3500 -300 0 0 {name=CW14 m=1 value=2f}
+C {lab_pin.sym} 3500 -330 0 0 {name=l244 lab=x1}
+C {lab_pin.sym} 3500 -270 0 0 {name=l245 lab=vss}
+C {capa.sym} 3600 -300 0 0 {name=CW15 m=1 value=2f}
+C {lab_pin.sym} 3600 -330 0 0 {name=l246 lab=x2}
+C {lab_pin.sym} 3600 -270 0 0 {name=l247 lab=vss}
+C {capa.sym} 3700 -300 0 0 {name=CW16 m=1 value=3f}
+C {lab_pin.sym} 3700 -330 0 0 {name=l248 lab=o1}
+C {lab_pin.sym} 3700 -270 0 0 {name=l249 lab=vss}
+C {capa.sym} 3800 -300 0 0 {name=CW17 m=1 value=3f}
+C {lab_pin.sym} 3800 -330 0 0 {name=l250 lab=o2}
+C {lab_pin.sym} 3800 -270 0 0 {name=l251 lab=vss}
+C {capa.sym} 3900 -300 0 0 {name=CW18 m=1 value=2f}
+C {lab_pin.sym} 3900 -330 0 0 {name=l252 lab=tl}
+C {lab_pin.sym} 3900 -270 0 0 {name=l253 lab=vss}
+C {capa.sym} 4000 -300 0 0 {name=CW19 m=1 value=2f}
+C {lab_pin.sym} 4000 -330 0 0 {name=l254 lab=s1}
+C {lab_pin.sym} 4000 -270 0 0 {name=l255 lab=vss}
+C {capa.sym} 4100 -300 0 0 {name=CW20 m=1 value=2f}
+C {lab_pin.sym} 4100 -330 0 0 {name=l256 lab=s2}
+C {lab_pin.sym} 4100 -270 0 0 {name=l257 lab=vss}
+C {capa.sym} 3200 -150 0 0 {name=CW21 m=1 value=1f}
+C {lab_pin.sym} 3200 -180 0 0 {name=l258 lab=lq}
+C {lab_pin.sym} 3200 -120 0 0 {name=l259 lab=vss}
+C {capa.sym} 3300 -150 0 0 {name=CW22 m=1 value=1f}
+C {lab_pin.sym} 3300 -180 0 0 {name=l260 lab=lqb}
+C {lab_pin.sym} 3300 -120 0 0 {name=l261 lab=vss}
+C {capa.sym} 3400 -150 0 0 {name=CW23 m=1 value=3f}
+C {lab_pin.sym} 3400 -180 0 0 {name=l262 lab=q}
+C {lab_pin.sym} 3400 -120 0 0 {name=l263 lab=vss}
+C {capa.sym} 3500 -150 0 0 {name=CW24 m=1 value=3f}
+C {lab_pin.sym} 3500 -180 0 0 {name=l264 lab=qb}
+C {lab_pin.sym} 3500 -120 0 0 {name=l265 lab=vss}
+C {capa.sym} 3600 -150 0 0 {name=CW25 m=1 value=2f}
+C {lab_pin.sym} 3600 -180 0 0 {name=l266 lab=clkb}
+C {lab_pin.sym} 3600 -120 0 0 {name=l267 lab=vss}
+C {capa.sym} 3700 -150 0 0 {name=CW26 m=1 value=5f}
+C {lab_pin.sym} 3700 -180 0 0 {name=l268 lab=clkd}
+C {lab_pin.sym} 3700 -120 0 0 {name=l269 lab=vss}
+C {capa.sym} 3800 -150 0 0 {name=CW27 m=1 value=5f}
+C {lab_pin.sym} 3800 -180 0 0 {name=l270 lab=bigger}
+C {lab_pin.sym} 3800 -120 0 0 {name=l271 lab=vss}

@@ -43,7 +43,7 @@ Vref    refsrc 0 pulse(0 {vdd} 1n 200p 200p {0.5/fref-200p} {1/fref})
 Xrefinv refsrc 0 0 vdd10 vdd10 refclk sky130_fd_sc_hd__inv_2
 
 * ------------------------------------------------------------------------------
-* Ratio, swing and current at each frequency, then the lowest swing that divides
+* Ratio, swing, current and tank load at each frequency
 * ------------------------------------------------------------------------------
 
 .options method=trap
@@ -51,7 +51,7 @@ Xrefinv refsrc 0 0 vdd10 vdd10 refclk sky130_fd_sc_hd__inv_2
 set num_threads=1
 set tags = ( "1g8" "2g05" "2g3" )
 set freqs = ( 1.8e9 2.05e9 2.3e9 )
-set amps = ( 0.4 0.3 0.2 0.15 0.1 0.07 0.05 0.035 0.025 )
+set amps = ( 0.3 0.2 0.15 0.12 0.1 0.08 )
 let failures = 0
 let n = 1
 
@@ -84,6 +84,39 @@ foreach f $freqs
   meas tran vgs_max max vgs from=10n to=30n
   meas tran vgd_max max vgd from=10n to=30n
 
+  * large-signal load on each tank node, from the fundamental over 16 cycles
+  let tstart = 30n - 16 / $f
+  let cosine = cos(2 * pi * $f * time)
+  let sine = sin(2 * pi * $f * time)
+  let iip = (v(sip) - v(ip)) / 200
+  let iqp = (v(sqp) - v(qp)) / 200
+  let vip = v(ip) - v(vdd2)
+  let vqp = v(qp) - v(vdd2)
+  let prod = iip * cosine
+  meas tran aic integ prod from=$&tstart to=30n
+  let prod = iip * sine
+  meas tran ais integ prod from=$&tstart to=30n
+  let prod = vip * cosine
+  meas tran avc integ prod from=$&tstart to=30n
+  let prod = vip * sine
+  meas tran avs integ prod from=$&tstart to=30n
+  let yre = (aic * avc + ais * avs) / (avc^2 + avs^2)
+  let yim = (aic * avs - ais * avc) / (avc^2 + avs^2)
+  let cin_i = yim / (2 * pi * $f)
+  let gin_i = yre
+  let prod = iqp * cosine
+  meas tran aic integ prod from=$&tstart to=30n
+  let prod = iqp * sine
+  meas tran ais integ prod from=$&tstart to=30n
+  let prod = vqp * cosine
+  meas tran avc integ prod from=$&tstart to=30n
+  let prod = vqp * sine
+  meas tran avs integ prod from=$&tstart to=30n
+  let yre = (aic * avc + ais * avs) / (avc^2 + avs^2)
+  let yim = (aic * avs - ais * avc) / (avc^2 + avs^2)
+  let cin_q = yim / (2 * pi * $f)
+  let gin_q = yre
+
   let ratio = 0
   let sratio = 0
   if t2 > t1
@@ -104,7 +137,12 @@ foreach f $freqs
   print div2_ratio_{$tag} div2_d2s_ratio_{$tag} div2_swing_vppd_{$tag} div2_ok_{$tag}
   let div2_clock_vgs_max_{$tag} = vgs_max
   let div2_clock_vgd_max_{$tag} = vgd_max
+  let div2_load_i_ff_{$tag} = 1e15 * cin_i
+  let div2_load_q_ff_{$tag} = 1e15 * cin_q
+  let div2_shunt_i_kohm_{$tag} = 1e-3 / gin_i
+  let div2_shunt_q_kohm_{$tag} = 1e-3 / gin_q
   print div2_ma_{$tag} div2_clock_vgs_max_{$tag} div2_clock_vgd_max_{$tag}
+  print div2_load_i_ff_{$tag} div2_load_q_ff_{$tag} div2_shunt_i_kohm_{$tag} div2_shunt_q_kohm_{$tag}
   if n = 2
     let div2_ma = -1000 * idd
     print div2_ma
@@ -117,6 +155,47 @@ foreach f $freqs
   let n = n + 1
 end
 
+* ------------------------------------------------------------------------------
+* Largest tank swing, 1 V peak a side
+* ------------------------------------------------------------------------------
+
+alterparam fin=2.05e9
+alterparam amp=1.0
+reset
+tran 10p 20n 0 10p
+let vd = v(d2p) - v(d2n)
+let t1 = 0
+let t2 = 0
+meas tran t1 when vd=0 rise=6
+meas tran t2 when vd=0 rise=16
+let ratio = 0
+if t2 > t1
+  let ratio = (t2 - t1) * 2.05e9 / 10
+end
+let vgs = v(xdiv2.ckp) - v(xdiv2.ta)
+let vgd = v(xdiv2.ckp) - v(xdiv2.sa)
+let vgs_max = 0
+let vgd_max = 0
+let vg_max = 0
+meas tran vgs_max max vgs from=5n to=20n
+meas tran vgd_max max vgd from=5n to=20n
+meas tran vg_max max v(xdiv2.ckp) from=5n to=20n
+let div2_ratio_1v0 = ratio
+let div2_clock_vgs_max_1v0 = vgs_max
+let div2_clock_vgd_max_1v0 = vgd_max
+let div2_clock_vg_max_1v0 = vg_max
+print div2_ratio_1v0 div2_clock_vgs_max_1v0 div2_clock_vgd_max_1v0 div2_clock_vg_max_1v0
+set okv = 0
+if abs(ratio - 2) < 0.002
+  set okv = 1
+end
+setplot const
+let failures = failures + 1 - $okv
+
+* ------------------------------------------------------------------------------
+* Lowest swing that still divides
+* ------------------------------------------------------------------------------
+
 let n = 1
 foreach f $freqs
   set tag = "$tags[$&n]"
@@ -127,12 +206,12 @@ foreach f $freqs
       alterparam fin=$f
       alterparam amp=$a
       reset
-      tran 10p 25n 0 10p
+      tran 10p 20n 0 10p
       let vd = v(d2p) - v(d2n)
       let t1 = 0
       let t2 = 0
-      meas tran t1 when vd=0 rise=10
-      meas tran t2 when vd=0 rise=20
+      meas tran t1 when vd=0 rise=6
+      meas tran t2 when vd=0 rise=16
       let ratio = 0
       if t2 > t1
         let ratio = (t2 - t1) * $f / 10

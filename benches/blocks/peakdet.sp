@@ -18,10 +18,10 @@ xbias vdd 0 vbn vbp sq_bias
 * (rising clk edges at k 40 ns; each phase starts and ends on an edge)
 * ------------------------------------------------------------------------------
 vamp amp 0 pwl(0 {amp0} 440n {amp0}
-+ 440.01n {amp0*1.03}  840n {amp0*1.03}  840.01n {amp0*0.97} 1240n {amp0*0.97}
-+ 1240.01n {amp0*1.02} 1640n {amp0*1.02} 1640.01n {amp0*0.98} 2040n {amp0*0.98}
-+ 2040.01n {amp0*1.01} 2440n {amp0*1.01} 2440.01n {amp0*0.99} 2840n {amp0*0.99}
-+ 2840.01n {amp0*1.005} 3240n {amp0*1.005} 3240.01n {amp0*0.995} 3640n {amp0*0.995})
++ 440.01n {amp0*1.03}  640n {amp0*1.03}  640.01n {amp0*0.97}  840n {amp0*0.97}
++ 840.01n {amp0*1.02}  1040n {amp0*1.02} 1040.01n {amp0*0.98} 1240n {amp0*0.98}
++ 1240.01n {amp0*1.01} 1440n {amp0*1.01} 1440.01n {amp0*0.99} 1640n {amp0*0.99}
++ 1640.01n {amp0*1.005} 1840n {amp0*1.005} 1840.01n {amp0*0.995} 2040n {amp0*0.995})
 bti tis 0 v = {vti} + v(amp) * sin(6.283185307 * {fti} * time)
 btq tqs 0 v = {vti} - v(amp) * sin(6.283185307 * {fti} * time)
 rti tis ti 100
@@ -43,7 +43,7 @@ xout bigger 0 0 vdd vdd bigger_buf sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 option klu=0
-tran 10p 3640n 0 10p
+tran 10p 2040n 0 10p
 
 * ------------------------------------------------------------------------------
 * Decisions, read 1 ns before the rising edge that the logic samples on;
@@ -51,16 +51,16 @@ tran 10p 3640n 0 10p
 * ------------------------------------------------------------------------------
 let half = v(vdd)[0] / 2
 meas tran b_clear find v(bigger) at=379n
-meas tran b_up3 find v(bigger) at=839n
-meas tran b_dn3 find v(bigger) at=1239n
-meas tran b_up2 find v(bigger) at=1639n
-meas tran b_dn2 find v(bigger) at=2039n
-meas tran b_up1 find v(bigger) at=2439n
-meas tran b_dn1 find v(bigger) at=2839n
-meas tran b_up05 find v(bigger) at=3239n
-meas tran b_dn05 find v(bigger) at=3639n
+meas tran b_up3 find v(bigger) at=639n
+meas tran b_dn3 find v(bigger) at=839n
+meas tran b_up2 find v(bigger) at=1039n
+meas tran b_dn2 find v(bigger) at=1239n
+meas tran b_up1 find v(bigger) at=1439n
+meas tran b_dn1 find v(bigger) at=1639n
+meas tran b_up05 find v(bigger) at=1839n
+meas tran b_dn05 find v(bigger) at=2039n
 meas tran pk_base find v(xpd.pkf) at=439n
-meas tran pk_up3 find v(xpd.pkf) at=839n
+meas tran pk_up3 find v(xpd.pkf) at=639n
 
 let clear = 0
 if b_clear > half

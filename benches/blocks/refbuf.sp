@@ -27,8 +27,6 @@ xlog  clk_logic 0 0 vddl vddl logic sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 option klu=0
-let vd_list = vector(3)
-compose supplies values 1.71 1.8 1.89
 let delays = vector(3)
 let idx = 0
 foreach supply 1.71 1.8 1.89
@@ -54,15 +52,19 @@ echo "delay_fs_per_mv = $&slope"
 * logic clock at 1.8 V: period and duty
 alter vsup  dc = 1.8
 alter vload dc = 1.8
-tran 2p 60n
-meas tran tr1 when v(clk_logic)=0.9 rise=1 td=10n
-meas tran tr2 when v(clk_logic)=0.9 rise=2 td=10n
-meas tran tf1 when v(clk_logic)=0.9 fall=1 td=tr1
-let period_ratio = (tr2 - tr1) / tref
+tran 5p 90n
+meas tran tr1 when v(clk_logic)=0.9 rise=1 td=5n
+meas tran tr2 when v(clk_logic)=0.9 rise=2 td=5n
+meas tran tf1 when v(clk_logic)=0.9 fall=1 td=5n
+meas tran tf2 when v(clk_logic)=0.9 fall=2 td=5n
+if tf1 < tr1
+  let tf1 = tf2
+end
+let period_ns = (tr2 - tr1) * 1e9
 let duty = (tf1 - tr1) / (tr2 - tr1) * 100
-meas tran isup avg i(vsup) from=20n to=60n
+meas tran isup avg i(vsup) from=10n to=90n
 let ima = -isup * 1e3
-echo "clk_logic_periods = $&period_ratio"
+echo "clk_logic_period_ns = $&period_ns"
 echo "clk_logic_duty_pct = $&duty"
 echo "supply_ma = $&ima"
 .endc

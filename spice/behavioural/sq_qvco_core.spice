@@ -4,7 +4,8 @@
 
 * The node acc holds the excess phase of core I against a carrier at fnom, so
 * the integrator never wraps and its value stays small. It is frozen at the
-* operating point (time = 0) because it has no DC path.
+* operating point, because it has no DC path, and until tstart, so that a
+* bench can let the codes settle first.
 *
 * Injection follows a charge on a resonant node: the differential current of
 * the pulser (drawn from ti, delivered to tq) moves the phase by
@@ -18,7 +19,7 @@
 + fnom=2.05e9 fbase=1.90e9 fstep=10e6 kv=10.667e6 vmid=0.9
 + ftrim=-1.5e6 fshift=0 amp=0.4 atail=0.15 vtail=0.9 trim_gain=0.05
 + qsense=1 beta=0.1 qref=0.2e-12 kshape=1.23 theta_lock=-1.5707963
-+ phase0=0 rsense=1
++ phase0=0 rsense=1 tstart=0
 
 * ------------------------------------------------------------------------------
 * Codes
@@ -44,7 +45,7 @@ bfreq dfreq vss v = 1e-6*({fbase-fnom}+(31-v(band,vss))*{fstep}+{kv}*(v(vtune,vs
 * ------------------------------------------------------------------------------
 
 * acc in rad, 1 pF so that 1 pA is 1 rad/s
-bacc  vss acc i = (time > 0) * 1e-12 * (6.2831853e6*v(dfreq,vss)
+bacc  vss acc i = (time > {tstart}) * 1e-12 * (6.2831853e6*v(dfreq,vss)
 +                 - {1e-3*beta/(2*qref)*kshape}*v(iinj,vss)*sin(2*(6.2831853*{fnom}*time+v(acc,vss)+{phase0})-{theta_lock}))
 cacc  acc  vss 1p
 racc  acc  vss 1e13

@@ -10,7 +10,7 @@
 .subckt sq_top_bhv vdd vss ref_p ref_n out_p out_n i_p i_n q_p q_n
 + b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 t0 t1 inj_en pd_clear pd_load
 + clk_logic div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger
-+ qsense=1 beta=0.1 kshape=1.23 theta_lock=-1.5707963 phase0=0 fshift=0 fnom=2.05e9
++ qsense=1 beta=0.1 kshape=1.23 theta_lock=-1.5707963 phase0=0 fshift=0 fnom=2.05e9 tstart=0
 + qpulse=0.2e-12 sample_delay=36p
 
 * ------------------------------------------------------------------------------
@@ -27,7 +27,7 @@ xpulser vdd vss refclk inj_en ti tq sclk sq_pulser_bhv qpulse={qpulse} sample_de
 
 xqvco   vdd vss vbp i_p i_n q_p q_n ti tq vtune b0 b1 b2 b3 b4 t0 t1 sq_qvco_bhv
 + qsense={qsense} beta={beta} kshape={kshape} theta_lock={theta_lock}
-+ phase0={phase0} fshift={fshift} fnom={fnom}
++ phase0={phase0} fshift={fshift} fnom={fnom} tstart={tstart}
 xoutbuf vdd vss vbp ti tq out_p out_n sq_outbuf_bhv
 
 * ------------------------------------------------------------------------------

@@ -1,6 +1,0 @@
-* startup placeholder
-.control
-set num_threads=1
-echo hello
-.endc
-.end

@@ -1,0 +1,156 @@
+# ------------------------------------------------------------------------------
+# startup.py: QVCO start from rest, mode reached over eight kicks
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import sqmeasure  # noqa: E402
+
+ROOT = Path.cwd()
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+STEP = 10e-12             # fixed trap step of every oscillator bench
+STOP = 100e-9
+WINDOW = 5e-9             # phase and 2 f0 amplitude before the end
+KICKS = 8                 # start phases, 45 degrees apart
+KICK_TANK = 0.05          # V on each tank side
+KICK_TAIL = 0.02          # V on each tail side
+BAND = (0, 0, 0, 0, 1)    # b0..b4, band 16
+TRIM = (1, 0)             # t0, t1: the reset code
+VTUNE_CODE = 64
+LOAD = "30f"              # reader load on each tank node
+QUADRATURE_TOLERANCE = 10.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def kick(index, vdd):
+    """Tank and tail offsets of one start.
+
+    Node voltages alone start both cores in phase or in antiphase, at a ratio set by the
+    start phase; the tail offset stands in for the noise that breaks the symmetry.
+    """
+    angle = 2 * math.pi * index / KICKS
+    core_i = KICK_TANK * math.cos(angle)
+    core_q = KICK_TANK * math.sin(angle)
+    tail = KICK_TAIL * math.cos(2 * angle + math.pi / 6)
+    return (f".ic v(ip)={vdd + core_i:.4f} v(in)={vdd - core_i:.4f} "
+            f"v(qp)={vdd + core_q:.4f} v(qn)={vdd - core_q:.4f} "
+            f"v(ti)={0.9 + tail:.4f} v(tq)={0.9 - tail:.4f}")
+
+
+def deck(folder, vdd, index):
+    bits = "\n".join(f"vb{k} bs{k} 0 dc {vdd * bit}\nrb{k} bs{k} b{k} 500" for k, bit in enumerate(BAND))
+    trims = "\n".join(f"vt{k} ts{k} 0 dc {vdd * bit}\nrt{k} ts{k} t{k} 500" for k, bit in enumerate(TRIM))
+    return f"""startup bench, kick {index}
+.include {env('SIGNOFF_HEADER')}
+.include {env('SIGNOFF_NETLIST')}
+.include {ROOT}/spice/sq_coil.spice
+.include {ROOT}/spice/sq_qvco.spice
+
+* ---- supply, bias, codes --------------------------------------------------------
+vsup vdd 0 dc {vdd}
+xbias vdd 0 vbn vbp sq_bias
+{bits}
+{trims}
+vtune vs 0 dc {vdd * VTUNE_CODE / 128:.6f}
+rtune vs vtune 5k
+
+* ---- oscillator and reader loads ------------------------------------------------
+xvco vdd 0 vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1 sq_qvco
+cip ip 0 {LOAD}
+cin in 0 {LOAD}
+cqp qp 0 {LOAD}
+cqn qn 0 {LOAD}
+{kick(index, vdd)}
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+tran {STEP:g} {STOP:g} 0 {STEP:g}
+wrdata {folder}/startup_{index}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq)
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+
+def final_state(path):
+    """I-Q phase (Q leading positive), ti-tq pk-pk and the smaller core swing at the end."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from error
+    if data.shape[1] != 7 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: {data.shape} values, expected 7 columns")
+    time = data[:, 0]
+    core_i = data[:, 1] - data[:, 2]
+    core_q = data[:, 3] - data[:, 4]
+    tail = data[:, 5] - data[:, 6]
+    mask = time >= time[-1] - WINDOW
+    frequency = sqmeasure.frequency(time[mask], core_i[mask])
+    edges_i = sqmeasure.crossings(time[mask], core_i[mask])
+    edges_q = sqmeasure.crossings(time[mask], core_q[mask])
+    edges_q = edges_q[edges_q <= edges_i[-1]]
+    if edges_q.size == 0:
+        raise sqmeasure.MeasureError(f"{path}: core Q has no rising edge at the end")
+    phase = ((edges_i[-1] - edges_q[-1]) * frequency * 360 + 180) % 360 - 180
+    return phase, np.ptp(tail[mask]), min(np.ptp(core_i[mask]), np.ptp(core_q[mask])), frequency
+
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    starts = 0
+    print(f"{'kick':>4} {'phase_deg':>10} {'tail_mvpp':>10} {'swing_vppd':>11} {'f0_ghz':>8}")
+    for index in range(KICKS):
+        path = folder / f"startup_{index}.sp"
+        path.write_text(deck(folder, vdd, index))
+        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
+        (folder / f"startup_{index}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice failed, see {folder}/startup_{index}.log")
+        phase, tail, swing, frequency = final_state(folder / f"startup_{index}.txt")
+        if abs(abs(phase) - 90) <= QUADRATURE_TOLERANCE:
+            starts += 1
+        print(f"{index:>4} {phase:>10.1f} {tail * 1e3:>10.0f} {swing:>11.3f} {frequency / 1e9:>8.4f}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"quad_starts = {starts}")
+    print(f"cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.0f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, sqmeasure.MeasureError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)
