@@ -32,10 +32,10 @@ STEP_TIME = 1.2e-6
 STEP = 20e-12
 STEP_TRAN = 10e-12
 
+DRIFT_CYCLES = 20
+
 # The core phase is held until the logic's codes have reached the views.
 START = 2e-9
-DRIFT_CYCLES = 20
-LSB_HZ = 150e3
 
 # Lock point of the behavioural QVCO with the behavioural pulser: the injection's
 # stable zero falls 40 ps after the reference crossing, where 2 phi = theta_lock.
@@ -60,7 +60,6 @@ WARM_TRIM = 1
 # logic outputs that reach analog views, through dac_bridge and buf_2
 DRIVEN = ["b0", "b1", "b2", "b3", "b4", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "t0", "t1",
           "inj_en", "pd_clear", "pd_load"]
-FLAGS = ["locked", "lost", "cal_fail"]
 
 PROBES = [("ref", "v(ref_p,ref_n)"), ("core_i", "v(i_p,i_n)"), ("code", "v(code)"),
           ("locked", "v(locked)"), ("lost", "v(lost)"), ("sense", "v(sense)"),

@@ -91,7 +91,6 @@ cqn qn 0 {LOAD}
 .options method=trap
 .control
 set num_threads=1
-set wr_singlescale
 tran {STEP:g} {STOP:g} 0 {STEP:g}
 wrdata {folder}/startup_{index}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq)
 .endc
@@ -105,16 +104,13 @@ wrdata {folder}/startup_{index}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq)
 
 def final_state(path):
     """I-Q phase (Q leading positive), ti-tq pk-pk and the smaller core swing at the end."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != 7 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: {data.shape} values, expected 7 columns")
-    time = data[:, 0]
-    core_i = data[:, 1] - data[:, 2]
-    core_q = data[:, 3] - data[:, 4]
-    tail = data[:, 5] - data[:, 6]
+    columns = sqmeasure.read_wrdata(path, ["ip", "in", "qp", "qn", "ti", "tq"])
+    time = columns["time"]
+    if time.size < 100:
+        raise BenchError(f"{path}: run too short")
+    core_i = columns["ip"] - columns["in"]
+    core_q = columns["qp"] - columns["qn"]
+    tail = columns["ti"] - columns["tq"]
     mask = time >= time[-1] - WINDOW
     frequency = sqmeasure.frequency(time[mask], core_i[mask])
     edges_i = sqmeasure.crossings(time[mask], core_i[mask])

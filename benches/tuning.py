@@ -113,7 +113,6 @@ ikick qn qp pulse(0 2m 0 20p 20p 60p 1)
 .options method=trap
 .control
 set num_threads=1
-set wr_singlescale
 """)
     vectors = "v(ip) v(in) v(qp) v(qn) v(ti) v(tq) " + " ".join(probes)
     for index, (band, stop) in enumerate(runs):
@@ -131,13 +130,10 @@ set wr_singlescale
 # ------------------------------------------------------------------------------
 
 def read(path, names):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"cannot read {path}: {error}") from error
-    if data.shape[1] != len(names) + 1 or data.shape[0] < 100 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: {data.shape} values, expected {len(names) + 1} columns")
-    return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(names)}
+    columns = sqmeasure.read_wrdata(path, names)
+    if columns["time"].size < 100:
+        raise BenchError(f"{path}: run too short")
+    return columns["time"], columns
 
 
 def window(time, columns, start, stop):

@@ -82,8 +82,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -150 0 0 {name=CPK model=cap_mim_m3_1 W=16
 T {peak store} 920 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 -180 0 0 {name=l32 lab=pk}
 C {lab_pin.sym} 900 -120 0 0 {name=l33 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 -150 0 0 {name=RS W=0.35 L=17 model=res_high_po spiceprefix=X mult=1}
-T {discharge, about 40 uA, sets the recovery time} 1020 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 -150 0 0 {name=RS W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
+T {discharge, about 15 uA} 1020 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -180 0 0 {name=l34 lab=pk}
 C {lab_pin.sym} 1000 -120 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 980 -150 0 0 {name=l36 lab=vss}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 1100 -330 0 0 {name=l37 lab=pk}
 C {lab_pin.sym} 1100 -270 0 0 {name=l38 lab=pkf}
 C {lab_pin.sym} 1080 -300 0 0 {name=l39 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -150 0 0 {name=CF model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-T {2 pF, ten times a sample cap} 1120 -160 0 0 0.2 0.2 {}
+T {4 pF, 80 times a sample cap, so a load barely dips it} 1120 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 -180 0 0 {name=l40 lab=pkf}
 C {lab_pin.sym} 1100 -120 0 0 {name=l41 lab=vss}
 T {sample gates, identical NOR2 for both paths} 0 0 0 0 0.3 0.3 {}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 1280 150 0 0 {name=l87 lab=gh}
 C {lab_pin.sym} 1320 180 0 0 {name=l88 lab=hd}
 C {lab_pin.sym} 1320 150 0 0 {name=l89 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 300 0 0 {name=CP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {sample cap} 1020 290 0 0 0.2 0.2 {}
+T {sample cap, 50 fF} 1020 290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 270 0 0 {name=l90 lab=pr}
 C {lab_pin.sym} 1000 330 0 0 {name=l91 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 300 0 0 {name=CH model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
@@ -227,7 +227,7 @@ C {lab_pin.sym} 1280 450 0 0 {name=l99 lab=pd_clear}
 C {lab_pin.sym} 1320 480 0 0 {name=l100 lab=hd}
 C {lab_pin.sym} 1320 450 0 0 {name=l101 lab=vss}
 T {StrongARM comparator, evaluates while clk is high} 0 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MC1 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MC1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 20 970 0 0 {name=l102 lab=x1}
 C {lab_pin.sym} -20 1000 0 0 {name=l103 lab=pr}
 C {lab_pin.sym} 20 1030 0 0 {name=l104 lab=tl}
 C {lab_pin.sym} 20 1000 0 0 {name=l105 lab=vss}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MC2 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MC2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -48,7 +48,7 @@ C {lab_pin.sym} 1180 -200 0 0 {name=l14 lab=rb}
 C {lab_pin.sym} 1220 -230 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1220 -200 0 0 {name=l16 lab=vdd}
 T {pulse width delay} -100 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M5 L=0.35 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=M5 L=0.38 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 20 70 0 0 {name=l17 lab=w3}
 C {lab_pin.sym} -20 100 0 0 {name=l18 lab=rc}
 C {lab_pin.sym} 20 130 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 20 100 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M6 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=M6 L=0.38 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -65,12 +65,12 @@ C {lab_pin.sym} 420 130 0 0 {name=l21 lab=w3}
 C {lab_pin.sym} 380 100 0 0 {name=l22 lab=rc}
 C {lab_pin.sym} 420 70 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 420 100 0 0 {name=l24 lab=vdd}
-T {gate: refclk and not delayed refclk and inj_en} -100 280 0 0 0.3 0.3 {}
+T {gate: rc, delayed rc inverted, inj_en} -100 280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M7 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {refclk nearest the output, the timed edge} 40 390 0 0 0.2 0.2 {}
+T {rc nearest the output, the timed edge} 40 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 370 0 0 {name=l25 lab=pb}
 C {lab_pin.sym} -20 400 0 0 {name=l26 lab=rc}
 C {lab_pin.sym} 20 430 0 0 {name=l27 lab=x1}
@@ -79,7 +79,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M8 L=0.15 W=6 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {ends the pulse} 440 390 0 0 0.2 0.2 {}
+T {ends the pulse from w3} 440 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 370 0 0 {name=l29 lab=x1}
 C {lab_pin.sym} 380 400 0 0 {name=l30 lab=w3}
 C {lab_pin.sym} 420 430 0 0 {name=l31 lab=x2}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1980 400 0 0 {name=l46 lab=inj_en}
 C {lab_pin.sym} 2020 370 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 2020 400 0 0 {name=l48 lab=vdd}
 T {switch drivers, complementary with matched delay} -100 580 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M13 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=M13 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 20 670 0 0 {name=l49 lab=pa}
 C {lab_pin.sym} -20 700 0 0 {name=l50 lab=pb}
 C {lab_pin.sym} 20 730 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 20 700 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=M14 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=M14 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 420 730 0 0 {name=l53 lab=pa}
 C {lab_pin.sym} 380 700 0 0 {name=l54 lab=pb}
 C {lab_pin.sym} 420 670 0 0 {name=l55 lab=vdd}
 C {lab_pin.sym} 420 700 0 0 {name=l56 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M15 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 700 0 0 {name=M15 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 820 670 0 0 {name=l57 lab=gp}
 C {lab_pin.sym} 780 700 0 0 {name=l58 lab=pa}
 C {lab_pin.sym} 820 730 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 820 700 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=M16 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=M16 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 1220 730 0 0 {name=l61 lab=gp}
 C {lab_pin.sym} 1180 700 0 0 {name=l62 lab=pa}
 C {lab_pin.sym} 1220 670 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1220 700 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M17 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=M17 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 1620 670 0 0 {name=l65 lab=gn}
 C {lab_pin.sym} 1580 700 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 1620 730 0 0 {name=l67 lab=pa}
 C {lab_pin.sym} 1620 700 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=M18 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=M18 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 1980 700 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 2020 670 0 0 {name=l71 lab=pa}
 C {lab_pin.sym} 2020 700 0 0 {name=l72 lab=vdd}
 T {charge switches} -100 880 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M19 L=0.15 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=M19 L=0.15 W=28 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 20 970 0 0 {name=l73 lab=ti}
 C {lab_pin.sym} -20 1000 0 0 {name=l74 lab=gn}
 C {lab_pin.sym} 20 1030 0 0 {name=l75 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=M20 L=0.15 W=18 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=M20 L=0.15 W=28 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 1220 1330 0 0 {name=l93 lab=sb}
 C {lab_pin.sym} 1180 1300 0 0 {name=l94 lab=rc}
 C {lab_pin.sym} 1220 1270 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1220 1300 0 0 {name=l96 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=M25 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=M25 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 1620 1270 0 0 {name=l97 lab=s1}
 C {lab_pin.sym} 1580 1300 0 0 {name=l98 lab=sb}
 C {lab_pin.sym} 1620 1330 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1620 1300 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=M26 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=M26 L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -240,15 +240,16 @@ C {lab_pin.sym} 2020 1330 0 0 {name=l101 lab=s1}
 C {lab_pin.sym} 1980 1300 0 0 {name=l102 lab=sb}
 C {lab_pin.sym} 2020 1270 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 2020 1300 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M27 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M27 L=0.15 W=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {small, places sclk on the I-Q null} 40 1590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1570 0 0 {name=l105 lab=s2}
 C {lab_pin.sym} -20 1600 0 0 {name=l106 lab=s1}
 C {lab_pin.sym} 20 1630 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 20 1600 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M28 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M28 L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

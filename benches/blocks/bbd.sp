@@ -124,8 +124,8 @@ set dirs  = ( fall fall fall rise rise rise fall fall fall rise rise rise )
 set names = ( imq_lag_fall i_lag_fall ipq_lag_fall imq_lag_rise i_lag_rise ipq_lag_rise ipq_lead_fall i_lead_fall imq_lead_fall ipq_lead_rise i_lead_rise imq_lead_rise )
 compose guess values 241e-12 263e-12 241e-12 241e-12 263e-12 241e-12 241e-12 263e-12 241e-12 241e-12 263e-12 241e-12
 compose early values 1 1 1 0 0 0 1 1 1 0 0 0
-let span   = 24p
-let steps  = 7
+let span   = 40p
+let steps  = 8
 let tin    = 1/finv
 let period = 20*tin
 let first  = ceil(12n*finv)*tin

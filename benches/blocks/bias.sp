@@ -30,46 +30,48 @@ vmn dn 0 0.9
 set num_threads=1
 option klu=0
 
-* operating point at the corner's supply
+* ------------------------------------------------------------------------------
+* Operating point at the corner's supply
+* ------------------------------------------------------------------------------
 op
 let ip = abs(i(vmp)) * 1e6
 let in = abs(i(vmn)) * 1e6
-let vbp_op = v(vbp)
-let vbn_op = v(vbn)
-let idd_ua = abs(i(vsense)) * 1e6
+let vbp_v = v(vbp)
+let vbn_v = v(vbn)
+let core_ua = abs(i(vsense)) * 1e6
 
-* supply sweep, 1.71 to 1.89 V
+* ------------------------------------------------------------------------------
+* Supply sweep, 1.71 to 1.89 V
+* ------------------------------------------------------------------------------
 dc vsup 1.71 1.89 0.09
 let ipw = abs(i(vmp)) * 1e6
 let inw = abs(i(vmn)) * 1e6
 let dp = 100 * (vecmax(ipw) - vecmin(ipw)) / op1.ip
 let dn = 100 * (vecmax(inw) - vecmin(inw)) / op1.in
 let supply = dp
-if dn gt dp
+if dn > dp
   let supply = dn
 end
-let ip = op1.ip
-let in = op1.in
 
-* start-up from a 1 us ramp
+* ------------------------------------------------------------------------------
+* Start-up from a 1 us ramp, both mirrors within 2 % of the operating point
+* ------------------------------------------------------------------------------
 tran 2n 4u
 let last = length(time) - 1
-let ip_end = i(vmp)[last]
-let in_end = i(vmn)[last]
+let ip_end = abs(i(vmp)[last]) * 1e6
+let in_end = abs(i(vmn)[last]) * 1e6
 let start = 0
-let ip = dc1.ip
-let in = dc1.in
-if abs(abs(ip_end) * 1e6 - ip) < 0.02 * ip
-  if abs(abs(in_end) * 1e6 - in) < 0.02 * in
+if abs(ip_end - op1.ip) < 0.02 * op1.ip
+  if abs(in_end - op1.in) < 0.02 * op1.in
     let start = 1
   end
 end
 
-echo "vbp_v = $&op1.vbp_op"
-echo "vbn_v = $&op1.vbn_op"
-echo "ip_ua = $&ip"
-echo "in_ua = $&in"
-echo "core_ua = $&op1.idd_ua"
+echo "vbp_v = $&op1.vbp_v"
+echo "vbn_v = $&op1.vbn_v"
+echo "ip_ua = $&op1.ip"
+echo "in_ua = $&op1.in"
+echo "core_ua = $&op1.core_ua"
 echo "supply_pct = $&dc1.supply"
 echo "start_ok = $&start"
 .endc

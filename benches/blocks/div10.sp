@@ -14,7 +14,7 @@ Vdd2    vdd2   0  {vdd}
 Vdd10   vdd10  0  {vdd}
 Vddl    vddl   0  {vdd}
 Ibias   vbp    0  50u
-XMbias  vbp vbp vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMbias  vbp vbp vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 +       nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ------------------------------------------------------------------------------
@@ -32,7 +32,7 @@ Rqn  sqn  qn  {rtank}
 
 Xdiv2   vdd2 0 vbp ip in qp qn d2p d2n d2s sq_div2
 
-* The balanced start is a valid but unstable state in a noiseless run: kick it once.
+* A kick on d2n shortens the start from the balanced operating point.
 Ikick   d2n 0 pulse(0 300u 0.1n 20p 20p 200p 1)
 
 * ------------------------------------------------------------------------------
@@ -66,6 +66,8 @@ Xb6 l2    0 0 vddl vddl b_l2    sky130_fd_sc_hd__buf_2
 .options method=trap
 .control
 set num_threads=1
+
+* Every meas goes to /dev/null, because its own name = value lines would read as figures.
 set tags = ( "0g9" "1g025" "1g15" )
 set freqs = ( 1.8e9 2.05e9 2.3e9 )
 compose legal values 0 1 3 7 15 31 30 28 24 16
@@ -81,9 +83,9 @@ foreach f $freqs
   let t1 = 0
   let t2 = 0
   let idd = 0
-  meas tran t1 when v(div20)=0.9 rise=2
-  meas tran t2 when v(div20)=0.9 rise=4
-  meas tran idd avg i(Vdd10) from=10n to=60n
+  meas tran t1 when v(div20)=0.9 rise=2 > /dev/null
+  meas tran t2 when v(div20)=0.9 rise=4 > /dev/null
+  meas tran idd avg i(Vdd10) from=10n to=60n > /dev/null
   let ratio = 0
   if t2 > t1
     let ratio = (t2 - t1) * $f / 4
@@ -92,9 +94,9 @@ foreach f $freqs
   * l2 should change with the Johnson bits; skew in core periods
   let tj = 0
   let ts = 0
-  meas tran tj when v(xdiv10.q0)=0.9 cross=2
+  meas tran tj when v(xdiv10.q0)=0.9 cross=2 > /dev/null
   let tfrom = tj - 0.5 / $f
-  meas tran ts when v(d2s)=0.9 cross=1 td=$&tfrom
+  meas tran ts when v(d2s)=0.9 cross=1 td=$&tfrom > /dev/null
   let skew = 1
   if ts > tfrom
     let skew = (ts - tj) * $f
@@ -105,24 +107,24 @@ foreach f $freqs
   let residual = vector(7)
   let tr1 = 0
   let tr5 = 0
-  meas tran tr1 when v(refclk)=0.9 rise=1
-  meas tran tr5 when v(refclk)=0.9 rise=5
+  meas tran tr1 when v(refclk)=0.9 rise=1 > /dev/null
+  meas tran tr5 when v(refclk)=0.9 rise=5 > /dev/null
   let advance = 2 * ($f / 2) * (tr5 - tr1) / 4
   let k = 1
   while k < 7
     let tr = 0
-    meas tran tr when v(refclk)=0.9 rise=$&k
+    meas tran tr when v(refclk)=0.9 rise=$&k > /dev/null
     let tsample = tr + 1.5n
     let code = 0
     let bit = 1
     foreach q j0 j1 j2 j3 j4
-      meas tran vq find v($q) at=$&tsample
+      meas tran vq find v($q) at=$&tsample > /dev/null
       if vq > 0.9
         let code = code + bit
       end
       let bit = 2 * bit
     end
-    meas tran vl find v(l2) at=$&tsample
+    meas tran vl find v(l2) at=$&tsample > /dev/null
     let index = -1
     let i = 0
     while i < 10
@@ -208,11 +210,11 @@ foreach start 2 4 5 10 13 22 27
   let bad = 0
   let m = 12
   while m < 16
-    meas tran tf when v(xdiv10.clk)=0.9 fall=$&m
+    meas tran tf when v(xdiv10.clk)=0.9 fall=$&m > /dev/null
     let code = 0
     let bit = 1
     foreach q q0 q1 q2 q3 q4
-      meas tran vq find v(xdiv10.$q) at=$&tf
+      meas tran vq find v(xdiv10.$q) at=$&tf > /dev/null
       if vq > 0.9
         let code = code + bit
       end
@@ -231,11 +233,11 @@ foreach start 2 4 5 10 13 22 27
     end
     let m = m + 1
   end
-  meas tran tf when v(xdiv10.clk)=0.9 fall=1
+  meas tran tf when v(xdiv10.clk)=0.9 fall=1 > /dev/null
   let code = 0
   let bit = 1
   foreach q q0 q1 q2 q3 q4
-    meas tran vq find v(xdiv10.$q) at=$&tf
+    meas tran vq find v(xdiv10.$q) at=$&tf > /dev/null
     if vq > 0.9
       let code = code + bit
     end

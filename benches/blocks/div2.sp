@@ -13,7 +13,7 @@ Vdd2    vdd2   0  {vdd}
 Vdd10   vdd10  0  {vdd}
 Vddb    vddb   0  {vdd}
 Ibias   vbp    0  50u
-XMbias  vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=11.16 ps=22.32
+XMbias  vbp vbp vddb vddb sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 +       nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
 * ------------------------------------------------------------------------------
@@ -36,7 +36,7 @@ Rqn  sqn  qn  {rtank}
 Xdiv2   vdd2 0 vbp ip in qp qn d2p d2n d2s sq_div2
 Xdiv10  vdd10 0 vbp d2p d2n d2s refclk div20 j0 j1 j2 j3 j4 l2 sq_div10
 
-* The balanced start is a valid but unstable state in a noiseless run: kick it once.
+* A kick on d2n shortens the start from the balanced operating point.
 Ikick   d2n 0 pulse(0 300u 0.1n 20p 20p 200p 1)
 
 Vref    refsrc 0 pulse(0 {vdd} 1n 200p 200p {0.5/fref-200p} {1/fref})
@@ -49,6 +49,8 @@ Xrefinv refsrc 0 0 vdd10 vdd10 refclk sky130_fd_sc_hd__inv_2
 .options method=trap
 .control
 set num_threads=1
+
+* Every meas goes to /dev/null, because its own name = value lines would read as figures.
 set tags = ( "1g8" "2g05" "2g3" )
 set freqs = ( 1.8e9 2.05e9 2.3e9 )
 set amps = ( 0.3 0.2 0.15 0.12 0.1 0.08 )
@@ -70,19 +72,19 @@ foreach f $freqs
   let idd = 0
   let vhi = 0
   let vlo = 0
-  meas tran t1 when vd=0 rise=8
-  meas tran t2 when vd=0 rise=24
-  meas tran s1 when v(d2s)=0.9 rise=8
-  meas tran s2 when v(d2s)=0.9 rise=24
-  meas tran idd avg i(Vdd2) from=5n to=30n
-  meas tran vhi max vd from=10n to=30n
-  meas tran vlo min vd from=10n to=30n
+  meas tran t1 when vd=0 rise=8 > /dev/null
+  meas tran t2 when vd=0 rise=24 > /dev/null
+  meas tran s1 when v(d2s)=0.9 rise=8 > /dev/null
+  meas tran s2 when v(d2s)=0.9 rise=24 > /dev/null
+  meas tran idd avg i(Vdd2) from=5n to=30n > /dev/null
+  meas tran vhi max vd from=10n to=30n > /dev/null
+  meas tran vlo min vd from=10n to=30n > /dev/null
   let vgs = v(xdiv2.ckp) - v(xdiv2.ta)
   let vgd = v(xdiv2.ckp) - v(xdiv2.sa)
   let vgs_max = 0
   let vgd_max = 0
-  meas tran vgs_max max vgs from=10n to=30n
-  meas tran vgd_max max vgd from=10n to=30n
+  meas tran vgs_max max vgs from=10n to=30n > /dev/null
+  meas tran vgd_max max vgd from=10n to=30n > /dev/null
 
   * large-signal load on each tank node, from the fundamental over 16 cycles
   let tstart = 30n - 16 / $f
@@ -93,25 +95,25 @@ foreach f $freqs
   let vip = v(ip) - v(vdd2)
   let vqp = v(qp) - v(vdd2)
   let prod = iip * cosine
-  meas tran aic integ prod from=$&tstart to=30n
+  meas tran aic integ prod from=$&tstart to=30n > /dev/null
   let prod = iip * sine
-  meas tran ais integ prod from=$&tstart to=30n
+  meas tran ais integ prod from=$&tstart to=30n > /dev/null
   let prod = vip * cosine
-  meas tran avc integ prod from=$&tstart to=30n
+  meas tran avc integ prod from=$&tstart to=30n > /dev/null
   let prod = vip * sine
-  meas tran avs integ prod from=$&tstart to=30n
+  meas tran avs integ prod from=$&tstart to=30n > /dev/null
   let yre = (aic * avc + ais * avs) / (avc^2 + avs^2)
   let yim = (aic * avs - ais * avc) / (avc^2 + avs^2)
   let cin_i = yim / (2 * pi * $f)
   let gin_i = yre
   let prod = iqp * cosine
-  meas tran aic integ prod from=$&tstart to=30n
+  meas tran aic integ prod from=$&tstart to=30n > /dev/null
   let prod = iqp * sine
-  meas tran ais integ prod from=$&tstart to=30n
+  meas tran ais integ prod from=$&tstart to=30n > /dev/null
   let prod = vqp * cosine
-  meas tran avc integ prod from=$&tstart to=30n
+  meas tran avc integ prod from=$&tstart to=30n > /dev/null
   let prod = vqp * sine
-  meas tran avs integ prod from=$&tstart to=30n
+  meas tran avs integ prod from=$&tstart to=30n > /dev/null
   let yre = (aic * avc + ais * avs) / (avc^2 + avs^2)
   let yim = (aic * avs - ais * avc) / (avc^2 + avs^2)
   let cin_q = yim / (2 * pi * $f)
@@ -166,8 +168,8 @@ tran 10p 20n 0 10p
 let vd = v(d2p) - v(d2n)
 let t1 = 0
 let t2 = 0
-meas tran t1 when vd=0 rise=6
-meas tran t2 when vd=0 rise=16
+meas tran t1 when vd=0 rise=6 > /dev/null
+meas tran t2 when vd=0 rise=16 > /dev/null
 let ratio = 0
 if t2 > t1
   let ratio = (t2 - t1) * 2.05e9 / 10
@@ -177,9 +179,9 @@ let vgd = v(xdiv2.ckp) - v(xdiv2.sa)
 let vgs_max = 0
 let vgd_max = 0
 let vg_max = 0
-meas tran vgs_max max vgs from=5n to=20n
-meas tran vgd_max max vgd from=5n to=20n
-meas tran vg_max max v(xdiv2.ckp) from=5n to=20n
+meas tran vgs_max max vgs from=5n to=20n > /dev/null
+meas tran vgd_max max vgd from=5n to=20n > /dev/null
+meas tran vg_max max v(xdiv2.ckp) from=5n to=20n > /dev/null
 let div2_ratio_1v0 = ratio
 let div2_clock_vgs_max_1v0 = vgs_max
 let div2_clock_vgd_max_1v0 = vgd_max
@@ -210,8 +212,8 @@ foreach f $freqs
       let vd = v(d2p) - v(d2n)
       let t1 = 0
       let t2 = 0
-      meas tran t1 when vd=0 rise=6
-      meas tran t2 when vd=0 rise=16
+      meas tran t1 when vd=0 rise=6 > /dev/null
+      meas tran t2 when vd=0 rise=16 > /dev/null
       let ratio = 0
       if t2 > t1
         let ratio = (t2 - t1) * $f / 10

@@ -5,7 +5,7 @@
 
 .param fti = 4.1e9
 .param vti = 0.95
-.param amp0 = 0.15
+.param amp0 = 0.1
 
 * ------------------------------------------------------------------------------
 * Supply and bias
@@ -50,17 +50,29 @@ tran 10p 2040n 0 10p
 * the compare at 360 ns still sees the cleared hold
 * ------------------------------------------------------------------------------
 let half = v(vdd)[0] / 2
-meas tran b_clear find v(bigger) at=379n
-meas tran b_up3 find v(bigger) at=639n
-meas tran b_dn3 find v(bigger) at=839n
-meas tran b_up2 find v(bigger) at=1039n
-meas tran b_dn2 find v(bigger) at=1239n
-meas tran b_up1 find v(bigger) at=1439n
-meas tran b_dn1 find v(bigger) at=1639n
-meas tran b_up05 find v(bigger) at=1839n
-meas tran b_dn05 find v(bigger) at=2039n
-meas tran pk_base find v(xpd.pkf) at=439n
-meas tran pk_up3 find v(xpd.pkf) at=639n
+
+let w = (time gt 378.5e-9) * (time lt 379e-9)
+let b_clear = vecmax(v(bigger) * w)
+let w = (time gt 638.5e-9) * (time lt 639e-9)
+let b_up3 = vecmax(v(bigger) * w)
+let w = (time gt 838.5e-9) * (time lt 839e-9)
+let b_dn3 = vecmax(v(bigger) * w)
+let w = (time gt 1038.5e-9) * (time lt 1039e-9)
+let b_up2 = vecmax(v(bigger) * w)
+let w = (time gt 1238.5e-9) * (time lt 1239e-9)
+let b_dn2 = vecmax(v(bigger) * w)
+let w = (time gt 1438.5e-9) * (time lt 1439e-9)
+let b_up1 = vecmax(v(bigger) * w)
+let w = (time gt 1638.5e-9) * (time lt 1639e-9)
+let b_dn1 = vecmax(v(bigger) * w)
+let w = (time gt 1838.5e-9) * (time lt 1839e-9)
+let b_up05 = vecmax(v(bigger) * w)
+let w = (time gt 2038.5e-9) * (time lt 2039e-9)
+let b_dn05 = vecmax(v(bigger) * w)
+let w = (time gt 438.5e-9) * (time lt 439e-9)
+let pk_base = vecmax(v(xpd.pkf) * w)
+let w = (time gt 638.5e-9) * (time lt 639e-9)
+let pk_up3 = vecmax(v(xpd.pkf) * w)
 
 let clear = 0
 if b_clear > half

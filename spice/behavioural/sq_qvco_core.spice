@@ -11,9 +11,13 @@
 * the pulser (drawn from ti, delivered to tq) moves the phase by
 * -kinj i sin(2 phi - theta_lock), one stable point per 2 f0 cycle, with kinj
 * set so that one pulse of qref removes a share beta of a small phase error.
-* kshape corrects for the pulse's own width (1.23 for the 60 ps pulse of sq_pulser_bhv, measured).
-* The tail sits at its negative differential peak at the lock point, which is
-* where a charge pulse of that polarity locks a resonator (tail_phase).
+* kshape corrects for the pulse's own width (1.23, measured with the 60 ps
+* pulse of sq_pulser_bhv). The tail sits at its negative differential peak at
+* the lock point, where a charge pulse of that polarity locks a resonator.
+*
+* Every current into ti and tq counts as injection. Keep readers of the tail
+* behavioural (no input capacitance): 20 fF on each side would read as a
+* 4 MHz shift of the core frequency.
 
 .subckt sq_qvco_core_bhv vdd vss vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1
 + fnom=2.05e9 fbase=1.90e9 fstep=10e6 kv=10.667e6 vmid=0.9

@@ -5,7 +5,9 @@
 The first sq_div2 at tt never divided. With a 0.6 V peak source on core I, both latches sat at
 their balanced point (d2p and d2n within 30 mV of each other at 1.63 V) and a 300 uA kick on d2n
 died out within 0.5 ns. Before that, the first bias stack had put vck at 1.73 V, which left the
-50 uA pfet mirror of vbp with 70 mV across it.
+50 uA pfet mirror of vbp with 70 mV across it. These runs were made outside signoff, without
+the hsa compatibility mode that signoff sets for the kit, so their figures are a few per cent
+off the bench's.
 
 ## Cause
 
@@ -22,5 +24,6 @@ gain 2.6). The tail reference and the clock bias are two separate 50 uA branches
 bias is a replica clock device on a res_high_po of about 8 kohm, which puts vck near 1.28 V and
 the tail nodes near 0.3 V.
 
-Note that nfet_01v8 at L = 0.15 um fails the model's parameter checks (negative u0) at a total
-width of 6 um (nf 2 to 6) and at 7 um with nf 4 or 7, so those widths are avoided.
+Note that, in the same mode, nfet_01v8 at L = 0.15 um failed the model's parameter checks
+(negative u0) at a total width of 6 um with nf 3 to 6 and at 7 um with nf 4 or 7, so those
+geometries are avoided.
