@@ -65,6 +65,8 @@ def top_netlist():
             raise BenchError(f"unknown block {cell} in LOOP_VIEWS")
         text = re.sub(rf"\b{cell}\s*$", f"{cell}_bhv", text, flags=re.M)
         includes.append(f".include {ROOT}/spice/behavioural/{cell}.spice")
+    if "sq_qvco" in BEHAVIOURAL:
+        includes.append(f".include {ROOT}/spice/behavioural/sq_qvco_core.spice")
     return "\n".join(includes) + "\n" + text
 
 
@@ -120,6 +122,8 @@ xload out_p out_n vload 0 sq_injload
 
 def initial_conditions(vdd):
     """Tank kick: core I at its positive peak, core Q at its crossing."""
+    if "sq_qvco" in BEHAVIOURAL:
+        return ""
     return f".ic v(ip)={vdd + 0.5} v(in)={vdd - 0.5} v(qp)={vdd} v(qn)={vdd}\n"
 
 

@@ -31,6 +31,7 @@ TRIM = (1, 0)             # t0, t1: the reset code
 VTUNE_CODE = 64
 LOAD = "30f"              # reader load on each tank node
 QUADRATURE_TOLERANCE = 10.0
+SWING_RATIO = 0.5         # smaller over larger core swing of a quadrature start
 
 
 class BenchError(RuntimeError):
@@ -103,7 +104,7 @@ wrdata {folder}/startup_{index}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq)
 # ------------------------------------------------------------------------------
 
 def final_state(path):
-    """I-Q phase (Q leading positive), ti-tq pk-pk and the smaller core swing at the end."""
+    """I-Q phase (Q leading positive), ti-tq pk-pk, both core swings and f0 at the end."""
     columns = sqmeasure.read_wrdata(path, ["ip", "in", "qp", "qn", "ti", "tq"])
     time = columns["time"]
     if time.size < 100:
@@ -119,7 +120,8 @@ def final_state(path):
     if edges_q.size == 0:
         raise sqmeasure.MeasureError(f"{path}: core Q has no rising edge at the end")
     phase = ((edges_i[-1] - edges_q[-1]) * frequency * 360 + 180) % 360 - 180
-    return phase, np.ptp(tail[mask]), min(np.ptp(core_i[mask]), np.ptp(core_q[mask])), frequency
+    swings = sorted((np.ptp(core_i[mask]), np.ptp(core_q[mask])))
+    return phase, np.ptp(tail[mask]), swings, frequency
 
 
 def main():
@@ -127,7 +129,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     starts = 0
-    print(f"{'kick':>4} {'phase_deg':>10} {'tail_mvpp':>10} {'swing_vppd':>11} {'f0_ghz':>8}")
+    print(f"{'kick':>4} {'phase_deg':>10} {'tail_mvpp':>10} {'swing_min':>11} {'swing_max':>11} {'f0_ghz':>8}")
     for index in range(KICKS):
         path = folder / f"startup_{index}.sp"
         path.write_text(deck(folder, vdd, index))
@@ -135,10 +137,10 @@ def main():
         (folder / f"startup_{index}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise BenchError(f"ngspice failed, see {folder}/startup_{index}.log")
-        phase, tail, swing, frequency = final_state(folder / f"startup_{index}.txt")
-        if abs(abs(phase) - 90) <= QUADRATURE_TOLERANCE:
+        phase, tail, (smaller, larger), frequency = final_state(folder / f"startup_{index}.txt")
+        if abs(abs(phase) - 90) <= QUADRATURE_TOLERANCE and smaller >= SWING_RATIO * larger:
             starts += 1
-        print(f"{index:>4} {phase:>10.1f} {tail * 1e3:>10.0f} {swing:>11.3f} {frequency / 1e9:>8.4f}")
+        print(f"{index:>4} {phase:>10.1f} {tail * 1e3:>10.0f} {smaller:>11.3f} {larger:>11.3f} {frequency / 1e9:>8.4f}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"quad_starts = {starts}")
     print(f"cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.0f}")

@@ -240,16 +240,16 @@ C {lab_pin.sym} 2020 1330 0 0 {name=l101 lab=s1}
 C {lab_pin.sym} 1980 1300 0 0 {name=l102 lab=sb}
 C {lab_pin.sym} 2020 1270 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 2020 1300 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M27 L=0.15 W=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M27 L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {small, places sclk on the I-Q null} 40 1590 0 0 0.2 0.2 {}
+T {small, places sclk 30 ps before the null} 40 1590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1570 0 0 {name=l105 lab=s2}
 C {lab_pin.sym} -20 1600 0 0 {name=l106 lab=s1}
 C {lab_pin.sym} 20 1630 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 20 1600 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M28 L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M28 L=0.15 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -117,12 +117,15 @@ set num_threads=1
 
 * Group n = 6*(detector-1) + j. Edges 1-3 sit on falling crossings, 4-6 on rising.
 * The guess is the delay from the source edge to the effective sampling instant.
+* The leading detector's edges come two input periods later: equal brackets would
+* otherwise put breakpoints of both clocks a rounding error apart, and the step
+* collapses.
 set posn  = ( 1 2 3 5 6 7 1 2 3 5 6 7 )
 set sigs  = ( imq1 i1 ipq1 imq1 i1 ipq1 ipq2 i2 imq2 ipq2 i2 imq2 )
 set outs  = ( e_imq1 e_i1 e_ipq1 e_imq1 e_i1 e_ipq1 e_ipq2 e_i2 e_imq2 e_ipq2 e_i2 e_imq2 )
 set dirs  = ( fall fall fall rise rise rise fall fall fall rise rise rise )
 set names = ( imq_lag_fall i_lag_fall ipq_lag_fall imq_lag_rise i_lag_rise ipq_lag_rise ipq_lead_fall i_lead_fall imq_lead_fall ipq_lead_rise i_lead_rise imq_lead_rise )
-compose guess values 241e-12 263e-12 241e-12 241e-12 263e-12 241e-12 241e-12 263e-12 241e-12 241e-12 263e-12 241e-12
+compose guess values 234e-12 250e-12 234e-12 234e-12 250e-12 234e-12 234e-12 250e-12 234e-12 234e-12 250e-12 234e-12
 compose early values 1 1 1 0 0 0 1 1 1 0 0 0
 let span   = 40p
 let steps  = 8
@@ -164,6 +167,7 @@ while run lt steps + 2
     let detector = 1 + floor((n-1)/6)
     let p = $posn[$&n]
     let tedge = first + (j-1)*period + p*tin/8 - guess[n-1] + x[n-1]
+    let tedge = tedge + 2*tin*(detector-1)
     alterparam t$&detector$&j = $&tedge
     let n = n + 1
   end

@@ -34,3 +34,19 @@ resonant at 2.05 GHz) on every port, as the core's tank capacitance would.
 The template's note of about 60 kohm for res_high_po W=0.35 L=10 is wrong for this kit. An
 operating point run gives 10.9 kohm (3.9 kohm at L=3, 17.9 kohm at L=17), so about 1 kohm per
 um plus 0.9 kohm of heads. The gate bias resistors were sized again to L=50 (51 kohm).
+
+## Clock breakpoints in the bench
+
+A run of the bbd bench at a 5 ps step limit stopped with "timestep too small" on the clock
+source of the leading detector. The lagging and leading I comparators are equal without
+mismatch, so their bisections placed the two clocks' edges a rounding error apart. The leading
+detector's edges now come two input periods later, which keeps the sampling phase and
+separates the breakpoints by about 1 ns.
+
+## Sweep replaced by bisection
+
+A uniform sweep with one edge per reference cycle took about 8 minutes for 16 steps of 1 ps per
+crossing, and the I comparator's flip (about 15 ps later than the I-Q and I+Q flips) fell outside
+a window that was centred on the others. The bench now places one edge per crossing in each
+run, checks the signs at 40 ps before and after every crossing, and bisects each bracket eight
+times, so every flip is found to 0.4 ps in ten runs of 75 ns.

@@ -20,5 +20,7 @@ cannot keep the resonator that close to 2 f0 over a 16 % tuning range.
 A tracking bank across TI-TQ is switched by the band bits b0..b4 (a binary set of MIM pairs,
 about 10 fF per bank unit, half the core's relative step), so the tail resonance follows the
 band. The trim bank t0, t1 now moves the resonance by about 1 % a code. At trim code 1 the tail
-resonates at 4.48 GHz in band 0, 4.10 GHz in band 16 and 3.82 GHz in band 31 (AC analysis with
-the cores biased, tt). With it, the tuning bench holds quadrature in all 64 band runs at tt.
+resonates at about 4.48 GHz in band 0, 4.10 GHz in band 16 and 3.82 GHz in band 31 (AC analysis with
+the cores biased, tt). With it, every one of the 64 band runs of the tuning bench ends within 20 degrees of
+quadrature at tt. Bands 19 to 31 still read 72 to 82 degrees at vtune 0, at the end of their
+22 ns window, and 86 to 93 degrees 15 ns later.
