@@ -28,6 +28,18 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Generated schematics
+# ------------------------------------------------------------------------------
+
+CELL_SCRIPTS := $(sort $(wildcard tools/cells/*.py))
+
+.PHONY: schematics
+
+# Each script in tools/cells rewrites its own xschem/<cell>.sch.
+schematics:
+	@for script in $(CELL_SCRIPTS); do echo "python3 $$script"; python3 $$script || exit 1; done
+
+# ------------------------------------------------------------------------------
 # Logic
 # ------------------------------------------------------------------------------
 

@@ -290,6 +290,8 @@ def main():
     core[int(before[-1]) + 1:] += PHASE_STEP
     step = sqmeasure.step_response(core, int(before[-1]) + 1, PHASE_STEP)
 
+    print(f"core I crossing after the reference edge: {offsets[0] * 1e12:.1f} ps at the first "
+          f"edge, {settled * 1e12:.1f} ps settled")
     print(f"initial_error_deg = {abs(error_deg):.1f}")
     print(f"phase_drift_ps = {drift * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
