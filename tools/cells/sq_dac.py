@@ -35,26 +35,27 @@ sheet.section("bit switches")
 for bit in range(BITS):
     first = bit == 0
     sheet.standard_cell(f"x{bit}", "inv_2", A=f"d{bit}", Y=f"db{bit}",
-                        note="pre-inverter" if first else "")
+                        note="pre-inverter" if first else "pre-inverter, as bit 0")
     sheet.pfet(f"MP{bit}", f"s{bit} db{bit} vdd vdd", PULL_UP_WIDTH, 0.15, PULL_UP_FINGERS,
-               note="pull-up, Ron matched to MN" if first else "")
+               note="pull-up, Ron matched to MN" if first else "pull-up, as bit 0")
     sheet.nfet(f"MN{bit}", f"s{bit} db{bit} vss vss", PULL_DOWN_WIDTH, 0.15, PULL_DOWN_FINGERS,
-               note="pull-down, 90 ohm, 0.6 % of 2R" if first else "")
+               note="pull-down, 90 ohm, 0.6 % of 2R" if first else "pull-down, as bit 0")
 
 sheet.section("R-2R ladder, R = 8 kohm")
 for bit in range(BITS):
     first = bit == 0
     sheet.resistor(f"RL{bit}A", f"s{bit} m{bit}", LADDER_WIDTH, LEG_LENGTH,
-                   note="2R leg, two units" if first else "")
-    sheet.resistor(f"RL{bit}B", f"m{bit} n{bit}", LADDER_WIDTH, LEG_LENGTH)
+                   note="2R leg, two units" if first else "2R leg, as bit 0")
+    sheet.resistor(f"RL{bit}B", f"m{bit} n{bit}", LADDER_WIDTH, LEG_LENGTH,
+                   note="second unit of the 2R leg")
     if bit < BITS - 1:
         sheet.resistor(f"RS{bit}", f"n{bit} n{bit + 1}", LADDER_WIDTH, SERIES_LENGTH,
                        note="series R, one unit plus Ron/2, so the ladder stays exactly R-2R"
-                       if first else "")
+                       if first else "series R, as bit 0")
 sheet.nfet("MT", "t vdd vss vss", PULL_DOWN_WIDTH, 0.15, PULL_DOWN_FINGERS,
            note="termination switch, always on")
 sheet.resistor("RTA", "t mt", LADDER_WIDTH, LEG_LENGTH, note="2R termination")
-sheet.resistor("RTB", "mt n0", LADDER_WIDTH, LEG_LENGTH)
+sheet.resistor("RTB", "mt n0", LADDER_WIDTH, LEG_LENGTH, note="second unit of the termination")
 
 sheet.section("output filter")
 sheet.resistor("RF", "n6 vtune", 2, 6, note="isolates the ladder from the varactors")
