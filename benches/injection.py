@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# injection.py: phase-transfer curve of one charge pulse on the QVCO
+# injection.py: phase-transfer curve and detector null of the injection
 # ------------------------------------------------------------------------------
 
 import os
@@ -12,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqmeasure  # noqa: E402
+from sqmeasure import MeasureError  # noqa: E402
 
 ROOT = Path.cwd()
 
@@ -20,19 +21,23 @@ ROOT = Path.cwd()
 # ------------------------------------------------------------------------------
 
 STEP = 10e-12            # fixed trap step of every oscillator bench
-SETTLE = 30e-9           # free run before the pulse
-AFTER = 10.5e-9          # run after the pulse
+SETTLE = 30e-9           # free run before the first pulse
+AFTER = 10.5e-9          # run after a single pulse
 SHIFT_FROM = 7e-9        # shift window after the pulse, about one reference period
 SHIFT_TO = 10e-9
 POINTS = 24              # pulse times over one core period (12 per 2 f0 period)
-EDGE_TO_CENTRE = 302e-12 # refclk edge to pulse centre, pulser bench at tt
-APERTURE = 30e-12        # assumed sq_bbd aperture delay
+BISECTIONS = 6           # halvings of the sweep step at the detector flip
+LOCKED = 5               # pulses of the locked run, one every 20 core periods
+RATIO = 20               # core periods per reference period
+EDGE_TO_CENTRE = 290e-12 # refclk edge to pulse centre, first guess for the sweep
+APERTURE_GUESS = 110e-12 # sclk to effective sample, only to pick the crossing
+HOLD = 1e-9              # decisions are read this long after sclk
 BAND = (0, 0, 1, 0, 1)   # b0..b4, 20 units
 VTUNE = 1.2
 TRIM = (1, 0)            # t0, t1
 KICK = ".ic v(ip)=1.9 v(in)=1.7 v(qp)=1.85 v(qn)=1.75"
 
-NAMES = ["ip", "in", "qp", "qn", "ti", "tq", "isink", "isource"]
+NAMES = ["ip", "in", "qp", "qn", "ti", "tq", "isink", "sclk", "e_imq", "e_ipq", "e_i"]
 
 
 class BenchError(RuntimeError):
@@ -50,15 +55,23 @@ def env(name):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(name, enable, edge, vdd, fref):
-    """QVCO with the pulser on its tail; one refclk edge at time edge (none if edge is None)."""
+def refclk_source(edges, width, vdd):
+    """Inverter input for refclk rising at every edge and falling width later; none if empty."""
+    if len(edges) == 0:
+        return f"vdrv drv 0 {vdd}"
+    points = [(0.0, vdd)]
+    for edge in edges:
+        points += [(edge, vdd), (edge + 60e-12, 0.0)]
+        if width is not None:
+            points += [(edge + width, 0.0), (edge + width + 60e-12, vdd)]
+    text = " ".join(f"{t:.6e} {v}" for t, v in points)
+    return f"vdrv drv 0 pwl({text})"
+
+
+def deck(name, enable, edges, width, stop, vdd):
+    """QVCO with the pulser on its tail and sq_bbd on its tanks, clocked by the pulser."""
     bits = "\n".join(f"vb{k} b{k} 0 {vdd * bit}" for k, bit in enumerate(BAND))
     trims = "\n".join(f"vt{k} t{k} 0 {vdd * bit}" for k, bit in enumerate(TRIM))
-    if edge is None:
-        drive = f"vdrv drv 0 {vdd}"
-    else:
-        drive = f"vdrv drv 0 pwl(0 {vdd} {edge:.6e} {vdd} {edge + 60e-12:.6e} 0)"
-    stop = SETTLE + AFTER + 2e-9
     return f"""injection bench {name}
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
@@ -75,15 +88,19 @@ vtune vtune 0 {VTUNE}
 * ---- oscillator ----------------------------------------------------------------
 xvco vdd 0 vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1 sq_qvco
 
-* ---- pulser, refclk from a kit inverter, probes on the tail --------------------
-{drive}
+* ---- pulser, refclk from a kit inverter, probe on the sink ---------------------
+{refclk_source(edges, width, vdd)}
 xdrv drv 0 0 vdd vdd refclk sky130_fd_sc_hd__inv_2
 venb enb 0 {vdd * enable}
 xen  enb 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
-xpul vdd 0 refclk inj_en pti ptq sclk sq_pulser
+xpul vdd 0 refclk inj_en pti tq sclk sq_pulser
 vpti ti pti 0
-vptq ptq tq 0
-csclk sclk 0 30f
+
+* ---- detector on the tanks, its outputs into logic inputs ----------------------
+xbbd vdd 0 vbp ip in qp qn sclk e_imq e_ipq e_i sq_bbd
+xl1  e_imq 0 0 vdd vdd l1 sky130_fd_sc_hd__buf_2
+xl2  e_ipq 0 0 vdd vdd l2 sky130_fd_sc_hd__buf_2
+xl3  e_i   0 0 vdd vdd l3 sky130_fd_sc_hd__buf_2
 
 {KICK}
 .options method=trap
@@ -92,14 +109,13 @@ set num_threads=1
 option klu=0
 tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}
 let isink = i(vpti)
-let isource = i(vptq)
-wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq) isink isource
+wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq) isink v(sclk) v(e_imq) v(e_ipq) v(e_i)
 .endc
 .end
 """
 
 
-def run(folder, name, text):
+def run(folder, name, text, stop):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(text)
     with open(folder / f"{name}.log", "w") as log:
@@ -108,7 +124,7 @@ def run(folder, name, text):
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name}; see {name}.log")
     waves = sqmeasure.read_wrdata(folder / f"{name}.txt", NAMES)
-    if waves["time"][-1] < SETTLE + AFTER:
+    if waves["time"][-1] < stop - 2 * STEP:
         raise BenchError(f"{name} stopped at {waves['time'][-1]:.3e} s")
     return waves
 
@@ -116,6 +132,37 @@ def run(folder, name, text):
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
+
+def _pair(time, value):
+    time = sqmeasure._samples("time", time, 2)
+    value = sqmeasure._samples("value", value, 2)
+    if time.shape != value.shape:
+        raise MeasureError("time and value must be equal arrays")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must increase")
+    return time, value
+
+
+def _window(t_from, t_to):
+    t_from = sqmeasure._number("t_from", t_from)
+    t_to = sqmeasure._number("t_to", t_to)
+    if t_to <= t_from:
+        raise MeasureError(f"empty window {t_from:g} to {t_to:g} s")
+    return t_from, t_to
+
+
+def _period(period):
+    period = sqmeasure._number("period", period)
+    if period <= 0:
+        raise MeasureError(f"period {period:g} s is not positive")
+    return period
+
+
+def wrap(value, period):
+    """value folded into [-period/2, period/2)."""
+    period = _period(period)
+    return (np.asarray(value, dtype=float) + period / 2) % period - period / 2
+
 
 def zero_crossings(time, value):
     """Every zero crossing as (time, +1 rising or -1 falling), in time order."""
@@ -127,160 +174,347 @@ def zero_crossings(time, value):
     return times[order], signs[order]
 
 
+def nearest_crossing(time, value, instant):
+    """The zero crossing of value nearest instant, as (time, +1 rising or -1 falling)."""
+    instant = sqmeasure._number("instant", instant)
+    times, signs = zero_crossings(time, value)
+    if times.size == 0:
+        raise MeasureError("no zero crossing")
+    index = int(np.argmin(np.abs(times - instant)))
+    return float(times[index]), int(signs[index])
+
+
 def shift(reference, pulsed, t_from, t_to):
     """Mean delay of the pulsed run's rising crossings against the reference run's."""
+    reference = sqmeasure._samples("reference", reference, 1)
+    pulsed = sqmeasure._samples("pulsed", pulsed, 1)
+    t_from, t_to = _window(t_from, t_to)
     ref = reference[(reference > t_from) & (reference < t_to)]
     if ref.size < 3:
-        raise BenchError("too few crossings in the shift window")
+        raise MeasureError("too few crossings in the shift window")
     nearest = np.array([pulsed[np.argmin(np.abs(pulsed - t))] for t in ref])
     return float(np.mean(nearest - ref))
 
 
 def centroid(time, current, t_from, t_to):
+    """Time centroid and charge of a positive current pulse inside a window."""
+    time, current = _pair(time, current)
+    t_from, t_to = _window(t_from, t_to)
     mask = (time > t_from) & (time < t_to)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("fewer than two samples in the pulse window")
     charge = np.trapezoid(current[mask], time[mask])
     if charge <= 0:
-        raise BenchError("no charge pulse found")
+        raise MeasureError("no charge pulse found")
     return float(np.trapezoid(current[mask] * time[mask], time[mask]) / charge), float(charge)
+
+
+def phase_before(rising, instant, period, span):
+    """Time from the core's rising crossing, projected from those within span before instant."""
+    rising = sqmeasure._samples("rising", rising, 1)
+    instant = sqmeasure._number("instant", instant)
+    period = _period(period)
+    span = sqmeasure._number("span", span)
+    near = rising[(rising < instant) & (rising >= instant - span)]
+    if near.size == 0:
+        raise MeasureError(f"no rising crossing within {span:g} s before {instant:g} s")
+    offsets = instant - near
+    first = offsets[-1] % period
+    unwrapped = first + wrap(offsets % period - first, period)
+    return float(np.mean(unwrapped))
 
 
 def envelope(time, value, t_from, t_to, period):
     """Peak-to-peak of value in each period between t_from and t_to."""
+    time, value = _pair(time, value)
+    t_from, t_to = _window(t_from, t_to)
+    period = _period(period)
     starts = np.arange(t_from, t_to - period, period)
-    return np.array([np.ptp(value[(time >= s) & (time < s + period)]) for s in starts])
+    if starts.size == 0:
+        raise MeasureError("window shorter than one period")
+    swings = []
+    for start in starts:
+        inside = value[(time >= start) & (time < start + period)]
+        if inside.size < 2:
+            raise MeasureError(f"fewer than two samples in the period from {start:g} s")
+        swings.append(np.ptp(inside))
+    return np.array(swings)
+
+
+def amplitude_dip(reference_swing, pulsed_swing):
+    """Deepest drop of the pulsed swing below the reference, in percent (0 if none)."""
+    reference_swing = sqmeasure._samples("reference_swing", reference_swing, 1)
+    pulsed_swing = sqmeasure._samples("pulsed_swing", pulsed_swing, 1)
+    size = min(reference_swing.size, pulsed_swing.size)
+    if np.any(reference_swing[:size] <= 0):
+        raise MeasureError("reference swing must be positive")
+    return max(0.0, float(np.max(1 - pulsed_swing[:size] / reference_swing[:size])) * 100)
 
 
 def sideband_dbc(time, error, carrier, t_from, period_ref, f_carrier):
-    """Sideband of a disturbance repeated every reference period, against the carrier."""
+    """Larger sideband of a disturbance repeated every reference period, against the carrier."""
+    time, error = _pair(time, error)
+    carrier = sqmeasure._number("carrier", carrier)
+    if carrier <= 0:
+        raise MeasureError("carrier amplitude must be positive")
+    period_ref = _period(period_ref)
+    t_from, _ = _window(t_from, t_from + period_ref)
     mask = (time >= t_from) & (time < t_from + period_ref)
+    if np.count_nonzero(mask) < 4:
+        raise MeasureError("too few samples in the reference period")
     t, e = time[mask], error[mask]
     levels = []
     for f in (f_carrier - 1 / period_ref, f_carrier + 1 / period_ref):
         c = np.trapezoid(e * np.exp(-2j * np.pi * f * t), t) / period_ref
+        if abs(c) == 0:
+            raise MeasureError("no disturbance at the sidebands")
         levels.append(20 * np.log10(abs(c) / (carrier / 2)))
     return max(levels)
+
+
+def stable_zeros(tau, delay, period):
+    """Upward zero crossings of delay against pulse time, wrapped over one period.
+
+    A pulse that comes later in the core period must delay the core, so the zeros
+    with a rising delay are the stable ones. Returns (tau, slope) pairs.
+    """
+    tau = sqmeasure._samples("tau", tau, 2)
+    delay = sqmeasure._samples("delay", delay, 2)
+    period = _period(period)
+    if tau.shape != delay.shape:
+        raise MeasureError("tau and delay must be equal arrays")
+    if np.any(np.diff(tau) <= 0) or tau[-1] - tau[0] >= period:
+        raise MeasureError("tau must increase within one period")
+    wrap_tau = np.append(tau, tau[0] + period)
+    wrap_delay = np.append(delay, delay[0])
+    zeros = []
+    for j in range(tau.size):
+        a, b = wrap_delay[j], wrap_delay[j + 1]
+        if a < 0 <= b:
+            share = -a / (b - a)
+            zero = wrap_tau[j] + share * (wrap_tau[j + 1] - wrap_tau[j])
+            slope = (b - a) / (wrap_tau[j + 1] - wrap_tau[j])
+            zeros.append((float(zero % period), float(slope)))
+    return zeros
+
+
+def lock_range_hz(delay, f0, fref):
+    """Detuning that the smaller of the curve's two peaks can hold."""
+    delay = sqmeasure._samples("delay", delay, 2)
+    f0 = sqmeasure._number("f0", f0)
+    fref = sqmeasure._number("fref", fref)
+    peak = min(float(np.max(delay)), float(-np.min(delay)))
+    if peak <= 0:
+        raise MeasureError("the curve does not change sign")
+    return peak * f0 * fref
+
+
+def detuning_hz(beta, offset, f0, fref):
+    """Detuning held by injection when the lock point sits offset from the stable zero."""
+    return (sqmeasure._number("beta", beta) * sqmeasure._number("offset", offset)
+            * sqmeasure._number("f0", f0) * sqmeasure._number("fref", fref))
+
+
+def decision(time, value, instant, vdd):
+    """Logic level of value at instant; a level between the rails is an error."""
+    time, value = _pair(time, value)
+    instant = sqmeasure._number("instant", instant)
+    vdd = sqmeasure._number("vdd", vdd)
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"instant {instant:g} s outside the run")
+    level = float(np.interp(instant, time, value))
+    if 0.2 * vdd < level < 0.8 * vdd:
+        raise MeasureError(f"level {level:.3f} V at {instant:g} s is not a logic level")
+    return int(level > vdd / 2)
+
+
+def flip_bracket(tau, decisions, period, target):
+    """The pair of neighbouring pulse times where decisions change, nearest target.
+
+    tau is sorted within one period; the pair from the last point to the first
+    wraps over the period. Returns the two indices (before, after).
+    """
+    tau = sqmeasure._samples("tau", tau, 2)
+    decisions = sqmeasure._samples("decisions", decisions, 2)
+    period = _period(period)
+    target = sqmeasure._number("target", target)
+    if tau.shape != decisions.shape:
+        raise MeasureError("tau and decisions must be equal arrays")
+    if np.any(np.diff(tau) <= 0) or tau[-1] - tau[0] >= period:
+        raise MeasureError("tau must increase within one period")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    best = None
+    for j in range(tau.size):
+        k = (j + 1) % tau.size
+        if decisions[j] == decisions[k]:
+            continue
+        after = tau[k] + (period if k == 0 else 0.0)
+        distance = abs(float(wrap((tau[j] + after) / 2 - target, period)))
+        if best is None or distance < best[0]:
+            best = (distance, j, k)
+    if best is None:
+        raise MeasureError("the decision never changes over the period")
+    return best[1], best[2]
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
+def pulsed_point(folder, name, edge, free, vdd, stop):
+    """One pulse on the free-running core: pulse time, charge, sample time and decisions."""
+    waves = run(folder, name, deck(name, 1, [edge], None, stop, vdd), stop)
+    t = waves["time"]
+    # the switch drain capacitance carries tail current in both runs: take the difference
+    pulse = waves["isink"] - np.interp(t, free["time"], free["isink"])
+    centre, charge = centroid(t, pulse, edge, edge + 1e-9)
+    sample = sqmeasure.crossings(t, waves["sclk"], vdd / 2, "rise")
+    sample = sample[sample > edge]
+    if sample.size == 0:
+        raise BenchError(f"{name}: no sclk edge")
+    sample = float(sample[0])
+    levels = {key: decision(t, waves[key], sample + HOLD, vdd) for key in ("e_imq", "e_ipq", "e_i")}
+    return dict(waves=waves, edge=edge, centre=centre, charge=charge, sample=sample, **levels)
+
+
 def main():
     folder = Path(env("SIGNOFF_DIR"))
-    fref = float(env("SIGNOFF_FREF"))
     vdd = float(env("SIGNOFF_VDD"))
 
-    # free run, for the core phase at the pulse times
-    free = run(folder, "free", deck("free", 0, None, vdd, fref))
+    # free run: core period, sense, phase at the pulse times, reference for every pulse
+    stop_long = SETTLE + AFTER + 2e-9
+    free = run(folder, "free", deck("free", 0, [], None, stop_long, vdd), stop_long)
     t = free["time"]
     core_i = free["ip"] - free["in"]
+    core_q = free["qp"] - free["qn"]
     rises = sqmeasure.crossings(t, core_i, 0.0, "rise")
     late = rises[rises > SETTLE - 5e-9]
     period = float(np.mean(np.diff(late)))
     f0 = 1 / period
-    anchor = late[np.argmin(np.abs(late - SETTLE))]
-    targets = anchor + np.arange(POINTS) * period / POINTS
-    edges = targets - EDGE_TO_CENTRE
+    fref = f0 / RATIO
+    anchor = float(late[np.argmin(np.abs(late - SETTLE))])
+    q_rise = sqmeasure.crossings(t, core_q, 0.0, "rise")
+    q_lead = ((anchor - q_rise[q_rise < anchor][-1]) / period) % 1 < 0.5
+    selected = "e_imq" if q_lead else "e_ipq"
+    pair = core_i - core_q if q_lead else core_i + core_q
 
-    # reference and pulsed runs, one pulse each, same start
-    points = []
-    for k, edge in enumerate(edges):
-        reference = run(folder, f"ref{k:02d}", deck(f"ref{k:02d}", 0, edge, vdd, fref))
-        pulsed = run(folder, f"pul{k:02d}", deck(f"pul{k:02d}", 1, edge, vdd, fref))
-        points.append((reference, pulsed))
-
+    # sweep: one pulse per run over one core period
+    edges = anchor + np.arange(POINTS) * period / POINTS - EDGE_TO_CENTRE
+    points = [pulsed_point(folder, f"pul{k:02d}", edge, free, vdd, stop_long) for k, edge in enumerate(edges)]
     rows = []
-    for k, (reference, pulsed) in enumerate(points):
-        tr, tp = reference["time"], pulsed["time"]
-        # the switch drain capacitance carries tail current in both runs: take the difference
-        pulse = pulsed["isink"] - np.interp(tp, tr, reference["isink"])
-        centre, charge = centroid(tp, pulse, edges[k], edges[k] + 1e-9)
-        ir = reference["ip"] - reference["in"]
-        ipl = pulsed["ip"] - pulsed["in"]
-        ref_rise = sqmeasure.crossings(tr, ir, 0.0, "rise")
+    for point in points:
+        waves = point["waves"]
+        tp = waves["time"]
+        centre = point["centre"]
+        ipl = waves["ip"] - waves["in"]
         pul_rise = sqmeasure.crossings(tp, ipl, 0.0, "rise")
-        before = ref_rise[ref_rise <= centre][-1]
-        tau = centre - before
-        delay = shift(ref_rise, pul_rise, centre + SHIFT_FROM, centre + SHIFT_TO)
-        early = shift(ref_rise, pul_rise, centre + 2e-9, centre + 4e-9)
-        swing_ref = envelope(tr, ir, centre - 1e-9, centre + 5e-9, period)
+        tau = phase_before(rises, centre, period, 2e-9)
+        delay = shift(rises, pul_rise, centre + SHIFT_FROM, centre + SHIFT_TO)
+        early = shift(rises, pul_rise, centre + 2e-9, centre + 4e-9)
+        swing_free = envelope(t, core_i, centre - 1e-9, centre + 5e-9, period)
         swing_pul = envelope(tp, ipl, centre - 1e-9, centre + 5e-9, period)
-        size = min(swing_ref.size, swing_pul.size)
-        dip = float(np.max(1 - swing_pul[:size] / swing_ref[:size])) * 100
-        rows.append(dict(k=k, tau=tau, delay=delay, early=early, charge=charge, dip=dip, centre=centre))
-
-    order = np.argsort([row["tau"] for row in rows])
-    rows = [rows[i] for i in order]
+        dip = amplitude_dip(swing_free, swing_pul)
+        rows.append(dict(point=point, tau=tau, delay=delay, early=early, dip=dip))
+    rows.sort(key=lambda row: row["tau"])
     tau = np.array([row["tau"] for row in rows])
     delay = np.array([row["delay"] for row in rows])
+    edge_to_centre = float(np.mean([row["point"]["centre"] - row["point"]["edge"] for row in rows]))
 
-    # stable zeros: delay crosses zero upwards against pulse time (a late core is pulled in)
-    wrap_tau = np.append(tau, tau[0] + period)
-    wrap_delay = np.append(delay, delay[0])
-    zeros = []
-    for j in range(POINTS):
-        a, b = wrap_delay[j], wrap_delay[j + 1]
-        if a < 0 <= b:
-            share = -a / (b - a)
-            zero = wrap_tau[j] + share * (wrap_tau[j + 1] - wrap_tau[j])
-            slope = (b - a) / (wrap_tau[j + 1] - wrap_tau[j])
-            zeros.append((zero % period, slope))
+    zeros = stable_zeros(tau, delay, period)
     if not zeros:
         raise BenchError("no stable zero on the phase-transfer curve")
     beta = float(np.mean([slope for _, slope in zeros]))
-    peak = min(float(np.max(delay)), float(-np.min(delay)))
-    lockrange = peak * f0 * fref / 1e6
+    lockrange = lock_range_hz(delay, f0, fref) / 1e6
     lockrange_beta = beta * (period / 8) * f0 * fref / 1e6
+    tau0 = zeros[0][0]
 
-    # stable zero against the zero crossings of I, Q, I-Q, I+Q and TI-TQ (reference run)
-    reference = points[0][0]
-    tr = reference["time"]
-    signals = {
-        "i": reference["ip"] - reference["in"],
-        "q": reference["qp"] - reference["qn"],
-        "imq": (reference["ip"] - reference["in"]) - (reference["qp"] - reference["qn"]),
-        "ipq": (reference["ip"] - reference["in"]) + (reference["qp"] - reference["qn"]),
-        "tail": reference["ti"] - reference["tq"],
-    }
-    ref_rise = sqmeasure.crossings(tr, signals["i"], 0.0, "rise")
-    base = ref_rise[np.argmin(np.abs(ref_rise - SETTLE))]
-    q_rise = sqmeasure.crossings(tr, signals["q"], 0.0, "rise")
-    q_lead = ((base - q_rise[q_rise < base][-1]) / period) % 1 < 0.5
+    # stable zero against the zero crossings of I, Q, I-Q, I+Q and TI-TQ (free run)
+    signals = {"i": core_i, "q": core_q, "imq": core_i - core_q, "ipq": core_i + core_q,
+               "tail": free["ti"] - free["tq"]}
     offsets = {}
     for index, (zero, _) in enumerate(zeros):
-        lock = base + zero
         for name, value in signals.items():
-            times, signs = zero_crossings(tr, value)
-            nearest = np.argmin(np.abs(times - lock))
-            offsets[(index, name)] = ((times[nearest] - lock) * 1e12, int(signs[nearest]))
+            crossing, sign = nearest_crossing(t, value, anchor + zero)
+            offsets[(index, name)] = ((crossing - anchor - zero) * 1e12, sign)
 
     # amplitude dip and direct disturbance at the pulse nearest the first stable zero
-    nearest_row = int(np.argmin(np.abs(tau - zeros[0][0])))
-    dip = rows[nearest_row]["dip"]
-    reference, pulsed = points[rows[nearest_row]["k"]]
-    centre = rows[nearest_row]["centre"]
-    tail_ref = reference["ti"] - reference["tq"]
+    nearest_row = rows[int(np.argmin(np.abs(wrap(tau - tau0, period))))]
+    dip = nearest_row["dip"]
+    pulsed = nearest_row["point"]["waves"]
+    centre = nearest_row["point"]["centre"]
+    tail_free = free["ti"] - free["tq"]
     tail_pul = pulsed["ti"] - pulsed["tq"]
-    tail_rise_ref = sqmeasure.crossings(reference["time"], tail_ref, 0.0, "rise")
+    tail_rise_free = sqmeasure.crossings(t, tail_free, 0.0, "rise")
     tail_rise_pul = sqmeasure.crossings(pulsed["time"], tail_pul, 0.0, "rise")
-    tail_shift = shift(tail_rise_ref, tail_rise_pul, centre + SHIFT_FROM, centre + SHIFT_TO)
+    tail_shift = shift(tail_rise_free, tail_rise_pul, centre + SHIFT_FROM, centre + SHIFT_TO)
     grid = np.arange(centre - 0.5e-9, centre - 0.5e-9 + 1 / fref, STEP / 2)
-    aligned = np.interp(grid - np.where(grid > centre, tail_shift, 0.0), reference["time"], tail_ref)
+    aligned = np.interp(grid - np.where(grid > centre, tail_shift, 0.0), t, tail_free)
     error = np.interp(grid, pulsed["time"], tail_pul) - aligned
-    carrier = float(np.ptp(tail_ref[(reference["time"] > centre - 3e-9) & (reference["time"] < centre)])) / 2
+    carrier = float(np.ptp(tail_free[(t > centre - 3e-9) & (t < centre)])) / 2
     disturb = sideband_dbc(grid, error, carrier, grid[0], 1 / fref, 2 * f0)
 
-    # sample clock: nearest I-Q or I+Q crossing after the stable zero, less the aperture
-    usable = [(offsets[(0, name)][0], name) for name in ("imq", "ipq", "i")]
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    # detector flip of the selected pair nearest the stable zero, bisected in edge time
+    before, after = flip_bracket(tau, np.array([row["point"][selected] for row in rows]), period, tau0)
+    low, high = rows[before], rows[after]
+    edge_low = low["point"]["edge"]
+    edge_high = high["point"]["edge"] + (period if after == 0 else 0.0)
+    tau_high = high["tau"] + (period if after == 0 else 0.0)
+    ends = [(edge_low, low["point"], low["tau"]), (edge_high, high["point"], tau_high)]
+    stop_short = edge_high + edge_to_centre + HOLD + 0.5e-9
+    for step in range(BISECTIONS):
+        edge = (ends[0][0] + ends[1][0]) / 2
+        point = pulsed_point(folder, f"bis{step}", edge, free, vdd, stop_short)
+        point_tau = ends[0][2] + (edge - ends[0][0])
+        slot = 0 if point[selected] == ends[0][1][selected] else 1
+        ends[slot] = (edge, point, point_tau)
+    tau_flip = float((ends[0][2] + ends[1][2]) / 2 % period)
+    apertures = []
+    for edge, point, _ in ends:
+        waves = point["waves"]
+        value = (waves["ip"] - waves["in"]) + (-1 if q_lead else 1) * (waves["qp"] - waves["qn"])
+        crossing, _ = nearest_crossing(waves["time"], value, point["sample"] + APERTURE_GUESS)
+        apertures.append(crossing - point["sample"])
+    aperture = float(np.mean(apertures))
+
+    # early is asserted when the selected output equals e_i; it must mean a core ahead (larger tau)
+    early_low = int(ends[0][1][selected] == ends[0][1]["e_i"])
+    early_high = int(ends[1][1][selected] == ends[1][1]["e_i"])
+    polarity_ok = int(early_low == 0 and early_high == 1)
+
+    # locked: a pulse every 20 core periods from the stable zero, zero detuning
+    first = anchor + tau0 - edge_to_centre
+    lock_edges = first + np.arange(LOCKED) * RATIO * period
+    stop_lock = lock_edges[-1] + edge_to_centre + HOLD + 0.5e-9
+    lock = run(folder, "locked", deck("locked", 1, lock_edges, 0.5 * RATIO * period, stop_lock, vdd), stop_lock)
+    tl = lock["time"]
+    lock_rise = sqmeasure.crossings(tl, lock["ip"] - lock["in"], 0.0, "rise")
+    lock_tau = [phase_before(lock_rise, edge + edge_to_centre, period, 2e-9) for edge in lock_edges]
+    lock_drift = lock_tau[-1] - lock_tau[-2]
+    lock_samples = sqmeasure.crossings(tl, lock["sclk"], vdd / 2, "rise")
+    lock_sample = float(lock_samples[lock_samples > lock_edges[-1]][0])
+    lock_pair = (lock["ip"] - lock["in"]) + (-1 if q_lead else 1) * (lock["qp"] - lock["qn"])
+    lock_crossing, _ = nearest_crossing(tl, lock_pair, lock_sample + aperture)
+    null_offset = float(wrap(lock_tau[-1] - tau_flip, period))
+    null_offset_aperture = lock_sample + aperture - lock_crossing
+    null_detuning = detuning_hz(beta, null_offset, f0, fref) / 1e3
+    sclk_to_centre = lock_sample - (lock_edges[-1] + edge_to_centre)
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = usage.ru_utime + usage.ru_stime
 
     print("phase-transfer curve (pulse centre after I rising, core I delay after one reference period)")
-    print(f"{'tau_ps':>8} {'delay_ps':>9} {'delay_3ns_ps':>13} {'charge_pc':>10} {'dip_pct':>8}")
+    print(f"{'tau_ps':>8} {'delay_ps':>9} {'delay_3ns_ps':>13} {'charge_pc':>10} {'dip_pct':>8} "
+          f"{'e_imq':>6} {'e_ipq':>6} {'e_i':>4}")
     for row in rows:
+        point = row["point"]
         print(f"{row['tau'] * 1e12:8.1f} {row['delay'] * 1e12:9.3f} {row['early'] * 1e12:13.3f} "
-              f"{row['charge'] * 1e12:10.3f} {row['dip']:8.2f}")
+              f"{point['charge'] * 1e12:10.3f} {row['dip']:8.2f} "
+              f"{point['e_imq']:6d} {point['e_ipq']:6d} {point['e_i']:4d}")
     print(f"f0_ghz = {f0 / 1e9:.5f}")
+    print(f"fref_mhz = {fref / 1e6:.4f}")
     print(f"q_leads_i = {int(q_lead)}")
+    print(f"edge_to_centre_ps = {edge_to_centre * 1e12:.1f}")
     for index, (zero, slope) in enumerate(zeros):
         print(f"stable_zero{index}_ps = {zero * 1e12:.1f}")
         for name in signals:
@@ -292,14 +526,22 @@ def main():
     print(f"lockrange_beta_mhz = {lockrange_beta:.3f}")
     print(f"amp_dip_pct = {dip:.2f}")
     print(f"disturb_dbc = {disturb:.1f}")
-    for value, name in usable:
-        print(f"sclk_for_{name}_ps = {value - APERTURE * 1e12:.1f}")
+    print(f"flip_tau_ps = {tau_flip * 1e12:.2f}")
+    print(f"flip_resolution_ps = {abs(ends[1][2] - ends[0][2]) * 1e12:.2f}")
+    print(f"sample_aperture_ps = {aperture * 1e12:.1f}")
+    print(f"sclk_to_centre_ps = {sclk_to_centre * 1e12:.1f}")
+    print(f"lock_tau_ps = {lock_tau[-1] * 1e12:.2f}")
+    print(f"lock_drift_ps = {lock_drift * 1e12:.2f}")
+    print(f"early_polarity_ok = {polarity_ok}")
+    print(f"null_offset_ps = {null_offset * 1e12:.2f}")
+    print(f"null_offset_aperture_ps = {null_offset_aperture * 1e12:.2f}")
+    print(f"null_detuning_khz = {null_detuning:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, sqmeasure.MeasureError) as error:
+    except (BenchError, MeasureError) as error:
         print(f"injection: {error}", file=sys.stderr)
         sys.exit(1)

@@ -21,6 +21,8 @@ ROOT = Path.cwd()
 # ------------------------------------------------------------------------------
 
 STEP = 10e-12            # fixed trap step of every oscillator bench
+BAND_STEP = 10e6         # first guess of a band step
+DAC_GAIN = 200e3         # first guess of the DAC gain a code
 STOP = 1.6e-6            # run length
 PHASE_STEP = 20e-12      # reference phase step
 STEP_AT = 1.2e-6         # time of the phase step
@@ -29,7 +31,10 @@ REF_VPPD = 0.8           # reference swing, inside 0.4 to 1.2 Vppd
 REF_CM = 0.9             # reference common mode
 RESET_TIME = 2e-9        # rst_n low at the start
 SEARCH_STOP = 50e-9      # free-running run of the preset search
-SEARCH_FROM = 25e-9      # start of the frequency window
+SEARCH_FROM = 30e-9      # start of the frequency window, after the swing settles
+KICK = 12e-3             # start kick, about 1 pC into each tank
+KICK_WIDTH = 80e-12
+SENSE = int(os.environ.get("LOOP_SENSE", "1"))   # 1: core Q leads core I
 ERROR_DEG = 135.0        # starting 2 f0 phase error from the lock point
 LOCK_POINT = float(os.environ.get("LOOP_LOCK_POINT_PS", "0")) * 1e-12
 
@@ -120,11 +125,18 @@ xload out_p out_n vload 0 sq_injload
     return deck, edges
 
 
-def initial_conditions(vdd):
-    """Tank kick: core I at its positive peak, core Q at its crossing."""
+def initial_conditions(fref):
+    """Start kick: a short charge into each tank, core Q a quarter period after core I.
+
+    An .ic on the tank nodes does not hold against the coils during the operating point, so the
+    cores would start from noise and take about 40 ns to grow.
+    """
     if "sq_qvco" in BEHAVIOURAL:
         return ""
-    return f".ic v(ip)={vdd + 0.5} v(in)={vdd - 0.5} v(qp)={vdd} v(qn)={vdd}\n"
+    quarter = 1.0 / (20 * fref) / 4
+    delay_q = 3 * quarter if SENSE else quarter
+    return (f"ikick_i in ip pulse(0 {KICK} 0 20p 20p {KICK_WIDTH} 1)\n"
+            f"ikick_q qn qp pulse(0 {KICK} {delay_q:.4e} 20p 20p {KICK_WIDTH} 1)\n")
 
 
 def run_ngspice(deck_path, log_path):
@@ -160,7 +172,7 @@ def free_running(folder, fref, vdd, band, code, trim):
 vlg_inj lg_inj 0 0
 vlg_pdc lg_pdc 0 0
 vlg_pdl lg_pdl 0 0
-{initial_conditions(vdd)}
+{initial_conditions(fref)}.ic v(xip.vtune)={vdd * code / 128:.4f}
 .options method=trap
 .control
 set num_threads=1
@@ -177,28 +189,35 @@ wrdata {data} v(ip)-v(in)
 
 
 def preset_search(folder, fref, vdd, trim):
-    """Band and DAC code that put the free-running f0 on 20 fref."""
+    """Band and DAC code that put the free-running f0 on 20 fref.
+
+    A band step is about 10 MHz (a 1 adds capacitance) and the DAC gain about 200 kHz a code;
+    both are only first guesses that the runs correct.
+    """
     target = 20 * fref
     band, code = 16, 64
-    f_mid = free_running(folder, fref, vdd, band, code, trim)
-    for _ in range(3):
-        f_low = free_running(folder, fref, vdd, band, 0, trim) if band else None
-        f_high = free_running(folder, fref, vdd, band, 127, trim)
-        if f_low is not None and f_low <= target <= f_high:
-            break
-        # a band step is about 10 MHz and a 1 adds capacitance
-        step = 10e6
-        move = int(round((f_mid - target) / step))
-        band = min(31, max(0, band + (move if move else (1 if f_mid > target else -1))))
-        f_mid = free_running(folder, fref, vdd, band, code, trim)
-    else:
-        raise BenchError("no band brings 20 fref inside its DAC range")
-    code = int(round((target - f_low) / (f_high - f_low) * 127))
-    code = min(127, max(0, code))
-    f_code = free_running(folder, fref, vdd, band, code, trim)
-    slope = (f_high - f_low) / 127
-    code = min(127, max(0, int(round(code + (target - f_code) / slope))))
-    return band, code, f_code, slope
+    f_first = free_running(folder, fref, vdd, band, code, trim)
+    runs = {(band, code): f_first}
+    band = min(31, max(0, band + int(round((f_first - target) / BAND_STEP))))
+    for _ in range(6):
+        if (band, code) not in runs:
+            runs[band, code] = free_running(folder, fref, vdd, band, code, trim)
+        points = sorted((c, f) for (b, c), f in runs.items() if b == band)
+        if len(points) >= 2:
+            (c0, f0), (c1, f1) = points[0], points[-1]
+            slope = (f1 - f0) / (c1 - c0) if c1 != c0 else DAC_GAIN
+        if len(points) < 2 or slope <= 0:
+            slope = DAC_GAIN
+        c_now, f_now = min(points, key=lambda point: abs(point[1] - target))
+        wanted = c_now + (target - f_now) / slope
+        if wanted < 0 or wanted > 127:
+            band = min(31, max(0, band + (1 if wanted < 0 else -1)))
+            code = 64
+            continue
+        code = int(round(wanted))
+        if abs(f_now - target) < abs(slope):
+            return band, code, f_now, slope
+    raise BenchError(f"no band and code reach 20 fref: runs {runs}")
 
 
 # ------------------------------------------------------------------------------
@@ -236,7 +255,7 @@ def closed_loop(folder, fref, vdd, band, code, trim, delay):
     deck += cosim_lines(band, code, trim)
     # The DAC filter starts charged at the warm-start code, as in a warm start from standby.
     deck += f"""
-{initial_conditions(vdd)}.ic v(xip.vtune)={vdd * code / 128:.4f}
+{initial_conditions(fref)}.ic v(xip.vtune)={vdd * code / 128:.4f}
 .options method=trap
 .control
 set num_threads=1
@@ -267,8 +286,8 @@ def main():
     trim = int(os.environ.get("LOOP_TRIM", "1"))
 
     band, code, f_code, slope = preset_search(folder, fref, vdd, trim)
-    print(f"preset band {band}, code {code}, f0 {f_code / 1e9:.6f} GHz at the code before the "
-          f"last correction, {slope / 1e3:.1f} kHz per LSB")
+    print(f"preset band {band}, code {code}; nearest run {f_code / 1e9:.6f} GHz, "
+          f"{slope / 1e3:.1f} kHz per code")
 
     # Reference delay placing the first reference edge ERROR_DEG of 2 f0 off the lock point.
     t0 = 1.0 / (20 * fref)

@@ -194,7 +194,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M21 L=0.15 W=6 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {replica of M7 to M12} 40 1290 0 0 0.2 0.2 {}
+T {replica of M7 to M12, tracks the gate} 40 1290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1270 0 0 {name=l81 lab=sb}
 C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=rc}
 C {lab_pin.sym} 20 1330 0 0 {name=l83 lab=y1}
@@ -227,8 +227,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1600 1300 0 0 {name=M25 L=0.15 W=6 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {replica of M13, M14} 1640 1290 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1620 1270 0 0 {name=l97 lab=s1}
+T {replica of M13, M14, drives the sq_bbd clock buffer} 1640 1290 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1270 0 0 {name=l97 lab=sclk}
 C {lab_pin.sym} 1580 1300 0 0 {name=l98 lab=sb}
 C {lab_pin.sym} 1620 1330 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1620 1300 0 0 {name=l100 lab=vss}
@@ -236,44 +236,10 @@ C {sky130_fd_pr/pfet_01v8.sym} 2000 1300 0 0 {name=M26 L=0.15 W=12 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 1330 0 0 {name=l101 lab=s1}
+C {lab_pin.sym} 2020 1330 0 0 {name=l101 lab=sclk}
 C {lab_pin.sym} 1980 1300 0 0 {name=l102 lab=sb}
 C {lab_pin.sym} 2020 1270 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 2020 1300 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=M27 L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {small, places sclk 30 ps before the null} 40 1590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1570 0 0 {name=l105 lab=s2}
-C {lab_pin.sym} -20 1600 0 0 {name=l106 lab=s1}
-C {lab_pin.sym} 20 1630 0 0 {name=l107 lab=vss}
-C {lab_pin.sym} 20 1600 0 0 {name=l108 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1600 0 0 {name=M28 L=0.15 W=2.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 420 1630 0 0 {name=l109 lab=s2}
-C {lab_pin.sym} 380 1600 0 0 {name=l110 lab=s1}
-C {lab_pin.sym} 420 1570 0 0 {name=l111 lab=vdd}
-C {lab_pin.sym} 420 1600 0 0 {name=l112 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=M29 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {drives the three comparator clocks} 840 1590 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 1570 0 0 {name=l113 lab=sclk}
-C {lab_pin.sym} 780 1600 0 0 {name=l114 lab=s2}
-C {lab_pin.sym} 820 1630 0 0 {name=l115 lab=vss}
-C {lab_pin.sym} 820 1600 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 1600 0 0 {name=M30 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1220 1630 0 0 {name=l117 lab=sclk}
-C {lab_pin.sym} 1180 1600 0 0 {name=l118 lab=s2}
-C {lab_pin.sym} 1220 1570 0 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 1220 1600 0 0 {name=l120 lab=vdd}
 T {estimated wire loads} -100 1780 0 0 0.3 0.3 {}
 C {capa.sym} 0 1900 0 0 {name=CW1 m=1 value=2f}
 C {lab_pin.sym} 0 1870 0 0 {name=l121 lab=rb}
@@ -305,12 +271,6 @@ C {lab_pin.sym} 800 2230 0 0 {name=l138 lab=vss}
 C {capa.sym} 1200 2200 0 0 {name=CW10 m=1 value=3f}
 C {lab_pin.sym} 1200 2170 0 0 {name=l139 lab=sb}
 C {lab_pin.sym} 1200 2230 0 0 {name=l140 lab=vss}
-C {capa.sym} 1600 2200 0 0 {name=CW11 m=1 value=3f}
-C {lab_pin.sym} 1600 2170 0 0 {name=l141 lab=s1}
-C {lab_pin.sym} 1600 2230 0 0 {name=l142 lab=vss}
-C {capa.sym} 2000 2200 0 0 {name=CW12 m=1 value=4f}
-C {lab_pin.sym} 2000 2170 0 0 {name=l143 lab=s2}
-C {lab_pin.sym} 2000 2230 0 0 {name=l144 lab=vss}
-C {capa.sym} 0 2500 0 0 {name=CW13 m=1 value=15f}
+C {capa.sym} 0 2500 0 0 {name=CW11 m=1 value=15f}
 C {lab_pin.sym} 0 2470 0 0 {name=l145 lab=sclk}
 C {lab_pin.sym} 0 2530 0 0 {name=l146 lab=vss}

@@ -1,3 +1,5 @@
+sq_pulser testbench: charge pulse, width and sample clock placement
+* ------------------------------------------------------------------------------
 * pulser.sp: charge pulse, charge and sample clock placement
 * ------------------------------------------------------------------------------
 
@@ -23,30 +25,49 @@ vt    vt   0   0.9
 lt    ti   lm  1.5n
 rlt   lm   tq  4
 
-* ---- sample clock load: three comparator clock inputs ------------------------
-csclk sclk 0 30f
+* ---- sample clock load: the detector, tank inputs idle -----------------------
+vbp   vbp  0 {vdd-0.8}
+xbbd  vdd 0 vbp vdd vdd vdd vdd sclk e_imq e_ipq e_i sq_bbd
+
+.csparam vddv = {vdd}
 
 .control
 set num_threads=1
 option klu=0
 tran 1p 5n
 
-* sink current on TI and source current on TQ, both positive
+* sink current on TI and source current on TQ, both positive; a failed measure
+* keeps its old value, so every result starts invalid and is checked
 let isink = -i(vpti)
 let isrc  = i(vptq)
-meas tran ipk   max isink from=1.9n to=2.6n
-meas tran ipkq  max isrc  from=1.9n to=2.6n
-meas tran qti   integ isink from=1.9n to=2.6n
-meas tran qtq   integ isrc  from=1.9n to=2.6n
+let half  = vddv / 2
+let ipk = -1
+let ipkq = -1
+let qti = -1
+let qtq = -1
+let tr = -1
+let tf = -1
+let mti = -1
+let mtq = -1
+let tsclk = -1
+let tref_edge = -1
+meas tran ipk   max isink from=1.9n to=2.6n > /dev/null
+meas tran ipkq  max isrc  from=1.9n to=2.6n > /dev/null
+meas tran qti   integ isink from=1.9n to=2.6n > /dev/null
+meas tran qtq   integ isrc  from=1.9n to=2.6n > /dev/null
 let thalf = ipk / 2
-meas tran tr when isink=thalf rise=1 from=1.9n
-meas tran tf when isink=thalf fall=1 from=1.9n
+meas tran tr when isink=thalf rise=1 from=1.9n > /dev/null
+meas tran tf when isink=thalf fall=1 from=1.9n > /dev/null
 let tis = time * isink
 let tqs = time * isrc
-meas tran mti integ tis from=1.9n to=2.6n
-meas tran mtq integ tqs from=1.9n to=2.6n
-meas tran tsclk when v(sclk)={vdd/2} rise=1 from=1.9n
-meas tran tref_edge when v(refclk)={vdd/2} rise=1 from=1.9n
+meas tran mti integ tis from=1.9n to=2.6n > /dev/null
+meas tran mtq integ tqs from=1.9n to=2.6n > /dev/null
+meas tran tsclk when v(sclk)=$&half rise=1 from=1.9n > /dev/null
+meas tran tref_edge when v(refclk)=$&half rise=1 from=1.9n > /dev/null
+if ipk le 0 or ipkq le 0 or qti le 0 or qtq le 0 or tr lt 0 or tf lt 0 or mti le 0 or mtq le 0 or tsclk lt 0 or tref_edge lt 0
+  echo "pulser: a measure failed"
+  quit 1
+end
 
 let centre  = (mti / qti + mtq / qtq) / 2
 let skew    = (mtq / qtq - mti / qti) * 1e12
@@ -66,7 +87,12 @@ echo "refclk_to_centre_ps = $&edge_to_centre"
 alter ven dc = 0
 tran 1p 5n
 let isink = -i(vpti)
-meas tran qoff integ isink from=1.9n to=2.6n
+let qoff = -1
+meas tran qoff integ isink from=1.9n to=2.6n > /dev/null
+if qoff eq -1
+  echo "pulser: the charge measure failed with inj_en low"
+  quit 1
+end
 let qoff_fc = qoff * 1e15
 echo "charge_off_fc = $&qoff_fc"
 .endc

@@ -1,0 +1,352 @@
+# ------------------------------------------------------------------------------
+# test_injection.py: known-answer tests of the injection bench measurements
+# ------------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+
+import injection  # noqa: E402
+from sqmeasure import MeasureError  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+PERIOD = 488 * PS
+
+
+def sine(frequency, delay, stop, step=1 * PS, amplitude=1.0):
+    """Sine with its rising zero crossings at delay + n / frequency."""
+    time = np.arange(0.0, stop, step)
+    return time, amplitude * np.sin(2 * math.pi * frequency * (time - delay))
+
+
+# ------------------------------------------------------------------------------
+# wrap
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, folded", [(0.0, 0.0), (100 * PS, 100 * PS), (400 * PS, -88 * PS),
+                                           (-300 * PS, 188 * PS), (1000 * PS, 24 * PS)])
+def test_wrap_folds_into_half_periods(value, folded):
+    assert float(injection.wrap(value, PERIOD)) == pytest.approx(folded, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("period", [0.0, -PERIOD, float("nan"), "long"])
+def test_wrap_rejects_bad_period(period):
+    with pytest.raises(MeasureError):
+        injection.wrap(1 * PS, period)
+
+
+# ------------------------------------------------------------------------------
+# Zero crossings
+# ------------------------------------------------------------------------------
+
+def test_zero_crossings_orders_rising_and_falling():
+    time, value = sine(1 / PERIOD, 100 * PS, 1.2 * NS)
+    times, signs = injection.zero_crossings(time, value)
+    expected = [100, 344, 588, 832, 1076]
+    assert times / PS == pytest.approx(expected, abs=0.01)
+    assert list(signs) == [1, -1, 1, -1, 1]
+
+
+def test_nearest_crossing_gives_time_and_edge():
+    time, value = sine(1 / PERIOD, 100 * PS, 1.2 * NS)
+    assert injection.nearest_crossing(time, value, 300 * PS) == (pytest.approx(344 * PS, abs=0.01 * PS), -1)
+    assert injection.nearest_crossing(time, value, 620 * PS) == (pytest.approx(588 * PS, abs=0.01 * PS), 1)
+
+
+def test_nearest_crossing_without_crossing_raises():
+    time = np.arange(0.0, 1 * NS, 1 * PS)
+    with pytest.raises(MeasureError):
+        injection.nearest_crossing(time, np.ones(time.size), 0.5 * NS)
+
+
+def test_nearest_crossing_rejects_garbled_wave():
+    time, value = sine(1 / PERIOD, 100 * PS, 1.2 * NS)
+    value[10] = np.nan
+    with pytest.raises(MeasureError):
+        injection.nearest_crossing(time, value, 300 * PS)
+
+
+# ------------------------------------------------------------------------------
+# shift
+# ------------------------------------------------------------------------------
+
+def test_shift_is_pulsed_less_reference():
+    reference = np.arange(40) * PERIOD
+    assert injection.shift(reference, reference + 3 * PS, 5 * NS, 15 * NS) == pytest.approx(3 * PS)
+    assert injection.shift(reference, reference - 2 * PS, 5 * NS, 15 * NS) == pytest.approx(-2 * PS)
+
+
+def test_shift_uses_only_the_window():
+    reference = np.arange(40) * PERIOD
+    pulsed = reference + np.where(reference > 5 * NS, 4 * PS, 0.0)
+    assert injection.shift(reference, pulsed, 6 * NS, 15 * NS) == pytest.approx(4 * PS)
+
+
+def test_shift_needs_three_crossings():
+    reference = np.arange(40) * PERIOD
+    with pytest.raises(MeasureError):
+        injection.shift(reference, reference, 1.0 * NS, 1.5 * NS)
+
+
+@pytest.mark.parametrize("reference", [np.array([]), np.array([1.0, np.inf, 2.0]), "crossings"])
+def test_shift_rejects_garbled_crossings(reference):
+    with pytest.raises(MeasureError):
+        injection.shift(reference, np.arange(40) * PERIOD, 0.0, 15 * NS)
+
+
+# ------------------------------------------------------------------------------
+# centroid
+# ------------------------------------------------------------------------------
+
+def test_centroid_of_a_gaussian_pulse():
+    time = np.arange(0.0, 2 * NS, 1 * PS)
+    current = 3e-3 * np.exp(-0.5 * ((time - 700 * PS) / (20 * PS)) ** 2)
+    centre, charge = injection.centroid(time, current, 400 * PS, 1.2 * NS)
+    assert centre == pytest.approx(700 * PS, abs=0.01 * PS)
+    assert charge == pytest.approx(3e-3 * 20 * PS * math.sqrt(2 * math.pi), rel=1e-4)
+
+
+def test_centroid_rejects_a_negative_pulse():
+    time = np.arange(0.0, 2 * NS, 1 * PS)
+    current = -3e-3 * np.exp(-0.5 * ((time - 700 * PS) / (20 * PS)) ** 2)
+    with pytest.raises(MeasureError):
+        injection.centroid(time, current, 400 * PS, 1.2 * NS)
+
+
+@pytest.mark.parametrize("window", [(1.2 * NS, 0.4 * NS), (3 * NS, 4 * NS)])
+def test_centroid_rejects_empty_window(window):
+    time = np.arange(0.0, 2 * NS, 1 * PS)
+    with pytest.raises(MeasureError):
+        injection.centroid(time, np.ones(time.size), *window)
+
+
+def test_centroid_rejects_unequal_arrays():
+    time = np.arange(0.0, 2 * NS, 1 * PS)
+    with pytest.raises(MeasureError):
+        injection.centroid(time, np.ones(time.size - 1), 0.0, 1 * NS)
+
+
+# ------------------------------------------------------------------------------
+# phase_before
+# ------------------------------------------------------------------------------
+
+def test_phase_before_is_time_since_rising_crossing():
+    rising = 30 * NS + np.arange(-20, 20) * PERIOD
+    assert injection.phase_before(rising, 30 * NS + 64 * PS, PERIOD, 2 * NS) == pytest.approx(64 * PS)
+    assert injection.phase_before(rising, 30 * NS + 400 * PS, PERIOD, 2 * NS) == pytest.approx(400 * PS)
+
+
+def test_phase_before_averages_across_the_wrap():
+    # crossings scattered by 2 ps about an instant one period after a crossing
+    rising = 30 * NS + np.arange(-8, 0) * PERIOD + np.tile([-1, 1], 4) * PS
+    phase = injection.phase_before(rising, 30 * NS - 1.5 * PS, PERIOD, 3 * NS)
+    assert float(injection.wrap(phase, PERIOD)) == pytest.approx(-1.5 * PS, abs=1e-3 * PS)
+
+
+def test_phase_before_needs_a_crossing_in_span():
+    rising = np.arange(10) * PERIOD
+    with pytest.raises(MeasureError):
+        injection.phase_before(rising, 20 * NS, PERIOD, 2 * NS)
+
+
+# ------------------------------------------------------------------------------
+# envelope and amplitude_dip
+# ------------------------------------------------------------------------------
+
+def test_envelope_is_peak_to_peak_per_period():
+    time, value = sine(1 / PERIOD, 0.0, 5 * NS, amplitude=0.8)
+    value = value * np.where(time > 2 * NS, 0.5, 1.0)
+    swings = injection.envelope(time, value, 0.0, 4 * NS, PERIOD)
+    assert swings[0] == pytest.approx(1.6, abs=1e-3)
+    assert swings[-1] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_envelope_rejects_short_window():
+    time, value = sine(1 / PERIOD, 0.0, 5 * NS)
+    with pytest.raises(MeasureError):
+        injection.envelope(time, value, 0.0, 0.4 * NS, PERIOD)
+
+
+@pytest.mark.parametrize("pulsed", [[1.0, 0.9, 0.95, 1.0], [1.0, 0.95, 0.9, 1.0]])
+def test_amplitude_dip_takes_the_deepest_period(pulsed):
+    assert injection.amplitude_dip([2.0, 1.0, 1.0, 1.0], [2.0] + pulsed[1:]) == pytest.approx(10.0)
+
+
+def test_amplitude_dip_is_zero_for_a_rise():
+    assert injection.amplitude_dip([1.0, 1.0], [1.1, 1.2]) == 0.0
+
+
+@pytest.mark.parametrize("reference", [[1.0, 0.0], [1.0, np.nan], []])
+def test_amplitude_dip_rejects_bad_reference(reference):
+    with pytest.raises(MeasureError):
+        injection.amplitude_dip(reference, [1.0, 1.0])
+
+
+# ------------------------------------------------------------------------------
+# sideband_dbc
+# ------------------------------------------------------------------------------
+
+F0 = 2.05e9
+FREF = F0 / 20
+
+
+@pytest.mark.parametrize("lower, upper, expected", [(0.01, 0.002, -40.0), (0.002, 0.01, -40.0),
+                                                    (0.001, 0.0005, -60.0)])
+def test_sideband_dbc_takes_the_larger_sideband(lower, upper, expected):
+    time = np.arange(0.0, 1 / FREF, 0.5 * PS)
+    carrier = 1.0
+    error = (lower * np.cos(2 * math.pi * (2 * F0 - FREF) * time)
+             + upper * np.cos(2 * math.pi * (2 * F0 + FREF) * time))
+    level = injection.sideband_dbc(time, error, carrier, 0.0, 1 / FREF, 2 * F0)
+    assert level == pytest.approx(expected, abs=0.05)
+
+
+def test_sideband_dbc_rejects_zero_carrier():
+    time = np.arange(0.0, 1 / FREF, 1 * PS)
+    with pytest.raises(MeasureError):
+        injection.sideband_dbc(time, np.sin(time), 0.0, 0.0, 1 / FREF, 2 * F0)
+
+
+def test_sideband_dbc_rejects_garbled_error():
+    time = np.arange(0.0, 1 / FREF, 1 * PS)
+    error = np.cos(2 * math.pi * 2 * F0 * time)
+    error[5] = np.inf
+    with pytest.raises(MeasureError):
+        injection.sideband_dbc(time, error, 1.0, 0.0, 1 / FREF, 2 * F0)
+
+
+# ------------------------------------------------------------------------------
+# stable_zeros, lock_range_hz, detuning_hz
+# ------------------------------------------------------------------------------
+
+def triangle(tau, zero, slope, peak):
+    """Delay rising through zero at zero and zero + PERIOD/2 with the given slope."""
+    half = PERIOD / 2
+    phase = (tau - zero + half / 4) % half
+    rising = phase < half / 2
+    up = slope * (phase - half / 4)
+    down = peak - slope * (phase - 3 * half / 4 + half / 4)
+    return np.where(rising, up, down)
+
+
+def test_stable_zeros_finds_rising_zeros_and_slope():
+    tau = np.arange(24) * PERIOD / 24
+    delay = triangle(tau, 64 * PS, 0.12, 0.12 * 61 * PS)
+    zeros = injection.stable_zeros(tau, delay, PERIOD)
+    assert [zero / PS for zero, _ in zeros] == pytest.approx([64.0, 308.0], abs=0.01)
+    assert [slope for _, slope in zeros] == pytest.approx([0.12, 0.12], rel=1e-6)
+
+
+def test_stable_zeros_skips_falling_zeros():
+    tau = np.arange(24) * PERIOD / 24
+    delay = -triangle(tau, 64 * PS, 0.12, 0.12 * 61 * PS)
+    zeros = injection.stable_zeros(tau, delay, PERIOD)
+    assert [zero / PS for zero, _ in zeros] == pytest.approx([186.0, 430.0], abs=0.01)
+    assert all(slope > 0 for _, slope in zeros)
+
+
+def test_stable_zeros_wraps_over_the_period():
+    tau = 10 * PS + np.arange(24) * PERIOD / 24
+    delay = triangle(tau, 5 * PS, 0.1, 0.1 * 61 * PS)
+    zeros = injection.stable_zeros(tau, delay, PERIOD)
+    assert sorted(zero / PS for zero, _ in zeros) == pytest.approx([5.0, 249.0], abs=0.01)
+
+
+@pytest.mark.parametrize("tau", [np.arange(24)[::-1] * PERIOD / 24, np.arange(24) * PERIOD / 12])
+def test_stable_zeros_rejects_unsorted_or_long_sweep(tau):
+    with pytest.raises(MeasureError):
+        injection.stable_zeros(tau, np.sin(np.arange(24)), PERIOD)
+
+
+@pytest.mark.parametrize("delay", [[-4, 1, 5, 2, -1], [4, -1, -5, -2, 1]])
+def test_lock_range_takes_the_smaller_peak(delay):
+    delay = np.array(delay) * PS
+    assert injection.lock_range_hz(delay, F0, FREF) == pytest.approx(4 * PS * F0 * FREF)
+
+
+def test_lock_range_needs_both_signs():
+    with pytest.raises(MeasureError):
+        injection.lock_range_hz(np.array([1.0, 2.0, 3.0]) * PS, F0, FREF)
+
+
+def test_detuning_is_the_product():
+    assert injection.detuning_hz(0.105, 110 * PS, 2.035e9, 101.75e6) == pytest.approx(2.39156e6, rel=1e-4)
+    assert injection.detuning_hz(0.105, -2 * PS, 2.035e9, 101.75e6) == pytest.approx(-43.48e3, rel=1e-3)
+
+
+def test_detuning_rejects_missing_beta():
+    with pytest.raises(MeasureError):
+        injection.detuning_hz(None, 1 * PS, F0, FREF)
+
+
+# ------------------------------------------------------------------------------
+# decision and flip_bracket
+# ------------------------------------------------------------------------------
+
+def test_decision_reads_logic_levels():
+    time = np.arange(0.0, 1 * NS, 1 * PS)
+    value = np.where(time < 0.5 * NS, 0.02, 1.78)
+    assert injection.decision(time, value, 0.3 * NS, 1.8) == 0
+    assert injection.decision(time, value, 0.7 * NS, 1.8) == 1
+
+
+def test_decision_rejects_a_level_between_rails():
+    time = np.arange(0.0, 1 * NS, 1 * PS)
+    with pytest.raises(MeasureError):
+        injection.decision(time, np.full(time.size, 0.9), 0.5 * NS, 1.8)
+
+
+def test_decision_rejects_instant_outside_run():
+    time = np.arange(0.0, 1 * NS, 1 * PS)
+    with pytest.raises(MeasureError):
+        injection.decision(time, np.zeros(time.size), 2 * NS, 1.8)
+
+
+TAU = np.arange(12) * 40 * PS
+
+
+def test_flip_bracket_picks_the_change_nearest_target():
+    decisions = np.array([0, 0, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0])
+    assert injection.flip_bracket(TAU, decisions, 480 * PS, 70 * PS) == (1, 2)
+    assert injection.flip_bracket(TAU, decisions, 480 * PS, 300 * PS) == (7, 8)
+
+
+def test_flip_bracket_wraps_from_last_to_first():
+    decisions = np.array([1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0])
+    assert injection.flip_bracket(TAU, decisions, 480 * PS, 470 * PS) == (11, 0)
+
+
+def test_flip_bracket_needs_a_change():
+    with pytest.raises(MeasureError):
+        injection.flip_bracket(TAU, np.ones(12), 480 * PS, 0.0)
+
+
+@pytest.mark.parametrize("decisions", [np.array([0, 2] * 6), np.array([0, 1] * 5)])
+def test_flip_bracket_rejects_garbled_decisions(decisions):
+    with pytest.raises(MeasureError):
+        injection.flip_bracket(TAU, decisions, 480 * PS, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# refclk stimulus
+# ------------------------------------------------------------------------------
+
+def test_refclk_source_edges_in_time_order():
+    text = injection.refclk_source([1 * NS, 11 * NS], 5 * NS, 1.8)
+    values = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
+    times, levels = values[0::2], values[1::2]
+    assert np.all(np.diff(times) >= 0)
+    assert times[1:3] == pytest.approx([1 * NS, 1.06 * NS])
+    assert levels[1:3] == [1.8, 0.0]
+    assert times[3:5] == pytest.approx([6 * NS, 6.06 * NS])
+    assert levels[3:5] == [0.0, 1.8]
+
+
+def test_refclk_source_without_edges_holds_refclk_low():
+    assert injection.refclk_source([], None, 1.8) == "vdrv drv 0 1.8"
