@@ -100,3 +100,33 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - moderate
      - The sample instant is placed from the measured phase-transfer curve.
      - RESULT_15
+
+2. Cases from the second review
+===============================
+
+A second review of the plan, also made by reading only, raised the case below. It was run on
+the first-cut transistors at tt.
+
+.. list-table:: Cases of the second review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Case
+     - Result
+     - Finding
+     - Run
+   * - 1
+     - The charge pulse was expected to lock near a peak of TI-TQ, where I or Q crosses zero,
+       so that the I-Q and I+Q nulls would lie an eighth of a core period (61 ps) from the
+       lock point and a 25 % corner change of the sample delay would move the null by 15 ps.
+     - does not hold
+     - TI-TQ crosses zero within 5 ps of the I and Q crossings in this core, so its peaks fall
+       on the I-Q and I+Q crossings. The stable zero of the phase-transfer curve lies 2 to 18 ps
+       from the I-Q crossing when Q leads and from the I+Q crossing when Q lags, and 44 to 78 ps
+       from the nearest I or Q crossing. The logic therefore forms early from I-Q or I+Q by the
+       synchronised sense, with I telling the two lock points of a core period apart. The skew
+       between the sample path and the pulse path over corners still counts against the 2 ps
+       detector budget and is measured by the injection bench at each corner with the
+       detuning row.
+     - RESULT_CASE1
