@@ -25,11 +25,11 @@ SETTLE = 30e-9           # free run before the first pulse
 AFTER = 10.5e-9          # run after a single pulse
 SHIFT_FROM = 7e-9        # shift window after the pulse, about one reference period
 SHIFT_TO = 10e-9
-POINTS = 24              # pulse times over one core period (12 per 2 f0 period)
+POINTS = 12              # pulse times over half a core period, one 2 f0 period
 BISECTIONS = 6           # halvings of the sweep step at the detector flip
 LOCKED = 5               # pulses of the locked run, one every 20 core periods
 RATIO = 20               # core periods per reference period
-EDGE_TO_CENTRE = 290e-12 # refclk edge to pulse centre, first guess for the sweep
+EDGE_TO_CENTRE = 370e-12 # source edge to pulse centre, first guess for the sweep
 APERTURE_GUESS = 110e-12 # sclk to effective sample, only to pick the crossing
 HOLD = 1e-9              # decisions are read this long after sclk
 BAND = (0, 0, 1, 0, 1)   # b0..b4, 20 units
@@ -328,11 +328,13 @@ def decision(time, value, instant, vdd):
     return int(level > vdd / 2)
 
 
-def flip_bracket(tau, decisions, period, target):
+def flip_bracket(tau, decisions, period, target, inverts=False):
     """The pair of neighbouring pulse times where decisions change, nearest target.
 
     tau is sorted within one period; the pair from the last point to the first
-    wraps over the period. Returns the two indices (before, after).
+    wraps over the period, and inverts says that the decision changes sign over
+    it (a pair of core signals over half a core period). Returns the indices
+    (before, after).
     """
     tau = sqmeasure._samples("tau", tau, 2)
     decisions = sqmeasure._samples("decisions", decisions, 2)
@@ -347,7 +349,8 @@ def flip_bracket(tau, decisions, period, target):
     best = None
     for j in range(tau.size):
         k = (j + 1) % tau.size
-        if decisions[j] == decisions[k]:
+        next_decision = 1 - decisions[k] if (k == 0 and inverts) else decisions[k]
+        if decisions[j] == next_decision:
             continue
         after = tau[k] + (period if k == 0 else 0.0)
         distance = abs(float(wrap((tau[j] + after) / 2 - target, period)))
@@ -362,27 +365,34 @@ def flip_bracket(tau, decisions, period, target):
 # Bench
 # ------------------------------------------------------------------------------
 
-def pulsed_point(folder, name, edge, free, vdd, stop):
-    """One pulse on the free-running core: pulse time, charge, sample time and decisions."""
+def pulsed_point(folder, name, edge, reference, vdd, stop):
+    """One pulse on the free-running core: pulse time, charge, sample time and decisions.
+
+    reference is a run with the same refclk edge and inj_en low, or None when only
+    the sample and the decisions are wanted.
+    """
     waves = run(folder, name, deck(name, 1, [edge], None, stop, vdd), stop)
     t = waves["time"]
-    # the switch drain capacitance carries tail current in both runs: take the difference
-    pulse = waves["isink"] - np.interp(t, free["time"], free["isink"])
-    centre, charge = centroid(t, pulse, edge, edge + 1e-9)
+    point = dict(waves=waves, edge=edge)
+    if reference is not None:
+        # the switch drain capacitance carries tail current in both runs: take the difference
+        pulse = waves["isink"] - np.interp(t, reference["time"], reference["isink"])
+        point["centre"], point["charge"] = centroid(t, pulse, edge, edge + 1e-9)
     sample = sqmeasure.crossings(t, waves["sclk"], vdd / 2, "rise")
     sample = sample[sample > edge]
     if sample.size == 0:
         raise BenchError(f"{name}: no sclk edge")
-    sample = float(sample[0])
-    levels = {key: decision(t, waves[key], sample + HOLD, vdd) for key in ("e_imq", "e_ipq", "e_i")}
-    return dict(waves=waves, edge=edge, centre=centre, charge=charge, sample=sample, **levels)
+    point["sample"] = float(sample[0])
+    for key in ("e_imq", "e_ipq", "e_i"):
+        point[key] = decision(t, waves[key], point["sample"] + HOLD, vdd)
+    return point
 
 
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
 
-    # free run: core period, sense, phase at the pulse times, reference for every pulse
+    # free run: core period, sense and the phase at the pulse times
     stop_long = SETTLE + AFTER + 2e-9
     free = run(folder, "free", deck("free", 0, [], None, stop_long, vdd), stop_long)
     t = free["time"]
@@ -392,110 +402,136 @@ def main():
     late = rises[rises > SETTLE - 5e-9]
     period = float(np.mean(np.diff(late)))
     f0 = 1 / period
-    fref = f0 / RATIO
     anchor = float(late[np.argmin(np.abs(late - SETTLE))])
     q_rise = sqmeasure.crossings(t, core_q, 0.0, "rise")
     q_lead = ((anchor - q_rise[q_rise < anchor][-1]) / period) % 1 < 0.5
     selected = "e_imq" if q_lead else "e_ipq"
-    pair = core_i - core_q if q_lead else core_i + core_q
+    q_sign = -1 if q_lead else 1
 
-    # sweep: one pulse per run over one core period
-    edges = anchor + np.arange(POINTS) * period / POINTS - EDGE_TO_CENTRE
-    points = [pulsed_point(folder, f"pul{k:02d}", edge, free, vdd, stop_long) for k, edge in enumerate(edges)]
+    # clocked free run: sq_bbd loads the tanks differently while sclk is high, so the
+    # free-running frequency that the reference must match is taken with sclk running
+    clock_edges = SETTLE + np.arange(4) * RATIO * period
+    stop_clock = clock_edges[-1] + 0.5e-9
+    clocked = run(folder, "clocked", deck("clocked", 0, clock_edges, 0.5 * RATIO * period, stop_clock, vdd),
+                  stop_clock)
+    clock_rise = sqmeasure.crossings(clocked["time"], clocked["ip"] - clocked["in"], 0.0, "rise")
+    clock_rise = clock_rise[(clock_rise > clock_edges[1]) & (clock_rise < clock_edges[-1])]
+    if clock_rise.size < RATIO:
+        raise BenchError("too few core cycles in the clocked run")
+    f0_clocked = (clock_rise.size - 1) / (clock_rise[-1] - clock_rise[0])
+    fref = f0_clocked / RATIO
+    ref_period = 1 / fref
+
+    # sweep: one pulse per run over one 2 f0 period, each against a run without charge
+    half = period / 2
+    edges = anchor + np.arange(POINTS) * half / POINTS - EDGE_TO_CENTRE
     rows = []
-    for point in points:
-        waves = point["waves"]
-        tp = waves["time"]
-        centre = point["centre"]
+    for k, edge in enumerate(edges):
+        reference = run(folder, f"ref{k:02d}", deck(f"ref{k:02d}", 0, [edge], None, stop_long, vdd), stop_long)
+        point = pulsed_point(folder, f"pul{k:02d}", edge, reference, vdd, stop_long)
+        waves, centre = point["waves"], point["centre"]
+        tr, tp = reference["time"], waves["time"]
+        ir = reference["ip"] - reference["in"]
         ipl = waves["ip"] - waves["in"]
+        ref_rise = sqmeasure.crossings(tr, ir, 0.0, "rise")
         pul_rise = sqmeasure.crossings(tp, ipl, 0.0, "rise")
-        tau = phase_before(rises, centre, period, 2e-9)
-        delay = shift(rises, pul_rise, centre + SHIFT_FROM, centre + SHIFT_TO)
-        early = shift(rises, pul_rise, centre + 2e-9, centre + 4e-9)
-        swing_free = envelope(t, core_i, centre - 1e-9, centre + 5e-9, period)
-        swing_pul = envelope(tp, ipl, centre - 1e-9, centre + 5e-9, period)
-        dip = amplitude_dip(swing_free, swing_pul)
-        rows.append(dict(point=point, tau=tau, delay=delay, early=early, dip=dip))
+        tau = phase_before(ref_rise, centre, period, 2e-9)
+        delay = shift(ref_rise, pul_rise, centre + SHIFT_FROM, centre + SHIFT_TO)
+        early = shift(ref_rise, pul_rise, centre + 2e-9, centre + 4e-9)
+        dip = amplitude_dip(envelope(tr, ir, centre - 1e-9, centre + 5e-9, period),
+                            envelope(tp, ipl, centre - 1e-9, centre + 5e-9, period))
+        pull = sqmeasure.frequency(tr, ir, centre + 2e-9) - f0
+        rows.append(dict(point=point, reference=reference, tau=tau % half, delay=delay, early=early,
+                         dip=dip, pull=pull))
     rows.sort(key=lambda row: row["tau"])
     tau = np.array([row["tau"] for row in rows])
     delay = np.array([row["delay"] for row in rows])
     edge_to_centre = float(np.mean([row["point"]["centre"] - row["point"]["edge"] for row in rows]))
+    # core frequency while sclk is high, against the free run
+    sclk_pull = float(np.mean([row["pull"] for row in rows]))
 
-    zeros = stable_zeros(tau, delay, period)
-    if not zeros:
-        raise BenchError("no stable zero on the phase-transfer curve")
-    beta = float(np.mean([slope for _, slope in zeros]))
+    zeros = stable_zeros(tau, delay, half)
+    if len(zeros) != 1:
+        raise BenchError(f"{len(zeros)} stable zeros over one 2 f0 period, expected one")
+    tau0, beta = zeros[0]
     lockrange = lock_range_hz(delay, f0, fref) / 1e6
     lockrange_beta = beta * (period / 8) * f0 * fref / 1e6
-    tau0 = zeros[0][0]
 
     # stable zero against the zero crossings of I, Q, I-Q, I+Q and TI-TQ (free run)
     signals = {"i": core_i, "q": core_q, "imq": core_i - core_q, "ipq": core_i + core_q,
                "tail": free["ti"] - free["tq"]}
     offsets = {}
-    for index, (zero, _) in enumerate(zeros):
-        for name, value in signals.items():
-            crossing, sign = nearest_crossing(t, value, anchor + zero)
-            offsets[(index, name)] = ((crossing - anchor - zero) * 1e12, sign)
+    for name, value in signals.items():
+        crossing, sign = nearest_crossing(t, value, anchor + tau0)
+        offsets[name] = ((crossing - anchor - tau0) * 1e12, sign)
 
-    # amplitude dip and direct disturbance at the pulse nearest the first stable zero
-    nearest_row = rows[int(np.argmin(np.abs(wrap(tau - tau0, period))))]
+    # amplitude dip and direct disturbance at the pulse nearest the stable zero
+    nearest_row = rows[int(np.argmin(np.abs(wrap(tau - tau0, half))))]
     dip = nearest_row["dip"]
     pulsed = nearest_row["point"]["waves"]
+    reference = nearest_row["reference"]
     centre = nearest_row["point"]["centre"]
-    tail_free = free["ti"] - free["tq"]
+    tail_ref = reference["ti"] - reference["tq"]
     tail_pul = pulsed["ti"] - pulsed["tq"]
-    tail_rise_free = sqmeasure.crossings(t, tail_free, 0.0, "rise")
+    tail_rise_ref = sqmeasure.crossings(reference["time"], tail_ref, 0.0, "rise")
     tail_rise_pul = sqmeasure.crossings(pulsed["time"], tail_pul, 0.0, "rise")
-    tail_shift = shift(tail_rise_free, tail_rise_pul, centre + SHIFT_FROM, centre + SHIFT_TO)
-    grid = np.arange(centre - 0.5e-9, centre - 0.5e-9 + 1 / fref, STEP / 2)
-    aligned = np.interp(grid - np.where(grid > centre, tail_shift, 0.0), t, tail_free)
+    tail_shift = shift(tail_rise_ref, tail_rise_pul, centre + SHIFT_FROM, centre + SHIFT_TO)
+    grid = np.arange(centre - 0.5e-9, centre - 0.5e-9 + ref_period, STEP / 2)
+    aligned = np.interp(grid - np.where(grid > centre, tail_shift, 0.0), reference["time"], tail_ref)
     error = np.interp(grid, pulsed["time"], tail_pul) - aligned
-    carrier = float(np.ptp(tail_free[(t > centre - 3e-9) & (t < centre)])) / 2
-    disturb = sideband_dbc(grid, error, carrier, grid[0], 1 / fref, 2 * f0)
+    window = (reference["time"] > centre - 3e-9) & (reference["time"] < centre)
+    carrier = float(np.ptp(tail_ref[window])) / 2
+    disturb = sideband_dbc(grid, error, carrier, grid[0], ref_period, 2 * f0)
 
-    # detector flip of the selected pair nearest the stable zero, bisected in edge time
-    before, after = flip_bracket(tau, np.array([row["point"][selected] for row in rows]), period, tau0)
+    # flip of the selected pair nearest the stable zero, bisected in edge time; the
+    # pair changes sign over half a core period, so the wrap inverts its decision
+    decisions = np.array([row["point"][selected] for row in rows])
+    before, after = flip_bracket(tau, decisions, half, tau0, inverts=True)
     low, high = rows[before], rows[after]
-    edge_low = low["point"]["edge"]
-    edge_high = high["point"]["edge"] + (period if after == 0 else 0.0)
-    tau_high = high["tau"] + (period if after == 0 else 0.0)
-    ends = [(edge_low, low["point"], low["tau"]), (edge_high, high["point"], tau_high)]
-    stop_short = edge_high + edge_to_centre + HOLD + 0.5e-9
+    wrapped = half if after == 0 else 0.0
+    ends = [(low["point"]["edge"], low["point"], low["tau"]),
+            (high["point"]["edge"] + wrapped, high["point"], high["tau"] + wrapped)]
+    stop_short = ends[1][0] + edge_to_centre + HOLD + 0.5e-9
     for step in range(BISECTIONS):
         edge = (ends[0][0] + ends[1][0]) / 2
-        point = pulsed_point(folder, f"bis{step}", edge, free, vdd, stop_short)
+        point = pulsed_point(folder, f"bis{step}", edge, None, vdd, stop_short)
         point_tau = ends[0][2] + (edge - ends[0][0])
         slot = 0 if point[selected] == ends[0][1][selected] else 1
         ends[slot] = (edge, point, point_tau)
-    tau_flip = float((ends[0][2] + ends[1][2]) / 2 % period)
+    tau_flip = float((ends[0][2] + ends[1][2]) / 2)
     apertures = []
-    for edge, point, _ in ends:
+    for _, point, _ in ends:
         waves = point["waves"]
-        value = (waves["ip"] - waves["in"]) + (-1 if q_lead else 1) * (waves["qp"] - waves["qn"])
-        crossing, _ = nearest_crossing(waves["time"], value, point["sample"] + APERTURE_GUESS)
+        pair = (waves["ip"] - waves["in"]) + q_sign * (waves["qp"] - waves["qn"])
+        crossing, _ = nearest_crossing(waves["time"], pair, point["sample"] + APERTURE_GUESS)
         apertures.append(crossing - point["sample"])
     aperture = float(np.mean(apertures))
 
-    # early is asserted when the selected output equals e_i; it must mean a core ahead (larger tau)
+    # early is asserted when the selected output equals e_i and must mean a core
+    # ahead of the pulse, which is the larger pulse time
     early_low = int(ends[0][1][selected] == ends[0][1]["e_i"])
     early_high = int(ends[1][1][selected] == ends[1][1]["e_i"])
     polarity_ok = int(early_low == 0 and early_high == 1)
 
-    # locked: a pulse every 20 core periods from the stable zero, zero detuning
+    # locked: a pulse every reference period from the stable zero, 20 fref at the
+    # clocked free-running frequency
     first = anchor + tau0 - edge_to_centre
-    lock_edges = first + np.arange(LOCKED) * RATIO * period
+    lock_edges = first + np.arange(LOCKED) * ref_period
     stop_lock = lock_edges[-1] + edge_to_centre + HOLD + 0.5e-9
-    lock = run(folder, "locked", deck("locked", 1, lock_edges, 0.5 * RATIO * period, stop_lock, vdd), stop_lock)
+    lock = run(folder, "locked", deck("locked", 1, lock_edges, 0.5 * ref_period, stop_lock, vdd), stop_lock)
     tl = lock["time"]
     lock_rise = sqmeasure.crossings(tl, lock["ip"] - lock["in"], 0.0, "rise")
     lock_tau = [phase_before(lock_rise, edge + edge_to_centre, period, 2e-9) for edge in lock_edges]
+    lock_tau = [float(tau0 + wrap(value - tau0, half)) for value in lock_tau]
     lock_drift = lock_tau[-1] - lock_tau[-2]
     lock_samples = sqmeasure.crossings(tl, lock["sclk"], vdd / 2, "rise")
     lock_sample = float(lock_samples[lock_samples > lock_edges[-1]][0])
-    lock_pair = (lock["ip"] - lock["in"]) + (-1 if q_lead else 1) * (lock["qp"] - lock["qn"])
+    lock_pair = (lock["ip"] - lock["in"]) + q_sign * (lock["qp"] - lock["qn"])
     lock_crossing, _ = nearest_crossing(tl, lock_pair, lock_sample + aperture)
-    null_offset = float(wrap(lock_tau[-1] - tau_flip, period))
+    # the stable zero is the lock point at zero detuning; the locked run checks it, but
+    # the core still drifts by a few hundred kHz per reference period after 30 ns
+    null_offset = float(wrap(tau0 - tau_flip, half))
+    lock_offset = float(wrap(lock_tau[-1] - tau_flip, half))
     null_offset_aperture = lock_sample + aperture - lock_crossing
     null_detuning = detuning_hz(beta, null_offset, f0, fref) / 1e3
     sclk_to_centre = lock_sample - (lock_edges[-1] + edge_to_centre)
@@ -512,15 +548,16 @@ def main():
               f"{point['charge'] * 1e12:10.3f} {row['dip']:8.2f} "
               f"{point['e_imq']:6d} {point['e_ipq']:6d} {point['e_i']:4d}")
     print(f"f0_ghz = {f0 / 1e9:.5f}")
+    print(f"f0_clocked_ghz = {f0_clocked / 1e9:.5f}")
+    print(f"sclk_high_pull_khz = {sclk_pull / 1e3:.1f}")
     print(f"fref_mhz = {fref / 1e6:.4f}")
     print(f"q_leads_i = {int(q_lead)}")
     print(f"edge_to_centre_ps = {edge_to_centre * 1e12:.1f}")
-    for index, (zero, slope) in enumerate(zeros):
-        print(f"stable_zero{index}_ps = {zero * 1e12:.1f}")
-        for name in signals:
-            value, sign = offsets[(index, name)]
-            print(f"zero{index}_to_{name}_ps = {value:.1f}")
-            print(f"zero{index}_{name}_edge = {sign}")
+    print(f"stable_zero_ps = {tau0 * 1e12:.1f}")
+    for name in signals:
+        value, sign = offsets[name]
+        print(f"zero_to_{name}_ps = {value:.1f}")
+        print(f"zero_{name}_edge = {sign}")
     print(f"beta = {beta:.4f}")
     print(f"lockrange_mhz = {lockrange:.3f}")
     print(f"lockrange_beta_mhz = {lockrange_beta:.3f}")
@@ -534,6 +571,7 @@ def main():
     print(f"lock_drift_ps = {lock_drift * 1e12:.2f}")
     print(f"early_polarity_ok = {polarity_ok}")
     print(f"null_offset_ps = {null_offset * 1e12:.2f}")
+    print(f"lock_offset_ps = {lock_offset * 1e12:.2f}")
     print(f"null_offset_aperture_ps = {null_offset_aperture * 1e12:.2f}")
     print(f"null_detuning_khz = {null_detuning:.1f}")
     print(f"cpu_s = {cpu:.1f}")

@@ -322,6 +322,15 @@ def test_flip_bracket_wraps_from_last_to_first():
     assert injection.flip_bracket(TAU, decisions, 480 * PS, 470 * PS) == (11, 0)
 
 
+def test_flip_bracket_inverts_over_the_wrap_for_a_pair():
+    # a pair of core signals changes sign over half a core period
+    decisions = np.array([0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1])
+    assert injection.flip_bracket(TAU, decisions, 480 * PS, 470 * PS, inverts=True) == (2, 3)
+    assert injection.flip_bracket(TAU, decisions, 480 * PS, 470 * PS) == (11, 0)
+    decisions = np.array([1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1])
+    assert injection.flip_bracket(TAU, decisions, 480 * PS, 100 * PS, inverts=True) == (11, 0)
+
+
 def test_flip_bracket_needs_a_change():
     with pytest.raises(MeasureError):
         injection.flip_bracket(TAU, np.ones(12), 480 * PS, 0.0)

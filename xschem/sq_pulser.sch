@@ -190,16 +190,16 @@ C {lab_pin.sym} 380 1000 0 0 {name=l78 lab=gp}
 C {lab_pin.sym} 420 970 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 420 1000 0 0 {name=l80 lab=vdd}
 T {sample clock, a replica of the pulse path} -100 1180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M21 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=M21 L=0.15 W=8.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {replica of M7 to M12, tracks the gate} 40 1290 0 0 0.2 0.2 {}
+T {copy of the gate M7 to M12, 8.5 um stack puts the sample on the lock point} 40 1290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1270 0 0 {name=l81 lab=sb}
 C {lab_pin.sym} -20 1300 0 0 {name=l82 lab=rc}
 C {lab_pin.sym} 20 1330 0 0 {name=l83 lab=y1}
 C {lab_pin.sym} 20 1300 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1300 0 0 {name=M22 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 1300 0 0 {name=M22 L=0.15 W=8.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 420 1270 0 0 {name=l85 lab=y1}
 C {lab_pin.sym} 380 1300 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 420 1330 0 0 {name=l87 lab=y2}
 C {lab_pin.sym} 420 1300 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=M23 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=M23 L=0.15 W=8.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

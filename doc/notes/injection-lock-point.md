@@ -27,10 +27,10 @@ curve, so the null moves from I-Q to I+Q with the sense and stays at the same ti
 The logic forms early from e_imq when Q leads I (sense 1) and from e_ipq when Q lags I
 (sense 0). At the null, I sits at 70 to 80 % of its peak, so e_i tells the two lock points of a core
 period apart: early is asserted (the core ahead of the pulse) when the selected output equals e_i,
-in both senses. sclk is placed 29 ps before the pulse centre, for a null about 1 ps after it with
-an assumed 30 ps aperture in sq_bbd. Across the runs above the null moved by 24 ps with the core
-and the charge, so the placement must be checked again with the final core and the comparator's
-own aperture, at every corner.
+in both senses. The sample clock is now placed from the detector's measured aperture (see
+pulser-sample-clock.md and injection-detector-null.md). Across the runs above the null moved by
+24 ps with the core and the charge, so the placement must be checked again with the final core,
+at every corner.
 
 The direct disturbance is large. The pulse moves the phase of TI-TQ by about 9 ps for about 1 ns
 before the cores pull it back, and repeated every reference period that alone reads -25 to
