@@ -10,9 +10,18 @@ CORNER    ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl loop test signoff test-all bench-% clean
+.PHONY: all netlists schematics rtl loop test signoff test-all bench-% clean
 
 all: netlists rtl
+
+# ------------------------------------------------------------------------------
+# Generated schematics
+# ------------------------------------------------------------------------------
+
+schematics: xschem/sq_qvco_core.sch
+
+xschem/sq_qvco_core.sch: tools/gen_sq_qvco_core.py tools/sq_qvco_core.json
+	python3 tools/gen_sq_qvco_core.py tools/sq_qvco_core.json -o $@
 
 # ------------------------------------------------------------------------------
 # Leaf netlists

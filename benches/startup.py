@@ -26,7 +26,7 @@ WINDOW = 5e-9             # phase and 2 f0 amplitude before the end
 KICKS = 8                 # start phases, 45 degrees apart
 KICK_TANK = 0.05          # V on each tank side
 KICK_TAIL = 0.02          # V on each tail side
-BAND = (0, 0, 0, 0, 1)    # b0..b4, band 16
+BANDS = (0, 16, 31)
 TRIM = (1, 0)             # t0, t1: the reset code
 VTUNE_CODE = 64
 LOAD = "30f"              # reader load on each tank node
@@ -64,10 +64,10 @@ def kick(index, vdd):
             f"v(ti)={0.9 + tail:.4f} v(tq)={0.9 - tail:.4f}")
 
 
-def deck(folder, vdd, index):
-    bits = "\n".join(f"vb{k} bs{k} 0 dc {vdd * bit}\nrb{k} bs{k} b{k} 500" for k, bit in enumerate(BAND))
+def deck(folder, vdd, band, index):
+    bits = "\n".join(f"vb{k} bs{k} 0 dc {vdd * ((band >> k) & 1)}\nrb{k} bs{k} b{k} 500" for k in range(5))
     trims = "\n".join(f"vt{k} ts{k} 0 dc {vdd * bit}\nrt{k} ts{k} t{k} 500" for k, bit in enumerate(TRIM))
-    return f"""startup bench, kick {index}
+    return f"""startup bench, band {band}, kick {index}
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
 .include {ROOT}/spice/sq_coil.spice
@@ -93,7 +93,7 @@ cqn qn 0 {LOAD}
 .control
 set num_threads=1
 tran {STEP:g} {STOP:g} 0 {STEP:g}
-wrdata {folder}/startup_{index}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq)
+wrdata {folder}/startup_{band:02d}_{index}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq)
 .endc
 .end
 """
@@ -128,21 +128,26 @@ def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    starts = 0
-    print(f"{'kick':>4} {'phase_deg':>10} {'tail_mvpp':>10} {'swing_min':>11} {'swing_max':>11} {'f0_ghz':>8}")
-    for index in range(KICKS):
-        path = folder / f"startup_{index}.sp"
-        path.write_text(deck(folder, vdd, index))
-        result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True)
-        (folder / f"startup_{index}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise BenchError(f"ngspice failed, see {folder}/startup_{index}.log")
-        phase, tail, (smaller, larger), frequency = final_state(folder / f"startup_{index}.txt")
-        if abs(abs(phase) - 90) <= QUADRATURE_TOLERANCE and smaller >= SWING_RATIO * larger:
-            starts += 1
-        print(f"{index:>4} {phase:>10.1f} {tail * 1e3:>10.0f} {smaller:>11.3f} {larger:>11.3f} {frequency / 1e9:>8.4f}")
+    counts = {}
+    print(f"{'band':>4} {'kick':>4} {'phase_deg':>10} {'tail_mvpp':>10} {'swing_min':>11} {'swing_max':>11} {'f0_ghz':>8}")
+    for band in BANDS:
+        counts[band] = 0
+        for index in range(KICKS):
+            name = f"startup_{band:02d}_{index}"
+            (folder / f"{name}.sp").write_text(deck(folder, vdd, band, index))
+            result = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], capture_output=True, text=True)
+            (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+            if result.returncode != 0:
+                raise BenchError(f"ngspice failed, see {folder}/{name}.log")
+            phase, tail, (smaller, larger), frequency = final_state(folder / f"{name}.txt")
+            if abs(abs(phase) - 90) <= QUADRATURE_TOLERANCE and smaller >= SWING_RATIO * larger:
+                counts[band] += 1
+            print(f"{band:>4} {index:>4} {phase:>10.1f} {tail * 1e3:>10.0f} {smaller:>11.3f} {larger:>11.3f} "
+                  f"{frequency / 1e9:>8.4f}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"quad_starts = {starts}")
+    for band in BANDS:
+        print(f"quad_starts_band{band} = {counts[band]}")
+    print(f"quad_starts = {min(counts.values())}")
     print(f"cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.0f}")
 
 
