@@ -86,10 +86,10 @@ def core(sheet, p, name, plus, minus, tail, other_tail, y0):
     # pair and tail
     sheet.mos('nfet', f'M{name}1', 0, y0, (plus, minus, tail, 'vss'), pair, 'pair, starts the lowest band')
     sheet.mos('nfet', f'M{name}2', 300, y0, (minus, plus, tail, 'vss'), pair, 'pair, equal to the other half')
-    sheet.mos('nfet', f'M{name}T', 600, y0, (tail, gate, 'vss', 'vss'),
-              (p['tail_w'], p['tail_l'], p['tail_nf']), 'tail, 22.5 times the diode')
+    sheet.mos('nfet', f'M{name}T', 600, y0, (tail, gate, 'ts', 'vss'),
+              (p['tail_w'], p['tail_l'], p['tail_nf']), 'tail pair, steers the shared current at 2 f0')
     sheet.mim(f'C{name}C', 900, y0, other_tail, gate, p['couple_side'], 'from the other tail, twice the gate')
-    sheet.res(f'R{name}T', 1200, y0, 'nbias', gate, p['tail_feed_l'], 'gate feed, fast DC restore')
+    sheet.res(f'R{name}T', 1200, y0, 'vgt', gate, p['tail_feed_l'], 'gate feed, fast DC restore')
 
     # fixed tank capacitance, split in two turned halves
     sheet.mim(f'C{name}F1', 1500, y0, plus, minus, p['fixed_side'], 'fixed tank, half')
@@ -111,14 +111,14 @@ def core(sheet, p, name, plus, minus, tail, other_tail, y0):
         sheet.res(f'R{name}Y{bit}', 6800, y, 'vbank', right, length, 'node bias, other side')
 
     # varactor slices
-    for index, bias in enumerate(p['slices']):
+    for index, (bias, fingers) in enumerate(p['slices']):
         y = y0 + 1500 + index * 300
+        couple = round((p['var_couple_per_finger'] * fingers) ** 0.5, 2)
         for side, tank, x in (('P', plus, 0), ('N', minus, 1200)):
             node = f'v{tag}{side.lower()}{index}'
-            sheet.mim(f'C{name}V{side}{index}', x, y, tank, node, p['var_couple_side'],
-                      'coupling, twice the varactor')
+            sheet.mim(f'C{name}V{side}{index}', x, y, tank, node, couple, 'coupling, twice the varactor')
             sheet.mos('nfet', f'M{name}V{side}{index}', x + 300, y, ('vtune', node, 'vtune', 'vss'),
-                      (p['var_w'], p['var_l'], p['var_nf']), f'varactor slice, gate at {bias:g} V')
+                      (p['var_finger_w'] * fingers, p['var_l'], fingers), f'varactor slice, gate at {bias:g} V')
             sheet.res(f'R{name}V{side}{index}', x + 700, y, f'vs{index}', node, p['var_feed_l'], 'gate feed')
 
     for net, load in ((plus, 20), (minus, 20), (tail, 20), (gate, 5)):
@@ -140,8 +140,10 @@ def bias(sheet, p, y0):
         sheet.mos('nfet', f'MNL{bit}', x, y0 - 300, (f'nl{bit}', f'b{bit}', 'nbias', 'vss'), (2, 0.15, 1),
                   'leg switch')
     sheet.mos('nfet', 'MNB', 300, y0 + 200, ('nbias', 'nbias', 'vss', 'vss'),
-              (p['diode_w'], p['tail_l'], p['diode_nf']), 'diode, a tail over 22.5')
-    sheet.mim('CNB', 600, y0 + 200, 'nbias', 'vss', 10, 'keeps 2 f0 off the tail gates')
+              (p['diode_w'], p['source_l'], p['diode_nf']), 'diode')
+    sheet.mim('CNB', 600, y0 + 200, 'nbias', 'vss', 10, 'keeps 4 f0 off the source gate')
+    sheet.mos('nfet', 'MTS', 300, y0 + 600, ('ts', 'nbias', 'vss', 'vss'),
+              (p['source_w'], p['source_l'], p['source_nf']), 'shared tail source, sets both core currents')
 
     # ladder from vdd down to vss, taps decoupled
     taps = ['vdd'] + [tap for tap, _ in p['ladder']] + ['vss']
@@ -170,8 +172,9 @@ def tail_bank(sheet, p, y0):
         sheet.mos('nfet', f'MKS{bit}', x + 150, y, (f'xk{bit}', f'b{bit}', f'yk{bit}', 'vss'),
                   (p['track_switch_w'] * scale, 0.15, scale), f'{scale} units' if bit else 'one unit, 10 fF')
         sheet.mim(f'CKB{bit}', x + 250, y, f'yk{bit}', 'tq', side, 'other side')
-        sheet.res(f'RKX{bit}', x, y + 400, 'vbank', f'xk{bit}', p['tail_node_l'], 'node bias')
-        sheet.res(f'RKY{bit}', x + 200, y + 400, 'vbank', f'yk{bit}', p['tail_node_l'], 'node bias')
+        sheet.res(f'RKX{bit}', x, y + 400, 'vbank', f'xk{bit}', p['tail_node_l'] / scale,
+                  'node bias, shorter for wider bits')
+        sheet.res(f'RKY{bit}', x + 200, y + 400, 'vbank', f'yk{bit}', p['tail_node_l'] / scale, 'node bias')
 
     for bit in range(2):
         left, right = f'xt{bit}', f'yt{bit}'
@@ -201,8 +204,10 @@ def build(p):
     core(sheet, p, 'Q', 'qp', 'qn', 'tq', 'ti', 3000)
     bias(sheet, p, 6200)
     tail_bank(sheet, p, 6800)
-    for net, load in (('nbias', 5), ('vtune', 10), ('vbank', 5), ('vs0', 3), ('vs1', 3), ('vs2', 3), ('vs3', 3)):
+    for net, load in (('nbias', 5), ('ts', 20), ('vtune', 10)):
         sheet.wire(net, load)
+    for tap, _ in p['ladder']:
+        sheet.wire(tap, 3)
 
     # estimated wire loads
     sheet.text('estimated wire loads', 0, 8340, 0.3)
