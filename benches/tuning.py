@@ -21,17 +21,18 @@ ROOT = Path.cwd()
 # ------------------------------------------------------------------------------
 
 STEP = 10e-12             # fixed trap step of every oscillator bench
-LOW_END = 22e-9           # vtune at code 0 until here
-HIGH_START = 22.5e-9      # vtune at code 127 from here
-STOP = 37e-9
-WINDOW = 5e-9             # frequency window before each end
+FIRST = 24e-9             # first band, from the start-up kick
+DWELL = 6e-9              # each later band
+LONG_DWELL = 18e-9        # a band entered by flipping b3 or b4
+WINDOW = 3e-9             # frequency window before each band change
 VOLTAGE_FROM = 5e-9       # device voltages after the start-up kick
-BANDS = range(32)
+BANDS = [index ^ (index >> 1) for index in range(32)]   # Gray order, one bit changes a step
 TRIM = (1, 0)             # t0, t1: the reset code
 GAIN_BAND = 16
 GAIN_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
-GAIN_FIRST = 20e-9        # first code, from the start-up kick
+GAIN_FIRST = 32e-9        # first code, from the start-up kick
 GAIN_DWELL = 6e-9         # each later code; frequency over its last half
+EDGE = 50e-12             # band bit edges
 LOAD = "30f"              # reader load on each tank node
 BAND_LOW, BAND_HIGH = 2.00e9, 2.10e9
 QUADRATURE_TOLERANCE = 20.0
@@ -78,8 +79,28 @@ def probe(node, ports):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(folder, name, vdd, runs, probes, vtune_source):
-    """Runs of one vtune waveform, one after another, with the band changed by alter."""
+def band_ends():
+    """End of each band's dwell in a band sweep."""
+    ends = [FIRST]
+    for before, after in zip(BANDS, BANDS[1:]):
+        flipped = (before ^ after).bit_length() - 1
+        ends.append(ends[-1] + (LONG_DWELL if flipped >= 3 else DWELL))
+    return ends
+
+
+def bit_source(k, vdd, bands, ends):
+    """PWL of band bit k over a sweep that changes band at each end."""
+    level = [vdd * ((band >> k) & 1) for band in bands]
+    points = [f"0 {level[0]:g}"]
+    for end, before, after in zip(ends, level, level[1:]):
+        if after != before:
+            points += [f"{end:.4e} {before:g}", f"{end + EDGE:.4e} {after:g}"]
+    return " ".join(points)
+
+
+def deck(folder, name, vdd, bands, stop, probes, vtune_source, source_resistance):
+    """One run with the band bits stepped at each band end and vtune from vtune_source."""
+    ends = band_ends()
     lines = [f"""tuning bench
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
@@ -90,12 +111,12 @@ def deck(folder, name, vdd, runs, probes, vtune_source):
 vsup vdd 0 dc {vdd}
 xbias vdd 0 vbn vbp sq_bias
 
-* ---- codes through 500 ohm, vtune through 5 kohm -------------------------------"""]
+* ---- codes through 500 ohm, vtune through the DAC's resistance ----------------"""]
     for k in range(5):
-        lines.append(f"vb{k} bs{k} 0 dc 0\nrb{k} bs{k} b{k} 500")
+        lines.append(f"vb{k} bs{k} 0 pwl({bit_source(k, vdd, bands, ends)})\nrb{k} bs{k} b{k} 500")
     for k, bit in enumerate(TRIM):
         lines.append(f"vt{k} ts{k} 0 dc {vdd * bit}\nrt{k} ts{k} t{k} 500")
-    lines.append(f"vtune vs 0 pwl({vtune_source})\nrtune vs vtune 5k")
+    lines.append(f"vtune vs 0 pwl({vtune_source})\nrtune vs vtune {source_resistance}")
     lines.append(f"""
 * ---- oscillator and reader loads ------------------------------------------------
 vgnd vss 0 dc 0
@@ -106,22 +127,18 @@ cqp qp 0 {LOAD}
 cqn qn 0 {LOAD}
 
 * Core I starts from an offset and core Q from a short current pulse, a quarter
-* period apart, so the run opens near quadrature.
-.ic v(ip)={vdd + 0.1:.4f} v(in)={vdd - 0.1:.4f} v(ti)=0.95 v(tq)=0.85
-ikick qn qp pulse(0 2m 0 20p 20p 60p 1)
+* period apart and of about the same size, so the run opens near quadrature.
+.ic v(ip)={vdd + 0.05:.4f} v(in)={vdd - 0.05:.4f} v(ti)=0.95 v(tq)=0.85
+ikick qn qp pulse(0 6m 0 20p 20p 60p 1)
 
 .options method=trap
 .control
 set num_threads=1
+tran {STEP:g} {stop:.4e} 0 {STEP:g}
+wrdata {folder}/{name}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq) {" ".join(probes)}
+.endc
+.end
 """)
-    vectors = "v(ip) v(in) v(qp) v(qn) v(ti) v(tq) " + " ".join(probes)
-    for index, (band, stop) in enumerate(runs):
-        for k in range(5):
-            lines.append(f"alter vb{k} dc = {vdd * ((band >> k) & 1)}")
-        lines.append(f"tran {STEP:g} {stop:.4e} 0 {STEP:g}")
-        lines.append(f"wrdata {folder}/{name}_{index:02d}.txt {vectors}")
-        lines.append("destroy all")
-    lines.append(".endc\n.end\n")
     return "\n".join(lines)
 
 
@@ -161,7 +178,7 @@ def main():
     names = ["ip", "in", "qp", "qn", "ti", "tq"] + nodes
 
     high = vdd * 127 / 128
-    ends = f"0 0 {LOW_END:.4e} 0 {HIGH_START:.4e} {high:.6f}"
+    ends = band_ends()
     stops = GAIN_FIRST + GAIN_DWELL * np.arange(len(GAIN_CODES))
     steps = []
     for code, stop in zip(GAIN_CODES, stops):
@@ -170,9 +187,13 @@ def main():
     staircase = "0 0 " + " ".join(steps[1:])
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for name, runs, source in (("bands", [(band, STOP) for band in BANDS], ends),
-                               ("gain", [(GAIN_BAND, stops[-1])], staircase)):
-        (folder / f"{name}.sp").write_text(deck(folder, name, vdd, runs, probes, source))
+    # The staircase drives vtune stiffly: through 5 kohm the core's own vtune
+    # capacitance gives a time constant near 10 ns, longer than a step.
+    runs = (("low", list(BANDS), ends[-1], f"0 0 {ends[-1]:.4e} 0", "5k"),
+            ("high", list(BANDS), ends[-1], f"0 {high:.6f} {ends[-1]:.4e} {high:.6f}", "5k"),
+            ("gain", [GAIN_BAND] * len(BANDS), stops[-1], staircase, "50"))
+    for name, bands, stop, source, resistance in runs:
+        (folder / f"{name}.sp").write_text(deck(folder, name, vdd, bands, stop, probes, source, resistance))
         result = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], capture_output=True, text=True)
         (folder / f"{name}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0 or "rror" in result.stdout + result.stderr:
@@ -184,10 +205,10 @@ def main():
     vgs = vds = vgd = 0.0
     swings = []
     off_mode = 0
-    for index, band in enumerate(BANDS):
-        time, columns = read(folder / f"bands_{index:02d}.txt", names)
-        for vtune, stop in ((0.0, LOW_END), (high, STOP)):
-            frequency, phase, swing = window(time, columns, stop - WINDOW, stop)
+    for name, vtune in (("low", 0.0), ("high", high)):
+        time, columns = read(folder / f"{name}.txt", names)
+        for band, end in zip(BANDS, ends):
+            frequency, phase, swing = window(time, columns, end - WINDOW, end)
             table.append((band, vtune, frequency, phase, swing))
             swings.append(swing)
             if abs(abs(phase) - 90) > QUADRATURE_TOLERANCE:
@@ -198,26 +219,31 @@ def main():
             vgs = max(vgs, np.max(np.abs(voltage[g] - voltage[s])))
             vds = max(vds, np.max(np.abs(voltage[d] - voltage[s])))
             vgd = max(vgd, np.max(np.abs(voltage[g] - voltage[d])))
+    table.sort(key=lambda row: (row[0], row[1]))
 
     # DAC gain at one band
-    time, columns = read(folder / "gain_00.txt", names)
+    time, columns = read(folder / "gain.txt", names)
     gain = []
     for code, stop in zip(GAIN_CODES, stops):
         frequency, _, _ = window(time, columns, stop - GAIN_DWELL / 2, stop)
         gain.append((code, frequency))
-    khz_per_lsb = max(abs(f2 - f1) / (c2 - c1) for (c1, f1), (c2, f2) in zip(gain, gain[1:])) / 1e3
+    slopes = [(f2 - f1) / (c2 - c1) for (c1, f1), (c2, f2) in zip(gain, gain[1:])]
+    khz_per_lsb = max(abs(slope) for slope in slopes) / 1e3
 
     # overlap of adjacent bands that reach into the target range
     low = {band: f for band, v, f, _, _ in table if v == 0.0}
     top = {band: f for band, v, f, _, _ in table if v != 0.0}
     overlaps = []
-    for band in list(BANDS)[:-1]:
+    for band in range(len(BANDS) - 1):
         upper, lower = band, band + 1
         reach = any(low[b] <= BAND_HIGH and top[b] >= BAND_LOW for b in (upper, lower))
         if reach:
             overlaps.append(top[lower] - low[upper])
     if not overlaps:
         raise BenchError("no band reaches into 2.00-2.10 GHz")
+
+    # fine range over the step to the next band
+    fine_to_step = min((top[band] - low[band]) / (low[band] - low[band + 1]) for band in range(len(BANDS) - 1))
 
     with open(folder / "tuning.csv", "w") as out:
         out.write("band,vtune_v,f0_ghz,phase_deg,swing_vppd\n")
@@ -232,10 +258,13 @@ def main():
     print(f"fmax_ghz = {max(frequencies) / 1e9:.4f}")
     print(f"overlap_mhz = {min(overlaps) / 1e6:.2f}")
     print(f"khz_per_lsb = {khz_per_lsb:.1f}")
+    print(f"khz_per_lsb_min = {min(slopes) / 1e3:.1f}")
+    print(f"fine_to_step = {fine_to_step:.2f}")
     print(f"vgs_max_v = {vgs:.3f}")
     print(f"vds_max_v = {vds:.3f}")
     print(f"vgd_max_v = {vgd:.3f}")
     print(f"swing_vppd = {min(swings):.3f}")
+    print(f"swing_max_vppd = {max(swings):.3f}")
     print(f"off_quadrature_runs = {off_mode}")
     print(f"cpu_s = {cpu:.0f}")
 
