@@ -15,8 +15,11 @@ In band 31 the tank parallel resistance is lowest (about 320 ohm, AC analysis at
 2.1 mA of DC bias, does not lift the differential 2 f0 loop gain far enough above one to leave
 the symmetric modes within the run.
 
-## 3. Open
+## 3. Fix
 
-More tail bias in the low bands (the b3 and b4 legs) or a larger tail coupling capacitor would
-raise the gain, but both raise the swing and the frequency pulling in the upper bands. The
-startup bench should also run band 31 once this is fixed.
+The tail pair now shares one current source (qvco_core-tail-current.md), so its 2 f0 gain no
+longer depends on how hard the tails are pumped, and the current rises with the band through the
+legs on b2, b3 and b4. The startup bench runs bands 0, 16 and 31. At tt every one of the 24
+starts ends in quadrature after 100 ns (phase within 0.3 degree of 90, both senses occur), with
+1.65 to 1.69 Vppd on both cores and 813 to 885 mVpp across TI-TQ. Band 31 at ss_hot still fails
+(qvco_core-corners.md).

@@ -24,5 +24,6 @@ from the ladder, with 3, 2, 2, 3 and 4 fingers of 3 um (L = 0.5 um), each behind
 capacitor of 14.8 um^2 a finger. The two middle slices are smaller because their transitions
 overlap the most. Tuning then spreads from code 0 to about code 85 and is flat above, which is
 still monotonic. The DAC gain staircase now drives vtune through 50 ohm, because through the
-bench's 5 kohm the vtune capacitance of the twenty slices (about 2 pF) gives a time constant
-near 10 ns.
+bench's 5 kohm the vtune capacitance of the twenty slices (0.91 pF at vtune 0 and 0.24 pF at
+0.9 V, AC analysis at tt with the cores at rest) gives a time constant near 5 ns, close to a
+6 ns step.
