@@ -35,7 +35,11 @@ fix below) and +7 % at ff_cold against tt, more than the 4 % that the band plan 
 A tail replica biasing the tail gates (a 1.5 um diode-connected copy of the tail at its current
 density on a 12 kohm lift, fed 25 uA from vbp) with the tail pair at W = 300 um kept the source
 node at 0.35 V at ss_hot and restored quadrature in band 0 there (1.38 Vppd), but band 31 still
-fell to 0.9 Vppd near 130 degrees. A wider pair, to lift TI at ss_hot, and a swing set against
-a reference rather than by the bias current are the next steps. The band plan itself needs
+fell to 0.9 Vppd near 130 degrees. With the pair widened to W = 45 um as well (fixed tank
+capacitor 18.5 um square), scratch runs at vtune 0.9 V held quadrature in bands 0, 16 and 31 at
+ss_hot (1.37 to 1.80 Vppd), tt (1.91 to 2.12 Vppd) and ff_cold (2.33 to 2.67 Vppd, bands 0 and
+31). That variant is not in the tree, because its swing still follows the corner and it was not
+run through the benches. A swing set against a reference rather than by the bias current is the
+next step. The band plan itself needs
 either a wider bank (about 1.87 to 2.26 GHz at tt) with a larger varactor range, or the trim
 of the fixed capacitance per corner that the architecture does not yet have.
