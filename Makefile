@@ -15,15 +15,6 @@ NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 all: netlists rtl
 
 # ------------------------------------------------------------------------------
-# Generated schematics
-# ------------------------------------------------------------------------------
-
-schematics: xschem/sq_qvco_core.sch
-
-xschem/sq_qvco_core.sch: tools/gen_sq_qvco_core.py tools/sq_qvco_core.json
-	python3 tools/gen_sq_qvco_core.py tools/sq_qvco_core.json -o $@
-
-# ------------------------------------------------------------------------------
 # Leaf netlists
 # ------------------------------------------------------------------------------
 
@@ -42,10 +33,9 @@ build/xschem/%.spice: xschem/%.sch
 
 CELL_SCRIPTS := $(sort $(wildcard tools/cells/*.py))
 
-.PHONY: schematics
-
-# Each script in tools/cells rewrites its own xschem/<cell>.sch.
+# Each script rewrites its own xschem/<cell>.sch; the build never regenerates them by itself.
 schematics:
+	python3 tools/gen_sq_qvco_core.py tools/sq_qvco_core.json -o xschem/sq_qvco_core.sch
 	@for script in $(CELL_SCRIPTS); do echo "python3 $$script"; python3 $$script || exit 1; done
 
 # ------------------------------------------------------------------------------

@@ -33,7 +33,8 @@ GAIN_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 GAIN_FIRST = 32e-9        # first code, from the start-up kick
 GAIN_DWELL = 6e-9         # each later code; frequency over its last half
 EDGE = 50e-12             # band bit edges
-LOAD = "30f"              # reader load on each tank node
+LOAD = "57f"              # div2, bbd and quadflop inputs on each tank node
+MIN_SWING = 0.4           # Vppd, below which a run is taken as not oscillating
 BAND_LOW, BAND_HIGH = 2.00e9, 2.10e9
 QUADRATURE_TOLERANCE = 20.0
 
@@ -251,6 +252,12 @@ def main():
             out.write(f"{band},{vtune:.4f},{frequency / 1e9:.6f},{phase:.1f},{swing:.3f}\n")
         for code, frequency in gain:
             out.write(f"{GAIN_BAND},{vdd * code / 128:.4f},{frequency / 1e9:.6f},,\n")
+
+    # A run that left quadrature or barely swings has no frequency of the quadrature mode.
+    if off_mode:
+        raise BenchError(f"{off_mode} of {len(table)} runs ended off quadrature; see tuning.csv")
+    if min(swings) < MIN_SWING:
+        raise BenchError(f"smallest swing {min(swings):.3f} Vppd is under {MIN_SWING} Vppd")
 
     frequencies = [f for _, _, f, _, _ in table]
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
