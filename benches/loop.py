@@ -20,6 +20,7 @@ ROOT = Path.cwd()
 # Run settings
 # ------------------------------------------------------------------------------
 
+# KLU runs the whole IP about 20 % faster than the default solver; it is unfit only for .noise.
 STEP = 10e-12            # fixed trap step of every oscillator bench
 BAND_STEP = 10e6         # first guess of a band step
 DAC_GAIN = 200e3         # first guess of the DAC gain a code
@@ -34,6 +35,8 @@ SEARCH_STOP = 50e-9      # free-running run of the preset search
 SEARCH_FROM = 30e-9      # start of the frequency window, after the swing settles
 KICK = 12e-3             # start kick, about 1 pC into each tank
 KICK_WIDTH = 80e-12
+QUADRATURE_TOLERANCE = 20.0   # degrees from 90 in the free-running runs
+MIN_SWING = 0.4          # Vppd, below which a core is taken as not oscillating
 SENSE = int(os.environ.get("LOOP_SENSE", "1"))   # 1: core Q leads core I
 ERROR_DEG = 135.0        # starting 2 f0 phase error from the lock point
 LOCK_POINT = float(os.environ.get("LOOP_LOCK_POINT_PS", "0")) * 1e-12
@@ -173,19 +176,33 @@ vlg_inj lg_inj 0 0
 vlg_pdc lg_pdc 0 0
 vlg_pdl lg_pdl 0 0
 {initial_conditions(fref)}.ic v(xip.vtune)={vdd * code / 128:.4f}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 tran {STEP} {SEARCH_STOP} 0 {STEP}
-wrdata {data} v(ip)-v(in)
+wrdata {data} v(ip)-v(in) v(qp)-v(qn)
 .endc
 .end
 """
     path = folder / f"free_{band}_{code}.sp"
     path.write_text(deck)
     run_ngspice(path, folder / f"free_{band}_{code}.log")
-    wave = sqmeasure.read_wrdata(data, ["i"])
-    return sqmeasure.frequency(wave["time"], wave["i"], SEARCH_FROM)
+    wave = sqmeasure.read_wrdata(data, ["i", "q"])
+    frequency = sqmeasure.frequency(wave["time"], wave["i"], SEARCH_FROM)
+
+    # The loop needs the quadrature mode: an in-phase or antiphase core has no lock point.
+    late = wave["time"] >= SEARCH_FROM
+    edges_i = sqmeasure.crossings(wave["time"][late], wave["i"][late])
+    edges_q = sqmeasure.crossings(wave["time"][late], wave["q"][late])
+    edges_q = edges_q[edges_q <= edges_i[-1]]
+    if edges_q.size == 0:
+        raise BenchError(f"core Q does not oscillate in band {band}, code {code}")
+    phase = ((edges_i[-1] - edges_q[-1]) * frequency * 360 + 180) % 360 - 180
+    swing = min(np.ptp(wave["i"][late]), np.ptp(wave["q"][late]))
+    if abs(abs(phase) - 90) > QUADRATURE_TOLERANCE or swing < MIN_SWING:
+        raise BenchError(f"cores not in quadrature in band {band}, code {code}: I-Q phase "
+                         f"{phase:.0f} deg, swing {swing:.2f} Vppd")
+    return frequency
 
 
 def preset_search(folder, fref, vdd, trim):
@@ -256,7 +273,7 @@ def closed_loop(folder, fref, vdd, band, code, trim, delay):
     # The DAC filter starts charged at the warm-start code, as in a warm start from standby.
     deck += f"""
 {initial_conditions(fref)}.ic v(xip.vtune)={vdd * code / 128:.4f}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 tran {STEP} {STOP} 0 {STEP}
@@ -294,6 +311,7 @@ def main():
     delay = 5e-9 + LOCK_POINT + ERROR_DEG / 360 * t0 / 2
     wave, edges, cpu = closed_loop(folder, fref, vdd, band, code, trim, delay)
 
+    np.savetxt(folder / "edges.txt", edges)
     t = wave["time"]
     offsets = sqmeasure.phase_at_edges(t, wave["i"], edges, t0)
     before = np.nonzero(edges < STEP_AT)[0]
