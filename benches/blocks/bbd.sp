@@ -1,6 +1,6 @@
 sq_bbd testbench: nulls of I-Q, I+Q and I in both quadrature senses by edge bisection
 * ------------------------------------------------------------------------------
-* bbd.sp: sampling detector nulls, aperture delay and supply current
+* bbd.sp: sampling detector nulls, aperture, supply current and tank load
 * ------------------------------------------------------------------------------
 
 * ------------------------------------------------------------------------------
@@ -27,13 +27,13 @@ vbp  vbp  0 {vdd-0.8}
 * resonant at fin, so that kickback meets the tank capacitance as it would in the
 * core.
 * core I = cos, shared by both senses
-vip  sip   0 sin({vdd} {amp} {fin} 0 0 90)
+vip  sip   0 dc {vdd} ac 1 sin({vdd} {amp} {fin} 0 0 90)
 vin  sin_n 0 sin({vdd} {amp} {fin} 0 0 270)
 
 * Q lagging I (Q = sin)
 rip1 sip   ip1 {rs}
 rin1 sin_n in1 {rs}
-vqp1 sqp1  0 sin({vdd} {amp} {fin} 0 0 0)
+vqp1 sqp1  0 dc {vdd} ac 0 sin({vdd} {amp} {fin} 0 0 0)
 vqn1 sqn1  0 sin({vdd} {amp} {fin} 0 0 180)
 rqp1 sqp1  qp1 {rs}
 rqn1 sqn1  qn1 {rs}
@@ -85,7 +85,11 @@ xck2 ckb2 0 0 vdd vdd sclk2 sky130_fd_sc_hd__inv_2
 * Detectors and their logic loads
 * ------------------------------------------------------------------------------
 
-xlag  vddd 0 vbp ip1 in1 qp1 qn1 sclk1 e_imq1 e_ipq1 e_i1 sq_bbd
+* ammeters for the tank load of the lagging detector
+vmip1 ip1 ip1m 0
+vmqp1 qp1 qp1m 0
+
+xlag  vddd 0 vbp ip1m in1 qp1m qn1 sclk1 e_imq1 e_ipq1 e_i1 sq_bbd
 xlead vddd 0 vbp ip2 in2 qp2 qn2 sclk2 e_imq2 e_ipq2 e_i2 sq_bbd
 
 xb11 e_imq1 0 0 vdd vdd b11 sky130_fd_sc_hd__buf_2
@@ -302,5 +306,19 @@ end
 * one detector, mean over the first run after settling
 let iua = isum/2*1e6
 echo "i_bbd_ua = $&iua"
+
+* ------------------------------------------------------------------------------
+* Tank load in reset, at the input frequency
+* ------------------------------------------------------------------------------
+
+ac lin 1 $&finv $&finv
+let cload = imag(i(vmip1)/v(ip1m))/(2*pi*finv)*1e15
+echo "c_tank_i_ff = $&cload"
+destroy all
+alter @vip[acmag] = 0
+alter @vqp1[acmag] = 1
+ac lin 1 $&finv $&finv
+let cload = imag(i(vmqp1)/v(qp1m))/(2*pi*finv)*1e15
+echo "c_tank_q_ff = $&cload"
 .endc
 .end
