@@ -25,13 +25,13 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - serious
      - The detector samples the cores (I-Q, I+Q, I) and the logic forms early from the pair
        that the synchronised sense selects.
-     - RESULT_1
+     - Bench bbd at tt in both quadrature senses: every sign right 40 ps either side of all 12 crossings, nulls within 0.85 ps. The behavioural loop (benches/loop_behavioural.py, run with plain ngspice) locked in both senses with the logic in d_cosim. The logic bench in both senses comes with the model.
    * - 2
      - Band steps larger than the varactor's fine range leave gaps between bands.
      - serious
      - Bank of 1.90 to 2.21 GHz in 10 to 12 MHz steps, varactor slices at staggered bias,
        fine range of at least 1.25 band steps.
-     - Bench tuning at every corner (band_overlap); RESULT_2
+     - Bench tuning at every corner (band_overlap). At tt: overlap 5.06 MHz, peak gain 230.8 kHz per LSB, but the fine range reaches only 1.18 band steps against 1.25 (listed as open). ss_hot and ff_cold fail (README, section 2).
    * - 3
      - The band search can end a whole band off, outside the DAC's reach and the lock range.
      - serious
@@ -42,7 +42,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - A shorting pulse near half a 2 f0 period loses its pull and dips the amplitude.
      - serious
      - Charge-pulse injection, 40 to 80 ps wide.
-     - RESULT_4
+     - Bench injection at tt: amplitude dip 0 % at the stable zero and 6.7 % at the worst pulse time (first-cut core); the pulse is 70.6 ps wide. ss_hot and ff_cold are not run yet.
    * - 5
      - The detuning budget was written at a beta of 0.5 and a 1.5 ps detector.
      - serious
@@ -64,27 +64,27 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - A varactor gate on the tank sees 2.39 V at ff_cold.
      - serious
      - Varactor gates AC-coupled and biased from a ladder.
-     - RESULT_8
+     - Bench tuning prints the largest gate-source, gate-drain and drain-source voltage: 1.825 V at tt, but 1.99 V at ff_cold on the top varactor slice (listed as open).
    * - 9
      - Tail nodes near 0.5 V leave a core that cannot start at ss_hot.
      - serious
      - Tail nodes at 0.8 to 1.1 V; readers AC-coupled into NMOS inputs.
-     - RESULT_9
+     - Bench startup at tt: 24 of 24 kicks end in quadrature in bands 0, 16 and 31 with the readers as loads; at ss_hot the tuning bench shows the cores leaving quadrature in every band (listed as open).
    * - 10
      - The loop run was shorter than the lock window.
      - moderate
      - A warm-start lock window of 16 updates and a 1.6 us run that prints locked and lost.
-     - RESULT_10
+     - Bench loop at tt prints the locked and lost flags and the CPU time (README, section 2).
    * - 11
      - The tail is a weak injection point, so beta is small.
      - serious
      - Charge pulse of 0.1 to 0.3 pC, beta 0.05 to 0.2, tracking loop holds the frequency.
-     - RESULT_11
+     - Bench injection at tt: beta 0.084 and a lock range of 0.683 MHz from the phase-transfer peak (1.07 MHz as beta times 12 MHz), under the 1 MHz target (listed as open).
    * - 12
      - The cores can settle in phase or in antiphase.
      - serious
      - Differential 2 f0 loop gain well above one, common-mode 2 f0 damped, mode check.
-     - RESULT_12
+     - Bench startup at tt, 8 kick phases in each of three bands, all in quadrature. Corners and the logic bench case with a collapsed mode come later.
    * - 13
      - A trim step past the swing peak collapses quadrature.
      - serious
@@ -94,12 +94,12 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - The integration step shifts f0 by more than the lock range.
      - serious
      - One fixed trap step for every oscillator bench and the loop.
-     - RESULT_14
+     - Both benches at 10 ps: the loop bench's free-running run reads 2.0580 GHz at band 16, code 64, where bench tuning reads 2.0667 GHz. The 8.8 MHz comes from the loads (bench tuning has ideal tank loads and no tail readers), so the loop takes its presets from its own runs. The run at 2 ps is not made yet.
    * - 15
      - The sample edge is not the injection's null.
      - moderate
      - The sample instant is placed from the measured phase-transfer curve.
-     - RESULT_15
+     - Bench injection at tt measures the detector null as a detuning: -1.5 ps (-36 kHz) with the first-cut core, but -25.2 ps (-439 kHz) with the second-round core, so the sample clock must be placed again (listed as open).
 
 2. Cases from the second review
 ===============================
@@ -129,4 +129,4 @@ the first-cut transistors at tt.
        between the sample path and the pulse path over corners still counts against the 2 ps
        detector budget and is measured by the injection bench at each corner with the
        detuning row.
-     - RESULT_CASE1
+     - Bench injection at tt, phase-transfer curve against the crossings of I, Q, I-Q, I+Q and TI-TQ, in both senses.

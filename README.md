@@ -28,7 +28,50 @@ logic in SystemVerilog.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from the transistor schematic in ngspice at the typical corner (tt,
+1.8 V, 25 C, fref 102.5 MHz, coil Q 11), trap at a fixed 10 ps step, unless the row says
+otherwise. A run is named as `bench/corner`, the bench of signoff/soar_quad.toml that made it.
+Nothing here is from the model or an extracted layout yet, because neither exists. The table
+below gives the results against the specification's limits and the blocks' first-cut targets.
+
+| Figure | Result | Limit or target | Run | Status |
+|---|---|---|---|---|
+| Core-to-reference phase drift, last 20 cycles | LOOP_DRIFT | 5 ps | loop/tt | LOOP_DRIFT_STATUS |
+| Logic flags at 1.6 us (locked, lost) | LOOP_FLAGS | 1, 0 | loop/tt | LOOP_FLAGS_STATUS |
+| Supply power of the IP in the loop | LOOP_POWER | 36 mW | loop/tt | LOOP_POWER_STATUS |
+| CPU time of the 1.6 us closed-loop run | LOOP_CPU | 30 min a corner | loop/tt | over, see 2.1 |
+| Lowest and highest core frequency | 1.9233 and 2.2355 GHz | 2.00 and 2.10 GHz | tuning/tt | met |
+| Smallest overlap of adjacent bands | 5.06 MHz | 1 MHz | tuning/tt | met |
+| Peak DAC gain | 230.8 kHz per LSB | 250 kHz per LSB | tuning/tt | met |
+| Fine range over the band step, smallest | 1.18 | 1.25 | tuning/tt | unmet |
+| Tank swing over every band and DAC end | 1.36 to 1.66 Vppd | 1.2 to 2.0 Vppd | tuning/tt | met |
+| Largest device voltage of the core | 1.825 V | 1.95 V | tuning/tt | met |
+| Starts ending in quadrature, bands 0, 16, 31 | 24 of 24 | every start | startup/tt | met |
+| Band coverage at ss_hot | the cores leave quadrature in every band | quadrature | tuning/ss_hot | unmet |
+| Lowest core frequency at ff_cold | 2.069 GHz, device voltage 1.99 V | 2.00 GHz, 1.95 V | tuning/ff_cold | unmet |
+| Realignment beta of one pulse | 0.084 | 0.05 to 0.2 | injection/tt | met |
+| Lock range at the cores (phase-transfer peak) | 0.683 MHz | 1 MHz | injection/tt | unmet |
+| Detector null from the stable zero | -25.2 ps, -439 kHz as a detuning | 2 ps, 88 kHz | injection/tt | unmet |
+| Direct disturbance of a pulse at 4 GHz | -36.3 dBc | -55 dBc (spur budget) | injection/tt | unmet |
+| Output swing into the injection-stage load | 772 mVppd at 4.0 GHz, 764 at 4.2 GHz | 400 mVppd | outbuf/tt | met |
+| Reference-path delay against supply | -72.5 fs per mV | 50 fs per mV | refbuf/tt | unmet |
+| Bias currents over corners | 49.5 to 53.6 uA | 50 uA within 10 % | bias/tt, ss_hot, ff_cold | met |
+| DAC monotonicity, largest DNL | monotonic, 0.0015 LSB | monotonic | dac/tt | met |
+| DAC settling, 1-LSB step | 15.3 ns | 20 ns | dac/tt | met |
+| Peak detector resolution | 1 % | 3 % | peakdet/tt | met |
+| Divide ratios, 1.8 to 2.3 GHz and 0.9 to 1.15 GHz | 2 and 10 at every point | 2 and 10 | div2/tt, div10/tt | met |
+| Detector null without mismatch, worst | 0.85 ps | 2 ps (3 sigma) | bbd/tt | met |
+| Detector null under mismatch, 3 sigma of 7 samples | 5.1 ps | 2 ps | bbd/tt, 7 seeds | unmet |
+| Quadrature sense, both senses, 1.9 to 2.21 GHz | 8 of 8 correct | every case | quadflop/tt | met |
+| Outputs unknown after reset | 0 | 0 | logic | met |
+
+The specification's other rows (detuning, quadrature error under mismatch, supply jitter,
+reference spur, integrated jitter, cold start, step agreement, output characterisation, the
+logic bench and the flow) have no bench yet and are listed in signoff/pending with the reason.
+
+### 2.1 Loop run time
+
+LOOP_CPU_TEXT
 
 ## 3. Use
 
