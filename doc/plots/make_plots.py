@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 #
 # python3 doc/plots/make_plots.py TUNING_RUN_FOLDER LOOP_RUN_FOLDER
-# The folders are signoff's run folders of the benches tuning and loop, for example
+# The folders are signoff's run folders (or - to skip one) of the benches tuning and loop, for example
 # build/signoff/soar_quad.sim.tuning/spec/tuning/tt.
 
 import csv
@@ -82,5 +82,8 @@ def loop_plot(folder):
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: make_plots.py TUNING_RUN_FOLDER LOOP_RUN_FOLDER")
-    tuning_plot(Path(sys.argv[1]))
-    loop_plot(Path(sys.argv[2]))
+    # A folder given as - is skipped.
+    if sys.argv[1] != "-":
+        tuning_plot(Path(sys.argv[1]))
+    if sys.argv[2] != "-":
+        loop_plot(Path(sys.argv[2]))

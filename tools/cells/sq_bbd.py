@@ -29,7 +29,6 @@ sheet = Schematic("sq_bbd", "StrongARM samplers on I-Q, I+Q and I",
 
 
 def comparator(name, plus, minus, title):
-    """Plus-side tanks pull x, minus-side tanks pull y; e is set when op falls."""
     x, y, out_p, out_n, tail = f"x_{name}", f"y_{name}", f"op_{name}", f"on_{name}", f"t_{name}"
     decision, decision_bar = f"e_{name}", f"eb_{name}"
     middle_a, middle_b = f"sa_{name}", f"sb_{name}"
@@ -43,12 +42,14 @@ def comparator(name, plus, minus, title):
     sheet.nfet(f"MN{out_p}", f"{out_p} {out_n} {x} vss", 2, 0.15, note="latch pull-down")
     sheet.nfet(f"MN{out_n}", f"{out_n} {out_p} {y} vss", 2, 0.15, note="latch pull-down")
 
+    # plus-side tanks pull x, minus-side tanks pull y
     for drain, tanks in ((x, plus), (y, minus)):
         for tank in tanks:
             sheet.nfet(f"MI{name}_{tank}", f"{drain} g_{name}_{tank} {tail} vss",
                        INPUT_WIDTH, INPUT_LENGTH, note="input, 4.5 mV sigma Vt")
     sheet.nfet(f"MT{name}", f"{tail} clk vss vss", 4, 0.15, note="clocked tail")
 
+    # SR latch, e set when op falls
     sheet.pfet(f"MPA{name}a", f"{decision} {out_p} vdd vdd", 1, 0.15,
                note="SR latch, holds the decision")
     sheet.pfet(f"MPA{name}b", f"{decision} {decision_bar} vdd vdd", 1, 0.15, note="SR latch")
