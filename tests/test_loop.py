@@ -1,0 +1,77 @@
+# ------------------------------------------------------------------------------
+# test_loop.py: reference edges and view swaps of the loop bench
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import loop  # noqa: E402
+
+
+FREF = 102.5e6
+
+
+def pwl_points(text):
+    values = np.array([float(word) for word in text.split()])
+    return values[0::2], values[1::2]
+
+
+# ------------------------------------------------------------------------------
+# Reference edges
+# ------------------------------------------------------------------------------
+
+def test_edges_are_one_reference_period_apart_before_the_step():
+    _, edges = loop.reference_pwl(FREF, 5e-9, 1.0e-6)
+    assert np.allclose(np.diff(edges), 1 / FREF, rtol=0, atol=1e-15)
+    assert edges[0] == pytest.approx(5e-9 + loop.EDGE / 2, abs=1e-15)
+
+
+def test_phase_step_delays_later_edges_by_the_step():
+    _, edges = loop.reference_pwl(FREF, 5e-9, 1.6e-6)
+    before = edges[edges < loop.STEP_AT]
+    after = edges[edges >= loop.STEP_AT]
+    gaps = np.diff(edges)
+    index = before.size - 1
+    assert gaps[index] == pytest.approx(1 / FREF + loop.PHASE_STEP, abs=1e-15)
+    assert np.allclose(np.delete(gaps, index), 1 / FREF, rtol=0, atol=1e-15)
+    assert after[0] - before[-1] > 1 / FREF
+
+
+def test_reference_rises_at_the_edge_and_falls_half_a_period_later():
+    text, edges = loop.reference_pwl(FREF, 5e-9, 100e-9)
+    times, values = pwl_points(text)
+    assert np.all(np.diff(times) >= 0)
+    rise = np.nonzero((values[:-1] < 0) & (values[1:] > 0))[0]
+    fall = np.nonzero((values[:-1] > 0) & (values[1:] < 0))[0]
+    rise_mid = (times[rise] + times[rise + 1]) / 2
+    fall_mid = (times[fall] + times[fall + 1]) / 2
+    assert np.allclose(rise_mid, edges[:rise_mid.size], atol=1e-15)
+    assert np.allclose(fall_mid - rise_mid[:fall_mid.size], 0.5 / FREF, atol=1e-15)
+    assert times[rise[0] + 1] - times[rise[0]] == pytest.approx(loop.EDGE, abs=1e-15)
+
+
+# ------------------------------------------------------------------------------
+# Behavioural swaps and codes
+# ------------------------------------------------------------------------------
+
+def test_swapping_a_block_renames_only_its_instance(monkeypatch):
+    monkeypatch.setattr(loop, "BEHAVIOURAL", ["sq_dac"])
+    text = loop.top_netlist()
+    assert " sq_dac_bhv" in text
+    assert "sq_bbd_bhv" not in text
+    assert "behavioural/sq_dac.spice" in text
+
+
+def test_unknown_block_in_a_swap_fails(monkeypatch):
+    monkeypatch.setattr(loop, "BEHAVIOURAL", ["sq_nothing"])
+    with pytest.raises(loop.BenchError):
+        loop.top_netlist()
+
+
+def test_bits_are_least_significant_first():
+    assert loop.bits(6, 5) == [0, 1, 1, 0, 0]
+    assert loop.bits(1, 3) == [1, 0, 0]
