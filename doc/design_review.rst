@@ -64,7 +64,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - A varactor gate on the tank sees 2.39 V at ff_cold.
      - serious
      - Varactor gates AC-coupled and biased from a ladder.
-     - Bench tuning prints the largest gate-source, gate-drain and drain-source voltage: 1.825 V at tt, but 1.99 V at ff_cold on the top varactor slice (listed as open).
+     - Bench tuning prints the largest gate-source, gate-drain and drain-source voltage: 1.825 V at tt, but 1.99 V gate-source and 2.04 V drain-source at ff_cold (listed as open).
    * - 9
      - Tail nodes near 0.5 V leave a core that cannot start at ss_hot.
      - serious
@@ -94,7 +94,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - The integration step shifts f0 by more than the lock range.
      - serious
      - One fixed trap step for every oscillator bench and the loop.
-     - Both benches at 10 ps: the loop bench's free-running run reads 2.0580 GHz at band 16, code 64, where bench tuning reads 2.0667 GHz. The 8.8 MHz comes from the loads (bench tuning has ideal tank loads and no tail readers), so the loop takes its presets from its own runs. The run at 2 ps is not made yet.
+     - Both benches at 10 ps: the loop bench's free-running run reads 2.0580 GHz at band 16, code 64, where bench tuning reads 2.0667 GHz. The 8.8 MHz comes from the loads (bench tuning has ideal tank loads and no tail readers), so the loop takes its presets from its own runs. Bench trapstep at tt, band 16, code 64: 2.0672 GHz at 10 ps against 2.0715 GHz at 2 ps, a shift of -4.36 MHz where -(2 pi f0 h)^2/12 predicts -2.81 MHz; every oscillator bench and the loop therefore run at 10 ps.
    * - 15
      - The sample edge is not the injection's null.
      - moderate

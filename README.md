@@ -48,7 +48,7 @@ below gives the results against the specification's limits and the blocks' first
 | Largest device voltage of the core | 1.825 V | 1.95 V | tuning/tt | met |
 | Starts ending in quadrature, bands 0, 16, 31 | 24 of 24 | every start | startup/tt | met |
 | Band coverage at ss_hot | the cores leave quadrature in every band | quadrature | tuning/ss_hot | unmet |
-| Lowest core frequency at ff_cold | 2.069 GHz, device voltage 1.99 V | 2.00 GHz, 1.95 V | tuning/ff_cold | unmet |
+| Lowest core frequency and largest device voltage at ff_cold | 2.064 GHz and 2.04 V | 2.00 GHz and 1.95 V | tuning/ff_cold | unmet |
 | Realignment beta of one pulse | 0.084 | 0.05 to 0.2 | injection/tt | met |
 | Lock range at the cores (phase-transfer peak) | 0.683 MHz | 1 MHz | injection/tt | unmet |
 | Detector null from the stable zero | -25.2 ps, -439 kHz as a detuning | 2 ps, 88 kHz | injection/tt | unmet |
@@ -71,7 +71,14 @@ logic bench and the flow) have no bench yet and are listed in signoff/pending wi
 
 ### 2.1 Loop run time
 
-LOOP_CPU_TEXT
+The loop bench first finds the preset band and DAC code with three to five free-running runs
+of the whole IP (50 ns each, injection off), then runs the closed loop for 1.6 us. ngspice
+needs about 3 s of CPU for each nanosecond of the whole IP at a 10 ps step, so the closed-loop
+run alone takes LOOP_CPU_MIN minutes at tt, over the 30 minutes a corner that the specification
+allows for it. The two-run form will replace it at every corner: a settling run with
+behavioural oscillator and dividers fitted to their benches at that corner, and ten reference
+cycles on transistors alone, started in lock, which show the right count and a correction of
+the right sign. Until then CI runs the whole transistor loop, which bounds its run time.
 
 ## 3. Use
 
