@@ -20,9 +20,9 @@ ROOT = Path.cwd()
 # Run settings
 # ------------------------------------------------------------------------------
 
-# KLU runs the whole IP about 20 % faster than the default solver; it is unfit only for .noise.
 STEP = 10e-12            # fixed trap step of every oscillator bench
 BAND_STEP = 10e6         # first guess of a band step
+BAND_16_GUESS = 2.058e9  # first guess of band 16 at code 64
 DAC_GAIN = 200e3         # first guess of the DAC gain a code
 STOP = 1.6e-6            # run length
 PHASE_STEP = 20e-12      # reference phase step
@@ -176,7 +176,7 @@ vlg_inj lg_inj 0 0
 vlg_pdc lg_pdc 0 0
 vlg_pdl lg_pdl 0 0
 {initial_conditions(fref)}.ic v(xip.vtune)={vdd * code / 128:.4f}
-.options method=trap klu
+.options method=trap
 .control
 set num_threads=1
 tran {STEP} {SEARCH_STOP} 0 {STEP}
@@ -212,7 +212,8 @@ def preset_search(folder, fref, vdd, trim):
     both are only first guesses that the runs correct.
     """
     target = 20 * fref
-    band, code = 16, 64
+    band = min(31, max(0, int(round(16 + (BAND_16_GUESS - target) / BAND_STEP))))
+    code = 64
     f_first = free_running(folder, fref, vdd, band, code, trim)
     runs = {(band, code): f_first}
     band = min(31, max(0, band + int(round((f_first - target) / BAND_STEP))))
@@ -273,7 +274,7 @@ def closed_loop(folder, fref, vdd, band, code, trim, delay):
     # The DAC filter starts charged at the warm-start code, as in a warm start from standby.
     deck += f"""
 {initial_conditions(fref)}.ic v(xip.vtune)={vdd * code / 128:.4f}
-.options method=trap klu
+.options method=trap
 .control
 set num_threads=1
 tran {STEP} {STOP} 0 {STEP}
@@ -302,7 +303,12 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     trim = int(os.environ.get("LOOP_TRIM", "1"))
 
-    band, code, f_code, slope = preset_search(folder, fref, vdd, trim)
+    # LOOP_PRESET="BAND CODE" skips the search while designing.
+    if os.environ.get("LOOP_PRESET"):
+        band, code = (int(word) for word in os.environ["LOOP_PRESET"].split())
+        f_code, slope = float("nan"), float("nan")
+    else:
+        band, code, f_code, slope = preset_search(folder, fref, vdd, trim)
     print(f"preset band {band}, code {code}; nearest run {f_code / 1e9:.6f} GHz, "
           f"{slope / 1e3:.1f} kHz per code")
 
