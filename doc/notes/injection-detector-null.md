@@ -45,20 +45,24 @@ phase-transfer curve, which is measured from single pulses at the same time in e
 ## 4. Results at tt
 
 The figures below are from the injection bench at tt (signoff sim, schematic, band 20, vtune
-1.2 V), with Q lagging I, so the selected pair is I+Q.
+1.2 V), with Q lagging I, so the selected pair is I+Q. The first column is the first-round
+core, the second the second-round core now in the tree, with the same pulser.
 
-| Figure | Value |
-|---|---|
-| f0_ghz, f0_clocked_ghz | 2.03061, 2.02875 |
-| stable zero after I rising | 67.2 ps |
-| beta | 0.1165 |
-| lockrange_mhz | 0.961 |
-| amp_dip_pct | 0.00 |
-| disturb_dbc | -30.6 |
-| sample_aperture_ps | 127.7 |
-| null_offset_ps | -1.5 |
-| null_detuning_khz | -36 |
-| lock_offset_ps, null_offset_aperture_ps | -2.0, 2.5 |
-| early_polarity_ok | 1 |
-| cpu_s | 739 |
+| Figure | First-round core | Second-round core |
+|---|---|---|
+| f0_ghz, f0_clocked_ghz | 2.03061, 2.02875 | 2.0366, 2.0353 |
+| stable zero after I rising | 67.2 ps | 45.4 ps |
+| beta | 0.1165 | 0.0841 |
+| lockrange_mhz | 0.961 | 0.683 |
+| amp_dip_pct | 0.00 | 0.00 |
+| disturb_dbc | -30.6 | -36.3 |
+| sample_aperture_ps | 127.7 | 121.2 |
+| null_offset_ps | -1.5 | -25.15 |
+| null_detuning_khz | -36 | -438.6 |
+| lock_offset_ps, null_offset_aperture_ps | -2.0, 2.5 | -23.67, -22.77 |
+| early_polarity_ok | 1 | 1 |
+| cpu_s | 739 | 747 |
+
+The second-round core moved the stable zero, so the sample clock must be placed again before
+the detuning row can be met.
 
