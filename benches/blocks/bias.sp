@@ -12,18 +12,18 @@ vsense vdd vddb 0
 xbias vddb 0 vbn vbp sq_bias
 
 * ------------------------------------------------------------------------------
-* Loads: twenty mirror gates on vbp, ten on vbn
+* Loads: twenty mirror gates on vbp, ten on vbn, each as one wide device
 * ------------------------------------------------------------------------------
-xloadp dl vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=20 m=20
-xloadn dl vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=10 m=10
+xloadp dl vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=200 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 nrd=0.0015 nrs=0.0015 sa=0 sb=0 sd=0
+xloadn dl vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=50 nf=10 ad=14.5 as=15.95 pd=105.8 ps=116.38 nrd=0.0058 nrs=0.0058 sa=0 sb=0 sd=0
 vdl dl 0 0.9
 
 * ------------------------------------------------------------------------------
 * Mirrors read into 0.9 V
 * ------------------------------------------------------------------------------
-xmirp dp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xmirp dp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 vmp dp 0 0.9
-xmirn dn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+xmirn dn vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0
 vmn dn 0 0.9
 
 .control

@@ -13,7 +13,7 @@ vdut vddd 0 {vdd}
 * ------------------------------------------------------------------------------
 
 ibp  vbp 0 50u
-xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xmbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 
 * ------------------------------------------------------------------------------
 * Cases: I = cos, Q = -sin when Q leads and sin when it lags
