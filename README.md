@@ -38,6 +38,7 @@ below gives the results against the specification's limits and the blocks' first
 |---|---|---|---|---|
 | Core-to-reference phase drift, last 20 cycles | LOOP_DRIFT | 5 ps | loop/tt | LOOP_DRIFT_STATUS |
 | Logic flags at 1.6 us (locked, lost) | LOOP_FLAGS | 1, 0 | loop/tt | LOOP_FLAGS_STATUS |
+| 2 f0 phase error at the start of the loop run | LOOP_ERR | at least 90 degrees | loop/tt | LOOP_ERR_STATUS |
 | Supply power of the IP in the loop | LOOP_POWER | 36 mW | loop/tt | LOOP_POWER_STATUS |
 | CPU time of the 1.6 us closed-loop run | LOOP_CPU | 30 min a corner | loop/tt | over, see 2.1 |
 | Lowest and highest core frequency | 1.9233 and 2.2355 GHz | 2.00 and 2.10 GHz | tuning/tt | met |
