@@ -74,7 +74,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - The loop run was shorter than the lock window.
      - moderate
      - A warm-start lock window of 16 updates and a 1.6 us run that prints locked and lost.
-     - Bench loop at tt prints the locked and lost flags and the CPU time (README, section 2).
+     - Bench loop prints the locked and lost flags and the CPU time. On the behavioural views it reads locked 1, lost 0; the whole transistor IP stops at its operating point and the 1.6 us run would need about 90 minutes of CPU, so this finding is still open (README, section 2.1).
    * - 11
      - The tail is a weak injection point, so beta is small.
      - serious

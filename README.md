@@ -36,11 +36,10 @@ below gives the results against the specification's limits and the blocks' first
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles | LOOP_DRIFT | 5 ps | loop/tt | LOOP_DRIFT_STATUS |
-| Logic flags at 1.6 us (locked, lost) | LOOP_FLAGS | 1, 0 | loop/tt | LOOP_FLAGS_STATUS |
-| 2 f0 phase error at the start of the loop run | LOOP_ERR | at least 90 degrees | loop/tt | LOOP_ERR_STATUS |
-| Supply power of the IP in the loop | LOOP_POWER | 36 mW | loop/tt | LOOP_POWER_STATUS |
-| CPU time of the 1.6 us closed-loop run | LOOP_CPU | 30 min a corner | loop/tt | over, see 2.1 |
+| Core-to-reference phase drift, last 20 cycles | not measured: the run stops at its operating point | 5 ps | loop/tt | unmet |
+| Supply power of the IP in the loop | not measured, as above (19.8 mW at the operating point of the closed-loop deck, before the cores start) | 36 mW | loop/tt | unmet |
+| Whole-IP CPU time, free-running run of 50 ns | about 4 min | | loop/tt | |
+| Behavioural loop with the logic in d_cosim, drift and flags | 1.68 ps, locked 1, lost 0 | 5 ps | loop/tt, every block behavioural | met on the views |
 | Lowest and highest core frequency | 1.9233 and 2.2355 GHz | 2.00 and 2.10 GHz | tuning/tt | met |
 | Smallest overlap of adjacent bands | 5.06 MHz | 1 MHz | tuning/tt | met |
 | Peak DAC gain | 230.8 kHz per LSB | 250 kHz per LSB | tuning/tt | met |
@@ -70,16 +69,22 @@ The specification's other rows (detuning, quadrature error under mismatch, suppl
 reference spur, integrated jitter, cold start, step agreement, output characterisation, the
 logic bench and the flow) have no bench yet and are listed in signoff/pending with the reason.
 
-### 2.1 Loop run time
+### 2.1 Loop run
 
 The loop bench first finds the preset band and DAC code with three to five free-running runs
-of the whole IP (50 ns each, injection off), then runs the closed loop for 1.6 us. ngspice
-needs about 3 s of CPU for each nanosecond of the whole IP at a 10 ps step, so the closed-loop
-run alone takes LOOP_CPU_MIN minutes at tt, over the 30 minutes a corner that the specification
-allows for it. The two-run form will replace it at every corner: a settling run with
-behavioural oscillator and dividers fitted to their benches at that corner, and ten reference
-cycles on transistors alone, started in lock, which show the right count and a correction of
-the right sign. Until then CI runs the whole transistor loop, which bounds its run time.
+of the whole IP (50 ns each, injection off), then runs the closed loop for 1.6 us. At tt the
+search ends at band 17, code 74 (2.0499 GHz at code 73). The closed-loop run then stopped at its
+transient operating point after 55 minutes of CPU with too many analog and event-driven
+alternations, so no figure of the transistor loop exists yet (doc/notes/loop-operating-point.md).
+The same loop closed on the behavioural views and through the first swaps to transistors (bias,
+DAC, reference buffer and div2), each with drift under 2.5 ps, locked 1 and lost 0.
+
+ngspice needs about 3.3 s of CPU for each nanosecond of the whole IP at a 10 ps step, so the
+1.6 us run would take about 90 minutes at tt, over the 30 minutes a corner that the
+specification allows for it. The two-run form must replace it at every corner: a settling run
+with behavioural oscillator and dividers fitted to their benches at that corner, and ten
+reference cycles on transistors alone, started in lock, which show the right count and a
+correction of the right sign.
 
 ## 3. Registers
 
