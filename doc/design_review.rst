@@ -31,7 +31,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - serious
      - Bank of 1.90 to 2.21 GHz in 10 to 12 MHz steps, varactor slices at staggered bias,
        fine range of at least 1.25 band steps.
-     - Bench tuning at every corner (band_overlap). At tt: overlap 5.06 MHz, peak gain 230.8 kHz per LSB, but the fine range reaches only 1.18 band steps against 1.25 (listed as open). ss_hot and ff_cold fail (README, section 2).
+     - Bench tuning at every corner (band_overlap). At tt: overlap 5.06 MHz, peak gain 230.8 kHz per LSB, but the fine range reaches only 1.18 band steps against 1.25 (listed as open). ss_hot and ff_cold fail (soar-quad, section 2).
    * - 3
      - The band search can end a whole band off, outside the DAC's reach and the lock range.
      - serious
@@ -74,7 +74,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - The loop run was shorter than the lock window.
      - moderate
      - A warm-start lock window of 16 updates and a 1.6 us run that prints locked and lost.
-     - Bench loop prints the locked and lost flags and the CPU time. On the behavioural views it reads locked 1, lost 0; the whole transistor IP stops at its operating point and the 1.6 us run would need about 90 minutes of CPU, so this finding is still open (README, section 2.1).
+     - Bench loop prints the locked and lost flags and the CPU time. On the behavioural views it reads locked 1, lost 0; the whole transistor IP stops at its operating point and the 1.6 us run would need about 90 minutes of CPU, so this finding is still open (soar-quad, section 2.1).
    * - 11
      - The tail is a weak injection point, so beta is small.
      - serious

@@ -61,7 +61,7 @@ below gives the results against the specification's limits and the blocks' first
 | Peak detector resolution | 1 % | 3 % | peakdet/tt | met |
 | Divide ratios, 1.8 to 2.3 GHz and 0.9 to 1.15 GHz | 2 and 10 at every point | 2 and 10 | div2/tt, div10/tt | met |
 | Detector null without mismatch, worst | 0.85 ps | 2 ps (3 sigma) | bbd/tt | met |
-| Detector null under mismatch, 3 sigma of 7 samples | 5.1 ps | 2 ps | bbd/tt, 7 seeds | unmet |
+| Detector null under mismatch, 3 sigma of 7 samples | 5.1 ps | 2 ps | bbd deck at tt, 7 seeded mismatch samples run one at a time | unmet |
 | Quadrature sense, both senses, 1.9 to 2.21 GHz | 8 of 8 correct | every case | quadflop/tt | met |
 | Outputs unknown after reset | 0 | 0 | logic | met |
 
@@ -75,7 +75,7 @@ The loop bench first finds the preset band and DAC code with three to five free-
 of the whole IP (50 ns each, injection off), then runs the closed loop for 1.6 us. At tt the
 search ends at band 17, code 74 (2.0499 GHz at code 73). The closed-loop run then stopped at its
 transient operating point after 55 minutes of CPU with too many analog and event-driven
-alternations, so no figure of the transistor loop exists yet (doc/notes/loop-operating-point.md).
+alternations, so no figure of the transistor loop exists yet (design note "Loop bench: the whole transistor IP stops at its operating point").
 The same loop closed on the behavioural views and through the first swaps to transistors (bias,
 DAC, reference buffer and div2), each with drift under 2.5 ps, locked 1 and lost 0.
 

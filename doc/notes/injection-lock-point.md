@@ -28,7 +28,7 @@ The logic forms early from e_imq when Q leads I (sense 1) and from e_ipq when Q 
 (sense 0). At the null, I sits at 70 to 80 % of its peak, so e_i tells the two lock points of a core
 period apart: early is asserted (the core ahead of the pulse) when the selected output equals e_i,
 in both senses. The sample clock is now placed from the detector's measured aperture (see
-pulser-sample-clock.md and injection-detector-null.md). Across the runs above the null moved by
+the note "Pulser sample clock" and the note "Detector null against the injection lock point"). Across the runs above the null moved by
 24 ps with the core and the charge, so the placement must be checked again with the final core,
 at every corner.
 

@@ -10,7 +10,7 @@ go last together because the behavioural QVCO counts every current into TI and T
 so a transistor reader on the tail would read as a frequency shift. Each stage is the loop bench
 (benches/loop.py) at tt with LOOP_VIEWS naming the blocks still behavioural, run in parallel
 from the same netlists, one thread each. The whole transistor IP is the bench loop itself
-(README, section 2).
+(soar-quad, section 2).
 
 | Stage | Block swapped in | Result at 1.6 us | CPU of the closed-loop run |
 |---|---|---|---|
@@ -30,7 +30,7 @@ cores, and the stages before it ran through. The transistor loop does not use th
 is not blocking, but the stage must be rerun with a smoother output source in the view.
 Stage 6 (the transistor quadrature flop added, with the div10) stopped at its operating point
 with too many analog and event-driven alternations, as the whole transistor loop did
-(doc/notes/loop-operating-point.md). Stages still running when the session ended have no result
+(design note "Loop bench: the whole transistor IP stops at its operating point"). Stages still running when the session ended have no result
 here and must be rerun.
 
 Stage 7 pairs the transistor detector (141 ps aperture) with the behavioural pulser's 36 ps

@@ -17,9 +17,9 @@ the symmetric modes within the run.
 
 ## 3. Fix
 
-The tail pair now shares one current source (qvco_core-tail-current.md), so its 2 f0 gain no
+The tail pair now shares one current source (the note "QVCO core: running current set by the tail oscillation"), so its 2 f0 gain no
 longer depends on how hard the tails are pumped, and the current rises with the band through the
 legs on b2, b3 and b4. The startup bench runs bands 0, 16 and 31. At tt every one of the 24
 starts ends in quadrature after 100 ns (phase within 0.3 degree of 90, both senses occur), with
 1.65 to 1.69 Vppd on both cores and 813 to 885 mVpp across TI-TQ. Band 31 at ss_hot still fails
-(qvco_core-corners.md).
+(the note "QVCO core: band coverage and swing at ss_hot and ff_cold").

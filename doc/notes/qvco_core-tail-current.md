@@ -24,7 +24,7 @@ a 3 pF bypass on each tail left the cores in the weak state.
 The two tail devices now share one source node (ts) fed by one current source, MTS (W = 512,
 L = 0.5, 64 times the diode), so the tail pair is a differential pair at 2 f0 and its total
 current is set by the bias alone. The tail gates are biased from a ladder tap (vgt, 1.10 V at tt), which
-puts ts near 0.22 V at tt. That is too little at ss_hot (qvco_core-corners.md). The diode current is 77 uA in band 0 and rises through the legs on b2, b3 and
+puts ts near 0.22 V at tt. That is too little at ss_hot (the note "QVCO core: band coverage and swing at ss_hot and ff_cold"). The diode current is 77 uA in band 0 and rises through the legs on b2, b3 and
 b4 (6.5, 13 and 26.5 uA) to 123 uA in band 31, following the fall of the tank parallel
 resistance. The supply current of the core and sq_bias together is 4.89, 6.33 and 7.28 mA in
 bands 0, 16 and 31 (scratch runs at tt, vtune 0.9 V), about 2.3, 3.0 and 3.5 mA a core. In

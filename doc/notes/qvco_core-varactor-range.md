@@ -18,7 +18,7 @@ slice in the upper part of the DAC span. The apparent fall was the core still se
 
 ## 3. Fix
 
-With the swing held at 1.4 to 1.7 Vppd (qvco_core-tail-current.md) the gate swing is about 0.3 V,
+With the swing held at 1.4 to 1.7 Vppd (the note "QVCO core: running current set by the tail oscillation") the gate swing is about 0.3 V,
 so the top slice can sit at 1.36 V. Five slices are biased at 0.48, 0.72, 0.96, 1.17 and 1.36 V
 from the ladder, with 3, 2, 2, 3 and 4 fingers of 3 um (L = 0.5 um), each behind a coupling
 capacitor of 14.8 um^2 a finger. The two middle slices are smaller because their transitions

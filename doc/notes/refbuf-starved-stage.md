@@ -11,4 +11,4 @@ supply dependence into the next CMOS stage, whose drive current still rises with
 
 A compensating delay must therefore not hand a slow edge to a supply-powered inverter. It has to
 sit in front of an edge restorer whose delay does not depend on vdd, which brings back the
-regulated rail of refbuf-shunt-rail.md.
+regulated rail of the note "Reference buffer on a regulated converter rail".

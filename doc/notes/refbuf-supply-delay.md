@@ -40,10 +40,10 @@ and a constant-current ramp node was too slow (560 ps) with its 8 um PMOS pairs.
 
 ## 3. Remaining route
 
-The failed attempts of the second round are described in refbuf-shunt-rail.md,
-refbuf-starved-stage.md and refbuf-cml-gate-drive.md. Every one of them runs into the
+The failed attempts of the second round are described in the note "Reference buffer on a regulated converter rail",
+the note "Reference buffer with a current-starved compensating stage" and the note "Reference buffer with the refclk driver gated from a CML stage". Every one of them runs into the
 threshold of pfet_01v8 (about 0.9 V) at 1.71 V. The route left is a regulated rail with a loop
-(refbuf-shunt-rail.md), carrying resistor-loaded stages and the converter, with only the refclk
+(the note "Reference buffer on a regulated converter rail"), carrying resistor-loaded stages and the converter, with only the refclk
 driver on vdd. The driver's pfet stays off with its gate at a rail of 1.4 V or more.
 
 ## 4. Local bias
