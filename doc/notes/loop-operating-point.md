@@ -11,17 +11,18 @@ transistor div2 ran through.
 
 ## Cause
 
-clk_logic, the latched Johnson state, l2 and sense come from flops (the kit dfxtp_1 in the
-reference buffer and div10, the CML flop of sq_quadflop) whose operating point is bistable. The
-adc_bridge thresholds are both at vdd/2, so every Newton step that flips one of these nodes
-re-evaluates the logic, and the dac_bridge outputs start at out_undef (vdd/2) until the logic
-has run once, which moves the analog side again. XSPICE allows only a few such alternations at
-the operating point.
+Each alternation between the event-driven side and the analog side solves the analog operating
+point again from the start, and the whole IP's analog operating point itself needs gmin
+stepping, source stepping and a pseudo-transient (about 2.5 minutes each time). XSPICE's
+alternations at the operating point are therefore what took 55 minutes, until their limit was
+reached. The alternations come from flops (the kit dfxtp_1 in the reference buffer and div10,
+the CML flop of sq_quadflop) whose operating point is bistable, read by adc bridges whose two
+thresholds are both at vdd/2, while the dac_bridge outputs start at out_undef (vdd/2).
 
 ## Fix
 
-Not made yet, because a rerun of the whole loop takes about 90 minutes. The candidates, in
-order: raise XSPICE's alternation limits (.options maxopalter and maxevtiter); give the input
-bridges a hysteresis band (in_low 0.3 vdd, in_high 0.7 vdd) and the output bridges a defined
-out_undef of 0; and, if the operating point still alternates, start the flops from set states
-with .ic on their storage nodes.
+Found but not yet in the loop bench, because the loop must be rerun before it lands (about
+90 minutes): with `.options noopalter=1` the same deck passed its operating point and ran 4 ns
+in about 2 minutes, with the bridges as they are and also with a hysteresis band (in_low
+0.3 vdd, in_high 0.7 vdd) and out_undef of 0. Raising the limits instead (maxopalter=100,
+maxevtiter=200) only repeated the slow operating point.
