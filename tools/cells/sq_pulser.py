@@ -18,6 +18,7 @@ GATE_WIDTH     = 6
 SWITCH_WIDTH   = 28
 SWITCH_FINGERS = 8
 REPLICA_WIDTH  = 8.5
+HELD_WIDTH     = 4
 
 # ------------------------------------------------------------------------------
 # Schematic
@@ -61,9 +62,10 @@ sheet.pfet("M20", "tq gp vdd vdd", SWITCH_WIDTH, 0.15, SWITCH_FINGERS,
 
 sheet.section("sample clock, a replica of the pulse path")
 sheet.nfet("M21", "sb rc y1 vss", REPLICA_WIDTH, 0.15,
-           note="copy of the gate M7 to M12, 8.5 um stack puts the sample on the lock point")
-sheet.nfet("M22", "y1 vdd y2 vss", REPLICA_WIDTH, 0.15, note="replica of M8, held on")
-sheet.nfet("M23", "y2 vdd vss vss", REPLICA_WIDTH, 0.15, note="replica of M9, held on")
+           note="copy of M7, 8.5 um, the load on rc is part of the pulse timing")
+sheet.nfet("M22", "y1 vdd y2 vss", HELD_WIDTH, 0.15,
+           note="replica of M8, held on, 4 um puts the sample on the lock point")
+sheet.nfet("M23", "y2 vdd vss vss", HELD_WIDTH, 0.15, note="replica of M9, held on, as M22")
 sheet.pfet("M24", "sb rc vdd vdd", 4, 0.15, note="replica of M10")
 sheet.nfet("M25", "sclk sb vss vss", 6, 0.15,
            note="replica of M13, M14, drives the sq_bbd clock buffer")
