@@ -7,6 +7,7 @@ import resource
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,7 +24,8 @@ ROOT = Path.cwd()
 STEP = 10e-12            # fixed trap step of every oscillator bench
 BAND_STEP = 10e6         # first guess of a band step
 BAND_16_GUESS = 2.058e9  # first guess of band 16 at code 64
-DAC_GAIN = 200e3         # first guess of the DAC gain a code
+DAC_GAIN = 110e3         # first guess of the DAC gain a code (about 105 kHz at tt)
+MAX_SEARCH_ROUNDS = 5    # rounds of the preset search, each run side by side
 STOP = 1.6e-6            # run length
 PHASE_STEP = 20e-12      # reference phase step
 STEP_AT = 1.2e-6         # time of the phase step
@@ -51,6 +53,10 @@ CELLS = ["sq_bias", "sq_refbuf", "sq_pulser", "sq_qvco", "sq_outbuf", "sq_div2",
 
 class BenchError(RuntimeError):
     pass
+
+
+class QuadratureError(BenchError):
+    """The cores of a free-running run are not in quadrature."""
 
 
 def env(name):
@@ -196,46 +202,83 @@ wrdata {data} v(ip)-v(in) v(qp)-v(qn)
     edges_q = sqmeasure.crossings(wave["time"][late], wave["q"][late])
     edges_q = edges_q[edges_q <= edges_i[-1]]
     if edges_q.size == 0:
-        raise BenchError(f"core Q does not oscillate in band {band}, code {code}")
+        raise QuadratureError(f"core Q does not oscillate in band {band}, code {code}")
     phase = ((edges_i[-1] - edges_q[-1]) * frequency * 360 + 180) % 360 - 180
     swing = min(np.ptp(wave["i"][late]), np.ptp(wave["q"][late]))
     if abs(abs(phase) - 90) > QUADRATURE_TOLERANCE or swing < MIN_SWING:
-        raise BenchError(f"cores not in quadrature in band {band}, code {code}: I-Q phase "
+        raise QuadratureError(f"cores not in quadrature in band {band}, code {code}: I-Q phase "
                          f"{phase:.0f} deg, swing {swing:.2f} Vppd")
     return frequency
 
 
-def preset_search(folder, fref, vdd, trim):
+def run_points(folder, fref, vdd, trim, points):
+    """Free-running f0 at each (band, code), run side by side, one ngspice thread each.
+
+    A point whose cores do not reach quadrature gives None; any other failure stops the bench.
+    """
+    def one(point):
+        try:
+            return free_running(folder, fref, vdd, point[0], point[1], trim)
+        except QuadratureError as error:
+            print(f"preset search: {error}")
+            return None
+    with ThreadPoolExecutor(max_workers=len(points)) as pool:
+        return dict(zip(points, pool.map(one, points)))
+
+
+def preset_search(folder, fref, vdd, trim, measure=run_points):
     """Band and DAC code that put the free-running f0 on 20 fref.
 
-    A band step is about 10 MHz (a 1 adds capacitance) and the DAC gain about 200 kHz a code;
-    both are only first guesses that the runs correct.
+    Round 1 runs the guessed band and its two neighbours at code 64, and the guessed band at code
+    96 for the DAC gain. Round 2 runs the code that the gain asks for in the band nearest the
+    target, with a code either side. Further single runs follow only if no run is within one code
+    of the target, up to MAX_SEARCH_ROUNDS rounds in all.
     """
     target = 20 * fref
-    band = min(31, max(0, int(round(16 + (BAND_16_GUESS - target) / BAND_STEP))))
-    code = 64
-    f_first = free_running(folder, fref, vdd, band, code, trim)
-    runs = {(band, code): f_first}
-    band = min(31, max(0, band + int(round((f_first - target) / BAND_STEP))))
-    for _ in range(6):
-        if (band, code) not in runs:
-            runs[band, code] = free_running(folder, fref, vdd, band, code, trim)
-        points = sorted((c, f) for (b, c), f in runs.items() if b == band)
-        if len(points) >= 2:
-            (c0, f0), (c1, f1) = points[0], points[-1]
-            slope = (f1 - f0) / (c1 - c0) if c1 != c0 else DAC_GAIN
-        if len(points) < 2 or slope <= 0:
-            slope = DAC_GAIN
-        c_now, f_now = min(points, key=lambda point: abs(point[1] - target))
-        wanted = c_now + (target - f_now) / slope
+    guess = min(30, max(1, int(round(16 + (BAND_16_GUESS - target) / BAND_STEP))))
+    runs = measure(folder, fref, vdd, trim,
+                   [(guess - 1, 64), (guess, 64), (guess + 1, 64), (guess, 96)])
+
+    def slope_of(band):
+        points = sorted((c, f) for (b, c), f in runs.items() if b == band and f is not None)
+        if len(points) >= 2 and points[-1][0] != points[0][0]:
+            slope = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
+            if slope > 0:
+                return slope
+        # a band with one run takes the gain of the guessed band, else the first guess
+        return slope_of(guess) if band != guess else DAC_GAIN
+
+    for _ in range(MAX_SEARCH_ROUNDS - 1):
+        good = {(b, c): f for (b, c), f in runs.items() if f is not None}
+        if not good:
+            raise BenchError(f"no run of the preset search reached quadrature: {sorted(runs)}")
+        band, code = min(good, key=lambda point: abs(good[point] - target))
+        slope = slope_of(band)
+        if abs(good[band, code] - target) < slope:
+            return band, code, good[band, code], slope
+        wanted = int(round(code + (target - good[band, code]) / slope))
         if wanted < 0 or wanted > 127:
-            band = min(31, max(0, band + (1 if wanted < 0 else -1)))
-            code = 64
-            continue
-        code = int(round(wanted))
-        if abs(f_now - target) < abs(slope):
-            return band, code, f_now, slope
-    raise BenchError(f"no band and code reach 20 fref: runs {runs}")
+            # beyond the DAC: the band that the band step asks for, at the middle of its range,
+            # or the next one not yet run; a 1 in the band adds capacitance and lowers f0
+            at_middle = good[band, code] - (code - 64) * slope
+            shift = int(round((at_middle - target) / BAND_STEP)) or (1 if wanted < 0 else -1)
+            step = 1 if shift > 0 else -1
+            band += shift
+            while (band, 64) in runs:
+                band += step
+            if not 0 <= band <= 31:
+                break
+            points = [(band, 64)]
+        elif len(runs) <= 4:
+            points = [(band, max(0, wanted - 1)), (band, wanted), (band, min(127, wanted + 1))]
+        else:
+            points = [(band, wanted)]
+        points = [point for point in dict.fromkeys(points) if point not in runs]
+        if not points:
+            break
+        runs.update(measure(folder, fref, vdd, trim, points))
+    found = {point: f"{f / 1e9:.6f} GHz" if f else "no quadrature" for point, f in runs.items()}
+    raise BenchError(f"no band and code reach 20 fref within one code: runs {found}")
 
 
 # ------------------------------------------------------------------------------
@@ -274,7 +317,10 @@ def closed_loop(folder, fref, vdd, band, code, trim, delay):
     # The DAC filter starts charged at the warm-start code, as in a warm start from standby.
     deck += f"""
 {initial_conditions(fref)}.ic v(xip.vtune)={vdd * code / 128:.4f}
-.options method=trap
+* noopalter: no analog and event-driven alternations in the operating point, each of which
+* solves the whole IP's analog operating point again (design note "Loop bench: the whole
+* transistor IP stops at its operating point")
+.options method=trap noopalter=1
 .control
 set num_threads=1
 tran {STEP} {STOP} 0 {STEP}

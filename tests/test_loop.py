@@ -75,3 +75,59 @@ def test_unknown_block_in_a_swap_fails(monkeypatch):
 def test_bits_are_least_significant_first():
     assert loop.bits(6, 5) == [0, 1, 1, 0, 0]
     assert loop.bits(1, 3) == [1, 0, 0]
+
+
+# ------------------------------------------------------------------------------
+# Preset search against a made-up tuning law
+# ------------------------------------------------------------------------------
+
+FREF = 102.5e6
+
+
+def tuning_law(quadrature_bands=range(32), top=2.2189e9):
+    """f0 falls 10.4 MHz a band and rises 105 kHz a code from top; calls are recorded."""
+    calls = []
+
+    def measure(folder, fref, vdd, trim, points):
+        calls.append(list(points))
+        return {(band, code): (top - 10.4e6 * band + 105e3 * code
+                               if band in quadrature_bands else None)
+                for band, code in points}
+    return measure, calls
+
+
+def test_search_lands_within_one_code_in_two_rounds():
+    measure, calls = tuning_law()
+    band, code, frequency, slope = loop.preset_search(None, FREF, 1.8, 1, measure)
+    assert abs(frequency - 20 * FREF) < 105e3
+    assert frequency == 2.2189e9 - 10.4e6 * band + 105e3 * code
+    assert slope == pytest.approx(105e3)
+    assert len(calls) == 2
+    assert len(calls[0]) == 4
+
+
+def test_search_skips_a_neighbour_band_out_of_quadrature():
+    measure, _ = tuning_law(quadrature_bands=[band for band in range(32) if band != 16])
+    band, code, frequency, _ = loop.preset_search(None, FREF, 1.8, 1, measure)
+    assert abs(frequency - 20 * FREF) < 105e3
+
+
+def test_search_finds_a_band_two_from_the_guess():
+    measure, calls = tuning_law(top=2.2189e9 - 21e6)
+    band, code, frequency, _ = loop.preset_search(None, FREF, 1.8, 1, measure)
+    assert abs(frequency - 20 * FREF) < 105e3
+    assert band == 15
+    assert len(calls) <= loop.MAX_SEARCH_ROUNDS
+
+
+def test_search_fails_when_no_run_reaches_quadrature():
+    measure, _ = tuning_law(quadrature_bands=[])
+    with pytest.raises(loop.BenchError, match="quadrature"):
+        loop.preset_search(None, FREF, 1.8, 1, measure)
+
+
+def test_search_fails_when_the_target_is_out_of_range():
+    measure, calls = tuning_law()
+    with pytest.raises(loop.BenchError, match="within one code"):
+        loop.preset_search(None, 150e6, 1.8, 1, measure)
+    assert len(calls) <= loop.MAX_SEARCH_ROUNDS
