@@ -25,7 +25,7 @@ STEP = 10e-12            # fixed trap step of every oscillator bench
 BAND_STEP = 10e6         # first guess of a band step
 BAND_16_GUESS = 2.058e9  # first guess of band 16 at code 64
 DAC_GAIN = 110e3         # first guess of the DAC gain a code (about 105 kHz at tt)
-MAX_SEARCH_ROUNDS = 5    # rounds of the preset search, each run side by side
+MAX_SEARCH_ROUNDS = 6    # rounds of the preset search, each run side by side
 STOP = 1.6e-6            # run length
 PHASE_STEP = 20e-12      # reference phase step
 STEP_AT = 1.2e-6         # time of the phase step
@@ -226,41 +226,58 @@ def run_points(folder, fref, vdd, trim, points):
         return dict(zip(points, pool.map(one, points)))
 
 
+def local_gain(runs, band, target):
+    """DAC gain near the target in one band, from the runs that bracket it, else the nearest two.
+
+    The varactor flattens towards the top codes, so a gain taken across the whole range would
+    overshoot near the target.
+    """
+    points = sorted((c, f) for (b, c), f in runs.items() if b == band and f is not None)
+    below = [point for point in points if point[1] < target]
+    above = [point for point in points if point[1] >= target]
+    if below and above:
+        pair = [max(below, key=lambda point: point[1]), min(above, key=lambda point: point[1])]
+    else:
+        pair = sorted(points, key=lambda point: abs(point[1] - target))[:2]
+    if len(pair) == 2 and pair[0][0] != pair[1][0]:
+        gain = (pair[1][1] - pair[0][1]) / (pair[1][0] - pair[0][0])
+        if gain > 0:
+            return gain
+    return None
+
+
 def preset_search(folder, fref, vdd, trim, measure=run_points):
     """Band and DAC code that put the free-running f0 on 20 fref.
 
     Round 1 runs the guessed band and its two neighbours at code 64, and the guessed band at code
-    96 for the DAC gain. Round 2 runs the code that the gain asks for in the band nearest the
-    target, with a code either side. Further single runs follow only if no run is within one code
-    of the target, up to MAX_SEARCH_ROUNDS rounds in all.
+    80 for the DAC gain. Round 2 runs the code that the gain asks for in the band nearest the
+    target, with a code either side, and later rounds one code each. The search ends when the
+    nearest run is within one code's gain of the target or its neighbour code on the other side
+    of the target has run, after at most MAX_SEARCH_ROUNDS rounds.
     """
     target = 20 * fref
     guess = min(30, max(1, int(round(16 + (BAND_16_GUESS - target) / BAND_STEP))))
     runs = measure(folder, fref, vdd, trim,
-                   [(guess - 1, 64), (guess, 64), (guess + 1, 64), (guess, 96)])
+                   [(guess - 1, 64), (guess, 64), (guess + 1, 64), (guess, 80)])
 
-    def slope_of(band):
-        points = sorted((c, f) for (b, c), f in runs.items() if b == band and f is not None)
-        if len(points) >= 2 and points[-1][0] != points[0][0]:
-            slope = (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
-            if slope > 0:
-                return slope
-        # a band with one run takes the gain of the guessed band, else the first guess
-        return slope_of(guess) if band != guess else DAC_GAIN
-
-    for _ in range(MAX_SEARCH_ROUNDS - 1):
+    for round_number in range(2, MAX_SEARCH_ROUNDS + 2):
         good = {(b, c): f for (b, c), f in runs.items() if f is not None}
         if not good:
             raise BenchError(f"no run of the preset search reached quadrature: {sorted(runs)}")
         band, code = min(good, key=lambda point: abs(good[point] - target))
-        slope = slope_of(band)
-        if abs(good[band, code] - target) < slope:
-            return band, code, good[band, code], slope
-        wanted = int(round(code + (target - good[band, code]) / slope))
+        error = good[band, code] - target
+        gain = local_gain(runs, band, target) or local_gain(runs, guess, target) or DAC_GAIN
+        other_side = good.get((band, code + (1 if error < 0 else -1)))
+        if abs(error) < gain or (other_side is not None and (other_side - target) * error <= 0):
+            return band, code, good[band, code], gain
+        if round_number > MAX_SEARCH_ROUNDS:
+            break
+
+        wanted = int(round(code - error / gain))
         if wanted < 0 or wanted > 127:
             # beyond the DAC: the band that the band step asks for, at the middle of its range,
             # or the next one not yet run; a 1 in the band adds capacitance and lowers f0
-            at_middle = good[band, code] - (code - 64) * slope
+            at_middle = good[band, code] - (code - 64) * gain
             shift = int(round((at_middle - target) / BAND_STEP)) or (1 if wanted < 0 else -1)
             step = 1 if shift > 0 else -1
             band += shift
@@ -269,10 +286,19 @@ def preset_search(folder, fref, vdd, trim, measure=run_points):
             if not 0 <= band <= 31:
                 break
             points = [(band, 64)]
-        elif len(runs) <= 4:
-            points = [(band, max(0, wanted - 1)), (band, wanted), (band, min(127, wanted + 1))]
         else:
+            # at least one code towards the target, and short of a run already past it
+            toward = 1 if error < 0 else -1
+            wanted = code + toward * max(1, abs(wanted - code))
+            past = [c for (b, c), f in good.items()
+                    if b == band and (f - target) * error < 0 and (c - code) * toward > 0]
+            if past:
+                nearest_past = min(past, key=lambda c: abs(c - code))
+                wanted = code + toward * min(abs(wanted - code), abs(nearest_past - code) - 1)
+            wanted = min(127, max(0, wanted))
             points = [(band, wanted)]
+            if round_number == 2:
+                points = [(band, max(0, wanted - 1))] + points + [(band, min(127, wanted + 1))]
         points = [point for point in dict.fromkeys(points) if point not in runs]
         if not points:
             break

@@ -84,13 +84,22 @@ def test_bits_are_least_significant_first():
 FREF = 102.5e6
 
 
-def tuning_law(quadrature_bands=range(32), top=2.2189e9):
-    """f0 falls 10.4 MHz a band and rises 105 kHz a code from top; calls are recorded."""
+def linear(code):
+    return 105e3 * code
+
+
+def flattening(code):
+    """About 14.8 MHz over the DAC, most of it below code 64, as the varactor gives."""
+    return 14.8e6 * (1 - np.exp(-code / 25.0)) / (1 - np.exp(-127 / 25.0))
+
+
+def tuning_law(quadrature_bands=range(32), top=2.2189e9, dac=linear):
+    """f0 falls 10.4 MHz a band and rises with the DAC law from top; calls are recorded."""
     calls = []
 
     def measure(folder, fref, vdd, trim, points):
         calls.append(list(points))
-        return {(band, code): (top - 10.4e6 * band + 105e3 * code
+        return {(band, code): (top - 10.4e6 * band + dac(code)
                                if band in quadrature_bands else None)
                 for band, code in points}
     return measure, calls
@@ -104,6 +113,16 @@ def test_search_lands_within_one_code_in_two_rounds():
     assert slope == pytest.approx(105e3)
     assert len(calls) == 2
     assert len(calls[0]) == 4
+
+
+def test_search_on_a_flattening_dac_ends_at_the_best_code():
+    top = 2.05e9 + 10.4e6 * 17 - flattening(74.3)
+    measure, calls = tuning_law(top=top, dac=flattening)
+    band, code, frequency, _ = loop.preset_search(None, FREF, 1.8, 1, measure)
+    assert band == 17
+    errors = [abs(top - 10.4e6 * 17 + flattening(c) - 20 * FREF) for c in range(128)]
+    assert code == int(np.argmin(errors))
+    assert len(calls) <= loop.MAX_SEARCH_ROUNDS
 
 
 def test_search_skips_a_neighbour_band_out_of_quadrature():

@@ -86,7 +86,29 @@ with behavioural oscillator and dividers fitted to their benches at that corner,
 reference cycles on transistors alone, started in lock, which show the right count and a
 correction of the right sign.
 
-## 3. Registers
+## 3. Ports
+
+The ports of the IP are listed below. The analog top is spice/sq_top.spice and the logic is
+rtl/sq_logic.sv, joined by the nets in the block diagram.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| ref_p, ref_n | in | 100 to 105 MHz, 0.4 to 1.2 Vppd, 50 ohm source |
+| out_p, out_n | out | 2 f0 into the injection-stage load (60 fF of wire and a 10/0.15 um gate a side) |
+| i_p, i_n, q_p, q_n | out | core tanks, buffered by the radio, at most 75 fF a side and 10 fF between I and Q |
+| clk_logic | out | fref/4, the clock of the register port |
+| rst_n | in | asynchronous reset of the logic |
+| reg_addr[3:0], reg_wdata[15:0], reg_we, reg_rdata[15:0] | in, out | register port, timed at the clk_logic pin |
+| locked, lost, cal_fail | out | status flags |
+
+The divide-by-4 that makes clk_logic starts in any of four phases, so the radio must time the
+register port from the clk_logic pin and not from its own copy of the reference. The radio's
+load on the tanks lowers f0 by 17.9 MHz at band 0, code 127, and 10 fF between I and Q adds
+1.26 degrees of quadrature error (the tuning bench's deck for that point at tt, run to 150 ns
+with and without 75 fF a side). The benches do not carry that load yet.
+
+## 4. Registers
 
 The register port runs on clk_logic (fref/4). Read data is registered, so reg_rdata shows the
 register addressed in the previous cycle, and unlisted addresses read 0. The map is given below.
@@ -109,7 +131,7 @@ lags, and is asserted when that decision equals the I detector's. Early lowers t
 one sixteenth of an LSB an update. The cold-start sequencer is not built yet, so a cold start
 stays idle at the preset codes with injection off.
 
-## 4. Use
+## 5. Use
 
 The project needs the `signoff` command on the PATH, with ngspice 45 (with d_cosim and Icarus
 13's ivlng), xschem, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. `signoff run` is the
@@ -127,7 +149,7 @@ and the tests, including `signoff run` on each configuration in signoff/, run wi
 Other benches run one at a time with `make bench-NAME CORNER=tt`, where NAME is a bench of
 signoff/soar_quad.toml.
 
-## 5. Files
+## 6. Files
 
 | Folder | Content |
 |---|---|

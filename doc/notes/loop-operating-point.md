@@ -21,8 +21,10 @@ thresholds are both at vdd/2, while the dac_bridge outputs start at out_undef (v
 
 ## Fix
 
-Found but not yet in the loop bench, because the loop must be rerun before it lands (about
-90 minutes): with `.options noopalter=1` the same deck passed its operating point and ran 4 ns
-in about 2 minutes, with the bridges as they are and also with a hysteresis band (in_low
-0.3 vdd, in_high 0.7 vdd) and out_undef of 0. Raising the limits instead (maxopalter=100,
-maxevtiter=200) only repeated the slow operating point.
+The closed-loop deck of the loop bench sets `.options noopalter=1`, so the operating point is
+solved without alternations between the event-driven and the analog side. In a trial deck it
+passed its operating point and ran 4 ns in about 2 minutes, with the bridges as they are and
+also with a hysteresis band (in_low 0.3 vdd, in_high 0.7 vdd) and out_undef of 0. Raising the
+limits instead (maxopalter=100, maxevtiter=200) only repeated the slow operating point. The
+flops start from whatever state the operating point left. The dividers' phase is arbitrary in
+any case, and the logic is held in reset for the first 2 ns.
