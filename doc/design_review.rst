@@ -1,6 +1,6 @@
-==========================================
+===========================================
 soar-quad design review of the architecture
-==========================================
+===========================================
 
 1. Findings
 ===========
@@ -79,7 +79,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - The tail is a weak injection point, so beta is small.
      - serious
      - Charge pulse of 0.1 to 0.3 pC, beta 0.05 to 0.2, tracking loop holds the frequency.
-     - Bench injection at tt: beta 0.084 and a lock range of 0.683 MHz from the phase-transfer peak (1.07 MHz as beta times 12 MHz), under the 1 MHz target (listed as open).
+     - Bench injection at tt: beta 0.085 and a lock range of 0.678 MHz from the phase-transfer peak (1.08 MHz as beta times 12 MHz), under the 1 MHz target (listed as open).
    * - 12
      - The cores can settle in phase or in antiphase.
      - serious
@@ -99,13 +99,14 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - The sample edge is not the injection's null.
      - moderate
      - The sample instant is placed from the measured phase-transfer curve.
-     - Bench injection at tt measures the detector null as a detuning: -1.5 ps (-36 kHz) with the first-cut core, but -25.2 ps (-439 kHz) with the second-round core, so the sample clock must be placed again (listed as open).
+     - Bench injection at tt measures the detector null as a detuning: -1.5 ps (-36 kHz) with the first-cut core, but -25.2 ps (-439 kHz) with the second-round core. With the held devices of the pulser's sample path narrowed (design note "Pulser sample clock") it reads 0.55 ps (9.7 kHz) at tt. The other corners come with the detuning row.
 
 2. Cases from the second review
 ===============================
 
-A second review of the plan, also made by reading only, raised the case below. It was run on
-the first-cut transistors at tt.
+A second review of the plan, also made by reading only, raised the cases below. Each was run
+on the first-cut transistors at tt where a built part bears on it, and the parts not built yet
+carry the rule in their pending descriptions.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -130,3 +131,43 @@ the first-cut transistors at tt.
        detector budget and is measured by the injection bench at each corner with the
        detuning row.
      - Bench injection at tt, phase-transfer curve against the crossings of I, Q, I-Q, I+Q and TI-TQ, in both senses.
+   * - 2
+     - The div20 Gray count is captured on clk_logic about 1 ns after the reference edge that
+       latches the div10 and div2 state, so a wrap of div20 in between reads 20 core cycles
+       wrong, 16 MHz at a 128-cycle window.
+     - holds, not built yet
+     - The frequency count belongs to the cold-start sequencer, which is not built. The COUNT
+       register shows both parts read apart. The sequencer must capture the Gray count twice,
+       half a div20 period apart, and take the capture that the latched state puts away from
+       the wrap. Its logic bench must carry the capture delay.
+     - Later: the logic bench with the model (sequencer on the pending list).
+   * - 3
+     - The fine range left on one side after calibration is smaller than the supply and
+       temperature drift, so the DAC rails and lock is lost for a recalibration.
+     - holds, still open
+     - At band 16, code 64 the cores move 25.4 MHz/V (4.57 MHz from 1.71 to 1.89 V) and
+       16.4 MHz from -40 to 125 C, while the DAC reaches only 1.56 MHz above code 64 of a
+       14.76 MHz range, because the varactor flattens above about code 85. The band step is
+       9.25 MHz. The fine range must cover half a band step plus the drift on each side, and
+       the DAC's mid-curve must sit in the middle of the frequency range, not of the codes.
+     - Tuning bench's deck for single points at tt, run at 1.71, 1.80 and 1.89 V and at
+       -40 and 125 C. Later: a model case that drifts between the extremes after lock.
+   * - 4
+     - The register port is timed by clk_logic, which the radio cannot see, so a write from
+       the radio's own clock can be missed or taken twice.
+     - fixed in the ports, constraint not built yet
+     - clk_logic is an output of the IP and the register port is timed at that pin
+       (soar-quad, section 3). The flow must constrain the port's input and output delays to
+       it, and the logic bench must drive the port from that pin.
+     - Later: the flow's setup and hold rows and the logic bench.
+   * - 5
+     - The radio's load on the I and Q tanks is neither specified nor simulated, and it lowers
+       f0 and, when unequal, adds quadrature error.
+     - holds, still open
+     - A 75 fF load a side, equal to the injection-stage input, lowers f0 by 17.9 MHz
+       (0.80 %) at band 0, code 127, and 10 fF more on Q than on I adds 1.26 degrees of
+       quadrature error and a 14 % swing difference. The load is now stated as the ports'
+       maximum (soar-quad, section 3), but the oscillator and loop benches do not carry it
+       yet.
+     - Tuning bench's deck for band 0, code 127 at tt, run to 150 ns with no added load,
+       75 fF a side, and 75 fF on I with 85 fF on Q.

@@ -49,10 +49,10 @@ below gives the results against the specification's limits and the blocks' first
 | Starts ending in quadrature, bands 0, 16, 31 | 24 of 24 | every start | startup/tt | met |
 | Band coverage at ss_hot | the cores leave quadrature in every band | quadrature | tuning/ss_hot | unmet |
 | Lowest core frequency and largest device voltage at ff_cold | 2.064 GHz and 2.04 V | 2.00 GHz and 1.95 V | tuning/ff_cold | unmet |
-| Realignment beta of one pulse | 0.084 | 0.05 to 0.2 | injection/tt | met |
-| Lock range at the cores (phase-transfer peak) | 0.683 MHz | 1 MHz | injection/tt | unmet |
-| Detector null from the stable zero | -25.2 ps, -439 kHz as a detuning | 2 ps, 88 kHz | injection/tt | unmet |
-| Direct disturbance of a pulse at 4 GHz | -36.3 dBc | -55 dBc (spur budget) | injection/tt | unmet |
+| Realignment beta of one pulse | 0.085 | 0.05 to 0.2 | injection/tt | met |
+| Lock range at the cores (phase-transfer peak) | 0.678 MHz | 1 MHz | injection/tt | unmet |
+| Detector null from the stable zero | 0.55 ps, 9.7 kHz as a detuning | 2 ps, 88 kHz | injection/tt | met |
+| Direct disturbance of a pulse at 4 GHz | -36.4 dBc | -55 dBc (spur budget) | injection/tt | unmet |
 | Output swing into the injection-stage load | 772 mVppd at 4.0 GHz, 764 at 4.2 GHz | 400 mVppd | outbuf/tt | met |
 | Reference-path delay against supply | -72.5 fs per mV | 50 fs per mV | refbuf/tt | unmet |
 | Bias currents over corners | 49.5 to 53.6 uA | 50 uA within 10 % | bias/tt, ss_hot, ff_cold | met |

@@ -63,6 +63,7 @@ core, the second the second-round core now in the tree, with the same pulser.
 | early_polarity_ok | 1 | 1 |
 | cpu_s | 739 | 747 |
 
-The second-round core moved the stable zero, so the sample clock must be placed again before
-the detuning row can be met.
+The second-round core moved the stable zero, so the sample clock was placed again. With the
+held devices M22 and M23 of the pulser narrowed to 4 um, the same bench reads null_offset_ps
+0.55 and null_detuning_khz 9.7 at tt (design note "Pulser sample clock").
 
