@@ -69,9 +69,11 @@ def loop_plot(folder):
     top.axvline(loop.STEP_AT * 1e6, color="gray", lw=0.8)
     top.set_ylabel("core I after ref edge (ps)")
     top.set_title("Closed loop from a warm start, tt, +20 ps step at 1.2 us", fontsize=9)
+    settled = code[wave["time"] > 20e-9]
     bottom.plot(wave["time"] * 1e6, code, lw=0.8, label="DAC code")
-    bottom.plot(wave["time"] * 1e6, wave["locked"] / wave["locked"].max() * 2 + code.min() - 3,
+    bottom.plot(wave["time"] * 1e6, wave["locked"] / wave["locked"].max() * 2 + settled.min() - 3,
                 lw=0.8, label="locked")
+    bottom.set_ylim(settled.min() - 4, settled.max() + 2)
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("DAC code")
     bottom.legend(fontsize=7)

@@ -36,9 +36,10 @@ below gives the results against the specification's limits and the blocks' first
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles | not measured: the run stops at its operating point | 5 ps | loop/tt | unmet |
-| Supply power of the IP in the loop | not measured, as above (19.8 mW at the operating point of the closed-loop deck, before the cores start) | 36 mW | loop/tt | unmet |
-| Whole-IP CPU time, free-running run of 50 ns | about 4 min | | loop/tt | |
+| Core-to-reference phase drift, last 20 cycles | 4.013 ps, locked 1, lost 0 | 5 ps | loop/tt | met |
+| Starting 2 f0 phase error from the lock point | 67.2 degrees | at least 90 degrees | loop/tt | unmet |
+| Supply power of the IP in the loop | 23.57 mW | 36 mW | loop/tt | met |
+| CPU time of the 1.6 us closed-loop run | 87.3 min, 95 min for the whole bench | 30 min a corner | loop/tt | unmet |
 | Behavioural loop with the logic in d_cosim, drift and flags | 1.68 ps, locked 1, lost 0 | 5 ps | loop/tt, every block behavioural | met on the views |
 | Lowest and highest core frequency | 1.9233 and 2.2355 GHz | 2.00 and 2.10 GHz | tuning/tt | met |
 | Smallest overlap of adjacent bands | 5.06 MHz | 1 MHz | tuning/tt | met |
@@ -71,20 +72,37 @@ logic bench and the flow) have no bench yet and are listed in signoff/pending wi
 
 ### 2.1 Loop run
 
-The loop bench first finds the preset band and DAC code with three to five free-running runs
-of the whole IP (50 ns each, injection off), then runs the closed loop for 1.6 us. At tt the
-search ends at band 17, code 74 (2.0499 GHz at code 73). The closed-loop run then stopped at its
-transient operating point after 55 minutes of CPU with too many analog and event-driven
-alternations, so no figure of the transistor loop exists yet (design note "Loop bench: the whole transistor IP stops at its operating point").
-The same loop closed on the behavioural views and through the first swaps to transistors (bias,
-DAC, reference buffer and div2), each with drift under 2.5 ps, locked 1 and lost 0.
+The loop bench first finds the preset band and DAC code from free-running runs of the whole IP
+(50 ns each, injection off, four side by side and then three), and then runs the closed loop
+for 1.6 us from a warm start at those codes. At tt the search ended at band 17, code 75
+(2.050051 GHz, 99.6 kHz a code near the target) after seven runs. The closed loop locked with
+every block on transistors and the logic in d_cosim. The figures below are from that run
+(loop/tt, `signoff sim` at commit 09458ed).
 
-ngspice needs about 3.3 s of CPU for each nanosecond of the whole IP at a 10 ps step, so the
-1.6 us run would take about 90 minutes at tt, over the 30 minutes a corner that the
-specification allows for it. The two-run form must replace it at every corner: a settling run
-with behavioural oscillator and dividers fitted to their benches at that corner, and ten
-reference cycles on transistors alone, started in lock, which show the right count and a
-correction of the right sign.
+| Figure | Value |
+|---|---|
+| Core I after the reference edge, first edge and settled | 438.7 ps, 484.2 ps |
+| Starting error from the lock point | 67.2 degrees of 2 f0 |
+| Drift over the last 20 cycles before the step | 4.013 ps |
+| locked, lost at the end | 1, 0 (locked rose at 0.83 us) |
+| DAC code at the start and end | 75, 75 (74 and 75 in between) |
+| Supply power in lock | 23.57 mW |
+| Response to the +20 ps step, cycles 1, 5 and 12 | 1.78, 2.17 and 2.58 of the step |
+| CPU time of the closed-loop run | 87.3 min |
+
+The lock transient is plotted in doc/plots/lock_transient.png. The phase first moves 33 ps
+further from the lock point over 200 ns and then settles with a time constant of about 300 ns,
+while the supply current falls from 13.31 to 13.10 mA and the swing grows from 1.67 to
+1.71 Vppd. This settling is still in the last 20 cycles before the step, so it sets most of the
+4.013 ps drift and the step response reads above 1 (design note "Loop bench: first lock of the
+whole transistor IP"). The starting error is under the 90 degrees asked for, because the
+reference delay assumed that the kicked core crosses zero at the kick.
+
+ngspice needs about 3.3 s of CPU for each nanosecond of the whole IP at a 10 ps step, over the
+30 minutes a corner that the specification allows for the run. The two-run form must replace it
+at every corner: a settling run with behavioural oscillator and dividers fitted to their
+benches at that corner, and ten reference cycles on transistors alone, started in lock, which
+show the right count and a correction of the right sign.
 
 ## 3. Ports
 
