@@ -27,9 +27,11 @@ which is -3.6 ps modulo a 2 f0 period, against -3.8 ps from the reference buffer
 zero (45.3 ps, injection/tt). The kicked core, however, does not cross zero at the kick. Its
 first crossing after the first edge came 438.7 ps after it, so the run started only
 67.2 degrees from the lock point. The delay must be set from the kicked core's measured
-crossing as well as the lock point. At tt, edges 137 ps earlier would start the run 135 degrees
-from the lock point on the side towards which the core's early frequency excess carries the
-phase. That has not been run yet.
+crossing as well as the lock point. A trial with the edges 137 ps earlier (LOOP_LOCK_POINT_PS=-137, preset band 17, code 75
+given, loop bench at tt) started 130.3 degrees from the lock point and locked, with a drift of
+4.841 ps, locked 1, lost 0 and 23.578 mW. The larger start leaves more of the slow settling in
+the last 20 cycles, so the bias ladder of the core must settle faster before the start is moved
+(design note "Loop bench: slow settling of the locked phase").
 
 ## 4. Slow settling
 
