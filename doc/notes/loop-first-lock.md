@@ -31,7 +31,7 @@ crossing as well as the lock point. A trial with the edges 137 ps earlier (LOOP_
 given, loop bench at tt) started 130.3 degrees from the lock point and locked, with a drift of
 4.841 ps, locked 1, lost 0 and 23.578 mW. The larger start leaves more of the slow settling in
 the last 20 cycles, so the bias ladder of the core must settle faster before the start is moved
-(design note "Loop bench: slow settling of the locked phase").
+(design note "Loop bench: slow settling traced to the core bias ladder").
 
 ## 4. Slow settling
 
