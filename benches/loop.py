@@ -340,7 +340,8 @@ def closed_loop(folder, fref, vdd, band, code, trim, delay):
     data = folder / "loop.dat"
     dac_bits = " ".join(f"v(lg_d{i})" for i in range(7))
     deck += cosim_lines(band, code, trim)
-    # The DAC filter starts charged at the warm-start code, as in a warm start from standby.
+    # The .ic on vtune does not hold through the transient operating point, so the DAC filter
+    # charges from code 0 over the first 20 ns (listed as loop_vtune_start).
     deck += f"""
 {initial_conditions(fref)}.ic v(xip.vtune)={vdd * code / 128:.4f}
 * noopalter: no analog and event-driven alternations in the operating point, each of which

@@ -82,21 +82,19 @@ every block on transistors and the logic in d_cosim. The figures below are from 
 | Figure | Value |
 |---|---|
 | Core I after the reference edge, first edge and settled | 438.7 ps, 484.2 ps |
-| Starting error from the lock point | 67.2 degrees of 2 f0 |
-| Drift over the last 20 cycles before the step | 4.013 ps |
-| locked, lost at the end | 1, 0 (locked rose at 0.83 us) |
+| locked rose at | 0.83 us |
 | DAC code at the start and end | 75, 75 (74 and 75 in between) |
-| Supply power in lock | 23.57 mW |
 | Response to the +20 ps step, cycles 1, 5 and 12 | 1.78, 2.17 and 2.58 of the step |
-| CPU time of the closed-loop run | 87.3 min |
 
 The lock transient is plotted in doc/plots/lock_transient.png. The phase first moves 33 ps
 further from the lock point over 200 ns and then settles with a time constant of about 300 ns,
 while the supply current falls from 13.31 to 13.10 mA and the swing grows from 1.67 to
 1.71 Vppd. This settling is still in the last 20 cycles before the step, so it sets most of the
-4.013 ps drift and the step response reads above 1 (design note "Loop bench: first lock of the
-whole transistor IP"). The starting error is under the 90 degrees asked for, because the
-reference delay assumed that the kicked core crosses zero at the kick.
+drift and the step response reads above 1. A probe of the free-running IP traced it to the
+core's bias ladder, whose slowest mode is about 0.5 us (design note "Loop bench: slow settling
+traced to the core bias ladder"); it is not fixed yet. The starting error is under the
+90 degrees asked for, because the reference delay assumed that the kicked core crosses zero at
+the kick.
 
 ngspice needs about 3.3 s of CPU for each nanosecond of the whole IP at a 10 ps step, over the
 30 minutes a corner that the specification allows for the run. The two-run form must replace it

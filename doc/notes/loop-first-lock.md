@@ -41,5 +41,5 @@ same time the supply current fell from 13.31 to 13.10 mA and the swing grew from
 1.71 Vppd, so a node with a time constant near a microsecond moves the free-running frequency
 and the locked phase follows it. The settling is still under way in the last 20 cycles before
 the step, which is why the drift reads 4.013 ps and the step response reads above 1 of the
-step. The node has not been found. The bias filter, the DAC filter and the AC-coupled reader
-inputs are the first to probe.
+step. A probe of the free-running IP found the node in the core's bias ladder
+(design note "Loop bench: slow settling traced to the core bias ladder").
