@@ -10,7 +10,7 @@ CORNER    ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists schematics rtl loop test signoff test-all bench-% clean
+.PHONY: all netlists schematics rtl loop loop-full test signoff test-all bench-% clean
 
 all: netlists rtl
 
@@ -61,6 +61,10 @@ bench-%: netlists rtl
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 loop: bench-loop
+
+# 1.6 us of the whole transistor IP, about 95 min at tt; CI runs the two-run form instead.
+loop-full: netlists rtl
+	LOOP_FORM=full signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

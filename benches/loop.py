@@ -43,6 +43,19 @@ SENSE = int(os.environ.get("LOOP_SENSE", "1"))   # 1: core Q leads core I
 ERROR_DEG = 135.0        # starting 2 f0 phase error from the lock point
 LOCK_POINT = float(os.environ.get("LOOP_LOCK_POINT_PS", "0")) * 1e-12
 
+# The whole transistor IP needs about 90 min of CPU for 1.6 us at tt, so the bench runs the
+# two-run form unless LOOP_FORM=full: a settling run on the behavioural views, with the core
+# fitted to the search's runs at the corner, and ten reference cycles on transistors in lock.
+FORM = os.environ.get("LOOP_FORM", "two")
+TEN_LEAD = 2             # reference cycles while the DAC filter charges, not measured
+TEN_CYCLES = 10          # measured reference cycles
+TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
+# Reference delay that meets core I at its lock point on the first edge, from the first edge
+# and settled crossings of the full run at tt (438.7 and 484.2 ps, loop/tt at 09458ed).
+IN_LOCK = {"tt": 91.5e-12 - 45.5e-12}
+# Lock point of the behavioural views: core I crosses this long after the reference edge.
+VIEW_LOCK_POINT = 0.0
+
 # Blocks that a run takes from spice/behavioural/ (LOOP_VIEWS="sq_bbd sq_dac"),
 # used while swapping the blocks to transistors one at a time.
 BEHAVIOURAL = os.environ.get("LOOP_VIEWS", "").split()
@@ -70,28 +83,37 @@ def env(name):
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-def top_netlist():
-    """sq_top with the blocks named in LOOP_VIEWS taken from their behavioural views."""
+def top_netlist(views=None, core=None):
+    """sq_top with the blocks in views (default LOOP_VIEWS) taken from their behavioural views.
+
+    core holds parameters of the behavioural QVCO, written on its instance.
+    """
+    views = BEHAVIOURAL if views is None else views
     text = (ROOT / "spice" / "sq_top.spice").read_text()
     includes = []
-    for cell in BEHAVIOURAL:
+    for cell in views:
         if cell not in CELLS:
             raise BenchError(f"unknown block {cell} in LOOP_VIEWS")
         text = re.sub(rf"\b{cell}\s*$", f"{cell}_bhv", text, flags=re.M)
         includes.append(f".include {ROOT}/spice/behavioural/{cell}.spice")
-    if "sq_qvco" in BEHAVIOURAL:
+    if "sq_qvco" in views:
         includes.append(f".include {ROOT}/spice/behavioural/sq_qvco_core.spice")
+        if core:
+            values = " ".join(f"{name}={value:.6g}" for name, value in core.items())
+            text = re.sub(r"\bsq_qvco_bhv\s*$", f"sq_qvco_bhv {values}", text, flags=re.M)
+    elif core:
+        raise BenchError("core parameters need the behavioural QVCO")
     return "\n".join(includes) + "\n" + text
 
 
-def reference_pwl(fref, delay, stop):
-    """Differential reference edges (ref_p - ref_n) with the phase step at STEP_AT."""
+def reference_pwl(fref, delay, stop, step_at=STEP_AT):
+    """Differential reference edges (ref_p - ref_n) with the phase step at step_at."""
     period = 1.0 / fref
     points = [(0.0, -1.0)]
     edge_times = []
     k = 0
     while True:
-        start = delay + k * period + (PHASE_STEP if delay + k * period >= STEP_AT else 0.0)
+        start = delay + k * period + (PHASE_STEP if delay + k * period >= step_at else 0.0)
         if start > stop:
             break
         edge_times.append(start + EDGE / 2)
@@ -102,8 +124,8 @@ def reference_pwl(fref, delay, stop):
     return text, np.array(edge_times)
 
 
-def common_deck(title, fref, vdd, delay, stop):
-    pwl, edges = reference_pwl(fref, delay, stop)
+def common_deck(title, fref, vdd, delay, stop, views=None, core=None, step_at=STEP_AT):
+    pwl, edges = reference_pwl(fref, delay, stop, step_at)
     half = REF_VPPD / 4
     deck = f"""* {title}
 .include {env('SIGNOFF_HEADER')}
@@ -111,7 +133,7 @@ def common_deck(title, fref, vdd, delay, stop):
 .include {ROOT}/spice/sq_coil.spice
 .include {ROOT}/spice/sq_qvco.spice
 .include {ROOT}/benches/sq_injload.spice
-{top_netlist()}
+{top_netlist(views, core)}
 
 * ---- supplies ----------------------------------------------------------------
 vdd   vdd   0 {vdd}
@@ -134,13 +156,13 @@ xload out_p out_n vload 0 sq_injload
     return deck, edges
 
 
-def initial_conditions(fref):
+def initial_conditions(fref, views=None):
     """Start kick: a short charge into each tank, core Q a quarter period after core I.
 
     An .ic on the tank nodes does not hold against the coils during the operating point, so the
     cores would start from noise and take about 40 ns to grow.
     """
-    if "sq_qvco" in BEHAVIOURAL:
+    if "sq_qvco" in (BEHAVIOURAL if views is None else views):
         return ""
     quarter = 1.0 / (20 * fref) / 4
     delay_q = 3 * quarter if SENSE else quarter
@@ -149,13 +171,16 @@ def initial_conditions(fref):
 
 
 def run_ngspice(deck_path, log_path):
+    """Runs one deck and returns its CPU time in s."""
     with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
-                                stderr=subprocess.STDOUT, cwd=deck_path.parent)
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log,
+                                   stderr=subprocess.STDOUT, cwd=deck_path.parent)
+        _, status, usage = os.wait4(process.pid, 0)
     text = Path(log_path).read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small",
-                                           text, flags=re.M | re.I):
+    if status != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small",
+                                text, flags=re.M | re.I):
         raise BenchError(f"ngspice failed on {deck_path.name}; see {log_path}")
+    return usage.ru_utime + usage.ru_stime
 
 
 def bits(value, count):
@@ -269,7 +294,7 @@ def preset_search(folder, fref, vdd, trim, measure=run_points):
         gain = local_gain(runs, band, target) or local_gain(runs, guess, target) or DAC_GAIN
         other_side = good.get((band, code + (1 if error < 0 else -1)))
         if abs(error) < gain or (other_side is not None and (other_side - target) * error <= 0):
-            return band, code, good[band, code], gain
+            return band, code, good[band, code], gain, runs
         if round_number > MAX_SEARCH_ROUNDS:
             break
 
@@ -335,35 +360,250 @@ adac [dcal dlost dlocked dpdl dpdc dinj dt1 dt0 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db4 
 """
 
 
-def closed_loop(folder, fref, vdd, band, code, trim, delay):
-    deck, edges = common_deck("soar-quad closed loop from a warm start", fref, vdd, delay, STOP)
-    data = folder / "loop.dat"
+def closed_loop(folder, name, fref, vdd, band, code, trim, delay, stop, views=None, core=None,
+                step_at=STEP_AT):
+    """One closed-loop run from a warm start; returns its waves, reference edges and CPU in s."""
+    deck, edges = common_deck(f"soar-quad closed loop from a warm start ({name})", fref, vdd,
+                              delay, stop, views, core, step_at)
+    data = folder / f"{name}.dat"
     dac_bits = " ".join(f"v(lg_d{i})" for i in range(7))
     deck += cosim_lines(band, code, trim)
     # The .ic on vtune does not hold through the transient operating point, so the DAC filter
     # charges from code 0 over the first 20 ns (listed as loop_vtune_start).
     deck += f"""
-{initial_conditions(fref)}.ic v(xip.vtune)={vdd * code / 128:.4f}
+{initial_conditions(fref, views)}.ic v(xip.vtune)={vdd * code / 128:.4f}
 * noopalter: no analog and event-driven alternations in the operating point, each of which
 * solves the whole IP's analog operating point again (design note "Loop bench: the whole
 * transistor IP stops at its operating point")
 .options method=trap noopalter=1
 .control
 set num_threads=1
-tran {STEP} {STOP} 0 {STEP}
-wrdata {data} v(ip)-v(in) i(vdd) v(locked) v(lost) {dac_bits} v(lg_inj)
+tran {STEP} {stop} 0 {STEP}
+wrdata {data} v(ip)-v(in) i(vdd) v(locked) v(lost) {dac_bits} v(lg_inj) v(div20)
 .endc
 .end
 """
-    path = folder / "loop.sp"
+    path = folder / f"{name}.sp"
     path.write_text(deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    run_ngspice(path, folder / "loop.log")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    names = ["i", "idd", "locked", "lost"] + [f"d{i}" for i in range(7)] + ["inj"]
+    cpu = run_ngspice(path, folder / f"{name}.log")
+    names = ["i", "idd", "locked", "lost"] + [f"d{i}" for i in range(7)] + ["inj", "div20"]
     wave = sqmeasure.read_wrdata(data, names)
     return wave, edges, cpu
+
+
+def fit_core(runs, band, code, gain, fref, vdd):
+    """Behavioural QVCO parameters through the search's free-running f0 at the preset.
+
+    The band step is the mean of the steps between neighbouring bands run at code 64, and the
+    DAC gain is the search's own gain near the target. The view is linear in band and vtune,
+    and its vtune is vdd code / 128, so it meets the transistor f0 at the preset and moves
+    with the measured gains near it.
+    """
+    good = {(b, c): f for (b, c), f in runs.items() if f is not None}
+    if (band, code) not in good:
+        raise BenchError(f"no free-running run at band {band}, code {code} to fit the core to")
+    middle = {b: f for (b, c), f in good.items() if c == 64}
+    steps = [middle[b] - middle[b + 1] for b in sorted(middle) if b + 1 in middle]
+    if not steps:
+        raise BenchError("the search ran no two neighbouring bands at code 64")
+    if gain is None or not gain > 0:
+        raise BenchError(f"DAC gain {gain} is not positive")
+    band_step = float(np.mean(steps))
+    if band_step <= 0:
+        raise BenchError(f"band step {band_step:g} Hz is not positive")
+    base = good[band, code] - (31 - band) * band_step - gain * (code - 64)
+    return {"fnom": 20 * fref, "fbase": base, "fstep": band_step, "kv": gain * 128 / vdd,
+            "vmid": vdd / 2}
+
+
+# ------------------------------------------------------------------------------
+# Ten cycles on transistors
+# ------------------------------------------------------------------------------
+
+def cycles_per_interval(times, edges):
+    """Number of times in each interval between neighbouring edges, [edge k, edge k+1)."""
+    times = np.sort(np.asarray(times, dtype=float))
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise sqmeasure.MeasureError("edges must be two or more increasing times")
+    if not np.all(np.isfinite(times)):
+        raise sqmeasure.MeasureError("times must be finite")
+    return np.diff(np.searchsorted(times, edges, side="left"))
+
+
+def counts_per_reference(times, edges, period):
+    """Times in each reference interval, the intervals moved half a period away from the times.
+
+    The count between the reference edges themselves would read 19 and 21 whenever a drift of a
+    few ps carried a crossing that sits next to an edge across it, so each boundary is moved
+    to half a period (of the counted signal) from the circular mean of the crossings.
+    """
+    times = np.sort(np.asarray(times, dtype=float))
+    edges = np.asarray(edges, dtype=float)
+    if not period > 0:
+        raise sqmeasure.MeasureError(f"period {period} is not positive")
+    if times.size == 0:
+        raise sqmeasure.MeasureError("no crossings to count")
+    index = np.searchsorted(times, edges, side="left")
+    inside = index < times.size
+    if not np.any(inside):
+        raise sqmeasure.MeasureError("no crossing after any reference edge")
+    angle = 2 * np.pi * (times[index[inside]] - edges[inside]) / period
+    mean = np.angle(np.mean(np.exp(1j * angle))) / (2 * np.pi) * period
+    shift = (mean + period / 2) % period
+    return cycles_per_interval(times, edges + shift)
+
+
+def followed_share(plain, stepped, step_index, step):
+    """Share of a reference step that core I followed, from a plain and a stepped run.
+
+    Both are offsets of core I from their own reference edges. The stepped run's edges from
+    step_index on come step later, so a core that keeps its phase reads step less than the
+    plain run there, and one that follows the whole step reads the same. The mean difference
+    before the step is taken out.
+    """
+    plain = np.asarray(plain, dtype=float)
+    stepped = np.asarray(stepped, dtype=float)
+    if plain.shape != stepped.shape or plain.ndim != 1:
+        raise sqmeasure.MeasureError("plain and stepped offsets must be equal arrays")
+    if not np.all(np.isfinite(plain)) or not np.all(np.isfinite(stepped)):
+        raise sqmeasure.MeasureError("offsets must be finite")
+    difference = stepped - plain
+    return sqmeasure.step_response(difference + np.where(np.arange(plain.size) >= step_index,
+                                                         step, 0.0), step_index, step)
+
+
+def ten_cycles(folder, fref, vdd, band, code, trim, corner):
+    """Plain and stepped runs of the whole transistor IP started in lock, side by side."""
+    if corner not in IN_LOCK:
+        raise BenchError(f"no in-lock reference delay is known at {corner}")
+    period = 1.0 / fref
+    delay = 5e-9 + IN_LOCK[corner]
+    last = delay + EDGE / 2 + (TEN_LEAD + TEN_CYCLES) * period
+    stop = last + period
+    step_at = delay + (TEN_LEAD + TEN_STEP_AFTER - 0.5) * period
+    jobs = {"ten_plain": stop + 1.0, "ten_step": step_at}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {name: pool.submit(closed_loop, folder, name, fref, vdd, band, code, trim,
+                                     delay, stop, [], None, at)
+                   for name, at in jobs.items()}
+        results = {name: future.result() for name, future in futures.items()}
+
+    t0 = 1.0 / (20 * fref)
+    measured = {}
+    for name, (wave, edges, cpu) in results.items():
+        edges = edges[TEN_LEAD:TEN_LEAD + TEN_CYCLES + 1]
+        if edges.size != TEN_CYCLES + 1:
+            raise BenchError(f"{name} has {edges.size} reference edges in its ten cycles")
+        core = sqmeasure.crossings(wave["time"], wave["i"])
+        div20 = sqmeasure.crossings(wave["time"], wave["div20"], vdd / 2)
+        measured[name] = {
+            "core": counts_per_reference(core, edges, t0),
+            "div20": counts_per_reference(div20, edges, 1.0 / fref),
+            "offsets": sqmeasure.phase_at_edges(wave["time"], wave["i"], edges, t0),
+            "power": sqmeasure.mean_power(wave["time"], wave["idd"], vdd, edges[0], edges[-1]),
+            "locked": int(wave["locked"][-1] > vdd / 2),
+            "lost": int(wave["lost"][-1] > vdd / 2),
+            "cpu": cpu,
+        }
+    share = followed_share(measured["ten_plain"]["offsets"], measured["ten_step"]["offsets"],
+                           TEN_STEP_AFTER, PHASE_STEP)
+    return measured, share
+
+
+# ------------------------------------------------------------------------------
+# Run forms
+# ------------------------------------------------------------------------------
+
+def report_settling(wave, edges, fref, vdd, code, step_at, with_power):
+    """Drift, flags and step response of a 1.6 us run; returns the printed lines."""
+    t0 = 1.0 / (20 * fref)
+    t = wave["time"]
+    offsets = sqmeasure.phase_at_edges(t, wave["i"], edges, t0)
+    before = np.nonzero(edges < step_at)[0]
+    drift = sqmeasure.drift(offsets[before], 20)
+    final = sum(int(wave[f"d{i}"][-1] > vdd / 2) << i for i in range(7))
+    settled = offsets[before[-20:]].mean()
+    error_deg = ((offsets[0] - settled) / (t0 / 2) * 360 + 180) % 360 - 180
+    # Against the unstepped reference grid the core moves from 0 to the whole step.
+    core = offsets.copy()
+    core[int(before[-1]) + 1:] += PHASE_STEP
+    step = sqmeasure.step_response(core, int(before[-1]) + 1, PHASE_STEP)
+
+    lines = [f"core I crossing after the reference edge: {offsets[0] * 1e12:.1f} ps at the first "
+             f"edge, {settled * 1e12:.1f} ps settled",
+             f"initial_error_deg = {abs(error_deg):.1f}",
+             f"phase_drift_ps = {drift * 1e12:.3f}"]
+    if with_power:
+        power = sqmeasure.mean_power(t, wave["idd"], vdd, edges[before[-20]], edges[before[-1]])
+        lines.append(f"power_mw = {power * 1e3:.3f}")
+    lines += [f"locked = {int(wave['locked'][-1] > vdd / 2)}",
+              f"lost = {int(wave['lost'][-1] > vdd / 2)}",
+              f"dac_code_end = {final}",
+              f"dac_code_start = {code}"]
+    lines += [f"step response cycle {index + 1}: {share:.3f} of the step"
+              for index, share in enumerate(step[:12])]
+    return lines, offsets
+
+
+def full_form(folder, fref, vdd, band, code, trim):
+    """1.6 us of the whole transistor IP (LOOP_FORM=full)."""
+    t0 = 1.0 / (20 * fref)
+    delay = 5e-9 + LOCK_POINT + ERROR_DEG / 360 * t0 / 2
+    wave, edges, cpu = closed_loop(folder, "loop", fref, vdd, band, code, trim, delay, STOP)
+    np.savetxt(folder / "edges.txt", edges)
+    lines, _ = report_settling(wave, edges, fref, vdd, code, STEP_AT, with_power=True)
+    print("\n".join(lines))
+    print(f"CPU time of the closed-loop run: {cpu / 60:.1f} min")
+
+
+def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
+    """Settling run on the fitted views and ten cycles on transistors, all side by side."""
+    t0 = 1.0 / (20 * fref)
+    core = fit_core(runs, band, code, gain, fref, vdd)
+    delay = 5e-9 + VIEW_LOCK_POINT + ERROR_DEG / 360 * t0 / 2
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(closed_loop, folder, "settling", fref, vdd, band, code, trim,
+                               delay, STOP, CELLS, core)
+        ten = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim, corner)
+        wave, edges, cpu = settling.result()
+        measured, share = ten.result()
+    np.savetxt(folder / "edges.txt", edges)
+
+    plain, stepped = measured["ten_plain"], measured["ten_step"]
+    print(f"ten-cycle runs: whole transistor IP from band {band}, code {code} in lock, plain and "
+          f"with a +{PHASE_STEP * 1e12:.0f} ps reference step after {TEN_STEP_AFTER} cycles, "
+          f"{TEN_LEAD} cycles of lead-in; CPU {plain['cpu'] / 60:.1f} and "
+          f"{stepped['cpu'] / 60:.1f} min")
+    counts = np.concatenate([plain["core"], stepped["core"]])
+    divided = np.concatenate([plain["div20"], stepped["div20"]])
+    print(f"core I offset from the reference edge, plain run: "
+          + " ".join(f"{offset * 1e12:.1f}" for offset in plain["offsets"]) + " ps")
+    print(f"core_cycles_min = {counts.min()}")
+    print(f"core_cycles_max = {counts.max()}")
+    print(f"div20_edges_min = {divided.min()}")
+    print(f"div20_edges_max = {divided.max()}")
+    for index, value in enumerate(share):
+        print(f"step followed, cycle {index + 1}: {value:.3f} of the step")
+    print(f"step_followed_share = {share[-1]:.3f}")
+    print(f"power_mw = {plain['power'] * 1e3:.3f}")
+
+    print(f"settling run: every block on its behavioural view, core fitted to the search at "
+          f"{corner} (fbase {core['fbase'] / 1e9:.6f} GHz, band step "
+          f"{core['fstep'] / 1e6:.3f} MHz, kv {core['kv'] / 1e6:.3f} MHz/V); "
+          f"CPU {cpu / 60:.1f} min")
+    lines, _ = report_settling(wave, edges, fref, vdd, code, STEP_AT, with_power=False)
+    print("\n".join(lines))
+
+    failures = []
+    if counts.min() != 20 or counts.max() != 20:
+        failures.append(f"core I made {counts.min()} to {counts.max()} cycles a reference cycle")
+    if divided.min() != 1 or divided.max() != 1:
+        failures.append(f"div20 rose {divided.min()} to {divided.max()} times a reference cycle")
+    if not share[-1] > 0:
+        failures.append(f"core I moved {share[-1]:.3f} of the reference step, not towards it")
+    if failures:
+        raise BenchError("ten-cycle runs: " + "; ".join(failures))
 
 
 # ------------------------------------------------------------------------------
@@ -374,50 +614,28 @@ def main():
     folder = Path(env("SIGNOFF_DIR"))
     fref = float(env("SIGNOFF_FREF"))
     vdd = float(env("SIGNOFF_VDD"))
+    corner = env("SIGNOFF_CORNER")
     trim = int(os.environ.get("LOOP_TRIM", "1"))
+    if FORM not in ("two", "full"):
+        raise BenchError(f"LOOP_FORM must be two or full, not {FORM}")
 
-    # LOOP_PRESET="BAND CODE" skips the search while designing.
+    # LOOP_PRESET="BAND CODE" skips the search while designing (full form only).
     if os.environ.get("LOOP_PRESET"):
+        if FORM != "full":
+            raise BenchError("LOOP_PRESET needs LOOP_FORM=full: the settling run is fitted to "
+                             "the search's runs")
         band, code = (int(word) for word in os.environ["LOOP_PRESET"].split())
         f_code, slope = float("nan"), float("nan")
+        runs = {}
     else:
-        band, code, f_code, slope = preset_search(folder, fref, vdd, trim)
+        band, code, f_code, slope, runs = preset_search(folder, fref, vdd, trim)
     print(f"preset band {band}, code {code}; nearest run {f_code / 1e9:.6f} GHz, "
           f"{slope / 1e3:.1f} kHz per code")
 
-    # Reference delay placing the first reference edge ERROR_DEG of 2 f0 off the lock point.
-    t0 = 1.0 / (20 * fref)
-    delay = 5e-9 + LOCK_POINT + ERROR_DEG / 360 * t0 / 2
-    wave, edges, cpu = closed_loop(folder, fref, vdd, band, code, trim, delay)
-
-    np.savetxt(folder / "edges.txt", edges)
-    t = wave["time"]
-    offsets = sqmeasure.phase_at_edges(t, wave["i"], edges, t0)
-    before = np.nonzero(edges < STEP_AT)[0]
-    drift = sqmeasure.drift(offsets[before], 20)
-    power = sqmeasure.mean_power(t, wave["idd"], vdd, edges[before[-20]], edges[before[-1]])
-    locked = int(wave["locked"][-1] > vdd / 2)
-    lost = int(wave["lost"][-1] > vdd / 2)
-    final = sum(int(wave[f"d{i}"][-1] > vdd / 2) << i for i in range(7))
-    settled = offsets[before[-20:]].mean()
-    error_deg = ((offsets[0] - settled) / (t0 / 2) * 360 + 180) % 360 - 180
-    # Against the unstepped reference grid the core moves from 0 to the whole step.
-    core = offsets.copy()
-    core[int(before[-1]) + 1:] += PHASE_STEP
-    step = sqmeasure.step_response(core, int(before[-1]) + 1, PHASE_STEP)
-
-    print(f"core I crossing after the reference edge: {offsets[0] * 1e12:.1f} ps at the first "
-          f"edge, {settled * 1e12:.1f} ps settled")
-    print(f"initial_error_deg = {abs(error_deg):.1f}")
-    print(f"phase_drift_ps = {drift * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"locked = {locked}")
-    print(f"lost = {lost}")
-    print(f"dac_code_end = {final}")
-    print(f"dac_code_start = {code}")
-    for index, share in enumerate(step[:12]):
-        print(f"step response cycle {index + 1}: {share:.3f} of the step")
-    print(f"CPU time of the closed-loop run: {cpu / 60:.1f} min")
+    if FORM == "full":
+        full_form(folder, fref, vdd, band, code, trim)
+    else:
+        two_run_form(folder, fref, vdd, band, code, trim, runs, slope, corner)
 
 
 if __name__ == "__main__":

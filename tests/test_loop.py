@@ -107,7 +107,7 @@ def tuning_law(quadrature_bands=range(32), top=2.2189e9, dac=linear):
 
 def test_search_lands_within_one_code_in_two_rounds():
     measure, calls = tuning_law()
-    band, code, frequency, slope = loop.preset_search(None, FREF, 1.8, 1, measure)
+    band, code, frequency, slope, _ = loop.preset_search(None, FREF, 1.8, 1, measure)
     assert abs(frequency - 20 * FREF) < 105e3
     assert frequency == 2.2189e9 - 10.4e6 * band + 105e3 * code
     assert slope == pytest.approx(105e3)
@@ -118,7 +118,7 @@ def test_search_lands_within_one_code_in_two_rounds():
 def test_search_on_a_flattening_dac_ends_at_the_best_code():
     top = 2.05e9 + 10.4e6 * 17 - flattening(74.3)
     measure, calls = tuning_law(top=top, dac=flattening)
-    band, code, frequency, _ = loop.preset_search(None, FREF, 1.8, 1, measure)
+    band, code, frequency, _, _ = loop.preset_search(None, FREF, 1.8, 1, measure)
     assert band == 17
     errors = [abs(top - 10.4e6 * 17 + flattening(c) - 20 * FREF) for c in range(128)]
     assert code == int(np.argmin(errors))
@@ -127,13 +127,13 @@ def test_search_on_a_flattening_dac_ends_at_the_best_code():
 
 def test_search_skips_a_neighbour_band_out_of_quadrature():
     measure, _ = tuning_law(quadrature_bands=[band for band in range(32) if band != 16])
-    band, code, frequency, _ = loop.preset_search(None, FREF, 1.8, 1, measure)
+    band, code, frequency, _, _ = loop.preset_search(None, FREF, 1.8, 1, measure)
     assert abs(frequency - 20 * FREF) < 105e3
 
 
 def test_search_finds_a_band_two_from_the_guess():
     measure, calls = tuning_law(top=2.2189e9 - 21e6)
-    band, code, frequency, _ = loop.preset_search(None, FREF, 1.8, 1, measure)
+    band, code, frequency, _, _ = loop.preset_search(None, FREF, 1.8, 1, measure)
     assert abs(frequency - 20 * FREF) < 105e3
     assert band == 15
     assert len(calls) <= loop.MAX_SEARCH_ROUNDS
@@ -150,3 +150,147 @@ def test_search_fails_when_the_target_is_out_of_range():
     with pytest.raises(loop.BenchError, match="within one code"):
         loop.preset_search(None, 150e6, 1.8, 1, measure)
     assert len(calls) <= loop.MAX_SEARCH_ROUNDS
+
+
+# ------------------------------------------------------------------------------
+# Core fit of the settling run
+# ------------------------------------------------------------------------------
+
+def search_runs():
+    """Runs as the search leaves them: 10.4 MHz a band, 105 kHz a code, one band out."""
+    law = {(b, c): 2.2189e9 - 10.4e6 * b + 105e3 * c
+           for b, c in [(15, 64), (16, 64), (17, 64), (16, 80), (16, 70)]}
+    law[18, 64] = None
+    return law
+
+
+def view_frequency(core, band, code, vdd):
+    vtune = vdd * code / 128
+    return core["fbase"] + (31 - band) * core["fstep"] + core["kv"] * (vtune - core["vmid"])
+
+
+def test_fitted_core_meets_the_runs_at_the_preset_and_its_neighbours():
+    runs = search_runs()
+    core = loop.fit_core(runs, 16, 70, 105e3, FREF, 1.8)
+    assert core["fstep"] == pytest.approx(10.4e6, rel=1e-9)
+    assert core["kv"] == pytest.approx(105e3 * 128 / 1.8, rel=1e-9)
+    assert core["fnom"] == pytest.approx(20 * FREF)
+    for point in [(16, 70), (15, 64), (17, 64), (16, 80)]:
+        assert view_frequency(core, *point, 1.8) == pytest.approx(runs[point], abs=1.0)
+
+
+def test_fitted_core_band_step_is_the_mean_of_the_steps_run():
+    runs = {(15, 64): 2.0700e9, (16, 64): 2.0600e9, (17, 64): 2.0480e9}
+    core = loop.fit_core(runs, 16, 64, 100e3, FREF, 1.8)
+    assert core["fstep"] == pytest.approx(11e6, rel=1e-9)
+
+
+def test_fit_without_neighbouring_bands_fails():
+    runs = {(16, 64): 2.05e9, (16, 80): 2.0517e9, (18, 64): 2.03e9}
+    with pytest.raises(loop.BenchError, match="neighbouring"):
+        loop.fit_core(runs, 16, 64, 105e3, FREF, 1.8)
+
+
+def test_fit_without_a_run_at_the_preset_fails():
+    with pytest.raises(loop.BenchError, match="band 16, code 71"):
+        loop.fit_core(search_runs(), 16, 71, 105e3, FREF, 1.8)
+
+
+def test_fit_with_a_negative_gain_fails():
+    with pytest.raises(loop.BenchError, match="not positive"):
+        loop.fit_core(search_runs(), 16, 70, -105e3, FREF, 1.8)
+
+
+def test_fitted_core_is_written_on_the_behavioural_qvco_only():
+    text = loop.top_netlist(loop.CELLS, {"fbase": 1.9e9, "kv": 7.5e6})
+    line = [row for row in text.splitlines() if row.startswith("xvco")][0]
+    assert line.rstrip().endswith("sq_qvco_bhv fbase=1.9e+09 kv=7.5e+06")
+    assert "fbase" not in text.replace(line, "")
+
+
+def test_core_parameters_on_the_transistor_qvco_fail():
+    with pytest.raises(loop.BenchError, match="behavioural"):
+        loop.top_netlist([], {"fbase": 1.9e9})
+
+
+# ------------------------------------------------------------------------------
+# Ten cycles: count and followed step
+# ------------------------------------------------------------------------------
+
+def test_twenty_cycles_a_reference_cycle_are_counted():
+    edges = 5e-9 + np.arange(11) / FREF
+    core = 5.1e-9 + np.arange(230) / (20 * FREF)
+    assert list(loop.cycles_per_interval(core, edges)) == [20] * 10
+
+
+def test_a_missing_core_cycle_shows_in_its_interval():
+    edges = 5e-9 + np.arange(4) / FREF
+    core = np.delete(5.1e-9 + np.arange(80) / (20 * FREF), 25)
+    assert list(loop.cycles_per_interval(core, edges)) == [20, 19, 20]
+
+
+def test_count_needs_increasing_edges():
+    with pytest.raises(loop.sqmeasure.MeasureError):
+        loop.cycles_per_interval([1e-9], [2e-9, 1e-9])
+    with pytest.raises(loop.sqmeasure.MeasureError):
+        loop.cycles_per_interval([1e-9, float("nan")], [0.0, 2e-9])
+
+
+def test_a_core_that_follows_the_whole_step_reads_one():
+    plain = np.full(10, 480e-12)
+    stepped = plain.copy()
+    share = loop.followed_share(plain, stepped, 4, 20e-12)
+    assert np.allclose(share, 1.0)
+
+
+def test_a_core_that_keeps_its_phase_reads_zero_and_one_pulled_back_reads_negative():
+    plain = 480e-12 + np.linspace(0, -9e-12, 10)
+    kept = plain - np.where(np.arange(10) >= 4, 20e-12, 0.0)
+    assert np.allclose(loop.followed_share(plain, kept, 4, 20e-12), 0.0, atol=1e-9)
+    backward = kept - np.where(np.arange(10) >= 4, 6e-12, 0.0)
+    assert np.allclose(loop.followed_share(plain, backward, 4, 20e-12), -0.3)
+
+
+def test_followed_share_grows_with_the_pull():
+    plain = np.full(8, 480e-12)
+    pulled = 20e-12 * (1 - 0.9 ** np.arange(1, 5))
+    stepped = plain - np.concatenate((np.zeros(4), 20e-12 - pulled))
+    share = loop.followed_share(plain, stepped, 4, 20e-12)
+    assert np.allclose(share, 1 - 0.9 ** np.arange(1, 5))
+
+
+def test_followed_share_needs_equal_runs():
+    with pytest.raises(loop.sqmeasure.MeasureError):
+        loop.followed_share(np.zeros(10), np.zeros(9), 4, 20e-12)
+    with pytest.raises(loop.sqmeasure.MeasureError):
+        loop.followed_share(np.zeros(10), np.full(10, np.nan), 4, 20e-12)
+
+
+def test_crossings_next_to_the_edges_are_counted_twenty_a_cycle():
+    edges = 5e-9 + np.arange(11) / FREF
+    t0 = 1 / (20 * FREF)
+    wobble = 3e-12 * np.sin(np.arange(240) * 0.37)
+    core = edges[0] - 1e-12 + np.arange(240) * t0 + wobble
+    assert list(loop.counts_per_reference(core, edges, t0)) == [20] * 10
+
+
+def test_a_slipped_cycle_is_counted_away_from_the_edges():
+    edges = 5e-9 + np.arange(4) / FREF
+    t0 = 1 / (20 * FREF)
+    core = edges[0] + 240e-12 + np.arange(80) * t0
+    core[25:] += t0
+    counts = loop.counts_per_reference(core, edges, t0)
+    assert list(counts) == [20, 19, 20]
+
+
+def test_div20_rises_once_a_reference_cycle():
+    edges = 5e-9 + np.arange(11) / FREF
+    div20 = edges[0] + 9.7e-9 + np.arange(-1, 12) / FREF
+    assert list(loop.counts_per_reference(div20, edges, 1 / FREF)) == [1] * 10
+
+
+def test_counting_nothing_fails():
+    with pytest.raises(loop.sqmeasure.MeasureError):
+        loop.counts_per_reference([], 5e-9 + np.arange(3) / FREF, 1 / FREF)
+    with pytest.raises(loop.sqmeasure.MeasureError):
+        loop.counts_per_reference([1e-9], 5e-9 + np.arange(3) / FREF, 0.0)
