@@ -53,8 +53,11 @@ TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
 # Reference delay that meets core I at its lock point on the first edge, from the first edge
 # and settled crossings of the full run at tt (438.7 and 484.2 ps, loop/tt at 09458ed).
 IN_LOCK = {"tt": 91.5e-12 - 45.5e-12}
-# Lock point of the behavioural views: core I crosses this long after the reference edge.
-VIEW_LOCK_POINT = 0.0
+# Reference delay of the settling run, less the ERROR_DEG term, that meets core I at its lock
+# point on the first edge. With every block behavioural at tt, band 16, code 64 and 40 ps here,
+# core I crossed 471.4 ps after the first edge and 471.8 ps settled (loop/tt at bf4c680,
+# LOOP_VIEWS naming every block, LOOP_LOCK_POINT_PS=40).
+VIEW_LOCK_POINT = 40e-12 - 91.9e-12
 
 # Blocks that a run takes from spice/behavioural/ (LOOP_VIEWS="sq_bbd sq_dac"),
 # used while swapping the blocks to transistors one at a time.
@@ -305,7 +308,8 @@ def preset_search(folder, fref, vdd, trim, measure=run_points):
             at_middle = good[band, code] - (code - 64) * gain
             shift = int(round((at_middle - target) / BAND_STEP)) or (1 if wanted < 0 else -1)
             step = 1 if shift > 0 else -1
-            band += shift
+            # a step past the last band tries the last band itself
+            band = min(31, max(0, band + shift))
             while (band, 64) in runs:
                 band += step
             if not 0 <= band <= 31:

@@ -74,7 +74,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - The loop run was shorter than the lock window.
      - moderate
      - A warm-start lock window of 16 updates and a 1.6 us run that prints locked and lost.
-     - Bench loop at tt, every block on transistors: locked rose at 0.83 us and read 1 at the end, lost 0, drift 4.013 ps; the closed-loop run took 87.3 minutes of CPU, over the 30 minutes a corner, so the two-run form is planned (soar-quad, section 2.1).
+     - Bench loop at tt in its full form (make loop-full, 09458ed), every block on transistors: locked rose at 0.83 us and read 1 at the end, lost 0, drift 4.013 ps; the closed-loop run took 87.3 minutes of CPU, over the 30 minutes a corner, so CI runs the two-run form. Its settling run on the fitted views reads locked 1, lost 0, drift 1.343 ps in 12.9 minutes, and the ten-cycle transistor runs 10.5 and 10.6 minutes (loop/tt at 18ba7c6; soar-quad, section 2.1).
    * - 11
      - The tail is a weak injection point, so beta is small.
      - serious

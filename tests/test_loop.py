@@ -294,3 +294,10 @@ def test_counting_nothing_fails():
         loop.counts_per_reference([], 5e-9 + np.arange(3) / FREF, 1 / FREF)
     with pytest.raises(loop.sqmeasure.MeasureError):
         loop.counts_per_reference([1e-9], 5e-9 + np.arange(3) / FREF, 0.0)
+
+
+def test_search_past_the_last_band_tries_band_31():
+    measure, calls = tuning_law(top=2.2189e9 + 10.4e6 * 20)
+    with pytest.raises(loop.BenchError, match=r"\(31, 64\)"):
+        loop.preset_search(None, FREF, 1.8, 1, measure)
+    assert (31, 64) in calls[1]

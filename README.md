@@ -31,16 +31,20 @@ logic in SystemVerilog.
 Every figure below is from the transistor schematic in ngspice at the typical corner (tt,
 1.8 V, 25 C, fref 102.5 MHz, coil Q 11), trap at a fixed 10 ps step, unless the row says
 otherwise. A run is named as `bench/corner`, the bench of signoff/soar_quad.toml that made it.
-Nothing here is from the model or an extracted layout yet, because neither exists. The table
+Nothing here is from the model or an extracted layout yet, because neither exists; the loop's
+settling run is on the blocks' behavioural views and says so. The table
 below gives the results against the specification's limits and the blocks' first-cut targets.
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles | 4.013 ps, locked 1, lost 0 | 5 ps | loop/tt | met |
-| Starting 2 f0 phase error from the lock point | 67.2 degrees | at least 90 degrees | loop/tt | unmet |
-| Supply power of the IP in the loop | 23.57 mW | 36 mW | loop/tt | met |
-| CPU time of the 1.6 us closed-loop run | 87.3 min, 95 min for the whole bench | 30 min a corner | loop/tt | unmet |
-| Behavioural loop with the logic in d_cosim, drift and flags | 1.68 ps, locked 1, lost 0 | 5 ps | loop/tt, every block behavioural | met on the views |
+| Core-to-reference phase drift, last 20 cycles, settling run | 1.343 ps, locked 1, lost 0 | 5 ps | loop/tt, settling run, every block behavioural, core fitted | met on the views |
+| Core cycles and div20 edges in each reference cycle, ten cycles in lock | 20 and 1 in every cycle | 20 and 1 | loop/tt, ten-cycle runs | met |
+| Share of a +20 ps reference step followed by the seventh stepped edge | 0.432 (settling run 0.506) | positive | loop/tt, ten-cycle runs | met |
+| Supply power of the IP in lock | 23.87 mW | 36 mW | loop/tt, ten-cycle runs | met |
+| CPU time of the loop bench's closed-loop runs | 10.5 and 10.6 min (ten cycles), 12.9 min (settling) | 30 min a corner | loop/tt | met |
+| Core-to-reference phase drift, whole transistor IP for 1.6 us | 4.013 ps, locked 1, lost 0 | 5 ps | loop/tt full form at 09458ed | met, outside CI |
+| Starting 2 f0 phase error of the full form | 67.2 degrees | at least 90 degrees | loop/tt full form at 09458ed | unmet |
+| CPU time of the full form | 87.3 min, 95 min for the whole bench | 30 min a corner | loop/tt full form at 09458ed | over, so the two-run form serves |
 | Lowest and highest core frequency | 1.9233 and 2.2355 GHz | 2.00 and 2.10 GHz | tuning/tt | met |
 | Smallest overlap of adjacent bands | 5.06 MHz | 1 MHz | tuning/tt | met |
 | Peak DAC gain | 230.8 kHz per LSB | 250 kHz per LSB | tuning/tt | met |
@@ -72,35 +76,50 @@ logic bench and the flow) have no bench yet and are listed in signoff/pending wi
 
 ### 2.1 Loop run
 
-The loop bench first finds the preset band and DAC code from free-running runs of the whole IP
-(50 ns each, injection off, four side by side and then three), and then runs the closed loop
-for 1.6 us from a warm start at those codes. At tt the search ended at band 17, code 75
-(2.050051 GHz, 99.6 kHz a code near the target) after seven runs. The closed loop locked with
-every block on transistors and the logic in d_cosim. The figures below are from that run
-(loop/tt, `signoff sim` at commit 09458ed).
+The loop bench first finds the preset band and DAC code from free-running runs of the whole
+transistor IP (50 ns each, injection off, four side by side and then three). At tt the search
+ends at band 17, code 75 (2.050051 GHz, 99.6 kHz a code near the target) after seven runs.
+
+The whole transistor IP needs 87 to 96 minutes of CPU for the 1.6 us closed loop at tt, over the
+30 minutes a corner that the specification allows, so the bench runs the two-run form. Three
+runs go side by side after the search:
+
+- A settling run of 1.6 us, with the logic in d_cosim and every block on its behavioural view.
+  The QVCO view is fitted to the search's runs at the corner (its f0 at the preset, the band
+  step and the DAC gain near the target), and the run starts 135 degrees of 2 f0 from its lock
+  point. It gives the drift, the flags and the step response.
+- Two runs of the whole transistor IP with the logic in d_cosim, started in lock at the preset
+  codes with core I on its lock point at the first edge. Two cycles let the DAC filter charge
+  and ten are measured. The second run has a +20 ps reference step after four measured cycles,
+  and the share of the step that core I has followed is its offset against the plain run. They
+  give the count of core cycles and div20 edges in each reference cycle and the supply power.
+
+The figures below are from loop/tt, `signoff sim` at commit 18ba7c6.
 
 | Figure | Value |
 |---|---|
-| Core I after the reference edge, first edge and settled | 438.7 ps, 484.2 ps |
-| locked rose at | 0.83 us |
-| DAC code at the start and end | 75, 75 (74 and 75 in between) |
-| Response to the +20 ps step, cycles 1, 5 and 12 | 1.78, 2.17 and 2.58 of the step |
+| Ten-cycle runs, core I offset from the reference edge, first and last measured cycle | 15.2 ps and -51.9 ps (unwrapped from 484.2 ps at the first edge) |
+| Share of the step followed at the first, fourth and seventh stepped edge | -0.006, 0.240, 0.432 |
+| Settling run, response to the +20 ps step at the same edges and the twelfth | 0.066, 0.327, 0.506, 0.659 |
+| Settling run, DAC code at the start and end | 75, 74 |
+| Fitted core: f0 of band 31 at mid-scale, band step, DAC gain | 1.920311 GHz, 9.189 MHz, 7.081 MHz/V |
 
-The lock transient is plotted in doc/plots/lock_transient.png. The phase first moves 33 ps
-further from the lock point over 200 ns and then settles with a time constant of about 300 ns,
-while the supply current falls from 13.31 to 13.10 mA and the swing grows from 1.67 to
-1.71 Vppd. This settling is still in the last 20 cycles before the step, so it sets most of the
-drift and the step response reads above 1. A probe of the free-running IP traced it to the
-core's bias ladder, whose slowest mode is about 0.5 us (design note "Loop bench: slow settling
-traced to the core bias ladder"); it is not fixed yet. The starting error is under the
-90 degrees asked for, because the reference delay assumed that the kicked core crosses zero at
-the kick.
+In the ten-cycle runs core I moves 67 ps away from its lock point over the ten cycles, because
+the core's bias ladder is still settling after the start (design note "Loop bench: slow
+settling traced to the core bias ladder"). The settling run follows the step faster than the
+transistors (0.506 against 0.432 at the seventh stepped edge), as its QVCO view has a beta of
+0.1 where the injection bench gives 0.085. The settling run takes every block behavioural, not
+only the oscillator and dividers, and keeps the views' first-cut injection parameters; both
+are listed in signoff/pending.
 
-ngspice needs about 3.3 s of CPU for each nanosecond of the whole IP at a 10 ps step, over the
-30 minutes a corner that the specification allows for the run. The two-run form must replace it
-at every corner: a settling run with behavioural oscillator and dividers fitted to their
-benches at that corner, and ten reference cycles on transistors alone, started in lock, which
-show the right count and a correction of the right sign.
+The full form, 1.6 us of the whole transistor IP, runs with `make loop-full`. At commit 09458ed
+it locked at band 17, code 75 with 4.013 ps of drift, locked rising at 0.83 us and lost 0, and
+23.57 mW. Core I crossed 438.7 ps after the first edge and 484.2 ps settled, 67.2 degrees of
+2 f0 from its lock point, under the 90 degrees asked for. The lock transient is plotted in
+doc/plots/lock_transient.png. The phase first moves 33 ps further from the lock point over
+200 ns and then settles with a time constant of about 300 ns, while the supply current falls
+from 13.31 to 13.10 mA and the swing grows from 1.67 to 1.71 Vppd. This is the bias ladder
+again, and it sets most of that run's drift.
 
 ## 3. Ports
 
@@ -158,7 +177,8 @@ The loop bench at the typical corner runs with
 
     make loop
 
-and the tests, including `signoff run` on each configuration in signoff/, run with
+in its two-run form, and `make loop-full` runs the 1.6 us of the whole transistor IP instead
+(about 95 minutes). The tests, including `signoff run` on each configuration in signoff/, run with
 
     make test-all
 
