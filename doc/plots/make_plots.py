@@ -57,7 +57,8 @@ def tuning_plot(folder):
 # ------------------------------------------------------------------------------
 
 def loop_plot(folder):
-    names = ["i", "idd", "locked", "lost"] + [f"d{i}" for i in range(7)] + ["inj"]
+    """Lock transient of a full-form run folder (make loop-full)."""
+    names = ["i", "idd", "locked", "lost"] + [f"d{i}" for i in range(7)] + ["inj", "div20"]
     wave = sqmeasure.read_wrdata(folder / "loop.dat", names)
     edges = np.loadtxt(folder / "edges.txt", ndmin=1)
     fref = 1.0 / np.median(np.diff(edges))
