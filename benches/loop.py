@@ -41,7 +41,7 @@ QUADRATURE_TOLERANCE = 20.0   # degrees from 90 in the free-running runs
 MIN_SWING = 0.4          # Vppd, below which a core is taken as not oscillating
 SENSE = int(os.environ.get("LOOP_SENSE", "1"))   # 1: core Q leads core I
 ERROR_DEG = 135.0        # starting 2 f0 phase error from the lock point
-LOCK_POINT = float(os.environ.get("LOOP_LOCK_POINT_PS", "0")) * 1e-12
+LOCK_POINT = float(os.environ.get("LOOP_LOCK_POINT_PS", "0")) * 1e-12   # full form, extra delay
 
 # The whole transistor IP needs about 90 min of CPU for 1.6 us at tt, so the bench runs the
 # two-run form unless LOOP_FORM=full: a settling run on the behavioural views, with the core
@@ -50,8 +50,9 @@ FORM = os.environ.get("LOOP_FORM", "two")
 TEN_LEAD = 2             # reference cycles while the DAC filter charges, not measured
 TEN_CYCLES = 10          # measured reference cycles
 TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
-# Reference delay that meets core I at its lock point on the first edge, from the first edge
-# and settled crossings of the full run at tt (438.7 and 484.2 ps, loop/tt at 09458ed).
+# Reference delay after 5 ns that meets core I at its lock point on the first edge, from the
+# full run at tt with 91.5 ps: core I crossed 438.7 ps after the first edge and 484.2 ps
+# settled (loop/tt at 09458ed).
 IN_LOCK = {"tt": 91.5e-12 - 45.5e-12}
 # Reference delay of the settling run, less the ERROR_DEG term, that meets core I at its lock
 # point on the first edge. With every block behavioural at tt, band 16, code 64 and 40 ps here,
@@ -550,10 +551,13 @@ def report_settling(wave, edges, fref, vdd, code, step_at, with_power):
     return lines, offsets
 
 
-def full_form(folder, fref, vdd, band, code, trim):
+def full_form(folder, fref, vdd, band, code, trim, corner):
     """1.6 us of the whole transistor IP (LOOP_FORM=full)."""
+    if corner not in IN_LOCK:
+        raise BenchError(f"no in-lock reference delay is known at {corner}")
     t0 = 1.0 / (20 * fref)
-    delay = 5e-9 + LOCK_POINT + ERROR_DEG / 360 * t0 / 2
+    # edges ERROR_DEG of 2 f0 early, so core I first crosses that much after its lock point
+    delay = 5e-9 + IN_LOCK[corner] - ERROR_DEG / 360 * t0 / 2 + LOCK_POINT
     wave, edges, cpu = closed_loop(folder, "loop", fref, vdd, band, code, trim, delay, STOP)
     np.savetxt(folder / "edges.txt", edges)
     lines, _ = report_settling(wave, edges, fref, vdd, code, STEP_AT, with_power=True)
@@ -637,7 +641,7 @@ def main():
           f"{slope / 1e3:.1f} kHz per code")
 
     if FORM == "full":
-        full_form(folder, fref, vdd, band, code, trim)
+        full_form(folder, fref, vdd, band, code, trim, corner)
     else:
         two_run_form(folder, fref, vdd, band, code, trim, runs, slope, corner)
 
