@@ -530,10 +530,11 @@ def report_settling(wave, edges, fref, vdd, code, step_at, with_power):
     final = sum(int(wave[f"d{i}"][-1] > vdd / 2) << i for i in range(7))
     settled = offsets[before[-20:]].mean()
     error_deg = ((offsets[0] - settled) / (t0 / 2) * 360 + 180) % 360 - 180
-    # Against the unstepped reference grid the core moves from 0 to the whole step.
+    # Against the unstepped reference grid the core moves from 0 to the whole step, taken from
+    # the mean of the last 20 cycles before it, so that the start does not bias the response.
     core = offsets.copy()
     core[int(before[-1]) + 1:] += PHASE_STEP
-    step = sqmeasure.step_response(core, int(before[-1]) + 1, PHASE_STEP)
+    step = sqmeasure.step_response(core[before[-20]:], 20, PHASE_STEP)
 
     lines = [f"core I crossing after the reference edge: {offsets[0] * 1e12:.1f} ps at the first "
              f"edge, {settled * 1e12:.1f} ps settled",

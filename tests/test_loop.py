@@ -301,3 +301,40 @@ def test_search_past_the_last_band_tries_band_31():
     with pytest.raises(loop.BenchError, match=r"\(31, 64\)"):
         loop.preset_search(None, FREF, 1.8, 1, measure)
     assert (31, 64) in calls[1]
+
+
+# ------------------------------------------------------------------------------
+# Settling report
+# ------------------------------------------------------------------------------
+
+def made_up_run(offset_of_cycle, vdd=1.8):
+    """Core I crossing offset_of_cycle(k) after reference edge k, 20 cycles an edge."""
+    _, edges = loop.reference_pwl(FREF, 5e-9, loop.STOP)
+    t0 = 1 / (20 * FREF)
+    crossings = np.concatenate([edge + offset_of_cycle(k) + t0 * np.arange(20)
+                                for k, edge in enumerate(edges)])
+    crossings = np.concatenate((crossings[0] - t0 * np.arange(12, 0, -1), crossings))
+    time = np.arange(0, loop.STOP, loop.STEP)
+    phase = np.interp(time, crossings, np.arange(crossings.size))
+    wave = {"time": time, "i": np.sin(2 * np.pi * phase), "idd": np.full(time.size, -0.013),
+            "locked": np.full(time.size, vdd), "lost": np.zeros(time.size)}
+    for bit, level in enumerate(loop.bits(75, 7)):
+        wave[f"d{bit}"] = np.full(time.size, vdd * level)
+    return wave, edges
+
+
+def test_step_response_starts_from_the_settled_phase_not_the_start():
+    step_edge = int(np.ceil((loop.STEP_AT - 5.1e-9) * FREF))
+
+    def offset(k):
+        start = 100e-12 * 0.8 ** k
+        if k < step_edge:
+            return 300e-12 + start
+        return 300e-12 + start - loop.PHASE_STEP * 0.9 ** (k - step_edge + 1)
+
+    wave, edges = made_up_run(offset)
+    lines, _ = loop.report_settling(wave, edges, FREF, 1.8, 75, loop.STEP_AT, False)
+    shares = [float(line.split(":")[1].split()[0]) for line in lines if line.startswith("step")]
+    assert len(shares) == 12
+    assert np.allclose(shares, 1 - 0.9 ** np.arange(1, 13), atol=0.01)
+    assert "locked = 1" in lines and "lost = 0" in lines and "dac_code_end = 75" in lines
