@@ -149,7 +149,8 @@ def bias(sheet, p, y0):
     taps = ['vdd'] + [tap for tap, _ in p['ladder']] + ['vss']
     lengths = [length for _, length in p['ladder']] + [p['ladder_last']]
     for index, length in enumerate(lengths):
-        sheet.res(f'RL{index}', 900 + 200 * index, y0, taps[index], taps[index + 1], length, 'ladder, 10 uA')
+        sheet.res(f'RL{index}', 900 + 200 * index, y0, taps[index], taps[index + 1], length,
+                  'ladder, 0.17 mA, wide so the taps settle in tens of ns', width=p['ladder_w'])
     for index, tap in enumerate(taps[1:-1]):
         sheet.mim(f'CL{index}', 900 + 200 * index, y0 + 300, tap, 'vss', 8, 'tap decoupling')
 
