@@ -497,15 +497,19 @@ def ten_cycles(folder, fref, vdd, band, code, trim, corner):
     t0 = 1.0 / (20 * fref)
     measured = {}
     for name, (wave, edges, cpu) in results.items():
-        edges = edges[TEN_LEAD:TEN_LEAD + TEN_CYCLES + 1]
-        if edges.size != TEN_CYCLES + 1:
-            raise BenchError(f"{name} has {edges.size} reference edges in its ten cycles")
+        edges = edges[:TEN_LEAD + TEN_CYCLES + 1]
+        if edges.size != TEN_LEAD + TEN_CYCLES + 1:
+            raise BenchError(f"{name} has {edges.size} reference edges, not "
+                             f"{TEN_LEAD + TEN_CYCLES + 1}")
+        offsets = sqmeasure.phase_at_edges(wave["time"], wave["i"], edges, t0)
+        edges = edges[TEN_LEAD:]
         core = sqmeasure.crossings(wave["time"], wave["i"])
         div20 = sqmeasure.crossings(wave["time"], wave["div20"], vdd / 2)
         measured[name] = {
             "core": counts_per_reference(core, edges, t0),
             "div20": counts_per_reference(div20, edges, 1.0 / fref),
-            "offsets": sqmeasure.phase_at_edges(wave["time"], wave["i"], edges, t0),
+            "offsets": offsets[TEN_LEAD:],
+            "every_offset": offsets,
             "power": sqmeasure.mean_power(wave["time"], wave["idd"], vdd, edges[0], edges[-1]),
             "locked": int(wave["locked"][-1] > vdd / 2),
             "lost": int(wave["lost"][-1] > vdd / 2),
@@ -586,8 +590,8 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
           f"{stepped['cpu'] / 60:.1f} min")
     counts = np.concatenate([plain["core"], stepped["core"]])
     divided = np.concatenate([plain["div20"], stepped["div20"]])
-    print(f"core I offset from the reference edge, plain run: "
-          + " ".join(f"{offset * 1e12:.1f}" for offset in plain["offsets"]) + " ps")
+    print("core I crossing after each reference edge, plain run, lead-in first: "
+          + " ".join(f"{offset * 1e12:.1f}" for offset in plain["every_offset"]) + " ps")
     print(f"core_cycles_min = {counts.min()}")
     print(f"core_cycles_max = {counts.max()}")
     print(f"div20_edges_min = {divided.min()}")

@@ -31,26 +31,28 @@ logic in SystemVerilog.
 Every figure below is from the transistor schematic in ngspice at the typical corner (tt,
 1.8 V, 25 C, fref 102.5 MHz, coil Q 11), trap at a fixed 10 ps step, unless the row says
 otherwise. A run is named as `bench/corner`, the bench of signoff/soar_quad.toml that made it.
+The tuning and loop figures are from `signoff sim` at commit d00f656, which widened the core's
+bias ladder, and the full form's from commit 09458ed, before it.
 Nothing here is from the model or an extracted layout yet, because neither exists; the loop's
 settling run is on the blocks' behavioural views and says so. The table
 below gives the results against the specification's limits and the blocks' first-cut targets.
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles, settling run | 1.343 ps, locked 1, lost 0 | 5 ps | loop/tt, settling run, every block behavioural, core fitted | met on the views |
+| Core-to-reference phase drift, last 20 cycles, settling run | 0.229 ps, locked 1, lost 0 | 5 ps | loop/tt, settling run, every block behavioural, core fitted | met on the views |
 | Core cycles and div20 edges in each reference cycle, ten cycles in lock | 20 and 1 in every cycle | 20 and 1 | loop/tt, ten-cycle runs | met |
-| Share of a +20 ps reference step followed by the seventh stepped edge | 0.432 (settling run 0.506) | positive | loop/tt, ten-cycle runs | met |
-| Supply power of the IP in lock | 23.87 mW | 36 mW | loop/tt, ten-cycle runs | met |
-| CPU time of the loop bench's closed-loop runs | 10.5 and 10.6 min (ten cycles), 12.9 min (settling) | 30 min a corner | loop/tt | met |
+| Share of a +20 ps reference step followed by the seventh stepped edge | 0.466 (settling run 0.522) | positive | loop/tt, ten-cycle runs | met |
+| Supply power of the IP in lock | 23.84 mW | 36 mW | loop/tt, ten-cycle runs | met |
+| CPU time of the loop bench's closed-loop runs | 9.6 and 9.8 min (ten cycles), 10.7 min (settling) | 30 min a corner | loop/tt | met |
 | Core-to-reference phase drift, whole transistor IP for 1.6 us | 4.013 ps, locked 1, lost 0 | 5 ps | loop/tt full form at 09458ed | met, outside CI |
 | Starting 2 f0 phase error of the full form | 67.2 degrees | at least 90 degrees | loop/tt full form at 09458ed | unmet |
 | CPU time of the full form | 87.3 min, 95 min for the whole bench | 30 min a corner | loop/tt full form at 09458ed | over, so the two-run form serves |
-| Lowest and highest core frequency | 1.9233 and 2.2355 GHz | 2.00 and 2.10 GHz | tuning/tt | met |
-| Smallest overlap of adjacent bands | 5.06 MHz | 1 MHz | tuning/tt | met |
-| Peak DAC gain | 230.8 kHz per LSB | 250 kHz per LSB | tuning/tt | met |
-| Fine range over the band step, smallest | 1.18 | 1.25 | tuning/tt | unmet |
-| Tank swing over every band and DAC end | 1.36 to 1.66 Vppd | 1.2 to 2.0 Vppd | tuning/tt | met |
-| Largest device voltage of the core | 1.825 V | 1.95 V | tuning/tt | met |
+| Lowest and highest core frequency | 1.9260 and 2.2353 GHz | 2.00 and 2.10 GHz | tuning/tt | met |
+| Smallest overlap of adjacent bands | 4.53 MHz | 1 MHz | tuning/tt | met |
+| Peak DAC gain | 252.4 kHz per LSB | 250 kHz per LSB | tuning/tt | unmet |
+| Fine range over the band step, smallest | 1.17 | 1.25 | tuning/tt | unmet |
+| Tank swing over every band and DAC end | 1.38 to 1.70 Vppd | 1.2 to 2.0 Vppd | tuning/tt | met |
+| Largest device voltage of the core | 1.827 V | 1.95 V | tuning/tt | met |
 | Starts ending in quadrature, bands 0, 16, 31 | 24 of 24 | every start | startup/tt | met |
 | Band coverage at ss_hot | the cores leave quadrature in every band | quadrature | tuning/ss_hot | unmet |
 | Lowest core frequency and largest device voltage at ff_cold | 2.064 GHz and 2.04 V | 2.00 GHz and 1.95 V | tuning/ff_cold | unmet |
@@ -77,8 +79,10 @@ logic bench and the flow) have no bench yet and are listed in signoff/pending wi
 ### 2.1 Loop run
 
 The loop bench first finds the preset band and DAC code from free-running runs of the whole
-transistor IP (50 ns each, injection off, four side by side and then three). At tt the search
-ends at band 17, code 75 (2.050051 GHz, 99.6 kHz a code near the target) after seven runs.
+transistor IP (50 ns each, injection off, four side by side and then one or three). At tt the
+search ends at band 17, code 82 (2.049986 GHz, 31.8 kHz a code near the target) after six runs.
+Code 82 lies where the varactor has flattened, so little of the DAC range is left above it
+(fine_range_drift in signoff/pending).
 
 The whole transistor IP needs 87 to 96 minutes of CPU for the 1.6 us closed loop at tt, over the
 30 minutes a corner that the specification allows, so the bench runs the two-run form. Three
@@ -94,21 +98,26 @@ runs go side by side after the search:
   and the share of the step that core I has followed is its offset against the plain run. They
   give the count of core cycles and div20 edges in each reference cycle and the supply power.
 
-The figures below are from loop/tt, `signoff sim` at commit 18ba7c6.
+The figures below are from loop/tt, `signoff sim` at commit d00f656. That run printed the
+settling run's step response against the mean of every cycle before the step; the values here
+were taken again from its waves against the last 20 cycles, as the bench now does.
 
 | Figure | Value |
 |---|---|
-| Ten-cycle runs, core I offset from the reference edge, first and last measured cycle | 15.2 ps and -51.9 ps (unwrapped from 484.2 ps at the first edge) |
-| Share of the step followed at the first, fourth and seventh stepped edge | -0.006, 0.240, 0.432 |
-| Settling run, response to the +20 ps step at the same edges and the twelfth | 0.066, 0.327, 0.506, 0.659 |
-| Settling run, DAC code at the start and end | 75, 74 |
-| Fitted core: f0 of band 31 at mid-scale, band step, DAC gain | 1.920311 GHz, 9.189 MHz, 7.081 MHz/V |
+| Ten-cycle runs, core I after the reference edge, first edge, first and last measured cycle | 484.6, 497.7 and 468.9 ps |
+| Share of the step followed at the first, fourth and seventh stepped edge | -0.007, 0.246, 0.466 |
+| Settling run, start error and crossing after the edge, first and settled | 124.4 degrees, 66.5 ps and -17.7 ps |
+| Settling run, response to the +20 ps step at the first, fourth, seventh and twelfth edge | 0.104, 0.349, 0.522, 0.727 |
+| Settling run, DAC code at the start and end | 82, 82 |
+| Fitted core: f0 of band 31 at mid-scale, band step, DAC gain | 1.920973 GHz, 9.174 MHz, 2.264 MHz/V |
 
-In the ten-cycle runs core I moves 67 ps away from its lock point over the ten cycles, because
-the core's bias ladder is still settling after the start (design note "Loop bench: slow
-settling traced to the core bias ladder"). The settling run follows the step faster than the
-transistors (0.506 against 0.432 at the seventh stepped edge), as its QVCO view has a beta of
-0.1 where the injection bench gives 0.085. The settling run takes every block behavioural, not
+In the plain ten-cycle run core I crosses 484.6 ps after the first edge, where the full form
+settled before the ladder was widened. The DAC's start pushes it to 502.6 ps at the second
+edge, and it settles to 468.9 ps by the last, moving 0.3 ps in the last cycle. Before the ladder was
+widened the same runs (commit 18ba7c6) moved 67 ps in ten cycles and were still moving 4 ps a
+cycle (design note "Loop bench: slow settling traced to the core bias ladder"). The settling
+run follows the step faster than the transistors (0.522 against 0.466 at the seventh stepped
+edge), as its QVCO view has a beta of 0.1 where the injection bench gives 0.085. The settling run takes every block behavioural, not
 only the oscillator and dividers, and keeps the views' first-cut injection parameters; both
 are listed in signoff/pending.
 
