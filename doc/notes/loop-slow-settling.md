@@ -7,8 +7,8 @@ sq_qvco_core (XRL0 to XRL7 with CL0 to CL6), above all vbank, which feeds every 
 node. The ladder is 180 kohm from vdd to ground and carries about 8 pF of bank capacitors on
 vbank, so its slowest mode lies at 0.5 to 0.6 us. The start of the cores lifts the ladder by
 50 to 120 mV, and f0 follows vbank at about 26 MHz/V as the ladder recovers. Free running,
-f0 fell 1.04 MHz between 100 ns and 585 ns and had 0.68 MHz still to go. No fix has been
-applied.
+f0 fell 1.04 MHz between 100 ns and 585 ns and had 0.68 MHz still to go. The ladder has since
+been widened (section 7).
 
 ## 2. Runs
 
@@ -107,3 +107,18 @@ ngspice's transient operating point, and it has vtune at 0 V although the deck s
 `.ic v(xip.vtune)=1.0547`, so the DAC starts from code 0. The preset search reads f0 over 30 to
 50 ns, while the ladder is still lifted. At code 75 it read 2.050051 GHz, 0.59 MHz (about six
 DAC codes) above the settled 2.049458 GHz.
+
+## 7. Fix
+
+The ladder resistors are drawn at W = 5.73 um instead of 0.35 um, each 0.32 um shorter, so the
+ladder is about 10 kohm (17 times lower) and carries about 0.18 mA. The length offset follows
+from the kit model at tt, where a resistor reads 72.5 ohm plus 55.3 ohm per um at 5.73 um and
+959 ohm plus 972 ohm per um at 0.35 um, so the taps keep their divider ratios. The tuning bench
+at tt (commit d00f656) gives the same band edges within 2.7 MHz and the same largest device
+voltage within 2 mV.
+
+In the loop bench's plain ten-cycle run at tt (commit d00f656) core I now settles in the ten
+cycles, moving 0.3 ps in the last one, where before it moved 67 ps in ten cycles and was still
+moving 4 ps a cycle. The lock point moved from 484.2 ps to about 468.9 ps after the edge, and
+the search's free-running f0 at code 75 of band 17 fell by about 0.6 MHz, so the search now
+ends at code 82, in the flat part of the varactor's range.
