@@ -120,5 +120,6 @@ voltage within 2 mV.
 In the loop bench's plain ten-cycle run at tt (commit d00f656) core I now settles in the ten
 cycles, moving 0.3 ps in the last one, where before it moved 67 ps in ten cycles and was still
 moving 4 ps a cycle. The lock point moved from 484.2 ps to about 468.9 ps after the edge, and
-the search's free-running f0 at code 75 of band 17 fell by about 0.6 MHz, so the search now
-ends at code 82, in the flat part of the varactor's range.
+the search's free-running f0 fell by 0.24 MHz at band 17, code 64 and by 0.42 MHz at code 80,
+as its 30 to 50 ns window no longer sees a lifted ladder. The search therefore ends at code 82,
+in the flat part of the varactor's range, instead of code 75.
