@@ -74,7 +74,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - The loop run was shorter than the lock window.
      - moderate
      - A warm-start lock window of 16 updates and a 1.6 us run that prints locked and lost.
-     - Bench loop at tt in its full form (make loop-full, 09458ed), every block on transistors: locked rose at 0.83 us and read 1 at the end, lost 0, drift 4.013 ps; the closed-loop run took 87.3 minutes of CPU, over the 30 minutes a corner, so CI runs the two-run form. Its settling run on the fitted views reads locked 1, lost 0, drift 1.343 ps in 12.9 minutes, and the ten-cycle transistor runs 10.5 and 10.6 minutes (loop/tt at 18ba7c6; soar-quad, section 2.1).
+     - Bench loop at tt in its full form (make loop-full, 09458ed), every block on transistors: locked rose at 0.83 us and read 1 at the end, lost 0, drift 4.013 ps; the closed-loop run took 87.3 minutes of CPU, over the 30 minutes a corner, so CI runs the two-run form. Its settling run on the fitted views reads locked 1, lost 0, drift 0.229 ps in 10.7 minutes, and the ten-cycle transistor runs took 9.6 and 9.8 minutes (loop/tt at d00f656; soar-quad, section 2.1).
    * - 11
      - The tail is a weak injection point, so beta is small.
      - serious
@@ -94,7 +94,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - The integration step shifts f0 by more than the lock range.
      - serious
      - One fixed trap step for every oscillator bench and the loop.
-     - Both benches at 10 ps: the loop bench's free-running run reads 2.0580 GHz at band 16, code 64, where bench tuning reads 2.0667 GHz (loop/tt, 2.057962 GHz again in the run that locked). The 8.8 MHz comes from the loads (bench tuning has ideal tank loads and no tail readers), so the loop takes its presets from its own runs. Bench trapstep at tt, band 16, code 64: 2.0672 GHz at 10 ps against 2.0715 GHz at 2 ps, a shift of -4.36 MHz where -(2 pi f0 h)^2/12 predicts -2.81 MHz; every oscillator bench and the loop therefore run at 10 ps.
+     - Both benches at 10 ps: the loop bench's free-running run reads 2.0580 GHz at band 16, code 64, where bench tuning reads 2.0667 GHz (loop/tt, 2.057962 GHz again in the run that locked; with the wide bias ladder at d00f656, 2.0577 GHz against 2.0672 GHz). The 8.8 to 9.5 MHz comes from the loads (bench tuning has ideal tank loads and no tail readers), so the loop takes its presets from its own runs. Bench trapstep at tt, band 16, code 64: 2.0672 GHz at 10 ps against 2.0715 GHz at 2 ps, a shift of -4.36 MHz where -(2 pi f0 h)^2/12 predicts -2.81 MHz; every oscillator bench and the loop therefore run at 10 ps.
    * - 15
      - The sample edge is not the injection's null.
      - moderate
