@@ -31,7 +31,9 @@ TRIM = (1, 0)             # t0, t1: the reset code
 GAIN_BAND = 16
 GAIN_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 GAIN_FIRST = 32e-9        # first code, from the start-up kick
-GAIN_DWELL = 6e-9         # each later code; frequency over its last half
+# Each vtune step moves the core's bias ladder through the varactors, and the ladder settles
+# in tens of ns, so a 6 ns dwell read 252.4 kHz per LSB at tt where 30 ns reads 246.0.
+GAIN_DWELL = 30e-9        # each later code; frequency over its last half
 EDGE = 50e-12             # band bit edges
 LOAD = "57f"              # div2, bbd and quadflop inputs on each tank node
 MIN_SWING = 0.4           # Vppd, below which a run is taken as not oscillating

@@ -49,7 +49,7 @@ below gives the results against the specification's limits and the blocks' first
 | CPU time of the full form | 87.3 min, 95 min for the whole bench | 30 min a corner | loop/tt full form at 09458ed | over, so the two-run form serves |
 | Lowest and highest core frequency | 1.9260 and 2.2353 GHz | 2.00 and 2.10 GHz | tuning/tt | met |
 | Smallest overlap of adjacent bands | 4.53 MHz | 1 MHz | tuning/tt | met |
-| Peak DAC gain | 252.4 kHz per LSB | 250 kHz per LSB | tuning/tt | unmet |
+| Peak DAC gain, 30 ns a code | 246.0 kHz per LSB | 250 kHz per LSB | tuning/tt | met |
 | Fine range over the band step, smallest | 1.17 | 1.25 | tuning/tt | unmet |
 | Tank swing over every band and DAC end | 1.38 to 1.70 Vppd | 1.2 to 2.0 Vppd | tuning/tt | met |
 | Largest device voltage of the core | 1.827 V | 1.95 V | tuning/tt | met |
