@@ -50,10 +50,10 @@ FORM = os.environ.get("LOOP_FORM", "two")
 TEN_LEAD = 2             # reference cycles while the DAC filter charges, not measured
 TEN_CYCLES = 10          # measured reference cycles
 TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
-# Reference delay after 5 ns that meets core I at its lock point on the first edge, from the
-# full run at tt with 91.5 ps: core I crossed 438.7 ps after the first edge and 484.2 ps
-# settled (loop/tt at 09458ed).
-IN_LOCK = {"tt": 91.5e-12 - 45.5e-12}
+# Reference delay after 5 ns that meets core I at its lock point on the first edge. In the plain
+# ten-cycle run at tt with 46 ps, core I crossed 484.6 ps after the first edge and settled to
+# 468.9 ps (loop/tt at d00f656).
+IN_LOCK = {"tt": 46e-12 + (484.6e-12 - 468.9e-12)}
 # Reference delay of the settling run, less the ERROR_DEG term, that meets core I at its lock
 # point on the first edge. With every block behavioural at tt, band 16, code 64 and 40 ps here,
 # core I crossed 471.4 ps after the first edge and 471.8 ps settled (loop/tt at bf4c680,
