@@ -31,8 +31,9 @@ logic in SystemVerilog.
 Every figure below is from the transistor schematic in ngspice at the typical corner (tt,
 1.8 V, 25 C, fref 102.5 MHz, coil Q 11), trap at a fixed 10 ps step, unless the row says
 otherwise. A run is named as `bench/corner`, the bench of signoff/soar_quad.toml that made it.
-The tuning and loop figures are from `signoff sim` at commit d00f656, which widened the core's
-bias ladder, and the full form's from commit 09458ed, before it.
+The tuning and loop figures are from the clean-clone CI run of `signoff run` at commit
+bc968fd, after the core's bias ladder was widened, and the full form's from commit 09458ed,
+before it.
 Nothing here is from the model or an extracted layout yet, because neither exists; the loop's
 settling run is on the blocks' behavioural views and says so. The table
 below gives the results against the specification's limits and the blocks' first-cut targets.
@@ -41,9 +42,9 @@ below gives the results against the specification's limits and the blocks' first
 |---|---|---|---|---|
 | Core-to-reference phase drift, last 20 cycles, settling run | 0.229 ps, locked 1, lost 0 | 5 ps | loop/tt, settling run, every block behavioural, core fitted | met on the views |
 | Core cycles and div20 edges in each reference cycle, ten cycles in lock | 20 and 1 in every cycle | 20 and 1 | loop/tt, ten-cycle runs | met |
-| Share of a +20 ps reference step followed by the seventh stepped edge | 0.466 (settling run 0.522) | positive | loop/tt, ten-cycle runs | met |
+| Share of a +20 ps reference step followed by the seventh stepped edge | 0.488 (settling run 0.522) | positive | loop/tt, ten-cycle runs | met |
 | Supply power of the IP in lock | 23.84 mW | 36 mW | loop/tt, ten-cycle runs | met |
-| CPU time of the loop bench's closed-loop runs | 9.6 and 9.8 min (ten cycles), 10.7 min (settling) | 30 min a corner | loop/tt | met |
+| CPU time of the loop bench's closed-loop runs | 8.7 and 8.9 min (ten cycles), 10.4 min (settling) | 30 min a corner | loop/tt | met |
 | Core-to-reference phase drift, whole transistor IP for 1.6 us | 4.013 ps, locked 1, lost 0 | 5 ps | loop/tt full form at 09458ed | met, outside CI |
 | Starting 2 f0 phase error of the full form | 67.2 degrees | at least 90 degrees | loop/tt full form at 09458ed | unmet |
 | CPU time of the full form | 87.3 min, 95 min for the whole bench | 30 min a corner | loop/tt full form at 09458ed | over, so the two-run form serves |
@@ -79,7 +80,7 @@ logic bench and the flow) have no bench yet and are listed in signoff/pending wi
 ### 2.1 Loop run
 
 The loop bench first finds the preset band and DAC code from free-running runs of the whole
-transistor IP (50 ns each, injection off, four side by side and then one or three). At tt the
+transistor IP (50 ns each, injection off, four side by side and then up to three). At tt the
 search ends at band 17, code 82 (2.049986 GHz, 31.8 kHz a code near the target) after six runs.
 Code 82 lies where the varactor has flattened, so little of the DAC range is left above it
 (fine_range_drift in signoff/pending).
@@ -98,25 +99,23 @@ runs go side by side after the search:
   and the share of the step that core I has followed is its offset against the plain run. They
   give the count of core cycles and div20 edges in each reference cycle and the supply power.
 
-The figures below are from loop/tt, `signoff sim` at commit d00f656. That run printed the
-settling run's step response against the mean of every cycle before the step; the values here
-were taken again from its waves against the last 20 cycles, as the bench now does.
+The figures below are from loop/tt in the clean-clone CI run at commit bc968fd.
 
 | Figure | Value |
 |---|---|
-| Ten-cycle runs, core I after the reference edge, first edge, first and last measured cycle | 484.6, 497.7 and 468.9 ps |
-| Share of the step followed at the first, fourth and seventh stepped edge | -0.007, 0.246, 0.466 |
+| Ten-cycle runs, core I after the reference edge, first edge, first and last measured cycle | 468.9, 481.4 and 460.7 ps |
+| Share of the step followed at the first, fourth and seventh stepped edge | -0.003, 0.277, 0.488 |
 | Settling run, start error and crossing after the edge, first and settled | 124.4 degrees, 66.5 ps and -17.7 ps |
 | Settling run, response to the +20 ps step at the first, fourth, seventh and twelfth edge | 0.104, 0.349, 0.522, 0.727 |
 | Settling run, DAC code at the start and end | 82, 82 |
 | Fitted core: f0 of band 31 at mid-scale, band step, DAC gain | 1.920973 GHz, 9.174 MHz, 2.264 MHz/V |
 
-In the plain ten-cycle run core I crosses 484.6 ps after the first edge, where the full form
-settled before the ladder was widened. The DAC's start pushes it to 502.6 ps at the second
-edge, and it settles to 468.9 ps by the last, moving 0.3 ps in the last cycle. Before the ladder was
+In the plain ten-cycle run core I crosses 468.9 ps after the first edge, where the same run
+settled at commit d00f656. The DAC's start pushes it to 486.4 ps at the second edge, and it
+comes back to between 459.6 and 460.7 ps over the last four cycles. Before the ladder was
 widened the same runs (commit 18ba7c6) moved 67 ps in ten cycles and were still moving 4 ps a
 cycle (design note "Loop bench: slow settling traced to the core bias ladder"). The settling
-run follows the step faster than the transistors (0.522 against 0.466 at the seventh stepped
+run follows the step faster than the transistors (0.522 against 0.488 at the seventh stepped
 edge), as its QVCO view has a beta of 0.1 where the injection bench gives 0.085. The settling run takes every block behavioural, not
 only the oscillator and dividers, and keeps the views' first-cut injection parameters; both
 are listed in signoff/pending.
