@@ -61,10 +61,17 @@ binj  iinj vss v = 500*(v(tq,tqs)-v(ti,tis))/{rsense}
 * Tank and tail outputs
 * ------------------------------------------------------------------------------
 
-bip   ip   vss v = v(vdd,vss)+{amp}*cos(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
-bin   in   vss v = v(vdd,vss)-{amp}*cos(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
-bqp   qp   vss v = v(vdd,vss)+{(1-2*qsense)*amp}*sin(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
-bqn   qn   vss v = v(vdd,vss)-{(1-2*qsense)*amp}*sin(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
+* The tanks drive their readers through 10 ohm. A stiff source into the transistor readers'
+* switching gates stopped a loop run with a timestep too small on its branch current, and
+* 10 ohm into about 100 fF delays the tank by 1 ps.
+bip   ips  vss v = v(vdd,vss)+{amp}*cos(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
+bin   ins  vss v = v(vdd,vss)-{amp}*cos(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
+bqp   qps  vss v = v(vdd,vss)+{(1-2*qsense)*amp}*sin(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
+bqn   qns  vss v = v(vdd,vss)-{(1-2*qsense)*amp}*sin(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
+rip   ips  ip  10
+rin   ins  in  10
+rqp   qps  qp  10
+rqn   qns  qn  10
 
 bti   tis  vss v = {vtail}+{atail}*(1+{trim_gain}*(v(trim,vss)-1))
 +                  *cos(2*(6.2831853*{fnom}*time+v(acc,vss)+{phase0})+{3.1415927-theta_lock})
