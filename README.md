@@ -32,7 +32,7 @@ Every figure below is from the transistor schematic in ngspice at the typical co
 1.8 V, 25 C, fref 102.5 MHz, coil Q 11), trap at a fixed 10 ps step, unless the row says
 otherwise. A run is named as `bench/corner`, the bench of signoff/soar_quad.toml that made it.
 The tuning and loop figures are from the clean-clone CI run of `signoff run` at commit
-bc968fd, after the core's bias ladder was widened, and the full form's from commit 09458ed,
+6c9ba7a, after the core's bias ladder was widened, and the full form's from commit 09458ed,
 before it.
 Nothing here is from the model or an extracted layout yet, because neither exists; the loop's
 settling run is on the blocks' behavioural views and says so. The table
@@ -40,11 +40,11 @@ below gives the results against the specification's limits and the blocks' first
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles, settling run | 0.229 ps, locked 1, lost 0 | 5 ps | loop/tt, settling run, every block behavioural, core fitted | met on the views |
+| Core-to-reference phase drift, last 20 cycles, settling run | 0.656 ps, locked 1, lost 0 | 5 ps | loop/tt, settling run, every block behavioural, core fitted | met on the views |
 | Core cycles and div20 edges in each reference cycle, ten cycles in lock | 20 and 1 in every cycle | 20 and 1 | loop/tt, ten-cycle runs | met |
-| Share of a +20 ps reference step followed by the seventh stepped edge | 0.488 (settling run 0.522) | positive | loop/tt, ten-cycle runs | met |
+| Share of a +20 ps reference step followed by the seventh stepped edge | 0.488 (settling run 0.521) | positive | loop/tt, ten-cycle runs | met |
 | Supply power of the IP in lock | 23.84 mW | 36 mW | loop/tt, ten-cycle runs | met |
-| CPU time of the loop bench's closed-loop runs | 8.7 and 8.9 min (ten cycles), 10.4 min (settling) | 30 min a corner | loop/tt | met |
+| CPU time of the loop bench's closed-loop runs | 11.5 and 11.5 min (ten cycles), 13.0 min (settling), on a machine shared with other runs | 30 min a corner | loop/tt | met |
 | Core-to-reference phase drift, whole transistor IP for 1.6 us | 4.013 ps, locked 1, lost 0 | 5 ps | loop/tt full form at 09458ed | met, outside CI |
 | Starting 2 f0 phase error of the full form | 67.2 degrees | at least 90 degrees | loop/tt full form at 09458ed | unmet |
 | CPU time of the full form | 87.3 min, 95 min for the whole bench | 30 min a corner | loop/tt full form at 09458ed | over, so the two-run form serves |
@@ -99,14 +99,14 @@ runs go side by side after the search:
   and the share of the step that core I has followed is its offset against the plain run. They
   give the count of core cycles and div20 edges in each reference cycle and the supply power.
 
-The figures below are from loop/tt in the clean-clone CI run at commit bc968fd.
+The figures below are from loop/tt in the clean-clone CI run at commit 6c9ba7a.
 
 | Figure | Value |
 |---|---|
 | Ten-cycle runs, core I after the reference edge, first edge, first and last measured cycle | 468.9, 481.4 and 460.7 ps |
 | Share of the step followed at the first, fourth and seventh stepped edge | -0.003, 0.277, 0.488 |
-| Settling run, start error and crossing after the edge, first and settled | 124.4 degrees, 66.5 ps and -17.7 ps |
-| Settling run, response to the +20 ps step at the first, fourth, seventh and twelfth edge | 0.104, 0.349, 0.522, 0.727 |
+| Settling run, start error and crossing after the edge, first and settled | 124.6 degrees, 66.5 ps and -17.9 ps |
+| Settling run, response to the +20 ps step at the first, fourth, seventh and twelfth edge | 0.112, 0.349, 0.521, 0.728 |
 | Settling run, DAC code at the start and end | 82, 82 |
 | Fitted core: f0 of band 31 at mid-scale, band step, DAC gain | 1.920973 GHz, 9.174 MHz, 2.264 MHz/V |
 
@@ -115,7 +115,7 @@ settled at commit d00f656. The DAC's start pushes it to 486.4 ps at the second e
 comes back to between 459.6 and 460.7 ps over the last four cycles. Before the ladder was
 widened the same runs (commit 18ba7c6) moved 67 ps in ten cycles and were still moving 4 ps a
 cycle (design note "Loop bench: slow settling traced to the core bias ladder"). The settling
-run follows the step faster than the transistors (0.522 against 0.488 at the seventh stepped
+run follows the step faster than the transistors (0.521 against 0.488 at the seventh stepped
 edge), as its QVCO view has a beta of 0.1 where the injection bench gives 0.085. The settling run takes every block behavioural, not
 only the oscillator and dividers, and keeps the views' first-cut injection parameters; both
 are listed in signoff/pending.
