@@ -74,7 +74,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
      - The loop run was shorter than the lock window.
      - moderate
      - A warm-start lock window of 16 updates and a 1.6 us run that prints locked and lost.
-     - Bench loop at tt in its full form (make loop-full, 09458ed), every block on transistors: locked rose at 0.83 us and read 1 at the end, lost 0, drift 4.013 ps; the closed-loop run took 87.3 minutes of CPU, over the 30 minutes a corner, so CI runs the two-run form. Its settling run on the fitted views reads locked 1, lost 0, drift 0.229 ps in 10.7 minutes, and the ten-cycle transistor runs took 9.6 and 9.8 minutes (loop/tt at d00f656; soar-quad, section 2.1).
+     - Bench loop at tt in its full form (make loop-full at bc968fd), every block on transistors: started 110.2 degrees of 2 f0 from lock, locked rose at about 0.81 us and read 1 at the end, lost 0, drift 0.416 ps; the closed-loop run took 102.6 minutes of CPU (87.3 at 09458ed), over the 30 minutes a corner, so CI runs the two-run form. Its settling run on the fitted views reads locked 1, lost 0, drift 0.229 ps in 10.7 minutes, and the ten-cycle transistor runs took 9.6 and 9.8 minutes (loop/tt at d00f656; soar-quad, section 2.1).
    * - 11
      - The tail is a weak injection point, so beta is small.
      - serious

@@ -32,8 +32,8 @@ Every figure below is from the transistor schematic in ngspice at the typical co
 1.8 V, 25 C, fref 102.5 MHz, coil Q 11), trap at a fixed 10 ps step, unless the row says
 otherwise. A run is named as `bench/corner`, the bench of signoff/soar_quad.toml that made it.
 The tuning and loop figures are from the clean-clone CI run of `signoff run` at commit
-6c9ba7a, after the core's bias ladder was widened, and the full form's from commit 09458ed,
-before it.
+6c9ba7a, after the core's bias ladder was widened, and the full form's from `make loop-full`
+at commit bc968fd.
 Nothing here is from the model or an extracted layout yet, because neither exists; the loop's
 settling run is on the blocks' behavioural views and says so. The table
 below gives the results against the specification's limits and the blocks' first-cut targets.
@@ -45,9 +45,9 @@ below gives the results against the specification's limits and the blocks' first
 | Share of a +20 ps reference step followed by the seventh stepped edge | 0.488 (settling run 0.521) | positive | loop/tt, ten-cycle runs | met |
 | Supply power of the IP in lock | 23.84 mW | 36 mW | loop/tt, ten-cycle runs | met |
 | CPU time of the loop bench's closed-loop runs | 11.5 and 11.5 min (ten cycles), 13.0 min (settling), on a machine shared with other runs | 30 min a corner | loop/tt | met |
-| Core-to-reference phase drift, whole transistor IP for 1.6 us | 4.013 ps, locked 1, lost 0 | 5 ps | loop/tt full form at 09458ed | met, outside CI |
-| Starting 2 f0 phase error of the full form | 67.2 degrees | at least 90 degrees | loop/tt full form at 09458ed | unmet |
-| CPU time of the full form | 87.3 min, 95 min for the whole bench | 30 min a corner | loop/tt full form at 09458ed | over, so the two-run form serves |
+| Core-to-reference phase drift, whole transistor IP for 1.6 us | 0.416 ps, locked 1, lost 0, 23.83 mW | 5 ps | loop/tt full form at bc968fd | met, outside CI |
+| Starting 2 f0 phase error of the full form | 110.2 degrees | at least 90 degrees | loop/tt full form at bc968fd | met, outside CI |
+| CPU time of the full form | 102.6 min on a machine shared with other runs | 30 min a corner | loop/tt full form at bc968fd | over, so the two-run form serves |
 | Lowest and highest core frequency | 1.9260 and 2.2353 GHz | 2.00 and 2.10 GHz | tuning/tt | met |
 | Smallest overlap of adjacent bands | 4.53 MHz | 1 MHz | tuning/tt | met |
 | Peak DAC gain, 30 ns a code | 246.0 kHz per LSB | 250 kHz per LSB | tuning/tt | met |
@@ -120,14 +120,14 @@ edge), as its QVCO view has a beta of 0.1 where the injection bench gives 0.085.
 only the oscillator and dividers, and keeps the views' first-cut injection parameters; both
 are listed in signoff/pending.
 
-The full form, 1.6 us of the whole transistor IP, runs with `make loop-full`. At commit 09458ed
-it locked at band 17, code 75 with 4.013 ps of drift, locked rising at 0.83 us and lost 0, and
-23.57 mW. Core I crossed 438.7 ps after the first edge and 484.2 ps settled, 67.2 degrees of
-2 f0 from its lock point, under the 90 degrees asked for. The lock transient is plotted in
-doc/plots/lock_transient.png. The phase first moves 33 ps further from the lock point over
-200 ns and then settles with a time constant of about 300 ns, while the supply current falls
-from 13.31 to 13.10 mA and the swing grows from 1.67 to 1.71 Vppd. This is the bias ladder
-again, and it sets most of that run's drift.
+The full form, 1.6 us of the whole transistor IP, runs with `make loop-full`. At commit bc968fd
+(LOOP_PRESET="17 82", the search's result) it started 110.2 degrees of 2 f0 from its lock point,
+with core I 68.8 ps after the first edge and -5.9 ps (481.9 ps) settled. It locked with 0.416 ps
+of drift over the last 20 cycles before the step, locked rising at about 0.81 us and lost 0,
+23.83 mW, and the DAC code moving from 82 to 83. Its response to the +20 ps step is 0.489 of the
+step at the seventh stepped edge, against 0.488 in the ten-cycle runs. The lock transient is
+plotted in doc/plots/lock_transient.png. Before the ladder was widened the same run (commit
+09458ed) drifted 4.013 ps, settling with a time constant of about 300 ns.
 
 ## 3. Ports
 

@@ -123,3 +123,8 @@ moving 4 ps a cycle. The lock point moved from 484.2 ps to about 468.9 ps after 
 the search's free-running f0 fell by 0.24 MHz at band 17, code 64 and by 0.42 MHz at code 80,
 as its 30 to 50 ns window no longer sees a lifted ladder. The search therefore ends at code 82,
 in the flat part of the varactor's range, instead of code 75.
+
+The full form at tt with the wide ladder (`make loop-full` at commit bc968fd, LOOP_PRESET="17 82")
+started 110.2 degrees of 2 f0 from its lock point and locked with 0.416 ps of drift over the last
+20 cycles before the step, against 4.013 ps with the narrow ladder. Its step response reads
+0.489 of the step at the seventh stepped edge, with no drift under it.

@@ -40,3 +40,21 @@ detector were placed together on transistors.
 The starting error was not held at 90 degrees or more: stages 1 and 2 started 58 and 62 degrees
 of 2 f0 from their lock points and stages 3 and 4 about 121 degrees, because the reference delay
 is set for a lock point of zero. The bench prints the error it started with.
+
+## Reruns with the wide bias ladder
+
+Stages 5 to 7 were run again at commit 771c62a, after the whole transistor loop's operating
+point was fixed with `.options noopalter=1`, with the full form of the loop bench
+(LOOP_FORM=full, LOOP_PRESET="16 64", LOOP_LOCK_POINT_PS=121.3 and LOOP_VIEWS naming the blocks
+still behavioural). Stages 6 and 7 then passed the operating point and stopped at 240 and 250 ns
+with a timestep too small on the branch current of the behavioural QVCO's output sources (qp
+and qn), the failure of stage 5's first run. The view now drives its tanks through 10 ohm
+(commit 6c9ba7a). Run again from that commit, stage 7 stopped at 250 ns with a timestep too small
+on the behavioural pulser's sclk source, which drives the transistor detector's clock input
+directly; the same 10 ohm at that output is the likely fix and has not been run.
+
+| Stage | Block swapped in | Result of the rerun |
+|---|---|---|
+| 5 | sq_div10 | STAGE5 |
+| 6 | sq_quadflop | STAGE6 |
+| 7 | sq_bbd | stopped at 250 ns, timestep too small on the behavioural pulser's sclk source |
