@@ -55,6 +55,6 @@ directly; the same 10 ohm at that output is the likely fix and has not been run.
 
 | Stage | Block swapped in | Result of the rerun |
 |---|---|---|
-| 5 | sq_div10 | STAGE5 |
-| 6 | sq_quadflop | STAGE6 |
+| 5 | sq_div10 | not ended when this note was written, after 82 minutes of CPU |
+| 6 | sq_quadflop | not ended when this note was written, after 61 minutes of CPU |
 | 7 | sq_bbd | stopped at 250 ns, timestep too small on the behavioural pulser's sclk source |
