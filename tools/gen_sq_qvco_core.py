@@ -150,7 +150,7 @@ def bias(sheet, p, y0):
     lengths = [length for _, length in p['ladder']] + [p['ladder_last']]
     for index, length in enumerate(lengths):
         sheet.res(f'RL{index}', 900 + 200 * index, y0, taps[index], taps[index + 1], length,
-                  'ladder, 0.17 mA, wide so the taps settle in tens of ns', width=p['ladder_w'])
+                  'ladder, 0.18 mA, wide so the taps settle in tens of ns', width=p['ladder_w'])
     for index, tap in enumerate(taps[1:-1]):
         sheet.mim(f'CL{index}', 900 + 200 * index, y0 + 300, tap, 'vss', 8, 'tap decoupling')
 
