@@ -10,7 +10,7 @@ CORNER    ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists schematics rtl loop loop-full test signoff test-all bench-% clean
+.PHONY: all netlists rtl loop loop-full test signoff test-all bench-% clean
 
 all: netlists rtl
 
@@ -26,17 +26,6 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
-
-# ------------------------------------------------------------------------------
-# Generated schematics
-# ------------------------------------------------------------------------------
-
-CELL_SCRIPTS := $(sort $(wildcard tools/cells/*.py))
-
-# Each script rewrites its own xschem/<cell>.sch; the build never regenerates them by itself.
-schematics:
-	python3 tools/gen_sq_qvco_core.py tools/sq_qvco_core.json -o xschem/sq_qvco_core.sch
-	@for script in $(CELL_SCRIPTS); do echo "python3 $$script"; python3 $$script || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Logic
