@@ -44,8 +44,9 @@ ERROR_DEG = 135.0        # starting 2 f0 phase error from the lock point
 LOCK_POINT = float(os.environ.get("LOOP_LOCK_POINT_PS", "0")) * 1e-12   # full form, extra delay
 
 # The whole transistor IP needs about 90 min of CPU for 1.6 us at tt, so the bench runs the
-# two-run form unless LOOP_FORM=full: a settling run on the behavioural views, with the core
-# fitted to the search's runs at the corner, and ten reference cycles on transistors in lock.
+# two-run form unless LOOP_FORM=full: a settling run with the QVCO and the dividers on their
+# behavioural views, the QVCO fitted to the bench's own transistor runs at the corner, and ten
+# reference cycles of the whole transistor IP in lock.
 FORM = os.environ.get("LOOP_FORM", "two")
 TEN_LEAD = 2             # reference cycles while the DAC filter charges, not measured
 TEN_CYCLES = 10          # measured reference cycles
@@ -54,11 +55,11 @@ TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
 # ten-cycle run at tt with 46 ps, core I crossed 484.6 ps after the first edge and settled to
 # 468.9 ps (loop/tt at d00f656).
 IN_LOCK = {"tt": 46e-12 + (484.6e-12 - 468.9e-12)}
-# Reference delay of the settling run, less the ERROR_DEG term, that meets core I at its lock
-# point on the first edge. With every block behavioural at tt, band 16, code 64 and 40 ps here,
-# core I crossed 471.4 ps after the first edge and 471.8 ps settled (loop/tt at bf4c680,
-# LOOP_VIEWS naming every block, LOOP_LOCK_POINT_PS=40).
-VIEW_LOCK_POINT = 40e-12 - 91.9e-12
+SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
+SETTLING_STOP = 1.2e-6   # the lock window has passed by about 0.8 us
+SETTLING_STEP_AT = 1.0e-6
+PULSE_CYCLES = 2.7       # reference cycles of the pulse run
+LOCK_MEAN = 4            # last cycles of the plain ten-cycle run that give the lock point
 
 # Blocks that a run takes from spice/behavioural/ (LOOP_VIEWS="sq_bbd sq_dac"),
 # used while swapping the blocks to transistors one at a time.
@@ -101,6 +102,9 @@ def top_netlist(views=None, core=None):
         text = re.sub(rf"\b{cell}\s*$", f"{cell}_bhv", text, flags=re.M)
         includes.append(f".include {ROOT}/spice/behavioural/{cell}.spice")
     if "sq_qvco" in views:
+        # the tail's readers move to the view's unsensed taps, so only the pulser injects
+        text = re.sub(r"^(xvco\s.*\bt0 t1)(\s+sq_qvco_bhv)", r"\1 tir tqr\2", text, flags=re.M)
+        text = re.sub(r"^(x(?:out|pd)\s+vdd vss vbp) ti tq ", r"\1 tir tqr ", text, flags=re.M)
         includes.append(f".include {ROOT}/spice/behavioural/sq_qvco_core.spice")
         if core:
             values = " ".join(f"{name}={value:.6g}" for name, value in core.items())
@@ -195,6 +199,9 @@ def bits(value, count):
 # Preset search: free-running f0 of the whole IP at the loop's own step
 # ------------------------------------------------------------------------------
 
+FREE_COLUMNS = ["i", "q", "ti", "tq"]
+
+
 def free_running(folder, fref, vdd, band, code, trim):
     deck, _ = common_deck(f"free-running f0, band {band}, code {code}", fref, vdd, 5e-9,
                           SEARCH_STOP)
@@ -215,14 +222,14 @@ vlg_pdl lg_pdl 0 0
 .control
 set num_threads=1
 tran {STEP} {SEARCH_STOP} 0 {STEP}
-wrdata {data} v(ip)-v(in) v(qp)-v(qn)
+wrdata {data} v(ip)-v(in) v(qp)-v(qn) v(xip.ti) v(xip.tq)
 .endc
 .end
 """
     path = folder / f"free_{band}_{code}.sp"
     path.write_text(deck)
     run_ngspice(path, folder / f"free_{band}_{code}.log")
-    wave = sqmeasure.read_wrdata(data, ["i", "q"])
+    wave = sqmeasure.read_wrdata(data, FREE_COLUMNS)
     frequency = sqmeasure.frequency(wave["time"], wave["i"], SEARCH_FROM)
 
     # The loop needs the quadrature mode: an in-phase or antiphase core has no lock point.
@@ -366,8 +373,12 @@ adac [dcal dlost dlocked dpdl dpdc dinj dt1 dt0 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db4 
 
 
 def closed_loop(folder, name, fref, vdd, band, code, trim, delay, stop, views=None, core=None,
-                step_at=STEP_AT):
-    """One closed-loop run from a warm start; returns its waves, reference edges and CPU in s."""
+                step_at=STEP_AT, extra=None):
+    """One closed-loop run from a warm start; returns its waves, reference edges and CPU in s.
+
+    extra maps more column names to the vectors that wrdata writes for them.
+    """
+    extra = extra or {}
     deck, edges = common_deck(f"soar-quad closed loop from a warm start ({name})", fref, vdd,
                               delay, stop, views, core, step_at)
     data = folder / f"{name}.dat"
@@ -384,14 +395,15 @@ def closed_loop(folder, name, fref, vdd, band, code, trim, delay, stop, views=No
 .control
 set num_threads=1
 tran {STEP} {stop} 0 {STEP}
-wrdata {data} v(ip)-v(in) i(vdd) v(locked) v(lost) {dac_bits} v(lg_inj) v(div20)
+wrdata {data} v(ip)-v(in) i(vdd) v(locked) v(lost) {dac_bits} v(lg_inj) v(div20) {" ".join(extra.values())}
 .endc
 .end
 """
     path = folder / f"{name}.sp"
     path.write_text(deck)
     cpu = run_ngspice(path, folder / f"{name}.log")
-    names = ["i", "idd", "locked", "lost"] + [f"d{i}" for i in range(7)] + ["inj", "div20"]
+    names = (["i", "idd", "locked", "lost"] + [f"d{i}" for i in range(7)] + ["inj", "div20"]
+             + list(extra))
     wave = sqmeasure.read_wrdata(data, names)
     return wave, edges, cpu
 
@@ -419,6 +431,136 @@ def fit_core(runs, band, code, gain, fref, vdd):
     base = good[band, code] - (31 - band) * band_step - gain * (code - 64)
     return {"fnom": 20 * fref, "fbase": base, "fstep": band_step, "kv": gain * 128 / vdd,
             "vmid": vdd / 2}
+
+
+# ------------------------------------------------------------------------------
+# Fits of the behavioural QVCO to the bench's own transistor runs
+# ------------------------------------------------------------------------------
+
+def core_phase(time, i_diff):
+    """Phase of core I, -pi/2 at each rising crossing of ip - in and linear between them.
+
+    Returns the samples from the first to the last crossing (whole cycles) and their phase.
+    """
+    time = np.asarray(time, dtype=float)
+    edges = sqmeasure.crossings(time, i_diff)
+    if edges.size < 3:
+        raise sqmeasure.MeasureError(f"{edges.size} rising crossings of core I, 3 needed")
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    phase = -np.pi / 2 + 2 * np.pi * np.interp(time[inside], edges, np.arange(edges.size))
+    return inside, phase
+
+
+def project(time, signal, phase, harmonic):
+    """Complex amplitude of signal at a harmonic of phase: a cos(h phase + p) gives a e^jp / 2."""
+    weights = np.gradient(time)
+    return np.sum(signal * weights * np.exp(-1j * harmonic * phase)) / np.sum(weights)
+
+
+def tank_fit(wave, t_from):
+    """Behavioural QVCO levels from a free-running transistor run after t_from.
+
+    ip - in = 2 amp cos(phase) and ti - tq = 2 atail cos(2 phase + ptail) in the view, and
+    qp - qn leads ip - in by 90 degrees when qsense is 1.
+    """
+    late = wave["time"] >= t_from
+    time = wave["time"][late]
+    inside, phase = core_phase(time, wave["i"][late])
+    time = time[inside]
+    values = {name: wave[name][late][inside] for name in ("i", "q", "ti", "tq")}
+    first = project(time, values["i"], phase, 1)
+    quadrature = project(time, values["q"], phase, 1)
+    tail = project(time, values["ti"] - values["tq"], phase, 2)
+    lead = np.degrees(np.angle(quadrature / first))
+    if abs(abs(lead) - 90) > QUADRATURE_TOLERANCE:
+        raise sqmeasure.MeasureError(f"core Q is {lead:.0f} degrees from core I, not in quadrature")
+    return {"amp": float(abs(first)), "qsense": int(lead > 0),
+            "vtail": float(np.mean((values["ti"] + values["tq"]) / 2)),
+            "atail": float(abs(tail)), "ptail": float(np.angle(tail) % (2 * np.pi))}
+
+
+def idle_fit(time, current, tail, windows):
+    """Steady current that a pulser draws from the tail: current = i0 + g v + c dv/dt.
+
+    Fitted by least squares over the (start, end) windows, which hold no pulse.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    tail = np.asarray(tail, dtype=float)
+    slope = np.gradient(tail, time)
+    mask = np.zeros(time.shape, dtype=bool)
+    for start, end in windows:
+        mask |= (time >= start) & (time <= end)
+    if mask.sum() < 10:
+        raise sqmeasure.MeasureError(f"{mask.sum()} samples in the idle windows, 10 needed")
+    design = np.column_stack([np.ones(mask.sum()), tail[mask], slope[mask]])
+    (i0, g, c), *_ = np.linalg.lstsq(design, current[mask], rcond=None)
+    return float(i0), float(g), float(c)
+
+
+def pulse_harmonic(time, current, edges, window, frequency):
+    """Mean over the reference edges of the integral of current e^(j 2 pi f (t - edge)).
+
+    Each integral runs from an edge over window, which should hold a whole number of cycles
+    of f so that a steady current drops out. Edges whose window leaves the record are skipped.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    values = []
+    for edge in np.asarray(edges, dtype=float):
+        if edge < time[0] or edge + window > time[-1]:
+            continue
+        inside = (time > edge) & (time < edge + window)
+        if inside.sum() < 10:
+            raise sqmeasure.MeasureError(f"{inside.sum()} samples after the edge at {edge:g} s")
+        # window ends interpolated, so a steady current drops out whatever the sampling
+        t = np.concatenate(([edge], time[inside], [edge + window]))
+        y = np.interp(t, time, current) * np.exp(2j * np.pi * frequency * (t - edge))
+        values.append(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
+    if not values:
+        raise sqmeasure.MeasureError("no reference edge with a whole window in the record")
+    return complex(np.mean(values))
+
+
+def fit_beta(shares):
+    """Realignment factor from the share of a step followed at each stepped edge.
+
+    The first stepped edge meets the core before any pulse has acted on the step, so the
+    share after k edges is 1 - (1 - beta)^(k - 1). Least squares over beta in 0.001 to 0.5.
+    """
+    shares = np.asarray(shares, dtype=float)
+    if shares.ndim != 1 or shares.size < 3 or not np.all(np.isfinite(shares)):
+        raise sqmeasure.MeasureError("three or more finite shares are needed to fit beta")
+    pulses = np.arange(shares.size)
+    grid = np.linspace(0.001, 0.5, 4991)
+    model = 1 - (1 - grid[:, None]) ** pulses[None, :]
+    error = np.sum((model - shares[None, :]) ** 2, axis=1)
+    best = int(np.argmin(error))
+    if best in (0, grid.size - 1):
+        raise sqmeasure.MeasureError(f"beta fit ends on its bound ({grid[best]:.3f}): shares "
+                                     + " ".join(f"{share:.3f}" for share in shares))
+    return float(grid[best])
+
+
+def fit_injection(harmonic, lock_offset, beta, fref):
+    """View parameters that give beta and put core I's lock crossing lock_offset after the edge.
+
+    With the pulse's 2 f0 harmonic J (from its reference edge), the view locks where
+    2 a - theta_lock + arg J = 0 at each edge, a being core I's phase there, and core I rises
+    where its phase is -pi/2. kshape is 1 because J already carries the pulse's shape.
+    """
+    omega = 2 * np.pi * 20 * fref
+    if not abs(harmonic) > 0:
+        raise sqmeasure.MeasureError("the pulse has no 2 f0 content")
+    theta = (np.angle(harmonic) - np.pi - 2 * omega * lock_offset + np.pi) % (2 * np.pi) - np.pi
+    return {"beta": beta, "qref": abs(harmonic), "kshape": 1.0, "theta_lock": float(theta)}
+
+
+def start_phase(harmonic, theta_lock, first_edge, error_deg, fref):
+    """phase0 that starts core I error_deg of 2 f0 after a lock point at the first edge."""
+    omega = 2 * np.pi * 20 * fref
+    lock = (theta_lock - np.angle(harmonic)) / 2 - omega * first_edge
+    return float((lock + np.radians(error_deg) / 2) % (2 * np.pi))
 
 
 # ------------------------------------------------------------------------------
@@ -570,18 +712,49 @@ def full_form(folder, fref, vdd, band, code, trim, corner):
     print(f"CPU time of the closed-loop run: {cpu / 60:.1f} min")
 
 
+def pulse_run(folder, fref, vdd, band, code, trim, delay, core):
+    """The transistor pulser into the fitted view over a few reference cycles.
+
+    Returns the pulser's steady tail current (i0, g, c), the 2 f0 harmonic of its pulse after
+    that current is taken out, and the CPU time.
+    """
+    extra = {"iinj": "v(xip.xvco.xcore.iinj)", "tail": "v(xip.ti)-v(xip.tq)"}
+    stop = delay + PULSE_CYCLES / fref
+    wave, edges, cpu = closed_loop(folder, "pulses", fref, vdd, band, code, trim, delay, stop,
+                                   SETTLING_VIEWS, core, extra=extra)
+    period = 1.0 / fref
+    edges = edges[1:]
+    current = wave["iinj"] * 1e-3
+    windows = [(edge + start * period, edge + end * period)
+               for edge in edges for start, end in ((0.15, 0.45), (0.65, 0.95))]
+    idle = idle_fit(wave["time"], current, wave["tail"], windows)
+    slope = np.gradient(wave["tail"], wave["time"])
+    pulse = current - (idle[0] + idle[1] * wave["tail"] + idle[2] * slope)
+    harmonic = pulse_harmonic(wave["time"], pulse, edges, period / 2, 40 * fref)
+    return idle, harmonic, cpu
+
+
 def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
-    """Settling run on the fitted views and ten cycles on transistors, all side by side."""
+    """Ten cycles on transistors and a pulse run side by side, then the settling run.
+
+    The settling run takes the QVCO and the dividers behavioural and every other block on
+    transistors. Its QVCO is fitted to the search's free-running runs (f0, band step, DAC gain,
+    tank and tail levels), to the plain ten-cycle run (lock point), to the stepped one (beta)
+    and to the pulse run (the transistor pulser's charge and shape).
+    """
     t0 = 1.0 / (20 * fref)
+    if corner not in IN_LOCK:
+        raise BenchError(f"no in-lock reference delay is known at {corner}")
     core = fit_core(runs, band, code, gain, fref, vdd)
-    delay = 5e-9 + VIEW_LOCK_POINT + ERROR_DEG / 360 * t0 / 2
+    free = sqmeasure.read_wrdata(folder / f"free_{band}_{code}.dat", FREE_COLUMNS)
+    levels = tank_fit(free, SEARCH_FROM)
+    core.update(levels)
+    delay = 5e-9 + IN_LOCK[corner]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(closed_loop, folder, "settling", fref, vdd, band, code, trim,
-                               delay, STOP, CELLS, core)
+        pulses = pool.submit(pulse_run, folder, fref, vdd, band, code, trim, delay, core)
         ten = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim, corner)
-        wave, edges, cpu = settling.result()
+        idle, harmonic, pulse_cpu = pulses.result()
         measured, share = ten.result()
-    np.savetxt(folder / "edges.txt", edges)
 
     plain, stepped = measured["ten_plain"], measured["ten_step"]
     print(f"ten-cycle runs: whole transistor IP from band {band}, code {code} in lock, plain and "
@@ -601,13 +774,6 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     print(f"step_followed_share = {share[-1]:.3f}")
     print(f"power_mw = {plain['power'] * 1e3:.3f}")
 
-    print(f"settling run: every block on its behavioural view, core fitted to the search at "
-          f"{corner} (fbase {core['fbase'] / 1e9:.6f} GHz, band step "
-          f"{core['fstep'] / 1e6:.3f} MHz, kv {core['kv'] / 1e6:.3f} MHz/V); "
-          f"CPU {cpu / 60:.1f} min")
-    lines, _ = report_settling(wave, edges, fref, vdd, code, STEP_AT, with_power=False)
-    print("\n".join(lines))
-
     failures = []
     if counts.min() != 20 or counts.max() != 20:
         failures.append(f"core I made {counts.min()} to {counts.max()} cycles a reference cycle")
@@ -617,6 +783,43 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
         failures.append(f"core I moved {share[-1]:.3f} of the reference step, not towards it")
     if failures:
         raise BenchError("ten-cycle runs: " + "; ".join(failures))
+
+    # QVCO view fitted to the transistor runs
+    beta = fit_beta(share)
+    lock_offset = float(np.mean(plain["offsets"][-LOCK_MEAN:]))
+    core.update(fit_injection(harmonic, lock_offset, beta, fref))
+    core.update({"iidle": idle[0], "gidle": idle[1], "cidle": idle[2]})
+    first_edge = reference_pwl(fref, delay, delay + 1e-9)[1][0]
+    core["phase0"] = start_phase(harmonic, core["theta_lock"], first_edge, ERROR_DEG, fref)
+    print(f"pulse run: transistor pulser into the fitted view, CPU {pulse_cpu / 60:.1f} min; "
+          f"2 f0 content of a pulse {abs(harmonic) * 1e15:.1f} fC at "
+          f"{np.degrees(np.angle(harmonic)):.1f} degrees of 2 f0 from the reference edge; "
+          f"steady tail current {idle[0] * 1e6:.2f} uA, {idle[1] * 1e6:.2f} uS, "
+          f"{idle[2] * 1e15:.2f} fF")
+    print(f"settling run: QVCO, div2 and div10 behavioural, every other block on transistors; "
+          f"QVCO fitted at {corner}: fbase {core['fbase'] / 1e9:.6f} GHz, band step "
+          f"{core['fstep'] / 1e6:.3f} MHz, kv {core['kv'] / 1e6:.3f} MHz/V, tank "
+          f"{4 * core['amp']:.3f} Vppd, tail {core['vtail']:.3f} V and {4 * core['atail']:.3f} "
+          f"Vppd at {np.degrees(core['ptail']):.1f} degrees, qsense {core['qsense']}, beta "
+          f"{beta:.4f} (stepped run), lock point {lock_offset * 1e12:.1f} ps (plain run), "
+          f"theta_lock {np.degrees(core['theta_lock']):.1f} degrees")
+
+    wave, edges, cpu = closed_loop(folder, "settling", fref, vdd, band, code, trim, delay,
+                                   SETTLING_STOP, SETTLING_VIEWS, core,
+                                   step_at=SETTLING_STEP_AT)
+    np.savetxt(folder / "edges.txt", edges)
+    print(f"settling run: CPU {cpu / 60:.1f} min")
+    lines, _ = report_settling(wave, edges, fref, vdd, code, SETTLING_STEP_AT, with_power=False)
+    print("\n".join(lines))
+
+    # every reference cycle of the drift window holds 20 core cycles
+    window = edges[edges < SETTLING_STEP_AT][-21:]
+    settled = counts_per_reference(sqmeasure.crossings(wave["time"], wave["i"]), window, t0)
+    print(f"settling run, core cycles a reference cycle over the drift window: "
+          f"{settled.min()} to {settled.max()}")
+    if settled.min() != 20 or settled.max() != 20:
+        raise BenchError(f"settling run: core I made {settled.min()} to {settled.max()} cycles "
+                         f"a reference cycle in the drift window")
 
 
 # ------------------------------------------------------------------------------

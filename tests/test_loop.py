@@ -338,3 +338,130 @@ def test_step_response_starts_from_the_settled_phase_not_the_start():
     assert len(shares) == 12
     assert np.allclose(shares, 1 - 0.9 ** np.arange(1, 13), atol=0.01)
     assert "locked = 1" in lines and "lost = 0" in lines and "dac_code_end = 75" in lines
+
+
+# ------------------------------------------------------------------------------
+# Fits of the behavioural QVCO
+# ------------------------------------------------------------------------------
+
+def free_run(amp=0.35, qsense=1, vtail=0.82, atail=0.12, ptail=4.0, f0=20 * FREF, start=0.3):
+    time = np.arange(0, 30e-9, 1e-12)
+    phase = 2 * np.pi * f0 * time + start
+    lead = 1 if qsense else -1
+    return {"time": time, "i": 2 * amp * np.cos(phase),
+            "q": 2 * amp * np.cos(phase + lead * np.pi / 2),
+            "ti": vtail + atail * np.cos(2 * phase + ptail),
+            "tq": vtail - atail * np.cos(2 * phase + ptail)}
+
+
+def test_tank_fit_reads_the_view_levels_back():
+    fit = loop.tank_fit(free_run(), 5e-9)
+    assert fit["amp"] == pytest.approx(0.35, rel=1e-3)
+    assert fit["vtail"] == pytest.approx(0.82, abs=1e-4)
+    assert fit["atail"] == pytest.approx(0.12, rel=1e-3)
+    assert fit["ptail"] == pytest.approx(4.0, abs=0.01)
+    assert fit["qsense"] == 1
+
+
+def test_tank_fit_tells_the_two_quadrature_senses_apart():
+    assert loop.tank_fit(free_run(qsense=0), 5e-9)["qsense"] == 0
+    assert loop.tank_fit(free_run(qsense=1), 5e-9)["qsense"] == 1
+
+
+def test_tail_phase_moves_with_the_tail_not_with_the_start():
+    first = loop.tank_fit(free_run(ptail=1.0, start=0.0), 5e-9)["ptail"]
+    second = loop.tank_fit(free_run(ptail=1.0, start=2.0), 5e-9)["ptail"]
+    third = loop.tank_fit(free_run(ptail=2.0, start=0.0), 5e-9)["ptail"]
+    assert first == pytest.approx(second, abs=0.01)
+    assert third - first == pytest.approx(1.0, abs=0.01)
+
+
+def test_tank_fit_of_cores_in_phase_fails():
+    wave = free_run()
+    wave["q"] = wave["i"].copy()
+    with pytest.raises(loop.sqmeasure.MeasureError, match="quadrature"):
+        loop.tank_fit(wave, 5e-9)
+
+
+def test_idle_fit_finds_conductance_and_capacitance():
+    time = np.arange(0, 10e-9, 1e-12)
+    tail = 0.3 * np.cos(2 * np.pi * 4.1e9 * time)
+    slope = np.gradient(tail, time)
+    current = 2e-6 + 50e-6 * tail + 20e-15 * slope
+    current[(time > 4e-9) & (time < 4.1e-9)] += 5e-3
+    i0, g, c = loop.idle_fit(time, current, tail, [(0.5e-9, 3.5e-9), (5e-9, 9e-9)])
+    assert (i0, g, c) == pytest.approx((2e-6, 50e-6, 20e-15), rel=1e-3)
+
+
+def test_idle_fit_without_samples_fails():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(loop.sqmeasure.MeasureError, match="idle windows"):
+        loop.idle_fit(time, time, time, [(2e-9, 3e-9)])
+
+
+def test_pulse_harmonic_gives_charge_and_centroid_of_a_short_pulse():
+    time = np.arange(0, 30e-9, 1e-13)
+    edges = np.array([1e-9, 1e-9 + 1 / FREF])
+    f2 = 40 * FREF
+    current = np.zeros(time.size)
+    for edge in edges:
+        current[(time >= edge + 300e-12) & (time < edge + 310e-12)] = 20e-3
+    harmonic = loop.pulse_harmonic(time, current, edges, 0.5 / FREF, f2)
+    assert abs(harmonic) == pytest.approx(0.2e-12, rel=0.01)
+    assert np.angle(harmonic) == pytest.approx(
+        np.angle(np.exp(2j * np.pi * f2 * 305e-12)), abs=0.02)
+
+
+def test_pulse_harmonic_drops_a_steady_current():
+    time = np.arange(0, 30e-9, 1e-13)
+    current = 1e-3 * np.ones(time.size)
+    harmonic = loop.pulse_harmonic(time, current, [1e-9], 0.5 / FREF, 40 * FREF)
+    assert abs(harmonic) < 1e-17
+
+
+def test_pulse_harmonic_without_a_whole_window_fails():
+    time = np.arange(0, 3e-9, 1e-12)
+    with pytest.raises(loop.sqmeasure.MeasureError, match="whole window"):
+        loop.pulse_harmonic(time, time, [1e-9], 0.5 / FREF, 40 * FREF)
+
+
+def test_beta_fit_reads_back_a_known_beta():
+    shares = 1 - (1 - 0.085) ** np.arange(7)
+    assert loop.fit_beta(shares) == pytest.approx(0.085, abs=0.001)
+    assert loop.fit_beta(1 - (1 - 0.17) ** np.arange(7)) == pytest.approx(0.17, abs=0.001)
+
+
+def test_beta_fit_of_a_core_that_moves_away_fails():
+    with pytest.raises(loop.sqmeasure.MeasureError, match="bound"):
+        loop.fit_beta(-0.1 * np.arange(7))
+
+
+def test_beta_fit_needs_three_finite_shares():
+    with pytest.raises(loop.sqmeasure.MeasureError, match="three"):
+        loop.fit_beta([0.0, float("nan"), 0.2])
+
+
+def test_fitted_lock_point_is_where_core_i_rises():
+    """The view's lock condition, applied to the fitted theta_lock, puts core I's crossing at
+    the lock offset asked for, or half a core period from it."""
+    t0 = 1 / (20 * FREF)
+    omega = 2 * np.pi / t0
+    harmonic = 0.15e-12 * np.exp(1j * 2.2)
+    for offset in (100e-12, 300e-12, 460e-12):
+        theta = loop.fit_injection(harmonic, offset, 0.1, FREF)["theta_lock"]
+        edge = 5.1e-9
+        # lock: 2 a + 2 omega edge - theta + arg J = 0, crossing where omega t + a = -pi/2
+        a = (theta - np.angle(harmonic)) / 2 - omega * edge
+        crossing = ((-np.pi / 2 - a) / omega - edge) % (t0 / 2)
+        assert crossing == pytest.approx(offset % (t0 / 2), abs=1e-15)
+
+
+def test_start_phase_is_the_asked_error_from_the_lock_point():
+    harmonic = 0.15e-12 * np.exp(1j * -1.0)
+    theta = loop.fit_injection(harmonic, 300e-12, 0.1, FREF)["theta_lock"]
+    edge = 5.1e-9
+    omega = 2 * np.pi * 20 * FREF
+    phase0 = loop.start_phase(harmonic, theta, edge, 135.0, FREF)
+    # the view's 2 a - theta + arg J at the edge, in degrees of 2 f0
+    error = np.degrees(2 * (omega * edge + phase0) - theta + np.angle(harmonic))
+    assert (error + 180) % 360 - 180 == pytest.approx(135.0, abs=1e-6)

@@ -15,15 +15,16 @@
 * pulse of sq_pulser_bhv). The tail sits at its negative differential peak at
 * the lock point, where a charge pulse of that polarity locks a resonator.
 *
-* Every current into ti and tq counts as injection. Keep readers of the tail
-* behavioural (no input capacitance): 20 fF on each side would read as a
-* 4 MHz shift of the core frequency.
+* Every current into ti and tq counts as injection, so only the pulser may sit
+* there. The tail's readers (output buffer, peak detector) take tir and tqr,
+* which carry the same voltage and are not sensed: 20 fF of reader on each
+* side of ti and tq would read as a 4 MHz shift of the core frequency.
 
-.subckt sq_qvco_core_bhv vdd vss vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1
+.subckt sq_qvco_core_bhv vdd vss vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1 tir tqr
 + fnom=2.05e9 fbase=1.90e9 fstep=10e6 kv=10.667e6 vmid=0.9
 + ftrim=-1.5e6 fshift=0 amp=0.4 atail=0.15 vtail=0.9 trim_gain=0.05
 + qsense=1 beta=0.1 qref=0.2e-12 kshape=1.23 theta_lock=-1.5707963
-+ phase0=0 rsense=1 tstart=0
++ phase0=0 rsense=1 tstart=0 ptail=4.712389 iidle=0 gidle=0 cidle=0
 
 * ------------------------------------------------------------------------------
 * Codes
@@ -54,8 +55,12 @@ bacc  vss acc i = (time > {tstart}) * 1e-12 * (6.2831853e6*v(dfreq,vss)
 cacc  acc  vss 1p
 racc  acc  vss 1e13
 
-* injection current in mA, from the drops across the tail sense resistors
+* Injection current in mA, from the drops across the tail sense resistors. A
+* transistor pulser also draws a steady current from the swinging tail through
+* its own devices, which is a load and no injection, so its fit (iidle, gidle,
+* cidle against ti - tq) is taken out.
 binj  iinj vss v = 500*(v(tq,tqs)-v(ti,tis))/{rsense}
++                  - 1e3*({iidle}+{gidle}*v(tis,tqs)+{cidle}*ddt(v(tis,tqs)))
 
 * ------------------------------------------------------------------------------
 * Tank and tail outputs
@@ -73,11 +78,15 @@ rin   ins  in  10
 rqp   qps  qp  10
 rqn   qns  qn  10
 
+* ptail is the phase of ti - tq at 2 f0 against core I; its default, pi less
+* theta_lock, puts the tail on its negative peak at the lock point
 bti   tis  vss v = {vtail}+{atail}*(1+{trim_gain}*(v(trim,vss)-1))
-+                  *cos(2*(6.2831853*{fnom}*time+v(acc,vss)+{phase0})+{3.1415927-theta_lock})
++                  *cos(2*(6.2831853*{fnom}*time+v(acc,vss)+{phase0})+{ptail})
 btq   tqs  vss v = {vtail}-{atail}*(1+{trim_gain}*(v(trim,vss)-1))
-+                  *cos(2*(6.2831853*{fnom}*time+v(acc,vss)+{phase0})+{3.1415927-theta_lock})
++                  *cos(2*(6.2831853*{fnom}*time+v(acc,vss)+{phase0})+{ptail})
 rti   ti   tis {rsense}
 rtq   tq   tqs {rsense}
+rtir  tir  tis 10
+rtqr  tqr  tqs 10
 
 .ends sq_qvco_core_bhv

@@ -25,10 +25,10 @@ xpulser vdd vss refclk inj_en ti tq sclk sq_pulser_bhv qpulse={qpulse} sample_de
 * Oscillator and output
 * ------------------------------------------------------------------------------
 
-xqvco   vdd vss vbp i_p i_n q_p q_n ti tq vtune b0 b1 b2 b3 b4 t0 t1 sq_qvco_bhv
+xqvco   vdd vss vbp i_p i_n q_p q_n ti tq vtune b0 b1 b2 b3 b4 t0 t1 tir tqr sq_qvco_bhv
 + qsense={qsense} beta={beta} kshape={kshape} theta_lock={theta_lock}
 + phase0={phase0} fshift={fshift} fnom={fnom} tstart={tstart}
-xoutbuf vdd vss vbp ti tq out_p out_n sq_outbuf_bhv
+xoutbuf vdd vss vbp tir tqr out_p out_n sq_outbuf_bhv
 
 * ------------------------------------------------------------------------------
 * Dividers and detectors
@@ -38,7 +38,7 @@ xdiv2   vdd vss vbp i_p i_n q_p q_n d2p d2n d2s sq_div2_bhv
 xdiv10  vdd vss vbp d2p d2n d2s refclk div20 j0 j1 j2 j3 j4 l2 sq_div10_bhv
 xbbd    vdd vss vbp i_p i_n q_p q_n sclk e_imq e_ipq e_i sq_bbd_bhv
 xquad   vdd vss vbp i_p i_n q_p q_n sense sq_quadflop_bhv
-xpeak   vdd vss vbp ti tq clk_logic pd_clear pd_load bigger sq_peakdet_bhv
+xpeak   vdd vss vbp tir tqr clk_logic pd_clear pd_load bigger sq_peakdet_bhv
 xdac    vdd vss d0 d1 d2 d3 d4 d5 d6 vtune sq_dac_bhv
 
 .ends sq_top_bhv
