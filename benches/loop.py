@@ -58,7 +58,7 @@ IN_LOCK = {"tt": 46e-12 + (484.6e-12 - 468.9e-12)}
 SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
 SETTLING_STOP = 1.2e-6   # the lock window has passed by about 0.8 us
 SETTLING_STEP_AT = 1.0e-6
-PULSE_CYCLES = 2.7       # reference cycles of the pulse run
+PULSE_CYCLES = 7.6       # reference cycles of the pulse run
 LOCK_MEAN = 4            # last cycles of the plain ten-cycle run that give the lock point
 
 # Blocks that a run takes from spice/behavioural/ (LOOP_VIEWS="sq_bbd sq_dac"),
@@ -723,7 +723,14 @@ def pulse_run(folder, fref, vdd, band, code, trim, delay, core):
     wave, edges, cpu = closed_loop(folder, "pulses", fref, vdd, band, code, trim, delay, stop,
                                    SETTLING_VIEWS, core, extra=extra)
     period = 1.0 / fref
-    edges = edges[1:]
+    # the logic enables the injection at its first clock, a few reference cycles in
+    enabled = [edge for edge in edges
+               if np.all(wave["inj"][(wave["time"] >= edge - period)
+                                     & (wave["time"] <= edge + period)] > vdd / 2)]
+    if len(enabled) < 2:
+        raise BenchError(f"the pulse run has {len(enabled)} reference cycles with the injection "
+                         f"on, 2 needed")
+    edges = np.array(enabled)
     current = wave["iinj"] * 1e-3
     windows = [(edge + start * period, edge + end * period)
                for edge in edges for start, end in ((0.15, 0.45), (0.65, 0.95))]
