@@ -64,8 +64,9 @@ test: all
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+# bash's time gives the CPU of each whole run, which the README records against its budget
 signoff: all
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "signoff run $$config"; time signoff run $$config || exit 1; done
 
 test-all: test signoff
 

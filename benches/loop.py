@@ -811,15 +811,21 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
           f"{beta:.4f} (stepped run), lock point {lock_offset * 1e12:.1f} ps (plain run), "
           f"theta_lock {np.degrees(core['theta_lock']):.1f} degrees")
 
+    print("settling run parameters: "
+          + " ".join(f"{name}:{value:.6g}" for name, value in core.items()))
+    settling_run(folder, fref, vdd, band, code, trim, delay, core, SETTLING_VIEWS)
+
+
+def settling_run(folder, fref, vdd, band, code, trim, delay, core, views):
+    """The settling run and its report; fails unless every cycle of the drift window counts 20."""
+    t0 = 1.0 / (20 * fref)
     wave, edges, cpu = closed_loop(folder, "settling", fref, vdd, band, code, trim, delay,
-                                   SETTLING_STOP, SETTLING_VIEWS, core,
-                                   step_at=SETTLING_STEP_AT)
+                                   SETTLING_STOP, views, core, step_at=SETTLING_STEP_AT)
     np.savetxt(folder / "edges.txt", edges)
     print(f"settling run: CPU {cpu / 60:.1f} min")
     lines, _ = report_settling(wave, edges, fref, vdd, code, SETTLING_STEP_AT, with_power=False)
     print("\n".join(lines))
 
-    # every reference cycle of the drift window holds 20 core cycles
     window = edges[edges < SETTLING_STEP_AT][-21:]
     settled = counts_per_reference(sqmeasure.crossings(wave["time"], wave["i"]), window, t0)
     print(f"settling run, core cycles a reference cycle over the drift window: "
@@ -827,6 +833,30 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     if settled.min() != 20 or settled.max() != 20:
         raise BenchError(f"settling run: core I made {settled.min()} to {settled.max()} cycles "
                          f"a reference cycle in the drift window")
+
+
+def settling_form(folder, fref, vdd, band, code, trim, corner):
+    """The settling run alone (LOOP_FORM=settling), for swapping blocks while designing.
+
+    LOOP_CORE gives the QVCO view's parameters, as the two-run form prints them, and
+    LOOP_VIEWS the blocks taken behavioural (default: the QVCO and the dividers).
+    """
+    core = {}
+    for word in os.environ.get("LOOP_CORE", "").split():
+        name, _, value = word.partition(":")
+        try:
+            core[name] = float(value)
+        except ValueError as error:
+            raise BenchError(f"LOOP_CORE: {word!r} is not name:number") from error
+    if not core:
+        raise BenchError("LOOP_FORM=settling needs LOOP_CORE, as the two-run form prints it")
+    views = BEHAVIOURAL or SETTLING_VIEWS
+    if "sq_qvco" not in views:
+        raise BenchError("the settling run needs the behavioural QVCO in LOOP_VIEWS")
+    if corner not in IN_LOCK:
+        raise BenchError(f"no in-lock reference delay is known at {corner}")
+    print(f"settling run alone: behavioural {' '.join(views)}")
+    settling_run(folder, fref, vdd, band, code, trim, 5e-9 + IN_LOCK[corner], core, views)
 
 
 # ------------------------------------------------------------------------------
@@ -839,14 +869,14 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
     trim = int(os.environ.get("LOOP_TRIM", "1"))
-    if FORM not in ("two", "full"):
-        raise BenchError(f"LOOP_FORM must be two or full, not {FORM}")
+    if FORM not in ("two", "full", "settling"):
+        raise BenchError(f"LOOP_FORM must be two, full or settling, not {FORM}")
 
-    # LOOP_PRESET="BAND CODE" skips the search while designing (full form only).
+    # LOOP_PRESET="BAND CODE" skips the search while designing (full and settling forms).
     if os.environ.get("LOOP_PRESET"):
-        if FORM != "full":
-            raise BenchError("LOOP_PRESET needs LOOP_FORM=full: the settling run is fitted to "
-                             "the search's runs")
+        if FORM == "two":
+            raise BenchError("LOOP_PRESET needs LOOP_FORM=full or settling: the two-run form "
+                             "is fitted to the search's runs")
         band, code = (int(word) for word in os.environ["LOOP_PRESET"].split())
         f_code, slope = float("nan"), float("nan")
         runs = {}
@@ -857,6 +887,10 @@ def main():
 
     if FORM == "full":
         full_form(folder, fref, vdd, band, code, trim, corner)
+    elif FORM == "settling":
+        if not os.environ.get("LOOP_PRESET"):
+            raise BenchError("LOOP_FORM=settling needs LOOP_PRESET, the preset of its LOOP_CORE")
+        settling_form(folder, fref, vdd, band, code, trim, corner)
     else:
         two_run_form(folder, fref, vdd, band, code, trim, runs, slope, corner)
 

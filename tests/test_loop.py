@@ -465,3 +465,15 @@ def test_start_phase_is_the_asked_error_from_the_lock_point():
     # the view's 2 a - theta + arg J at the edge, in degrees of 2 f0
     error = np.degrees(2 * (omega * edge + phase0) - theta + np.angle(harmonic))
     assert (error + 180) % 360 - 180 == pytest.approx(135.0, abs=1e-6)
+
+
+def test_settling_form_with_a_garbled_core_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("LOOP_CORE", "fbase:1.9e9 kv:fast")
+    with pytest.raises(loop.BenchError, match="kv:fast"):
+        loop.settling_form(tmp_path, FREF, 1.8, 17, 82, 1, "tt")
+
+
+def test_settling_form_without_a_core_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("LOOP_CORE", raising=False)
+    with pytest.raises(loop.BenchError, match="needs LOOP_CORE"):
+        loop.settling_form(tmp_path, FREF, 1.8, 17, 82, 1, "tt")
