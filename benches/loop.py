@@ -812,7 +812,7 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
           f"theta_lock {np.degrees(core['theta_lock']):.1f} degrees")
 
     print("settling run parameters: "
-          + " ".join(f"{name}:{value:.6g}" for name, value in core.items()))
+          + " ".join(f"{name}:{value:.9g}" for name, value in core.items()))
     settling_run(folder, fref, vdd, band, code, trim, delay, core, SETTLING_VIEWS)
 
 
