@@ -55,6 +55,7 @@ TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
 # ten-cycle run at tt with 46 ps, core I crossed 484.6 ps after the first edge and settled to
 # 468.9 ps (loop/tt at d00f656).
 IN_LOCK = {"tt": 46e-12 + (484.6e-12 - 468.9e-12)}
+LOCK_AT_FIRST_EDGE = {"tt": 468.9e-12}
 SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
 SETTLING_STOP = 1.2e-6   # the lock window has passed by about 0.8 us
 SETTLING_STEP_AT = 1.0e-6
@@ -712,16 +713,22 @@ def full_form(folder, fref, vdd, band, code, trim, corner):
     print(f"CPU time of the closed-loop run: {cpu / 60:.1f} min")
 
 
-def pulse_run(folder, fref, vdd, band, code, trim, delay, core):
+def pulse_run(folder, fref, vdd, band, code, trim, delay, core, lock_offset):
     """The transistor pulser into the fitted view over a few reference cycles.
 
+    The view's core I crosses lock_offset after each reference edge and takes no phase from
+    the pulses, so the pulser meets the tail as it will in lock: its charge follows the tail.
     Returns the pulser's steady tail current (i0, g, c), the 2 f0 harmonic of its pulse after
     that current is taken out, and the CPU time.
     """
+    first_edge = reference_pwl(fref, delay, delay + 1e-9)[1][0]
+    held = dict(core, beta=0.0,
+                phase0=(-np.pi / 2 - 2 * np.pi * 20 * fref * (first_edge + lock_offset))
+                % (2 * np.pi))
     extra = {"iinj": "v(xip.xvco.xcore.iinj)", "tail": "v(xip.ti)-v(xip.tq)"}
     stop = delay + PULSE_CYCLES / fref
     wave, edges, cpu = closed_loop(folder, "pulses", fref, vdd, band, code, trim, delay, stop,
-                                   SETTLING_VIEWS, core, extra=extra)
+                                   SETTLING_VIEWS, held, extra=extra)
     period = 1.0 / fref
     # the logic enables the injection at its first clock, a few reference cycles in
     enabled = [edge for edge in edges
@@ -750,7 +757,7 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     and to the pulse run (the transistor pulser's charge and shape).
     """
     t0 = 1.0 / (20 * fref)
-    if corner not in IN_LOCK:
+    if corner not in IN_LOCK or corner not in LOCK_AT_FIRST_EDGE:
         raise BenchError(f"no in-lock reference delay is known at {corner}")
     core = fit_core(runs, band, code, gain, fref, vdd)
     free = sqmeasure.read_wrdata(folder / f"free_{band}_{code}.dat", FREE_COLUMNS)
@@ -758,7 +765,8 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     core.update(levels)
     delay = 5e-9 + IN_LOCK[corner]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pulses = pool.submit(pulse_run, folder, fref, vdd, band, code, trim, delay, core)
+        pulses = pool.submit(pulse_run, folder, fref, vdd, band, code, trim, delay, core,
+                             LOCK_AT_FIRST_EDGE[corner])
         ten = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim, corner)
         idle, harmonic, pulse_cpu = pulses.result()
         measured, share = ten.result()
@@ -893,6 +901,9 @@ def main():
         settling_form(folder, fref, vdd, band, code, trim, corner)
     else:
         two_run_form(folder, fref, vdd, band, code, trim, runs, slope, corner)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU time of every simulation of the bench: "
+          f"{(usage.ru_utime + usage.ru_stime) / 60:.1f} min")
 
 
 if __name__ == "__main__":

@@ -58,9 +58,15 @@ racc  acc  vss 1e13
 * Injection current in mA, from the drops across the tail sense resistors. A
 * transistor pulser also draws a steady current from the swinging tail through
 * its own devices, which is a load and no injection, so its fit (iidle, gidle,
-* cidle against ti - tq) is taken out.
+* cidle against ti - tq) is taken out. The slope of ti - tq is written out in
+* V/ns rather than taken with ddt, whose lag at a 10 ps step left a fifth of
+* the capacitive current in phase with the tail.
 binj  iinj vss v = 500*(v(tq,tqs)-v(ti,tis))/{rsense}
-+                  - 1e3*({iidle}+{gidle}*v(tis,tqs)+{cidle}*ddt(v(tis,tqs)))
++                  - 1e3*({iidle}+{gidle}*v(tis,tqs)+{cidle*1e9}*v(slope,vss))
+
+* slope of ti - tq in V/ns, the trim's slow change left out
+bslope slope vss v = -1e-9*{4*atail*6.2831853*fnom}*(1+{trim_gain}*(v(trim,vss)-1))
++                    *sin(2*(6.2831853*{fnom}*time+v(acc,vss)+{phase0})+{ptail})
 
 * ------------------------------------------------------------------------------
 * Tank and tail outputs
