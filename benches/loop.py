@@ -59,7 +59,7 @@ LOCK_AT_FIRST_EDGE = {"tt": 468.9e-12}
 SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
 SETTLING_STOP = 1.2e-6   # the lock window has passed by about 0.8 us
 SETTLING_STEP_AT = 1.0e-6
-PULSE_CYCLES = 7.6       # reference cycles of the pulse run
+PULSE_CYCLES = TEN_LEAD + TEN_CYCLES + 0.6   # reference cycles of the pulse run
 LOCK_MEAN = 4            # last cycles of the plain ten-cycle run that give the lock point
 
 # Blocks that a run takes from spice/behavioural/ (LOOP_VIEWS="sq_bbd sq_dac"),
@@ -737,6 +737,12 @@ def pulse_run(folder, fref, vdd, band, code, trim, delay, core, lock_offset):
     if len(enabled) < 2:
         raise BenchError(f"the pulse run has {len(enabled)} reference cycles with the injection "
                          f"on, 2 needed")
+    # the pulse is read on the edges whose core crossings give the lock point in the plain
+    # ten-cycle run, because the reference buffer's delay still settles over those cycles
+    last = TEN_LEAD + TEN_CYCLES
+    lock_edges = edges[last + 1 - LOCK_MEAN:last + 1]
+    if lock_edges.size != LOCK_MEAN or not all(edge in enabled for edge in lock_edges):
+        raise BenchError("the pulse run does not reach the lock-point edges with the injection on")
     edges = np.array(enabled)
     current = wave["iinj"] * 1e-3
     windows = [(edge + start * period, edge + end * period)
@@ -744,7 +750,7 @@ def pulse_run(folder, fref, vdd, band, code, trim, delay, core, lock_offset):
     idle = idle_fit(wave["time"], current, wave["tail"], windows)
     slope = np.gradient(wave["tail"], wave["time"])
     pulse = current - (idle[0] + idle[1] * wave["tail"] + idle[2] * slope)
-    harmonic = pulse_harmonic(wave["time"], pulse, edges, period / 2, 40 * fref)
+    harmonic = pulse_harmonic(wave["time"], pulse, lock_edges, period / 2, 40 * fref)
     return idle, harmonic, cpu
 
 
@@ -879,6 +885,12 @@ def main():
     trim = int(os.environ.get("LOOP_TRIM", "1"))
     if FORM not in ("two", "full", "settling"):
         raise BenchError(f"LOOP_FORM must be two, full or settling, not {FORM}")
+
+    # The runs in lock need the lock point at the corner, so a corner without one stops here,
+    # before the search.
+    if corner not in IN_LOCK or corner not in LOCK_AT_FIRST_EDGE:
+        raise BenchError(f"no in-lock reference delay is known at {corner}: the loop runs at "
+                         f"{', '.join(sorted(IN_LOCK))} only")
 
     # LOOP_PRESET="BAND CODE" skips the search while designing (full and settling forms).
     if os.environ.get("LOOP_PRESET"):
