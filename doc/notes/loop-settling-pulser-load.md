@@ -27,3 +27,9 @@ corner. The output buffer and the peak detector read the tail through the view's
 (tir, tqr), so their input capacitance never counts. The charge, shape and timing of the
 pulse itself come from the same pulse run, as its 2 f0 content after the steady current has
 been taken out.
+
+The first form of the fix took the slope with ngspice's ddt on the view's tail sources. At the
+10 ps step ddt lags, so a pulse run with the fit applied still read 142 uS in phase with the
+tail (about a fifth of the 16 fF current), and the settling run at da5b099 ran about 1.4 MHz
+slow and did not lock (131 ps of drift). The view now writes the slope of ti - tq out from its
+own phase, and the same pulse run then left 0.6 uS and -0.17 fF.
