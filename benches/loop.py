@@ -503,14 +503,15 @@ def pulse_harmonic(time, current, edges, window, frequency):
     """Mean over the reference edges of the integral of current e^(j 2 pi f (t - edge)).
 
     Each integral runs from an edge over window, which should hold a whole number of cycles
-    of f so that a steady current drops out. Edges whose window leaves the record are skipped.
+    of f so that a steady current drops out. Every window must lie inside the record.
     """
     time = np.asarray(time, dtype=float)
     current = np.asarray(current, dtype=float)
     values = []
     for edge in np.asarray(edges, dtype=float):
         if edge < time[0] or edge + window > time[-1]:
-            continue
+            raise sqmeasure.MeasureError(f"the window after the edge at {edge:g} s leaves the "
+                                         f"record")
         inside = (time > edge) & (time < edge + window)
         if inside.sum() < 10:
             raise sqmeasure.MeasureError(f"{inside.sum()} samples after the edge at {edge:g} s")
@@ -519,7 +520,7 @@ def pulse_harmonic(time, current, edges, window, frequency):
         y = np.interp(t, time, current) * np.exp(2j * np.pi * frequency * (t - edge))
         values.append(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
     if not values:
-        raise sqmeasure.MeasureError("no reference edge with a whole window in the record")
+        raise sqmeasure.MeasureError("no reference edge to read the pulse on")
     return complex(np.mean(values))
 
 

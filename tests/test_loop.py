@@ -421,7 +421,7 @@ def test_pulse_harmonic_drops_a_steady_current():
 
 def test_pulse_harmonic_without_a_whole_window_fails():
     time = np.arange(0, 3e-9, 1e-12)
-    with pytest.raises(loop.sqmeasure.MeasureError, match="whole window"):
+    with pytest.raises(loop.sqmeasure.MeasureError, match="leaves the record"):
         loop.pulse_harmonic(time, time, [1e-9], 0.5 / FREF, 40 * FREF)
 
 
@@ -477,3 +477,10 @@ def test_settling_form_without_a_core_fails(monkeypatch, tmp_path):
     monkeypatch.delenv("LOOP_CORE", raising=False)
     with pytest.raises(loop.BenchError, match="needs LOOP_CORE"):
         loop.settling_form(tmp_path, FREF, 1.8, 17, 82, 1, "tt")
+
+
+def test_pulse_harmonic_with_one_window_past_the_record_fails():
+    time = np.arange(0, 12e-9, 1e-12)
+    with pytest.raises(loop.sqmeasure.MeasureError, match="leaves the record"):
+        loop.pulse_harmonic(time, np.ones(time.size), [1e-9, 1e-9 + 1 / FREF], 0.5 / FREF,
+                            40 * FREF)

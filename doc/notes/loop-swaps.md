@@ -96,6 +96,9 @@ acts on the loop while it tracks. The settling runs of stages 8 to 10 settled 29
 41 ps) from the lock point of the transistor ten-cycle runs, because the view's pulse was read
 at 64 and 73 ns while the pulse's timing against the reference was still moving (signoff/pending,
 loop_reference_settling). The bench now reads the pulse on the same edges as the lock point.
+Stage 8 run again that way at commit c26cac8 started 151.3 degrees from its lock point and
+locked with 0.741 ps of drift, locked 1, lost 0, DAC 82 to 83, 0.465 of the step, in 11.4
+minutes on a quieter machine, settling 13 ps from the transistor lock point.
 
 Stage 8 first ran in the bench's own two-run form at commit da5b099 with the view's steady-current fit taken through ddt,
 whose lag at the 10 ps step left a fifth of the pulser's capacitive current in phase with the
