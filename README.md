@@ -30,24 +30,29 @@ logic in SystemVerilog.
 
 Every figure below is from the transistor schematic in ngspice at the typical corner (tt,
 1.8 V, 25 C, fref 102.5 MHz, coil Q 11), trap at a fixed 10 ps step, unless the row says
-otherwise. A run is named as `bench/corner`, the bench of signoff/soar_quad.toml that made it.
-The tuning and loop figures are from the clean-clone CI run of `signoff run` at commit
-6c9ba7a, after the core's bias ladder was widened, and the full form's from `make loop-full`
-at commit bc968fd.
-Nothing here is from the model or an extracted layout yet, because neither exists; the loop's
-settling run is on the blocks' behavioural views and says so. The table
-below gives the results against the specification's limits and the blocks' first-cut targets.
+otherwise. A run is named as `bench/corner`, the bench of signoff/soar_quad.toml (core, of
+signoff/qvco_core.toml) that made it. The loop, tuning and core figures are from the
+clean-clone CI run of `signoff run` at commit 32a368e, and the full form's from
+`make loop-full` at commit bc968fd. Nothing here is from the model or an extracted layout yet,
+because neither exists. The loop's settling run has the QVCO and the dividers on their
+behavioural views, as the specification allows for it, and says so. The table below gives the
+results against the specification's limits and the blocks' first-cut targets.
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles, settling run | 0.656 ps, locked 1, lost 0 | 5 ps | loop/tt, settling run, every block behavioural, core fitted | met on the views |
+| Core-to-reference phase drift, last 20 cycles before the step, settling run | 0.741 ps, locked 1, lost 0 | 5 ps | loop/tt, settling run (QVCO and dividers behavioural, fitted at tt) | met |
+| Starting 2 f0 phase error of the settling run | 151.3 degrees | at least 90 degrees | loop/tt, settling run | met |
 | Core cycles and div20 edges in each reference cycle, ten cycles in lock | 20 and 1 in every cycle | 20 and 1 | loop/tt, ten-cycle runs | met |
-| Share of a +20 ps reference step followed by the seventh stepped edge | 0.488 (settling run 0.521) | positive | loop/tt, ten-cycle runs | met |
+| Share of a +20 ps reference step followed by the seventh stepped edge | 0.488 (settling run 0.465) | positive | loop/tt, ten-cycle runs | met |
 | Supply power of the IP in lock | 23.84 mW | 36 mW | loop/tt, ten-cycle runs | met |
-| CPU time of the loop bench's closed-loop runs | 11.5 and 11.5 min (ten cycles), 13.0 min (settling), on a machine shared with other runs | 30 min a corner | loop/tt | met |
+| CPU time of the loop bench, every simulation | 36.0 min (search about 11, ten-cycle runs 4.5 and 4.8, pulse run 1.8, settling run 13.9) | 60 min a corner | loop/tt | met |
+| CPU time of the whole `signoff run`, both configurations | 42.0 min (22.8 min of wall time on 8 cores) | 450 min | clean-clone CI run at 32a368e | met |
 | Core-to-reference phase drift, whole transistor IP for 1.6 us | 0.416 ps, locked 1, lost 0, 23.83 mW | 5 ps | loop/tt full form at bc968fd | met, outside CI |
 | Starting 2 f0 phase error of the full form | 110.2 degrees | at least 90 degrees | loop/tt full form at bc968fd | met, outside CI |
 | CPU time of the full form | 102.6 min on a machine shared with other runs | 30 min a corner | loop/tt full form at bc968fd | over, so the two-run form serves |
+| Smallest free-running tank swing, bands 0 and 31, radio load | 1.525 Vppd (band 0, tank Q), bands at 1.9332 and 2.2276 GHz | 1.0 Vppd | core/tt | met on the schematic |
+| Smallest free-running tank swing at ss_hot | 0.047 Vppd (band 31 in a weak state, band 0 near antiphase at 1.049 Vppd) | 1.0 Vppd | core/ss_hot | unmet |
+| Smallest free-running tank swing at ff_cold | 1.949 Vppd (band 0, tank Q), largest 2.529 Vppd (band 31, tank I) | 1.0 Vppd | core/ff_cold | met on the schematic |
 | Lowest and highest core frequency | 1.9260 and 2.2353 GHz | 2.00 and 2.10 GHz | tuning/tt | met |
 | Smallest overlap of adjacent bands | 4.53 MHz | 1 MHz | tuning/tt | met |
 | Peak DAC gain, 30 ns a code | 246.0 kHz per LSB | 250 kHz per LSB | tuning/tt | met |
@@ -85,40 +90,58 @@ search ends at band 17, code 82 (2.049986 GHz, 31.8 kHz a code near the target) 
 Code 82 lies where the varactor has flattened, so little of the DAC range is left above it
 (fine_range_drift in signoff/pending).
 
-The whole transistor IP needs 87 to 96 minutes of CPU for the 1.6 us closed loop at tt, over the
-30 minutes a corner that the specification allows, so the bench runs the two-run form. Three
-runs go side by side after the search:
+The whole transistor IP needs 87 to 103 minutes of CPU for the 1.6 us closed loop at tt, over
+the 30 minutes a corner that the specification allows, so the bench runs the two-run form.
+After the search three runs go side by side:
 
-- A settling run of 1.6 us, with the logic in d_cosim and every block on its behavioural view.
-  The QVCO view is fitted to the search's runs at the corner (its f0 at the preset, the band
-  step and the DAC gain near the target), and the run starts 135 degrees of 2 f0 from its lock
-  point. It gives the drift, the flags and the step response.
 - Two runs of the whole transistor IP with the logic in d_cosim, started in lock at the preset
   codes with core I on its lock point at the first edge. Two cycles let the DAC filter charge
   and ten are measured. The second run has a +20 ps reference step after four measured cycles,
   and the share of the step that core I has followed is its offset against the plain run. They
   give the count of core cycles and div20 edges in each reference cycle and the supply power.
+- A pulse run of 12.6 reference cycles, the transistor pulser into the QVCO view with the view's
+  core held on the lock point, which gives the 2 f0 content of the pulse and the steady current
+  that the pulser draws from the tail.
 
-The figures below are from loop/tt in the clean-clone CI run at commit 6c9ba7a.
+The settling run follows them: 1.2 us with the logic in d_cosim, the QVCO and both dividers on
+their behavioural views and every other block on transistors, with a +20 ps reference step at
+1.0 us. Its QVCO view is fitted at the corner to the bench's own transistor runs, which are
+listed below, and it starts 135 degrees of 2 f0 from the lock point that the fit predicts. It
+gives the drift over the last 20 cycles before the step, the flags, the step response and the
+count of core cycles in each reference cycle of the drift window.
+
+| View parameter | Fitted to | Value at tt |
+|---|---|---|
+| f0 at the preset, band step, DAC gain | search runs | 2.049986 GHz, 9.174 MHz, 2.264 MHz/V |
+| Tank swing, tail level, tail swing and phase against core I | search run at the preset | 1.680 Vppd, 0.910 V, 0.770 Vppd at 270.4 degrees |
+| beta | stepped ten-cycle run, share 1 - (1 - beta)^(k - 1) at the k-th stepped edge | 0.1039 |
+| Lock point, core I after the reference edge | plain ten-cycle run, last four cycles | 460.0 ps |
+| Pulse, 2 f0 content and phase from the reference edge | pulse run, on the same four edges | 186.7 fC at 18.3 degrees of 2 f0 |
+| Steady tail current of the pulser, taken out of the injection | pulse run, between the pulses | 16.06 fF and 2.70 uS against ti - tq |
+
+The figures of the two-run form are given below, from loop/tt in the clean-clone CI run at
+commit 32a368e.
 
 | Figure | Value |
 |---|---|
 | Ten-cycle runs, core I after the reference edge, first edge, first and last measured cycle | 468.9, 481.4 and 460.7 ps |
 | Share of the step followed at the first, fourth and seventh stepped edge | -0.003, 0.277, 0.488 |
-| Settling run, start error and crossing after the edge, first and settled | 124.6 degrees, 66.5 ps and -17.9 ps |
-| Settling run, response to the +20 ps step at the first, fourth, seventh and twelfth edge | 0.112, 0.349, 0.521, 0.728 |
-| Settling run, DAC code at the start and end | 82, 82 |
-| Fitted core: f0 of band 31 at mid-scale, band step, DAC gain | 1.920973 GHz, 9.174 MHz, 2.264 MHz/V |
+| Settling run, start error, first crossing after the edge and settled crossing | 151.3 degrees, 331.7 ps, 229.2 ps |
+| Settling run, response to the +20 ps step at the first, fourth, seventh and twelfth edge | -0.020, 0.251, 0.465, 0.675 |
+| Settling run, DAC code at the start and end | 82, 83 |
+| CPU time of the ten-cycle runs, the pulse run and the settling run | 4.5 and 4.8 min, 1.8 min, 13.9 min |
 
-In the plain ten-cycle run core I crosses 468.9 ps after the first edge, where the same run
-settled at commit d00f656. The DAC's start pushes it to 486.4 ps at the second edge, and it
-comes back to between 459.6 and 460.7 ps over the last four cycles. Before the ladder was
-widened the same runs (commit 18ba7c6) moved 67 ps in ten cycles and were still moving 4 ps a
-cycle (design note "Loop bench: slow settling traced to the core bias ladder"). The settling
-run follows the step faster than the transistors (0.521 against 0.488 at the seventh stepped
-edge), as its QVCO view has a beta of 0.1 where the injection bench gives 0.085. The settling run takes every block behavioural, not
-only the oscillator and dividers, and keeps the views' first-cut injection parameters; both
-are listed in signoff/pending.
+The settling run settles 13 ps from the lock point of the ten-cycle runs (229.2 ps against
+460.0 ps less half a core period), so it starts 151.3 degrees from where it settles rather than
+the 135 asked. The pulse's timing against the reference still moves over the first 100 to
+200 ns of a run, and the pulse and the lock point are both read inside that time
+(loop_reference_settling in signoff/pending). The transistor pulser also loads the view's
+tail, and that steady load is taken out of the view's injection, or it would read as a
+frequency shift of about 3 MHz (design note "Settling run: the transistor pulser's tail load
+read as injection"). The swap of the blocks from their views to transistors, one at a time
+with the loop closed after each, is recorded in the design note "Loop closure: behavioural
+views swapped for transistors". The dividers' views are not fitted (loop_divider_views), and
+the run starts at the tracked DAC code rather than 4 LSB from it (loop_settling_dac_start).
 
 The full form, 1.6 us of the whole transistor IP, runs with `make loop-full`. At commit bc968fd
 (LOOP_PRESET="17 82", the search's result) it started 110.2 degrees of 2 f0 from its lock point,
@@ -185,13 +208,20 @@ The loop bench at the typical corner runs with
 
     make loop
 
-in its two-run form, and `make loop-full` runs the 1.6 us of the whole transistor IP instead
-(about 95 minutes). The tests, including `signoff run` on each configuration in signoff/, run with
+in its two-run form (about 36 CPU minutes and 22 minutes of wall time at tt), and
+`make loop-full` runs the 1.6 us of the whole transistor IP instead (about 95 minutes). Note
+that `signoff sim` ends with an error status while the row step_agreement has no figure, which
+waits for the model, so make reports an error after the bench has printed its figures. The
+tests, including `signoff run` on each configuration in signoff/, run with
 
     make test-all
 
-Other benches run one at a time with `make bench-NAME CORNER=tt`, where NAME is a bench of
-signoff/soar_quad.toml.
+which takes about 25 minutes on 8 cores. Other benches run one at a time with
+`make bench-NAME CORNER=tt`, where NAME is a bench of signoff/soar_quad.toml, or with
+CONFIG=signoff/qvco_core.toml for the bench core. While the blocks are swapped, the settling run
+alone runs with LOOP_FORM=settling, LOOP_PRESET, LOOP_VIEWS and the view's parameters as the
+two-run form prints them in LOOP_CORE (design note "Loop closure: behavioural views swapped for
+transistors").
 
 ## 6. Files
 
@@ -202,6 +232,6 @@ signoff/soar_quad.toml.
 | rtl/ | SystemVerilog logic |
 | tb/ | Icarus benches of the logic and the d_cosim shim |
 | benches/ | ngspice decks and bench scripts |
-| signoff/ | sign-off configuration, locked limits, pending list |
+| signoff/ | sign-off configurations of the IP and the core, locked limits, pending list |
 | doc/ | design review, design notes, plots |
 | tests/ | tests of the measurement code |
