@@ -2,9 +2,6 @@
 # core.py: free-running tank swing of the QVCO core
 # ------------------------------------------------------------------------------
 
-import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -13,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqmeasure  # noqa: E402
+from sqrun import BenchError, env, run_ngspice  # noqa: E402
 from sqmeasure import MeasureError  # noqa: E402
 
 ROOT = Path.cwd()
@@ -34,15 +32,6 @@ TANKS = {"I": ("ip", "in"), "Q": ("qp", "qn")}
 NAMES = ["ip", "in", "qp", "qn", "ti", "tq"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 # ------------------------------------------------------------------------------
@@ -88,18 +77,6 @@ wrdata {folder}/{name}.txt {" ".join(f"v({node})" for node in NAMES)}
 .end
 """
 
-
-def run_ngspice(deck_path, log_path):
-    """Runs one deck and returns its CPU time in s."""
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log,
-                                   stderr=subprocess.STDOUT, cwd=deck_path.parent)
-        _, status, usage = os.wait4(process.pid, 0)
-    text = Path(log_path).read_text(errors="replace")
-    if status != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small",
-                                text, flags=re.M | re.I):
-        raise BenchError(f"ngspice failed on {deck_path.name}; see {log_path}")
-    return usage.ru_utime + usage.ru_stime
 
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # injection.py: phase-transfer curve and detector null of the injection
 # ------------------------------------------------------------------------------
 
-import os
 import resource
 import subprocess
 import sys
@@ -12,6 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqmeasure  # noqa: E402
+from sqrun import BenchError, env  # noqa: E402
 from sqmeasure import MeasureError  # noqa: E402
 
 ROOT = Path.cwd()
@@ -40,15 +40,6 @@ KICK = ".ic v(ip)=1.9 v(in)=1.7 v(qp)=1.85 v(qn)=1.75"
 NAMES = ["ip", "in", "qp", "qn", "ti", "tq", "isink", "sclk", "e_imq", "e_ipq", "e_i"]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 # ------------------------------------------------------------------------------

@@ -5,7 +5,6 @@
 import os
 import resource
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqmeasure  # noqa: E402
+from sqrun import BenchError, env, run_ngspice  # noqa: E402
 
 ROOT = Path.cwd()
 
@@ -70,19 +70,10 @@ CELLS = ["sq_bias", "sq_refbuf", "sq_pulser", "sq_qvco", "sq_outbuf", "sq_div2",
          "sq_bbd", "sq_quadflop", "sq_peakdet", "sq_dac"]
 
 
-class BenchError(RuntimeError):
-    pass
-
 
 class QuadratureError(BenchError):
     """The cores of a free-running run are not in quadrature."""
 
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 # ------------------------------------------------------------------------------
@@ -178,18 +169,6 @@ def initial_conditions(fref, views=None):
     return (f"ikick_i in ip pulse(0 {KICK} 0 20p 20p {KICK_WIDTH} 1)\n"
             f"ikick_q qn qp pulse(0 {KICK} {delay_q:.4e} 20p 20p {KICK_WIDTH} 1)\n")
 
-
-def run_ngspice(deck_path, log_path):
-    """Runs one deck and returns its CPU time in s."""
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log,
-                                   stderr=subprocess.STDOUT, cwd=deck_path.parent)
-        _, status, usage = os.wait4(process.pid, 0)
-    text = Path(log_path).read_text(errors="replace")
-    if status != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small",
-                                text, flags=re.M | re.I):
-        raise BenchError(f"ngspice failed on {deck_path.name}; see {log_path}")
-    return usage.ru_utime + usage.ru_stime
 
 
 def bits(value, count):
@@ -763,7 +742,6 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     tank and tail levels), to the plain ten-cycle run (lock point), to the stepped one (beta)
     and to the pulse run (the transistor pulser's charge and shape).
     """
-    t0 = 1.0 / (20 * fref)
     if corner not in IN_LOCK or corner not in LOCK_AT_FIRST_EDGE:
         raise BenchError(f"no in-lock reference delay is known at {corner}")
     core = fit_core(runs, band, code, gain, fref, vdd)

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
 import resource
 import subprocess
 import sys
@@ -13,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqmeasure  # noqa: E402
+from sqrun import BenchError, env  # noqa: E402
 
 ROOT = Path.cwd()
 
@@ -34,15 +34,6 @@ QUADRATURE_TOLERANCE = 10.0
 SWING_RATIO = 0.5         # smaller over larger core swing of a quadrature start
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # tuning.py: QVCO band coverage, overlap, DAC gain and device voltages
 # ------------------------------------------------------------------------------
 
-import os
 import re
 import resource
 import subprocess
@@ -13,6 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqmeasure  # noqa: E402
+from sqrun import BenchError, env  # noqa: E402
 
 ROOT = Path.cwd()
 
@@ -41,15 +41,6 @@ BAND_LOW, BAND_HIGH = 2.00e9, 2.10e9
 QUADRATURE_TOLERANCE = 20.0
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set: run this bench through signoff")
-    return value
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,32 @@
+# ------------------------------------------------------------------------------
+# sqrun.py: batch ngspice runs of the benches
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def run_ngspice(deck_path, log_path):
+    """Runs one deck in its own folder and returns its CPU time in s."""
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", str(deck_path)], stdout=log,
+                                   stderr=subprocess.STDOUT, cwd=deck_path.parent)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = Path(log_path).read_text(errors="replace")
+    if status != 0 or re.search(r"^\s*Error|simulation interrupted|Timestep too small",
+                                text, flags=re.M | re.I):
+        raise BenchError(f"ngspice failed on {deck_path.name}; see {log_path}")
+    return usage.ru_utime + usage.ru_stime
