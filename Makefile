@@ -49,7 +49,9 @@ build/rtl/sq_logic_cosim.vvp: tb/cosim/sq_logic_cosim.sv $(RTL_SOURCES)
 bench-%: netlists rtl
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
-loop: bench-loop
+# each run's start and end as it goes, then signoff's rows and what is not measured yet
+loop: netlists rtl
+	bash benches/follow.sh $(CONFIG) loop $(CORNER) lock_typical lock_corners power
 
 # 1.6 us of the whole transistor IP, about 95 min at tt; CI runs the two-run form instead.
 loop-full: netlists rtl
@@ -60,6 +62,7 @@ loop-full: netlists rtl
 # ------------------------------------------------------------------------------
 
 test: all
+	bash tb/track_test.sh
 	python3 -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

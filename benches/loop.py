@@ -33,6 +33,7 @@ EDGE = 200e-12           # reference edge time
 REF_VPPD = 0.8           # reference swing, inside 0.4 to 1.2 Vppd
 REF_CM = 0.9             # reference common mode
 RESET_TIME = 2e-9        # rst_n low at the start
+HOLD_AFTER_RESET = 1e-9  # code pins held at the preset this long after reset
 SEARCH_STOP = 50e-9      # free-running run of the preset search
 SEARCH_FROM = 30e-9      # start of the frequency window, after the swing settles
 KICK = 12e-3             # start kick, about 1 pC into each tank
@@ -48,19 +49,21 @@ LOCK_POINT = float(os.environ.get("LOOP_LOCK_POINT_PS", "0")) * 1e-12   # full f
 # behavioural views, the QVCO fitted to the bench's own transistor runs at the corner, and ten
 # reference cycles of the whole transistor IP in lock.
 FORM = os.environ.get("LOOP_FORM", "two")
-TEN_LEAD = 2             # reference cycles while the DAC filter charges, not measured
-TEN_CYCLES = 10          # measured reference cycles
+FIRST_DELAY = 5e-9       # reference delay of the kick, pulse and settling runs
+KICK_PULSES = 11         # pulses of the kick run, one 2 f0 period swept across them
+KICK_SETTLE = 2.5e-9     # core crossings this long after an edge still carry the pulse's ringing
+KICK_RESIDUAL = 0.5e-12  # rms misfit of the kick run's crossings, above which the run fails
+TEN_CYCLES = 10          # measured reference cycles, from the first edge
 TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
-# Reference delay after 5 ns that meets core I at its lock point on the first edge. In the plain
-# ten-cycle run at tt with 46 ps, core I crossed 484.6 ps after the first edge and settled to
-# 468.9 ps (loop/tt at d00f656).
-IN_LOCK = {"tt": 46e-12 + (484.6e-12 - 468.9e-12)}
-LOCK_AT_FIRST_EDGE = {"tt": 468.9e-12}
+TEN_PK_PK = 5e-12        # plain run in lock: core I offsets within this
+BETA_MIN = 0.075         # lowest beta of the injection path, which sets the followed share's bound
 SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
 SETTLING_STOP = 1.2e-6   # the lock window has passed by about 0.8 us
 SETTLING_STEP_AT = 1.0e-6
-PULSE_CYCLES = TEN_LEAD + TEN_CYCLES + 0.6   # reference cycles of the pulse run
-LOCK_MEAN = 4            # last cycles of the plain ten-cycle run that give the lock point
+# The settling run starts this many codes from the tracked code, above or below by corner.
+SETTLING_CODE_OFFSET = {"tt": 4, "ss_hot": -4, "ff_cold": 4}
+PULSE_CYCLES = TEN_CYCLES + 0.6   # reference cycles of the pulse run
+LOCK_MEAN = 4            # last cycles of the pulse run that give the pulse's content
 
 # Blocks that a run takes from spice/behavioural/ (LOOP_VIEWS="sq_bbd sq_dac"),
 # used while swapping the blocks to transistors one at a time.
@@ -69,6 +72,14 @@ BEHAVIOURAL = os.environ.get("LOOP_VIEWS", "").split()
 CELLS = ["sq_bias", "sq_refbuf", "sq_pulser", "sq_qvco", "sq_outbuf", "sq_div2", "sq_div10",
          "sq_bbd", "sq_quadflop", "sq_peakdet", "sq_dac"]
 
+
+
+def simulate(deck_path, log_path):
+    """One ngspice run, with a line as it starts and ends so that make loop shows progress."""
+    print(f"run {deck_path.stem}: started", flush=True)
+    cpu = run_ngspice(deck_path, log_path)
+    print(f"run {deck_path.stem}: ended, CPU {cpu / 60:.1f} min", flush=True)
+    return cpu
 
 
 class QuadratureError(BenchError):
@@ -106,26 +117,43 @@ def top_netlist(views=None, core=None):
     return "\n".join(includes) + "\n" + text
 
 
-def reference_pwl(fref, delay, stop, step_at=STEP_AT):
-    """Differential reference edges (ref_p - ref_n) with the phase step at step_at."""
-    period = 1.0 / fref
-    points = [(0.0, -1.0)]
-    edge_times = []
-    k = 0
-    while True:
-        start = delay + k * period + (PHASE_STEP if delay + k * period >= step_at else 0.0)
-        if start > stop:
-            break
-        edge_times.append(start + EDGE / 2)
+def reference_from_starts(starts, period):
+    """Differential reference (ref_p - ref_n) rising at each start and falling half a period later.
+
+    The reference sits at zero through the operating point and falls half a period before
+    the first rising edge. The receiver is AC-coupled through 50 ns, so a start at either rail
+    left its coupling capacitors half a swing off the square wave's mean, and the reference
+    path's delay settled over the first 100 to 200 ns of every run.
+    """
+    starts = np.asarray(starts, dtype=float)
+    if starts.size == 0 or np.any(np.diff(starts) <= period / 2 + 2 * EDGE):
+        raise BenchError("reference edges must be increasing and more than half a period apart")
+    fall = max(starts[0] - period / 2, 2 * EDGE)
+    points = [(0.0, 0.0), (fall - EDGE, 0.0), (fall, -1.0)]
+    for start in starts:
         points += [(start, -1.0), (start + EDGE, 1.0),
                    (start + period / 2, 1.0), (start + period / 2 + EDGE, -1.0)]
-        k += 1
     text = " ".join(f"{t:.6e} {v:g}" for t, v in points)
-    return text, np.array(edge_times)
+    return text, starts + EDGE / 2
 
 
-def common_deck(title, fref, vdd, delay, stop, views=None, core=None, step_at=STEP_AT):
-    pwl, edges = reference_pwl(fref, delay, stop, step_at)
+def reference_pwl(fref, delay, stop, step_at=STEP_AT):
+    """Reference edges one period apart from delay to stop, the later ones PHASE_STEP late."""
+    period = 1.0 / fref
+    starts = []
+    k = 0
+    while delay + k * period <= stop:
+        starts.append(delay + k * period + (PHASE_STEP if delay + k * period >= step_at else 0.0))
+        k += 1
+    return reference_from_starts(starts, period)
+
+
+def common_deck(title, fref, vdd, delay, stop, views=None, core=None, step_at=STEP_AT,
+                starts=None):
+    if starts is None:
+        pwl, edges = reference_pwl(fref, delay, stop, step_at)
+    else:
+        pwl, edges = reference_from_starts(starts, 1.0 / fref)
     half = REF_VPPD / 4
     deck = f"""* {title}
 .include {env('SIGNOFF_HEADER')}
@@ -156,7 +184,7 @@ xload out_p out_n vload 0 sq_injload
     return deck, edges
 
 
-def initial_conditions(fref, views=None):
+def initial_conditions(fref, views=None, sense=None):
     """Start kick: a short charge into each tank, core Q a quarter period after core I.
 
     An .ic on the tank nodes does not hold against the coils during the operating point, so the
@@ -165,7 +193,7 @@ def initial_conditions(fref, views=None):
     if "sq_qvco" in (BEHAVIOURAL if views is None else views):
         return ""
     quarter = 1.0 / (20 * fref) / 4
-    delay_q = 3 * quarter if SENSE else quarter
+    delay_q = 3 * quarter if (SENSE if sense is None else sense) else quarter
     return (f"ikick_i in ip pulse(0 {KICK} 0 20p 20p {KICK_WIDTH} 1)\n"
             f"ikick_q qn qp pulse(0 {KICK} {delay_q:.4e} 20p 20p {KICK_WIDTH} 1)\n")
 
@@ -179,7 +207,7 @@ def bits(value, count):
 # Preset search: free-running f0 of the whole IP at the loop's own step
 # ------------------------------------------------------------------------------
 
-FREE_COLUMNS = ["i", "q", "ti", "tq"]
+FREE_COLUMNS = ["i", "q", "ti", "tq", "vtune"]
 
 
 def free_running(folder, fref, vdd, band, code, trim):
@@ -197,18 +225,17 @@ def free_running(folder, fref, vdd, band, code, trim):
 vlg_inj lg_inj 0 0
 vlg_pdc lg_pdc 0 0
 vlg_pdl lg_pdl 0 0
-{initial_conditions(fref)}.ic v(xip.vtune)={vdd * code / 128:.4f}
-.options method=trap
+{initial_conditions(fref)}.options method=trap
 .control
 set num_threads=1
 tran {STEP} {SEARCH_STOP} 0 {STEP}
-wrdata {data} v(ip)-v(in) v(qp)-v(qn) v(xip.ti) v(xip.tq)
+wrdata {data} v(ip)-v(in) v(qp)-v(qn) v(xip.ti) v(xip.tq) v(xip.vtune)
 .endc
 .end
 """
     path = folder / f"free_{band}_{code}.sp"
     path.write_text(deck)
-    run_ngspice(path, folder / f"free_{band}_{code}.log")
+    simulate(path, folder / f"free_{band}_{code}.log")
     wave = sqmeasure.read_wrdata(data, FREE_COLUMNS)
     frequency = sqmeasure.frequency(wave["time"], wave["i"], SEARCH_FROM)
 
@@ -333,6 +360,19 @@ def cosim_lines(band, code, trim):
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run make rtl")
     extra = " ".join(f'"{arg}"' for arg in os.environ.get("LOOP_PLUSARGS", "").split())
+    # The operating point is solved without event-driven passes (noopalter), so the bridges
+    # give 0 there. Each code pin is held at the preset until the logic drives the same value
+    # from its reset release, so the DAC and the band switches start settled.
+    held = {f"lg_b{k}": bit for k, bit in enumerate(bits(band, 5))}
+    held.update({f"lg_d{k}": bit for k, bit in enumerate(bits(code, 7))})
+    held.update({f"lg_t{k}": bit for k, bit in enumerate(bits(trim, 2))})
+    release = RESET_TIME + HOLD_AFTER_RESET
+    holds = "\n".join(f"b{pin} {pin} 0 v = time < {release:.3e} ? {{vdd}} * {bit} : v(raw_{pin})"
+                      for pin, bit in held.items())
+    outputs = " ".join(f"raw_{pin}" if pin in held else pin
+                       for pin in ["cal_fail", "lost", "locked", "lg_pdl", "lg_pdc", "lg_inj",
+                                   "lg_t1", "lg_t0", "lg_d6", "lg_d5", "lg_d4", "lg_d3", "lg_d2",
+                                   "lg_d1", "lg_d0", "lg_b4", "lg_b3", "lg_b2", "lg_b1", "lg_b0"])
     # ivlng maps the first node of a vector to its highest bit, so both lists run from the top bit.
     return f"""
 * ---- logic through d_cosim -------------------------------------------------------
@@ -346,14 +386,14 @@ alogic [dbigger dsense di dipq dimq dl2 dj4 dj3 dj2 dj1 dj0 ddiv drst dclk]
 .model sq_logic d_cosim(simulation="ivlng" delay=300p
 +      sim_args=["{vvp}" "+warm" "+band={band}" "+dac={code}" "+trim={trim}" {extra}])
 adac [dcal dlost dlocked dpdl dpdc dinj dt1 dt0 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db4 db3 db2 db1 db0]
-+    [cal_fail lost locked lg_pdl lg_pdc lg_inj lg_t1 lg_t0 lg_d6 lg_d5 lg_d4 lg_d3 lg_d2 lg_d1
-+    lg_d0 lg_b4 lg_b3 lg_b2 lg_b1 lg_b0] from_logic
++    [{outputs}] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p)
+{holds}
 """
 
 
 def closed_loop(folder, name, fref, vdd, band, code, trim, delay, stop, views=None, core=None,
-                step_at=STEP_AT, extra=None):
+                step_at=STEP_AT, extra=None, sense=None):
     """One closed-loop run from a warm start; returns its waves, reference edges and CPU in s.
 
     extra maps more column names to the vectors that wrdata writes for them.
@@ -364,11 +404,8 @@ def closed_loop(folder, name, fref, vdd, band, code, trim, delay, stop, views=No
     data = folder / f"{name}.dat"
     dac_bits = " ".join(f"v(lg_d{i})" for i in range(7))
     deck += cosim_lines(band, code, trim)
-    # The .ic on vtune does not hold through the transient operating point, so the DAC filter
-    # charges from code 0 over the first 20 ns (listed as loop_vtune_start).
     deck += f"""
-{initial_conditions(fref, views)}.ic v(xip.vtune)={vdd * code / 128:.4f}
-* noopalter: no analog and event-driven alternations in the operating point, each of which
+{initial_conditions(fref, views, sense)}* noopalter: no analog and event-driven alternations in the operating point, each of which
 * solves the whole IP's analog operating point again (design note "Loop bench: the whole
 * transistor IP stops at its operating point")
 .options method=trap noopalter=1
@@ -381,20 +418,30 @@ wrdata {data} v(ip)-v(in) i(vdd) v(locked) v(lost) {dac_bits} v(lg_inj) v(div20)
 """
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    cpu = run_ngspice(path, folder / f"{name}.log")
+    cpu = simulate(path, folder / f"{name}.log")
     names = (["i", "idd", "locked", "lost"] + [f"d{i}" for i in range(7)] + ["inj", "div20"]
              + list(extra))
     wave = sqmeasure.read_wrdata(data, names)
     return wave, edges, cpu
 
 
-def fit_core(runs, band, code, gain, fref, vdd):
+def dac_levels(folder, runs):
+    """Mean vtune of each code's free-running runs, from their records after SEARCH_FROM."""
+    levels = {}
+    for band, code in runs:
+        wave = sqmeasure.read_wrdata(folder / f"free_{band}_{code}.dat", FREE_COLUMNS)
+        levels.setdefault(code, []).append(float(np.mean(wave["vtune"][wave["time"] >= SEARCH_FROM])))
+    return {code: float(np.mean(values)) for code, values in levels.items()}
+
+
+def fit_core(runs, band, code, gain, fref, vdd, levels=None):
     """Behavioural QVCO parameters through the search's free-running f0 at the preset.
 
     The band step is the mean of the steps between neighbouring bands run at code 64, and the
-    DAC gain is the search's own gain near the target. The view is linear in band and vtune,
-    and its vtune is vdd code / 128, so it meets the transistor f0 at the preset and moves
-    with the measured gains near it.
+    DAC gain is the search's own gain near the target. The view is linear in band and vtune.
+    levels (code to vtune) gives the DAC's own volts a code and its level at the preset, so the
+    view meets the transistor f0 at the preset and moves with the measured gains near it;
+    without them vtune is taken as vdd code / 128.
     """
     good = {(b, c): f for (b, c), f in runs.items() if f is not None}
     if (band, code) not in good:
@@ -408,9 +455,21 @@ def fit_core(runs, band, code, gain, fref, vdd):
     band_step = float(np.mean(steps))
     if band_step <= 0:
         raise BenchError(f"band step {band_step:g} Hz is not positive")
-    base = good[band, code] - (31 - band) * band_step - gain * (code - 64)
-    return {"fnom": 20 * fref, "fbase": base, "fstep": band_step, "kv": gain * 128 / vdd,
-            "vmid": vdd / 2}
+    if levels is None:
+        volts_per_code, vmid = vdd / 128, vdd / 2
+        base = good[band, code] - (31 - band) * band_step - gain * (code - 64)
+    else:
+        codes = np.array(sorted(levels), dtype=float)
+        if codes.size < 2 or code not in levels:
+            raise BenchError(f"DAC levels at codes {sorted(levels)} cannot give volts a code "
+                             f"at code {code}")
+        volts_per_code = float(np.polyfit(codes, [levels[c] for c in sorted(levels)], 1)[0])
+        if not volts_per_code > 0:
+            raise BenchError(f"the DAC's vtune falls with its code ({volts_per_code:g} V a code)")
+        vmid = levels[code]
+        base = good[band, code] - (31 - band) * band_step
+    return {"fnom": 20 * fref, "fbase": base, "fstep": band_step, "kv": gain / volts_per_code,
+            "vmid": vmid}
 
 
 # ------------------------------------------------------------------------------
@@ -601,46 +660,218 @@ def followed_share(plain, stepped, step_index, step):
                                                          step, 0.0), step_index, step)
 
 
-def ten_cycles(folder, fref, vdd, band, code, trim, corner):
-    """Plain and stepped runs of the whole transistor IP started in lock, side by side."""
-    if corner not in IN_LOCK:
-        raise BenchError(f"no in-lock reference delay is known at {corner}")
+def kick_run(folder, name, fref, vdd, band, code, trim, sense, f0):
+    """The whole transistor IP free-running at the preset, kicked by KICK_PULSES pulses.
+
+    The codes are held by sources and the injection is on from the logic's reset release, as
+    in the runs in lock. The edges come 20 core periods and a 2 f0 period over KICK_PULSES
+    apart, so the pulses meet the cores across one 2 f0 period. Returns the wave, the edges and
+    the CPU time.
+    """
     period = 1.0 / fref
-    delay = 5e-9 + IN_LOCK[corner]
-    last = delay + EDGE / 2 + (TEN_LEAD + TEN_CYCLES) * period
-    stop = last + period
-    step_at = delay + (TEN_LEAD + TEN_STEP_AFTER - 0.5) * period
-    jobs = {"ten_plain": stop + 1.0, "ten_step": step_at}
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    spacing = 20 / f0 + 1 / (2 * f0) / KICK_PULSES
+    starts = FIRST_DELAY + spacing * np.arange(KICK_PULSES)
+    stop = starts[-1] + period
+    deck, edges = common_deck(f"kick run, band {band}, code {code}, sense {sense}", fref, vdd,
+                              FIRST_DELAY, stop, starts=starts)
+    levels = bits(band, 5) + bits(code, 7) + bits(trim, 2)
+    names = ([f"lg_b{i}" for i in range(5)] + [f"lg_d{i}" for i in range(7)]
+             + [f"lg_t{i}" for i in range(2)])
+    drives = "\n".join(f"v{pin} {pin} 0 {vdd * value}" for pin, value in zip(names, levels))
+    data = folder / f"{name}.dat"
+    deck += f"""
+* ---- codes held, injection on from the reset release -------------------------
+{drives}
+vlg_inj lg_inj 0 pwl(0 0 {RESET_TIME} 0 {RESET_TIME + 100e-12} {vdd})
+vlg_pdc lg_pdc 0 0
+vlg_pdl lg_pdl 0 0
+{initial_conditions(fref, [], sense)}.options method=trap
+.control
+set num_threads=1
+tran {STEP} {stop} 0 {STEP}
+wrdata {data} v(ip)-v(in) v(sense)
+.endc
+.end
+"""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    cpu = simulate(path, folder / f"{name}.log")
+    return sqmeasure.read_wrdata(data, ["i", "sense"]), edges, cpu
+
+
+def kick_fit(crossings, pulses, settle=KICK_SETTLE):
+    """Free-running phase and each pulse's shift from core I's rising crossings.
+
+    The crossings are c_j = a + j T plus the shifts of the pulses before them. Crossings from
+    just before a pulse to settle after it are left out, because the tail still rings there.
+    Returns a, T, the shifts, the offset from each pulse to the crossing that core I would have
+    made after it without that pulse, and the rms misfit.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    pulses = np.asarray(pulses, dtype=float)
+    if pulses.size < 2 or np.any(np.diff(pulses) <= 0) or crossings.size < 3:
+        raise sqmeasure.MeasureError("the kick fit needs increasing pulses and crossings")
+    if not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
+        raise sqmeasure.MeasureError("the kick run's crossings must be finite and increasing")
+    index = np.arange(crossings.size)
+    near = np.zeros(crossings.size, dtype=bool)
+    for pulse in pulses:
+        near |= (crossings > pulse - 50e-12) & (crossings <= pulse + settle)
+    after = crossings[:, None] > pulses[None, :] + settle
+    keep = ~near
+    between = np.histogram(crossings[keep], np.append(pulses, np.inf))[0]
+    if np.sum(crossings[keep] < pulses[0]) < 2 or np.any(between < 2):
+        raise sqmeasure.MeasureError("fewer than two settled crossings before a pulse or "
+                                     "between two pulses")
+    design = np.column_stack([np.ones(crossings.size), index, after.astype(float)])[keep]
+    solution, *_ = np.linalg.lstsq(design, crossings[keep], rcond=None)
+    residual = float(np.sqrt(np.mean((design @ solution - crossings[keep]) ** 2)))
+    a, period, shifts = solution[0], solution[1], solution[2:]
+    before = a + np.concatenate([[0.0], np.cumsum(shifts)[:-1]])
+    offsets = (before - pulses) % period
+    return a, period, shifts, offsets, residual
+
+
+def kick_lock_point(offsets, shifts, half):
+    """Lock offset of core I after the edge and beta, from the shifts of the kick run.
+
+    The shift against the offset is fitted with a mean and two harmonics over one 2 f0 period
+    (half a core period). The lock point is the zero where the shift falls as the offset grows,
+    and beta is minus the slope there.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    shifts = np.asarray(shifts, dtype=float)
+    if offsets.shape != shifts.shape or offsets.size < 7:
+        raise sqmeasure.MeasureError("seven or more kicks are needed for the lock point")
+    if not np.all(np.isfinite(offsets)) or not np.all(np.isfinite(shifts)):
+        raise sqmeasure.MeasureError("kick offsets and shifts must be finite")
+    phase = 2 * np.pi * (offsets % half) / half
+    gaps = np.diff(np.sort(np.append(phase, phase.min() + 2 * np.pi)))
+    if gaps.max() > np.pi / 2:
+        raise sqmeasure.MeasureError(f"the kicks leave {np.degrees(gaps.max()):.0f} degrees of "
+                                     f"the 2 f0 period unsampled")
+
+    def basis(angle):
+        return np.column_stack([np.ones_like(angle), np.cos(angle), np.sin(angle),
+                                np.cos(2 * angle), np.sin(2 * angle)])
+    coefficients, *_ = np.linalg.lstsq(basis(phase), shifts, rcond=None)
+    grid = np.linspace(0, 2 * np.pi, 3601)
+    curve = basis(grid) @ coefficients
+    falling = np.nonzero((curve[:-1] > 0) & (curve[1:] <= 0))[0]
+    if falling.size == 0:
+        raise sqmeasure.MeasureError("the kick run's shift has no falling zero: no lock point")
+    slopes = np.diff(curve)[falling] / (grid[1] - grid[0]) * 2 * np.pi / half
+    best = int(np.argmin(slopes))
+    k = falling[best]
+    zero = grid[k] + (grid[k + 1] - grid[k]) * curve[k] / (curve[k] - curve[k + 1])
+    return float(zero / (2 * np.pi) * half), float(-slopes[best]), falling.size
+
+
+def in_lock_delay(a, period, lock_offset, first_edge):
+    """Reference delay whose first edge meets core I at a lock point, nearest first_edge.
+
+    Core I rises at a + j T before any pulse, and the lock points repeat every half period.
+    """
+    half = period / 2
+    edge = a - lock_offset + half * np.round((first_edge - (a - lock_offset)) / half)
+    return float(edge - EDGE / 2)
+
+
+def early_decisions(wave, edges, vdd, period):
+    """Detector decisions latched after each edge, read just before the next, and early.
+
+    Early is the logic's rule for pair_swap and polarity 0: the pair that the sense selects
+    (I-Q for sense 1, I+Q for sense 0) against e_i.
+    """
+    rows = []
+    for edge in edges:
+        k = int(np.searchsorted(wave["time"], edge + 0.9 * period))
+        if k >= wave["time"].size:
+            raise sqmeasure.MeasureError(f"no record 0.9 reference periods after {edge:g} s")
+        imq, ipq, e_i, sense = (int(wave[name][k] > vdd / 2)
+                                for name in ("imq", "ipq", "ei", "sense"))
+        pair = imq if sense else ipq
+        rows.append((imq, ipq, e_i, sense, int(not (pair ^ e_i))))
+    return rows
+
+
+def share_bound(count):
+    """Least share of a step that core I must follow by the count-th stepped edge."""
+    return 1 - (1 - BETA_MIN) ** (count - 1)
+
+
+def ten_cycle_failures(measured, shares, kick_senses):
+    """What the ten-cycle runs of each sense miss: lock at the start, counts, share, sign, sense."""
+    failures = []
+    for sense, share in shares.items():
+        plain, stepped = measured[f"ten_plain_{sense}"], measured[f"ten_step_{sense}"]
+        spread = float(np.ptp(plain["offsets"]))
+        if not spread <= TEN_PK_PK:
+            failures.append(f"sense {sense}: the plain run moved {spread * 1e12:.2f} ps pk-pk, "
+                            f"so it did not start in lock")
+        if not share[-1] >= share_bound(len(share)):
+            failures.append(f"sense {sense}: core I followed {share[-1]:.3f} of the step, under "
+                            f"{share_bound(len(share)):.3f}")
+        if stepped["decisions"][TEN_STEP_AFTER][4] != 1:
+            failures.append(f"sense {sense}: the detector did not call the cores early after "
+                            f"the step")
+        if not plain["sense"] == stepped["sense"] == kick_senses[sense] == sense:
+            failures.append(f"sense {sense}: the quadrature flop read {plain['sense']} and "
+                            f"{stepped['sense']}, the kick run {kick_senses[sense]}")
+        for name, run in (("plain", plain), ("stepped", stepped)):
+            if run["core"].min() != 20 or run["core"].max() != 20:
+                failures.append(f"sense {sense}, {name} run: core I made {run['core'].min()} to "
+                                f"{run['core'].max()} cycles a reference cycle")
+            if run["div20"].min() != 1 or run["div20"].max() != 1:
+                failures.append(f"sense {sense}, {name} run: div20 rose {run['div20'].min()} to "
+                                f"{run['div20'].max()} times a reference cycle")
+    return failures
+
+
+def ten_cycles(folder, fref, vdd, band, code, trim, delays):
+    """Plain and stepped runs of the whole transistor IP in lock, in each quadrature sense.
+
+    delays maps each sense to the reference delay that meets its lock point.
+    """
+    period = 1.0 / fref
+    jobs = {}
+    for sense, delay in delays.items():
+        stop = delay + EDGE / 2 + TEN_CYCLES * period + period
+        step_at = delay + (TEN_STEP_AFTER - 0.5) * period
+        jobs[f"ten_plain_{sense}"] = (sense, delay, stop, stop + 1.0)
+        jobs[f"ten_step_{sense}"] = (sense, delay, stop, step_at)
+    extra = {"imq": "v(e_imq)", "ipq": "v(e_ipq)", "ei": "v(e_i)", "sense": "v(sense)"}
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = {name: pool.submit(closed_loop, folder, name, fref, vdd, band, code, trim,
-                                     delay, stop, [], None, at)
-                   for name, at in jobs.items()}
+                                     delay, stop, [], None, at, extra, sense)
+                   for name, (sense, delay, stop, at) in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
 
     t0 = 1.0 / (20 * fref)
     measured = {}
     for name, (wave, edges, cpu) in results.items():
-        edges = edges[:TEN_LEAD + TEN_CYCLES + 1]
-        if edges.size != TEN_LEAD + TEN_CYCLES + 1:
-            raise BenchError(f"{name} has {edges.size} reference edges, not "
-                             f"{TEN_LEAD + TEN_CYCLES + 1}")
-        offsets = sqmeasure.phase_at_edges(wave["time"], wave["i"], edges, t0)
-        edges = edges[TEN_LEAD:]
+        edges = edges[:TEN_CYCLES + 1]
+        if edges.size != TEN_CYCLES + 1:
+            raise BenchError(f"{name} has {edges.size} reference edges, not {TEN_CYCLES + 1}")
         core = sqmeasure.crossings(wave["time"], wave["i"])
         div20 = sqmeasure.crossings(wave["time"], wave["div20"], vdd / 2)
         measured[name] = {
             "core": counts_per_reference(core, edges, t0),
             "div20": counts_per_reference(div20, edges, 1.0 / fref),
-            "offsets": offsets[TEN_LEAD:],
-            "every_offset": offsets,
+            "offsets": sqmeasure.phase_at_edges(wave["time"], wave["i"], edges, t0),
+            "decisions": early_decisions(wave, edges[:-1], vdd, period),
+            "sense": int(wave["sense"][-1] > vdd / 2),
             "power": sqmeasure.mean_power(wave["time"], wave["idd"], vdd, edges[0], edges[-1]),
-            "locked": int(wave["locked"][-1] > vdd / 2),
-            "lost": int(wave["lost"][-1] > vdd / 2),
+            "codes": sorted({sum(int(value > vdd / 2) << i for i, value in
+                                 enumerate(wave[f"d{i}"][k] for i in range(7)))
+                             for k in range(0, wave["time"].size, 100)}),
             "cpu": cpu,
         }
-    share = followed_share(measured["ten_plain"]["offsets"], measured["ten_step"]["offsets"],
-                           TEN_STEP_AFTER, PHASE_STEP)
-    return measured, share
+    shares = {sense: followed_share(measured[f"ten_plain_{sense}"]["offsets"],
+                                    measured[f"ten_step_{sense}"]["offsets"],
+                                    TEN_STEP_AFTER, PHASE_STEP)
+              for sense in delays}
+    return measured, shares
 
 
 # ------------------------------------------------------------------------------
@@ -679,13 +910,12 @@ def report_settling(wave, edges, fref, vdd, code, step_at, with_power):
     return lines, offsets
 
 
-def full_form(folder, fref, vdd, band, code, trim, corner):
-    """1.6 us of the whole transistor IP (LOOP_FORM=full)."""
-    if corner not in IN_LOCK:
-        raise BenchError(f"no in-lock reference delay is known at {corner}")
+def full_form(folder, fref, vdd, band, code, trim, f0):
+    """1.6 us of the whole transistor IP (LOOP_FORM=full), from the kick run's lock point."""
+    kicks = kick_lock(folder, fref, vdd, band, code, trim, f0)
     t0 = 1.0 / (20 * fref)
     # edges ERROR_DEG of 2 f0 early, so core I first crosses that much after its lock point
-    delay = 5e-9 + IN_LOCK[corner] - ERROR_DEG / 360 * t0 / 2 + LOCK_POINT
+    delay = kicks[SENSE]["delay"] - ERROR_DEG / 360 * t0 / 2 + LOCK_POINT
     wave, edges, cpu = closed_loop(folder, "loop", fref, vdd, band, code, trim, delay, STOP)
     np.savetxt(folder / "edges.txt", edges)
     lines, _ = report_settling(wave, edges, fref, vdd, code, STEP_AT, with_power=True)
@@ -718,8 +948,8 @@ def pulse_run(folder, fref, vdd, band, code, trim, delay, core, lock_offset):
         raise BenchError(f"the pulse run has {len(enabled)} reference cycles with the injection "
                          f"on, 2 needed")
     # the pulse is read on the edges whose core crossings give the lock point in the plain
-    # ten-cycle run, because the reference buffer's delay still settles over those cycles
-    last = TEN_LEAD + TEN_CYCLES
+    # ten-cycle run
+    last = TEN_CYCLES
     lock_edges = edges[last + 1 - LOCK_MEAN:last + 1]
     if lock_edges.size != LOCK_MEAN or not all(edge in enabled for edge in lock_edges):
         raise BenchError("the pulse run does not reach the lock-point edges with the injection on")
@@ -734,62 +964,100 @@ def pulse_run(folder, fref, vdd, band, code, trim, delay, core, lock_offset):
     return idle, harmonic, cpu
 
 
-def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
-    """Ten cycles on transistors and a pulse run side by side, then the settling run.
-
-    The settling run takes the QVCO and the dividers behavioural and every other block on
-    transistors. Its QVCO is fitted to the search's free-running runs (f0, band step, DAC gain,
-    tank and tail levels), to the plain ten-cycle run (lock point), to the stepped one (beta)
-    and to the pulse run (the transistor pulser's charge and shape).
-    """
-    if corner not in IN_LOCK or corner not in LOCK_AT_FIRST_EDGE:
-        raise BenchError(f"no in-lock reference delay is known at {corner}")
-    core = fit_core(runs, band, code, gain, fref, vdd)
-    free = sqmeasure.read_wrdata(folder / f"free_{band}_{code}.dat", FREE_COLUMNS)
-    levels = tank_fit(free, SEARCH_FROM)
-    core.update(levels)
-    delay = 5e-9 + IN_LOCK[corner]
+def kick_lock(folder, fref, vdd, band, code, trim, f0):
+    """Lock point, beta and in-lock delay in each quadrature sense, from two kick runs."""
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pulses = pool.submit(pulse_run, folder, fref, vdd, band, code, trim, delay, core,
-                             LOCK_AT_FIRST_EDGE[corner])
-        ten = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim, corner)
-        idle, harmonic, pulse_cpu = pulses.result()
-        measured, share = ten.result()
+        futures = {sense: pool.submit(kick_run, folder, f"kick_{sense}", fref, vdd, band, code,
+                                      trim, sense, f0)
+                   for sense in (1, 0)}
+        runs = {sense: future.result() for sense, future in futures.items()}
+    found = {}
+    for sense, (wave, edges, cpu) in runs.items():
+        crossings = sqmeasure.crossings(wave["time"], wave["i"])
+        a, period, shifts, offsets, residual = kick_fit(crossings, edges)
+        if residual > KICK_RESIDUAL:
+            raise BenchError(f"kick run, sense {sense}: the crossings miss a free-running core "
+                             f"with one shift a pulse by {residual * 1e12:.2f} ps rms")
+        lock, beta, zeros = kick_lock_point(offsets, shifts, period / 2)
+        delay = in_lock_delay(a, period, lock, FIRST_DELAY + EDGE / 2)
+        found[sense] = {"lock": lock, "beta": beta, "zeros": zeros, "delay": delay,
+                        "period": period, "sense": int(wave["sense"][-1] > vdd / 2), "cpu": cpu,
+                        "residual": residual}
+        print(f"kick run, sense {sense}: {KICK_PULSES} pulses across one 2 f0 period, CPU "
+              f"{cpu / 60:.1f} min; f0 {1 / period / 1e9:.6f} GHz, misfit "
+              f"{residual * 1e12:.3f} ps rms; shift of each pulse against core I's offset after "
+              f"its edge: "
+              + " ".join(f"{o * 1e12:.1f}:{d * 1e12:+.2f}" for o, d in zip(offsets, shifts))
+              + " ps")
+        print(f"kick run, sense {sense}: lock point {lock * 1e12:.1f} ps after the edge (of "
+              f"{zeros} falling zeros), beta {beta:.4f}, quadrature flop reads {found[sense]['sense']}")
+    return found
 
-    plain, stepped = measured["ten_plain"], measured["ten_step"]
-    print(f"ten-cycle runs: whole transistor IP from band {band}, code {code} in lock, plain and "
-          f"with a +{PHASE_STEP * 1e12:.0f} ps reference step after {TEN_STEP_AFTER} cycles, "
-          f"{TEN_LEAD} cycles of lead-in; CPU {plain['cpu'] / 60:.1f} and "
-          f"{stepped['cpu'] / 60:.1f} min")
-    counts = np.concatenate([plain["core"], stepped["core"]])
-    divided = np.concatenate([plain["div20"], stepped["div20"]])
-    print("core I crossing after each reference edge, plain run, lead-in first: "
-          + " ".join(f"{offset * 1e12:.1f}" for offset in plain["every_offset"]) + " ps")
+
+def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
+    """Kick runs, ten cycles on transistors and a pulse run, then the settling run.
+
+    The kick runs find the lock point in each quadrature sense, and the ten-cycle runs start
+    there. The settling run takes the QVCO and the dividers behavioural and every other block
+    on transistors. Its QVCO is fitted to the search's free-running runs (f0, band step, DAC
+    gain, tank and tail levels), to the plain ten-cycle run (lock point), to the stepped one
+    (beta) and to the pulse run (the transistor pulser's charge and shape).
+    """
+    if corner not in SETTLING_CODE_OFFSET:
+        raise BenchError(f"no settling start code is set for corner {corner}")
+    core = fit_core(runs, band, code, gain, fref, vdd, dac_levels(folder, runs))
+    free = sqmeasure.read_wrdata(folder / f"free_{band}_{code}.dat", FREE_COLUMNS)
+    core.update(tank_fit(free, SEARCH_FROM))
+    if core["qsense"] != SENSE:
+        raise BenchError(f"the preset's free-running run settled in sense {core['qsense']}, not "
+                         f"the kicked sense {SENSE}")
+    kicks = kick_lock(folder, fref, vdd, band, code, trim, runs[band, code])
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pulses = pool.submit(pulse_run, folder, fref, vdd, band, code, trim, FIRST_DELAY, core,
+                             kicks[SENSE]["lock"])
+        ten = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim,
+                          {sense: kick["delay"] for sense, kick in kicks.items()})
+        idle, harmonic, pulse_cpu = pulses.result()
+        measured, shares = ten.result()
+
+    for sense in (1, 0):
+        plain, stepped = measured[f"ten_plain_{sense}"], measured[f"ten_step_{sense}"]
+        share = shares[sense]
+        print(f"ten-cycle runs, sense {sense}: whole transistor IP from band {band}, code {code} "
+              f"at the kick run's lock point, plain and with a +{PHASE_STEP * 1e12:.0f} ps "
+              f"reference step after {TEN_STEP_AFTER} cycles; CPU {plain['cpu'] / 60:.1f} and "
+              f"{stepped['cpu'] / 60:.1f} min; DAC codes {plain['codes']} and {stepped['codes']}")
+        print(f"core I crossing after each reference edge, plain run, sense {sense}: "
+              + " ".join(f"{offset * 1e12:.1f}" for offset in plain["offsets"]) + " ps")
+        print(f"ten_pk_pk_ps_{sense} = {np.ptp(plain['offsets']) * 1e12:.3f}")
+        for index, value in enumerate(share):
+            print(f"step followed, sense {sense}, cycle {index + 1}: {value:.3f} of the step "
+                  f"(at least {share_bound(index + 1):.3f})")
+        print(f"step_followed_share_{sense} = {share[-1]:.3f}")
+        print(f"detector after each edge, sense {sense}, stepped run (e_imq e_ipq e_i sense "
+              f"early): " + "  ".join(" ".join(str(v) for v in row)
+                                       for row in stepped["decisions"]))
+        print(f"early_after_step_{sense} = {stepped['decisions'][TEN_STEP_AFTER][4]}")
+        print(f"sense_read_{sense} = {plain['sense']} (kick run {kicks[sense]['sense']})")
+    counts = np.concatenate([run["core"] for run in measured.values()])
+    divided = np.concatenate([run["div20"] for run in measured.values()])
     print(f"core_cycles_min = {counts.min()}")
     print(f"core_cycles_max = {counts.max()}")
     print(f"div20_edges_min = {divided.min()}")
     print(f"div20_edges_max = {divided.max()}")
-    for index, value in enumerate(share):
-        print(f"step followed, cycle {index + 1}: {value:.3f} of the step")
-    print(f"step_followed_share = {share[-1]:.3f}")
-    print(f"power_mw = {plain['power'] * 1e3:.3f}")
-
-    failures = []
-    if counts.min() != 20 or counts.max() != 20:
-        failures.append(f"core I made {counts.min()} to {counts.max()} cycles a reference cycle")
-    if divided.min() != 1 or divided.max() != 1:
-        failures.append(f"div20 rose {divided.min()} to {divided.max()} times a reference cycle")
-    if not share[-1] > 0:
-        failures.append(f"core I moved {share[-1]:.3f} of the reference step, not towards it")
+    print(f"power_mw = {measured[f'ten_plain_{SENSE}']['power'] * 1e3:.3f}")
+    failures = ten_cycle_failures(measured, shares, {s: k["sense"] for s, k in kicks.items()})
     if failures:
         raise BenchError("ten-cycle runs: " + "; ".join(failures))
 
     # QVCO view fitted to the transistor runs
+    plain, share = measured[f"ten_plain_{SENSE}"], shares[SENSE]
     beta = fit_beta(share)
     lock_offset = float(np.mean(plain["offsets"][-LOCK_MEAN:]))
     core.update(fit_injection(harmonic, lock_offset, beta, fref))
     core.update({"iidle": idle[0], "gidle": idle[1], "cidle": idle[2]})
-    first_edge = reference_pwl(fref, delay, delay + 1e-9)[1][0]
+    first_edge = reference_pwl(fref, FIRST_DELAY, FIRST_DELAY + 1e-9)[1][0]
     core["phase0"] = start_phase(harmonic, core["theta_lock"], first_edge, ERROR_DEG, fref)
     print(f"pulse run: transistor pulser into the fitted view, CPU {pulse_cpu / 60:.1f} min; "
           f"2 f0 content of a pulse {abs(harmonic) * 1e15:.1f} fC at "
@@ -798,34 +1066,52 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
           f"{idle[2] * 1e15:.2f} fF")
     print(f"settling run: QVCO, div2 and div10 behavioural, every other block on transistors; "
           f"QVCO fitted at {corner}: fbase {core['fbase'] / 1e9:.6f} GHz, band step "
-          f"{core['fstep'] / 1e6:.3f} MHz, kv {core['kv'] / 1e6:.3f} MHz/V, tank "
-          f"{4 * core['amp']:.3f} Vppd, tail {core['vtail']:.3f} V and {4 * core['atail']:.3f} "
-          f"Vppd at {np.degrees(core['ptail']):.1f} degrees, qsense {core['qsense']}, beta "
-          f"{beta:.4f} (stepped run), lock point {lock_offset * 1e12:.1f} ps (plain run), "
-          f"theta_lock {np.degrees(core['theta_lock']):.1f} degrees")
+          f"{core['fstep'] / 1e6:.3f} MHz, kv {core['kv'] / 1e6:.3f} MHz/V at "
+          f"{core['vmid']:.4f} V, tank {4 * core['amp']:.3f} Vppd, tail {core['vtail']:.3f} V "
+          f"and {4 * core['atail']:.3f} Vppd at {np.degrees(core['ptail']):.1f} degrees, qsense "
+          f"{core['qsense']}, beta {beta:.4f} (stepped run, sense {SENSE}; kick run "
+          f"{kicks[SENSE]['beta']:.4f}), lock point {lock_offset * 1e12:.1f} ps (plain run; "
+          f"kick run {kicks[SENSE]['lock'] * 1e12:.1f} ps), theta_lock "
+          f"{np.degrees(core['theta_lock']):.1f} degrees")
 
     print("settling run parameters: "
           + " ".join(f"{name}:{value:.9g}" for name, value in core.items()))
-    settling_run(folder, fref, vdd, band, code, trim, delay, core, SETTLING_VIEWS)
+    settling_run(folder, fref, vdd, band, code, code + SETTLING_CODE_OFFSET[corner], trim,
+                 FIRST_DELAY, core, SETTLING_VIEWS)
 
 
-def settling_run(folder, fref, vdd, band, code, trim, delay, core, views):
-    """The settling run and its report; fails unless every cycle of the drift window counts 20."""
+def settling_run(folder, fref, vdd, band, code, start_code, trim, delay, core, views):
+    """The settling run and its report.
+
+    It starts from start_code, and fails unless the code ends nearer the tracked code and every
+    cycle of the drift window counts 20.
+    """
+    if not 0 <= start_code <= 127:
+        raise BenchError(f"the settling run's start code {start_code} is outside the DAC")
     t0 = 1.0 / (20 * fref)
-    wave, edges, cpu = closed_loop(folder, "settling", fref, vdd, band, code, trim, delay,
+    wave, edges, cpu = closed_loop(folder, "settling", fref, vdd, band, start_code, trim, delay,
                                    SETTLING_STOP, views, core, step_at=SETTLING_STEP_AT)
     np.savetxt(folder / "edges.txt", edges)
     print(f"settling run: CPU {cpu / 60:.1f} min")
-    lines, _ = report_settling(wave, edges, fref, vdd, code, SETTLING_STEP_AT, with_power=False)
+    lines, _ = report_settling(wave, edges, fref, vdd, start_code, SETTLING_STEP_AT,
+                               with_power=False)
     print("\n".join(lines))
+    final = sum(int(wave[f"d{i}"][-1] > vdd / 2) << i for i in range(7))
+    print(f"dac_code_tracked = {code}")
 
     window = edges[edges < SETTLING_STEP_AT][-21:]
     settled = counts_per_reference(sqmeasure.crossings(wave["time"], wave["i"]), window, t0)
     print(f"settling run, core cycles a reference cycle over the drift window: "
           f"{settled.min()} to {settled.max()}")
+    failures = []
     if settled.min() != 20 or settled.max() != 20:
-        raise BenchError(f"settling run: core I made {settled.min()} to {settled.max()} cycles "
-                         f"a reference cycle in the drift window")
+        failures.append(f"core I made {settled.min()} to {settled.max()} cycles a reference "
+                        f"cycle in the drift window")
+    if start_code != code and not abs(final - code) < abs(start_code - code):
+        failures.append(f"the DAC code went from {start_code} to {final}, not towards the "
+                        f"tracked code {code}")
+    if failures:
+        raise BenchError("settling run: " + "; ".join(failures))
 
 
 def settling_form(folder, fref, vdd, band, code, trim, corner):
@@ -846,10 +1132,9 @@ def settling_form(folder, fref, vdd, band, code, trim, corner):
     views = BEHAVIOURAL or SETTLING_VIEWS
     if "sq_qvco" not in views:
         raise BenchError("the settling run needs the behavioural QVCO in LOOP_VIEWS")
-    if corner not in IN_LOCK:
-        raise BenchError(f"no in-lock reference delay is known at {corner}")
-    print(f"settling run alone: behavioural {' '.join(views)}")
-    settling_run(folder, fref, vdd, band, code, trim, 5e-9 + IN_LOCK[corner], core, views)
+    start_code = code + int(os.environ.get("LOOP_CODE_OFFSET", "0"))
+    print(f"settling run alone: behavioural {' '.join(views)}, from code {start_code}")
+    settling_run(folder, fref, vdd, band, code, start_code, trim, FIRST_DELAY, core, views)
 
 
 # ------------------------------------------------------------------------------
@@ -857,6 +1142,7 @@ def settling_form(folder, fref, vdd, band, code, trim, corner):
 # ------------------------------------------------------------------------------
 
 def main():
+    sys.stdout.reconfigure(line_buffering=True)
     folder = Path(env("SIGNOFF_DIR"))
     fref = float(env("SIGNOFF_FREF"))
     vdd = float(env("SIGNOFF_VDD"))
@@ -864,12 +1150,6 @@ def main():
     trim = int(os.environ.get("LOOP_TRIM", "1"))
     if FORM not in ("two", "full", "settling"):
         raise BenchError(f"LOOP_FORM must be two, full or settling, not {FORM}")
-
-    # The runs in lock need the lock point at the corner, so a corner without one stops here,
-    # before the search.
-    if corner not in IN_LOCK or corner not in LOCK_AT_FIRST_EDGE:
-        raise BenchError(f"no in-lock reference delay is known at {corner}: the loop runs at "
-                         f"{', '.join(sorted(IN_LOCK))} only")
 
     # LOOP_PRESET="BAND CODE" skips the search while designing (full and settling forms).
     if os.environ.get("LOOP_PRESET"):
@@ -885,7 +1165,8 @@ def main():
           f"{slope / 1e3:.1f} kHz per code")
 
     if FORM == "full":
-        full_form(folder, fref, vdd, band, code, trim, corner)
+        # with LOOP_PRESET the kick runs space their edges from 20 fref
+        full_form(folder, fref, vdd, band, code, trim, f_code if runs else 20 * fref)
     elif FORM == "settling":
         if not os.environ.get("LOOP_PRESET"):
             raise BenchError("LOOP_FORM=settling needs LOOP_PRESET, the preset of its LOOP_CORE")

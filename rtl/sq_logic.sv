@@ -130,58 +130,84 @@ module sq_logic
 
   typedef enum logic [1:0] {
     SEQ_IDLE,
+    SEQ_ACQUIRE,
     SEQ_TRACK
   } seq_state_t;
 
-  localparam logic [2:0] SETTLE_CYCLES = 3'd4;
+  // The first update waits for the sign synchroniser to carry a decision made
+  // after entry. Acquire ends at the first reversal of the decision.
+  localparam logic [1:0] SETTLE_CYCLES   = 2'd2;
+  localparam logic [4:0] ACQUIRE_UPDATES = 5'd24;
 
   seq_state_t state;
-  logic [2:0] settle;
+  logic [1:0] settle;
+  logic [4:0] acquire_updates;
   logic       armed;
+  logic       acquiring;
   logic       warm_start;
+  logic       early;
+  logic       last_early;
+  logic       inj_reg;
   logic [4:0] band_code;
   logic [1:0] trim_code;
 
-  assign tracking = state == SEQ_TRACK;
-  assign armed    = tracking && settle == SETTLE_CYCLES;
+  assign tracking  = state != SEQ_IDLE;
+  assign acquiring = state == SEQ_ACQUIRE;
+  assign armed     = tracking && settle == SETTLE_CYCLES;
 
   always_ff @(posedge clk_logic or negedge rst_n) begin
     if (!rst_n) begin
-      state      <= SEQ_IDLE;
-      settle     <= '0;
-      warm_start <= 1'b0;
-      band_code  <= BAND_RESET;
-      trim_code  <= TRIM_RESET;
-      inj_en     <= 1'b0;
+      state           <= SEQ_IDLE;
+      settle          <= '0;
+      acquire_updates <= '0;
+      last_early      <= 1'b0;
+      warm_start      <= 1'b0;
+      band_code       <= BAND_RESET;
+      trim_code       <= TRIM_RESET;
+      inj_reg         <= 1'b0;
     end else begin
       case (state)
         SEQ_IDLE: begin
-          band_code <= preset_band;
-          trim_code <= preset_trim;
-          settle    <= '0;
-          inj_en    <= 1'b0;
+          band_code       <= preset_band;
+          trim_code       <= preset_trim;
+          settle          <= '0;
+          acquire_updates <= '0;
+          inj_reg         <= 1'b0;
           if (warm) begin
-            state      <= SEQ_TRACK;
+            state      <= SEQ_ACQUIRE;
             warm_start <= 1'b1;
-            inj_en     <= inject;
+            inj_reg    <= inject;
+          end
+        end
+        SEQ_ACQUIRE: begin
+          inj_reg <= inject;
+          if (settle != SETTLE_CYCLES) begin
+            settle <= settle + 2'd1;
+          end else if (track) begin
+            last_early      <= early;
+            acquire_updates <= acquire_updates + 5'd1;
+            if ((acquire_updates != '0 && early != last_early)
+                || acquire_updates + 5'd1 == ACQUIRE_UPDATES)
+              state <= SEQ_TRACK;
           end
         end
         SEQ_TRACK: begin
-          if (settle != SETTLE_CYCLES) settle <= settle + 3'd1;
-          inj_en <= inject;
+          inj_reg <= inject;
         end
         default: state <= SEQ_IDLE;
       endcase
     end
   end
 
-  // The codes follow the presets combinationally while idle, so a preset
-  // written before the first clk_logic edge is on the outputs at once.
+  // The codes and the injection enable follow the presets combinationally
+  // while idle, so a warm start written before the first clk_logic edge is on
+  // the outputs at once.
   logic [6:0] track_code;
 
-  assign band = tracking ? band_code  : preset_band;
-  assign trim = tracking ? trim_code  : preset_trim;
-  assign dac  = tracking ? track_code : preset_dac;
+  assign band   = tracking ? band_code  : preset_band;
+  assign trim   = tracking ? trim_code  : preset_trim;
+  assign dac    = tracking ? track_code : preset_dac;
+  assign inj_en = tracking ? inj_reg    : warm && inject;
 
   assign pd_clear = 1'b0;
   assign pd_load  = 1'b0;
@@ -191,7 +217,6 @@ module sq_logic
   // Tracking
   // ----------------------------------------------------------------------------
 
-  logic early;
   logic at_rail;
 
   assign early = sq_early(e_imq_sync, e_ipq_sync, e_i_sync, sense_sync, pair_swap, polarity);
@@ -202,6 +227,7 @@ module sq_logic
     .load        (!tracking),
     .preset      (preset_dac),
     .update      (armed && track),
+    .coarse      (acquiring),
     .early       (early),
     .accumulator (accumulator),
     .code        (track_code),

@@ -8,6 +8,7 @@ module sq_track (
   input  logic        load,
   input  logic [6:0]  preset,
   input  logic        update,
+  input  logic        coarse,
   input  logic        early,
   output logic [10:0] accumulator,
   output logic [6:0]  code,
@@ -18,9 +19,14 @@ module sq_track (
   // Accumulator
   // ----------------------------------------------------------------------------
 
-  // Seven integer bits over four fractional bits, one fractional LSB an update.
-  // Early lowers the code, because the core frequency rises with it.
+  // Seven integer bits over four fractional bits: one fractional LSB an update
+  // while tracking, one whole LSB while acquiring. Early lowers the code,
+  // because the core frequency rises with it.
   localparam logic [10:0] ACCUMULATOR_MAX = 11'h7ff;
+
+  logic [10:0] step;
+
+  assign step = coarse ? 11'd16 : 11'd1;
 
   always_ff @(posedge clk_logic or negedge rst_n) begin
     if (!rst_n) begin
@@ -28,10 +34,11 @@ module sq_track (
     end else if (load) begin
       accumulator <= {preset, 4'h0};
     end else if (update) begin
-      if (early && accumulator != '0)
-        accumulator <= accumulator - 11'd1;
-      else if (!early && accumulator != ACCUMULATOR_MAX)
-        accumulator <= accumulator + 11'd1;
+      if (early)
+        accumulator <= accumulator > step ? accumulator - step : '0;
+      else
+        accumulator <= ACCUMULATOR_MAX - accumulator > step ? accumulator + step
+                                                            : ACCUMULATOR_MAX;
     end
   end
 

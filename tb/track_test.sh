@@ -15,3 +15,4 @@ mkdir -p build/rtl
 "$VVP" -n build/rtl/track_test.vvp | tee build/rtl/track_test.log
 
 grep -q '^failures = [0-9][0-9]*$' build/rtl/track_test.log || { echo "track test did not finish"; exit 1; }
+grep -q '^failures = 0$' build/rtl/track_test.log

@@ -159,8 +159,8 @@ module track_test;
       #1;
       if (locked && locked_at < 0) locked_at = i;
     end
-    // armed on the fourth edge after entry, then sixteen updates
-    check(locked_at == 3 + 16, $sformatf("locked after the warm window (cycle %0d)", locked_at));
+    // armed on the second edge after entry, then sixteen updates
+    check(locked_at == 1 + 16, $sformatf("locked after the warm window (cycle %0d)", locked_at));
     check(!lost, "no loss while dithering in lock");
     check(dac >= 7'd69 && dac <= 7'd71, "code held while dithering");
     alternate = 1'b0;
@@ -211,6 +211,23 @@ module track_test;
     check(value[10:0] == accumulator_before - 11'd16,
           $sformatf("sense 0, I+Q high at the I high point is early: %0d after %0d",
                     value[10:0], accumulator_before));
+
+    // a warm start acquires at one LSB an update until the decision reverses
+    hold_early();
+    warm_start(7'd70);
+    cycles(5);
+    dac_before = dac;
+    cycles(4);
+    check(dac == dac_before - 7'd4, $sformatf("acquire: code %0d after %0d", dac, dac_before));
+    hold_late();
+    cycles(4);
+    read_reg(ADDR_CODE, value);
+    accumulator_before = value[10:0];
+    cycles(15);
+    read_reg(ADDR_CODE, value);
+    check(value[10:0] == accumulator_before + 11'd16,
+          $sformatf("tracking after the reversal: accumulator %0d after %0d", value[10:0],
+                    accumulator_before));
 
     // sigma-delta mean equals the accumulator over 16 updates
     for (int fraction = 0; fraction < 16; fraction += 5) begin

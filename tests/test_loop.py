@@ -484,3 +484,215 @@ def test_pulse_harmonic_with_one_window_past_the_record_fails():
     with pytest.raises(loop.sqmeasure.MeasureError, match="leaves the record"):
         loop.pulse_harmonic(time, np.ones(time.size), [1e-9, 1e-9 + 1 / FREF], 0.5 / FREF,
                             40 * FREF)
+
+
+# ------------------------------------------------------------------------------
+# Known answers of the settling report
+# ------------------------------------------------------------------------------
+
+def test_a_ten_ps_ramp_reads_ten_ps_of_drift():
+    step_edge = int(np.ceil((loop.STEP_AT - 5.1e-9) * FREF))
+
+    def offset(k):
+        return 300e-12 + 10e-12 * min(max(k - (step_edge - 20), 0), 19) / 19
+
+    wave, edges = made_up_run(offset)
+    lines, _ = loop.report_settling(wave, edges, FREF, 1.8, 75, loop.STEP_AT, False)
+    drift = [float(line.split("=")[1]) for line in lines if line.startswith("phase_drift_ps")]
+    assert drift == [pytest.approx(10.0, abs=0.01)]
+
+
+def test_a_quarter_core_period_reads_180_degrees_of_2f0():
+    t0 = 1 / (20 * FREF)
+
+    def offset(k):
+        return 200e-12 + (t0 / 4 if k == 0 else 0.0)
+
+    wave, edges = made_up_run(offset)
+    lines, _ = loop.report_settling(wave, edges, FREF, 1.8, 75, loop.STEP_AT, False)
+    assert "initial_error_deg = 180.0" in lines
+
+
+# ------------------------------------------------------------------------------
+# Reference with chosen edges
+# ------------------------------------------------------------------------------
+
+def test_reference_sits_at_zero_until_half_a_period_before_the_first_edge():
+    text, edges = loop.reference_pwl(FREF, 8e-9, 40e-9)
+    time, value = pwl_points(text)
+    assert value[0] == 0 and value[1] == 0
+    fall = time[2]
+    assert fall == pytest.approx(8e-9 - 0.5 / FREF)
+    assert np.all(value[time < fall - loop.EDGE] == 0)
+    assert np.all(np.diff(time) > 0)
+
+
+def test_reference_from_starts_keeps_uneven_edges():
+    starts = [5e-9, 15e-9, 24.9e-9]
+    _, edges = loop.reference_from_starts(starts, 1 / FREF)
+    assert np.allclose(edges, np.array(starts) + loop.EDGE / 2)
+
+
+def test_reference_from_starts_too_close_fails():
+    with pytest.raises(loop.BenchError):
+        loop.reference_from_starts([5e-9, 8e-9], 1 / FREF)
+
+
+# ------------------------------------------------------------------------------
+# Kick run
+# ------------------------------------------------------------------------------
+
+def kicked_crossings(lock=150e-12, beta=0.1, pulses=11, period=1 / (20 * FREF), start=3e-12):
+    """Crossings of a core shifted by -beta (2 f0 sine) of its offset from lock at each pulse."""
+    half = period / 2
+    spacing = 20 * period + half / pulses
+    pulse_times = 5e-9 + spacing * np.arange(pulses)
+    crossings, shifts, offsets = [], [], []
+    phase_time = start
+    t = phase_time
+    k = 0
+    end = pulse_times[-1] + 20 * period
+    while t < end:
+        if k < pulses and t > pulse_times[k] + 0.05e-9 and len(offsets) == k:
+            raise AssertionError("a pulse was passed without a shift")
+        crossings.append(t)
+        t_next = t + period
+        if k < pulses and t_next > pulse_times[k]:
+            offset = (t_next - pulse_times[k]) % period
+            shift = -beta * half / (2 * np.pi) * np.sin(2 * np.pi * (offset - lock) / half)
+            offsets.append(offset)
+            shifts.append(shift)
+            t_next += shift
+            k += 1
+        t = t_next
+    return np.array(crossings), pulse_times, np.array(shifts), np.array(offsets)
+
+
+def test_kick_fit_reads_back_each_shift():
+    crossings, pulses, shifts, offsets = kicked_crossings()
+    a, period, fitted, found, residual = loop.kick_fit(crossings, pulses, settle=0.0)
+    assert period == pytest.approx(1 / (20 * FREF), rel=1e-9)
+    assert np.allclose(fitted, shifts, atol=1e-15)
+    assert np.allclose(found, offsets, atol=1e-15)
+    assert residual < 1e-15
+
+
+def test_kick_lock_point_finds_the_stable_zero_and_beta():
+    crossings, pulses, _, _ = kicked_crossings(lock=150e-12, beta=0.1)
+    _, period, shifts, offsets, _ = loop.kick_fit(crossings, pulses, settle=0.0)
+    lock, beta, zeros = loop.kick_lock_point(offsets, shifts, period / 2)
+    assert lock == pytest.approx(150e-12, abs=0.2e-12)
+    assert beta == pytest.approx(0.1, rel=0.02)
+    assert zeros == 1
+
+
+def test_kick_lock_point_with_a_gap_in_the_sweep_fails():
+    offsets = np.linspace(0, 100e-12, 9)
+    with pytest.raises(loop.sqmeasure.MeasureError, match="unsampled"):
+        loop.kick_lock_point(offsets, -np.sin(offsets / 30e-12), 243.9e-12)
+
+
+def test_kick_lock_point_without_a_falling_zero_fails():
+    offsets = np.linspace(0, 240e-12, 11)
+    with pytest.raises(loop.sqmeasure.MeasureError, match="no lock point"):
+        loop.kick_lock_point(offsets, np.full(11, 1e-12), 243.9e-12)
+
+
+def test_kick_fit_with_a_nan_fails():
+    crossings, pulses, _, _ = kicked_crossings()
+    crossings[40] = np.nan
+    with pytest.raises(Exception):
+        loop.kick_fit(crossings, pulses)
+
+
+def test_in_lock_delay_puts_a_lock_point_at_the_first_edge():
+    period = 1 / (20 * FREF)
+    a, lock = 1.234e-9, 100e-12
+    delay = loop.in_lock_delay(a, period, lock, 5.1e-9)
+    edge = delay + loop.EDGE / 2
+    assert abs(edge - 5.1e-9) <= period / 4
+    assert ((a - edge - lock) / (period / 2)) == pytest.approx(round((a - edge - lock) / (period / 2)))
+
+
+# ------------------------------------------------------------------------------
+# Checks of the ten-cycle runs
+# ------------------------------------------------------------------------------
+
+def ten_runs(count=20, share=0.45, spread=1e-12, early=1, sense_read=None):
+    measured, shares = {}, {}
+    for sense in (1, 0):
+        read = sense if sense_read is None else sense_read
+        decisions = [(0, 0, 0, read, 0)] * 10
+        decisions[loop.TEN_STEP_AFTER] = (0, 0, 0, read, early)
+        for name in ("plain", "step"):
+            measured[f"ten_{name}_{sense}"] = {
+                "core": np.array([20] * 9 + [count]), "div20": np.ones(10, dtype=int),
+                "offsets": 200e-12 + np.linspace(0, spread, 11), "decisions": decisions,
+                "sense": read}
+        shares[sense] = np.linspace(0, share, 7)
+    return measured, shares, {1: 1, 0: 0}
+
+
+def test_ten_cycle_runs_in_lock_pass():
+    assert loop.ten_cycle_failures(*ten_runs()) == []
+
+
+def test_a_count_of_19_fails():
+    failures = loop.ten_cycle_failures(*ten_runs(count=19))
+    assert any("19 to 20 cycles" in failure for failure in failures)
+
+
+def test_a_negative_share_fails():
+    failures = loop.ten_cycle_failures(*ten_runs(share=-0.1))
+    assert any("followed -0.100" in failure for failure in failures)
+
+
+def test_a_share_under_the_beta_bound_fails():
+    failures = loop.ten_cycle_failures(*ten_runs(share=0.3))
+    assert any("under 0.374" in failure for failure in failures)
+
+
+def test_a_plain_run_that_moves_fails():
+    failures = loop.ten_cycle_failures(*ten_runs(spread=6e-12))
+    assert any("6.00 ps pk-pk" in failure for failure in failures)
+
+
+def test_a_late_decision_after_the_step_fails():
+    failures = loop.ten_cycle_failures(*ten_runs(early=0))
+    assert any("did not call the cores early" in failure for failure in failures)
+
+
+def test_a_sense_that_differs_from_the_kick_fails():
+    failures = loop.ten_cycle_failures(*ten_runs(sense_read=1))
+    assert any("sense 0: the quadrature flop read 1" in failure for failure in failures)
+
+
+def test_early_follows_the_sense_selected_pair():
+    time = np.arange(0, 20e-9, 1e-11)
+    wave = {"time": time, "imq": np.full(time.size, 1.8), "ipq": np.zeros(time.size),
+            "ei": np.full(time.size, 1.8), "sense": np.full(time.size, 1.8)}
+    assert loop.early_decisions(wave, [1e-9], 1.8, 1 / FREF)[0] == (1, 0, 1, 1, 1)
+    wave["sense"] = np.zeros(time.size)
+    assert loop.early_decisions(wave, [1e-9], 1.8, 1 / FREF)[0] == (1, 0, 1, 0, 0)
+
+
+def test_decisions_past_the_record_fail():
+    time = np.arange(0, 5e-9, 1e-11)
+    wave = {name: np.zeros(time.size) for name in ("imq", "ipq", "ei", "sense")}
+    wave["time"] = time
+    with pytest.raises(loop.sqmeasure.MeasureError):
+        loop.early_decisions(wave, [4e-9], 1.8, 1 / FREF)
+
+
+def test_fitted_core_takes_the_dac_levels():
+    runs = search_runs()
+    levels = {64: 0.80, 70: 0.83}
+    core = loop.fit_core(runs, 16, 70, 105e3, FREF, 1.8, levels)
+    assert core["vmid"] == 0.83
+    assert core["kv"] == pytest.approx(105e3 / 0.005)
+    assert core["fbase"] + 15 * core["fstep"] == pytest.approx(runs[16, 70])
+
+
+def test_fitted_core_with_a_falling_dac_fails():
+    with pytest.raises(loop.BenchError, match="falls"):
+        loop.fit_core(search_runs(), 16, 70, 105e3, FREF, 1.8, {64: 0.83, 70: 0.80})
