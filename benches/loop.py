@@ -50,10 +50,19 @@ LOCK_POINT = float(os.environ.get("LOOP_LOCK_POINT_PS", "0")) * 1e-12   # full f
 # reference cycles of the whole transistor IP in lock.
 FORM = os.environ.get("LOOP_FORM", "two")
 FIRST_DELAY = 5e-9       # reference delay of the kick, pulse and settling runs
-KICK_PULSES = 11         # pulses of the kick run, one 2 f0 period swept across them
+KICK_PULSES = 11         # pulses of the kick run; the first sets the phase, the others are read
+# The pulses' own shifts add to the sweep, so it is made a quarter longer than one 2 f0 period
+# to leave no gap near the lock point.
+KICK_SPAN = 1.25         # 2 f0 periods swept by the read pulses
 KICK_SETTLE = 2.5e-9     # core crossings this long after an edge still carry the pulse's ringing
-KICK_RESIDUAL = 0.5e-12  # rms misfit of the kick run's crossings, above which the run fails
-TEN_CYCLES = 10          # measured reference cycles, from the first edge
+# The detector's clock pulls the cores about 2 MHz low while it is high, so the crossings
+# wander about 1 ps rms about a steady phase within each reference period.
+KICK_RESIDUAL = 2e-12    # rms misfit of the kick run's crossings, above which the run fails
+# The cores' varactor biases settle over the first tens of ns after the start kick, which
+# moved core I by 5.6 ps at the first pulse of a run started at its lock point and by 1.8 ps at
+# the second (design note "Loop bench: runs in lock need a lead-in").
+TEN_LEAD = 2             # reference cycles after the first edge, not measured
+TEN_CYCLES = 10          # measured reference cycles
 TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
 TEN_PK_PK = 5e-12        # plain run in lock: core I offsets within this
 BETA_MIN = 0.075         # lowest beta of the injection path, which sets the followed share's bound
@@ -62,7 +71,7 @@ SETTLING_STOP = 1.2e-6   # the lock window has passed by about 0.8 us
 SETTLING_STEP_AT = 1.0e-6
 # The settling run starts this many codes from the tracked code, above or below by corner.
 SETTLING_CODE_OFFSET = {"tt": 4, "ss_hot": -4, "ff_cold": 4}
-PULSE_CYCLES = TEN_CYCLES + 0.6   # reference cycles of the pulse run
+PULSE_CYCLES = TEN_LEAD + TEN_CYCLES + 0.6   # reference cycles of the pulse run
 LOCK_MEAN = 4            # last cycles of the pulse run that give the pulse's content
 
 # Blocks that a run takes from spice/behavioural/ (LOOP_VIEWS="sq_bbd sq_dac"),
@@ -289,6 +298,13 @@ def local_gain(runs, band, target):
     return None
 
 
+def measured_band_step(good, default):
+    """Mean step between neighbouring bands run at code 64, or default if none ran."""
+    middle = {b: f for (b, c), f in good.items() if c == 64}
+    steps = [middle[b] - middle[b + 1] for b in middle if b + 1 in middle]
+    return float(np.mean(steps)) if steps and np.mean(steps) > 0 else default
+
+
 def preset_search(folder, fref, vdd, trim, measure=run_points):
     """Band and DAC code that put the free-running f0 on 20 fref.
 
@@ -321,7 +337,8 @@ def preset_search(folder, fref, vdd, trim, measure=run_points):
             # beyond the DAC: the band that the band step asks for, at the middle of its range,
             # or the next one not yet run; a 1 in the band adds capacitance and lowers f0
             at_middle = good[band, code] - (code - 64) * gain
-            shift = int(round((at_middle - target) / BAND_STEP)) or (1 if wanted < 0 else -1)
+            shift = (int(round((at_middle - target) / measured_band_step(good, BAND_STEP)))
+                     or (1 if wanted < 0 else -1))
             step = 1 if shift > 0 else -1
             # a step past the last band tries the last band itself
             band = min(31, max(0, band + shift))
@@ -664,12 +681,12 @@ def kick_run(folder, name, fref, vdd, band, code, trim, sense, f0):
     """The whole transistor IP free-running at the preset, kicked by KICK_PULSES pulses.
 
     The codes are held by sources and the injection is on from the logic's reset release, as
-    in the runs in lock. The edges come 20 core periods and a 2 f0 period over KICK_PULSES
-    apart, so the pulses meet the cores across one 2 f0 period. Returns the wave, the edges and
+    in the runs in lock. The edges come 20 core periods and KICK_SPAN 2 f0 periods over the
+    read pulses apart, so the pulses meet the cores across more than one 2 f0 period. Returns the wave, the edges and
     the CPU time.
     """
     period = 1.0 / fref
-    spacing = 20 / f0 + 1 / (2 * f0) / KICK_PULSES
+    spacing = 20 / f0 + KICK_SPAN / (2 * f0) / (KICK_PULSES - 1)
     starts = FIRST_DELAY + spacing * np.arange(KICK_PULSES)
     stop = starts[-1] + period
     deck, edges = common_deck(f"kick run, band {band}, code {code}, sense {sense}", fref, vdd,
@@ -700,44 +717,55 @@ wrdata {data} v(ip)-v(in) v(sense)
 
 
 def kick_fit(crossings, pulses, settle=KICK_SETTLE):
-    """Free-running phase and each pulse's shift from core I's rising crossings.
+    """Phase and each later pulse's shift from core I's rising crossings after the first pulse.
 
-    The crossings are c_j = a + j T plus the shifts of the pulses before them. Crossings from
-    just before a pulse to settle after it are left out, because the tail still rings there.
-    Returns a, T, the shifts, the offset from each pulse to the crossing that core I would have
-    made after it without that pulse, and the rms misfit.
+    The crossings are c_j = a + j T plus the shifts of the pulses after the first. Crossings
+    from just before a pulse to settle after it are left out, because the tail still rings
+    there, and so is every crossing before the first pulse, where the detector's clock has not
+    yet started and the cores run faster. Returns a, T, the shifts of pulses 1 on, the offset
+    from each of those pulses to the crossing that core I would have made after it without it,
+    and the rms misfit.
     """
     crossings = np.asarray(crossings, dtype=float)
     pulses = np.asarray(pulses, dtype=float)
-    if pulses.size < 2 or np.any(np.diff(pulses) <= 0) or crossings.size < 3:
-        raise sqmeasure.MeasureError("the kick fit needs increasing pulses and crossings")
+    if pulses.size < 3 or np.any(np.diff(pulses) <= 0) or crossings.size < 3:
+        raise sqmeasure.MeasureError("the kick fit needs three or more increasing pulses and "
+                                     "crossings")
     if not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
         raise sqmeasure.MeasureError("the kick run's crossings must be finite and increasing")
     index = np.arange(crossings.size)
-    near = np.zeros(crossings.size, dtype=bool)
+    keep = crossings > pulses[0] + settle
     for pulse in pulses:
-        near |= (crossings > pulse - 50e-12) & (crossings <= pulse + settle)
-    after = crossings[:, None] > pulses[None, :] + settle
-    keep = ~near
+        keep &= ~((crossings > pulse - 50e-12) & (crossings <= pulse + settle))
+    after = crossings[:, None] > pulses[None, 1:] + settle
     between = np.histogram(crossings[keep], np.append(pulses, np.inf))[0]
-    if np.sum(crossings[keep] < pulses[0]) < 2 or np.any(between < 2):
-        raise sqmeasure.MeasureError("fewer than two settled crossings before a pulse or "
-                                     "between two pulses")
+    if np.any(between < 2):
+        raise sqmeasure.MeasureError("fewer than two settled crossings after a pulse")
     design = np.column_stack([np.ones(crossings.size), index, after.astype(float)])[keep]
     solution, *_ = np.linalg.lstsq(design, crossings[keep], rcond=None)
     residual = float(np.sqrt(np.mean((design @ solution - crossings[keep]) ** 2)))
     a, period, shifts = solution[0], solution[1], solution[2:]
     before = a + np.concatenate([[0.0], np.cumsum(shifts)[:-1]])
-    offsets = (before - pulses) % period
+    offsets = (before - pulses[1:]) % period
     return a, period, shifts, offsets, residual
 
 
-def kick_lock_point(offsets, shifts, half):
+def free_phase(crossings, first_pulse):
+    """Last rising crossing of core I before the first pulse and the period just before it."""
+    crossings = np.asarray(crossings, dtype=float)
+    early = crossings[crossings < first_pulse - 50e-12]
+    if early.size < 3:
+        raise sqmeasure.MeasureError("fewer than three crossings before the first pulse")
+    return float(early[-1]), float(early[-1] - early[-2])
+
+
+def kick_lock_point(offsets, shifts, half, slip=0.0):
     """Lock offset of core I after the edge and beta, from the shifts of the kick run.
 
     The shift against the offset is fitted with a mean and two harmonics over one 2 f0 period
-    (half a core period). The lock point is the zero where the shift falls as the offset grows,
-    and beta is minus the slope there.
+    (half a core period). In lock each pulse must make up slip, the reference period less 20
+    free-running core periods, so the lock point is where the shift falls through slip as the
+    offset grows, and beta is minus the slope there.
     """
     offsets = np.asarray(offsets, dtype=float)
     shifts = np.asarray(shifts, dtype=float)
@@ -756,10 +784,11 @@ def kick_lock_point(offsets, shifts, half):
                                 np.cos(2 * angle), np.sin(2 * angle)])
     coefficients, *_ = np.linalg.lstsq(basis(phase), shifts, rcond=None)
     grid = np.linspace(0, 2 * np.pi, 3601)
-    curve = basis(grid) @ coefficients
+    curve = basis(grid) @ coefficients - slip
     falling = np.nonzero((curve[:-1] > 0) & (curve[1:] <= 0))[0]
     if falling.size == 0:
-        raise sqmeasure.MeasureError("the kick run's shift has no falling zero: no lock point")
+        raise sqmeasure.MeasureError(f"the kick run's shift never falls through "
+                                     f"{slip * 1e12:.2f} ps: no lock point")
     slopes = np.diff(curve)[falling] / (grid[1] - grid[0]) * 2 * np.pi / half
     best = int(np.argmin(slopes))
     k = falling[best]
@@ -836,8 +865,8 @@ def ten_cycles(folder, fref, vdd, band, code, trim, delays):
     period = 1.0 / fref
     jobs = {}
     for sense, delay in delays.items():
-        stop = delay + EDGE / 2 + TEN_CYCLES * period + period
-        step_at = delay + (TEN_STEP_AFTER - 0.5) * period
+        stop = delay + EDGE / 2 + (TEN_LEAD + TEN_CYCLES) * period + period
+        step_at = delay + (TEN_LEAD + TEN_STEP_AFTER - 0.5) * period
         jobs[f"ten_plain_{sense}"] = (sense, delay, stop, stop + 1.0)
         jobs[f"ten_step_{sense}"] = (sense, delay, stop, step_at)
     extra = {"imq": "v(e_imq)", "ipq": "v(e_ipq)", "ei": "v(e_i)", "sense": "v(sense)"}
@@ -850,15 +879,19 @@ def ten_cycles(folder, fref, vdd, band, code, trim, delays):
     t0 = 1.0 / (20 * fref)
     measured = {}
     for name, (wave, edges, cpu) in results.items():
-        edges = edges[:TEN_CYCLES + 1]
-        if edges.size != TEN_CYCLES + 1:
-            raise BenchError(f"{name} has {edges.size} reference edges, not {TEN_CYCLES + 1}")
+        edges = edges[:TEN_LEAD + TEN_CYCLES + 1]
+        if edges.size != TEN_LEAD + TEN_CYCLES + 1:
+            raise BenchError(f"{name} has {edges.size} reference edges, not "
+                             f"{TEN_LEAD + TEN_CYCLES + 1}")
+        every = sqmeasure.phase_at_edges(wave["time"], wave["i"], edges, t0)
+        edges = edges[TEN_LEAD:]
         core = sqmeasure.crossings(wave["time"], wave["i"])
         div20 = sqmeasure.crossings(wave["time"], wave["div20"], vdd / 2)
         measured[name] = {
             "core": counts_per_reference(core, edges, t0),
             "div20": counts_per_reference(div20, edges, 1.0 / fref),
-            "offsets": sqmeasure.phase_at_edges(wave["time"], wave["i"], edges, t0),
+            "offsets": every[TEN_LEAD:],
+            "lead": every[:TEN_LEAD],
             "decisions": early_decisions(wave, edges[:-1], vdd, period),
             "sense": int(wave["sense"][-1] > vdd / 2),
             "power": sqmeasure.mean_power(wave["time"], wave["idd"], vdd, edges[0], edges[-1]),
@@ -949,7 +982,7 @@ def pulse_run(folder, fref, vdd, band, code, trim, delay, core, lock_offset):
                          f"on, 2 needed")
     # the pulse is read on the edges whose core crossings give the lock point in the plain
     # ten-cycle run
-    last = TEN_CYCLES
+    last = TEN_LEAD + TEN_CYCLES
     lock_edges = edges[last + 1 - LOCK_MEAN:last + 1]
     if lock_edges.size != LOCK_MEAN or not all(edge in enabled for edge in lock_edges):
         raise BenchError("the pulse run does not reach the lock-point edges with the injection on")
@@ -974,12 +1007,14 @@ def kick_lock(folder, fref, vdd, band, code, trim, f0):
     found = {}
     for sense, (wave, edges, cpu) in runs.items():
         crossings = sqmeasure.crossings(wave["time"], wave["i"])
-        a, period, shifts, offsets, residual = kick_fit(crossings, edges)
+        _, period, shifts, offsets, residual = kick_fit(crossings, edges)
         if residual > KICK_RESIDUAL:
-            raise BenchError(f"kick run, sense {sense}: the crossings miss a free-running core "
-                             f"with one shift a pulse by {residual * 1e12:.2f} ps rms")
-        lock, beta, zeros = kick_lock_point(offsets, shifts, period / 2)
-        delay = in_lock_delay(a, period, lock, FIRST_DELAY + EDGE / 2)
+            raise BenchError(f"kick run, sense {sense}: the crossings miss a core with one "
+                             f"shift a pulse by {residual * 1e12:.2f} ps rms")
+        slip = 1 / fref - 20 * period
+        lock, beta, zeros = kick_lock_point(offsets, shifts, period / 2, slip)
+        last, local = free_phase(crossings, edges[0])
+        delay = in_lock_delay(last, local, lock, FIRST_DELAY + EDGE / 2)
         found[sense] = {"lock": lock, "beta": beta, "zeros": zeros, "delay": delay,
                         "period": period, "sense": int(wave["sense"][-1] > vdd / 2), "cpu": cpu,
                         "residual": residual}
@@ -989,8 +1024,10 @@ def kick_lock(folder, fref, vdd, band, code, trim, f0):
               f"its edge: "
               + " ".join(f"{o * 1e12:.1f}:{d * 1e12:+.2f}" for o, d in zip(offsets, shifts))
               + " ps")
-        print(f"kick run, sense {sense}: lock point {lock * 1e12:.1f} ps after the edge (of "
-              f"{zeros} falling zeros), beta {beta:.4f}, quadrature flop reads {found[sense]['sense']}")
+        print(f"kick run, sense {sense}: lock point {lock * 1e12:.1f} ps after the edge, where "
+              f"a pulse makes up the {slip * 1e12:.2f} ps that 20 free-running core periods "
+              f"fall short of the reference period ({zeros} such points), beta {beta:.4f}, "
+              f"quadrature flop reads {found[sense]['sense']}")
     return found
 
 
@@ -1028,8 +1065,10 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
               f"at the kick run's lock point, plain and with a +{PHASE_STEP * 1e12:.0f} ps "
               f"reference step after {TEN_STEP_AFTER} cycles; CPU {plain['cpu'] / 60:.1f} and "
               f"{stepped['cpu'] / 60:.1f} min; DAC codes {plain['codes']} and {stepped['codes']}")
-        print(f"core I crossing after each reference edge, plain run, sense {sense}: "
-              + " ".join(f"{offset * 1e12:.1f}" for offset in plain["offsets"]) + " ps")
+        print(f"core I crossing after each reference edge, plain run, sense {sense}, "
+              f"{TEN_LEAD} lead-in cycles first: "
+              + " ".join(f"{offset * 1e12:.1f}" for offset in
+                         np.concatenate([plain["lead"], plain["offsets"]])) + " ps")
         print(f"ten_pk_pk_ps_{sense} = {np.ptp(plain['offsets']) * 1e12:.3f}")
         for index, value in enumerate(share):
             print(f"step followed, sense {sense}, cycle {index + 1}: {value:.3f} of the step "

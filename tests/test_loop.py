@@ -545,7 +545,7 @@ def test_reference_from_starts_too_close_fails():
 def kicked_crossings(lock=150e-12, beta=0.1, pulses=11, period=1 / (20 * FREF), start=3e-12):
     """Crossings of a core shifted by -beta (2 f0 sine) of its offset from lock at each pulse."""
     half = period / 2
-    spacing = 20 * period + half / pulses
+    spacing = 20 * period + half / (pulses - 1)
     pulse_times = 5e-9 + spacing * np.arange(pulses)
     crossings, shifts, offsets = [], [], []
     phase_time = start
@@ -572,8 +572,8 @@ def test_kick_fit_reads_back_each_shift():
     crossings, pulses, shifts, offsets = kicked_crossings()
     a, period, fitted, found, residual = loop.kick_fit(crossings, pulses, settle=0.0)
     assert period == pytest.approx(1 / (20 * FREF), rel=1e-9)
-    assert np.allclose(fitted, shifts, atol=1e-15)
-    assert np.allclose(found, offsets, atol=1e-15)
+    assert np.allclose(fitted, shifts[1:], atol=1e-15)
+    assert np.allclose(found, offsets[1:], atol=1e-15)
     assert residual < 1e-15
 
 
@@ -584,6 +584,13 @@ def test_kick_lock_point_finds_the_stable_zero_and_beta():
     assert lock == pytest.approx(150e-12, abs=0.2e-12)
     assert beta == pytest.approx(0.1, rel=0.02)
     assert zeros == 1
+
+
+def test_kick_lock_point_moves_with_the_slip():
+    crossings, pulses, _, _ = kicked_crossings(lock=150e-12, beta=0.1)
+    _, period, shifts, offsets, _ = loop.kick_fit(crossings, pulses, settle=0.0)
+    lock, beta, _ = loop.kick_lock_point(offsets, shifts, period / 2, slip=0.5e-12)
+    assert lock == pytest.approx(150e-12 - 0.5e-12 / 0.1, abs=0.3e-12)
 
 
 def test_kick_lock_point_with_a_gap_in_the_sweep_fails():
@@ -603,6 +610,13 @@ def test_kick_fit_with_a_nan_fails():
     crossings[40] = np.nan
     with pytest.raises(Exception):
         loop.kick_fit(crossings, pulses)
+
+
+def test_free_phase_extrapolates_from_before_the_first_pulse():
+    crossings = 1e-9 + 0.48e-9 * np.arange(30)
+    crossings[12:] += 3e-12
+    last, period = loop.free_phase(crossings, crossings[11] + 0.2e-9)
+    assert last == crossings[11] and period == pytest.approx(0.48e-9)
 
 
 def test_in_lock_delay_puts_a_lock_point_at_the_first_edge():
