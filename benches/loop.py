@@ -1018,7 +1018,7 @@ def kick_lock(folder, fref, vdd, band, code, trim, f0):
         found[sense] = {"lock": lock, "beta": beta, "zeros": zeros, "delay": delay,
                         "period": period, "sense": int(wave["sense"][-1] > vdd / 2), "cpu": cpu,
                         "residual": residual}
-        print(f"kick run, sense {sense}: {KICK_PULSES} pulses across one 2 f0 period, CPU "
+        print(f"kick run, sense {sense}: {KICK_PULSES} pulses across {KICK_SPAN} 2 f0 periods, CPU "
               f"{cpu / 60:.1f} min; f0 {1 / period / 1e9:.6f} GHz, misfit "
               f"{residual * 1e12:.3f} ps rms; shift of each pulse against core I's offset after "
               f"its edge: "
