@@ -32,6 +32,8 @@ STEP_AT = 1.2e-6         # time of the phase step
 EDGE = 200e-12           # reference edge time
 REF_VPPD = 0.8           # reference swing, inside 0.4 to 1.2 Vppd
 REF_CM = 0.9             # reference common mode
+RADIO_LOAD = "75f"       # on each tank node
+RADIO_COUPLING = "10f"   # between the I and Q tanks
 RESET_TIME = 2e-9        # rst_n low at the start
 HOLD_AFTER_RESET = 1e-9  # code pins held at the preset this long after reset
 SEARCH_STOP = 50e-9      # free-running run of the preset search
@@ -189,6 +191,13 @@ xip vdd 0 ref_p ref_n out_p out_n ip in qp qn
 + lg_b0 lg_b1 lg_b2 lg_b3 lg_b4 lg_d0 lg_d1 lg_d2 lg_d3 lg_d4 lg_d5 lg_d6
 + lg_t0 lg_t1 lg_inj lg_pdc lg_pdl sq_top
 xload out_p out_n vload 0 sq_injload
+
+* ---- the radio's load on the tanks ---------------------------------------------
+cip ip 0 {RADIO_LOAD}
+cin in 0 {RADIO_LOAD}
+cqp qp 0 {RADIO_LOAD}
+cqn qn 0 {RADIO_LOAD}
+ciq ip qp {RADIO_COUPLING}
 """
     return deck, edges
 
