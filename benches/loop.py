@@ -346,16 +346,20 @@ def preset_search(folder, fref, vdd, trim, measure=run_points):
             # beyond the DAC: the band that the band step asks for, at the middle of its range,
             # or the next one not yet run; a 1 in the band adds capacitance and lowers f0
             at_middle = good[band, code] - (code - 64) * gain
-            shift = (int(round((at_middle - target) / measured_band_step(good, BAND_STEP)))
-                     or (1 if wanted < 0 else -1))
+            band_step = measured_band_step(good, BAND_STEP)
+            shift = int(round((at_middle - target) / band_step)) or (1 if wanted < 0 else -1)
             step = 1 if shift > 0 else -1
             # a step past the last band tries the last band itself
+            start = band
             band = min(31, max(0, band + shift))
-            while (band, 64) in runs:
+            while any(b == band for b, _ in runs):
                 band += step
             if not 0 <= band <= 31:
                 break
-            points = [(band, 64)]
+            # the code that the gains predict in the new band, with a code either side
+            middle = at_middle - (band - start) * band_step
+            centre = min(126, max(1, int(round(64 + (target - middle) / gain))))
+            points = [(band, centre - 1), (band, centre), (band, centre + 1)]
         else:
             # at least one code towards the target, and short of a run already past it
             toward = 1 if error < 0 else -1

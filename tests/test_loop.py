@@ -298,9 +298,16 @@ def test_counting_nothing_fails():
 
 def test_search_past_the_last_band_tries_band_31():
     measure, calls = tuning_law(top=2.2189e9 + 10.4e6 * 20)
-    with pytest.raises(loop.BenchError, match=r"\(31, 64\)"):
+    with pytest.raises(loop.BenchError, match=r"\(31, 1\)"):
         loop.preset_search(None, FREF, 1.8, 1, measure)
-    assert (31, 64) in calls[1]
+    assert (31, 1) in calls[1]
+
+
+def test_search_jumps_to_the_code_that_the_gains_predict_in_the_new_band():
+    measure, calls = tuning_law()
+    band, code, frequency, _, _ = loop.preset_search(None, 105e6, 1.8, 1, measure)
+    assert abs(frequency - 20 * 105e6) < 110e3
+    assert len(calls) <= 3
 
 
 # ------------------------------------------------------------------------------
