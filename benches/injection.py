@@ -2,6 +2,8 @@
 # injection.py: phase-transfer curve and detector null of the injection
 # ------------------------------------------------------------------------------
 
+import os
+import re
 import resource
 import subprocess
 import sys
@@ -36,8 +38,47 @@ BAND = (0, 0, 1, 0, 1)   # b0..b4, 20 units
 VTUNE = 1.2
 TRIM = (1, 0)            # t0, t1
 KICK = ".ic v(ip)=1.9 v(in)=1.7 v(qp)=1.85 v(qn)=1.75"
+RADIO_LOAD = "75f"       # on each tank node
+RADIO_COUPLING = "10f"   # between the I and Q tanks
+HOLD_PULSES = 10         # pulses of the steady lock at the held detuning
+SPUR_PERIODS = 5         # reference periods of the spur window, at the end of that run
+QUADRATURE_TOLERANCE = 25.0  # degrees from 90 or 270 that still count as quadrature
 
-NAMES = ["ip", "in", "qp", "qn", "ti", "tq", "isink", "sclk", "e_imq", "e_ipq", "e_i"]
+# Ideal pulse for the diagnostic form (INJECTION_PULSE=ideal): a balanced trapezoid
+# drawn from TI into TQ by a bench source, while the pulser works into copies of the
+# tail voltages, so that its sample clock and timing stay as they are.
+IDEAL_CHARGE = 0.2e-12
+IDEAL_RISE = 20e-12
+IDEAL_FLAT = 40e-12
+
+NAMES = ["ip", "in", "qp", "qn", "ti", "tq", "isink", "sclk", "e_imq", "e_ipq", "e_i",
+         "out_p", "out_n"]
+
+
+def pulse_form():
+    form = os.environ.get("INJECTION_PULSE", "pulser")
+    if form not in ("pulser", "ideal"):
+        raise BenchError(f"INJECTION_PULSE={form!r}: expected pulser or ideal")
+    return form
+
+
+def outbuf_netlist():
+    """The sq_outbuf netlist: the bench's own cell, or a design run's stated stand-in.
+
+    INJECTION_OUTBUF_NETLIST names a netlist for design runs while sq_outbuf is not in
+    the bench's cell list; the bench then says so in its output.
+    """
+    cells = Path(env("SIGNOFF_NETLIST")).read_text(errors="replace")
+    if re.search(r"^\.subckt\s+sq_outbuf\s", cells, flags=re.M | re.I):
+        return None
+    stand_in = os.environ.get("INJECTION_OUTBUF_NETLIST")
+    if not stand_in:
+        raise BenchError("sq_outbuf is not among the bench's cells: add it to the injection "
+                         "bench's cell list")
+    path = (ROOT / stand_in).resolve()
+    if not path.is_file():
+        raise BenchError(f"INJECTION_OUTBUF_NETLIST {path} is not a file")
+    return path
 
 
 
@@ -59,15 +100,47 @@ def refclk_source(edges, width, vdd):
     return f"vdrv drv 0 pwl({text})"
 
 
+def ideal_source(enable, edges):
+    """Balanced trapezoid from TI into TQ at each edge plus the guessed edge-to-centre delay."""
+    if not enable or len(edges) == 0:
+        return "iideal ti_i tq 0"
+    peak = IDEAL_CHARGE / (IDEAL_RISE + IDEAL_FLAT)
+    half = IDEAL_RISE + IDEAL_FLAT / 2
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        start = edge + EDGE_TO_CENTRE - half
+        points += [(start, 0.0), (start + IDEAL_RISE, peak),
+                   (start + IDEAL_RISE + IDEAL_FLAT, peak), (start + 2 * IDEAL_RISE + IDEAL_FLAT, 0.0)]
+    text = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
+    return f"iideal ti_i tq pwl({text})"
+
+
+def tail_hookup(form, enable, edges):
+    """The pulser's tail pins, and the probe whose current is the sink on TI."""
+    if form == "pulser":
+        return "vpti ti pti 0\nvptq ptq tq 0"
+    return f"""epti pti 0 ti 0 1
+eptq ptq 0 tq 0 1
+vpti ti ti_i 0
+{ideal_source(enable, edges)}"""
+
+
+SETUP = {"form": "pulser", "outbuf": None}
+
+
 def deck(name, enable, edges, width, stop, vdd):
-    """QVCO with the pulser on its tail and sq_bbd on its tanks, clocked by the pulser."""
+    """QVCO with the pulser on its tail, sq_bbd on its tanks and sq_outbuf into its load."""
+    form, outbuf = SETUP["form"], SETUP["outbuf"]
     bits = "\n".join(f"vb{k} b{k} 0 {vdd * bit}" for k, bit in enumerate(BAND))
     trims = "\n".join(f"vt{k} t{k} 0 {vdd * bit}" for k, bit in enumerate(TRIM))
+    outbuf_line = f".include {outbuf}" if outbuf else ""
     return f"""injection bench {name}
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
+{outbuf_line}
 .include {ROOT}/spice/sq_coil.spice
 .include {ROOT}/spice/sq_qvco.spice
+.include {ROOT}/benches/sq_injload.spice
 
 * ---- supply, bias, codes --------------------------------------------------------
 vsup vdd 0 dc {vdd}
@@ -78,14 +151,24 @@ vtune vtune 0 {VTUNE}
 
 * ---- oscillator ----------------------------------------------------------------
 xvco vdd 0 vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1 sq_qvco
+cip ip 0 {RADIO_LOAD}
+cin in 0 {RADIO_LOAD}
+cqp qp 0 {RADIO_LOAD}
+cqn qn 0 {RADIO_LOAD}
+ciq ip qp {RADIO_COUPLING}
+
+* ---- output buffer into the injection-stage load -------------------------------
+vload vload 0 dc {vdd}
+xout vdd 0 vbp ti tq out_p out_n sq_outbuf
+xload out_p out_n vload 0 sq_injload
 
 * ---- pulser, refclk from a kit inverter, probe on the sink ---------------------
 {refclk_source(edges, width, vdd)}
 xdrv drv 0 0 vdd vdd refclk sky130_fd_sc_hd__inv_2
 venb enb 0 {vdd * enable}
 xen  enb 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
-xpul vdd 0 refclk inj_en pti tq sclk sq_pulser
-vpti ti pti 0
+xpul vdd 0 refclk inj_en pti ptq sclk sq_pulser
+{tail_hookup(form, enable, edges)}
 
 * ---- detector on the tanks, its outputs into logic inputs ----------------------
 xbbd vdd 0 vbp ip in qp qn sclk e_imq e_ipq e_i sq_bbd
@@ -100,7 +183,7 @@ set num_threads=1
 option klu=0
 tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}
 let isink = i(vpti)
-wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq) isink v(sclk) v(e_imq) v(e_ipq) v(e_i)
+wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq) isink v(sclk) v(e_imq) v(e_ipq) v(e_i) v(out_p) v(out_n)
 .endc
 .end
 """
@@ -300,6 +383,15 @@ def lock_range_hz(delay, f0, fref):
     return peak * f0 * fref
 
 
+def lock_range_beta_hz(beta, fref):
+    """Lock range at the cores from beta: one pulse removes at most beta / 2 radians."""
+    beta = sqmeasure._number("beta", beta)
+    fref = sqmeasure._number("fref", fref)
+    if beta <= 0 or fref <= 0:
+        raise MeasureError("beta and fref must be positive")
+    return beta * fref / (4 * np.pi)
+
+
 def detuning_hz(beta, offset, f0, fref):
     """Detuning held by injection when the lock point sits offset from the stable zero."""
     return (sqmeasure._number("beta", beta) * sqmeasure._number("offset", offset)
@@ -353,6 +445,184 @@ def flip_bracket(tau, decisions, period, target, inverts=False):
 
 
 # ------------------------------------------------------------------------------
+# Spur and envelope
+# ------------------------------------------------------------------------------
+
+ENVELOPE_POINTS = 16     # samples per carrier period of the demodulation grid
+
+
+def complex_envelope(time, value, f_carrier, t_from, t_to):
+    """Complex envelope of value at f_carrier on a uniform grid from t_from to t_to.
+
+    The product with the carrier is averaged over exactly one carrier period, which
+    removes the term at twice the carrier. Returns (grid, envelope), where value is
+    close to Re(envelope exp(j 2 pi f_carrier t)).
+    """
+    time, value = _pair(time, value)
+    f_carrier = sqmeasure._number("f_carrier", f_carrier)
+    if f_carrier <= 0:
+        raise MeasureError("carrier frequency must be positive")
+    t_from, t_to = _window(t_from, t_to)
+    step = 1 / (f_carrier * ENVELOPE_POINTS)
+    lead = ENVELOPE_POINTS // 2
+    start, stop = t_from - lead * step, t_to + lead * step
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {t_from:g} to {t_to:g} s, with half a carrier period either "
+                           f"side, lies outside the run")
+    if np.max(np.diff(time)) > 4 * step:
+        raise MeasureError("samples too sparse for the carrier")
+    grid = start + step * np.arange(int(round((stop - start) / step)) + 1)
+    mixed = 2 * np.interp(grid, time, value) * np.exp(-2j * np.pi * f_carrier * grid)
+    kernel = np.ones(ENVELOPE_POINTS) / ENVELOPE_POINTS
+    average = np.convolve(mixed, kernel, mode="valid")
+    # a centred average of an even number of points sits half a step late
+    centres = grid[:average.size] + (ENVELOPE_POINTS - 1) / 2 * step
+    keep = (centres >= t_from) & (centres < t_to)
+    if np.count_nonzero(keep) < 2 * ENVELOPE_POINTS:
+        raise MeasureError("window shorter than two carrier periods")
+    return centres[keep], average[keep]
+
+
+def sideband_parts(grid, envelope, f_mod, periods):
+    """Amplitude and phase parts of the sidebands at the carrier +- f_mod.
+
+    The window is the last whole number periods of f_mod on the grid. The phase is
+    taken without the straight line through its mean in each period, which is the
+    frequency error of the lock and no part of the spur. Returns a dict of levels
+    against the carrier in dB: amplitude, phase, lower and upper, plus the frequency
+    error in Hz and the carrier amplitude.
+    """
+    grid = sqmeasure._samples("grid", grid, 4)
+    envelope = np.asarray(envelope, dtype=complex)
+    if envelope.shape != grid.shape or not np.all(np.isfinite(envelope)):
+        raise MeasureError("envelope must be finite and match the grid")
+    f_mod = sqmeasure._number("f_mod", f_mod)
+    if f_mod <= 0:
+        raise MeasureError("modulation frequency must be positive")
+    periods = int(sqmeasure._number("periods", periods))
+    if periods < 1:
+        raise MeasureError("at least one period is needed")
+    length = periods / f_mod
+    step = (grid[-1] - grid[0]) / (grid.size - 1)
+    start = grid[-1] + step - length
+    if start < grid[0] - step / 2:
+        raise MeasureError(f"the run holds fewer than {periods} periods")
+    mask = grid > start - step / 2
+    t, z = grid[mask], envelope[mask]
+    magnitude = np.abs(z)
+    carrier = float(np.mean(magnitude))
+    if carrier <= 0 or np.min(magnitude) < 0.1 * carrier:
+        raise MeasureError("no carrier in the window")
+    amplitude = magnitude / carrier - 1
+    phase = np.unwrap(np.angle(z))
+    slots = np.minimum(((t - start) * f_mod).astype(int), periods - 1)
+    means = np.array([np.mean(phase[slots == k]) for k in range(periods)])
+    centres = start + (np.arange(periods) + 0.5) / f_mod
+    if periods > 1:
+        slope, offset = np.polyfit(centres, means, 1)
+    else:
+        slope, offset = 0.0, means[0]
+    phase = phase - (slope * t + offset)
+    rotor = np.exp(-2j * np.pi * f_mod * t)
+    part_a = np.mean(amplitude * rotor)
+    part_p = np.mean(phase * rotor)
+
+    def db(value):
+        return float(20 * np.log10(max(abs(value), 1e-12)))
+
+    return dict(amplitude=db(part_a), phase=db(part_p), upper=db(part_a + 1j * part_p),
+                lower=db(np.conj(part_a) + 1j * np.conj(part_p)),
+                freq_error=float(slope / (2 * np.pi)), carrier=carrier)
+
+
+def extrema(time, value):
+    """Times of the maxima and minima of value, refined by a parabola through three samples.
+
+    Returns (times, signs), +1 for a maximum, in time order.
+    """
+    time, value = _pair(time, value)
+    if time.size < 3:
+        raise MeasureError("fewer than three samples")
+    left, middle, right = value[:-2], value[1:-1], value[2:]
+    peak = (middle > left) & (middle >= right)
+    dip = (middle < left) & (middle <= right)
+    index = np.nonzero(peak | dip)[0] + 1
+    times, signs = [], []
+    for k in index:
+        t0, t1, t2 = time[k - 1], time[k], time[k + 1]
+        v0, v1, v2 = value[k - 1], value[k], value[k + 1]
+        denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+        a = (t2 * (v1 - v0) + t1 * (v0 - v2) + t0 * (v2 - v1)) / denominator
+        b = (t2 * t2 * (v0 - v1) + t1 * t1 * (v2 - v0) + t0 * t0 * (v1 - v2)) / denominator
+        times.append(-b / (2 * a) if a != 0 else t1)
+        signs.append(1 if peak[k - 1] else -1)
+    return np.array(times), np.array(signs, dtype=int)
+
+
+def nearest_peak(time, value, instant, span, period):
+    """Peak of value nearest instant, projected from the peaks within span before it.
+
+    value has period period and is undisturbed before instant. Each peak of one sign in
+    the span is carried forward by whole periods to the one nearest instant, and the
+    projections are averaged. Returns (time, +1 for a maximum or -1 for a minimum).
+    """
+    instant = sqmeasure._number("instant", instant)
+    span = sqmeasure._number("span", span)
+    period = _period(period)
+    times, signs = extrema(time, value)
+    best = None
+    for sign in (1, -1):
+        near = times[(signs == sign) & (times < instant) & (times >= instant - span)]
+        if near.size == 0:
+            raise MeasureError(f"no {'maximum' if sign > 0 else 'minimum'} within {span:g} s "
+                               f"before {instant:g} s")
+        projected = near + np.round((instant - near) / period) * period
+        first = projected[-1]
+        estimate = float(first + np.mean(wrap(projected - first, period)))
+        if best is None or abs(estimate - instant) < abs(best[0] - instant):
+            best = (estimate, sign)
+    return best
+
+
+def amplitude_step(grid, envelope, instant, before, after):
+    """Largest change of the envelope's magnitude within after of instant, in percent.
+
+    The reference is its mean over before ahead of instant.
+    """
+    grid = sqmeasure._samples("grid", grid, 4)
+    magnitude = np.abs(np.asarray(envelope, dtype=complex))
+    if magnitude.shape != grid.shape or not np.all(np.isfinite(magnitude)):
+        raise MeasureError("envelope must be finite and match the grid")
+    instant = sqmeasure._number("instant", instant)
+    ahead = (grid >= instant - before) & (grid < instant)
+    behind = (grid >= instant) & (grid < instant + after)
+    if np.count_nonzero(ahead) < 2 or np.count_nonzero(behind) < 2:
+        raise MeasureError("too few envelope samples around the pulse")
+    level = float(np.mean(magnitude[ahead]))
+    if level <= 0:
+        raise MeasureError("no envelope before the pulse")
+    change = magnitude[behind] / level - 1
+    return float(change[np.argmax(np.abs(change))] * 100)
+
+
+def quadrature_deg(i_rising, q_rising, period):
+    """Mean delay of Q's rising crossings after I's, in degrees of the core period."""
+    i_rising = sqmeasure._samples("i_rising", i_rising, 2)
+    q_rising = sqmeasure._samples("q_rising", q_rising, 2)
+    period = _period(period)
+    delays = []
+    for edge in i_rising:
+        later = q_rising[q_rising >= edge]
+        if later.size:
+            delays.append((later[0] - edge) % period)
+    if not delays:
+        raise MeasureError("no Q crossing after an I crossing")
+    delays = np.array(delays)
+    first = delays[0]
+    return float((first + np.mean(wrap(delays - first, period))) / period * 360 % 360)
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
@@ -379,11 +649,59 @@ def pulsed_point(folder, name, edge, reference, vdd, stop):
     return point
 
 
+def held_lock(folder, name, vdd, first, ref_period, edge_to_centre, period, half):
+    """Steady lock at one reference period: lock points, pulse against the tail peak, spur parts.
+
+    The first pulse lands where the lock is expected, the run settles for the pulses
+    ahead of the spur window, and the window is the last SPUR_PERIODS periods.
+    """
+    edges = first + np.arange(HOLD_PULSES) * ref_period
+    window_to = edges[-1] + 0.6 * ref_period
+    window_from = window_to - SPUR_PERIODS * ref_period
+    stop = window_to + 0.5e-9
+    waves = run(folder, name, deck(name, 1, edges, 0.5 * ref_period, stop, vdd), stop)
+    t = waves["time"]
+    core_i = waves["ip"] - waves["in"]
+    tail = waves["ti"] - waves["tq"]
+    out = waves["out_p"] - waves["out_n"]
+    rising = sqmeasure.crossings(t, core_i, 0.0, "rise")
+    centres = edges + edge_to_centre
+    measured = centres[centres > window_from]
+
+    # every reference period of the window holds RATIO core periods
+    for start in measured[:-1]:
+        count = np.count_nonzero((rising >= start) & (rising < start + ref_period))
+        if count != RATIO:
+            raise BenchError(f"{name}: {count} core periods in the reference period from "
+                             f"{start * 1e9:.2f} ns, so the cores are not locked")
+
+    taus = np.array([phase_before(rising, centre, period, 2e-9) for centre in centres])
+    peaks = [nearest_peak(t, tail, centre, 1.5e-9, half) for centre in measured]
+    to_peak = np.array([centre - peak for centre, (peak, _) in zip(measured, peaks)])
+    carrier = 2 * RATIO / ref_period
+    grid_tail, env_tail = complex_envelope(t, tail, carrier, window_from, window_to)
+    grid_out, env_out = complex_envelope(t, out, carrier, window_from, window_to)
+    tail_step = np.mean([amplitude_step(grid_tail, env_tail, c, 1e-9, 1.5e-9) for c in measured])
+    out_step = np.mean([amplitude_step(grid_out, env_out, c, 1e-9, 1.5e-9) for c in measured])
+    spur = sideband_parts(grid_out, env_out, 1 / ref_period, SPUR_PERIODS)
+    spur_tail = sideband_parts(grid_tail, env_tail, 1 / ref_period, SPUR_PERIODS)
+    samples = sqmeasure.crossings(t, waves["sclk"], vdd / 2, "rise")
+    last_sample = samples[samples > edges[-1]]
+    if last_sample.size == 0:
+        raise BenchError(f"{name}: no sclk edge after the last pulse")
+    return dict(waves=waves, edges=edges, taus=taus, to_peak=to_peak,
+                peak_sign=peaks[-1][1], tail_step=float(tail_step), out_step=float(out_step),
+                spur=spur, spur_tail=spur_tail, sample=float(last_sample[0]),
+                out_vppd=2 * spur["carrier"])
+
+
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
+    SETUP["form"] = pulse_form()
+    SETUP["outbuf"] = outbuf_netlist()
 
-    # free run: core period, sense and the phase at the pulse times
+    # free run: core period, quadrature, sense and the phase at the pulse times
     stop_long = SETTLE + AFTER + 2e-9
     free = run(folder, "free", deck("free", 0, [], None, stop_long, vdd), stop_long)
     t = free["time"]
@@ -391,13 +709,20 @@ def main():
     core_q = free["qp"] - free["qn"]
     rises = sqmeasure.crossings(t, core_i, 0.0, "rise")
     late = rises[rises > SETTLE - 5e-9]
+    if late.size < 10:
+        raise BenchError("core I does not oscillate in the free run")
     period = float(np.mean(np.diff(late)))
     f0 = 1 / period
     anchor = float(late[np.argmin(np.abs(late - SETTLE))])
     q_rise = sqmeasure.crossings(t, core_q, 0.0, "rise")
-    q_lead = ((anchor - q_rise[q_rise < anchor][-1]) / period) % 1 < 0.5
+    quadrature = quadrature_deg(late, q_rise[q_rise > SETTLE - 5e-9], period)
+    if min(abs(quadrature - 90), abs(quadrature - 270)) > QUADRATURE_TOLERANCE:
+        raise BenchError(f"the cores are not in quadrature: Q rises {quadrature:.1f} degrees "
+                         f"after I in the free run")
+    q_lead = quadrature > 180
     selected = "e_imq" if q_lead else "e_ipq"
     q_sign = -1 if q_lead else 1
+    half = period / 2
 
     # clocked free run: sq_bbd loads the tanks differently while sclk is high, so the
     # free-running frequency that the reference must match is taken with sclk running
@@ -414,7 +739,6 @@ def main():
     ref_period = 1 / fref
 
     # sweep: one pulse per run over one 2 f0 period, each against a run without charge
-    half = period / 2
     edges = anchor + np.arange(POINTS) * half / POINTS - EDGE_TO_CENTRE
     rows = []
     for k, edge in enumerate(edges):
@@ -438,7 +762,8 @@ def main():
     tau = np.array([row["tau"] for row in rows])
     delay = np.array([row["delay"] for row in rows])
     edge_to_centre = float(np.mean([row["point"]["centre"] - row["point"]["edge"] for row in rows]))
-    # core frequency while sclk is high, against the free run
+    charge = float(np.mean([row["point"]["charge"] for row in rows]))
+    # core frequency after the pulse with sclk as the reference run clocks it, against the free run
     sclk_pull = float(np.mean([row["pull"] for row in rows]))
 
     zeros = stable_zeros(tau, delay, half)
@@ -446,15 +771,19 @@ def main():
         raise BenchError(f"{len(zeros)} stable zeros over one 2 f0 period, expected one")
     tau0, beta = zeros[0]
     lockrange = lock_range_hz(delay, f0, fref) / 1e6
-    lockrange_beta = beta * (period / 8) * f0 * fref / 1e6
+    lockrange_beta = lock_range_beta_hz(beta, fref) / 1e6
 
-    # stable zero against the zero crossings of I, Q, I-Q, I+Q and TI-TQ (free run)
+    # stable zero against the zero crossings of I, Q, I-Q, I+Q and TI-TQ, and the
+    # TI-TQ peak (free run)
+    tail_free = free["ti"] - free["tq"]
     signals = {"i": core_i, "q": core_q, "imq": core_i - core_q, "ipq": core_i + core_q,
-               "tail": free["ti"] - free["tq"]}
+               "tail": tail_free}
     offsets = {}
     for name, value in signals.items():
         crossing, sign = nearest_crossing(t, value, anchor + tau0)
         offsets[name] = ((crossing - anchor - tau0) * 1e12, sign)
+    zero_peak, zero_peak_sign = nearest_peak(t, tail_free, anchor + tau0, 1.5e-9, half)
+    zero_to_peak = anchor + tau0 - zero_peak
 
     # amplitude dip and direct disturbance at the pulse nearest the stable zero
     nearest_row = rows[int(np.argmin(np.abs(wrap(tau - tau0, half))))]
@@ -503,33 +832,52 @@ def main():
     early_low = int(ends[0][1][selected] == ends[0][1]["e_i"])
     early_high = int(ends[1][1][selected] == ends[1][1]["e_i"])
     polarity_ok = int(early_low == 0 and early_high == 1)
-
-    # locked: a pulse every reference period from the stable zero, 20 fref at the
-    # clocked free-running frequency
-    first = anchor + tau0 - edge_to_centre
-    lock_edges = first + np.arange(LOCKED) * ref_period
-    stop_lock = lock_edges[-1] + edge_to_centre + HOLD + 0.5e-9
-    lock = run(folder, "locked", deck("locked", 1, lock_edges, 0.5 * ref_period, stop_lock, vdd), stop_lock)
-    tl = lock["time"]
-    lock_rise = sqmeasure.crossings(tl, lock["ip"] - lock["in"], 0.0, "rise")
-    lock_tau = [phase_before(lock_rise, edge + edge_to_centre, period, 2e-9) for edge in lock_edges]
-    lock_tau = [float(tau0 + wrap(value - tau0, half)) for value in lock_tau]
-    lock_drift = lock_tau[-1] - lock_tau[-2]
-    lock_samples = sqmeasure.crossings(tl, lock["sclk"], vdd / 2, "rise")
-    lock_sample = float(lock_samples[lock_samples > lock_edges[-1]][0])
-    lock_pair = (lock["ip"] - lock["in"]) + q_sign * (lock["qp"] - lock["qn"])
-    lock_crossing, _ = nearest_crossing(tl, lock_pair, lock_sample + aperture)
-    # the stable zero is the lock point at zero detuning; the locked run checks it, but
-    # the core still drifts by a few hundred kHz per reference period after 30 ns
     null_offset = float(wrap(tau0 - tau_flip, half))
+    null_detuning = detuning_hz(beta, null_offset, f0, fref)
+
+    # steady lock at zero detuning, from the stable zero
+    zero_lock = held_lock(folder, "lock_zero", vdd, anchor + tau0 - edge_to_centre, ref_period,
+                          edge_to_centre, period, half)
+    lock_tau = [float(tau0 + wrap(value - tau0, half)) for value in zero_lock["taus"]]
+    lock_drift = lock_tau[-1] - lock_tau[-2]
+    lock = zero_lock["waves"]
+    lock_pair = (lock["ip"] - lock["in"]) + q_sign * (lock["qp"] - lock["qn"])
+    lock_crossing, _ = nearest_crossing(lock["time"], lock_pair, zero_lock["sample"] + aperture)
     lock_offset = float(wrap(lock_tau[-1] - tau_flip, half))
-    null_offset_aperture = lock_sample + aperture - lock_crossing
-    null_detuning = detuning_hz(beta, null_offset, f0, fref) / 1e3
-    sclk_to_centre = lock_sample - (lock_edges[-1] + edge_to_centre)
+    null_offset_aperture = zero_lock["sample"] + aperture - lock_crossing
+    sclk_to_centre = zero_lock["sample"] - (zero_lock["edges"][-1] + edge_to_centre)
+
+    # steady lock at the detuning that holds the pulse on the detector null, which is
+    # where the tracking loop holds it
+    hold_detuning = -null_detuning
+    hold_period = RATIO / (f0_clocked - hold_detuning)
+    null_lock = held_lock(folder, "lock_null", vdd, anchor + tau_flip - edge_to_centre, hold_period,
+                          edge_to_centre, period, half)
+    hold_tau = [float(tau_flip + wrap(value - tau_flip, half)) for value in null_lock["taus"]]
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
 
+    def spur_lines(prefix, result):
+        spur, tail_spur = result["spur"], result["spur_tail"]
+        print(f"{prefix}_spur_dbc = {max(spur['lower'], spur['upper']):.1f}")
+        print(f"{prefix}_spur_lower_dbc = {spur['lower']:.1f}")
+        print(f"{prefix}_spur_upper_dbc = {spur['upper']:.1f}")
+        print(f"{prefix}_spur_phase_dbc = {spur['phase']:.1f}")
+        print(f"{prefix}_spur_amplitude_dbc = {spur['amplitude']:.1f}")
+        print(f"{prefix}_tail_spur_phase_dbc = {tail_spur['phase']:.1f}")
+        print(f"{prefix}_tail_spur_amplitude_dbc = {tail_spur['amplitude']:.1f}")
+        print(f"{prefix}_freq_error_khz = {spur['freq_error'] / 1e3:.1f}")
+        print(f"{prefix}_pulse_to_peak_ps = {float(np.mean(result['to_peak'])) * 1e12:.2f}")
+        print(f"{prefix}_pulse_to_peak_deg = {float(np.mean(result['to_peak'])) * 2 * f0 * 360:.1f}")
+        print(f"{prefix}_peak_sign = {result['peak_sign']}")
+        print(f"{prefix}_tail_amp_step_pct = {result['tail_step']:.2f}")
+        print(f"{prefix}_out_amp_step_pct = {result['out_step']:.2f}")
+        print(f"{prefix}_out_vppd = {result['out_vppd'] * 1e3:.0f}")
+
+    print(f"form = {SETUP['form']}")
+    if SETUP["outbuf"] is not None:
+        print(f"note: sq_outbuf from {SETUP['outbuf']}, not a cell of this bench")
     print("phase-transfer curve (pulse centre after I rising, core I delay after one reference period)")
     print(f"{'tau_ps':>8} {'delay_ps':>9} {'delay_3ns_ps':>13} {'charge_pc':>10} {'dip_pct':>8} "
           f"{'e_imq':>6} {'e_ipq':>6} {'e_i':>4}")
@@ -542,13 +890,18 @@ def main():
     print(f"f0_clocked_ghz = {f0_clocked / 1e9:.5f}")
     print(f"sclk_high_pull_khz = {sclk_pull / 1e3:.1f}")
     print(f"fref_mhz = {fref / 1e6:.4f}")
+    print(f"quadrature_deg = {quadrature:.1f}")
     print(f"q_leads_i = {int(q_lead)}")
+    print(f"charge_pc = {charge * 1e12:.3f}")
     print(f"edge_to_centre_ps = {edge_to_centre * 1e12:.1f}")
     print(f"stable_zero_ps = {tau0 * 1e12:.1f}")
     for name in signals:
         value, sign = offsets[name]
         print(f"zero_to_{name}_ps = {value:.1f}")
         print(f"zero_{name}_edge = {sign}")
+    print(f"zero_to_tail_peak_ps = {zero_to_peak * 1e12:.2f}")
+    print(f"zero_to_tail_peak_deg = {zero_to_peak * 2 * f0 * 360:.1f}")
+    print(f"zero_tail_peak_sign = {zero_peak_sign}")
     print(f"beta = {beta:.4f}")
     print(f"lockrange_mhz = {lockrange:.3f}")
     print(f"lockrange_beta_mhz = {lockrange_beta:.3f}")
@@ -558,13 +911,20 @@ def main():
     print(f"flip_resolution_ps = {abs(ends[1][2] - ends[0][2]) * 1e12:.2f}")
     print(f"sample_aperture_ps = {aperture * 1e12:.1f}")
     print(f"sclk_to_centre_ps = {sclk_to_centre * 1e12:.1f}")
-    print(f"lock_tau_ps = {lock_tau[-1] * 1e12:.2f}")
-    print(f"lock_drift_ps = {lock_drift * 1e12:.2f}")
     print(f"early_polarity_ok = {polarity_ok}")
     print(f"null_offset_ps = {null_offset * 1e12:.2f}")
+    print(f"null_detuning_khz = {null_detuning / 1e3:.1f}")
+    print(f"lock_tau_ps = {lock_tau[-1] * 1e12:.2f}")
+    print(f"lock_drift_ps = {lock_drift * 1e12:.2f}")
     print(f"lock_offset_ps = {lock_offset * 1e12:.2f}")
     print(f"null_offset_aperture_ps = {null_offset_aperture * 1e12:.2f}")
-    print(f"null_detuning_khz = {null_detuning:.1f}")
+    spur_lines("zero", zero_lock)
+    print(f"hold_detuning_khz = {hold_detuning / 1e3:.1f}")
+    print(f"hold_fref_mhz = {1 / hold_period / 1e6:.4f}")
+    print(f"hold_tau_ps = {hold_tau[-1] * 1e12:.2f}")
+    print(f"hold_drift_ps = {(hold_tau[-1] - hold_tau[-2]) * 1e12:.2f}")
+    print(f"hold_offset_ps = {float(wrap(hold_tau[-1] - tau_flip, half)) * 1e12:.2f}")
+    spur_lines("hold", null_lock)
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -275,6 +275,16 @@ def test_lock_range_needs_both_signs():
         injection.lock_range_hz(np.array([1.0, 2.0, 3.0]) * PS, F0, FREF)
 
 
+def test_lock_range_from_beta():
+    assert injection.lock_range_beta_hz(0.085, 100e6) == pytest.approx(0.676e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("beta", [0.0, -0.1, None])
+def test_lock_range_from_beta_rejects_bad_beta(beta):
+    with pytest.raises(MeasureError):
+        injection.lock_range_beta_hz(beta, 100e6)
+
+
 def test_detuning_is_the_product():
     assert injection.detuning_hz(0.105, 110 * PS, 2.035e9, 101.75e6) == pytest.approx(2.39156e6, rel=1e-4)
     assert injection.detuning_hz(0.105, -2 * PS, 2.035e9, 101.75e6) == pytest.approx(-43.48e3, rel=1e-3)
@@ -359,3 +369,148 @@ def test_refclk_source_edges_in_time_order():
 
 def test_refclk_source_without_edges_holds_refclk_low():
     assert injection.refclk_source([], None, 1.8) == "vdrv drv 0 1.8"
+
+
+# ------------------------------------------------------------------------------
+# Spur parts on a modulated carrier
+# ------------------------------------------------------------------------------
+
+F2 = 40 * FREF
+SPUR_PERIODS = 4
+
+
+def modulated(phase_index=0.0, amplitude_index=0.0, ramp_hz=0.0, stop=6 / FREF, step=5 * PS):
+    """Carrier at 40 FREF with sine modulation at FREF and an optional frequency error."""
+    time = np.arange(0.0, stop, step)
+    modulation = 2 * math.pi * FREF * time
+    carrier = 2 * math.pi * (F2 + ramp_hz) * time
+    value = 0.3 * (1 + amplitude_index * np.cos(modulation)) * np.cos(carrier + phase_index * np.sin(modulation))
+    return time, value
+
+
+def parts(time, value):
+    grid, envelope = injection.complex_envelope(time, value, F2, 0.5 / FREF, time[-1] - 0.2 / FREF)
+    return injection.sideband_parts(grid, envelope, FREF, SPUR_PERIODS)
+
+
+@pytest.mark.parametrize("index", [0.02, 0.005])
+def test_phase_modulation_gives_its_sideband(index):
+    result = parts(*modulated(phase_index=index))
+    expected = 20 * math.log10(index / 2)
+    assert result["phase"] == pytest.approx(expected, abs=0.1)
+    assert result["lower"] == pytest.approx(expected, abs=0.1)
+    assert result["upper"] == pytest.approx(expected, abs=0.1)
+    assert result["amplitude"] < expected - 30
+    # linear interpolation of 5 ps samples costs about 0.15 % of the carrier
+    assert result["carrier"] == pytest.approx(0.3, rel=3e-3)
+
+
+def test_amplitude_modulation_gives_its_part():
+    result = parts(*modulated(amplitude_index=0.01))
+    assert result["amplitude"] == pytest.approx(20 * math.log10(0.005), abs=0.1)
+    assert result["phase"] < -80
+
+
+def test_amplitude_and_phase_in_step_make_one_sideband():
+    # a cos(wt) and phase a sin(wt): the lower sideband cancels
+    result = parts(*modulated(phase_index=0.01, amplitude_index=0.01))
+    assert result["upper"] == pytest.approx(20 * math.log10(0.01), abs=0.1)
+    assert result["lower"] < -70
+
+
+def test_frequency_error_is_removed_and_reported():
+    result = parts(*modulated(phase_index=0.004, ramp_hz=200e3))
+    assert result["freq_error"] == pytest.approx(200e3, rel=0.01)
+    assert result["phase"] == pytest.approx(20 * math.log10(0.002), abs=0.2)
+
+
+def test_spur_needs_the_periods():
+    time, value = modulated(phase_index=0.01, stop=3 / FREF)
+    with pytest.raises(MeasureError):
+        parts(time, value)
+
+
+def test_spur_rejects_a_missing_carrier():
+    time, value = modulated(phase_index=0.01)
+    with pytest.raises(MeasureError):
+        parts(time, 0 * value)
+
+
+def test_spur_rejects_a_garbled_wave():
+    time, value = modulated(phase_index=0.01)
+    value[1000] = np.nan
+    with pytest.raises(MeasureError):
+        parts(time, value)
+
+
+def test_envelope_rejects_a_window_outside_the_run():
+    time, value = modulated()
+    with pytest.raises(MeasureError):
+        injection.complex_envelope(time, value, F2, 0.0, time[-1])
+
+
+def test_envelope_rejects_sparse_samples():
+    time, value = modulated(step=100 * PS)
+    with pytest.raises(MeasureError):
+        injection.complex_envelope(time, value, F2, 0.5 / FREF, 5 / FREF)
+
+
+# ------------------------------------------------------------------------------
+# Peaks, amplitude step, quadrature
+# ------------------------------------------------------------------------------
+
+def test_extrema_are_refined_between_samples():
+    time = np.arange(0.0, 1 * NS, 10 * PS)
+    value = np.cos(2 * math.pi * F2 * (time - 33.3 * PS))
+    times, signs = injection.extrema(time, value)
+    assert times[0] == pytest.approx(33.3 * PS, abs=0.2 * PS)
+    assert signs[0] == 1 and signs[1] == -1
+    assert times[1] - times[0] == pytest.approx(0.5 / F2, abs=0.3 * PS)
+
+
+def test_nearest_peak_projects_from_before_the_instant():
+    time = np.arange(0.0, 3 * NS, 10 * PS)
+    value = np.cos(2 * math.pi * F2 * (time - 33.3 * PS))
+    # garbage after the instant must not count
+    value[time > 2 * NS] = 0.0
+    instant = 2 * NS + 10 * PS
+    peak, sign = injection.nearest_peak(time, value, instant, 1 * NS, 1 / F2)
+    period = 1 / F2
+    expected_max = 33.3 * PS + round((instant - 33.3 * PS) / period) * period
+    expected_min = expected_max + period / 2 * (1 if instant > expected_max else -1)
+    expected = min((expected_max, 1), (expected_min, -1), key=lambda item: abs(item[0] - instant))
+    assert peak == pytest.approx(expected[0], abs=0.2 * PS)
+    assert sign == expected[1]
+
+
+def test_nearest_peak_needs_peaks_in_span():
+    time = np.arange(0.0, 3 * NS, 10 * PS)
+    with pytest.raises(MeasureError):
+        injection.nearest_peak(time, np.zeros(time.size), 2 * NS, 1 * NS, 1 / F2)
+
+
+def test_amplitude_step_takes_the_largest_change():
+    grid = np.arange(0.0, 4 * NS, 10 * PS)
+    dip = (grid > 2.1 * NS) & (grid < 2.3 * NS)
+    magnitude = np.where(dip, 0.97, 1.0) + np.where(grid > 3.8 * NS, 0.05, 0.0)
+    step = injection.amplitude_step(grid, magnitude.astype(complex), 2 * NS, 1 * NS, 1.5 * NS)
+    assert step == pytest.approx(-3.0, abs=0.05)
+
+
+def test_amplitude_step_rejects_an_empty_window():
+    grid = np.arange(0.0, 4 * NS, 10 * PS)
+    with pytest.raises(MeasureError):
+        injection.amplitude_step(grid, np.ones(grid.size, dtype=complex), 0.0, 1 * NS, 1 * NS)
+
+
+@pytest.mark.parametrize("lag, expected", [(0.25, 90.0), (0.75, 270.0), (0.5, 180.0)])
+def test_quadrature_from_rising_crossings(lag, expected):
+    period = 1 / F0
+    i_rising = 1 * NS + np.arange(10) * period
+    q_rising = i_rising + lag * period + 0.3 * PS * np.sin(np.arange(10))
+    assert injection.quadrature_deg(i_rising, q_rising, period) == pytest.approx(expected, abs=0.1)
+
+
+def test_quadrature_needs_q_after_i():
+    with pytest.raises(MeasureError):
+        injection.quadrature_deg([2 * NS, 2.5 * NS], [1 * NS, 1.2 * NS], 1 / F0)
