@@ -50,7 +50,7 @@ C {lab_pin.sym} 1220 100 0 0 {name=l14 lab=rb}
 C {lab_pin.sym} 1260 70 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1260 100 0 0 {name=l16 lab=vdd}
 T {pulse width delay} 0 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=M5 L=0.38 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=M5 L=0.37 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 120 570 0 0 {name=l17 lab=w3}
 C {lab_pin.sym} 80 600 0 0 {name=l18 lab=rc}
 C {lab_pin.sym} 120 630 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 120 600 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 560 600 0 0 {name=M6 L=0.38 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 560 600 0 0 {name=M6 L=0.37 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -160,20 +160,20 @@ C {lab_pin.sym} 1260 1630 0 0 {name=l61 lab=gp}
 C {lab_pin.sym} 1220 1600 0 0 {name=l62 lab=pa}
 C {lab_pin.sym} 1260 1570 0 0 {name=l63 lab=vdd}
 C {lab_pin.sym} 1260 1600 0 0 {name=l64 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=M17 L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1600 0 0 {name=M17 L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {always-on pass gate, delay of one inverter} 1640 1590 0 0 0.2 0.2 {}
+T {always-on pass gate, about the delay of M15 and M16} 1640 1590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 1570 0 0 {name=l65 lab=gn}
 C {lab_pin.sym} 1580 1600 0 0 {name=l66 lab=vdd}
 C {lab_pin.sym} 1620 1630 0 0 {name=l67 lab=pa}
 C {lab_pin.sym} 1620 1600 0 0 {name=l68 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2080 1600 0 0 {name=M18 L=0.15 W=16 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2080 1600 0 0 {name=M18 L=0.15 W=7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pass gate, pfet half} 2120 1590 0 0 0.2 0.2 {}
+T {pass gate, pfet half, twice M17} 2120 1590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2100 1630 0 0 {name=l69 lab=gn}
 C {lab_pin.sym} 2060 1600 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 2100 1570 0 0 {name=l71 lab=pa}
@@ -183,20 +183,42 @@ C {sky130_fd_pr/nfet_01v8.sym} 100 2100 0 0 {name=M19 L=0.15 W=28 nf=8 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {sink on TI, sets the charge} 140 2090 0 0 0.2 0.2 {}
+T {sink on TI into the store's bottom plate} 140 2090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 2070 0 0 {name=l73 lab=ti}
 C {lab_pin.sym} 80 2100 0 0 {name=l74 lab=gn}
-C {lab_pin.sym} 120 2130 0 0 {name=l75 lab=vss}
+C {lab_pin.sym} 120 2130 0 0 {name=l75 lab=cbot}
 C {lab_pin.sym} 120 2100 0 0 {name=l76 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 460 2100 0 0 {name=M20 L=0.15 W=28 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {source on TQ, same current as M19} 500 2090 0 0 0.2 0.2 {}
+T {source on TQ from the store's top plate, in series with M19} 500 2090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 2130 0 0 {name=l77 lab=tq}
 C {lab_pin.sym} 440 2100 0 0 {name=l78 lab=gp}
-C {lab_pin.sym} 480 2070 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 480 2070 0 0 {name=l79 lab=ctop}
 C {lab_pin.sym} 480 2100 0 0 {name=l80 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 2100 0 0 {name=CP1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {charge store, 0.8 pF: one current flows through TQ and TI, so source and sink match} 820 2090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 2070 0 0 {name=l167 lab=ctop}
+C {lab_pin.sym} 800 2130 0 0 {name=l168 lab=cbot}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 2100 0 0 {name=M29 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {refills the top plate between pulses; 2 um settles in a reference period at ss_hot} 1240 2090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 2130 0 0 {name=l169 lab=ctop}
+C {lab_pin.sym} 1180 2100 0 0 {name=l170 lab=gn}
+C {lab_pin.sym} 1220 2070 0 0 {name=l171 lab=vdd}
+C {lab_pin.sym} 1220 2100 0 0 {name=l172 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2100 0 0 {name=M28 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {empties the bottom plate, as M29} 1940 2090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 2070 0 0 {name=l173 lab=cbot}
+C {lab_pin.sym} 1880 2100 0 0 {name=l174 lab=gp}
+C {lab_pin.sym} 1920 2130 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 1920 2100 0 0 {name=l176 lab=vss}
 T {sample clock, a replica of the pulse path} 0 2460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 2600 0 0 {name=M21 L=0.15 W=8.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -211,9 +233,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 760 2600 0 0 {name=M22 L=0.15 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {replica of M8, held on, 4 um puts the sample on the lock point} 800 2590 0 0 0.2 0.2 {}
+T {replica of M8, on at the edge, 4 um puts the sample on the lock point; sd ends sclk} 800 2590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 2570 0 0 {name=l85 lab=y1}
-C {lab_pin.sym} 740 2600 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 740 2600 0 0 {name=l86 lab=sd}
 C {lab_pin.sym} 780 2630 0 0 {name=l87 lab=y2}
 C {lab_pin.sym} 780 2600 0 0 {name=l88 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 2600 0 0 {name=M23 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -252,6 +274,88 @@ C {lab_pin.sym} 2680 2630 0 0 {name=l101 lab=sclk}
 C {lab_pin.sym} 2640 2600 0 0 {name=l102 lab=sb}
 C {lab_pin.sym} 2680 2570 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 2680 2600 0 0 {name=l104 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 2600 0 0 {name=M27 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pulls sb up once sd falls, as M24} 3040 2590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3020 2630 0 0 {name=l131 lab=sb}
+C {lab_pin.sym} 2980 2600 0 0 {name=l132 lab=sd}
+C {lab_pin.sym} 3020 2570 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 3020 2600 0 0 {name=l134 lab=vdd}
+T {sample clock length: rb delayed into sd, which ends sclk} 0 2760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 2900 0 0 {name=M40 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {0.3 um: 0.32 ns of sclk at tt, a light load on rb} 140 2890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 2870 0 0 {name=l135 lab=d1}
+C {lab_pin.sym} 80 2900 0 0 {name=l136 lab=rb}
+C {lab_pin.sym} 120 2930 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 120 2900 0 0 {name=l138 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2900 0 0 {name=M41 L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {twice M40} 440 2890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 2930 0 0 {name=l139 lab=d1}
+C {lab_pin.sym} 380 2900 0 0 {name=l140 lab=rb}
+C {lab_pin.sym} 420 2870 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} 420 2900 0 0 {name=l142 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2900 0 0 {name=M42 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {delay stage, as M40} 740 2890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 2870 0 0 {name=l143 lab=d2}
+C {lab_pin.sym} 680 2900 0 0 {name=l144 lab=d1}
+C {lab_pin.sym} 720 2930 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 720 2900 0 0 {name=l146 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2900 0 0 {name=M43 L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {twice M42} 1040 2890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 2930 0 0 {name=l147 lab=d2}
+C {lab_pin.sym} 980 2900 0 0 {name=l148 lab=d1}
+C {lab_pin.sym} 1020 2870 0 0 {name=l149 lab=vdd}
+C {lab_pin.sym} 1020 2900 0 0 {name=l150 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2900 0 0 {name=M44 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {delay stage, as M40} 1340 2890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 2870 0 0 {name=l151 lab=d3}
+C {lab_pin.sym} 1280 2900 0 0 {name=l152 lab=d2}
+C {lab_pin.sym} 1320 2930 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} 1320 2900 0 0 {name=l154 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2900 0 0 {name=M45 L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {twice M44} 1640 2890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 2930 0 0 {name=l155 lab=d3}
+C {lab_pin.sym} 1580 2900 0 0 {name=l156 lab=d2}
+C {lab_pin.sym} 1620 2870 0 0 {name=l157 lab=vdd}
+C {lab_pin.sym} 1620 2900 0 0 {name=l158 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2900 0 0 {name=M46 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {short channel, a sharp sd edge into M22 and M27} 1940 2890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 2870 0 0 {name=l159 lab=sd}
+C {lab_pin.sym} 1880 2900 0 0 {name=l160 lab=d3}
+C {lab_pin.sym} 1920 2930 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 1920 2900 0 0 {name=l162 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 2900 0 0 {name=M47 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {twice M46} 2240 2890 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2220 2930 0 0 {name=l163 lab=sd}
+C {lab_pin.sym} 2180 2900 0 0 {name=l164 lab=d3}
+C {lab_pin.sym} 2220 2870 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 2220 2900 0 0 {name=l166 lab=vdd}
 T {estimated wire loads} 0 2960 0 0 0.3 0.3 {}
 C {capa.sym} 100 3100 0 0 {name=CW1 m=1 value=2f}
 C {lab_pin.sym} 100 3070 0 0 {name=l105 lab=rb}

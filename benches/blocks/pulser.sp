@@ -30,11 +30,17 @@ vbp   vbp  0 {vdd-0.8}
 xbbd  vdd 0 vbp vdd vdd vdd vdd sclk e_imq e_ipq e_i sq_bbd
 
 .csparam vddv = {vdd}
+.csparam trefv = {1/fref}
 
 .control
 set num_threads=1
 option klu=0
-tran 1p 5n
+
+* the third pulse is measured, so that the charge store has refilled as in lock
+let t_from = 1.9n + 2 * trefv
+let t_to   = t_from + 0.7n
+let t_stop = t_from + 3n
+tran 1p $&t_stop
 
 * sink current on TI and source current on TQ, both positive; a failed measure
 * keeps its old value, so every result starts invalid and is checked
@@ -50,21 +56,23 @@ let tf = -1
 let mti = -1
 let mtq = -1
 let tsclk = -1
+let tsclk_fall = -1
 let tref_edge = -1
-meas tran ipk   max isink from=1.9n to=2.6n > /dev/null
-meas tran ipkq  max isrc  from=1.9n to=2.6n > /dev/null
-meas tran qti   integ isink from=1.9n to=2.6n > /dev/null
-meas tran qtq   integ isrc  from=1.9n to=2.6n > /dev/null
+meas tran ipk   max isink from=$&t_from to=$&t_to > /dev/null
+meas tran ipkq  max isrc  from=$&t_from to=$&t_to > /dev/null
+meas tran qti   integ isink from=$&t_from to=$&t_to > /dev/null
+meas tran qtq   integ isrc  from=$&t_from to=$&t_to > /dev/null
 let thalf = ipk / 2
-meas tran tr when isink=thalf rise=1 from=1.9n > /dev/null
-meas tran tf when isink=thalf fall=1 from=1.9n > /dev/null
+meas tran tr when isink=thalf rise=1 from=$&t_from > /dev/null
+meas tran tf when isink=thalf fall=1 from=$&t_from > /dev/null
 let tis = time * isink
 let tqs = time * isrc
-meas tran mti integ tis from=1.9n to=2.6n > /dev/null
-meas tran mtq integ tqs from=1.9n to=2.6n > /dev/null
-meas tran tsclk when v(sclk)=$&half rise=1 from=1.9n > /dev/null
-meas tran tref_edge when v(refclk)=$&half rise=1 from=1.9n > /dev/null
-if ipk le 0 or ipkq le 0 or qti le 0 or qtq le 0 or tr lt 0 or tf lt 0 or mti le 0 or mtq le 0 or tsclk lt 0 or tref_edge lt 0
+meas tran mti integ tis from=$&t_from to=$&t_to > /dev/null
+meas tran mtq integ tqs from=$&t_from to=$&t_to > /dev/null
+meas tran tsclk when v(sclk)=$&half rise=1 from=$&t_from > /dev/null
+meas tran tsclk_fall when v(sclk)=$&half fall=1 from=$&t_from > /dev/null
+meas tran tref_edge when v(refclk)=$&half rise=1 from=$&t_from > /dev/null
+if ipk le 0 or ipkq le 0 or qti le 0 or qtq le 0 or tr lt 0 or tf lt 0 or mti le 0 or mtq le 0 or tsclk lt 0 or tsclk_fall lt tsclk or tref_edge lt 0
   echo "pulser: a measure failed"
   quit 1
 end
@@ -76,19 +84,23 @@ let qpc_ti  = qti * 1e12
 let qpc_tq  = qtq * 1e12
 let sdelay  = (tsclk - centre) * 1e12
 let edge_to_centre = (centre - tref_edge) * 1e12
+let sclk_high = (tsclk_fall - tsclk) * 1e12
+let charge_ratio = qtq / qti
 echo "pulse_ps = $&pulse"
 echo "charge_pc = $&qpc_ti"
 echo "charge_tq_pc = $&qpc_tq"
+echo "charge_tq_over_ti = $&charge_ratio"
 echo "sink_source_skew_ps = $&skew"
+echo "sclk_high_ps = $&sclk_high"
 echo "sclk_delay_ps = $&sdelay"
 echo "refclk_to_centre_ps = $&edge_to_centre"
 
 * inj_en low: no charge
 alter ven dc = 0
-tran 1p 5n
+tran 1p $&t_stop
 let isink = -i(vpti)
 let qoff = -1
-meas tran qoff integ isink from=1.9n to=2.6n > /dev/null
+meas tran qoff integ isink from=$&t_from to=$&t_to > /dev/null
 if qoff eq -1
   echo "pulser: the charge measure failed with inj_en low"
   quit 1
