@@ -13,24 +13,24 @@ C {ipin.sym} -400 -360 0 0 {name=p5 lab=tq}
 C {opin.sym} -400 -340 0 0 {name=p6 lab=out_p}
 C {opin.sym} -400 -320 0 0 {name=p7 lab=out_n}
 T {differential pair} 0 -40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 100 100 0 0 {name=R1 W=2 L=10.4 model=res_generic_po spiceprefix=X mult=1}
-T {load, 257 ohm, output common mode 1.30 V} 120 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_po.sym} 100 100 0 0 {name=R1 W=2 L=4.5 model=res_generic_po spiceprefix=X mult=1}
+T {load, about 110 ohm: the pair steers its whole tail, so the output limits} 120 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 130 0 0 {name=l1 lab=out_n}
 C {lab_pin.sym} 100 70 0 0 {name=l2 lab=vdd}
-C {sky130_fd_pr/res_generic_po.sym} 560 100 0 0 {name=R2 W=2 L=10.4 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 560 100 0 0 {name=R2 W=2 L=4.5 model=res_generic_po spiceprefix=X mult=1}
 T {load, equal to R1} 580 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 130 0 0 {name=l3 lab=out_p}
 C {lab_pin.sym} 560 70 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 860 100 0 0 {name=M1 L=0.15 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 860 100 0 0 {name=M1 L=0.15 W=60 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {input pair, 1.9 mA a side, ti sees 34 fF and 8 kohm} 900 90 0 0 0.2 0.2 {}
+T {input pair, 60 um switches fully on the tail's swing (AM gain 31 % at 0.265 V a side, tt)} 900 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 70 0 0 {name=l5 lab=out_n}
 C {lab_pin.sym} 840 100 0 0 {name=l6 lab=gate_p}
 C {lab_pin.sym} 880 130 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 880 100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 100 0 0 {name=M2 L=0.15 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1420 100 0 0 {name=M2 L=0.15 W=60 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -13,6 +13,8 @@ VSS    vss    0       0
 VDD    vdd    0       {vdd}
 VDD40  vdd40  0       {vdd}
 VDD42  vdd42  0       {vdd}
+VDDA   vdda   0       {vdd}
+VDDB   vddb   0       {vdd}
 
 * vbp as sq_bias gives it: one 50 uA unit in a diode
 XMBP   vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2
@@ -35,6 +37,17 @@ VTQ42  sq42   vss     sin(0.9 0.15 4.2g 0 0 180)
 RTI42  si42   ti42    100
 RTQ42  sq42   tq42    100
 
+* Amplitude step of 20 % on the tail's swing at tt (1.06 Vppd across TI-TQ)
+VTIA   sia    vss     sin(0.9 0.265 4.0g 0 0 0)
+VTQA   sqa    vss     sin(0.9 0.265 4.0g 0 0 180)
+RTIA   sia    tia     100
+RTQA   sqa    tqa     100
+
+VTIB   sib    vss     sin(0.9 0.318 4.0g 0 0 0)
+VTQB   sqb    vss     sin(0.9 0.318 4.0g 0 0 180)
+RTIB   sib    tib     100
+RTQB   sqb    tqb     100
+
 * ------------------------------------------------------------------------------
 * Buffers and loads
 * ------------------------------------------------------------------------------
@@ -44,6 +57,12 @@ XL40   op40 on40 vdd vss sq_injload
 
 XB42   vdd42 vss vbp ti42 tq42 op42 on42 sq_outbuf
 XL42   op42 on42 vdd vss sq_injload
+
+XBA    vdda vss vbp tia tqa opa ona sq_outbuf
+XLA    opa ona vdd vss sq_injload
+
+XBB    vddb vss vbp tib tqb opb onb sq_outbuf
+XLB    opb onb vdd vss sq_injload
 
 .options method=trap
 .control
@@ -61,13 +80,22 @@ let swing42 = 1000 * (vecmax(diff42 * window - outside) - vecmin(diff42 * window
 let charge = integ(-i(vdd40) * window)
 let span = integ(window)
 let current = 1000 * charge[length(charge) - 1] / span[length(span) - 1]
+let diffa = v(opa) - v(ona)
+let diffb = v(opb) - v(onb)
+let swinga = 1000 * (vecmax(diffa * window - outside) - vecmin(diffa * window + outside))
+let swingb = 1000 * (vecmax(diffb * window - outside) - vecmin(diffb * window + outside))
 
-if swing40 > 0 and swing40 < 2000 and swing42 > 0 and swing42 < 2000 and current > 0
+* share of a 20 % input step that reaches the output, 0 for a perfect limiter
+if swing40 > 0 and swing40 < 2000 and swing42 > 0 and swing42 < 2000 and current > 0 and swinga > 0 and swingb > 0
+  let am_gain = 100 * (swingb / swinga - 1) / 0.2
   echo "swing_mvppd_4g0 = $&swing40"
   echo "swing_mvppd_4g2 = $&swing42"
+  echo "swing_mvppd_tail = $&swinga"
+  echo "am_gain_pct = $&am_gain"
   echo "outbuf_ma = $&current"
 else
   echo "outbuf: swing or current out of range"
+  quit 1
 end
 .endc
 .end
