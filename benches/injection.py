@@ -62,6 +62,20 @@ def pulse_form():
     return form
 
 
+def placement_offsets():
+    """Lock-point offsets from the stable zero in s, from INJECTION_PLACEMENTS_PS."""
+    text = os.environ.get("INJECTION_PLACEMENTS_PS", "").strip()
+    if not text:
+        return []
+    try:
+        values = [float(word) * 1e-12 for word in text.split(",")]
+    except ValueError as error:
+        raise BenchError(f"INJECTION_PLACEMENTS_PS={text!r}: not a list of numbers") from error
+    if not all(np.isfinite(values)) or any(abs(value) > 50e-12 for value in values):
+        raise BenchError(f"INJECTION_PLACEMENTS_PS={text!r}: offsets must lie within 50 ps")
+    return values
+
+
 def outbuf_netlist():
     """The sq_outbuf netlist: the bench's own cell, or a design run's stated stand-in.
 
@@ -855,6 +869,17 @@ def main():
                           edge_to_centre, period, half)
     hold_tau = [float(tau_flip + wrap(value - tau_flip, half)) for value in null_lock["taus"]]
 
+    # optional placements of the lock point against the stable zero, for choosing the
+    # detector's null (INJECTION_PLACEMENTS_PS, a comma-separated list)
+    placements = []
+    for k, offset in enumerate(placement_offsets()):
+        detuning = detuning_hz(beta, offset, f0, fref)
+        place_period = RATIO / (f0_clocked - detuning)
+        result = held_lock(folder, f"place{k}", vdd, anchor + tau0 + offset - edge_to_centre,
+                           place_period, edge_to_centre, period, half)
+        place_tau = float(tau0 + wrap(result["taus"][-1] - tau0, half))
+        placements.append((offset, detuning, place_tau, result))
+
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = usage.ru_utime + usage.ru_stime
 
@@ -925,6 +950,11 @@ def main():
     print(f"hold_drift_ps = {(hold_tau[-1] - hold_tau[-2]) * 1e12:.2f}")
     print(f"hold_offset_ps = {float(wrap(hold_tau[-1] - tau_flip, half)) * 1e12:.2f}")
     spur_lines("hold", null_lock)
+    for k, (offset, detuning, place_tau, result) in enumerate(placements):
+        print(f"place{k}_offset_ps = {offset * 1e12:.2f}")
+        print(f"place{k}_detuning_khz = {detuning / 1e3:.1f}")
+        print(f"place{k}_tau_ps = {place_tau * 1e12:.2f}")
+        spur_lines(f"place{k}", result)
     print(f"cpu_s = {cpu:.1f}")
 
 

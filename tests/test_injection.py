@@ -514,3 +514,61 @@ def test_quadrature_from_rising_crossings(lag, expected):
 def test_quadrature_needs_q_after_i():
     with pytest.raises(MeasureError):
         injection.quadrature_deg([2 * NS, 2.5 * NS], [1 * NS, 1.2 * NS], 1 / F0)
+
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+def test_placements_read_picoseconds(monkeypatch):
+    monkeypatch.setenv("INJECTION_PLACEMENTS_PS", "-6, 0,12.5")
+    assert injection.placement_offsets() == pytest.approx([-6 * PS, 0.0, 12.5 * PS])
+
+
+def test_placements_default_to_none(monkeypatch):
+    monkeypatch.delenv("INJECTION_PLACEMENTS_PS", raising=False)
+    assert injection.placement_offsets() == []
+
+
+@pytest.mark.parametrize("text", ["6,x", "200", "nan"])
+def test_placements_reject_garbled_lists(monkeypatch, text):
+    monkeypatch.setenv("INJECTION_PLACEMENTS_PS", text)
+    with pytest.raises(injection.BenchError):
+        injection.placement_offsets()
+
+
+def test_pulse_form_rejects_an_unknown_form(monkeypatch):
+    monkeypatch.setenv("INJECTION_PULSE", "square")
+    with pytest.raises(injection.BenchError):
+        injection.pulse_form()
+
+
+def test_outbuf_from_the_cells(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sq_outbuf vdd vss vbp ti tq out_p out_n\n.ends sq_outbuf\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.delenv("INJECTION_OUTBUF_NETLIST", raising=False)
+    assert injection.outbuf_netlist() is None
+
+
+def test_outbuf_missing_fails(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt sq_pulser vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.delenv("INJECTION_OUTBUF_NETLIST", raising=False)
+    with pytest.raises(injection.BenchError):
+        injection.outbuf_netlist()
+
+
+def test_ideal_pulse_carries_its_charge_around_the_centre():
+    text = injection.ideal_source(1, [1 * NS])
+    values = [float(word) for word in text.split("pwl(")[1].rstrip(")").split()]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    charge = np.trapezoid(currents, times)
+    centre = np.trapezoid(currents * times, times) / charge
+    assert charge == pytest.approx(injection.IDEAL_CHARGE, rel=1e-6)
+    assert centre == pytest.approx(1 * NS + injection.EDGE_TO_CENTRE, abs=0.01 * PS)
+
+
+def test_ideal_pulse_off_without_enable():
+    assert injection.ideal_source(0, [1 * NS]).endswith(" 0")
