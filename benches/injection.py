@@ -900,7 +900,7 @@ def main():
         print(f"{prefix}_out_amp_step_pct = {result['out_step']:.2f}")
         print(f"{prefix}_out_vppd = {result['out_vppd'] * 1e3:.0f}")
 
-    print(f"form = {SETUP['form']}")
+    print(f"ideal_pulse = {int(SETUP['form'] == 'ideal')}")
     if SETUP["outbuf"] is not None:
         print(f"note: sq_outbuf from {SETUP['outbuf']}, not a cell of this bench")
     print("phase-transfer curve (pulse centre after I rising, core I delay after one reference period)")

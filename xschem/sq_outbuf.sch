@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {sq_outbuf: CML buffer of the 2 f0 tail signal} -400 -500 0 0 0.4 0.4 {}
+T {sq_outbuf: two-stage limiting CML buffer of the 2 f0 tail signal} -400 -500 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -420 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -400 0 0 {name=p3 lab=vbp}
@@ -12,42 +12,78 @@ C {ipin.sym} -400 -380 0 0 {name=p4 lab=ti}
 C {ipin.sym} -400 -360 0 0 {name=p5 lab=tq}
 C {opin.sym} -400 -340 0 0 {name=p6 lab=out_p}
 C {opin.sym} -400 -320 0 0 {name=p7 lab=out_n}
-T {differential pair} 0 -40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 100 100 0 0 {name=R1 W=2 L=4.5 model=res_generic_po spiceprefix=X mult=1}
-T {load, about 110 ohm: the pair steers its whole tail, so the output limits} 120 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 100 130 0 0 {name=l1 lab=out_n}
+T {first stage, gain into the limiter} 0 -40 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_generic_po.sym} 100 100 0 0 {name=R1 W=2 L=16.2 model=res_generic_po spiceprefix=X mult=1}
+T {load, 400 ohm, a_n at 1.48 V feeds the second stage directly} 120 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 130 0 0 {name=l1 lab=a_n}
 C {lab_pin.sym} 100 70 0 0 {name=l2 lab=vdd}
-C {sky130_fd_pr/res_generic_po.sym} 560 100 0 0 {name=R2 W=2 L=4.5 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 560 100 0 0 {name=R2 W=2 L=16.2 model=res_generic_po spiceprefix=X mult=1}
 T {load, equal to R1} 580 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 560 130 0 0 {name=l3 lab=out_p}
+C {lab_pin.sym} 560 130 0 0 {name=l3 lab=a_p}
 C {lab_pin.sym} 560 70 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 860 100 0 0 {name=M1 L=0.15 W=60 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 860 100 0 0 {name=M1 L=0.15 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {input pair, 60 um switches fully on the tail's swing (AM gain 31 % at 0.265 V a side, tt)} 900 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 70 0 0 {name=l5 lab=out_n}
+T {input pair, 0.8 mA a side, a light load on the tail} 900 90 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 70 0 0 {name=l5 lab=a_n}
 C {lab_pin.sym} 840 100 0 0 {name=l6 lab=gate_p}
 C {lab_pin.sym} 880 130 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 880 100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 100 0 0 {name=M2 L=0.15 W=60 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1420 100 0 0 {name=M2 L=0.15 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {input pair, equal to M1} 1460 90 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1440 70 0 0 {name=l9 lab=out_p}
+C {lab_pin.sym} 1440 70 0 0 {name=l9 lab=a_p}
 C {lab_pin.sym} 1400 100 0 0 {name=l10 lab=gate_n}
 C {lab_pin.sym} 1440 130 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 1440 100 0 0 {name=l12 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 100 0 0 {name=M3 L=0.5 W=168 nf=42 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1740 100 0 0 {name=M3 L=0.5 W=64 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {tail, 42 fingers of M4, 3.85 mA at 0.40 V} 1780 90 0 0 0.2 0.2 {}
+T {tail, 16 fingers of M4, 1.6 mA} 1780 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1760 70 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 1720 100 0 0 {name=l14 lab=mirror}
 C {lab_pin.sym} 1760 130 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 1760 100 0 0 {name=l16 lab=vss}
+T {second stage, limiter into the injection-stage load} 0 210 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_generic_po.sym} 100 350 0 0 {name=R7 W=2 L=4.5 model=res_generic_po spiceprefix=X mult=1}
+T {load, about 110 ohm: the output is the tail current times the load} 120 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 380 0 0 {name=l59 lab=out_n}
+C {lab_pin.sym} 100 320 0 0 {name=l60 lab=vdd}
+C {sky130_fd_pr/res_generic_po.sym} 560 350 0 0 {name=R8 W=2 L=4.5 model=res_generic_po spiceprefix=X mult=1}
+T {load, equal to R7} 580 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 560 380 0 0 {name=l61 lab=out_p}
+C {lab_pin.sym} 560 320 0 0 {name=l62 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 860 350 0 0 {name=M7 L=0.15 W=40 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {limiting pair, steers its whole tail on the first stage's swing} 900 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 880 320 0 0 {name=l63 lab=out_n}
+C {lab_pin.sym} 840 350 0 0 {name=l64 lab=a_p}
+C {lab_pin.sym} 880 380 0 0 {name=l65 lab=tail2}
+C {lab_pin.sym} 880 350 0 0 {name=l66 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 350 0 0 {name=M8 L=0.15 W=40 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {limiting pair, equal to M7} 1460 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1440 320 0 0 {name=l67 lab=out_p}
+C {lab_pin.sym} 1400 350 0 0 {name=l68 lab=a_n}
+C {lab_pin.sym} 1440 380 0 0 {name=l69 lab=tail2}
+C {lab_pin.sym} 1440 350 0 0 {name=l70 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 350 0 0 {name=M9 L=0.5 W=104 nf=26 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {tail, 26 fingers of M4, 2.6 mA} 1780 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1760 320 0 0 {name=l71 lab=tail2}
+C {lab_pin.sym} 1720 350 0 0 {name=l72 lab=mirror}
+C {lab_pin.sym} 1760 380 0 0 {name=l73 lab=vss}
+C {lab_pin.sym} 1760 350 0 0 {name=l74 lab=vss}
 T {input coupling and gate feeds} 0 460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 T {AC coupling from ti, 200 fF, several times the gate} 120 590 0 0 0.2 0.2 {}
@@ -124,3 +160,12 @@ C {lab_pin.sym} 800 1630 0 0 {name=l56 lab=vss}
 C {capa.sym} 900 1600 0 0 {name=CW9 m=1 value=5f}
 C {lab_pin.sym} 900 1570 0 0 {name=l57 lab=gate_bias}
 C {lab_pin.sym} 900 1630 0 0 {name=l58 lab=vss}
+C {capa.sym} 1000 1600 0 0 {name=CW10 m=1 value=5f}
+C {lab_pin.sym} 1000 1570 0 0 {name=l75 lab=a_p}
+C {lab_pin.sym} 1000 1630 0 0 {name=l76 lab=vss}
+C {capa.sym} 1100 1600 0 0 {name=CW11 m=1 value=5f}
+C {lab_pin.sym} 1100 1570 0 0 {name=l77 lab=a_n}
+C {lab_pin.sym} 1100 1630 0 0 {name=l78 lab=vss}
+C {capa.sym} 1200 1600 0 0 {name=CW12 m=1 value=10f}
+C {lab_pin.sym} 1200 1570 0 0 {name=l79 lab=tail2}
+C {lab_pin.sym} 1200 1630 0 0 {name=l80 lab=vss}
