@@ -29,7 +29,6 @@ SHIFT_FROM = 7e-9        # shift window after the pulse, about one reference per
 SHIFT_TO = 10e-9
 POINTS = 12              # pulse times over half a core period, one 2 f0 period
 BISECTIONS = 6           # halvings of the sweep step at the detector flip
-LOCKED = 5               # pulses of the locked run, one every 20 core periods
 RATIO = 20               # core periods per reference period
 EDGE_TO_CENTRE = 370e-12 # source edge to pulse centre, first guess for the sweep
 APERTURE_GUESS = 110e-12 # sclk to effective sample, only to pick the crossing
@@ -40,9 +39,9 @@ TRIM = (1, 0)            # t0, t1
 KICK = ".ic v(ip)=1.9 v(in)=1.7 v(qp)=1.85 v(qn)=1.75"
 RADIO_LOAD = "75f"       # on each tank node
 RADIO_COUPLING = "10f"   # between the I and Q tanks
-HOLD_PULSES = 10         # pulses of the steady lock at the held detuning
+HOLD_PULSES = 10         # pulses of each steady lock
 SPUR_PERIODS = 5         # reference periods of the spur window, at the end of that run
-QUADRATURE_TOLERANCE = 25.0  # degrees from 90 or 270 that still count as quadrature
+QUADRATURE_SPAN = 25.0   # degrees from 90 or 270 that still count as quadrature
 
 # Ideal pulse for the diagnostic form (INJECTION_PULSE=ideal): a balanced trapezoid
 # drawn from TI into TQ by a bench source, while the pulser works into copies of the
@@ -730,7 +729,7 @@ def main():
     anchor = float(late[np.argmin(np.abs(late - SETTLE))])
     q_rise = sqmeasure.crossings(t, core_q, 0.0, "rise")
     quadrature = quadrature_deg(late, q_rise[q_rise > SETTLE - 5e-9], period)
-    if min(abs(quadrature - 90), abs(quadrature - 270)) > QUADRATURE_TOLERANCE:
+    if min(abs(quadrature - 90), abs(quadrature - 270)) > QUADRATURE_SPAN:
         raise BenchError(f"the cores are not in quadrature: Q rises {quadrature:.1f} degrees "
                          f"after I in the free run")
     q_lead = quadrature > 180

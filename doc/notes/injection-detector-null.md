@@ -67,3 +67,12 @@ The second-round core moved the stable zero, so the sample clock was placed agai
 held devices M22 and M23 of the pulser narrowed to 4 um, the same bench reads null_offset_ps
 0.55 and null_detuning_khz 9.7 at tt (design note "Pulser sample clock").
 
+## 5. Short sample clock
+
+sclk is now a pulse of about 0.3 ns on every reference edge (note "Pulser charge balance and
+sample clock length"), so the detector loads the tanks for about 3 % of each reference period
+instead of half of it. The comparators' latches hold the decisions after sclk falls, and the
+bench reads them 1 ns after sclk rises, as before. sclk_high_pull_khz is still the core's
+frequency after each pulse against the free run, but with the short clock it no longer measures
+a load held for half the period, and at tt it mostly shows the core's own drift. The clocked run
+still sets fref.
