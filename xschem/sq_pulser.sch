@@ -229,16 +229,16 @@ C {lab_pin.sym} 120 2570 0 0 {name=l81 lab=sb}
 C {lab_pin.sym} 80 2600 0 0 {name=l82 lab=rc}
 C {lab_pin.sym} 120 2630 0 0 {name=l83 lab=y1}
 C {lab_pin.sym} 120 2600 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 760 2600 0 0 {name=M22 L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 760 2600 0 0 {name=M22 L=0.15 W=4.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {replica of M8, on at the edge; 3.5 um places the null about 5 ps before the stable zero (tt); sd ends sclk} 800 2590 0 0 0.2 0.2 {}
+T {replica of M8, on at the edge; 4.7 um places the null about 5 ps before the stable zero (tt); sd ends sclk} 800 2590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 2570 0 0 {name=l85 lab=y1}
 C {lab_pin.sym} 740 2600 0 0 {name=l86 lab=sd}
 C {lab_pin.sym} 780 2630 0 0 {name=l87 lab=y2}
 C {lab_pin.sym} 780 2600 0 0 {name=l88 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 2600 0 0 {name=M23 L=0.15 W=3.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1420 2600 0 0 {name=M23 L=0.15 W=4.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
