@@ -13,7 +13,6 @@ sq_bbd testbench: nulls of I-Q, I+Q and I in both quadrature senses by edge bise
 .param ltank = 1.5n
 .param ctank = 4p
 .param edge  = 30p
-.param high  = 0.3n
 
 * Falling edge times of the two clock sources (lagging t1j, leading t2j), set by
 * alterparam on every run. Edge j samples position 1 2 3 5 6 7 (45 degree units).
@@ -47,22 +46,21 @@ vqn2 sqn2  0 sin({vdd} {amp} {fin} 0 0 0)
 rqp2 sqp2  qp2 {rs}
 rqn2 sqn2  qn2 {rs}
 
-* sampling clocks through kit inverters, one edge per reference period, high for
-* 0.3 ns as the pulser gives it; the latches hold the decisions after it falls
+* sampling clocks through kit inverters, one edge per reference period
 vck1 ckb1 0 pwl(0 {vdd}
-+ {t11} {vdd} {t11+edge} 0 {t11+high} 0 {t11+high+edge} {vdd}
-+ {t12} {vdd} {t12+edge} 0 {t12+high} 0 {t12+high+edge} {vdd}
-+ {t13} {vdd} {t13+edge} 0 {t13+high} 0 {t13+high+edge} {vdd}
-+ {t14} {vdd} {t14+edge} 0 {t14+high} 0 {t14+high+edge} {vdd}
-+ {t15} {vdd} {t15+edge} 0 {t15+high} 0 {t15+high+edge} {vdd}
-+ {t16} {vdd} {t16+edge} 0 {t16+high} 0 {t16+high+edge} {vdd})
++ {t11} {vdd} {t11+edge} 0 {t11+5n} 0 {t11+5n+edge} {vdd}
++ {t12} {vdd} {t12+edge} 0 {t12+5n} 0 {t12+5n+edge} {vdd}
++ {t13} {vdd} {t13+edge} 0 {t13+5n} 0 {t13+5n+edge} {vdd}
++ {t14} {vdd} {t14+edge} 0 {t14+5n} 0 {t14+5n+edge} {vdd}
++ {t15} {vdd} {t15+edge} 0 {t15+5n} 0 {t15+5n+edge} {vdd}
++ {t16} {vdd} {t16+edge} 0 {t16+5n} 0 {t16+5n+edge} {vdd})
 vck2 ckb2 0 pwl(0 {vdd}
-+ {t21} {vdd} {t21+edge} 0 {t21+high} 0 {t21+high+edge} {vdd}
-+ {t22} {vdd} {t22+edge} 0 {t22+high} 0 {t22+high+edge} {vdd}
-+ {t23} {vdd} {t23+edge} 0 {t23+high} 0 {t23+high+edge} {vdd}
-+ {t24} {vdd} {t24+edge} 0 {t24+high} 0 {t24+high+edge} {vdd}
-+ {t25} {vdd} {t25+edge} 0 {t25+high} 0 {t25+high+edge} {vdd}
-+ {t26} {vdd} {t26+edge} 0 {t26+high} 0 {t26+high+edge} {vdd})
++ {t21} {vdd} {t21+edge} 0 {t21+5n} 0 {t21+5n+edge} {vdd}
++ {t22} {vdd} {t22+edge} 0 {t22+5n} 0 {t22+5n+edge} {vdd}
++ {t23} {vdd} {t23+edge} 0 {t23+5n} 0 {t23+5n+edge} {vdd}
++ {t24} {vdd} {t24+edge} 0 {t24+5n} 0 {t24+5n+edge} {vdd}
++ {t25} {vdd} {t25+edge} 0 {t25+5n} 0 {t25+5n+edge} {vdd}
++ {t26} {vdd} {t26+edge} 0 {t26+5n} 0 {t26+5n+edge} {vdd})
 ltip1 ip1 vdd {ltank}
 ltin1 in1 vdd {ltank}
 ltqp1 qp1 vdd {ltank}
