@@ -17,19 +17,19 @@ and a new pull-up M27 on sb, so the replica gate becomes a NAND of rc and sd. Th
 sclk still passes the same gates as before, because sd is high when rc rises.
 
 The figures below are from the pulser bench (third pulse of the run, signoff sim, schematic)
-at commit 6485152.
+at commit 6d14289.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| sink charge (pC) | 0.233 | 0.296 | 0.264 |
+| sink charge (pC) | 0.235 | 0.298 | 0.267 |
 | source over sink charge | 0.989 | 0.997 | 0.986 |
-| source less sink centroid (ps) | 1.60 | 2.55 | 1.71 |
-| pulse width, half height (ps) | 77.0 | 111.3 | 68.5 |
-| sclk high (ps) | 312 | 394 | 238 |
-| sclk 50 % to pulse centre (ps) | -97.7 | -128.3 | -72.9 |
-| refclk 50 % to pulse centre (ps) | 301.6 | 391.5 | 230.4 |
+| source less sink centroid (ps) | 1.63 | 2.58 | 1.69 |
+| pulse width, half height (ps) | 77.5 | 111.9 | 68.9 |
+| sclk high (ps) | 334 | 425 | 258 |
+| sclk 50 % to pulse centre (ps) | -110.8 | -147.0 | -86.1 |
+| refclk 50 % to pulse centre (ps) | 302.2 | 392.5 | 231.3 |
 
-The pulse is 111 ps wide at ss_hot, beyond the 80 ps of the block's target, as it was before
+The pulse is 112 ps wide at ss_hot, beyond the 80 ps of the block's target, as it was before
 (103 ps).
 
 ## 2. What failed
@@ -48,9 +48,9 @@ The first sclk chain used L = 1 um and kept sclk high for 1.57 ns at tt. L = 0.3
 
 ## 3. For the loop
 
-sclk now falls 0.24 to 0.39 ns after it rises, on every pulse, and no longer follows refclk's
-falling edge. Its rising edge comes 97.7 ps before the pulse centre at tt, against 110.2 ps with the
-separate switches of commit 8f98dd5 (pulser bench, first pulse), so the detector samples about 12 ps
-later against the pulse. Of that, 6.4 ps come from narrowing M22 and M23 from 4 to 3.5 um, the
-trim of the sample instant. The pulse centre is 301.6 ps after refclk at tt. The placement of the null is given in the note
-"Injection spur".
+sclk now falls 0.26 to 0.43 ns after it rises, on every pulse, and no longer follows refclk's
+falling edge. Its rising edge comes 110.8 ps before the pulse centre at tt, against 110.2 ps
+with the separate switches of commit 8f98dd5 (pulser bench, first pulse). M22 and M23, the trim
+of the sample instant, were widened from 4 to 4.7 um, which moves sclk 6.6 ps earlier and the
+detector's null 6.6 ps later in pulse time. The pulse centre is 302.2 ps after refclk at tt.
+The placement of the null is given in the note "Injection spur".
