@@ -119,7 +119,7 @@ the pulser's M22 and M23.
 | M22, M23 | Blocks | tt | ff_cold |
 |---|---|---|---|
 | 3.5 um | 6485152 | 18.5 ps, 320.4 kHz, -44.7 dBc | -7.6 ps, -250.6 kHz, -44.1 dBc |
-| 4 um | 8deff22 | 11.7 ps, 204.5 kHz, -51.4 dBc | FF4_PENDING |
+| 4 um | 8deff22 (ff_cold: 6d14289 with 4 um) | 11.7 ps, 204.5 kHz, -51.4 dBc | -14.8 ps, -489.0 kHz, -38.1 dBc |
 | 4.7 um | 6d14289 | 3.9 ps, 68.9 kHz, -45.2 dBc | -21.1 ps, -696.9 kHz, -34.8 dBc |
 
 Between tt and ff_cold the null moves about 25 ps against the stable zero whatever the trim,
@@ -127,7 +127,9 @@ and the trim itself moves sclk twice as far at ff_cold (13.2 ps for 3.5 to 4.7 u
 (6.6 ps). The detector's aperture falls from 121 ps at tt to 82 ps at ff_cold, while the sclk
 lead over the pulse centre falls from 111 to 81 ps (pulser and injection benches), and the
 stable zero moves against the cores' crossings with the core. No single width meets the 100 kHz
-share at both corners on this core.
+share at both corners on this core. Of the three, only 3.5 um kept the held lock's spur under
+-40 dBc at both corners, at 251 to 320 kHz of held detuning. The tree keeps 4.7 um, which is
+best at tt, and the width must be chosen again on the new core from its own runs.
 
 The full figures of the blocks at 6d14289 (bench at 7f344b9) are listed below.
 
