@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -164,10 +163,8 @@ def main():
     names = {band: f"band{band:02d}" for band in BANDS}
     for band, name in names.items():
         (folder / f"{name}.sp").write_text(deck(folder, name, vdd, band))
-    with ThreadPoolExecutor(max_workers=len(BANDS)) as pool:
-        jobs = {band: pool.submit(run_ngspice, folder / f"{name}.sp", folder / f"{name}.log")
-                for band, name in names.items()}
-        cpu = {band: job.result() for band, job in jobs.items()}
+    # one run at a time, so the bench holds one core
+    cpu = {band: run_ngspice(folder / f"{name}.sp", folder / f"{name}.log") for band, name in names.items()}
 
     states = {}
     print(f"{'band':>4} {'tank':>4} {'f0_ghz':>9} {'swing_vppd':>10} {'change':>7} {'phase_deg':>9} "

@@ -24,7 +24,7 @@ xd10   vdd vss vbp d2p d2n d2s refclk div20 j0 j1 j2 j3 j4 l2 sq_div10
 xbbd   vdd vss vbp ip in qp qn sclk e_imq e_ipq e_i      sq_bbd
 xqf    vdd vss vbp ip in qp qn sense                     sq_quadflop
 xpd    vdd vss vbp ti tq clk_logic pd_clear pd_load bigger sq_peakdet
-xdac   vdd vss d0 d1 d2 d3 d4 d5 d6 vtune                sq_dac
+xdac   vdd vss vbp d0 d1 d2 d3 d4 d5 d6 vtune            sq_dac
 
 * ---- logic output drivers ----------------------------------------------------
 xdb0   lg_b0  vss vss vdd vdd b0       sky130_fd_sc_hd__buf_2

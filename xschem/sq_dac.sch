@@ -7,6 +7,7 @@ E {}
 T {sq_dac: 7-bit R-2R tuning DAC with output filter} -400 -500 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -420 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -410 0 0 {name=p18 lab=vbp}
 C {ipin.sym} -400 -400 0 0 {name=p3 lab=d0}
 C {ipin.sym} -400 -380 0 0 {name=p4 lab=d1}
 C {ipin.sym} -400 -360 0 0 {name=p5 lab=d2}
@@ -20,15 +21,15 @@ C {sky130_stdcells/inv_2.sym} 100 100 0 0 {name=x0 VGND=vss VNB=vss VPB=vdd VPWR
 T {pre-inverter} 60 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 60 100 0 0 {name=l1 lab=d0}
 C {lab_pin.sym} 140 100 0 0 {name=l2 lab=db0}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MP0 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MP0 L=0.15 W=100 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {pull-up, Ron matched to MN} 440 90 0 0 0.2 0.2 {}
+T {pull-up from the reference rail, wide for its 1.35 V drive} 440 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 130 0 0 {name=l3 lab=s0}
 C {lab_pin.sym} 380 100 0 0 {name=l4 lab=db0}
-C {lab_pin.sym} 420 70 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 420 100 0 0 {name=l6 lab=vdd}
+C {lab_pin.sym} 420 70 0 0 {name=l5 lab=vref}
+C {lab_pin.sym} 420 100 0 0 {name=l6 lab=vref}
 C {sky130_fd_pr/nfet_01v8.sym} 740 100 0 0 {name=MN0 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -42,15 +43,15 @@ C {sky130_stdcells/inv_2.sym} 1120 100 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPW
 T {pre-inverter, as bit 0} 1080 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 100 0 0 {name=l11 lab=d1}
 C {lab_pin.sym} 1160 100 0 0 {name=l12 lab=db1}
-C {sky130_fd_pr/pfet_01v8.sym} 1420 100 0 0 {name=MP1 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1420 100 0 0 {name=MP1 L=0.15 W=100 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {pull-up, as bit 0} 1460 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1440 130 0 0 {name=l13 lab=s1}
 C {lab_pin.sym} 1400 100 0 0 {name=l14 lab=db1}
-C {lab_pin.sym} 1440 70 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 1440 100 0 0 {name=l16 lab=vdd}
+C {lab_pin.sym} 1440 70 0 0 {name=l15 lab=vref}
+C {lab_pin.sym} 1440 100 0 0 {name=l16 lab=vref}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 100 0 0 {name=MN1 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -64,15 +65,15 @@ C {sky130_stdcells/inv_2.sym} 2020 100 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPW
 T {pre-inverter, as bit 0} 1980 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1980 100 0 0 {name=l21 lab=d2}
 C {lab_pin.sym} 2060 100 0 0 {name=l22 lab=db2}
-C {sky130_fd_pr/pfet_01v8.sym} 2320 100 0 0 {name=MP2 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2320 100 0 0 {name=MP2 L=0.15 W=100 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {pull-up, as bit 0} 2360 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2340 130 0 0 {name=l23 lab=s2}
 C {lab_pin.sym} 2300 100 0 0 {name=l24 lab=db2}
-C {lab_pin.sym} 2340 70 0 0 {name=l25 lab=vdd}
-C {lab_pin.sym} 2340 100 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 2340 70 0 0 {name=l25 lab=vref}
+C {lab_pin.sym} 2340 100 0 0 {name=l26 lab=vref}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 100 0 0 {name=MN2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -86,15 +87,15 @@ C {sky130_stdcells/inv_2.sym} 2920 100 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPW
 T {pre-inverter, as bit 0} 2880 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2880 100 0 0 {name=l31 lab=d3}
 C {lab_pin.sym} 2960 100 0 0 {name=l32 lab=db3}
-C {sky130_fd_pr/pfet_01v8.sym} 3220 100 0 0 {name=MP3 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 3220 100 0 0 {name=MP3 L=0.15 W=100 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {pull-up, as bit 0} 3260 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3240 130 0 0 {name=l33 lab=s3}
 C {lab_pin.sym} 3200 100 0 0 {name=l34 lab=db3}
-C {lab_pin.sym} 3240 70 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 3240 100 0 0 {name=l36 lab=vdd}
+C {lab_pin.sym} 3240 70 0 0 {name=l35 lab=vref}
+C {lab_pin.sym} 3240 100 0 0 {name=l36 lab=vref}
 C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MN3 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -108,15 +109,15 @@ C {sky130_stdcells/inv_2.sym} 400 400 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR
 T {pre-inverter, as bit 0} 360 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 400 0 0 {name=l41 lab=d4}
 C {lab_pin.sym} 440 400 0 0 {name=l42 lab=db4}
-C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MP4 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 700 400 0 0 {name=MP4 L=0.15 W=100 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {pull-up, as bit 0} 740 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 430 0 0 {name=l43 lab=s4}
 C {lab_pin.sym} 680 400 0 0 {name=l44 lab=db4}
-C {lab_pin.sym} 720 370 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 720 400 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 720 370 0 0 {name=l45 lab=vref}
+C {lab_pin.sym} 720 400 0 0 {name=l46 lab=vref}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 400 0 0 {name=MN4 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -130,15 +131,15 @@ C {sky130_stdcells/inv_2.sym} 1300 400 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPW
 T {pre-inverter, as bit 0} 1260 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 400 0 0 {name=l51 lab=d5}
 C {lab_pin.sym} 1340 400 0 0 {name=l52 lab=db5}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MP5 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=MP5 L=0.15 W=100 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {pull-up, as bit 0} 1640 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1620 430 0 0 {name=l53 lab=s5}
 C {lab_pin.sym} 1580 400 0 0 {name=l54 lab=db5}
-C {lab_pin.sym} 1620 370 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1620 400 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} 1620 370 0 0 {name=l55 lab=vref}
+C {lab_pin.sym} 1620 400 0 0 {name=l56 lab=vref}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 400 0 0 {name=MN5 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -152,15 +153,15 @@ C {sky130_stdcells/inv_2.sym} 2200 400 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPW
 T {pre-inverter, as bit 0} 2160 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2160 400 0 0 {name=l61 lab=d6}
 C {lab_pin.sym} 2240 400 0 0 {name=l62 lab=db6}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 400 0 0 {name=MP6 L=0.15 W=44 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2500 400 0 0 {name=MP6 L=0.15 W=100 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {pull-up, as bit 0} 2540 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 430 0 0 {name=l63 lab=s6}
 C {lab_pin.sym} 2480 400 0 0 {name=l64 lab=db6}
-C {lab_pin.sym} 2520 370 0 0 {name=l65 lab=vdd}
-C {lab_pin.sym} 2520 400 0 0 {name=l66 lab=vdd}
+C {lab_pin.sym} 2520 370 0 0 {name=l65 lab=vref}
+C {lab_pin.sym} 2520 400 0 0 {name=l66 lab=vref}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 400 0 0 {name=MN6 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -300,6 +301,120 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 560 2000 0 0 {name=CF model=cap_mim_m3_1 W=10 
 T {with about 2 pF of varactors, tau near 20 ns} 580 1990 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 1970 0 0 {name=l144 lab=vtune}
 C {lab_pin.sym} 560 2030 0 0 {name=l145 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 900 2000 0 0 {name=RSH W=2 L=192 model=res_high_po spiceprefix=X mult=1}
+T {output divider, 0.78: full scale 0.9 V at tt onto the slices, span} 920 1990 0 0 0.2 0.2 {}
+C {lab_pin.sym} 900 2030 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 900 1970 0 0 {name=l201 lab=vtune}
+C {lab_pin.sym} 880 2000 0 0 {name=l202 lab=vss}
+T {reference rail: vbp current into res_high_po, regulated to 1.15 V at tt, 1.5 V at ss_hot} 0 3000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 3200 0 0 {name=MPR L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {reference current, same kind as the core's slice ladder} 140 3190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 3230 0 0 {name=l203 lab=vr0}
+C {lab_pin.sym} 120 3170 0 0 {name=l204 lab=vdd}
+C {lab_pin.sym} 80 3200 0 0 {name=l205 lab=vbp}
+C {lab_pin.sym} 120 3200 0 0 {name=l206 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 400 3200 0 0 {name=RR W=1 L=115 model=res_high_po spiceprefix=X mult=1}
+T {0.77 V at tt, tracks the slice taps} 420 3190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 3230 0 0 {name=l207 lab=vss}
+C {lab_pin.sym} 400 3170 0 0 {name=l208 lab=vr0}
+C {lab_pin.sym} 380 3200 0 0 {name=l209 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3200 0 0 {name=CR0 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+T {reference filter} 720 3190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 3170 0 0 {name=l210 lab=vr0}
+C {lab_pin.sym} 700 3230 0 0 {name=l211 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3200 0 0 {name=MPN L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {amplifier bias} 1040 3190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 3230 0 0 {name=l212 lab=nb}
+C {lab_pin.sym} 1020 3170 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 980 3200 0 0 {name=l214 lab=vbp}
+C {lab_pin.sym} 1020 3200 0 0 {name=l215 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 3200 0 0 {name=MND L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {bias diode} 1340 3190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 3170 0 0 {name=l216 lab=nb}
+C {lab_pin.sym} 1320 3230 0 0 {name=l217 lab=vss}
+C {lab_pin.sym} 1280 3200 0 0 {name=l218 lab=nb}
+C {lab_pin.sym} 1320 3200 0 0 {name=l219 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 3200 0 0 {name=MOT L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {amplifier tail, 50 uA} 1640 3190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 3170 0 0 {name=l220 lab=sa}
+C {lab_pin.sym} 1620 3230 0 0 {name=l221 lab=vss}
+C {lab_pin.sym} 1580 3200 0 0 {name=l222 lab=nb}
+C {lab_pin.sym} 1620 3200 0 0 {name=l223 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 100 3500 0 0 {name=MOA L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {input, feedback side} 140 3490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 120 3470 0 0 {name=l224 lab=da}
+C {lab_pin.sym} 120 3530 0 0 {name=l225 lab=sa}
+C {lab_pin.sym} 80 3500 0 0 {name=l226 lab=fb}
+C {lab_pin.sym} 120 3500 0 0 {name=l227 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 3500 0 0 {name=MOB L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {input, reference side} 440 3490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 3470 0 0 {name=l228 lab=og}
+C {lab_pin.sym} 420 3530 0 0 {name=l229 lab=sa}
+C {lab_pin.sym} 380 3500 0 0 {name=l230 lab=vr0}
+C {lab_pin.sym} 420 3500 0 0 {name=l231 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 700 3500 0 0 {name=MOC L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {load diode} 740 3490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 3530 0 0 {name=l232 lab=da}
+C {lab_pin.sym} 720 3470 0 0 {name=l233 lab=vdd}
+C {lab_pin.sym} 680 3500 0 0 {name=l234 lab=da}
+C {lab_pin.sym} 720 3500 0 0 {name=l235 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 3500 0 0 {name=MOD L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {load mirror} 1040 3490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 3530 0 0 {name=l236 lab=og}
+C {lab_pin.sym} 1020 3470 0 0 {name=l237 lab=vdd}
+C {lab_pin.sym} 980 3500 0 0 {name=l238 lab=da}
+C {lab_pin.sym} 1020 3500 0 0 {name=l239 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 3500 0 0 {name=MPP L=0.5 W=80 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {pass device, wide for the small drop at ss_hot} 1340 3490 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 3530 0 0 {name=l240 lab=vref}
+C {lab_pin.sym} 1320 3470 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 1280 3500 0 0 {name=l242 lab=og}
+C {lab_pin.sym} 1320 3500 0 0 {name=l243 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 100 3800 0 0 {name=RF1 W=1 L=57.5 model=res_high_po spiceprefix=X mult=1}
+T {feedback divider, two thirds of vref} 120 3790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 3830 0 0 {name=l244 lab=fb}
+C {lab_pin.sym} 100 3770 0 0 {name=l245 lab=vref}
+C {lab_pin.sym} 80 3800 0 0 {name=l246 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 3800 0 0 {name=RF2 W=1 L=115 model=res_high_po spiceprefix=X mult=1}
+T {lower leg, as RR} 420 3790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 3830 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 400 3770 0 0 {name=l248 lab=fb}
+C {lab_pin.sym} 380 3800 0 0 {name=l249 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 3800 0 0 {name=CC model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {Miller compensation} 720 3790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 700 3770 0 0 {name=l250 lab=og}
+C {lab_pin.sym} 700 3830 0 0 {name=l251 lab=vref}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 3800 0 0 {name=CRL model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+T {rail decoupling, takes the switch edges} 1020 3790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 3770 0 0 {name=l252 lab=vref}
+C {lab_pin.sym} 1000 3830 0 0 {name=l253 lab=vss}
 T {estimated wire loads} 0 2360 0 0 0.3 0.3 {}
 C {capa.sym} 100 2500 0 0 {name=CW1 m=1 value=5f}
 C {lab_pin.sym} 100 2470 0 0 {name=l146 lab=s0}

@@ -8,6 +8,7 @@
 * ------------------------------------------------------------------------------
 vsup vdd 0 {vdd}
 vdac vdd vdda 0
+xbias vdd 0 vbn vbp sq_bias
 
 * ------------------------------------------------------------------------------
 * Code: swept in DC; in the transient 63, then 64 at 200 ns, 65 at 500 ns, and
@@ -39,7 +40,7 @@ xb4 a4 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
 xb5 a5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
 xb6 a6 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
 
-xdac vdda 0 d0 d1 d2 d3 d4 d5 d6 vtune sq_dac
+xdac vdda 0 vbp d0 d1 d2 d3 d4 d5 d6 vtune sq_dac
 cvar vtune 0 2p
 
 .control
@@ -62,14 +63,25 @@ let mono = 0
 if vecmin(step) gt 0
   let mono = 1
 end
-let ideal_lsb = v(vdd)[0] / 128
+* full scale from the reference rail: 0.9 V nominal
+let ideal_lsb = 0.9 / 128
 let gain_err = 100 * (lsb / ideal_lsb - 1)
 let zero_mv = 1000 * vt[0]
+let vref_v = v(xdac.vref)[127]
 let idd = abs(i(vdac)) * 1e6
 let idd_max = vecmax(idd)
 let v63 = vt[63]
 let v64 = vt[64]
 let v65 = vt[65]
+
+* ------------------------------------------------------------------------------
+* Full scale at 1.71 and 1.89 V, code 127
+* ------------------------------------------------------------------------------
+alter vcode dc = 127
+dc vsup 1.71 1.89 0.18
+let fs = v(vtune)
+let fs_supply_pct = 100 * (fs[1] - fs[0]) / fs[0]
+let fs_v = fs[0]
 
 * ------------------------------------------------------------------------------
 * Steps and dither
@@ -101,5 +113,8 @@ echo "settle_ns = $&settle_mid"
 echo "settle_lsb_ns = $&settle_lsb"
 echo "glitch_mv = $&glitch_mv"
 echo "ripple_mv = $&ripple"
+echo "full_scale_v = $&dc2.fs_v"
+echo "full_scale_supply_pct = $&dc2.fs_supply_pct"
+echo "vref_v = $&dc1.vref_v"
 .endc
 .end

@@ -39,6 +39,6 @@ xdiv10  vdd vss vbp d2p d2n d2s refclk div20 j0 j1 j2 j3 j4 l2 sq_div10_bhv
 xbbd    vdd vss vbp i_p i_n q_p q_n sclk e_imq e_ipq e_i sq_bbd_bhv
 xquad   vdd vss vbp i_p i_n q_p q_n sense sq_quadflop_bhv
 xpeak   vdd vss vbp tir tqr clk_logic pd_clear pd_load bigger sq_peakdet_bhv
-xdac    vdd vss d0 d1 d2 d3 d4 d5 d6 vtune sq_dac_bhv
+xdac    vdd vss vbp d0 d1 d2 d3 d4 d5 d6 vtune sq_dac_bhv
 
 .ends sq_top_bhv
