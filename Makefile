@@ -10,7 +10,7 @@ CORNER    ?= tt
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists rtl loop loop-full test signoff test-all bench-% clean
+.PHONY: all netlists rtl loop loop-full tuning-plot test signoff test-all bench-% clean
 
 all: netlists rtl
 
@@ -50,6 +50,17 @@ bench-%: netlists rtl
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
 loop: bench-loop
+
+# doc/plots/tuning_curves.png from the tuning bench at three corners, one run at a time
+TUNING_RUN := build/signoff/soar_quad.sim.tuning/spec/tuning
+tuning-plot: netlists rtl
+	@mkdir -p build/tuning
+	@for corner in tt ss_hot ff_cold; do \
+	  signoff sim $(CONFIG) tuning --corner $$corner || exit 1; \
+	  cp $(TUNING_RUN)/$$corner/tuning.csv build/tuning/$$corner.csv; \
+	done
+	python3 benches/plot_tuning.py doc/plots/tuning_curves.png \
+	  tt=build/tuning/tt.csv ss_hot=build/tuning/ss_hot.csv ff_cold=build/tuning/ff_cold.csv
 
 # 1.6 us of the whole transistor IP, about 95 min at tt; CI runs the two-run form instead.
 loop-full: netlists rtl

@@ -23,7 +23,7 @@ STOP = 60e-9
 SETTLED = 40e-9           # start of the measured window, after the kick has settled
 BANDS = (31, 0)           # lowest and highest band
 TRIM = (1, 0)             # t0, t1: the reset code
-VTUNE_CODE = 64
+VTUNE = 0.45              # V, DAC code 64 of its 0.9 V full scale at tt
 RADIO_LOAD = "75f"        # on each tank node
 RADIO_COUPLING = "10f"    # between the I and Q tanks
 MIN_SAMPLES = 100         # in a measured window
@@ -51,7 +51,7 @@ vsup vdd 0 dc {vdd}
 xbias vdd 0 vbn vbp sq_bias
 {bits}
 {trims}
-vtune vs 0 dc {vdd * VTUNE_CODE / 128:.6f}
+vtune vs 0 dc {VTUNE:.6f}
 rtune vs vtune 5k
 
 * ---- core with its coils and the radio's load ----------------------------------

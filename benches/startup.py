@@ -28,8 +28,10 @@ KICK_TANK = 0.05          # V on each tank side
 KICK_TAIL = 0.02          # V on each tail side
 BANDS = (0, 16, 31)
 TRIM = (1, 0)             # t0, t1: the reset code
-VTUNE_CODE = 64
+VTUNE = 0.45              # V, DAC code 64 of its 0.9 V full scale at tt
 LOAD = "30f"              # reader load on each tank node
+RADIO_LOAD = "75f"        # on each tank node
+RADIO_COUPLING = "10f"    # between the I and Q tanks
 QUADRATURE_TOLERANCE = 10.0
 SWING_RATIO = 0.5         # smaller over larger core swing of a quadrature start
 
@@ -69,15 +71,20 @@ vsup vdd 0 dc {vdd}
 xbias vdd 0 vbn vbp sq_bias
 {bits}
 {trims}
-vtune vs 0 dc {vdd * VTUNE_CODE / 128:.6f}
+vtune vs 0 dc {VTUNE:.6f}
 rtune vs vtune 5k
 
-* ---- oscillator and reader loads ------------------------------------------------
+* ---- oscillator, reader loads and the radio's load ------------------------------
 xvco vdd 0 vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1 sq_qvco
 cip ip 0 {LOAD}
 cin in 0 {LOAD}
 cqp qp 0 {LOAD}
 cqn qn 0 {LOAD}
+crip ip 0 {RADIO_LOAD}
+crin in 0 {RADIO_LOAD}
+crqp qp 0 {RADIO_LOAD}
+crqn qn 0 {RADIO_LOAD}
+ciq ip qp {RADIO_COUPLING}
 {kick(index, vdd)}
 
 .options method=trap

@@ -2,6 +2,7 @@
 # tuning.py: QVCO band coverage, overlap, DAC gain and device voltages
 # ------------------------------------------------------------------------------
 
+import csv
 import re
 import resource
 import subprocess
@@ -28,19 +29,19 @@ WINDOW = 3e-9             # frequency window before each band change
 VOLTAGE_FROM = 5e-9       # device voltages after the start-up kick
 BANDS = [index ^ (index >> 1) for index in range(32)]   # Gray order, one bit changes a step
 TRIM = (1, 0)             # t0, t1: the reset code
-GAIN_BAND = 16
-GAIN_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
-GAIN_FIRST = 32e-9        # first code, from the start-up kick
-# Each vtune step moves the core's bias ladder through the varactors, and the ladder settles
-# in tens of ns, so a 6 ns dwell read 252.4 kHz per LSB at tt where 30 ns reads 246.0.
-GAIN_DWELL = 30e-9        # each later code; frequency over its last half
-EDGE = 50e-12             # band bit edges
-LOAD = "57f"              # div2, bbd and quadflop inputs on each tank node
+CURVE_BANDS = (0, 16, 31)
+CURVE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
+CURVE_FIRST = 40e-9       # first code, from the start-up kick
+# The DAC's output filter and the core's bias taps settle in tens of ns after a code step.
+CURVE_DWELL = 40e-9       # each later code; frequency over its last half
+EDGE = 50e-12             # band bit and code bit edges
+SOURCE = 500              # ohm, logic drivers of the band, trim and code bits
+RADIO_LOAD = "75f"        # on each tank node
+RADIO_COUPLING = "10f"    # between the I and Q tanks
 MIN_SWING = 0.4           # Vppd, below which a run is taken as not oscillating
 BAND_LOW, BAND_HIGH = 2.00e9, 2.10e9
 QUADRATURE_TOLERANCE = 20.0
-
-
+CELLS = "sq_injload.spice"
 
 
 # ------------------------------------------------------------------------------
@@ -82,9 +83,14 @@ def band_ends():
     return ends
 
 
-def bit_source(k, vdd, bands, ends):
-    """PWL of band bit k over a sweep that changes band at each end."""
-    level = [vdd * ((band >> k) & 1) for band in bands]
+def curve_ends():
+    """End of each code's dwell in a DAC curve."""
+    return [CURVE_FIRST + CURVE_DWELL * index for index in range(len(CURVE_CODES))]
+
+
+def bit_source(values, k, vdd, ends):
+    """PWL of bit k of values[i], which changes at ends[i]."""
+    level = [vdd * ((value >> k) & 1) for value in values]
     points = [f"0 {level[0]:g}"]
     for end, before, after in zip(ends, level, level[1:]):
         if after != before:
@@ -92,33 +98,47 @@ def bit_source(k, vdd, bands, ends):
     return " ".join(points)
 
 
-def deck(folder, name, vdd, bands, stop, probes, vtune_source, source_resistance):
-    """One run with the band bits stepped at each band end and vtune from vtune_source."""
-    ends = band_ends()
+def deck(folder, name, vdd, bands, codes, ends, stop, probes):
+    """One run with the band and code bits stepped at ends."""
     lines = [f"""tuning bench
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
 .include {ROOT}/spice/sq_coil.spice
 .include {ROOT}/spice/sq_qvco.spice
+.include {ROOT}/benches/{CELLS}
 
 * ---- supply, bias --------------------------------------------------------------
 vsup vdd 0 dc {vdd}
-xbias vdd 0 vbn vbp sq_bias
-
-* ---- codes through 500 ohm, vtune through the DAC's resistance ----------------"""]
-    for k in range(5):
-        lines.append(f"vb{k} bs{k} 0 pwl({bit_source(k, vdd, bands, ends)})\nrb{k} bs{k} b{k} 500")
-    for k, bit in enumerate(TRIM):
-        lines.append(f"vt{k} ts{k} 0 dc {vdd * bit}\nrt{k} ts{k} t{k} 500")
-    lines.append(f"vtune vs 0 pwl({vtune_source})\nrtune vs vtune {source_resistance}")
-    lines.append(f"""
-* ---- oscillator and reader loads ------------------------------------------------
 vgnd vss 0 dc 0
+xbias vdd vss vbn vbp sq_bias
+
+* ---- band, trim and DAC code bits through the logic's source resistance -------"""]
+    for k in range(5):
+        lines.append(f"vb{k} bs{k} 0 pwl({bit_source(bands, k, vdd, ends)})\nrb{k} bs{k} b{k} {SOURCE}")
+    for k, bit in enumerate(TRIM):
+        lines.append(f"vt{k} ts{k} 0 dc {vdd * bit}\nrt{k} ts{k} t{k} {SOURCE}")
+    for k in range(7):
+        lines.append(f"vd{k} ds{k} 0 pwl({bit_source(codes, k, vdd, ends)})\nrd{k} ds{k} d{k} {SOURCE}")
+    lines.append(f"""xdac vdd vss vbp d0 d1 d2 d3 d4 d5 d6 vtune sq_dac
+
+* ---- oscillator, its readers as in sq_top, and the radio's load ------------------
 xvco vdd vss vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1 sq_qvco
-cip ip 0 {LOAD}
-cin in 0 {LOAD}
-cqp qp 0 {LOAD}
-cqn qn 0 {LOAD}
+xd2  vdd vss vbp ip in qp qn d2p d2n d2s sq_div2
+xbbd vdd vss vbp ip in qp qn sclk e_imq e_ipq e_i sq_bbd
+xqf  vdd vss vbp ip in qp qn sense sq_quadflop
+xpd  vdd vss vbp ti tq clk pd_clear pd_load bigger sq_peakdet
+xout vdd vss vbp ti tq out_p out_n sq_outbuf
+xinj out_p out_n vdd vss sq_injload
+* The detector's sample clock, the peak detector's clock and its controls rest low.
+vsclk sclk 0 dc 0
+vclk clk 0 dc 0
+vpdc pd_clear 0 dc 0
+vpdl pd_load 0 dc 0
+cip ip 0 {RADIO_LOAD}
+cin in 0 {RADIO_LOAD}
+cqp qp 0 {RADIO_LOAD}
+cqn qn 0 {RADIO_LOAD}
+ciq ip qp {RADIO_COUPLING}
 
 * Core I starts from an offset and core Q from a short current pulse, a quarter
 * period apart and of about the same size, so the run opens near quadrature.
@@ -129,7 +149,7 @@ ikick qn qp pulse(0 6m 0 20p 20p 60p 1)
 .control
 set num_threads=1
 tran {STEP:g} {stop:.4e} 0 {STEP:g}
-wrdata {folder}/{name}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq) {" ".join(probes)}
+wrdata {folder}/{name}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq) v(vtune) {" ".join(probes)}
 .endc
 .end
 """)
@@ -163,47 +183,98 @@ def window(time, columns, start, stop):
     return frequency, phase, swing
 
 
+def reaching(low, top):
+    """Bands whose range, low[band] (code 0) to top[band] (code 127), reaches into 2.00-2.10 GHz."""
+    return sorted(band for band in low if low[band] <= BAND_HIGH and top[band] >= BAND_LOW)
+
+
+def overlaps(low, top):
+    """Overlap of each pair of adjacent bands, band and band + 1, of which one reaches into the range.
+
+    A higher band is lower in frequency, so the pair overlaps by the top of band + 1 less the
+    bottom of band.
+    """
+    inside = set(reaching(low, top))
+    pairs = [band for band in sorted(low) if band + 1 in low and (band in inside or band + 1 in inside)]
+    if not pairs:
+        raise sqmeasure.MeasureError("no band reaches into 2.00-2.10 GHz")
+    return {band: top[band + 1] - low[band] for band in pairs}
+
+
+def fine_to_step(low, top):
+    """Smallest fine range over the step to the next band, over every band but the last."""
+    ratios = []
+    for band in sorted(low):
+        if band + 1 not in low:
+            continue
+        step = low[band] - low[band + 1]
+        if step <= 0:
+            raise sqmeasure.MeasureError(f"band {band + 1} is not below band {band}")
+        ratios.append((top[band] - low[band]) / step)
+    if not ratios:
+        raise sqmeasure.MeasureError("fewer than two bands")
+    return min(ratios)
+
+
+def dac_steps(codes, frequencies):
+    """Peak and average frequency step per LSB over a code staircase, and their ratio."""
+    codes = np.asarray(codes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if codes.size < 3 or codes.shape != frequencies.shape:
+        raise sqmeasure.MeasureError("a curve needs at least three codes, each with a frequency")
+    if np.any(np.diff(codes) <= 0):
+        raise sqmeasure.MeasureError("codes must rise")
+    slopes = np.diff(frequencies) / np.diff(codes)
+    average = (frequencies[-1] - frequencies[0]) / (codes[-1] - codes[0])
+    if average <= 0:
+        raise sqmeasure.MeasureError("the curve does not rise from the first code to the last")
+    peak = float(np.max(np.abs(slopes)))
+    return peak, float(average), peak / average, float(np.min(slopes))
+
+
+def judged_band(low, top):
+    """Band of the DAC judgement: the one that reaches into 2.00-2.10 GHz nearest its middle."""
+    inside = reaching(low, top)
+    if not inside:
+        raise sqmeasure.MeasureError("no band reaches into 2.00-2.10 GHz")
+    middle = (BAND_LOW + BAND_HIGH) / 2
+    return min(inside, key=lambda band: abs((low[band] + top[band]) / 2 - middle))
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"^\s*Error|Timestep too small", result.stdout + result.stderr,
+                                           flags=re.M | re.I):
+        raise BenchError(f"ngspice failed, see {folder / name}.log")
+
+
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     devices, ports = core_devices(env("SIGNOFF_NETLIST"))
     nodes = sorted({node for _, d, g, s in devices for node in (d, g, s)})
     probes = [probe(node, ports) for node in nodes]
-    names = ["ip", "in", "qp", "qn", "ti", "tq"] + nodes
-
-    high = vdd * 127 / 128
-    ends = band_ends()
-    stops = GAIN_FIRST + GAIN_DWELL * np.arange(len(GAIN_CODES))
-    steps = []
-    for code, stop in zip(GAIN_CODES, stops):
-        level = vdd * code / 128
-        steps += [f"{stop - GAIN_DWELL + 1e-12:.4e} {level:.6f}", f"{stop:.4e} {level:.6f}"]
-    staircase = "0 0 " + " ".join(steps[1:])
-
+    names = ["ip", "in", "qp", "qn", "ti", "tq", "vtune"] + nodes
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    # The staircase drives vtune stiffly: through 5 kohm the core's own vtune
-    # capacitance gives a time constant near 10 ns, longer than a step.
-    runs = (("low", list(BANDS), ends[-1], f"0 0 {ends[-1]:.4e} 0", "5k"),
-            ("high", list(BANDS), ends[-1], f"0 {high:.6f} {ends[-1]:.4e} {high:.6f}", "5k"),
-            ("gain", [GAIN_BAND] * len(BANDS), stops[-1], staircase, "50"))
-    for name, bands, stop, source, resistance in runs:
-        (folder / f"{name}.sp").write_text(deck(folder, name, vdd, bands, stop, probes, source, resistance))
-        result = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], capture_output=True, text=True)
-        (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-            raise BenchError(f"ngspice failed, see {folder / name}.log")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # band table
+    # band sweeps at the lowest and highest code
+    ends = band_ends()
     table = []
     vgs = vds = vgd = 0.0
     swings = []
     off_mode = 0
-    for name, vtune in (("low", 0.0), ("high", high)):
+    for name, code in (("low", 0), ("high", 127)):
+        run(folder, name, deck(folder, name, vdd, BANDS, [code] * len(BANDS), ends, ends[-1], probes))
         time, columns = read(folder / f"{name}.txt", names)
         for band, end in zip(BANDS, ends):
             frequency, phase, swing = window(time, columns, end - WINDOW, end)
-            table.append((band, vtune, frequency, phase, swing))
+            table.append((band, code, frequency, phase, swing))
             swings.append(swing)
             if abs(abs(phase) - 90) > QUADRATURE_TOLERANCE:
                 off_mode += 1
@@ -213,53 +284,65 @@ def main():
             vgs = max(vgs, np.max(np.abs(voltage[g] - voltage[s])))
             vds = max(vds, np.max(np.abs(voltage[d] - voltage[s])))
             vgd = max(vgd, np.max(np.abs(voltage[g] - voltage[d])))
-    table.sort(key=lambda row: (row[0], row[1]))
+    low = {band: f for band, code, f, _, _ in table if code == 0}
+    top = {band: f for band, code, f, _, _ in table if code == 127}
 
-    # DAC gain at one band
-    time, columns = read(folder / "gain.txt", names)
-    gain = []
-    for code, stop in zip(GAIN_CODES, stops):
-        frequency, _, _ = window(time, columns, stop - GAIN_DWELL / 2, stop)
-        gain.append((code, frequency))
-    slopes = [(f2 - f1) / (c2 - c1) for (c1, f1), (c2, f2) in zip(gain, gain[1:])]
-    khz_per_lsb = max(abs(slope) for slope in slopes) / 1e3
+    # DAC curves at bands 0, 16 and 31 and at the band nearest the middle of the range
+    judged = judged_band(low, top)
+    stops = curve_ends()
+    curves = {}
+    for band in sorted(set(CURVE_BANDS) | {judged}):
+        name = f"curve{band:02d}"
+        run(folder, name, deck(folder, name, vdd, [band] * len(CURVE_CODES), list(CURVE_CODES), stops,
+                               stops[-1], probes))
+        time, columns = read(folder / f"{name}.txt", names)
+        rows = []
+        for code, stop in zip(CURVE_CODES, stops):
+            frequency, phase, swing = window(time, columns, stop - CURVE_DWELL / 2, stop)
+            mask = (time >= stop - CURVE_DWELL / 2) & (time <= stop)
+            rows.append((code, float(np.mean(columns["vtune"][mask])), frequency, phase, swing))
+        curves[band] = rows
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # overlap of adjacent bands that reach into the target range
-    low = {band: f for band, v, f, _, _ in table if v == 0.0}
-    top = {band: f for band, v, f, _, _ in table if v != 0.0}
-    overlaps = []
-    for band in range(len(BANDS) - 1):
-        upper, lower = band, band + 1
-        reach = any(low[b] <= BAND_HIGH and top[b] >= BAND_LOW for b in (upper, lower))
-        if reach:
-            overlaps.append(top[lower] - low[upper])
-    if not overlaps:
-        raise BenchError("no band reaches into 2.00-2.10 GHz")
-
-    # fine range over the step to the next band
-    fine_to_step = min((top[band] - low[band]) / (low[band] - low[band + 1]) for band in range(len(BANDS) - 1))
-
-    with open(folder / "tuning.csv", "w") as out:
-        out.write("band,vtune_v,f0_ghz,phase_deg,swing_vppd\n")
-        for band, vtune, frequency, phase, swing in table:
-            out.write(f"{band},{vtune:.4f},{frequency / 1e9:.6f},{phase:.1f},{swing:.3f}\n")
-        for code, frequency in gain:
-            out.write(f"{GAIN_BAND},{vdd * code / 128:.4f},{frequency / 1e9:.6f},,\n")
+    with open(folder / "tuning.csv", "w", newline="") as out:
+        writer = csv.writer(out)
+        writer.writerow(["run", "band", "code", "vtune_v", "f0_ghz", "phase_deg", "swing_vppd"])
+        for band, code, frequency, phase, swing in sorted(table):
+            writer.writerow(["sweep", band, code, "", f"{frequency / 1e9:.6f}", f"{phase:.1f}", f"{swing:.3f}"])
+        for band, rows in curves.items():
+            for code, vtune, frequency, phase, swing in rows:
+                writer.writerow(["curve", band, code, f"{vtune:.4f}", f"{frequency / 1e9:.6f}", f"{phase:.1f}",
+                                 f"{swing:.3f}"])
 
     # A run that left quadrature or barely swings has no frequency of the quadrature mode.
     if off_mode:
-        raise BenchError(f"{off_mode} of {len(table)} runs ended off quadrature; see tuning.csv")
+        raise BenchError(f"{off_mode} of {len(table)} band runs ended off quadrature; see tuning.csv")
     if min(swings) < MIN_SWING:
         raise BenchError(f"smallest swing {min(swings):.3f} Vppd is under {MIN_SWING} Vppd")
 
+    pairs = overlaps(low, top)
+    # the DAC is judged over the curves of the bands that reach into 2.00-2.10 GHz
+    inside = set(reaching(low, top))
+    steps = {band: dac_steps([r[0] for r in rows], [r[2] for r in rows]) for band, rows in curves.items()}
+    judged_steps = [steps[band] for band in steps if band in inside]
+    peak = max(s[0] for s in judged_steps)
+    ratio = max(s[2] for s in judged_steps)
     frequencies = [f for _, _, f, _, _ in table]
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"bands reaching 2.00-2.10 GHz: {min(inside)} to {max(inside)}; DAC judged in bands "
+          f"{', '.join(str(b) for b in sorted(steps) if b in inside)}")
+    for band in sorted(curves):
+        middle = dict((r[0], r[2]) for r in curves[band])[64]
+        print(f"band {band:2d}: code 0 {curves[band][0][2] / 1e9:.4f} GHz, code 64 {middle / 1e9:.4f} GHz, "
+              f"code 127 {curves[band][-1][2] / 1e9:.4f} GHz, peak {steps[band][0] / 1e3:.1f} kHz/LSB, "
+              f"peak/average {steps[band][2]:.2f}")
     print(f"fmin_ghz = {min(frequencies) / 1e9:.4f}")
     print(f"fmax_ghz = {max(frequencies) / 1e9:.4f}")
-    print(f"overlap_mhz = {min(overlaps) / 1e6:.2f}")
-    print(f"khz_per_lsb = {khz_per_lsb:.1f}")
-    print(f"khz_per_lsb_min = {min(slopes) / 1e3:.1f}")
-    print(f"fine_to_step = {fine_to_step:.2f}")
+    print(f"overlap_mhz = {min(pairs.values()) / 1e6:.2f}")
+    print(f"khz_per_lsb = {peak / 1e3:.1f}")
+    print(f"khz_per_lsb_min = {min(s[3] for s in judged_steps) / 1e3:.1f}")
+    print(f"dac_peak_to_average = {ratio:.2f}")
+    print(f"fine_to_step = {fine_to_step(low, top):.2f}")
     print(f"vgs_max_v = {vgs:.3f}")
     print(f"vds_max_v = {vds:.3f}")
     print(f"vgd_max_v = {vgd:.3f}")
