@@ -202,18 +202,24 @@ def overlaps(low, top):
 
 
 def fine_to_step(low, top):
-    """Smallest fine range over the step to the next band, over every band but the last."""
+    """Smallest fine range over the step to the next band, and the bands that do not fall.
+
+    A band whose successor is not below it has no step; it is counted, not measured, so that
+    a bank out of order still gives its overlaps.
+    """
     ratios = []
+    unordered = []
     for band in sorted(low):
         if band + 1 not in low:
             continue
         step = low[band] - low[band + 1]
         if step <= 0:
-            raise sqmeasure.MeasureError(f"band {band + 1} is not below band {band}")
+            unordered.append(band)
+            continue
         ratios.append((top[band] - low[band]) / step)
     if not ratios:
-        raise sqmeasure.MeasureError("fewer than two bands")
-    return min(ratios)
+        raise sqmeasure.MeasureError("no band falls below the one before it")
+    return min(ratios), unordered
 
 
 def dac_steps(codes, frequencies):
@@ -342,7 +348,9 @@ def main():
     print(f"khz_per_lsb = {peak / 1e3:.1f}")
     print(f"khz_per_lsb_min = {min(s[3] for s in judged_steps) / 1e3:.1f}")
     print(f"dac_peak_to_average = {ratio:.2f}")
-    print(f"fine_to_step = {fine_to_step(low, top):.2f}")
+    ratio_fine, unordered = fine_to_step(low, top)
+    print(f"fine_to_step = {ratio_fine:.2f}")
+    print(f"bands_out_of_order = {len(unordered)}")
     print(f"vgs_max_v = {vgs:.3f}")
     print(f"vds_max_v = {vds:.3f}")
     print(f"vgd_max_v = {vgd:.3f}")

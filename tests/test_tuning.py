@@ -66,18 +66,26 @@ def test_overlap_needs_a_band_in_the_range():
 
 def test_fine_to_step_of_an_ideal_bank():
     low, top = bank(step=12 * MHZ, fine=18 * MHZ)
-    assert tuning.fine_to_step(low, top) == pytest.approx(1.5)
+    ratio, unordered = tuning.fine_to_step(low, top)
+    assert ratio == pytest.approx(1.5)
+    assert unordered == []
 
 
 def test_fine_to_step_takes_the_worst_band():
     low, top = bank(step=12 * MHZ, fine=18 * MHZ)
     top[7] = low[7] + 9 * MHZ
-    assert tuning.fine_to_step(low, top) == pytest.approx(0.75)
+    assert tuning.fine_to_step(low, top)[0] == pytest.approx(0.75)
 
 
-def test_fine_to_step_rejects_a_band_order_that_does_not_fall():
+def test_fine_to_step_counts_a_band_order_that_does_not_fall():
     low, top = bank()
     low[5], low[6] = low[6], low[5]
+    assert tuning.fine_to_step(low, top)[1] == [5]
+
+
+def test_fine_to_step_needs_one_falling_band():
+    low = {0: 2.0 * GHZ, 1: 2.1 * GHZ}
+    top = {0: 2.02 * GHZ, 1: 2.12 * GHZ}
     with pytest.raises(MeasureError):
         tuning.fine_to_step(low, top)
 
