@@ -22,7 +22,9 @@ ROOT = Path.cwd()
 # ------------------------------------------------------------------------------
 
 STEP = 10e-12             # fixed trap step of every oscillator bench
-FIRST = 24e-9             # first band, from the start-up kick
+# The cores of the 300 um tail sources take up to 60 ns to pull from the kick into quadrature,
+# and a band sweep that starts off quadrature stays there through the 6 ns dwells.
+FIRST = 80e-9             # first band, from the start-up kick
 DWELL = 6e-9              # each later band
 LONG_DWELL = 18e-9        # a band entered by flipping b3 or b4
 WINDOW = 3e-9             # frequency window before each band change
@@ -31,7 +33,7 @@ BANDS = [index ^ (index >> 1) for index in range(32)]   # Gray order, one bit ch
 TRIM = (1, 0)             # t0, t1: the reset code
 CURVE_BANDS = (0, 16, 31)
 CURVE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
-CURVE_FIRST = 40e-9       # first code, from the start-up kick
+CURVE_FIRST = 80e-9       # first code, from the start-up kick
 # The DAC's output filter and the core's bias taps settle in tens of ns after a code step.
 CURVE_DWELL = 40e-9       # each later code; frequency over its last half
 EDGE = 50e-12             # band bit and code bit edges
