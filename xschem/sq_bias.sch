@@ -98,11 +98,11 @@ C {lab_pin.sym} 980 600 0 0 {name=l37 lab=ng}
 C {lab_pin.sym} 1020 630 0 0 {name=l38 lab=vss}
 C {lab_pin.sym} 1020 600 0 0 {name=l39 lab=vss}
 T {start-up} 0 960 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MS1 L=20 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MS1 L=15 W=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {weak pull-up, under 1 uA; W = 0.5 um, as 0.42 um is a bin that the model check rejects at ss} 140 1090 0 0 0.2 0.2 {}
+T {weak pull-up, under 1 uA; W = 0.5 um off the bin that the model check rejects at ss, L = 15 um as 20 um lost the DC sweep at ff_cold} 140 1090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 1130 0 0 {name=l40 lab=su}
 C {lab_pin.sym} 80 1100 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 120 1070 0 0 {name=l42 lab=vdd}
