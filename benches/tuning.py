@@ -295,11 +295,10 @@ def main():
     low = {band: f for band, code, f, _, _ in table if code == 0}
     top = {band: f for band, code, f, _, _ in table if code == 127}
 
-    # DAC curves at bands 0, 16 and 31 and at the band nearest the middle of the range
-    judged = judged_band(low, top)
+    # DAC curves at bands 0, 16 and 31; those of them that reach into the range judge the DAC
     stops = curve_ends()
     curves = {}
-    for band in sorted(set(CURVE_BANDS) | {judged}):
+    for band in CURVE_BANDS:
         name = f"curve{band:02d}"
         run(folder, name, deck(folder, name, vdd, [band] * len(CURVE_CODES), list(CURVE_CODES), stops,
                                stops[-1], probes))
@@ -333,6 +332,8 @@ def main():
     inside = set(reaching(low, top))
     steps = {band: dac_steps([r[0] for r in rows], [r[2] for r in rows]) for band, rows in curves.items()}
     judged_steps = [steps[band] for band in steps if band in inside]
+    if not judged_steps:
+        raise BenchError(f"none of bands {CURVE_BANDS} reaches into 2.00-2.10 GHz; see tuning.csv")
     peak = max(s[0] for s in judged_steps)
     ratio = max(s[2] for s in judged_steps)
     frequencies = [f for _, _, f, _, _ in table]
