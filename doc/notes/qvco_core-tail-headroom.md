@@ -20,9 +20,9 @@ The tail gate voltage vgt now comes from a replica: MRT, one hundredth of a tail
 current density (W = 3 um, L = 0.3 um, about 30 uA from MPR on vbp), sits on RRL, which lifts its
 source by about 0.3 V. The shared node then follows the replica, not the supply. The tail sources
 were widened to W = 300 um, which keeps the 2 f0 loop gain with ts at 0.3 V, the pair to
-W = 48 um, and MTS to W = 1024 um. In scratch runs of the committed core (band 31, code 64,
-100 ns) ts read 0.28 V at ss_hot, 0.30 V at tt and 0.29 V at ff_cold, and the core current in
-band 31 at ss_hot rose from 6.95 to 7.99 mA.
+W = 48 um, and MTS to W = 1024 um. In scratch runs of the core of commit c07d333 with the radio's
+load (vtune 0.45 V, 100 ns) ts read 0.28 V at ss_hot in band 31, and 0.31 V at tt and 0.30 V at
+ff_cold in band 0, and the core current in band 31 at ss_hot rose from 6.95 to 7.99 mA.
 
 The remaining figures of the stack budget are given in the note "QVCO core: band coverage and
 swing at ss_hot and ff_cold", section 4.
