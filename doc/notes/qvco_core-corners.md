@@ -86,8 +86,10 @@ What is still open:
   flat bias current while the tank loss changes with the corner. An amplitude loop on the
   shared current was tried and dropped (note "QVCO core: unequal core swings from the radio's
   I-Q coupling").
-- In the core bench at ss_hot (no readers, vtune 0.45 V) band 31 ends near antiphase with
-  96 mVpp across TI-TQ, while the tuning bench with the readers holds quadrature there.
+- Band 31 at ss_hot has no stable quadrature without the readers. The startup bench (commit
+  123bd3f, radio load, vtune 0.45 V) ends all 24 starts in quadrature at tt and at ff_cold,
+  and 16 of 24 at ss_hot, where every start in band 31 ends in phase or in antiphase with 5 to
+  21 mVpp across TI-TQ. The core bench there ends band 31 at 177.5 degrees with 96 mVpp.
 - At ss_hot the upper bands run at 0.6 to 1.1 Vppd with the readers and leave quadrature
   (band 31's DAC curve ends in antiphase), and at ff_cold band 31 at code 0 sits 3.6 MHz above
   2.00 GHz while the swing reaches 2.34 Vppd. Both follow from the current that does not
