@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +23,7 @@ STOP = 60e-9
 SETTLED = 40e-9           # start of the measured window, after the kick has settled
 BANDS = (31, 0)           # lowest and highest band
 TRIM = (1, 0)             # t0, t1: the reset code
-VTUNE_CODE = 64
+VTUNE = 0.45              # V, DAC code 64 of its 0.9 V full scale at tt
 RADIO_LOAD = "75f"        # on each tank node
 RADIO_COUPLING = "10f"    # between the I and Q tanks
 MIN_SAMPLES = 100         # in a measured window
@@ -52,7 +51,7 @@ vsup vdd 0 dc {vdd}
 xbias vdd 0 vbn vbp sq_bias
 {bits}
 {trims}
-vtune vs 0 dc {vdd * VTUNE_CODE / 128:.6f}
+vtune vs 0 dc {VTUNE:.6f}
 rtune vs vtune 5k
 
 * ---- core with its coils and the radio's load ----------------------------------
@@ -164,10 +163,8 @@ def main():
     names = {band: f"band{band:02d}" for band in BANDS}
     for band, name in names.items():
         (folder / f"{name}.sp").write_text(deck(folder, name, vdd, band))
-    with ThreadPoolExecutor(max_workers=len(BANDS)) as pool:
-        jobs = {band: pool.submit(run_ngspice, folder / f"{name}.sp", folder / f"{name}.log")
-                for band, name in names.items()}
-        cpu = {band: job.result() for band, job in jobs.items()}
+    # one run at a time, so the bench holds one core
+    cpu = {band: run_ngspice(folder / f"{name}.sp", folder / f"{name}.log") for band, name in names.items()}
 
     states = {}
     print(f"{'band':>4} {'tank':>4} {'f0_ghz':>9} {'swing_vppd':>10} {'change':>7} {'phase_deg':>9} "
