@@ -72,3 +72,13 @@ test-all: test signoff
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Corner crossings (outside CI)
+# ------------------------------------------------------------------------------
+
+.PHONY: crossings
+
+# block benches at ss/-40 C, ff/125 C/1.71 V and ss, ff against the opposite passives
+crossings: netlists rtl
+	python3 benches/crossings.py
