@@ -351,7 +351,11 @@ def run_deck(condition, bench, folder):
     (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     deck = folder / "run.sp"
     deck.write_text(deck_text(condition, bench))
-    cpu = run_ngspice(deck, folder / "run.log")
+    try:
+        cpu = run_ngspice(deck, folder / "run.log")
+    except BenchError:
+        check_log((folder / "run.log").read_text(errors="replace"), folder / "run.log")
+        raise
     text = (folder / "run.log").read_text(errors="replace")
     check_log(text, folder / "run.log")
     return parse_figures(text, bench.figures), cpu
@@ -401,10 +405,19 @@ def table(records):
     rows = ["| Block | Condition | Figure | Target | Status | Run |", "|---|---|---|---|---|---|"]
     for record in sorted(records, key=lambda r: (order[r["bench"]], places[r["condition"]])):
         block = record["cell"] + (" (pre-merge)" if record["pre_merge"] else "")
+        if "failed" in record:
+            rows.append(f"| {block} | {record['condition']} | run failed: {record['failed']} | | unmet | "
+                        f"{record['bench']}, {record['commit']} |")
+            continue
         for figure, target, met in judge(record["bench"], record["figures"]):
             rows.append(f"| {block} | {record['condition']} | {figure} | {target} | "
                         f"{'met' if met else 'unmet'} | {record['bench']}, {record['commit']} |")
     return rows
+
+
+def first_line(error):
+    """The cause of a failed run, without the folder it ran in."""
+    return str(error).splitlines()[0].replace(str(OUTPUT) + "/", "")
 
 
 def read_records(folder=OUTPUT):
@@ -437,7 +450,10 @@ def main(argv=None):
             except BenchError as error:
                 failures.append(f"{bench_name} {condition_name}: {error}")
                 print(f"{bench_name} {condition_name}: FAILED: {error}", flush=True)
-                (folder / "measures.json").unlink(missing_ok=True)
+                (folder / "measures.json").write_text(json.dumps(
+                    {"bench": bench_name, "cell": bench.cell, "condition": condition_name,
+                     "commit": revision, "pre_merge": bench_name in PRE_MERGE,
+                     "failed": first_line(error)}, indent=1) + "\n")
                 continue
             record = {"bench": bench_name, "cell": bench.cell, "condition": condition_name,
                       "commit": revision, "fref": params(condition)["fref"],

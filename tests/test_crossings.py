@@ -182,3 +182,11 @@ def test_table_marks_pre_merge_designs():
     rows = crossings.table([record])
     assert rows[2] == ("| sq_outbuf (pre-merge) | ss_cold | 420 and 390 mVppd at 4.0 and 4.2 GHz | "
                        "400 mVppd | unmet | outbuf, abc1234 |")
+
+
+def test_table_reports_a_failed_run():
+    record = {"bench": "div10", "cell": "sq_div10", "condition": "ss_cold", "commit": "abc1234",
+              "pre_merge": False, "failed": "ss_cold/div10/run.log, line 161: Error: measure t1"}
+    rows = crossings.table([record])
+    assert rows[2] == ("| sq_div10 | ss_cold | run failed: ss_cold/div10/run.log, line 161: Error: measure t1 "
+                       "| | unmet | div10, abc1234 |")
