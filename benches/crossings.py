@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -48,18 +49,22 @@ class Condition:
                 + (self.vdd == other.vdd) + ((self.res, self.cap) == (other.res, other.cap)))
 
 
-SIGNOFF_CORNERS = {
-    "tt": Condition("tt", "tt", 1.8, 25),
-    "ss_hot": Condition("ss_hot", "ss", 1.71, 125, "high", "high"),
-    "ff_cold": Condition("ff_cold", "ff", 1.89, -40, "low", "low"),
-}
+LIMITS = ROOT / "signoff/soar_quad.limits.toml"
 
-# fref and coil_q of each sign-off corner, as signoff/soar_quad.limits.toml sets them
-CORNER_PARAMS = {
-    "tt": {"fref": 102.5e6, "coil_q": 11},
-    "ss_hot": {"fref": 105e6, "coil_q": 10},
-    "ff_cold": {"fref": 100e6, "coil_q": 12},
-}
+
+def signoff_corners(path=LIMITS):
+    """Conditions and (fref, coil_q) of the sign-off corners, read from the locked limits."""
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    conditions = {entry["name"]: Condition(entry["name"], entry["process"], entry["vdd"], entry["temp"],
+                                           entry.get("res", "typical"), entry.get("cap", "typical"))
+                  for entry in corners}
+    params = {entry["name"]: {"fref": entry["params"]["fref"], "coil_q": entry["params"]["coil_q"]}
+              for entry in corners}
+    return conditions, params
+
+
+SIGNOFF_CORNERS, CORNER_PARAMS = signoff_corners()
 
 CROSSINGS = {
     "ss_cold": Condition("ss_cold", "ss", 1.71, -40),

@@ -32,6 +32,15 @@ def test_header_matches_signoff(corner):
     assert crossings.header(crossings.CONDITIONS[corner]) == expected
 
 
+def test_signoff_corners_come_from_the_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "slow"\nprocess = "ss"\nvdd = 1.62\ntemp = 125\n'
+                      'res = "high"\ncap = "high"\nparams = {fref = 1e8, coil_q = 9}\n')
+    conditions, params = crossings.signoff_corners(limits)
+    assert conditions["slow"] == crossings.Condition("slow", "ss", 1.62, 125, "high", "high")
+    assert params["slow"] == {"fref": 1e8, "coil_q": 9}
+
+
 def test_slow_cold_header():
     text = crossings.header(crossings.CONDITIONS["ss_cold"])
     assert text.splitlines()[0] == "* run at ss, 1.71 V, -40 C"
