@@ -127,8 +127,12 @@ failure is listed in section 7.
 sq_bias, sq_dac, sq_pulser, sq_bbd, sq_outbuf and the QVCO core are being redesigned in other
 rooms, so their benches were run on the designs of this branch as they stand, and the lead will
 rerun `make crossings` on the merged designs. The figures of the bias, DAC, pulser and output
-buffer benches are given below. The bbd bench and the startup bench were not finished in the
-time and have no figures here.
+buffer benches are given below. The bbd and startup benches ran at ss_cold only, and both
+failed there. In the bbd bench every one of the 12 decisions had the wrong sign before its
+crossing (bbd_signs_ok 0). The startup bench stopped at its first run, because ngspice's model
+check, which the startup script's own ngspice runs keep on, rejected the start-up pfet of sq_bias
+(xms1, "Pclm = -0.00102 is not positive") at ss, -40 C. The other crossings of these two benches
+were not run in the time.
 
 | Block | Condition | Figure | Target | Status | Run |
 |---|---|---|---|---|---|
@@ -179,6 +183,8 @@ The crossing results above ask for the following entries and changes outside thi
 | div2 bench at tt and ff_hot_low, mended dividers | the 2.05 GHz run does not finish after the transient operating point starts (stopped after 8 and 16 CPU minutes); run `make bench-div2` and `make bench-loop` at tt on 8bf7887 before CI, or revert 8bf7887 | div2, tt and ff_hot_low, 8bf7887 |
 | sq_pulser | source and sink charge 19.7 to 26.5 % apart and centroids 13.9 to 17.9 ps apart at ff_hot_low, ss_rc_low and ff_rc_high, almost no charge at ss_cold, and 88.7 ps wide at ff_hot_low | pulser, fd6cbac |
 | sq_dac | full scale proportional to vdd (13.36 mV per LSB at 1.71 V, 14.06 at 1.8 V) | dac, fd6cbac |
+| sq_bias start-up device | the pfet xms1 falls on a bin that the model check rejects at ss, -40 C (Pclm negative); sq_refbuf's local bias has the same device (MS1, L = 8, W = 0.42), which the refbuf deck runs with the check off | startup, ss_cold, fd6cbac |
+| sq_bbd at ss_cold | every decision has the wrong sign before its crossing | bbd, ss_cold, fd6cbac |
 | model check | at ss and ff corners the kit's own minimum-width nfets and pfets (in the kit cells and in the TSPC stages) print Eta0 and A2 warnings with the model check on; no low-threshold device added here does | op decks of the div10 bench at seven conditions, 8bf7887 |
 
 Suggested rows for signoff/pending, which this room does not edit:
@@ -188,7 +194,8 @@ crossing_bias       sq_bias does not start at ss, -40 C, 1.71 V and reads 40 to 
 crossing_peakdet    sq_peakdet gives no decision at ss, -40 C, 1.71 V, from sq_bias and from its input pair in weak inversion at a 0.5 V common mode (make crossings, bench peakdet; doc/crossings.md)
 crossing_refbuf     the reference path's supply slope reaches -157.9 fs per mV at ss, -40 C, 1.71 V (make crossings, bench refbuf)
 crossing_pulser     the pulser's source and sink charge differ by 20 to 27 % at three crossings and it delivers almost no charge at ss, -40 C, 1.71 V (make crossings, bench pulser)
-crossing_bbd        the bbd and startup benches have not been run at the crossings (make crossings)
+crossing_bbd        sq_bbd gives the wrong sign on every decision at ss, -40 C, 1.71 V, and the bbd and startup benches have not been run at the other crossings (make crossings)
+crossing_modcheck   the start-up pfet of sq_bias (and MS1 of sq_refbuf) falls on a bin that the model check rejects at ss, -40 C, so the startup bench fails there (make crossings, bench startup)
 ```
 
 The corner_crossings entry of signoff/pending can then go.
