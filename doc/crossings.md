@@ -43,8 +43,9 @@ tables were printed by it, and two rows of section 3 for runs that were stopped 
 
 The figures of sq_refbuf, sq_div2, sq_div10, sq_peakdet and sq_quadflop at each crossing, with
 tt for reference, are given below against their first-cut targets. sq_refbuf, sq_peakdet and
-sq_quadflop are unchanged since commit 5607708. sq_div2 and sq_div10 are those of commit
-8bf7887, after the mend of section 4.
+sq_quadflop are unchanged since commit 5607708. The sq_div2 and sq_div10 rows marked 8bf7887 are
+those of the mend of section 4, which was taken back at a78ae80, so the dividers in the tree are
+those of 5607708 again and fail at ss_cold as section 4 describes.
 
 | Block | Condition | Figure | Target | Status | Run |
 |---|---|---|---|---|---|
@@ -101,6 +102,12 @@ first two stages of the d2s delay chain are now low-threshold devices. The note
 doc/notes/div-converter-threshold.md gives the figures. At ss_hot, a sign-off corner, the reduced
 div10 deck of the note had also read an l2 skew of 0.27 core periods at 1.15 GHz against the
 bench's 0.25 before this change, and reads 0.04 after it.
+
+The mend was taken back because a clean-clone CI run on the merged tree stalled in the loop
+bench's four free-running runs at tt, each past 4 CPU minutes in its transient operating
+point where the runs of the other corners had ended at about 3, and a div2 bench at tt started
+beside it stayed in the same state. That run was stopped unfinished, so the stall was not
+proven to come from the dividers, but it matched the div2 bench runs above.
 
 ## 5. Failures left in the room
 
@@ -171,6 +178,10 @@ its width figure there describes almost no pulse. The DAC's LSB is 13.36 mV at 1
 DAC bench does not judge that target (it is outside this room).
 
 ## 7. Items for the lead
+
+The pre-merge blocks of section 6 were changed after these runs (sq_pulser with one charge
+store, sq_outbuf with two stages, sq_dac with its full scale from a reference rail, the start-up
+device of sq_bias, and sq_qvco_core), and `make crossings` has not been run on them.
 
 The crossing results above ask for the following entries and changes outside this room.
 
