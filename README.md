@@ -172,7 +172,7 @@ The divide-by-4 that makes clk_logic starts in any of four phases, so the radio 
 register port from the clk_logic pin and not from its own copy of the reference. The radio's
 load on the tanks lowers f0 by 17.9 MHz at band 0, code 127, and 10 fF between I and Q adds
 1.26 degrees of quadrature error (the tuning bench's deck for that point at tt, run to 150 ns
-with and without 75 fF a side). The benches do not carry that load yet.
+with and without 75 fF a side). Every oscillator and loop bench carries that load.
 
 ## 4. Registers
 
@@ -193,9 +193,13 @@ register addressed in the previous cycle, and unlisted addresses read 0. The map
 | 10 | COUNT | [3:0] div20 count, [13:8] latched l2 and Johnson state | r | 0 |
 
 Early is formed from the I-Q detector when Q leads I (sense 1) and from the I+Q detector when Q
-lags, and is asserted when that decision equals the I detector's. Early lowers the DAC code by
-one sixteenth of an LSB an update. The cold-start sequencer is not built yet, so a cold start
-stays idle at the preset codes with injection off.
+lags, and is asserted when that decision equals the I detector's. Early lowers the DAC code. A
+warm start puts the preset codes and the injection enable on the outputs as soon as CTRL is
+written, and acquires at one LSB an update until the decision reverses (at most 24 updates),
+then tracks at one sixteenth of an LSB an update. The first update comes at the fourth clk_logic
+edge after the warm start, two edges for the decisions' synchroniser, one for the update and
+one for the dither register. The cold-start sequencer is not built yet, so a cold start stays
+idle at the preset codes with injection off.
 
 ## 5. Use
 
@@ -208,11 +212,12 @@ The loop bench at the typical corner runs with
 
     make loop
 
-in its two-run form (about 36 CPU minutes and 22 minutes of wall time at tt), and
-`make loop-full` runs the 1.6 us of the whole transistor IP instead (about 95 minutes). Note
-that `signoff sim` ends with an error status while the row step_agreement has no figure, which
-waits for the model, so make reports an error after the bench has printed its figures. The
-tests, including `signoff run` on each configuration in signoff/, run with
+(CORNER=ss_hot or ff_cold for the others). It prints each simulation's start and end with its
+CPU time as it goes, then the bench's figures and signoff's row lines, the rows that are not
+measured yet with their reasons from signoff/pending (step_agreement waits for the model), and
+exits 0 when the bench ran and its lock and power rows are met. `make loop-full` runs 1.6 us of
+the whole transistor IP from the kick runs' lock point instead. The tests, including
+`signoff run` on each configuration in signoff/, run with
 
     make test-all
 

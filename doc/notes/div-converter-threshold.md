@@ -51,3 +51,11 @@ at a ratio of 2 failed ss_rc_low at 1.15 GHz (ratio 11).
 Note that the "before" skew at ss_hot already exceeded the bench's 0.25 at 1.15 GHz, so div10
 failed a sign-off corner before this change. The full div2 and div10 benches at each crossing
 are in doc/crossings.md.
+
+## Taken back
+
+The change was taken back at a78ae80. With it, the div2 bench's 2.05 GHz run at tt stayed in its
+transient operating point for 8 CPU minutes without ending, and a clean-clone CI run of the
+merged tree stalled in the loop bench's free-running runs at tt in the same way. The dividers in
+the tree are again those that fail at ss, -40 C, 1.71 V (div_ss_cold in signoff/pending), and
+the l2 skew of 0.27 core periods at ss_hot and 1.15 GHz in the reduced deck above stands.
