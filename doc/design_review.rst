@@ -171,3 +171,170 @@ carry the rule in their pending descriptions.
        yet.
      - Tuning bench's deck for band 0, code 127 at tt, run to 150 ns with no added load,
        75 fF a side, and 75 fF on I with 85 fF on Q.
+
+3. Review of the first transistor loop
+======================================
+
+The first loop's review found the faults below in the landed tree. Each row gives the fix and
+the test or run that covers it, with its result where it has run.
+
+.. list-table:: Findings of the review of the first transistor loop
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - The lock row read an all-behavioural settling run.
+     - serious
+     - The settling run takes only the QVCO and the dividers behavioural, the QVCO fitted at the corner to the bench's own search, kick, ten-cycle and pulse runs, and every other block on transistors. The bench's output and the README name the run.
+     - Bench loop at every corner, settling run. At 2e8966b: tt and ss_hot failed (107.5 and 33.8 ps), ff_cold stopped at its ten-cycle runs.
+   * - R2
+     - The ten-cycle runs could not show a correction.
+     - serious
+     - The runs record e_imq, e_ipq, e_i and sense, and fail unless the detector calls the cores early after the +20 ps reference step and core I follows at least 1 - (1 - 0.075)^(k - 1) of the step by the k-th stepped edge (0.075 is the injection path's lowest beta). A warm start acquires at once, but its first update comes at the fourth clk_logic edge, so the runs show the decisions and not a DAC move (loop_first_update in signoff/pending).
+     - Bench loop, ten-cycle runs in both senses. At 2e8966b: early after the step in both senses at every corner; shares 0.533 to 0.554 at tt and ss_hot, 0.346 and 0.349 at ff_cold.
+   * - R3
+     - The settling run could not tell a working tracking loop.
+     - serious
+     - The run starts 4 codes above the tracked code at tt and ff_cold and 4 below at ss_hot, and fails unless the code ends nearer the tracked code. The logic acquires at 1 LSB an update from a warm start until the decision reverses.
+     - Bench loop, settling run. At 2e8966b the code went from 37 to 23 past the tracked 33 at tt and from 47 to 45 away from 51 at ss_hot, so the check failed: 4 codes are 670 to 890 kHz with the new core's DAC step, beyond the lock range.
+   * - R4
+     - The lock detector is a timer.
+     - serious
+     - Not built at this step. The balanced early/late window belongs to the sequencer (lock_window_balance in signoff/pending).
+     - Later: the logic bench's slewing case.
+   * - R5
+     - tb/track_test.sh could not fail and nothing ran it.
+     - serious
+     - The script exits non-zero unless it prints failures = 0, and make test runs it.
+     - make test (the README's test command), tracking test with the acquire case.
+   * - R6
+     - The ten-cycle runs were not shown to start in lock.
+     - serious
+     - Two kick runs of the whole IP at the preset, eleven pulses swept across 1.25 periods of 2 f0, give the lock point as the offset where a pulse makes up the reference period's slip over 20 free-running core periods. The ten-cycle runs start there and fail unless the plain run stays within 5 ps pk-pk over ten cycles after two lead-in cycles (loop_start_settling).
+     - Bench loop, kick and ten-cycle runs. At 2e8966b: 2.66 to 3.83 ps at tt and ss_hot, 37.4 ps at ff_cold.
+   * - R7
+     - One quadrature sense only on transistors.
+     - serious
+     - Kick and ten-cycle runs in both senses, each with the sense that the quadrature flop reads compared with the kick.
+     - Bench loop, ten-cycle runs. At 2e8966b: the sense read as kicked in both senses at every corner.
+   * - R8
+     - The drift passed on a slip.
+     - serious
+     - The settling run fails unless every reference cycle of the drift window holds 20 core cycles.
+     - Bench loop, settling run; tests/test_loop.py.
+   * - R9
+     - Loop figures were untested.
+     - moderate
+     - Known-answer tests: a 10 ps ramp reads 10 ps of drift, a quarter core period reads 180 degrees of 2 f0, a count of 19, a negative share, a share under the bound, a moving plain run, a late decision and a wrong sense each fail, and missing or garbled input fails.
+     - tests/test_loop.py in make test.
+   * - R10
+     - The core's stack had no headroom at ss_hot.
+     - serious
+     - A 1/100 replica of a tail source on a 0.3 V lift sets the tail gates, which holds the shared source at 0.28 to 0.33 V. The pair is 48 um wide, the tail sources 300 um and the shared source 1024 um. The pair's gate-source still reaches 0.94 V in band 31 at ss_hot against 0.85 V (core_corners in signoff/pending).
+     - Benches tuning and startup at ss_hot: 45 of 64 band runs in quadrature (bands 16 to 23, 28 and 29 are not), 16 of 24 starts (none in band 31), at 123bd3f.
+   * - R11
+     - The swing was set open-loop.
+     - serious
+     - The tail current comes from the bias at every corner. The swing still follows the tank loss with the corner, and an amplitude loop that was tried collapsed the weaker core at ff_cold (design note "QVCO core: tail stack headroom at ss_hot").
+     - Bench tuning: 1.394 to 1.867 Vppd at tt, 0.618 to 1.789 at ss_hot, 1.73 to 2.34 at ff_cold (core_corners). Bench core: core_swing 1.886, 1.189 and 2.315 Vppd, met at every corner on the schematic.
+   * - R12
+     - The bank did not survive the corner spread.
+     - serious
+     - The bank legs were re-weighted and the fixed tank capacitor set to 17.6 um for band 31 under 2.00 GHz at ff_cold, with the radio's load in the tuning bench.
+     - Bench tuning: 1.8927 to 2.2586 GHz at tt, 1.7726 to 2.1394 GHz at ss_hot (from its runs before it stopped), lowest 2.0036 GHz at ff_cold, so band_low misses by 3.6 MHz there (band rows in signoff/pending).
+   * - R13
+     - A third of the DAC codes did nothing.
+     - serious
+     - sq_dac takes its full scale from a rail set by a vbp current into res_high_po (1.157 V at tt) and divides it onto the slices' span (0.876 V at code 127 at tt). The slices are biased from a vbp current, not a ladder across vdd.
+     - Bench tuning: peak DAC step 153.2 kHz (tt) and 253.7 kHz (ss_hot), 1.35 and 1.36 times the average, against 250 kHz and 1.3 (core_fine_range). Bench dac: settling 40 ns at tt against 20 ns (dac_settling). Fault fault_bank_bit fails band_overlap.
+   * - R14
+     - Drift after lock outruns the DAC.
+     - serious
+     - Not built at this step. The band hop belongs to the sequencer (fine_range_drift, sequencer).
+     - Later: the logic bench's drift case and the model.
+   * - R15
+     - The spur is tied to beta through the output node.
+     - serious
+     - Balanced pulser, a two-stage limiting sq_outbuf, and the detector's null placed by the sample clock's trim. On this core the pulse on the TI-TQ peak gives the worst spur, not the best (design note "Injection spur").
+     - Bench injection, held lock: -45.2 dBc at tt and -34.8 dBc at ff_cold on the core before this step's redesign; ss_hot did not run (injection_spur, injection_corners).
+   * - R16
+     - The lock range was overstated by 1.5 times.
+     - serious
+     - The bench prints the lock range as beta fref / (4 pi) beside the phase-transfer peak.
+     - Bench injection: 0.691 and 0.662 MHz at tt, 1.230 and 1.729 MHz at ff_cold; beta 0.0861 and 0.1445 against 0.075 to 0.12 (injection_corners).
+   * - R17
+     - The detector offset is over budget.
+     - serious
+     - Not mended at this step: no offset trim or chopping is built. A seeded mismatch script is written but not run.
+     - bbd_offset in signoff/pending: 5.1 ps at 3 sigma from 7 samples against 1.4 ps.
+   * - R18
+     - The detector clock pulled the cores.
+     - serious
+     - The pulser ends sclk inside the block after 0.26 to 0.43 ns, and the latches hold the decision. The comparators' clocked tank load is still about 10 fF against 5 fF (bbd_clock_pull).
+     - Bench pulser at 6d14289: sclk high 334, 425 and 258 ps at tt, ss_hot and ff_cold. Bench loop: the kick runs' crossings fit one shift a pulse within 0.15 ps rms, where the half-period clock left 0.5 ps.
+   * - R19
+     - The pulser was unbalanced.
+     - moderate
+     - Source and sink charge through one 0.8 pF store in series with both switches, so they carry one current; the pulser bench measures both.
+     - Bench pulser: source over sink 0.989, 0.997 and 0.986, centroids 1.63, 2.58 and 1.69 ps apart at tt, ss_hot and ff_cold, met.
+   * - R20
+     - A bias device sat on a rejected model bin.
+     - serious
+     - The start-up pfet is now W = 0.5 um, L = 15 um.
+     - Bias bench run with the model check on at tt, ss_hot and ff_cold: clean (design note "sq_bias: start-up device on a rejected model bin").
+   * - R21
+     - CI failed on a fresh machine.
+     - moderate
+     - Python packages in a virtual environment under build/, HOME given a default, and every tool that CI uses checked with a clear message when absent.
+     - Clean-clone CI run with CI=true and an empty HOME.
+   * - R22
+     - A schematic writer was in the tree.
+     - moderate
+     - The schematics in xschem/ are the sources, each device with its reason, and no generator is left. Each bank bit and varactor slice of the core is one device with its multiple (188 kit devices, from 346).
+     - Reading.
+
+4. Review of the revised plan
+=============================
+
+The revised plan's review raised the five findings below. Each row gives what is built and the
+run that covers it.
+
+.. list-table:: Findings of the review of the revised plan
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - P1
+     - The spur budget assumed the pulse on the TI-TQ peak.
+     - serious
+     - The injection bench prints the spur on out_p - out_n from a steady lock at the held detuning, with the pulse's distance from the peak, and a diagnostic ideal pulse (it locks 5.5 ps after the TI-TQ minimum at tt, the pulser 2.2 ps before it).
+     - Bench injection at tt and ff_cold (injection_spur); the model's ref_spur row comes with the model.
+   * - P2
+     - The detector's tank load was over its spur share.
+     - serious
+     - The short sample clock is built; the always-on preamplifier and the offset trim or chopping are not (bbd_clock_pull, bbd_offset).
+     - Bench injection (the detector clock's part), bbd with mismatch: not yet.
+   * - P3
+     - A band hop cannot keep the phase.
+     - serious
+     - Not built at this step; the hop belongs to the sequencer. The acquire step at 1 LSB an update that it needs is built.
+     - Later: the logic bench's drift case.
+   * - P4
+     - The CPU budget did not close.
+     - serious
+     - A warm start acquires at 1 LSB an update, and the settling run starts 4 LSB off and settles in 1.2 us. The CPU of every bench is recorded in the README.
+     - Not closed: the loop bench took over 60 CPU minutes a corner at 2e8966b.
+   * - P5
+     - The DAC search can end outside the lock range.
+     - moderate
+     - Not built at this step; the closing window belongs to the sequencer.
+     - Later: the model's cold_start row and the logic bench.

@@ -28,129 +28,94 @@ logic in SystemVerilog.
 
 ## 2. Results
 
-Every figure below is from the transistor schematic in ngspice at the typical corner (tt,
-1.8 V, 25 C, fref 102.5 MHz, coil Q 11), trap at a fixed 10 ps step, unless the row says
-otherwise. A run is named as `bench/corner`, the bench of signoff/soar_quad.toml (core, of
-signoff/qvco_core.toml) that made it. The loop, tuning and core figures are from the
-clean-clone CI run of `signoff run` at commit 32a368e, and the full form's from
-`make loop-full` at commit bc968fd. Nothing here is from the model or an extracted layout yet,
-because neither exists. The loop's settling run has the QVCO and the dividers on their
-behavioural views, as the specification allows for it, and says so. The table below gives the
-results against the specification's limits and the blocks' first-cut targets.
+Every figure below is from the transistor schematic in ngspice, trap at a fixed 10 ps step,
+unless the row says otherwise. A run is named as `bench/corner`, the bench of
+signoff/soar_quad.toml (core, of signoff/qvco_core.toml) that made it. The loop, tuning and core
+figures are from a clean-clone CI run at commit 2e8966b, which failed lock_typical and was stopped before its fault run, and the block figures
+from the bench runs named in the table. Nothing here is from the model or an extracted layout
+yet, because neither exists. The loop's settling run has the QVCO and the dividers on their
+behavioural views, as the specification allows for it, and says so. The injection figures come
+from the core before this step's redesign and have not been run on the new core. The table below
+gives the results against the specification's limits and the blocks' first-cut targets.
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles before the step, settling run | 0.741 ps, locked 1, lost 0 | 5 ps | loop/tt, settling run (QVCO and dividers behavioural, fitted at tt) | met |
-| Starting 2 f0 phase error of the settling run | 151.3 degrees | at least 90 degrees | loop/tt, settling run | met |
-| Core cycles and div20 edges in each reference cycle, ten cycles in lock | 20 and 1 in every cycle | 20 and 1 | loop/tt, ten-cycle runs | met |
-| Share of a +20 ps reference step followed by the seventh stepped edge | 0.488 (settling run 0.465) | positive | loop/tt, ten-cycle runs | met |
-| Supply power of the IP in lock | 23.84 mW | 36 mW | loop/tt, ten-cycle runs | met |
-| CPU time of the loop bench, every simulation | 36.0 min (search about 11, ten-cycle runs 4.5 and 4.8, pulse run 1.8, settling run 13.9) | 60 min a corner | loop/tt | met |
-| CPU time of the whole `signoff run`, both configurations | 42.0 min (22.8 min of wall time on 8 cores) | 450 min | clean-clone CI run at 32a368e | met |
-| Core-to-reference phase drift, whole transistor IP for 1.6 us | 0.416 ps, locked 1, lost 0, 23.83 mW | 5 ps | loop/tt full form at bc968fd | met, outside CI |
-| Starting 2 f0 phase error of the full form | 110.2 degrees | at least 90 degrees | loop/tt full form at bc968fd | met, outside CI |
-| CPU time of the full form | 102.6 min on a machine shared with other runs | 30 min a corner | loop/tt full form at bc968fd | over, so the two-run form serves |
-| Smallest free-running tank swing, bands 0 and 31, radio load | 1.525 Vppd (band 0, tank Q), bands at 1.9332 and 2.2276 GHz | 1.0 Vppd | core/tt | met on the schematic |
-| Smallest free-running tank swing at ss_hot | 0.047 Vppd (band 31 in a weak state, band 0 near antiphase at 1.049 Vppd) | 1.0 Vppd | core/ss_hot | unmet |
-| Smallest free-running tank swing at ff_cold | 1.949 Vppd (band 0, tank Q), largest 2.529 Vppd (band 31, tank I) | 1.0 Vppd | core/ff_cold | met on the schematic |
-| Lowest and highest core frequency | 1.9260 and 2.2353 GHz | 2.00 and 2.10 GHz | tuning/tt | met |
-| Smallest overlap of adjacent bands | 4.53 MHz | 1 MHz | tuning/tt | met |
-| Peak DAC gain, 30 ns a code | 246.0 kHz per LSB | 250 kHz per LSB | tuning/tt | met |
-| Fine range over the band step, smallest | 1.17 | 1.25 | tuning/tt | unmet |
-| Tank swing over every band and DAC end | 1.38 to 1.70 Vppd | 1.2 to 2.0 Vppd | tuning/tt | met |
-| Largest device voltage of the core | 1.827 V | 1.95 V | tuning/tt | met |
-| Starts ending in quadrature, bands 0, 16, 31 | 24 of 24 | every start | startup/tt | met |
-| Band coverage at ss_hot | the cores leave quadrature in every band | quadrature | tuning/ss_hot | unmet |
-| Lowest core frequency and largest device voltage at ff_cold | 2.064 GHz and 2.04 V | 2.00 GHz and 1.95 V | tuning/ff_cold | unmet |
-| Realignment beta of one pulse | 0.085 | 0.05 to 0.2 | injection/tt | met |
-| Lock range at the cores (phase-transfer peak) | 0.678 MHz | 1 MHz | injection/tt | unmet |
-| Detector null from the stable zero | 0.55 ps, 9.7 kHz as a detuning | 2 ps, 88 kHz | injection/tt | met |
-| Direct disturbance of a pulse at 4 GHz | -36.4 dBc | -55 dBc (spur budget) | injection/tt | unmet |
-| Output swing into the injection-stage load | 772 mVppd at 4.0 GHz, 764 at 4.2 GHz | 400 mVppd | outbuf/tt | met |
+| Core-to-reference phase drift, last 20 cycles before the step, settling run | 107.5 ps, locked 0; the DAC code went from 37 to 23 past the tracked code 33, so the bench failed | 5 ps | loop/tt, settling run (QVCO and dividers behavioural, fitted at tt) | unmet |
+| Core-to-reference phase drift at ss_hot | 33.8 ps, locked 1; the DAC code went from 47 to 45, away from the tracked code 51, so the bench failed | 5 ps | loop/ss_hot, settling run | unmet |
+| Loop at ff_cold | the ten-cycle runs moved 37.4 and 37.2 ps pk-pk from the kick runs' lock point (84.0 ps) and followed 0.346 and 0.349 of the step, so the bench stopped before the settling run | 5 ps pk-pk, share at least 0.374 | loop/ff_cold | unmet |
+| Starting 2 f0 phase error of the settling run | 54.9 degrees at tt, 134.9 at ss_hot | at least 90 degrees | loop/tt, loop/ss_hot | met |
+| DAC code of the settling run, start, end and tracked | tt 37, 23 and 33; ss_hot 47, 45 and 51 | moves towards the tracked code | loop/tt, loop/ss_hot | met |
+| Lock point of the kick runs, core I after the edge, and beta, senses 1 and 0 | tt 205.4 and 205.8 ps, 0.113; ss_hot 112.5 and 111.4 ps, 0.126; ff_cold 84.0 and 84.3 ps, 0.108 | | loop, kick runs | |
+| Plain ten-cycle run, pk-pk over ten cycles after two lead-in cycles, senses 1 and 0 | tt 2.656 and 2.696 ps, ss_hot 3.368 and 3.834 ps | 5 ps | loop/tt, loop/ss_hot | met |
+| Share of a +20 ps step followed by the seventh stepped edge, senses 1 and 0 | tt 0.554 and 0.533, ss_hot 0.537 and 0.534 | at least 0.374 | loop/tt, loop/ss_hot | met |
+| Detector decision after the step, and the sense read against the kick | early in both senses, sense 1 and 0 as kicked | early, as kicked | loop/tt, ss_hot, ff_cold | met |
+| Core cycles and div20 edges in each reference cycle, ten-cycle runs | 20 and 1 in every cycle | 20 and 1 | loop/tt, ss_hot, ff_cold | met |
+| Supply power of the IP in lock | 24.45 mW (ss_hot 23.17, ff_cold 27.79) | 36 mW at tt | loop/tt, ten-cycle runs | met |
+| CPU time of the loop bench, every simulation | the run was stopped before the bench printed its total; the preset search took about 25 minutes, the kick runs 11, the ten-cycle runs 28 to 37 and the settling run 21 to 24 at each corner | 60 min a corner | loop/tt, ss_hot, ff_cold | over |
+| CPU time of the whole `signoff run`, both configurations | not measured, the run was stopped | 450 min | clean-clone CI run at 2e8966b | not measured |
+| Smallest free-running tank swing, bands 0 and 31, radio load | 1.886, 1.189 and 2.315 Vppd at tt, ss_hot and ff_cold | 1.0 Vppd | core/tt, ss_hot, ff_cold | met on the schematic |
+| Lowest and highest core frequency | 1.8931 and 2.2365 GHz at tt, 2.0045 and 2.3833 GHz at ff_cold | 2.00 and 2.10 GHz | tuning/tt, tuning/ff_cold | met at tt, band_low unmet at ff_cold |
+| Smallest overlap of adjacent bands | 2.40 MHz at tt, 1.84 MHz at ff_cold | 1 MHz | tuning/tt, tuning/ff_cold | met |
+| Band coverage at ss_hot | the bench stopped with runs off quadrature in the upper bands (bands 16 to 23, 28 and 29 at 123bd3f) | quadrature in every band | tuning/ss_hot | unmet |
+| Peak DAC step and its ratio to the average, bands reaching 2.00 to 2.10 GHz | 152.4 kHz and 1.35 at tt, 102.7 kHz and 1.49 at ff_cold | 250 kHz and 1.3 | tuning/tt, tuning/ff_cold | ratio unmet |
+| Fine range over the band step | 0.98 at tt, -0.71 at ff_cold (band 0 does not tune monotonically) | 1.25 | tuning/tt, tuning/ff_cold | unmet |
+| Tank swing over the tuning runs | 1.393 to 1.874 Vppd at tt, 1.748 to 2.348 at ff_cold | 1.2 to 1.8 Vppd | tuning/tt, tuning/ff_cold | unmet |
+| Largest device voltage of the core | 1.830 V at tt, 1.918 V at ff_cold | 1.95 V | tuning/tt, tuning/ff_cold | met |
+| Starts ending in quadrature, bands 0, 16, 31 | 24 of 24 at tt and ff_cold, 16 of 24 at ss_hot (none in band 31) | every start | startup at 123bd3f | unmet at ss_hot |
+| Realignment beta of one pulse | 0.0861 at tt, 0.1445 at ff_cold (core before this step) | 0.075 to 0.12 | injection at 7f344b9 | unmet at ff_cold |
+| Lock range at the cores, from beta and from the phase-transfer peak | 0.691 and 0.662 MHz at tt | 0.6 MHz | injection/tt at 7f344b9 | met |
+| Reference spur on out_p - out_n, held lock | -45.2 dBc at tt, -34.8 dBc at ff_cold (core before this step) | -40 dBc (model row) | injection at 7f344b9 | unmet at ff_cold |
+| Pulser source over sink charge, centroid gap, sclk high | 0.989, 1.63 ps, 334 ps at tt; 0.997, 2.58 ps, 425 ps at ss_hot; 0.986, 1.69 ps, 258 ps at ff_cold | 3 %, 3 ps, 0.5 ns | pulser at 6d14289 | met |
+| Output swing and the tail's 20 % amplitude step at the output | 574, 672 and 480 mVppd; 2.1, 8.9 and 0.9 % at tt, ss_hot and ff_cold | 400 mVppd, limiting | outbuf at 8deff22 | met |
 | Reference-path delay against supply | -72.5 fs per mV | 50 fs per mV | refbuf/tt | unmet |
-| Bias currents over corners | 49.5 to 53.6 uA | 50 uA within 10 % | bias/tt, ss_hot, ff_cold | met |
-| DAC monotonicity, largest DNL | monotonic, 0.0015 LSB | monotonic | dac/tt | met |
-| DAC settling, 1-LSB step | 15.3 ns | 20 ns | dac/tt | met |
+| Bias with the model check on | no rejected bin at tt, ss_hot and ff_cold | none | bias deck at c93cbf5 | met |
+| DAC monotonicity, DNL and settling | monotonic, 0.05, 0.10 and 0.39 LSB, 40, 31 and 70 ns at tt, ss_hot and ff_cold | monotonic, 20 ns | dac at 123bd3f | settling unmet |
 | Peak detector resolution | 1 % | 3 % | peakdet/tt | met |
 | Divide ratios, 1.8 to 2.3 GHz and 0.9 to 1.15 GHz | 2 and 10 at every point | 2 and 10 | div2/tt, div10/tt | met |
-| Detector null without mismatch, worst | 0.85 ps | 2 ps (3 sigma) | bbd/tt | met |
-| Detector null under mismatch, 3 sigma of 7 samples | 5.1 ps | 2 ps | bbd deck at tt, 7 seeded mismatch samples run one at a time | unmet |
+| Detector null without mismatch, worst | 0.85 ps | 1.4 ps (3 sigma) | bbd/tt | met |
+| Detector null under mismatch, 3 sigma of 7 samples | 5.1 ps | 1.4 ps | bbd deck at tt, 7 seeded mismatch samples run one at a time | unmet |
 | Quadrature sense, both senses, 1.9 to 2.21 GHz | 8 of 8 correct | every case | quadflop/tt | met |
 | Outputs unknown after reset | 0 | 0 | logic | met |
 
 The specification's other rows (detuning, quadrature error under mismatch, supply jitter,
 reference spur, integrated jitter, cold start, step agreement, output characterisation, the
 logic bench and the flow) have no bench yet and are listed in signoff/pending with the reason.
+The block benches at conditions between the sign-off corners are in doc/crossings.md.
 
 ### 2.1 Loop run
 
 The loop bench first finds the preset band and DAC code from free-running runs of the whole
-transistor IP (50 ns each, injection off, four side by side and then up to three). At tt the
-search ends at band 17, code 82 (2.049986 GHz, 31.8 kHz a code near the target) after six runs.
-Code 82 lies where the varactor has flattened, so little of the DAC range is left above it
-(fine_range_drift in signoff/pending).
+transistor IP (50 ns each, injection off, four side by side, then three at a time around the
+code that the measured gains predict). The DAC's own vtune at each code is read from the same
+runs. Two kick runs follow, one in each quadrature sense: the whole IP free-running at the
+preset with the injection on, its eleven pulses swept across 1.25 periods of 2 f0. Each pulse's
+phase shift against core I's offset after its edge gives the lock point, where a pulse makes up
+the difference between the reference period and 20 free-running core periods, and the slope
+there gives beta.
 
-The whole transistor IP needs 87 to 103 minutes of CPU for the 1.6 us closed loop at tt, over
-the 30 minutes a corner that the specification allows, so the bench runs the two-run form.
-After the search three runs go side by side:
+Four runs of the whole transistor IP with the logic in d_cosim then start at that lock point, a
+plain run and one with a +20 ps reference step after four measured cycles in each sense. The
+reference sits at zero through the operating point and each code pin is held at the preset until
+the logic drives it, so the DAC and the reference path start settled (design note "Loop bench:
+the reference path and the DAC settled over the first 200 ns"). Two lead-in cycles are not
+judged, because the cores still settle over the first tens of ns (design note "Loop bench: runs
+in lock need a lead-in"). The runs fail unless the plain run stays within 5 ps pk-pk, every
+reference cycle holds 20 core cycles and one div20 edge, core I follows at least
+1 - (1 - 0.075)^(k - 1) of the step by the k-th stepped edge, the detector calls the cores early
+after the step, and the quadrature flop reads the sense that the kick set. A pulse run of the
+transistor pulser into the QVCO view runs beside them.
 
-- Two runs of the whole transistor IP with the logic in d_cosim, started in lock at the preset
-  codes with core I on its lock point at the first edge. Two cycles let the DAC filter charge
-  and ten are measured. The second run has a +20 ps reference step after four measured cycles,
-  and the share of the step that core I has followed is its offset against the plain run. They
-  give the count of core cycles and div20 edges in each reference cycle and the supply power.
-- A pulse run of 12.6 reference cycles, the transistor pulser into the QVCO view with the view's
-  core held on the lock point, which gives the 2 f0 content of the pulse and the steady current
-  that the pulser draws from the tail.
+The settling run follows: 1.2 us with the logic in d_cosim, the QVCO and both dividers on their
+behavioural views and every other block on transistors, with a +20 ps reference step at 1.0 us.
+Its QVCO view is fitted at the corner to the bench's own transistor runs, and it starts 135
+degrees of 2 f0 from the lock point with the DAC 4 codes above the tracked code (below at
+ss_hot). It fails unless the code ends nearer the tracked code and every reference cycle of
+the drift window holds 20 core cycles. It gives the drift over the last 20 cycles before the
+step, the flags and the step response.
 
-The settling run follows them: 1.2 us with the logic in d_cosim, the QVCO and both dividers on
-their behavioural views and every other block on transistors, with a +20 ps reference step at
-1.0 us. Its QVCO view is fitted at the corner to the bench's own transistor runs, which are
-listed below, and it starts 135 degrees of 2 f0 from the lock point that the fit predicts. It
-gives the drift over the last 20 cycles before the step, the flags, the step response and the
-count of core cycles in each reference cycle of the drift window.
-
-| View parameter | Fitted to | Value at tt |
-|---|---|---|
-| f0 at the preset, band step, DAC gain | search runs | 2.049986 GHz, 9.174 MHz, 2.264 MHz/V |
-| Tank swing, tail level, tail swing and phase against core I | search run at the preset | 1.680 Vppd, 0.910 V, 0.770 Vppd at 270.4 degrees |
-| beta | stepped ten-cycle run, share 1 - (1 - beta)^(k - 1) at the k-th stepped edge | 0.1039 |
-| Lock point, core I after the reference edge | plain ten-cycle run, last four cycles | 460.0 ps |
-| Pulse, 2 f0 content and phase from the reference edge | pulse run, on the same four edges | 186.7 fC at 18.3 degrees of 2 f0 |
-| Steady tail current of the pulser, taken out of the injection | pulse run, between the pulses | 16.06 fF and 2.70 uS against ti - tq |
-
-The figures of the two-run form are given below, from loop/tt in the clean-clone CI run at
-commit 32a368e.
-
-| Figure | Value |
-|---|---|
-| Ten-cycle runs, core I after the reference edge, first edge, first and last measured cycle | 468.9, 481.4 and 460.7 ps |
-| Share of the step followed at the first, fourth and seventh stepped edge | -0.003, 0.277, 0.488 |
-| Settling run, start error, first crossing after the edge and settled crossing | 151.3 degrees, 331.7 ps, 229.2 ps |
-| Settling run, response to the +20 ps step at the first, fourth, seventh and twelfth edge | -0.020, 0.251, 0.465, 0.675 |
-| Settling run, DAC code at the start and end | 82, 83 |
-| CPU time of the ten-cycle runs, the pulse run and the settling run | 4.5 and 4.8 min, 1.8 min, 13.9 min |
-
-The settling run settles 13 ps from the lock point of the ten-cycle runs (229.2 ps against
-460.0 ps less half a core period), so it starts 151.3 degrees from where it settles rather than
-the 135 asked. The pulse's timing against the reference still moves over the first 100 to
-200 ns of a run, and the pulse and the lock point are both read inside that time
-(loop_reference_settling in signoff/pending). The transistor pulser also loads the view's
-tail, and that steady load is taken out of the view's injection, or it would read as a
-frequency shift of about 3 MHz (design note "Settling run: the transistor pulser's tail load
-read as injection"). The swap of the blocks from their views to transistors, one at a time
-with the loop closed after each, is recorded in the design note "Loop closure: behavioural
-views swapped for transistors". The dividers' views are not fitted (loop_divider_views), and
-the run starts at the tracked DAC code rather than 4 LSB from it (loop_settling_dac_start).
-
-The full form, 1.6 us of the whole transistor IP, runs with `make loop-full`. At commit bc968fd
-(LOOP_PRESET="17 82", the search's result) it started 110.2 degrees of 2 f0 from its lock point,
-with core I 68.8 ps after the first edge and -5.9 ps (481.9 ps) settled. It locked with 0.416 ps
-of drift over the last 20 cycles before the step, locked rising at about 0.81 us and lost 0,
-23.83 mW, and the DAC code moving from 82 to 83. Its response to the +20 ps step is 0.489 of the
-step at the seventh stepped edge, against 0.488 in the ten-cycle runs. The lock transient is
-plotted in doc/plots/lock_transient.png. Before the ladder was widened the same run (commit
-09458ed) drifted 4.013 ps, settling with a time constant of about 300 ns.
+The full form, 1.6 us of the whole transistor IP from the kick runs' lock point, runs with
+`make loop-full`. It was last run at commit bc968fd, on the core before this step, and
+doc/plots/lock_transient.png is from that run.
 
 ## 3. Ports
 
