@@ -24,6 +24,9 @@ ROOT = Path.cwd()
 STEP = 10e-12            # fixed trap step of every oscillator bench
 BAND_STEP = 10e6         # first guess of a band step
 BAND_16_GUESS = 2.058e9  # first guess of band 16 at code 64
+# Where the search starts at each corner: the presets that it found in the clean-clone CI run
+# at 2e8966b. A start that has gone stale costs rounds, not the result.
+SEARCH_START = {"tt": (14, 33), "ss_hot": (2, 51), "ff_cold": (31, 89)}
 DAC_GAIN = 110e3         # first guess of the DAC gain a code (about 105 kHz at tt)
 MAX_SEARCH_ROUNDS = 6    # rounds of the preset search, each run side by side
 STOP = 1.6e-6            # run length
@@ -225,7 +228,7 @@ def bits(value, count):
 # Preset search: free-running f0 of the whole IP at the loop's own step
 # ------------------------------------------------------------------------------
 
-FREE_COLUMNS = ["i", "q", "ti", "tq", "vtune"]
+FREE_COLUMNS = ["i", "q", "ti", "tq", "vtune", "icm", "qcm"]
 
 
 def free_running(folder, fref, vdd, band, code, trim):
@@ -247,7 +250,7 @@ vlg_pdl lg_pdl 0 0
 .control
 set num_threads=1
 tran {STEP} {SEARCH_STOP} 0 {STEP}
-wrdata {data} v(ip)-v(in) v(qp)-v(qn) v(xip.ti) v(xip.tq) v(xip.vtune)
+wrdata {data} v(ip)-v(in) v(qp)-v(qn) v(xip.ti) v(xip.tq) v(xip.vtune) v(ip)+v(in) v(qp)+v(qn)
 .endc
 .end
 """
@@ -307,26 +310,39 @@ def local_gain(runs, band, target):
     return None
 
 
+def band_steps(good):
+    """Steps between neighbouring bands run at the same code."""
+    return [f - good[b + 1, c] for (b, c), f in good.items() if (b + 1, c) in good]
+
+
 def measured_band_step(good, default):
-    """Mean step between neighbouring bands run at code 64, or default if none ran."""
-    middle = {b: f for (b, c), f in good.items() if c == 64}
-    steps = [middle[b] - middle[b + 1] for b in middle if b + 1 in middle]
+    """Mean step between neighbouring bands run at the same code, or default if none ran."""
+    steps = band_steps(good)
     return float(np.mean(steps)) if steps and np.mean(steps) > 0 else default
 
 
-def preset_search(folder, fref, vdd, trim, measure=run_points):
+def preset_search(folder, fref, vdd, trim, measure=run_points, start=None):
     """Band and DAC code that put the free-running f0 on 20 fref.
 
-    Round 1 runs the guessed band and its two neighbours at code 64, and the guessed band at code
-    80 for the DAC gain. Round 2 runs the code that the gain asks for in the band nearest the
-    target, with a code either side, and later rounds one code each. The search ends when the
-    nearest run is within one code's gain of the target or its neighbour code on the other side
-    of the target has run, after at most MAX_SEARCH_ROUNDS rounds.
+    Without a start, round 1 runs the guessed band and its two neighbours at code 64, and the
+    guessed band at code 80 for the DAC gain. With a start (band, code), round 1 runs it, the
+    code 8 towards the middle of the DAC for the gain, and the neighbouring band towards the
+    middle at the same code for the band step. Round 2 runs the code that the gain asks for in
+    the band nearest the target, with a code either side unless the search started at a
+    start, and later rounds one code each. The search ends when the nearest run is within one
+    code's gain of the target or its neighbour code on the other side of the target has run,
+    after at most MAX_SEARCH_ROUNDS rounds.
     """
     target = 20 * fref
     guess = min(30, max(1, int(round(16 + (BAND_16_GUESS - target) / BAND_STEP))))
-    runs = measure(folder, fref, vdd, trim,
-                   [(guess - 1, 64), (guess, 64), (guess + 1, 64), (guess, 80)])
+    if start is None:
+        runs = measure(folder, fref, vdd, trim,
+                       [(guess - 1, 64), (guess, 64), (guess + 1, 64), (guess, 80)])
+    else:
+        guess, first = start
+        runs = measure(folder, fref, vdd, trim,
+                       [(guess, first), (guess, first + (8 if first < 64 else -8)),
+                        (guess + (1 if guess < 16 else -1), first)])
 
     for round_number in range(2, MAX_SEARCH_ROUNDS + 2):
         good = {(b, c): f for (b, c), f in runs.items() if f is not None}
@@ -371,7 +387,7 @@ def preset_search(folder, fref, vdd, trim, measure=run_points):
                 wanted = code + toward * min(abs(wanted - code), abs(nearest_past - code) - 1)
             wanted = min(127, max(0, wanted))
             points = [(band, wanted)]
-            if round_number == 2:
+            if round_number == 2 and start is None:
                 points = [(band, max(0, wanted - 1))] + points + [(band, min(127, wanted + 1))]
         points = [point for point in dict.fromkeys(points) if point not in runs]
         if not points:
@@ -467,7 +483,7 @@ def dac_levels(folder, runs):
 def fit_core(runs, band, code, gain, fref, vdd, levels=None):
     """Behavioural QVCO parameters through the search's free-running f0 at the preset.
 
-    The band step is the mean of the steps between neighbouring bands run at code 64, and the
+    The band step is the mean of the steps between neighbouring bands run at the same code, and the
     DAC gain is the search's own gain near the target. The view is linear in band and vtune.
     levels (code to vtune) gives the DAC's own volts a code and its level at the preset, so the
     view meets the transistor f0 at the preset and moves with the measured gains near it;
@@ -476,10 +492,9 @@ def fit_core(runs, band, code, gain, fref, vdd, levels=None):
     good = {(b, c): f for (b, c), f in runs.items() if f is not None}
     if (band, code) not in good:
         raise BenchError(f"no free-running run at band {band}, code {code} to fit the core to")
-    middle = {b: f for (b, c), f in good.items() if c == 64}
-    steps = [middle[b] - middle[b + 1] for b in sorted(middle) if b + 1 in middle]
+    steps = band_steps(good)
     if not steps:
-        raise BenchError("the search ran no two neighbouring bands at code 64")
+        raise BenchError("the search ran no two neighbouring bands at the same code")
     if gain is None or not gain > 0:
         raise BenchError(f"DAC gain {gain} is not positive")
     band_step = float(np.mean(steps))
@@ -530,22 +545,27 @@ def tank_fit(wave, t_from):
     """Behavioural QVCO levels from a free-running transistor run after t_from.
 
     ip - in = 2 amp cos(phase) and ti - tq = 2 atail cos(2 phase + ptail) in the view, and
-    qp - qn leads ip - in by 90 degrees when qsense is 1.
+    qp - qn leads ip - in by 90 degrees when qsense is 1, with qgain times its amplitude. Each
+    tank's common mode swings at 2 f0: ip + in - 2 vdd = 2 acm cos(2 phase + pcm), and
+    qp + qn the same in antiphase, so acm and pcm are fitted to the difference of the two.
     """
     late = wave["time"] >= t_from
     time = wave["time"][late]
     inside, phase = core_phase(time, wave["i"][late])
     time = time[inside]
-    values = {name: wave[name][late][inside] for name in ("i", "q", "ti", "tq")}
+    values = {name: wave[name][late][inside] for name in ("i", "q", "ti", "tq", "icm", "qcm")}
     first = project(time, values["i"], phase, 1)
     quadrature = project(time, values["q"], phase, 1)
     tail = project(time, values["ti"] - values["tq"], phase, 2)
+    common = project(time, (values["icm"] - values["qcm"]) / 2, phase, 2)
     lead = np.degrees(np.angle(quadrature / first))
     if abs(abs(lead) - 90) > QUADRATURE_TOLERANCE:
         raise sqmeasure.MeasureError(f"core Q is {lead:.0f} degrees from core I, not in quadrature")
     return {"amp": float(abs(first)), "qsense": int(lead > 0),
             "vtail": float(np.mean((values["ti"] + values["tq"]) / 2)),
-            "atail": float(abs(tail)), "ptail": float(np.angle(tail) % (2 * np.pi))}
+            "atail": float(abs(tail)), "ptail": float(np.angle(tail) % (2 * np.pi)),
+            "qgain": float(abs(quadrature) / abs(first)), "acm": float(abs(common)),
+            "pcm": float((np.angle(common) - 2 * np.angle(first)) % (2 * np.pi))}
 
 
 def idle_fit(time, current, tail, windows):
@@ -810,12 +830,15 @@ def kick_lock_point(offsets, shifts, half, slip=0.0):
 
 
 def in_lock_delay(a, period, lock_offset, first_edge):
-    """Reference delay whose first edge meets core I at a lock point, nearest first_edge.
+    """Reference delay whose first edge meets core I at the kick run's lock point, nearest
+    first_edge.
 
-    Core I rises at a + j T before any pulse, and the lock points repeat every half period.
+    Core I rises at a + j T before any pulse. The edge keeps the kick run's half of the core
+    period: the lock point half a period on is not taken to be the same, because at ff_cold
+    the ten-cycle runs started there moved 37 ps in ten cycles (clean-clone CI run at
+    2e8966b), and the kick runs measure only the half they cover.
     """
-    half = period / 2
-    edge = a - lock_offset + half * np.round((first_edge - (a - lock_offset)) / half)
+    edge = a - lock_offset + period * np.round((first_edge - (a - lock_offset)) / period)
     return float(edge - EDGE / 2)
 
 
@@ -1119,7 +1142,9 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     print(f"settling run: QVCO, div2 and div10 behavioural, every other block on transistors; "
           f"QVCO fitted at {corner}: fbase {core['fbase'] / 1e9:.6f} GHz, band step "
           f"{core['fstep'] / 1e6:.3f} MHz, kv {core['kv'] / 1e6:.3f} MHz/V at "
-          f"{core['vmid']:.4f} V, tank {4 * core['amp']:.3f} Vppd, tail {core['vtail']:.3f} V "
+          f"{core['vmid']:.4f} V, tank {4 * core['amp']:.3f} Vppd (core Q {core['qgain']:.3f} of "
+          f"it) with {2 * core['acm']:.3f} Vpp of 2 f0 common mode at "
+          f"{np.degrees(core['pcm']):.1f} degrees, tail {core['vtail']:.3f} V "
           f"and {4 * core['atail']:.3f} Vppd at {np.degrees(core['ptail']):.1f} degrees, qsense "
           f"{core['qsense']}, beta {beta:.4f} (stepped run, sense {SENSE}; kick run "
           f"{kicks[SENSE]['beta']:.4f}), lock point {lock_offset * 1e12:.1f} ps (plain run; "
@@ -1212,7 +1237,8 @@ def main():
         f_code, slope = float("nan"), float("nan")
         runs = {}
     else:
-        band, code, f_code, slope, runs = preset_search(folder, fref, vdd, trim)
+        band, code, f_code, slope, runs = preset_search(folder, fref, vdd, trim,
+                                                        start=SEARCH_START.get(corner))
     print(f"preset band {band}, code {code}; nearest run {f_code / 1e9:.6f} GHz, "
           f"{slope / 1e3:.1f} kHz per code")
 

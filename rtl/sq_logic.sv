@@ -135,13 +135,24 @@ module sq_logic
   } seq_state_t;
 
   // The first update waits for the sign synchroniser to carry a decision made
-  // after entry. Acquire ends at the first reversal of the decision.
+  // after entry. Acquire ends at the first reversal of the decision. Between
+  // acquire updates the sequencer dwells ACQUIRE_DWELL cycles, so that each
+  // decision sees the core settled on the previous code: a code step moves the
+  // locked phase over about 1/beta (8 to 9) reference cycles, and the decision
+  // takes two more clk_logic cycles through the synchroniser. Updating on every
+  // cycle ran the code four past the reversal in the settling run (design note
+  // "Loop: the warm start's acquire ran past the lock range").
   localparam logic [1:0] SETTLE_CYCLES   = 2'd2;
   localparam logic [4:0] ACQUIRE_UPDATES = 5'd24;
+  localparam logic [2:0] ACQUIRE_DWELL   = 3'd3;
 
   seq_state_t state;
   logic [1:0] settle;
   logic [4:0] acquire_updates;
+  logic [2:0] dwell;
+  logic       reversed;
+  logic       reversal;
+  logic       acquire_step;
   logic       armed;
   logic       acquiring;
   logic       warm_start;
@@ -155,11 +166,19 @@ module sq_logic
   assign acquiring = state == SEQ_ACQUIRE;
   assign armed     = tracking && settle == SETTLE_CYCLES;
 
+  // Acquire ends without a step once any decision since the last update went
+  // against the acquire direction, so a dithering decision that the dwell
+  // samples in step cannot read as one direction.
+  assign reversal     = acquire_updates != '0 && (reversed || early != last_early);
+  assign acquire_step = armed && track && dwell == '0 && !reversal;
+
   always_ff @(posedge clk_logic or negedge rst_n) begin
     if (!rst_n) begin
       state           <= SEQ_IDLE;
       settle          <= '0;
       acquire_updates <= '0;
+      dwell           <= '0;
+      reversed        <= 1'b0;
       last_early      <= 1'b0;
       warm_start      <= 1'b0;
       band_code       <= BAND_RESET;
@@ -172,6 +191,8 @@ module sq_logic
           trim_code       <= preset_trim;
           settle          <= '0;
           acquire_updates <= '0;
+          dwell           <= '0;
+          reversed        <= 1'b0;
           inj_reg         <= 1'b0;
           if (warm) begin
             state      <= SEQ_ACQUIRE;
@@ -183,12 +204,22 @@ module sq_logic
           inj_reg <= inject;
           if (settle != SETTLE_CYCLES) begin
             settle <= settle + 2'd1;
-          end else if (track) begin
-            last_early      <= early;
-            acquire_updates <= acquire_updates + 5'd1;
-            if ((acquire_updates != '0 && early != last_early)
-                || acquire_updates + 5'd1 == ACQUIRE_UPDATES)
-              state <= SEQ_TRACK;
+          end else begin
+            if (acquire_updates != '0 && early != last_early)
+              reversed <= 1'b1;
+            if (dwell != '0) begin
+              dwell <= dwell - 3'd1;
+            end else if (track) begin
+              if (reversal) begin
+                state <= SEQ_TRACK;
+              end else begin
+                dwell           <= ACQUIRE_DWELL;
+                last_early      <= early;
+                acquire_updates <= acquire_updates + 5'd1;
+                if (acquire_updates + 5'd1 == ACQUIRE_UPDATES)
+                  state <= SEQ_TRACK;
+              end
+            end
           end
         end
         SEQ_TRACK: begin
@@ -226,7 +257,7 @@ module sq_logic
     .rst_n       (rst_n),
     .load        (!tracking),
     .preset      (preset_dac),
-    .update      (armed && track),
+    .update      (acquiring ? acquire_step : armed && track),
     .coarse      (acquiring),
     .early       (early),
     .accumulator (accumulator),

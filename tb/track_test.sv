@@ -212,15 +212,16 @@ module track_test;
           $sformatf("sense 0, I+Q high at the I high point is early: %0d after %0d",
                     value[10:0], accumulator_before));
 
-    // a warm start acquires at one LSB an update until the decision reverses
+    // a warm start acquires at one LSB an update, an update every fourth cycle,
+    // until the decision reverses
     hold_early();
     warm_start(7'd70);
     cycles(5);
     dac_before = dac;
-    cycles(4);
+    cycles(16);
     check(dac == dac_before - 7'd4, $sformatf("acquire: code %0d after %0d", dac, dac_before));
     hold_late();
-    cycles(4);
+    cycles(8);
     read_reg(ADDR_CODE, value);
     accumulator_before = value[10:0];
     cycles(15);

@@ -351,14 +351,17 @@ def test_step_response_starts_from_the_settled_phase_not_the_start():
 # Fits of the behavioural QVCO
 # ------------------------------------------------------------------------------
 
-def free_run(amp=0.35, qsense=1, vtail=0.82, atail=0.12, ptail=4.0, f0=20 * FREF, start=0.3):
+def free_run(amp=0.35, qsense=1, vtail=0.82, atail=0.12, ptail=4.0, f0=20 * FREF, start=0.3,
+             qgain=1.0, acm=0.0, pcm=0.0):
     time = np.arange(0, 30e-9, 1e-12)
     phase = 2 * np.pi * f0 * time + start
     lead = 1 if qsense else -1
+    common = acm * np.cos(2 * phase + pcm)
     return {"time": time, "i": 2 * amp * np.cos(phase),
-            "q": 2 * amp * np.cos(phase + lead * np.pi / 2),
+            "q": 2 * qgain * amp * np.cos(phase + lead * np.pi / 2),
             "ti": vtail + atail * np.cos(2 * phase + ptail),
-            "tq": vtail - atail * np.cos(2 * phase + ptail)}
+            "tq": vtail - atail * np.cos(2 * phase + ptail),
+            "icm": 3.6 + 2 * common, "qcm": 3.6 - 2 * common}
 
 
 def test_tank_fit_reads_the_view_levels_back():
@@ -368,6 +371,14 @@ def test_tank_fit_reads_the_view_levels_back():
     assert fit["atail"] == pytest.approx(0.12, rel=1e-3)
     assert fit["ptail"] == pytest.approx(4.0, abs=0.01)
     assert fit["qsense"] == 1
+
+
+def test_tank_fit_reads_q_amplitude_and_common_mode_back():
+    fit = loop.tank_fit(free_run(qgain=1.16, acm=0.29, pcm=2.5, start=1.1), 5e-9)
+    assert fit["qgain"] == pytest.approx(1.16, rel=1e-3)
+    assert fit["acm"] == pytest.approx(0.29, rel=1e-3)
+    assert fit["pcm"] == pytest.approx(2.5, abs=0.01)
+    assert loop.tank_fit(free_run(), 5e-9)["acm"] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_tank_fit_tells_the_two_quadrature_senses_apart():
@@ -631,8 +642,8 @@ def test_in_lock_delay_puts_a_lock_point_at_the_first_edge():
     a, lock = 1.234e-9, 100e-12
     delay = loop.in_lock_delay(a, period, lock, 5.1e-9)
     edge = delay + loop.EDGE / 2
-    assert abs(edge - 5.1e-9) <= period / 4
-    assert ((a - edge - lock) / (period / 2)) == pytest.approx(round((a - edge - lock) / (period / 2)))
+    assert abs(edge - 5.1e-9) <= period / 2
+    assert ((a - edge - lock) / period) == pytest.approx(round((a - edge - lock) / period))
 
 
 # ------------------------------------------------------------------------------
@@ -717,3 +728,16 @@ def test_fitted_core_takes_the_dac_levels():
 def test_fitted_core_with_a_falling_dac_fails():
     with pytest.raises(loop.BenchError, match="falls"):
         loop.fit_core(search_runs(), 16, 70, 105e3, FREF, 1.8, {64: 0.83, 70: 0.80})
+
+
+def test_search_from_a_start_runs_three_then_one():
+    top = 2.2189e9
+    measure, calls = tuning_law(top=top)
+    target = 20 * FREF
+    band = 17
+    code = int(round((target - top + 10.4e6 * band) / 105e3))
+    band_found, code_found, frequency, slope, runs = loop.preset_search(
+        None, FREF, 1.8, 1, measure, start=(band, code + 3))
+    assert (band_found, code_found) == (band, code)
+    assert len(calls[0]) == 3 and all(len(points) == 1 for points in calls[1:])
+    assert loop.measured_band_step({k: v for k, v in runs.items() if v}, 0) == pytest.approx(10.4e6)

@@ -25,6 +25,7 @@
 + ftrim=-1.5e6 fshift=0 amp=0.4 atail=0.15 vtail=0.9 trim_gain=0.05
 + qsense=1 beta=0.1 qref=0.2e-12 kshape=1.23 theta_lock=-1.5707963
 + phase0=0 rsense=1 tstart=0 ptail=4.712389 iidle=0 gidle=0 cidle=0
++ qgain=1 acm=0 pcm=0
 
 * ------------------------------------------------------------------------------
 * Codes
@@ -75,10 +76,20 @@ bslope slope vss v = -1e-9*{4*atail*6.2831853*fnom}*(1+{trim_gain}*(v(trim,vss)-
 * The tanks drive their readers through 10 ohm. A stiff source into the transistor readers'
 * switching gates stopped a loop run with a timestep too small on its branch current, and
 * 10 ohm into about 100 fF delays the tank by 1 ps.
-bip   ips  vss v = v(vdd,vss)+{amp}*cos(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
-bin   ins  vss v = v(vdd,vss)-{amp}*cos(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
-bqp   qps  vss v = v(vdd,vss)+{(1-2*qsense)*amp}*sin(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
-bqn   qns  vss v = v(vdd,vss)-{(1-2*qsense)*amp}*sin(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
+*
+* Each tank node carries, besides the fundamental, the common-mode swing at 2 f0 that the
+* cores' tails put on both sides of a tank: acm cos(2 phase + pcm) on ip and in, and the
+* same in antiphase on qp and qn, whose core runs 90 degrees away. The detector's samplers
+* take each node alone, so their null moves with it (design note "Loop bench: the
+* behavioural tanks without their 2 f0 common mode"). qgain is core Q's amplitude over
+* core I's.
+bcmi  cmi  vss v = {acm}*cos(2*(6.2831853*{fnom}*time+v(acc,vss)+{phase0})+{pcm})
+bip   ips  vss v = v(vdd,vss)+{amp}*cos(6.2831853*{fnom}*time+v(acc,vss)+{phase0})+v(cmi,vss)
+bin   ins  vss v = v(vdd,vss)-{amp}*cos(6.2831853*{fnom}*time+v(acc,vss)+{phase0})+v(cmi,vss)
+bqp   qps  vss v = v(vdd,vss)+{(1-2*qsense)*qgain*amp}*sin(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
++                  -v(cmi,vss)
+bqn   qns  vss v = v(vdd,vss)-{(1-2*qsense)*qgain*amp}*sin(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
++                  -v(cmi,vss)
 rip   ips  ip  10
 rin   ins  in  10
 rqp   qps  qp  10

@@ -1,0 +1,26 @@
+# Loop: the warm start's acquire ran past the lock range
+
+## What failed
+
+In the settling run at tt (clean-clone CI run at 2e8966b) the warm start's acquire stepped the
+DAC one LSB on every clk_logic cycle (fref/4, 39 ns). After the detector's decision turned, the
+code went on four more codes in the old direction before the turned decision reached the
+sequencer, and the acquire, which ends at the first reversal, handed over to tracking at 1/16
+LSB an update ten codes (about 1.7 MHz) from the tracked code, outside the lock range of about
+0.9 MHz. The core slipped and tracking could not bring it back within the run. A probe of the
+behavioural view with its tank common mode, started at the lock point with code 33, ran the
+code to 40 before it turned, where the lock needed one or two codes.
+
+## Cause
+
+A code step moves the locked phase over about 1/beta reference cycles (beta 0.11 to 0.13, so 8
+to 9 cycles, two clk_logic cycles), and the decision then takes two clk_logic cycles through the
+synchroniser. With an update on every cycle the sequencer is four updates behind the phase.
+
+## Fix
+
+The sequencer dwells three clk_logic cycles after each acquire update, so an update comes every
+fourth cycle (156 ns), and ends the acquire without a step once any decision since the last
+update went against the acquire direction, so that a decision that dithers in step with the
+dwell cannot read as one direction. The tracking test checks four acquire updates in sixteen
+cycles and the hand-over to tracking after a reversal.
