@@ -72,8 +72,10 @@ TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
 TEN_PK_PK = 5e-12        # plain run in lock: core I offsets within this
 BETA_MIN = 0.075         # lowest beta of the injection path, which sets the followed share's bound
 SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
-SETTLING_STOP = 1.2e-6   # the lock window has passed by about 0.8 us
-SETTLING_STEP_AT = 1.0e-6
+# The warm start's acquire steps every 156 ns after a first wait of about 230 ns, so four codes
+# take until about 0.9 us, and the locked phase settles over about 200 ns after the last step.
+SETTLING_STOP = 1.6e-6
+SETTLING_STEP_AT = 1.4e-6
 # The settling run starts this many codes from the tracked code, above or below by corner.
 SETTLING_CODE_OFFSET = {"tt": 4, "ss_hot": -4, "ff_cold": 4}
 PULSE_CYCLES = TEN_LEAD + TEN_CYCLES + 0.6   # reference cycles of the pulse run

@@ -145,6 +145,11 @@ module sq_logic
   localparam logic [1:0] SETTLE_CYCLES   = 2'd2;
   localparam logic [4:0] ACQUIRE_UPDATES = 5'd24;
   localparam logic [2:0] ACQUIRE_DWELL   = 3'd3;
+  // The first acquire update waits four cycles more: while the injection pulls
+  // the phase in from the start, the decision follows the phase and can point
+  // away from the frequency error (design note "Loop: the warm start's acquire
+  // ran past the lock range").
+  localparam logic [2:0] ACQUIRE_FIRST   = 3'd4;
 
   seq_state_t state;
   logic [1:0] settle;
@@ -191,7 +196,7 @@ module sq_logic
           trim_code       <= preset_trim;
           settle          <= '0;
           acquire_updates <= '0;
-          dwell           <= '0;
+          dwell           <= ACQUIRE_FIRST;
           reversed        <= 1'b0;
           inj_reg         <= 1'b0;
           if (warm) begin
