@@ -234,21 +234,18 @@ FREE_COLUMNS = ["i", "q", "ti", "tq", "vtune", "icm", "qcm"]
 
 
 def free_running(folder, fref, vdd, band, code, trim):
+    """Free-running f0 of the whole IP at a band and code, with the logic idle in d_cosim.
+
+    The logic's events cut the trap step as they do in the runs in lock, and the cores' f0 at
+    the 10 ps step moves with the step (design note "Loop bench: kick and free runs without
+    the logic's events"), so every run of the bench carries the logic.
+    """
     deck, _ = common_deck(f"free-running f0, band {band}, code {code}", fref, vdd, 5e-9,
                           SEARCH_STOP)
-    levels = (bits(band, 5), bits(code, 7), bits(trim, 2))
-    names = ([f"lg_b{i}" for i in range(5)] + [f"lg_d{i}" for i in range(7)]
-             + [f"lg_t{i}" for i in range(2)])
-    values = levels[0] + levels[1] + levels[2]
-    drives = "\n".join(f"v{name} {name} 0 {vdd * value}" for name, value in zip(names, values))
     data = folder / f"free_{band}_{code}.dat"
+    deck += cosim_lines(band, code, trim, warm=False)
     deck += f"""
-* ---- codes held, injection off -------------------------------------------------
-{drives}
-vlg_inj lg_inj 0 0
-vlg_pdc lg_pdc 0 0
-vlg_pdl lg_pdl 0 0
-{initial_conditions(fref)}.options method=trap
+{initial_conditions(fref)}.options method=trap noopalter=1
 .control
 set num_threads=1
 tran {STEP} {SEARCH_STOP} 0 {STEP}
@@ -403,7 +400,11 @@ def preset_search(folder, fref, vdd, trim, measure=run_points, start=None):
 # Closed-loop run
 # ------------------------------------------------------------------------------
 
-def cosim_lines(band, code, trim):
+def cosim_lines(band, code, trim, warm=True):
+    """The logic in d_cosim with its presets, and the code pins held until it drives them.
+
+    Without warm the logic stays idle: the presets on the code pins and the injection off.
+    """
     vvp = ROOT / "build" / "rtl" / "sq_logic_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run make rtl")
@@ -432,7 +433,7 @@ alogic [dbigger dsense di dipq dimq dl2 dj4 dj3 dj2 dj1 dj0 ddiv drst dclk]
 +      [dcal dlost dlocked dpdl dpdc dinj dt1 dt0 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db4 db3 db2 db1 db0]
 +      sq_logic
 .model sq_logic d_cosim(simulation="ivlng" delay=300p
-+      sim_args=["{vvp}" "+warm" "+band={band}" "+dac={code}" "+trim={trim}" {extra}])
++      sim_args=["{vvp}"{' "+warm"' if warm else ""} "+band={band}" "+dac={code}" "+trim={trim}" {extra}])
 adac [dcal dlost dlocked dpdl dpdc dinj dt1 dt0 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db4 db3 db2 db1 db0]
 +    [{outputs}] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p)
@@ -715,8 +716,8 @@ def followed_share(plain, stepped, step_index, step):
 def kick_run(folder, name, fref, vdd, band, code, trim, sense, f0):
     """The whole transistor IP free-running at the preset, kicked by KICK_PULSES pulses.
 
-    The codes are held by sources and the injection is on from the logic's reset release, as
-    in the runs in lock. The edges come 20 core periods and KICK_SPAN 2 f0 periods over the
+    The logic in d_cosim holds the presets, as its first update comes after the run, and puts
+    the injection on at its reset release, as in the runs in lock. The edges come 20 core periods and KICK_SPAN 2 f0 periods over the
     read pulses apart, so the pulses meet the cores across more than one 2 f0 period. Returns the wave, the edges and
     the CPU time.
     """
@@ -726,18 +727,10 @@ def kick_run(folder, name, fref, vdd, band, code, trim, sense, f0):
     stop = starts[-1] + period
     deck, edges = common_deck(f"kick run, band {band}, code {code}, sense {sense}", fref, vdd,
                               FIRST_DELAY, stop, starts=starts)
-    levels = bits(band, 5) + bits(code, 7) + bits(trim, 2)
-    names = ([f"lg_b{i}" for i in range(5)] + [f"lg_d{i}" for i in range(7)]
-             + [f"lg_t{i}" for i in range(2)])
-    drives = "\n".join(f"v{pin} {pin} 0 {vdd * value}" for pin, value in zip(names, levels))
     data = folder / f"{name}.dat"
+    deck += cosim_lines(band, code, trim)
     deck += f"""
-* ---- codes held, injection on from the reset release -------------------------
-{drives}
-vlg_inj lg_inj 0 pwl(0 0 {RESET_TIME} 0 {RESET_TIME + 100e-12} {vdd})
-vlg_pdc lg_pdc 0 0
-vlg_pdl lg_pdl 0 0
-{initial_conditions(fref, [], sense)}.options method=trap
+{initial_conditions(fref, [], sense)}.options method=trap noopalter=1
 .control
 set num_threads=1
 tran {STEP} {stop} 0 {STEP}
