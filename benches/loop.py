@@ -66,7 +66,7 @@ KICK_RESIDUAL = 2e-12    # rms misfit of the kick run's crossings, above which t
 # The cores' varactor biases settle over the first tens of ns after the start kick, which
 # moved core I by 5.6 ps at the first pulse of a run started at its lock point and by 1.8 ps at
 # the second (design note "Loop bench: runs in lock need a lead-in").
-TEN_LEAD = 2             # reference cycles after the first edge, not measured
+TEN_LEAD = 12            # reference cycles after the first edge, not measured
 TEN_CYCLES = 10          # measured reference cycles
 TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
 TEN_PK_PK = 5e-12        # plain run in lock: core I offsets within this

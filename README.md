@@ -85,10 +85,14 @@ The block benches at conditions between the sign-off corners are in doc/crossing
 ### 2.1 Loop run
 
 The loop bench first finds the preset band and DAC code from free-running runs of the whole
-transistor IP (50 ns each, injection off, four side by side, then three at a time around the
-code that the measured gains predict). The DAC's own vtune at each code is read from the same
-runs. Two kick runs follow, one in each quadrature sense: the whole IP free-running at the
-preset with the injection on, its eleven pulses swept across 1.25 periods of 2 f0. Each pulse's
+transistor IP (50 ns each, injection off). The search starts from the corner's last preset: it
+runs that point, the code 8 towards the middle of the DAC and the neighbouring band, then one
+code at a time. The DAC's own vtune at each code, the tanks' swing and their 2 f0 common mode
+are read from the same runs. Two kick runs follow, one in each quadrature sense: the whole IP
+free-running at the preset with the injection on, its eleven pulses swept across 1.25 periods
+of 2 f0. Every transistor run of the bench carries the logic in d_cosim, idle in the search
+and from a warm start otherwise, because the bridges' events cut the trap step and move f0
+(design note "Loop bench: kick and free runs without the logic's events"). Each pulse's
 phase shift against core I's offset after its edge gives the lock point, where a pulse makes up
 the difference between the reference period and 20 free-running core periods, and the slope
 there gives beta.
@@ -97,19 +101,20 @@ Four runs of the whole transistor IP with the logic in d_cosim then start at tha
 plain run and one with a +20 ps reference step after four measured cycles in each sense. The
 reference sits at zero through the operating point and each code pin is held at the preset until
 the logic drives it, so the DAC and the reference path start settled (design note "Loop bench:
-the reference path and the DAC settled over the first 200 ns"). Two lead-in cycles are not
-judged, because the cores still settle over the first tens of ns (design note "Loop bench: runs
-in lock need a lead-in"). The runs fail unless the plain run stays within 5 ps pk-pk, every
+the reference path and the DAC settled over the first 200 ns"). Twelve lead-in cycles are not
+judged, because the cores' frequency still settles over the first hundreds of ns (design note
+"Loop bench: runs in lock need a lead-in"). The runs fail unless the plain run stays within 5 ps pk-pk, every
 reference cycle holds 20 core cycles and one div20 edge, core I follows at least
 1 - (1 - 0.075)^(k - 1) of the step by the k-th stepped edge, the detector calls the cores early
 after the step, and the quadrature flop reads the sense that the kick set. A pulse run of the
 transistor pulser into the QVCO view runs beside them.
 
-The settling run follows: 1.2 us with the logic in d_cosim, the QVCO and both dividers on their
-behavioural views and every other block on transistors, with a +20 ps reference step at 1.0 us.
-Its QVCO view is fitted at the corner to the bench's own transistor runs, and it starts 135
-degrees of 2 f0 from the lock point with the DAC 4 codes above the tracked code (below at
-ss_hot). It fails unless the code ends nearer the tracked code and every reference cycle of
+The settling run follows: 1.6 us with the logic in d_cosim, the QVCO and both dividers on their
+behavioural views and every other block on transistors, with a +20 ps reference step at 1.4 us.
+Its QVCO view is fitted at the corner to the bench's own transistor runs, including each tank
+node's 2 f0 common mode, which moves the detector's null (design note "Loop bench: the
+behavioural tanks without their 2 f0 common mode"), and it starts 135 degrees of 2 f0 from the
+lock point with the DAC 4 codes above the tracked code (below at ss_hot). It fails unless the code ends nearer the tracked code and every reference cycle of
 the drift window holds 20 core cycles. It gives the drift over the last 20 cycles before the
 step, the flags and the step response.
 
@@ -160,10 +165,11 @@ register addressed in the previous cycle, and unlisted addresses read 0. The map
 Early is formed from the I-Q detector when Q leads I (sense 1) and from the I+Q detector when Q
 lags, and is asserted when that decision equals the I detector's. Early lowers the DAC code. A
 warm start puts the preset codes and the injection enable on the outputs as soon as CTRL is
-written, and acquires at one LSB an update until the decision reverses (at most 24 updates),
-then tracks at one sixteenth of an LSB an update. The first update comes at the fourth clk_logic
-edge after the warm start, two edges for the decisions' synchroniser, one for the update and
-one for the dither register. The cold-start sequencer is not built yet, so a cold start stays
+written, and acquires at one LSB an update, an update every fourth clk_logic cycle, until a
+decision goes against the acquire direction (at most 24 updates), then tracks at one sixteenth
+of an LSB every cycle. The first acquire update comes at the eighth clk_logic edge after the
+warm start, so that the injection has pulled the phase in and the decision follows the
+frequency error (design note "Loop: the warm start's acquire ran past the lock range"). The cold-start sequencer is not built yet, so a cold start stays
 idle at the preset codes with injection off.
 
 ## 5. Use

@@ -26,3 +26,16 @@ second edge spanned 3.2 ps pk-pk. The kick run's lock point is where a pulse mak
 difference between the reference period and 20 free-running core periods, not where the shift
 is zero, because the cores in lock are detuned by that difference. The settling of the slice
 biases belongs to the core and is left to its design.
+
+## Lead-in lengthened
+
+With the kick runs' lock point taken with the logic in d_cosim (design note "Loop bench: kick
+and free runs without the logic's events"), the plain run at tt started at 197.2 ps, fell to
+191.6 ps at the first pulse and then rose 0.6 ps a cycle, so the ten cycles after two lead-in
+cycles spanned 6.02 ps (loop bench at tt on corners-wip at 451d687, sense 1; 5.65 ps in sense
+0). The same deck run on to 320 ns rose 0.6 ps a cycle over the first 100 ns, 0.4 over the
+next and 0.3 at 300 ns (196.3 ps at the tenth edge, 200.8 ps at the twentieth, 203.7 ps at the
+thirty-first), so the cores' frequency still settles over hundreds of ns after the start kick.
+The runs now take twelve lead-in cycles, and the ten cycles after them spanned 3.6 ps in that
+deck. The settling
+itself belongs to the core and is listed in signoff/pending (loop_start_settling).
