@@ -109,8 +109,8 @@ reference cycle holds 20 core cycles and one div20 edge, core I follows at least
 after the step, and the quadrature flop reads the sense that the kick set. A pulse run of the
 transistor pulser into the QVCO view runs beside them.
 
-The settling run follows: 1.6 us with the logic in d_cosim, the QVCO and both dividers on their
-behavioural views and every other block on transistors, with a +20 ps reference step at 1.4 us.
+The settling run follows: 2.0 us with the logic in d_cosim, the QVCO and both dividers on their
+behavioural views and every other block on transistors, with a +20 ps reference step at 1.8 us.
 Its QVCO view is fitted at the corner to the bench's own transistor runs, including each tank
 node's 2 f0 common mode, which moves the detector's null (design note "Loop bench: the
 behavioural tanks without their 2 f0 common mode"), and it starts 135 degrees of 2 f0 from the

@@ -24,3 +24,18 @@ fourth cycle (156 ns), and ends the acquire without a step once any decision sin
 update went against the acquire direction, so that a decision that dithers in step with the
 dwell cannot read as one direction. The tracking test checks four acquire updates in sixteen
 cycles and the hand-over to tracking after a reversal.
+
+## First update and run length
+
+At ss_hot the settling run starts 4 codes below the tracked code, and the injection pulls the
+phase past the detector's null within the first 100 ns. With the first update at the fourth
+clk_logic edge, that update read a decision from before the pull-in and stepped the wrong way,
+and the next decision ended the acquire one code further from the target (loop bench at ss_hot
+on corners-wip at 6acdca7, probe of its settling deck with the detector's outputs written out).
+The first acquire update now waits four more cycles, to the eighth edge. In the run that
+followed (451d687) the code rose one code an update from 47 to 55 and the core crossing moved
+from 390 ps to 307 ps, because the loop settles where the detector's null is, about 24 ps
+before the view's lock point and three codes above the tracked 51. The acquire was still
+stepping at the 1.4 us reference step, so the settling run now lasts 2.0 us with the step at
+1.8 us.
+
