@@ -240,6 +240,12 @@ def dac_steps(codes, frequencies):
     return peak, float(average), peak / average, float(np.min(slopes))
 
 
+def curve_bands(low, top):
+    """Bands of CURVE_BANDS that reach into 2.00-2.10 GHz, the only curves that judge the DAC."""
+    inside = set(reaching(low, top))
+    return [band for band in CURVE_BANDS if band in inside]
+
+
 def judged_band(low, top):
     """Band of the DAC judgement: the one that reaches into 2.00-2.10 GHz nearest its middle."""
     inside = reaching(low, top)
@@ -295,10 +301,11 @@ def main():
     low = {band: f for band, code, f, _, _ in table if code == 0}
     top = {band: f for band, code, f, _, _ in table if code == 127}
 
-    # DAC curves at bands 0, 16 and 31; those of them that reach into the range judge the DAC
+    # DAC curves of bands 0, 16 and 31 where they reach into the range
+    # A curve of a band outside the range enters no figure, so it is not run.
     stops = curve_ends()
     curves = {}
-    for band in CURVE_BANDS:
+    for band in curve_bands(low, top):
         name = f"curve{band:02d}"
         run(folder, name, deck(folder, name, vdd, [band] * len(CURVE_CODES), list(CURVE_CODES), stops,
                                stops[-1], probes))
@@ -328,18 +335,17 @@ def main():
         raise BenchError(f"smallest swing {min(swings):.3f} Vppd is under {MIN_SWING} Vppd")
 
     pairs = overlaps(low, top)
-    # the DAC is judged over the curves of the bands that reach into 2.00-2.10 GHz
     inside = set(reaching(low, top))
-    steps = {band: dac_steps([r[0] for r in rows], [r[2] for r in rows]) for band, rows in curves.items()}
-    judged_steps = [steps[band] for band in steps if band in inside]
-    if not judged_steps:
+    if not curves:
         raise BenchError(f"none of bands {CURVE_BANDS} reaches into 2.00-2.10 GHz; see tuning.csv")
+    steps = {band: dac_steps([r[0] for r in rows], [r[2] for r in rows]) for band, rows in curves.items()}
+    judged_steps = list(steps.values())
     peak = max(s[0] for s in judged_steps)
     ratio = max(s[2] for s in judged_steps)
     frequencies = [f for _, _, f, _, _ in table]
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"bands reaching 2.00-2.10 GHz: {min(inside)} to {max(inside)}; DAC judged in bands "
-          f"{', '.join(str(b) for b in sorted(steps) if b in inside)}")
+          f"{', '.join(str(b) for b in sorted(steps))}")
     for band in sorted(curves):
         middle = dict((r[0], r[2]) for r in curves[band])[64]
         print(f"band {band:2d}: code 0 {curves[band][0][2] / 1e9:.4f} GHz, code 64 {middle / 1e9:.4f} GHz, "

@@ -33,6 +33,14 @@ def test_reaching_takes_bands_that_touch_the_range_from_either_side():
     assert tuning.reaching(low, top) == [1, 2, 3]
 
 
+def test_curve_bands_keep_only_curve_bands_in_the_range():
+    low, top = bank()
+    # band 0 spans 2.242-2.26 GHz and band 31 1.870-1.888 GHz, band 16 2.050-2.068 GHz
+    assert tuning.curve_bands(low, top) == [16]
+    low, top = bank(start=2.11 * GHZ, step=4 * MHZ)
+    assert tuning.curve_bands(low, top) == [0, 16]
+
+
 def test_judged_band_is_nearest_the_middle_of_the_range():
     low, top = bank()
     # band k is centred on 2.26 GHz - 12k MHz - 9 MHz, nearest 2.05 GHz at k = 17
