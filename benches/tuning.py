@@ -241,9 +241,14 @@ def dac_steps(codes, frequencies):
 
 
 def curve_bands(low, top):
-    """Bands of CURVE_BANDS that reach into 2.00-2.10 GHz, the only curves that judge the DAC."""
+    """Bands of the DAC curves: those of CURVE_BANDS that reach into 2.00-2.10 GHz.
+
+    Where none of them reaches the range (ss_hot puts it between bands 0 and 16), the band
+    nearest its middle is taken instead.
+    """
     inside = set(reaching(low, top))
-    return [band for band in CURVE_BANDS if band in inside]
+    chosen = [band for band in CURVE_BANDS if band in inside]
+    return chosen or [judged_band(low, top)]
 
 
 def judged_band(low, top):
@@ -301,7 +306,7 @@ def main():
     low = {band: f for band, code, f, _, _ in table if code == 0}
     top = {band: f for band, code, f, _, _ in table if code == 127}
 
-    # DAC curves of bands 0, 16 and 31 where they reach into the range
+    # DAC curves in the range
     # A curve of a band outside the range enters no figure, so it is not run.
     stops = curve_ends()
     curves = {}
@@ -336,8 +341,6 @@ def main():
 
     pairs = overlaps(low, top)
     inside = set(reaching(low, top))
-    if not curves:
-        raise BenchError(f"none of bands {CURVE_BANDS} reaches into 2.00-2.10 GHz; see tuning.csv")
     steps = {band: dac_steps([r[0] for r in rows], [r[2] for r in rows]) for band, rows in curves.items()}
     judged_steps = list(steps.values())
     peak = max(s[0] for s in judged_steps)

@@ -41,6 +41,12 @@ def test_curve_bands_keep_only_curve_bands_in_the_range():
     assert tuning.curve_bands(low, top) == [0, 16]
 
 
+def test_curve_bands_fall_back_on_the_band_nearest_the_middle():
+    # bands 0, 16 and 31 all miss 2.00-2.10 GHz; band 5 spans 2.044-2.062 GHz
+    low, top = bank(start=2.122 * GHZ, step=12 * MHZ)
+    assert tuning.curve_bands(low, top) == [5]
+
+
 def test_judged_band_is_nearest_the_middle_of_the_range():
     low, top = bank()
     # band k is centred on 2.26 GHz - 12k MHz - 9 MHz, nearest 2.05 GHz at k = 17
