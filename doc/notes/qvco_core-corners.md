@@ -99,3 +99,14 @@ What is still open:
   resonator is likely pulling the cores in that band.
 - The tuning bench takes 1000 s of CPU at tt, against about 100 s before the readers were
   added, because the readers hold about 220 MOSFETs against the core's 55.
+
+## 5. Outcome of the fourth round
+
+The middle bands at ss_hot had lost quadrature only because the band sweep carried the state of
+bands 24 to 31 into them, and bands 24 to 31 lost it because the tail resonance sat above the
+cores' 2 f0 there (note "QVCO core: quadrature lost in the high bands at ss_hot"). The tail's
+bit 4 was enlarged, the core's bit 4 trimmed to make up for the tail's pull, and the bank unit
+enlarged by 5 % for ff_cold. At commit 1823d98 the tuning bench meets band_low, band_high and
+band_overlap at tt and ss_hot with every run in quadrature, and meets band_low at ff_cold
+(1.9925 GHz), where band_overlap now fails (-60.33 MHz) because bands 16 to 22 read irregular
+frequencies. The figures are in section 4 of that note.

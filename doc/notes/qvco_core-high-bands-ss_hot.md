@@ -1,0 +1,103 @@
+# QVCO core: quadrature lost in the high bands at ss_hot
+
+## 1. What failed
+
+In the clean-clone CI run at 2e8966b the tuning bench at ss_hot stopped on its quadrature check,
+with the runs of bands 16 to 23, 28 and 29 off quadrature, and the startup bench ended none of
+the eight starts in band 31 in quadrature (16 of 24 in all). At ff_cold the lowest band reached
+only 2.0045 GHz.
+
+## 2. Cause
+
+The low sweep of the tuning bench was repeated as a probe deck at ss_hot (the bench's deck,
+code 0, core of 2e8966b). The phase of each band at the end of its window is given in the table
+below in the order of the sweep. TI-TQ is the peak-to-peak tail swing over the same window.
+
+| Bands (sweep order) | Phase (degrees) | Swing (Vppd) | TI-TQ (Vpp) |
+|---|---|---|---|
+| 0 to 8 | -88.5 to -91.7 | 1.20 to 1.72 | 0.79 to 0.98 |
+| 24, 25, 27, 26, 30, 31, 29, 28 | -87.3, -85.4, -82.4, -78.1, -74.2, -70.8, -65.9, -57.8 | 0.63 to 0.81 | 0.06 to 0.25 |
+| 20, 21, 23, 22, 18, 19, 17, 16 | 27.5, 28.8, 6.5, -10.0, 5.5, 27.6, 40.7, 62.3 | 0.77 to 1.16 | 0.16 to 0.76 |
+
+The middle bands do not fail on their own. Quadrature is lost in bands 24 to 31, where the
+tail oscillation dies away after the flip of b4, and the sweep carries that state through the
+flip of b3 into bands 16 to 23, which are still turning towards the other sense when their
+6 ns dwells end. Started alone from the kick (100 ns, code 0), band 31 at ss_hot ends at
+-178.9 degrees with 1.01 Vppd and 0.21 Vpp on TI-TQ.
+
+Band 31 started alone was then run with one change at a time. The results are given in the
+table below (probes, ss_hot, code 0, 100 ns).
+
+| Change | Phase (degrees) | Swing (Vppd) | Note |
+|---|---|---|---|
+| none | -178.9 | 1.01 | TI 0.765 V, ts 0.270 V |
+| replica lift RRL from 30 to 45 um | 176.0 | 1.17 | ts 0.386 V, supply current unchanged |
+| pair from 48 to 64 um | -174.8 | 0.98 | TI 0.823 V |
+| leg on b4 from 3.6 to 7.2 um | -148.2 | 1.27 | |
+| shared source doubled | -89.4 | 2.35 | supply 14.6 to 21.2 mA |
+| tail trim code 0 | -173.7 | 1.12 | |
+| tail trim code 2 | -88.8 | 1.16 | |
+| tail trim code 3 | -88.9 | 1.18 | |
+
+The stack has headroom enough, since a higher ts or a lower pair gate-source voltage does not
+restore the mode. The tail resonance in band 31 sits above the cores' 2 f0 at ss_hot, where the
+cores run at their lowest swing and the tail locks over the narrowest range. One or two more
+trim units restore quadrature, and one fewer loses it. At tt the same band holds quadrature at
+trim codes 1, 2 and 3 (-89.2, -89.8 and -90.2 degrees), and at ff_cold at code 2 (-90.0 degrees).
+
+The tail also pulls the cores. Each trim unit lowers band 31 by about 6 MHz at tt (1.8885,
+1.8822 and 1.8763 GHz at codes 1, 2 and 3), so any change of the tail's tuning in one band bit
+moves the bands of that bit against the others.
+
+## 3. Fix
+
+Three changes were made together. They are given in the table below.
+
+| Device | Before | After | Reason |
+|---|---|---|---|
+| CKA4, CKB4 (tail tracking bit 4) | MF = 16 | MF = 19 | tail about 1.7 trim units lower in bands 16 to 31 |
+| MKS4, RKX4, RKY4 | 64 um, 3.75 um | 76 um, 3.16 um | scaled with the units |
+| CIA4, CIB4, CQA4, CQB4 (core bank bit 4) | 5.3 um | 5.10 um | makes up for the tail's pull on bands 16 to 31 |
+| CIA0..3, CIB0..3, CQA0..3, CQB0..3 | 5.3 um | 5.43 um | band 31 under 1.995 GHz at ff_cold |
+
+The reset trim code stays at 1. Bit 3 of the tail bank was left alone, so that bands 0 to 15,
+which hold the loop's presets at tt (band 14) and ss_hot (band 2), keep their tail tuning.
+
+Two steps on the way did not work. The tail bit 4 change alone (commit 71a8c25) met every row
+at ss_hot (worst run -76.0 degrees, band 28 at code 127), but at tt the tail pulled band 16 so
+far down that bands 15 and 16 left a gap of 9.34 MHz (tuning bench, tt, commit 1bb519b). A
+tracking unit enlarged by 12 % on every bit instead (uncommitted) left 12 of 64 runs off
+quadrature at ss_hot, bands 16 to 23 after band 28 again. With the core's bit 4 at 5.14 um and
+the lower bits at 5.38 um (uncommitted) the overlap of bands 15 and 16 at tt was 0.93 MHz.
+
+## 4. Results
+
+The tuning bench's figures at commit 1823d98 are given in the table below.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fmin_ghz (band_low, at most 2.00) | 1.8868 | 1.7784 | 1.9925 |
+| fmax_ghz (band_high, at least 2.10) | 2.2399 | 2.1395 | 2.4151 |
+| overlap_mhz (band_overlap, at least 1) | 4.39 | 4.73 | -60.33 |
+| off_quadrature_runs (of 64) | 0 | 0 | 0 |
+| worst phase (degrees) | -98.4 (band 2, code 0) | -74.7 (band 28, code 127) | -109.6 (band 5, code 0) |
+| swing_vppd, smallest to largest | 1.411 to 1.865 | 0.642 to 1.783 | 1.893 to 2.310 |
+| vgs, vds, vgd largest (V) | 1.725, 1.556, 1.829 | 1.706, 1.431, 1.724 | 1.724, 1.582, 1.918 |
+| DAC curve band, peak kHz per LSB | 16, 221.7 | 6, 210.0 | 31, 121.6 |
+| cpu_s | 401 | 380 | 407 |
+
+At ff_cold bands 16 to 22 and 1 to 6 read frequencies that jump by up to 79 MHz from one band to
+the next and fine ranges of -52 to 62 MHz, although every run ends within 20 degrees of
+quadrature, so the overlap there is not that of a working bank. At 2e8966b the same bench had
+read an overlap of 1.84 MHz at ff_cold. Bands 23 to 31 at ff_cold step by
+7.4 to 9.5 MHz with overlaps of 3.7 to 5.6 MHz. At tt bands 0 and 1 read out of order (band 1 at
+code 0 at 2.2399 GHz, above code 127), outside the range. Bands 1 and 2 at tt had read
+irregularly at commit 71a8c25 as well (fine ranges of 6.5 and -1.7 MHz).
+
+## 5. Open
+
+The pair's gate-source voltage in band 31 at ss_hot is still about 0.97 V (TI 0.744 V in the
+sweep) against the 0.85 V budget, and bands 24 to 31 at ss_hot run at 0.6 to 0.8 Vppd in the
+sweep, with their phase still drifting by about 1 degree a dwell. The cores' pull by the tail
+(about 6 MHz a trim unit in band 31 at tt) means that a trim step of the logic also moves f0
+by that much, more than the 1.5 MHz that the architecture assumes.
