@@ -94,7 +94,42 @@ read an overlap of 1.84 MHz at ff_cold. Bands 23 to 31 at ff_cold step by
 code 0 at 2.2399 GHz, above code 127), outside the range. Bands 1 and 2 at tt had read
 irregularly at commit 71a8c25 as well (fine ranges of 6.5 and -1.7 MHz).
 
+At ss_hot the startup bench (commit 1823d98) ends 20 of 24 starts in quadrature, all eight in
+bands 0 and 16 and four of eight in band 31, where the starts that put I and Q 45 degrees apart
+(kicks 1, 3, 5 and 7) end at 4 or 175 degrees with 96 to 139 mVpp on TI-TQ. Before the change
+none of the band 31 starts ended in quadrature. The core bench there reads core_swing
+1.193 Vppd (qvco_core.toml, ss_hot, commit 1823d98).
+
+The loop's presets move as given in the table below (probes of 100 ns from the kick with the
+readers and the radio's load, core of 2e8966b and of commit 1823d98). At ff_cold 2.000 GHz now
+lies higher in band 31 (code 127 reads 2.0051 GHz in the tuning bench).
+
+| Corner, band, code | f0 before (GHz) | f0 after (GHz) |
+|---|---|---|
+| tt, 14, 33 | 2.05697 | 2.05202 |
+| ss_hot, 2, 51 | 2.10346 | 2.10198 |
+| ff_cold, 31, 89 | 2.00719 | 1.99500 |
+
+At the tt preset the tank swing moves from 2.100 to 2.096 Vppd on core I and from 1.804 to
+1.786 Vppd on core Q, and the 2 f0 common mode on each tank node from 0.304 to 0.300 V on core I
+and from 0.290 to 0.288 V on core Q (amplitudes over the last 10 ns of the same probes).
+
 ## 5. Open
+
+Bands 16 to 22 at ff_cold no longer lock. A probe of the sweep's second half at ff_cold (bands 8,
+24 to 31, then 16 to 23, code 0, commit 1823d98) read bands 24 to 31 at -90.4 to -91.4 degrees
+with 0.39 to 0.41 V of 2 f0 common mode on each tank node, but bands 16 to 22 at -92 to
+-110 degrees, 2.08 to 2.19 GHz (about 50 MHz above their place in the bank) and only 0.14 to
+0.27 V of 2 f0 common mode, with the frequency of a 3 ns window and that of a 10 ns window apart
+by up to 55 MHz. The extra tail capacitance of bit 4 puts the tail resonance below the cores'
+2 f0 there, so the cores run unlocked from the tail. Bands 24 to 31 need it at ss_hot, and
+bands 16 to 23 held quadrature there in the probes once they no longer inherited the state of
+band 28, so the extra units likely belong on a part of the tail bank switched by b3 and b4
+together (bands 24 to 31 only), with the core's bank making up for the pull at the step from
+band 23 to band 24. That was not tried. With bit 4 of the tail at 17 units instead of 19 (same
+probe, uncommitted) bands 20 to 23 locked again (-90.3 to -91.0 degrees), but bands 16, 17 and
+19 still read -94 to -99 degrees and band 17 sat above band 18, because the core's bit 4 at
+5.10 um also lifts bands 16 to 31 against the tail.
 
 The pair's gate-source voltage in band 31 at ss_hot is still about 0.97 V (TI 0.744 V in the
 sweep) against the 0.85 V budget, and bands 24 to 31 at ss_hot run at 0.6 to 0.8 Vppd in the
