@@ -51,7 +51,7 @@ moves the bands of that bit against the others.
 
 ## 3. Fix
 
-Three changes were made together. They are given in the table below.
+The changes are given in the table below.
 
 | Device | Before | After | Reason |
 |---|---|---|---|
@@ -119,9 +119,9 @@ and from 0.290 to 0.288 V on core Q (amplitudes over the last 10 ns of the same 
 Bands 16 to 22 at ff_cold no longer lock. A probe of the sweep's second half at ff_cold (bands 8,
 24 to 31, then 16 to 23, code 0, commit 1823d98) read bands 24 to 31 at -90.4 to -91.4 degrees
 with 0.39 to 0.41 V of 2 f0 common mode on each tank node, but bands 16 to 22 at -92 to
--110 degrees, 2.08 to 2.19 GHz (about 50 MHz above their place in the bank) and only 0.14 to
-0.27 V of 2 f0 common mode, with the frequency of a 3 ns window and that of a 10 ns window apart
-by up to 55 MHz. The extra tail capacitance of bit 4 puts the tail resonance below the cores'
+-110 degrees, 2.08 to 2.19 GHz (up to 70 MHz from where the steps of bands 23 to 31 place
+them) and only 0.14 to 0.27 V of 2 f0 common mode, with the frequency of a 3 ns window and that
+of a 10 ns window apart by up to 45 MHz. The extra tail capacitance of bit 4 puts the tail resonance below the cores'
 2 f0 there, so the cores run unlocked from the tail. Bands 24 to 31 need it at ss_hot, and
 bands 16 to 23 held quadrature there in the probes once they no longer inherited the state of
 band 28, so the extra units likely belong on a part of the tail bank switched by b3 and b4
