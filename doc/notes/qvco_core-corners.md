@@ -104,9 +104,8 @@ What is still open:
 
 The middle bands at ss_hot had lost quadrature only because the band sweep carried the state of
 bands 24 to 31 into them, and bands 24 to 31 lost it because the tail resonance sat above the
-cores' 2 f0 there (note "QVCO core: quadrature lost in the high bands at ss_hot"). The tail's
-bit 4 was enlarged, the core's bit 4 trimmed to make up for the tail's pull, and the bank unit
-enlarged by 5 % for ff_cold. At commit 1823d98 the tuning bench meets band_low, band_high and
-band_overlap at tt and ss_hot with every run in quadrature, and meets band_low at ff_cold
-(1.9925 GHz), where band_overlap now fails (-60.33 MHz) because bands 16 to 22 read irregular
-frequencies. The figures are in section 4 of that note.
+cores' 2 f0 there (note "QVCO core: quadrature lost in the high bands at ss_hot"). A larger tail
+bit 4 with the core's bit 4 trimmed for the tail's pull, and a bank unit 5 % larger, met
+band_low, band_high and band_overlap at tt and ss_hot and band_low at ff_cold (commit 1823d98),
+but bands 16 to 22 and some starts in bands 0 and 16 at ff_cold then ran unlocked from the tail,
+so those changes were taken back and the core is still that of 2e8966b.

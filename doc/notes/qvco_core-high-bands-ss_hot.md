@@ -49,9 +49,11 @@ The tail also pulls the cores. Each trim unit lowers band 31 by about 6 MHz at t
 1.8822 and 1.8763 GHz at codes 1, 2 and 3), so any change of the tail's tuning in one band bit
 moves the bands of that bit against the others.
 
-## 3. Fix
+## 3. Changes tried and taken back
 
-The changes are given in the table below.
+The changes of commit 1823d98 (on top of 71a8c25) are given in the table below. Both commits
+were reverted (70e5bd5, 487f62b), so the core on this branch is that of 2e8966b, because they
+cost ff_cold the lock in bands 16 to 22, inside its range, and 6 of its 24 starts (section 5).
 
 | Device | Before | After | Reason |
 |---|---|---|---|
@@ -114,9 +116,9 @@ At the tt preset the tank swing moves from 2.100 to 2.096 Vppd on core I and fro
 1.786 Vppd on core Q, and the 2 f0 common mode on each tank node from 0.304 to 0.300 V on core I
 and from 0.290 to 0.288 V on core Q (amplitudes over the last 10 ns of the same probes).
 
-## 5. Open
+## 5. Why they were taken back, and what is open
 
-Bands 16 to 22 at ff_cold no longer lock. A probe of the sweep's second half at ff_cold (bands 8,
+With the changes, bands 16 to 22 at ff_cold no longer lock. A probe of the sweep's second half at ff_cold (bands 8,
 24 to 31, then 16 to 23, code 0, commit 1823d98) read bands 24 to 31 at -90.4 to -91.4 degrees
 with 0.39 to 0.41 V of 2 f0 common mode on each tank node, but bands 16 to 22 at -92 to
 -110 degrees, 2.08 to 2.19 GHz (up to 70 MHz from where the steps of bands 23 to 31 place
@@ -130,6 +132,19 @@ band 23 to band 24. That was not tried. With bit 4 of the tail at 17 units inste
 probe, uncommitted) bands 20 to 23 locked again (-90.3 to -91.0 degrees), but bands 16, 17 and
 19 still read -94 to -99 degrees and band 17 sat above band 18, because the core's bit 4 at
 5.10 um also lifts bands 16 to 31 against the tail.
+
+The startup bench at ff_cold ended 18 of 24 starts in quadrature with the changes (6 of 8 in
+band 0, 4 of 8 in band 16, 8 of 8 in band 31, commit 1823d98), where the same script on the core
+of 2e8966b ends all 24 (run outside signoff with the ff_cold header, model check on). The failing
+starts end at -96 to -107 degrees with their frequency differing from start to start (2.351 to
+2.389 GHz in band 0), so the cores run unlocked from the tail there too. At tt every one of the
+24 starts ends in quadrature with the changes, and the core bench reads core_swing 1.891 Vppd at
+tt and 2.294 Vppd at ff_cold (commit 1823d98).
+
+At ss_hot only bands 2 to 11 reach into 2.00-2.10 GHz, so the bands that lose quadrature there
+(24 to 31) are never used at that corner, whereas bands 19 to 22 at ff_cold are. The tail
+tuning needs to move down against the cores' 2 f0 in bands 24 to 31 at ss_hot and must not
+move down in bands 16 to 22 (nor in band 0) at ff_cold, which one set of bank bits cannot give.
 
 The pair's gate-source voltage in band 31 at ss_hot is still about 0.97 V (TI 0.744 V in the
 sweep) against the 0.85 V budget, and bands 24 to 31 at ss_hot run at 0.6 to 0.8 Vppd in the

@@ -26,8 +26,8 @@ because the deck, the windows and every measurement are unchanged, so the band f
 (fmin_ghz, fmax_ghz, overlap_mhz, swings, device voltages) and, at tt and ff_cold, the DAC figures
 cannot move. Only the bands listed in the "band N" lines of the bench's print are fewer. No run of
 the old and the new bench on the same core was made to show it.
-The bench's own CPU figures with the cut are given in the table below (commit 1823d98, machine
-shared with other runs). The CI run at 2e8966b had taken 25 to 27 minutes a corner with three
+The bench's own CPU figures with the cut are given in the table below (bench of this branch on
+the core of commit 1823d98, since taken back, machine shared with other runs). The CI run at 2e8966b had taken 25 to 27 minutes a corner with three
 curves.
 
 | Corner | Curves run | cpu_s |
