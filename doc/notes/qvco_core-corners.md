@@ -99,3 +99,13 @@ What is still open:
   resonator is likely pulling the cores in that band.
 - The tuning bench takes 1000 s of CPU at tt, against about 100 s before the readers were
   added, because the readers hold about 220 MOSFETs against the core's 55.
+
+## 5. Outcome of the fourth round
+
+The middle bands at ss_hot had lost quadrature only because the band sweep carried the state of
+bands 24 to 31 into them, and bands 24 to 31 lost it because the tail resonance sat above the
+cores' 2 f0 there (note "QVCO core: quadrature lost in the high bands at ss_hot"). A larger tail
+bit 4 with the core's bit 4 trimmed for the tail's pull, and a bank unit 5 % larger, met
+band_low, band_high and band_overlap at tt and ss_hot and band_low at ff_cold (commit 1823d98),
+but bands 16 to 22 and some starts in bands 0 and 16 at ff_cold then ran unlocked from the tail,
+so those changes were taken back and the core is still that of 2e8966b.
