@@ -72,13 +72,13 @@ TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
 TEN_PK_PK = 5e-12        # plain run in lock: core I offsets within this
 BETA_MIN = 0.075         # lowest beta of the injection path, which sets the followed share's bound
 SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
-# The warm start's acquire steps every 156 ns from about 300 ns. The detector's null sits up to
-# 24 ps before the injection's lock point, so the loop settles up to 3 codes from the code
-# where the cores run free on 20 fref, and a start 4 codes off on the other side takes 7 steps,
-# until about 1.4 us; the locked phase settles over about 200 ns after the last step.
-SETTLING_STOP = 2.0e-6
-SETTLING_STEP_AT = 1.8e-6
-# The settling run starts this many codes from the tracked code, above or below by corner.
+# The warm start's acquire steps every 156 ns from about 300 ns, so four codes take until about
+# 0.9 us, and the locked phase settles over about 200 ns after the last step.
+SETTLING_STOP = 1.6e-6
+SETTLING_STEP_AT = 1.4e-6
+# The settling run starts this many codes from the tracked code, above or below by corner. The
+# loop settles 1 to 3 codes above the tracked code (pending row loop_null_offset), so a start
+# below must cross it.
 SETTLING_CODE_OFFSET = {"tt": 4, "ss_hot": 4, "ff_cold": -4}
 PULSE_CYCLES = TEN_LEAD + TEN_CYCLES + 0.6   # reference cycles of the pulse run
 LOCK_MEAN = 4            # last cycles of the pulse run that give the pulse's content

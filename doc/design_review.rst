@@ -73,7 +73,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
    * - 10
      - The loop run was shorter than the lock window.
      - moderate
-     - A warm-start lock window of 16 updates and runs past it (1.6 us in the full form, 2.0 us in the settling run) that print locked and lost.
+     - A warm-start lock window of 16 updates and runs past it (1.6 us in the full form and in the settling run) that print locked and lost.
      - Bench loop at tt in its full form (make loop-full at bc968fd), every block on transistors: started 110.2 degrees of 2 f0 from lock, locked rose at about 0.81 us and read 1 at the end, lost 0, drift 0.416 ps; the closed-loop run took 102.6 minutes of CPU (87.3 at 09458ed), over the 30 minutes a corner, so CI runs the two-run form. Its settling run, with the QVCO and the dividers behavioural and the QVCO fitted to the bench's own transistor runs, reads locked 1, lost 0, drift 0.741 ps after a start 151.3 degrees from its lock point, in 13.9 minutes, and the ten-cycle transistor runs took 4.5 and 4.8 minutes; the whole bench took 36.0 CPU minutes (loop/tt in the clean-clone CI run at 32a368e; soar-quad, section 2.1). The lock window passes while the cores slip (design note "Lock window: locked asserted while the cores slipped"), which the logic bench must cover.
    * - 11
      - The tail is a weak injection point, so beta is small.
@@ -191,17 +191,17 @@ the test or run that covers it, with its result where it has run.
      - The lock row read an all-behavioural settling run.
      - serious
      - The settling run takes only the QVCO and the dividers behavioural, the QVCO fitted at the corner to the bench's own search, kick, ten-cycle and pulse runs, and every other block on transistors. The bench's output and the README name the run.
-     - Bench loop at every corner, settling run. At 2e8966b: tt and ss_hot failed (107.5 and 33.8 ps), ff_cold stopped at its ten-cycle runs.
+     - Bench loop at every corner, settling run. At a3acd1c tt met the row (2.703 ps, locked 1). At ff_cold a start 4 codes below ended past the tracked code (64 to 73 against 68, 4.14 ps), and at ss_hot a start below drifted 10.09 ps (settling runs alone on the views fitted at 451d687), so lock_corners stays in signoff/pending.
    * - R2
      - The ten-cycle runs could not show a correction.
      - serious
      - The runs record e_imq, e_ipq, e_i and sense, and fail unless the detector calls the cores early after the +20 ps reference step and core I follows at least 1 - (1 - 0.075)^(k - 1) of the step by the k-th stepped edge (0.075 is the injection path's lowest beta). A warm start acquires at once, but its first update comes at the eighth clk_logic edge, after the injection has pulled the phase in, so the runs show the decisions and not a DAC move (loop_first_update in signoff/pending).
-     - Bench loop, ten-cycle runs in both senses. At 2e8966b: early after the step in both senses at every corner; shares 0.533 to 0.554 at tt and ss_hot, 0.346 and 0.349 at ff_cold.
+     - Bench loop, ten-cycle runs in both senses. Early after the step in both senses at every corner; shares 0.557 and 0.577 at tt (a3acd1c), 0.534 to 0.535 at ss_hot and 0.417 to 0.428 at ff_cold (451d687).
    * - R3
      - The settling run could not tell a working tracking loop.
      - serious
-     - The run starts 4 codes above the tracked code at tt and ff_cold and 4 below at ss_hot, and fails unless the code ends nearer the tracked code. The logic acquires at 1 LSB an update from a warm start, an update every fourth clk_logic cycle from the eighth edge, until a decision goes against the acquire direction (design note "Loop: the warm start's acquire ran past the lock range"), and the QVCO view carries the tanks' 2 f0 common mode, which moves the detector's null (design note "Loop bench: the behavioural tanks without their 2 f0 common mode").
-     - Bench loop, settling run. At 2e8966b the code went from 37 to 23 past the tracked 33 at tt and from 47 to 45 away from 51 at ss_hot, so the check failed: 4 codes are 670 to 890 kHz with the new core's DAC step, beyond the lock range.
+     - The run starts 4 codes above the tracked code at tt and ss_hot and 4 below at ff_cold, and fails unless the code ends nearer the tracked code. The logic acquires at 1 LSB an update from a warm start, an update every fourth clk_logic cycle from the eighth edge, until a decision goes against the acquire direction (design note "Loop: the warm start's acquire ran past the lock range"), and the QVCO view carries the tanks' 2 f0 common mode, which moves the detector's null (design note "Loop bench: the behavioural tanks without their 2 f0 common mode").
+     - Bench loop, settling run. At 2e8966b the code went from 37 to 23 past the tracked 33 at tt. At a3acd1c it went from 36 to 34 against a tracked 32 at tt. A start below ends past the tracked code (ff_cold 64 to 73 against 68), because the loop settles where the detector's null is, 1 to 3 codes above (loop_null_offset in signoff/pending).
    * - R4
      - The lock detector is a timer.
      - serious
@@ -216,7 +216,7 @@ the test or run that covers it, with its result where it has run.
      - The ten-cycle runs were not shown to start in lock.
      - serious
      - Two kick runs of the whole IP at the preset, eleven pulses swept across 1.25 periods of 2 f0, give the lock point as the offset where a pulse makes up the reference period's slip over 20 free-running core periods. The ten-cycle runs start there and fail unless the plain run stays within 5 ps pk-pk over ten cycles after twelve lead-in cycles (loop_start_settling).
-     - Bench loop, kick and ten-cycle runs. At 2e8966b: 2.66 to 3.83 ps at tt and ss_hot, 37.4 ps at ff_cold.
+     - Bench loop, kick and ten-cycle runs. 3.571 and 3.675 ps at tt (a3acd1c), 3.765 to 4.202 ps at ss_hot and 1.851 to 1.991 ps at ff_cold (451d687). The ff_cold runs had moved 37.4 ps at 2e8966b, while the search and the kick runs held the codes with sources and so ran at another numerical f0 (design note "Loop bench: kick and free runs without the logic's events").
    * - R7
      - One quadrature sense only on transistors.
      - serious
@@ -331,8 +331,8 @@ run that covers it.
    * - P4
      - The CPU budget did not close.
      - serious
-     - A warm start acquires at 1 LSB an update, and the settling run starts 4 LSB off and settles in 2.0 us. The CPU of every bench is recorded in the README.
-     - Not closed: the loop bench took over 60 CPU minutes a corner at 2e8966b.
+     - A warm start acquires at 1 LSB an update, and the settling run starts 4 LSB off and settles in 1.6 us. The CPU of every bench is recorded in the README.
+     - The loop bench took 49.0 CPU minutes at tt (a3acd1c), 34.4 at ss_hot and 46.5 at ff_cold (451d687); the tuning bench runs only the DAC curves that enter a figure (design note "Tuning bench: CPU time a corner").
    * - P5
      - The DAC search can end outside the lock range.
      - moderate

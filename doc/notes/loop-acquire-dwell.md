@@ -36,6 +36,13 @@ The first acquire update now waits four more cycles, to the eighth edge. In the 
 followed (451d687) the code rose one code an update from 47 to 55 and the core crossing moved
 from 390 ps to 307 ps, because the loop settles where the detector's null is, about 24 ps
 before the view's lock point and three codes above the tracked 51. The acquire was still
-stepping at the 1.4 us reference step, so the settling run now lasts 2.0 us with the step at
-1.8 us.
+stepping at the 1.4 us reference step. A settling run of 2.0 us from the same start (the
+view of that run, LOOP_FORM=settling) went from 47 to 56 and drifted 10.09 ps over the last 20
+cycles before its step at 1.8 us, and one started 4 codes below at ff_cold went from 64 to 73
+against a tracked 68 with 4.14 ps of drift, so a start below ends past the tracked code by
+more than it started, while the loop's null stays off the lock point (pending row
+loop_null_offset). One started 4 codes above at ss_hot stopped at 1.976 us with a timestep too
+small on the B source that holds the trim pin t1 until the logic drives it. The settling run
+stays at 1.6 us, starts above at tt and ss_hot and below at ff_cold, and the check of its
+direction fails at ff_cold.
 
