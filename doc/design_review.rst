@@ -332,7 +332,7 @@ run that covers it.
      - The CPU budget did not close.
      - serious
      - A warm start acquires at 1 LSB an update, and the settling run starts 4 LSB off and settles in 1.6 us. The CPU of every bench is recorded in the README.
-     - The loop bench took 49.0 CPU minutes at tt (a3acd1c), 34.4 at ss_hot and 46.5 at ff_cold (451d687); the tuning bench runs only the DAC curves that enter a figure (design note "Tuning bench: CPU time a corner").
+     - In the clean-clone CI run at 7e17137 the loop bench took 54.5, 51.7 and 67.3 CPU minutes at tt, ss_hot and ff_cold (over at ff_cold, loop_cpu in signoff/pending) and the whole signoff run 216.2; the tuning bench runs only the DAC curves that enter a figure (design note "Tuning bench: CPU time a corner").
    * - P5
      - The DAC search can end outside the lock range.
      - moderate

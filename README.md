@@ -41,19 +41,19 @@ gives the results against the specification's limits and the blocks' first-cut t
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles before the step, settling run | 2.703 ps, locked 1, lost 0 | 5 ps | loop/tt at a3acd1c, settling run (QVCO and dividers behavioural, fitted at tt) | met |
+| Core-to-reference phase drift, last 20 cycles before the step, settling run | 2.703 ps, locked 1, lost 0 | 5 ps | loop/tt, settling run (QVCO and dividers behavioural, fitted at tt), clean-clone CI run at 7e17137 and loop bench at a3acd1c | met |
 | DAC code of the settling run at tt, start, end and tracked | 36, 34 and 32 | moves towards the tracked code | loop/tt at a3acd1c | met |
-| Settling run at ff_cold, started 4 codes below | 64 to 73 against a tracked 68, 4.14 ps of drift, locked 1 | moves towards the tracked code, 5 ps | 2.0 us settling run alone on the view fitted by loop/ff_cold at 451d687 | direction unmet |
-| Settling run at ss_hot, started 4 codes below and above | below: 47 to 56 against 51, 10.09 ps (2.0 us run); above: stopped at 1.976 us, timestep too small | 5 ps | settling runs alone on the view fitted by loop/ss_hot at 451d687 | unmet |
+| Settling run at ff_cold, started 4 codes below | 64 to 72 against a tracked 68, 4.156 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, clean-clone CI run at 7e17137 | direction unmet |
+| Settling run at ss_hot, started 4 codes above | 55 to 56 against a tracked 51, 16.367 ps, locked 1 (a start below, 2.0 us alone on the view fitted at 451d687: 47 to 56, 10.09 ps) | moves towards the tracked code, 5 ps | loop/ss_hot, clean-clone CI run at 7e17137 | unmet |
 | Starting 2 f0 phase error of the settling run | 117.7 degrees at tt | at least 90 degrees | loop/tt at a3acd1c | met |
 | Lock point of the kick runs, core I after the edge, and beta, senses 1 and 0 | tt 197.1 and 198.0 ps, 0.107; ss_hot 111.6 and 110.5 ps, 0.126; ff_cold 77.1 and 76.9 ps, 0.108 | | loop/tt at a3acd1c, loop/ss_hot and ff_cold at 451d687, kick runs | |
-| Plain ten-cycle run, pk-pk over ten cycles after the lead-in, senses 1 and 0 | tt 3.571 and 3.675 ps (twelve lead-in cycles); ss_hot 3.765 and 4.202 ps, ff_cold 1.991 and 1.851 ps (two lead-in cycles) | 5 ps | loop/tt at a3acd1c, loop/ss_hot and ff_cold at 451d687 | met |
-| Share of a +20 ps step followed by the seventh stepped edge, senses 1 and 0 | tt 0.577 and 0.557, ss_hot 0.535 and 0.534, ff_cold 0.428 and 0.417 | at least 0.374 | as above | met |
+| Plain ten-cycle run, pk-pk over ten cycles after twelve lead-in cycles, senses 1 and 0 | tt 3.571 and 3.675 ps, ss_hot 3.864 and 3.887 ps, ff_cold 4.640 and 4.678 ps | 5 ps | loop, clean-clone CI run at 7e17137 | met |
+| Share of a +20 ps step followed by the seventh stepped edge, senses 1 and 0 | tt 0.577 and 0.557, ss_hot 0.547 and 0.552, ff_cold 0.425 and 0.438 | at least 0.374 | as above | met |
 | Detector decision after the step, and the sense read against the kick | early in both senses, sense 1 and 0 as kicked | early, as kicked | loop/tt, ss_hot, ff_cold, as above | met |
 | Core cycles and div20 edges in each reference cycle, ten-cycle runs | 20 and 1 in every cycle | 20 and 1 | as above | met |
 | Supply power of the IP in lock | 24.28 mW (ss_hot 23.17, ff_cold 27.71) | 36 mW at tt | loop/tt at a3acd1c, ten-cycle runs | met |
-| CPU time of the loop bench, every simulation | 49.0 min at tt; 34.4 at ss_hot and 46.5 at ff_cold with two lead-in cycles | 60 min a corner | loop/tt at a3acd1c, loop/ss_hot and ff_cold at 451d687 | met where measured |
-| CPU time of the whole `signoff run`, both configurations | not measured outside CI | 450 min | | not measured |
+| CPU time of the loop bench, every simulation | 54.5 min at tt, 51.7 at ss_hot, 67.3 at ff_cold | 60 min a corner | loop, clean-clone CI run at 7e17137 | over at ff_cold |
+| CPU time of the whole `signoff run`, both configurations | 216.2 min (user and system, 46.6 min of wall time on 8 cores; the tuning bench 439 to 466 s a corner) | 450 min | clean-clone CI run at 7e17137 | met |
 | Smallest free-running tank swing, bands 0 and 31, radio load | 1.886, 1.189 and 2.315 Vppd at tt, ss_hot and ff_cold | 1.0 Vppd | core/tt, ss_hot, ff_cold | met on the schematic |
 | Lowest and highest core frequency | 1.8931 and 2.2365 GHz at tt, 2.0045 and 2.3833 GHz at ff_cold | 2.00 and 2.10 GHz | tuning/tt, tuning/ff_cold | met at tt, band_low unmet at ff_cold |
 | Smallest overlap of adjacent bands | 2.40 MHz at tt, 1.84 MHz at ff_cold | 1 MHz | tuning/tt, tuning/ff_cold | met |
@@ -193,7 +193,7 @@ the whole transistor IP from the kick runs' lock point instead. The tests, inclu
 
     make test-all
 
-which takes about 25 minutes on 8 cores. Other benches run one at a time with
+which takes about 50 minutes on 8 cores. Other benches run one at a time with
 `make bench-NAME CORNER=tt`, where NAME is a bench of signoff/soar_quad.toml, or with
 CONFIG=signoff/qvco_core.toml for the bench core. While the blocks are swapped, the settling run
 alone runs with LOOP_FORM=settling, LOOP_PRESET, LOOP_VIEWS and the view's parameters as the
