@@ -7,6 +7,10 @@ XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG    := signoff/soar_quad.toml
 CORNER    ?= tt
 
+# One BLAS thread a bench process, since OpenBLAS's idle threads spin between fits
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS      := 1
+
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 

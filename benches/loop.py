@@ -9,7 +9,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
+# One BLAS thread: OpenBLAS's idle threads spin after every fit and took several CPU minutes a
+# corner on top of the simulations
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+os.environ.setdefault("OMP_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqmeasure  # noqa: E402
@@ -25,8 +30,8 @@ STEP = 10e-12            # fixed trap step of every oscillator bench
 BAND_STEP = 10e6         # first guess of a band step
 BAND_16_GUESS = 2.058e9  # first guess of band 16 at code 64
 # Where the search starts at each corner: the presets that it found in the clean-clone CI run
-# at 2e8966b. A start that has gone stale costs rounds, not the result.
-SEARCH_START = {"tt": (14, 33), "ss_hot": (2, 51), "ff_cold": (31, 89)}
+# at 7e17137. A start that has gone stale costs rounds, not the result.
+SEARCH_START = {"tt": (14, 32), "ss_hot": (2, 51), "ff_cold": (31, 68)}
 DAC_GAIN = 110e3         # first guess of the DAC gain a code (about 105 kHz at tt)
 MAX_SEARCH_ROUNDS = 6    # rounds of the preset search, each run side by side
 STOP = 1.6e-6            # run length
@@ -55,7 +60,7 @@ LOCK_POINT = float(os.environ.get("LOOP_LOCK_POINT_PS", "0")) * 1e-12   # full f
 # reference cycles of the whole transistor IP in lock.
 FORM = os.environ.get("LOOP_FORM", "two")
 FIRST_DELAY = 5e-9       # reference delay of the kick, pulse and settling runs
-KICK_PULSES = 11         # pulses of the kick run; the first sets the phase, the others are read
+KICK_PULSES = 9          # pulses of the kick run; the first sets the phase, the others are read
 # The pulses' own shifts add to the sweep, so it is made a quarter longer than one 2 f0 period
 # to leave no gap near the lock point.
 KICK_SPAN = 1.25         # 2 f0 periods swept by the read pulses
@@ -73,9 +78,9 @@ TEN_PK_PK = 5e-12        # plain run in lock: core I offsets within this
 BETA_MIN = 0.075         # lowest beta of the injection path, which sets the followed share's bound
 SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
 # The warm start's acquire steps every 156 ns from about 300 ns, so four codes take until about
-# 0.9 us, and the locked phase settles over about 200 ns after the last step.
-SETTLING_STOP = 1.6e-6
-SETTLING_STEP_AT = 1.4e-6
+# 0.9 us, and the locked phase settles over about 200 ns after the last step. The run carries
+# no reference step, since the ten-cycle runs take the step on transistors.
+SETTLING_STOP = 1.4e-6
 # The settling run starts this many codes from the tracked code, above or below by corner. The
 # loop settles 1 to 3 codes above the tracked code (pending row loop_null_offset), so a start
 # below must cross it.
@@ -945,7 +950,7 @@ def ten_cycles(folder, fref, vdd, band, code, trim, delays):
 # ------------------------------------------------------------------------------
 
 def report_settling(wave, edges, fref, vdd, code, step_at, with_power):
-    """Drift, flags and step response of a 1.6 us run; returns the printed lines."""
+    """Drift, flags and any step response of a closed-loop run; returns the printed lines."""
     t0 = 1.0 / (20 * fref)
     t = wave["time"]
     offsets = sqmeasure.phase_at_edges(t, wave["i"], edges, t0)
@@ -958,7 +963,9 @@ def report_settling(wave, edges, fref, vdd, code, step_at, with_power):
     # the mean of the last 20 cycles before it, so that the start does not bias the response.
     core = offsets.copy()
     core[int(before[-1]) + 1:] += PHASE_STEP
-    step = sqmeasure.step_response(core[before[-20]:], 20, PHASE_STEP)
+    step = []
+    if before.size < offsets.size:
+        step = sqmeasure.step_response(core[before[-20]:], 20, PHASE_STEP)
 
     lines = [f"core I crossing after the reference edge: {offsets[0] * 1e12:.1f} ps at the first "
              f"edge, {settled * 1e12:.1f} ps settled",
@@ -1164,16 +1171,15 @@ def settling_run(folder, fref, vdd, band, code, start_code, trim, delay, core, v
         raise BenchError(f"the settling run's start code {start_code} is outside the DAC")
     t0 = 1.0 / (20 * fref)
     wave, edges, cpu = closed_loop(folder, "settling", fref, vdd, band, start_code, trim, delay,
-                                   SETTLING_STOP, views, core, step_at=SETTLING_STEP_AT)
+                                   SETTLING_STOP, views, core, step_at=np.inf)
     np.savetxt(folder / "edges.txt", edges)
     print(f"settling run: CPU {cpu / 60:.1f} min")
-    lines, _ = report_settling(wave, edges, fref, vdd, start_code, SETTLING_STEP_AT,
-                               with_power=False)
+    lines, _ = report_settling(wave, edges, fref, vdd, start_code, np.inf, with_power=False)
     print("\n".join(lines))
     final = sum(int(wave[f"d{i}"][-1] > vdd / 2) << i for i in range(7))
     print(f"dac_code_tracked = {code}")
 
-    window = edges[edges < SETTLING_STEP_AT][-21:]
+    window = edges[-21:]
     settled = counts_per_reference(sqmeasure.crossings(wave["time"], wave["i"]), window, t0)
     print(f"settling run, core cycles a reference cycle over the drift window: "
           f"{settled.min()} to {settled.max()}")
@@ -1248,9 +1254,13 @@ def main():
         settling_form(folder, fref, vdd, band, code, trim, corner)
     else:
         two_run_form(folder, fref, vdd, band, code, trim, runs, slope, corner)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"CPU time of every simulation of the bench: "
-          f"{(usage.ru_utime + usage.ru_stime) / 60:.1f} min")
+
+
+def print_cpu():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"CPU time of the bench: {(children.ru_utime + children.ru_stime) / 60:.1f} min in "
+          f"its simulations, {(own.ru_utime + own.ru_stime) / 60:.1f} min in its own process")
 
 
 if __name__ == "__main__":
@@ -1259,3 +1269,5 @@ if __name__ == "__main__":
     except (BenchError, sqmeasure.MeasureError) as error:
         print(f"loop bench failed: {error}")
         sys.exit(1)
+    finally:
+        print_cpu()
