@@ -73,7 +73,7 @@ of signoff/soar_quad.toml, run with ``signoff sim signoff/soar_quad.toml BENCH -
    * - 10
      - The loop run was shorter than the lock window.
      - moderate
-     - A warm-start lock window of 16 updates and runs past it (1.6 us in the full form and in the settling run) that print locked and lost.
+     - A warm-start lock window of 16 updates and runs past it (1.6 us in the full form, 1.4 us in the settling run) that print locked and lost.
      - Bench loop at tt in its full form (make loop-full at bc968fd), every block on transistors: started 110.2 degrees of 2 f0 from lock, locked rose at about 0.81 us and read 1 at the end, lost 0, drift 0.416 ps; the closed-loop run took 102.6 minutes of CPU (87.3 at 09458ed), over the 30 minutes a corner, so CI runs the two-run form. Its settling run, with the QVCO and the dividers behavioural and the QVCO fitted to the bench's own transistor runs, reads locked 1, lost 0, drift 0.741 ps after a start 151.3 degrees from its lock point, in 13.9 minutes, and the ten-cycle transistor runs took 4.5 and 4.8 minutes; the whole bench took 36.0 CPU minutes (loop/tt in the clean-clone CI run at 32a368e; soar-quad, section 2.1). The lock window passes while the cores slip (design note "Lock window: locked asserted while the cores slipped"), which the logic bench must cover.
    * - 11
      - The tail is a weak injection point, so beta is small.
@@ -331,7 +331,7 @@ run that covers it.
    * - P4
      - The CPU budget did not close.
      - serious
-     - A warm start acquires at 1 LSB an update, and the settling run starts 4 LSB off and settles in 1.6 us. The CPU of every bench is recorded in the README.
+     - A warm start acquires at 1 LSB an update, and the settling run starts 4 LSB off and settles in 1.4 us. The CPU of every bench is recorded in the README.
      - In the clean-clone CI run at 7e17137 the loop bench took 54.5, 51.7 and 67.3 CPU minutes at tt, ss_hot and ff_cold (over at ff_cold, loop_cpu in signoff/pending) and the whole signoff run 216.2; the tuning bench runs only the DAC curves that enter a figure (design note "Tuning bench: CPU time a corner").
    * - P5
      - The DAC search can end outside the lock range.

@@ -110,14 +110,14 @@ reference cycle holds 20 core cycles and one div20 edge, core I follows at least
 after the step, and the quadrature flop reads the sense that the kick set. A pulse run of the
 transistor pulser into the QVCO view runs beside them.
 
-The settling run follows: 1.6 us with the logic in d_cosim, the QVCO and both dividers on their
-behavioural views and every other block on transistors, with a +20 ps reference step at 1.4 us.
+The settling run follows: 1.4 us with the logic in d_cosim, the QVCO and both dividers on their
+behavioural views and every other block on transistors. It carries no reference step, since the
+ten-cycle runs take the step on transistors.
 Its QVCO view is fitted at the corner to the bench's own transistor runs, including each tank
 node's 2 f0 common mode, which moves the detector's null (design note "Loop bench: the
 behavioural tanks without their 2 f0 common mode"), and it starts 135 degrees of 2 f0 from the
 lock point with the DAC 4 codes above the tracked code (below at ff_cold). It fails unless the code ends nearer the tracked code and every reference cycle of
-the drift window holds 20 core cycles. It gives the drift over the last 20 cycles before the
-step, the flags and the step response.
+the drift window holds 20 core cycles. It gives the drift over its last 20 cycles and the flags.
 
 The full form, 1.6 us of the whole transistor IP from the kick runs' lock point, runs with
 `make loop-full`. It was last run at commit bc968fd, on the core before this step, and
