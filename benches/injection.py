@@ -33,8 +33,6 @@ RATIO = 20               # core periods per reference period
 EDGE_TO_CENTRE = 370e-12 # source edge to pulse centre, first guess for the sweep
 APERTURE_GUESS = 110e-12 # sclk to effective sample, only to pick the crossing
 HOLD = 1e-9              # decisions are read this long after sclk
-BAND = (0, 0, 1, 0, 1)   # b0..b4, 20 units
-VTUNE = 1.2
 TRIM = (1, 0)            # t0, t1
 KICK = ".ic v(ip)=1.9 v(in)=1.7 v(qp)=1.85 v(qn)=1.75"
 RADIO_LOAD = "75f"       # on each tank node
@@ -49,6 +47,17 @@ QUADRATURE_SPAN = 25.0   # degrees from 90 or 270 that still count as quadrature
 IDEAL_CHARGE = 0.2e-12
 IDEAL_RISE = 20e-12
 IDEAL_FLAT = 40e-12
+
+# Band and DAC code that the loop presets at each corner, and the voltage that the
+# transistor sq_dac gives at that code (operating point of sq_bias and sq_dac at the
+# corner, scratch deck from the dac bench's header). sq_dac is not among this bench's
+# cells, so vtune comes from a source at that voltage.
+PRESETS = {
+    "tt":      (14, 32, 0.22368),
+    "ss_hot":  (2,  51, 0.45444),
+    "ff_cold": (31, 68, 0.39702),
+}
+SETUP_CODES = {"band": None, "code": None, "vtune": None}
 
 NAMES = ["ip", "in", "qp", "qn", "ti", "tq", "isink", "sclk", "e_imq", "e_ipq", "e_i",
          "out_p", "out_n"]
@@ -73,6 +82,20 @@ def placement_offsets():
     if not all(np.isfinite(values)) or any(abs(value) > 50e-12 for value in values):
         raise BenchError(f"INJECTION_PLACEMENTS_PS={text!r}: offsets must lie within 50 ps")
     return values
+
+
+def preset(corner):
+    """Band, DAC code and vtune of the loop's preset at a corner."""
+    if corner not in PRESETS:
+        raise BenchError(f"no loop preset for corner {corner!r}")
+    return PRESETS[corner]
+
+
+def band_bits(band):
+    """Band switch levels b0..b4, 1 for a unit switched in."""
+    if not isinstance(band, int) or not 0 <= band <= 31:
+        raise BenchError(f"band {band!r} is not a 5-bit code")
+    return [(band >> k) & 1 for k in range(5)]
 
 
 def outbuf_netlist():
@@ -144,7 +167,7 @@ SETUP = {"form": "pulser", "outbuf": None}
 def deck(name, enable, edges, width, stop, vdd):
     """QVCO with the pulser on its tail, sq_bbd on its tanks and sq_outbuf into its load."""
     form, outbuf = SETUP["form"], SETUP["outbuf"]
-    bits = "\n".join(f"vb{k} b{k} 0 {vdd * bit}" for k, bit in enumerate(BAND))
+    bits = "\n".join(f"vb{k} b{k} 0 {vdd * bit}" for k, bit in enumerate(band_bits(SETUP_CODES["band"])))
     trims = "\n".join(f"vt{k} t{k} 0 {vdd * bit}" for k, bit in enumerate(TRIM))
     outbuf_line = f".include {outbuf}" if outbuf else ""
     return f"""injection bench {name}
@@ -160,7 +183,7 @@ vsup vdd 0 dc {vdd}
 xbias vdd 0 vbn vbp sq_bias
 {bits}
 {trims}
-vtune vtune 0 {VTUNE}
+vtune vtune 0 {SETUP_CODES['vtune']}
 
 * ---- oscillator ----------------------------------------------------------------
 xvco vdd 0 vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1 sq_qvco
@@ -713,6 +736,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     SETUP["form"] = pulse_form()
     SETUP["outbuf"] = outbuf_netlist()
+    SETUP_CODES["band"], SETUP_CODES["code"], SETUP_CODES["vtune"] = preset(env("SIGNOFF_CORNER"))
 
     # free run: core period, quadrature, sense and the phase at the pulse times
     stop_long = SETTLE + AFTER + 2e-9
@@ -900,6 +924,9 @@ def main():
         print(f"{prefix}_out_vppd = {result['out_vppd'] * 1e3:.0f}")
 
     print(f"ideal_pulse = {int(SETUP['form'] == 'ideal')}")
+    print(f"band = {SETUP_CODES['band']}")
+    print(f"dac_code = {SETUP_CODES['code']}")
+    print(f"vtune_v = {SETUP_CODES['vtune']:.5f}")
     if SETUP["outbuf"] is not None:
         print(f"note: sq_outbuf from {SETUP['outbuf']}, not a cell of this bench")
     print("phase-transfer curve (pulse centre after I rising, core I delay after one reference period)")

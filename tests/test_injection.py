@@ -572,3 +572,35 @@ def test_ideal_pulse_carries_its_charge_around_the_centre():
 
 def test_ideal_pulse_off_without_enable():
     assert injection.ideal_source(0, [1 * NS]).endswith(" 0")
+
+
+# ------------------------------------------------------------------------------
+# Loop presets
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("band, bits", [(0, [0, 0, 0, 0, 0]), (2, [0, 1, 0, 0, 0]),
+                                        (14, [0, 1, 1, 1, 0]), (31, [1, 1, 1, 1, 1])])
+def test_band_bits_are_least_significant_first(band, bits):
+    assert injection.band_bits(band) == bits
+
+
+@pytest.mark.parametrize("band", [-1, 32, 2.0, "14"])
+def test_band_bits_reject_other_codes(band):
+    with pytest.raises(injection.BenchError):
+        injection.band_bits(band)
+
+
+def test_presets_follow_the_loop():
+    assert injection.preset("tt")[:2] == (14, 32)
+    assert injection.preset("ss_hot")[:2] == (2, 51)
+    assert injection.preset("ff_cold")[:2] == (31, 68)
+
+
+def test_presets_vtune_inside_the_dac_span():
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        assert 0.0 < injection.preset(corner)[2] < 1.2
+
+
+def test_preset_unknown_corner_fails():
+    with pytest.raises(injection.BenchError):
+        injection.preset("fs")
