@@ -38,7 +38,7 @@ option klu=0
 
 * the third pulse is measured, so that the charge store has refilled as in lock
 let t_from = 1.9n + 2 * trefv
-let t_to   = t_from + 0.7n
+let t_to   = t_from + 1.0n
 let t_stop = t_from + 3n
 tran 1p $&t_stop
 
