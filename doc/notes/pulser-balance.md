@@ -54,3 +54,11 @@ with the separate switches of commit 8f98dd5 (pulser bench, first pulse). M22 an
 of the sample instant, were widened from 4 to 4.7 um, which moves sclk 6.6 ps earlier and the
 detector's null 6.6 ps later in pulse time. The pulse centre is 302.2 ps after refclk at tt.
 The placement of the null is given in the note "Injection spur".
+
+## 4. Later change
+
+The pulse path and the sample path now carry delays that scale differently with the corner, so
+that the sample follows the detector's aperture (note "Detector null placed on the stable zero
+at every corner"). The pulser bench at d7f7417 reads source over sink charge 0.988, 0.993 and
+0.988, centroid gaps of 1.31, 1.78 and 2.55 ps and sclk high for 271, 359 and 202 ps (tt,
+ss_hot, ff_cold). The pulse is 115 ps wide at ss_hot, still beyond the 80 ps of the target.
