@@ -48,16 +48,13 @@ IDEAL_CHARGE = 0.2e-12
 IDEAL_RISE = 20e-12
 IDEAL_FLAT = 40e-12
 
-# Band and DAC code that the loop presets at each corner, and the voltage that the
-# transistor sq_dac gives at that code (operating point of sq_bias and sq_dac at the
-# corner, scratch deck from the dac bench's header). sq_dac is not among this bench's
-# cells, so vtune comes from a source at that voltage.
+# Band and DAC code that the loop presets at each corner; the transistor sq_dac drives vtune
 PRESETS = {
-    "tt":      (14, 32, 0.22368),
-    "ss_hot":  (2,  51, 0.45444),
-    "ff_cold": (31, 68, 0.39702),
+    "tt":      (14, 32),
+    "ss_hot":  (2,  51),
+    "ff_cold": (31, 68),
 }
-SETUP_CODES = {"band": None, "code": None, "vtune": None}
+SETUP_CODES = {"band": None, "code": None}
 
 NAMES = ["ip", "in", "qp", "qn", "ti", "tq", "isink", "sclk", "e_imq", "e_ipq", "e_i",
          "out_p", "out_n"]
@@ -85,7 +82,7 @@ def placement_offsets():
 
 
 def preset(corner):
-    """Band, DAC code and vtune of the loop's preset at a corner."""
+    """Band and DAC code of the loop's preset at a corner."""
     if corner not in PRESETS:
         raise BenchError(f"no loop preset for corner {corner!r}")
     return PRESETS[corner]
@@ -169,6 +166,7 @@ def deck(name, enable, edges, width, stop, vdd):
     form, outbuf = SETUP["form"], SETUP["outbuf"]
     bits = "\n".join(f"vb{k} b{k} 0 {vdd * bit}" for k, bit in enumerate(band_bits(SETUP_CODES["band"])))
     trims = "\n".join(f"vt{k} t{k} 0 {vdd * bit}" for k, bit in enumerate(TRIM))
+    codes = "\n".join(f"vd{k} d{k} 0 {vdd * ((SETUP_CODES['code'] >> k) & 1)}" for k in range(7))
     outbuf_line = f".include {outbuf}" if outbuf else ""
     return f"""injection bench {name}
 .include {env('SIGNOFF_HEADER')}
@@ -183,7 +181,8 @@ vsup vdd 0 dc {vdd}
 xbias vdd 0 vbn vbp sq_bias
 {bits}
 {trims}
-vtune vtune 0 {SETUP_CODES['vtune']}
+{codes}
+xdac vdd 0 vbp d0 d1 d2 d3 d4 d5 d6 vtune sq_dac
 
 * ---- oscillator ----------------------------------------------------------------
 xvco vdd 0 vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1 sq_qvco
@@ -192,6 +191,14 @@ cin in 0 {RADIO_LOAD}
 cqp qp 0 {RADIO_LOAD}
 cqn qn 0 {RADIO_LOAD}
 ciq ip qp {RADIO_COUPLING}
+
+* ---- the other readers of the tanks and the tail, as in sq_top, at rest ----------
+xd2  vdd 0 vbp ip in qp qn d2p d2n d2s sq_div2
+xqf  vdd 0 vbp ip in qp qn sense sq_quadflop
+xpd  vdd 0 vbp ti tq pclk pd_clear pd_load bigger sq_peakdet
+vpclk pclk 0 dc 0
+vpdc pd_clear 0 dc 0
+vpdl pd_load 0 dc 0
 
 * ---- output buffer into the injection-stage load -------------------------------
 vload vload 0 dc {vdd}
@@ -736,7 +743,7 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     SETUP["form"] = pulse_form()
     SETUP["outbuf"] = outbuf_netlist()
-    SETUP_CODES["band"], SETUP_CODES["code"], SETUP_CODES["vtune"] = preset(env("SIGNOFF_CORNER"))
+    SETUP_CODES["band"], SETUP_CODES["code"] = preset(env("SIGNOFF_CORNER"))
 
     # free run: core period, quadrature, sense and the phase at the pulse times
     stop_long = SETTLE + AFTER + 2e-9
@@ -926,7 +933,6 @@ def main():
     print(f"ideal_pulse = {int(SETUP['form'] == 'ideal')}")
     print(f"band = {SETUP_CODES['band']}")
     print(f"dac_code = {SETUP_CODES['code']}")
-    print(f"vtune_v = {SETUP_CODES['vtune']:.5f}")
     if SETUP["outbuf"] is not None:
         print(f"note: sq_outbuf from {SETUP['outbuf']}, not a cell of this bench")
     print("phase-transfer curve (pulse centre after I rising, core I delay after one reference period)")

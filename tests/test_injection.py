@@ -591,14 +591,9 @@ def test_band_bits_reject_other_codes(band):
 
 
 def test_presets_follow_the_loop():
-    assert injection.preset("tt")[:2] == (14, 32)
-    assert injection.preset("ss_hot")[:2] == (2, 51)
-    assert injection.preset("ff_cold")[:2] == (31, 68)
-
-
-def test_presets_vtune_inside_the_dac_span():
-    for corner in ("tt", "ss_hot", "ff_cold"):
-        assert 0.0 < injection.preset(corner)[2] < 1.2
+    assert injection.preset("tt") == (14, 32)
+    assert injection.preset("ss_hot") == (2, 51)
+    assert injection.preset("ff_cold") == (31, 68)
 
 
 def test_preset_unknown_corner_fails():
