@@ -1126,9 +1126,10 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     print(f"div20_edges_min = {divided.min()}")
     print(f"div20_edges_max = {divided.max()}")
     print(f"power_mw = {measured[f'ten_plain_{SENSE}']['power'] * 1e3:.3f}")
+    # A ten-cycle failure is reported after the settling run, so that one CI run gives both.
     failures = ten_cycle_failures(measured, shares, {s: k["sense"] for s, k in kicks.items()})
-    if failures:
-        raise BenchError("ten-cycle runs: " + "; ".join(failures))
+    for failure in failures:
+        print(f"ten-cycle runs failed: {failure}")
 
     # QVCO view fitted to the transistor runs
     plain, share = measured[f"ten_plain_{SENSE}"], shares[SENSE]
@@ -1157,8 +1158,15 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
 
     print("settling run parameters: "
           + " ".join(f"{name}:{value:.9g}" for name, value in core.items()))
-    settling_run(folder, fref, vdd, band, code, code + SETTLING_CODE_OFFSET[corner], trim,
-                 FIRST_DELAY, core, SETTLING_VIEWS)
+    try:
+        settling_run(folder, fref, vdd, band, code, code + SETTLING_CODE_OFFSET[corner], trim,
+                     FIRST_DELAY, core, SETTLING_VIEWS)
+    except BenchError as error:
+        if failures:
+            raise BenchError("ten-cycle runs: " + "; ".join(failures) + f"; {error}") from error
+        raise
+    if failures:
+        raise BenchError("ten-cycle runs: " + "; ".join(failures))
 
 
 def settling_run(folder, fref, vdd, band, code, start_code, trim, delay, core, views):
