@@ -393,8 +393,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 560 2000 0 0 {name=CF model=cap_mim_m3_1 W=10 
 T {RF return for the varactor channels} 580 1990 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 1970 0 0 {name=l144 lab=vtune}
 C {lab_pin.sym} 560 2030 0 0 {name=l145 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 2000 0 0 {name=RSH W=2 L=96 model=res_high_po spiceprefix=X mult=1}
-T {output divider, 0.78: full scale 0.9 V at tt onto the slices, span} 920 1990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 2000 0 0 {name=RSH W=2 L=101.5 model=res_high_po spiceprefix=X mult=1}
+T {output divider, 0.78 with the shorter ladder's end resistance: full scale 0.88 V at tt onto the slices' span} 920 1990 0 0 0.2 0.2 {}
 C {lab_pin.sym} 900 2030 0 0 {name=l200 lab=vss}
 C {lab_pin.sym} 900 1970 0 0 {name=l201 lab=vtune}
 C {lab_pin.sym} 880 2000 0 0 {name=l202 lab=vss}
