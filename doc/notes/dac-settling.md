@@ -126,6 +126,14 @@ ideal rail, draws about 490 uA at tt, and holds its DNL at ff_cold only with wid
 rail whose current does not depend on the code, or an output buffer that reaches 0 V, would be
 needed to go further.
 
+At ss_hot the rail is not the limit. With an ideal rail the committed ladder still takes 46.6 ns
+there, because every carry first throws vtune about 4 LSB upwards (64 to 63: 35 mV within 2 ns,
+scratch at 9dadc02 sizes). The pull-ups turn on, and the pull-ups of the lower bits on a falling
+carry, before the other bits' pull-downs, since each pre-inverter's rising edge (hvt pfet) is
+slower than its falling edge. A 1.5 um pfet beside each pre-inverter's pull-up cut the figure to
+43.8 ns and the 0.5 LSB figure to 15.3 ns at ss_hot (scratch), and was not taken for lack of
+time to run it at the other corners.
+
 The DAC's current rose to 362 uA at tt in the worst code. An operating-point run of sq_bias,
 sq_bbd, sq_peakdet and sq_quadflop at tt with their inputs at rest (scratch, 806e05b) gave 152,
 141, 81 and 148 uA, so the group of the 1.0 mA share draws 884 uA at the DAC's worst code and
