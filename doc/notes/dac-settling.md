@@ -128,9 +128,9 @@ needed to go further.
 
 At ss_hot the rail is not the limit. With an ideal rail the committed ladder still takes 46.6 ns
 there, because every carry first throws vtune about 4 LSB upwards (64 to 63: 35 mV within 2 ns,
-scratch at 9dadc02 sizes). The pull-ups turn on, and the pull-ups of the lower bits on a falling
-carry, before the other bits' pull-downs, since each pre-inverter's rising edge (hvt pfet) is
-slower than its falling edge. A 1.5 um pfet beside each pre-inverter's pull-up cut the figure to
+scratch at 9dadc02 sizes). On either carry the pull-ups that switch on do so before the
+pull-downs that switch on, because a pre-inverter's falling edge, which turns a pull-up on, is
+faster than its rising edge (hvt pfet), so for a moment every bit reads high. A 1.5 um pfet beside each pre-inverter's pull-up cut the figure to
 43.8 ns and the 0.5 LSB figure to 15.3 ns at ss_hot (scratch), and was not taken for lack of
 time to run it at the other corners.
 
