@@ -35,6 +35,7 @@ def test_lsb_steps_settle_to_a_sixteenth(figures):
                  "carry_down95", "lsb_up65", "lsb_down64"):
         assert figures[f"settle_{name}_ns"] == pytest.approx(expected, abs=0.1)
     assert figures["settle_ns"] == pytest.approx(expected, abs=0.1)
+    assert figures["settle_lsb_ns"] == pytest.approx(expected, abs=0.1)
 
 
 def test_half_lsb_settling_is_the_step_midpoint(figures):
@@ -49,6 +50,7 @@ def test_jumps_settle_in_proportion_to_their_size(figures):
 def test_jumps_stay_out_of_the_worst_case(figures):
     assert figures["settle_ns"] < figures["settle_jump31_ns"]
     assert figures["peak_error_lsb"] == pytest.approx(1.0, abs=0.01)
+    assert figures["glitch_mv"] == pytest.approx(LSB * 1e3, rel=0.01)
 
 
 def test_static_figures(figures):

@@ -95,6 +95,7 @@ compose step_at values 250e-9 500e-9 750e-9 1000e-9 1250e-9 1500e-9 1750e-9 2000
 compose step_to values 64 63 31 32 31 95 96 95 64 65 64
 let settle_worst = 0
 let settle_half_worst = 0
+let settle_lsb_worst = 0
 let glitch_worst = 0
 let k = 0
 foreach name carry_up64_ns carry_down63_ns jump31_ns carry_up32_ns carry_down31_ns jump95_ns carry_up96_ns
@@ -118,8 +119,12 @@ foreach name carry_up64_ns carry_down63_ns jump31_ns carry_up32_ns carry_down31_
       let glitch_worst = peak
     end
   end
+  if k ge 9 and settle_step gt settle_lsb_worst
+    let settle_lsb_worst = settle_step
+  end
   let k = k + 1
 end
+let glitch_mv = 1000 * glitch_worst * lsb_t
 let winr = (time gt 3.2e-6)
 let ripple = 1000 * (vecmax(v(vtune) * winr) + vecmax(-v(vtune) * winr - 10 * (1 - winr)))
 meas tran idd_dither avg i(vdac) from=3.0e-6 to=3.4e-6 > /dev/null
@@ -137,6 +142,8 @@ echo "idd_dither_ua = $&idd_dither_ua"
 echo "settle_ns = $&settle_worst"
 echo "settle_half_lsb_ns = $&settle_half_worst"
 echo "peak_error_lsb = $&glitch_worst"
+echo "settle_lsb_ns = $&settle_lsb_worst"
+echo "glitch_mv = $&glitch_mv"
 echo "ripple_mv = $&ripple"
 echo "full_scale_v = $&dc2.fs_v"
 echo "full_scale_supply_pct = $&dc2.fs_supply_pct"
