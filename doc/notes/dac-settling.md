@@ -26,7 +26,8 @@ jumps between them (63 to 31, 31 to 95, 95 to 64) are printed alone, because the
 that they resemble have 1.28 us windows. Before the change the 63 to 64 carry upwards was the
 worst step at every corner. After it the worst step is 64 to 63 at tt, 63 to 64 at ss_hot and
 65 to 64 at ff_cold, so no single step stands for the others. settle_half_lsb_ns keeps the old
-0.5 LSB judgement over the same steps. tests/test_dac_bench.py runs the bench on an ideal DAC of
+0.5 LSB judgement over the same steps. settle_lsb_ns (the worse LSB step) and glitch_mv (the
+largest error after a carry) keep the names that make crossings reads. tests/test_dac_bench.py runs the bench on an ideal DAC of
 10 ns time constant and checks each figure against its known value.
 
 The bench still loads vtune with 2 pF. An AC analysis of the core's vtune input at rest (band 16,
