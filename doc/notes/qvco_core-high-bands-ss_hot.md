@@ -151,3 +151,108 @@ sweep) against the 0.85 V budget, and bands 24 to 31 at ss_hot run at 0.6 to 0.8
 sweep, with their phase still drifting by about 1 degree a dwell. The cores' pull by the tail
 (about 6 MHz a trim unit in band 31 at tt) means that a trim step of the logic also moves f0
 by that much, more than the 1.5 MHz that the architecture assumes.
+
+## 6. Third round: switching on b3 AND b4
+
+The core of commit fdf527f adds one tail tracking unit that is switched in bands 24 to 31 only,
+and moves two of bank bit 4's sixteen units in each core onto a switch that is open in bands 24
+to 31. A NAND gate and an inverter of kit devices form a34 (b3 AND b4), and a second pair forms
+g4 (b4 AND NOT b3) from b4 and the first NAND's output, so the core's ports are unchanged. The
+devices are given in the table below.
+
+| Device | Before | After | Reason |
+|---|---|---|---|
+| CKA5, CKB5, MKS5, RKX5, RKY5 | none | one tracking unit (4 um switch) on a34 | tail lower against 2 f0 in bands 24 to 31 |
+| CIA4, CIB4, CQA4, CQB4 | MF = 16 | MF = 14 | two units moved onto g4 |
+| MIS4, MQS4 | 480 um, nf = 96 | 420 um, nf = 84 | scaled with the units |
+| CIA5, CIB5, CQA5, CQB5, MIS5, MQS5, RIX5, RIY5, RQX5, RQY5 | none | two bank units (60 um switch) on g4 | cores higher in bands 24 to 31, against the tail unit's pull |
+| MGP1..6, MGN1..6 | none | two NAND gates and two inverters, 1 to 4 um | a34 and g4 from b3 and b4 |
+
+Bands 0 to 23 keep the bank and tail bank of 2e8966b. In bands 24 to 31 the tail sits lower
+and the cores higher, and both move the tail resonance down against the cores' 2 f0, which
+ss_hot needs there. The cores follow the tail closely, so the tail unit on its own would lower
+bands 24 to 31 at ff_cold by about 5 MHz, and the two core units lift them back.
+
+### 6.1 Attempts
+
+Each attempt was first run as a probe of the second half of the tuning sweep (band 8 from the
+kick, then bands 24 to 31 and 16 to 23 in the bench's order and dwells) on the netlist of
+d67ba95 with the change added, at ff_cold (code 0) and at ss_hot (code 127, where band 28 is
+worst). The results are given in the table below. The step is band 23 less band 24 at ff_cold,
+8.5 MHz on the unchanged core, where that pair overlaps by 3.6 MHz.
+
+| Change | ff_cold band 24, 31 (GHz) | ff_cold step (MHz) | ff_cold phase, bands 24 to 31 (degrees) | ss_hot phase, bands 24 to 31 (degrees) | ss_hot phase, bands 16 to 23 (degrees) |
+|---|---|---|---|---|---|
+| none | 2.0650, 2.0034 | 8.5 | -89.9 to -90.1 | -57.8 to -87.3 (CI run at 7e17137, code 0) | 5.5 to 62.3 (same run) |
+| three tail units on two series switches (b3, b4) | 2.0484, 1.9892 | 19.5 | -90.3 to -90.7 | -80.2 to -88.4 | -87.5 to -89.6 |
+| three tail units on a34 | 2.0481, 1.9886 | 24.2 | -90.7 to -90.8 | not run | not run |
+| three tail units on a34, four core units on NAND(b3, b4) | 2.0169, 2.0104 | 21.5 | -95.6 to -152.9 | -80.8 to -88.2 | -57.3 to 0.7 |
+| as above, fixed tank CIF and CQF at 17.0 um | 2.0792, 1.9929 | -5.4 | -161.7 to 179.2 | not run | not run |
+| three tail units on a34, four of bit 4's units on g4 | 2.0772, 2.0009 | -4.9 | -91.1 to -105.0 | -87.8 to -89.3 | -87.5 to -88.5 |
+| two tail units on a34, three of bit 4's units on g4 | 2.0942, 2.0048 | -21.7 | -90.7 to -93.8 | -87.1 to -89.0 | -87.3 to -88.4 |
+| one tail unit on a34, two of bit 4's units on g4 (fdf527f) | 2.0662, 2.0063 | 6.6 | -90.3 to -90.7 | -86.0 to -88.7 | -87.3 to -88.5 |
+
+The series switches leave enough off-state capacitance on the tail to lower bands 16 to 23 at
+ff_cold by 6 to 9 MHz, so the tail unit got a single switch driven by a gate. A core unit on
+NAND(b3, b4) is closed in bands 0 to 23, and with its switch open it still keeps about half of
+its pull (4.1 of 8.3 MHz a unit at ff_cold, 4.1 of 9.5 MHz at tt, probes of bands 16, 23 and 24
+from the kick), so it lowers every band and cost ss_hot bands 16 to 23 their quadrature.
+Shrinking the fixed tank to make up for it lifted the low bands at ff_cold until band 8 no
+longer started in quadrature (-149.1 degrees at CIF 17.0 um). Taking units out of bit 4 in
+bands 24 to 31 leaves bands 0 to 23 alone. The detuning that bands 24 to 31 can take differs
+in sense between the corners: ss_hot needs the tail lower against the cores there, and ff_cold
+loses the tail lock in bands 24 to 27 (frequencies out of order, phases to -105 degrees) with two
+tail units and three core units or more. The smallest pair that holds ss_hot was kept.
+
+
+### 6.2 Results
+
+The tuning bench's figures at commit fdf527f are given in the table below, beside those of the
+clean-clone CI run at 7e17137 (core of 2e8966b).
+
+| Figure | tt, 7e17137 | tt, fdf527f | ss_hot, 7e17137 | ss_hot, fdf527f | ff_cold, 7e17137 | ff_cold, fdf527f |
+|---|---|---|---|---|---|---|
+| fmin_ghz (band_low, at most 2.00) | 1.8931 | 1.9009 | no value | 1.7905 | 2.0045 | 2.0077 |
+| fmax_ghz (band_high, at least 2.10) | 2.2365 | 2.2356 | no value | 2.1380 | 2.3833 | 2.3848 |
+| overlap_mhz (band_overlap, at least 1) | 2.40 | 3.04 | no value | 5.61 | 1.84 | 2.56 |
+| off_quadrature_runs (of 64) | 0 | 0 | 20 | 0 | 0 | 0 |
+| worst phase (degrees) | -99.9 | -102.2 (band 3, code 0) | | -74.5 (band 28, code 0) | | -105.9 (band 8, code 0) |
+| swing_vppd, smallest to largest | | 1.419 to 1.854 | | 0.716 to 1.789 | | 1.835 to 2.341 |
+| vgs, vds, vgd largest (V) | | 1.851, 1.847, 1.847 | | 1.762, 1.753, 1.760 | | 1.932, 1.941, 1.932 |
+| bands_out_of_order | | 0 | | 1 | | 2 |
+| cpu_s | | 454 | | 450 | | 471 |
+
+The largest device voltages now belong to the new gates, whose inputs and outputs swing from
+rail to rail, so at ff_cold (1.89 V) they reach 1.94 V with the ringing of the bit edges. The
+band out of order at ss_hot is band 24, 5.5 MHz above band 23, outside the range at that
+corner. At ff_cold bands 1 to 8 still read out of order, as they did before.
+
+The startup bench (commit fdf527f) ends 24 of 24 starts in quadrature at tt, 20 of 24 at
+ss_hot (all eight in bands 0 and 16, four of eight in band 31, none before) and 22 of 24 at
+ff_cold (six of eight in band 0). The same script outside signoff with the ff_cold header ends
+band 0's kicks 3 and 7 at -100.7 and -104.9 degrees (2.354 and 2.358 GHz), where the core of
+d67ba95 ends all 24 starts within 0.4 degrees of quadrature and band 0's at 2.357 to 2.364 GHz.
+Band 0 has only the open switches of the new units, so its tail lock at ff_cold was already
+that close to its edge. The startup bench took 175, 161 and 194 s of CPU at tt, ss_hot and
+ff_cold.
+
+The loop's presets move as given in the table below (probes of 100 ns from the kick with the
+readers and the radio's load).
+
+| Corner, band, code | f0 at d67ba95 (GHz) | f0 at fdf527f (GHz) |
+|---|---|---|
+| tt, 14, 32 | 2.05682 | 2.05562 |
+| ss_hot, 2, 51 | 2.10346 | 2.10195 |
+| ff_cold, 31, 68 | 2.00597 | 2.00889 |
+
+### 6.3 Band 31 at ff_cold
+
+With fdf527f the lowest band at ff_cold reads 2.0077 GHz. Every bank unit was then scaled from
+5.3 to 5.43 um and every tracking unit from 3.45 to 3.53 um (5 % in area, uncommitted), which
+keeps band 0 and lowers band 31. A probe at 4 % (5.40 and 3.52 um) read band 31 at 1.9950 GHz at
+ff_cold (code 0), 11.3 MHz below fdf527f in the same probe, and bands 24 to 31 at ss_hot at -84.4
+to -88.9 degrees (code 0, fdf527f -85.8 to -89.0). The tuning bench at ss_hot then ended 16 of 64
+runs off quadrature, bands 16 to 23 at both codes (-59.6 to 20.7 degrees) after band 28 at -70.8
+degrees, so the change was taken back. The half-sweep probe does not carry the state of the
+bench's first half, and it misses by about 10 degrees at band 28 (-85.8 in the probe, -74.5 in
+the bench at fdf527f).
