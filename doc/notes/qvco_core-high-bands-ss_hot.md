@@ -256,3 +256,20 @@ runs off quadrature, bands 16 to 23 at both codes (-59.6 to 20.7 degrees) after 
 degrees, so the change was taken back. The half-sweep probe does not carry the state of the
 bench's first half, and it misses by about 10 degrees at band 28 (-85.8 in the probe, -74.5 in
 the bench at fdf527f).
+
+A uniform shift was tried next: the fixed tanks CIF1, CIF2, CQF1 and CQF2 from 17.6 to 17.95 um
+and the fixed tail CTF1 and CTF2 from 23 to 23.5 um (uncommitted). A probe with 17.8 and 23.3 um
+read band 31 at ff_cold 8.1 MHz below fdf527f (1.9937 against 2.0019 GHz, bands 30 and 31 from
+the kick, code 0). At 17.95 and 23.5 um the tuning bench at ss_hot ended 16 of 64 runs off
+quadrature, again bands 16 to 23 at both codes (-63.8 to 30.9 degrees) after band 28 at -72.1
+degrees, with band 0 at code 127 reading 2.1118 GHz. That change was taken back as well.
+
+### 6.4 Open
+
+band_low at ff_cold stays missed (2.0077 GHz at fdf527f) after the unit scaling of 1823d98 and
+the two attempts of section 6.3. Each way of lowering band 31 at ff_cold tried so far also
+lowers bands 16 to 23 against the tail at ss_hot, whose state after band 28 decides whether
+they hold quadrature in the sweep. At fdf527f band 28 at ss_hot still ends at -74.5 degrees,
+4.5 degrees inside the bench's tolerance, so the ss_hot rows are met with little margin. Band 0
+at ff_cold loses two of its eight starts, and band 31 at ss_hot four of eight, so the startup
+bench's goal of every kick in quadrature at every corner is not met either.
