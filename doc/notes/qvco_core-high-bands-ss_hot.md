@@ -273,3 +273,8 @@ they hold quadrature in the sweep. At fdf527f band 28 at ss_hot still ends at -7
 4.5 degrees inside the bench's tolerance, so the ss_hot rows are met with little margin. Band 0
 at ff_cold loses two of its eight starts, and band 31 at ss_hot four of eight, so the startup
 bench's goal of every kick in quadrature at every corner is not met either.
+
+With tests/faults/fault_bank_bit.patch applied to fdf527f, the tuning bench at ss_hot ends 41
+of 64 runs off quadrature (bands 3, 8 to 11, 14 and 16 to 31), so band_overlap still has no
+value at ss_hot under that fault. The doubled bit 3 moves the cores by eight units against a
+tail bank that stays as it was, and the tail lock goes with it.
