@@ -213,8 +213,8 @@ BENCHES = {
         "quad_starts_band0", "quad_starts_band16", "quad_starts_band31", "quad_starts")),
 }
 
-ROOM = ("refbuf", "div2", "div10", "peakdet", "quadflop")
-PRE_MERGE = ("dac", "bias", "pulser", "bbd", "outbuf", "startup")
+ROOM = ("refbuf", "div2", "div10", "peakdet", "quadflop", "outbuf")
+PRE_MERGE = ("dac", "bias", "pulser", "bbd", "startup")
 
 
 # ------------------------------------------------------------------------------
