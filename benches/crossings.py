@@ -285,7 +285,7 @@ def judge(bench, figures):
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 # ngspice's messages for a run that failed, a measure that found nothing among them
-FAILURE_TEXT = re.compile(r"^\s*Error|simulation interrupted|Timestep too small|"
+FAILURE_TEXT = re.compile(r"^[ \t]*Error|simulation interrupted|Timestep too small|"
                           r"meas\w*\s.*failed|out of interval|no such vector|unknown subckt",
                           flags=re.M | re.I)
 

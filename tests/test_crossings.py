@@ -151,6 +151,12 @@ def test_failed_run_text_fails(line):
         crossings.check_log(LOG + line + "\n", "run.log")
 
 
+def test_failed_run_names_its_line():
+    text = "No. of Data Rows : 3061\n\nError: measure  s2  when(WHEN) : out of interval\n"
+    with pytest.raises(ResultError, match="line 3: Error: measure  s2"):
+        crossings.check_log(text, "run.log")
+
+
 def test_clean_log_passes():
     crossings.check_log(LOG, "run.log")
 
