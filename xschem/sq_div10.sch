@@ -29,52 +29,52 @@ T {feedback bias, about 55 kohm} 580 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 130 0 0 {name=l3 lab=cno}
 C {lab_pin.sym} 560 70 0 0 {name=l4 lab=cn}
 C {lab_pin.sym} 540 100 0 0 {name=l5 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 920 100 0 0 {name=MC1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 100 0 0 {name=MC1 L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {self-biased inverter, sits at its threshold} 960 90 0 0 0.2 0.2 {}
+T {self-biased inverter at its threshold, low-threshold devices so it stays on at ss, -40 C, 1.71 V} 960 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 940 130 0 0 {name=l6 lab=cno}
 C {lab_pin.sym} 900 100 0 0 {name=l7 lab=cn}
 C {lab_pin.sym} 940 70 0 0 {name=l8 lab=vdd}
 C {lab_pin.sym} 940 100 0 0 {name=l9 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 100 0 0 {name=MC2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 100 0 0 {name=MC2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {a third of the p, pfet threshold near 1 V} 1460 90 0 0 0.2 0.2 {}
+T {a third of the p, low threshold as MC1} 1460 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1440 70 0 0 {name=l10 lab=cno}
 C {lab_pin.sym} 1400 100 0 0 {name=l11 lab=cn}
 C {lab_pin.sym} 1440 130 0 0 {name=l12 lab=vss}
 C {lab_pin.sym} 1440 100 0 0 {name=l13 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MC3 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 100 0 0 {name=MC3 L=0.35 W=2.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {squares the edge} 1940 90 0 0 0.2 0.2 {}
+T {squares the edge, trips just below the bias of cno, so with d2p and d2n level clk rests high and the counter stays still} 1940 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 130 0 0 {name=l14 lab=cb}
 C {lab_pin.sym} 1880 100 0 0 {name=l15 lab=cno}
 C {lab_pin.sym} 1920 70 0 0 {name=l16 lab=vdd}
 C {lab_pin.sym} 1920 100 0 0 {name=l17 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 100 0 0 {name=MC4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 100 0 0 {name=MC4 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {half the p} 2240 90 0 0 0.2 0.2 {}
+T {low threshold, 2.5 times weaker than MC3} 2240 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 70 0 0 {name=l18 lab=cb}
 C {lab_pin.sym} 2180 100 0 0 {name=l19 lab=cno}
 C {lab_pin.sym} 2220 130 0 0 {name=l20 lab=vss}
 C {lab_pin.sym} 2220 100 0 0 {name=l21 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 100 0 0 {name=MC5 L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 100 0 0 {name=MC5 L=0.35 W=4 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {clock driver, 20 gates, rises with d2p} 2540 90 0 0 0.2 0.2 {}
+T {clock driver, 20 gates, rises with d2p, low threshold for full swing at ss, 25 C, res low} 2540 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2520 130 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 2480 100 0 0 {name=l23 lab=cb}
 C {lab_pin.sym} 2520 70 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 2520 100 0 0 {name=l25 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2960 100 0 0 {name=MC6 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2960 100 0 0 {name=MC6 L=0.15 W=2 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -92,7 +92,7 @@ T {as RC1} 120 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 100 430 0 0 {name=l32 lab=cpo}
 C {lab_pin.sym} 100 370 0 0 {name=l33 lab=cp}
 C {lab_pin.sym} 80 400 0 0 {name=l34 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 400 0 0 {name=MC7 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 400 0 0 {name=MC7 L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 420 430 0 0 {name=l35 lab=cpo}
 C {lab_pin.sym} 380 400 0 0 {name=l36 lab=cp}
 C {lab_pin.sym} 420 370 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 420 400 0 0 {name=l38 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 400 0 0 {name=MC8 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 400 0 0 {name=MC8 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -347,43 +347,43 @@ T {feedback bias, about 55 kohm} 580 2890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 560 2930 0 0 {name=l152 lab=cpo}
 C {lab_pin.sym} 560 2870 0 0 {name=l153 lab=cp}
 C {lab_pin.sym} 540 2900 0 0 {name=l154 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 920 2900 0 0 {name=MC1 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 920 2900 0 0 {name=MC1 L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {self-biased inverter, sits at its threshold} 960 2890 0 0 0.2 0.2 {}
+T {self-biased inverter at its threshold, low-threshold devices so it stays on at ss, -40 C, 1.71 V} 960 2890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 940 2930 0 0 {name=l155 lab=cpo}
 C {lab_pin.sym} 900 2900 0 0 {name=l156 lab=cp}
 C {lab_pin.sym} 940 2870 0 0 {name=l157 lab=vdd}
 C {lab_pin.sym} 940 2900 0 0 {name=l158 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 2900 0 0 {name=MC2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1420 2900 0 0 {name=MC2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {a third of the p, pfet threshold near 1 V} 1460 2890 0 0 0.2 0.2 {}
+T {a third of the p, low threshold as MC1} 1460 2890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1440 2870 0 0 {name=l159 lab=cpo}
 C {lab_pin.sym} 1400 2900 0 0 {name=l160 lab=cp}
 C {lab_pin.sym} 1440 2930 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 1440 2900 0 0 {name=l162 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 2900 0 0 {name=MC3 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 2900 0 0 {name=MC3 L=0.35 W=1.26 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {delay chain, matches the Johnson path of sq_div10} 1940 2890 0 0 0.2 0.2 {}
+T {delay chain, matches the Johnson path of sq_div10, first two stages low threshold as its converter} 1940 2890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1920 2930 0 0 {name=l163 lab=cs1}
 C {lab_pin.sym} 1880 2900 0 0 {name=l164 lab=cpo}
 C {lab_pin.sym} 1920 2870 0 0 {name=l165 lab=vdd}
 C {lab_pin.sym} 1920 2900 0 0 {name=l166 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 2460 2900 0 0 {name=MC4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2460 2900 0 0 {name=MC4 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {minimum} 2500 2890 0 0 0.2 0.2 {}
+T {minimum, a third of the p, so it trips at the bias of cpo} 2500 2890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2480 2870 0 0 {name=l167 lab=cs1}
 C {lab_pin.sym} 2440 2900 0 0 {name=l168 lab=cpo}
 C {lab_pin.sym} 2480 2930 0 0 {name=l169 lab=vss}
 C {lab_pin.sym} 2480 2900 0 0 {name=l170 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2760 2900 0 0 {name=MC5 L=0.15 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2760 2900 0 0 {name=MC5 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 2780 2930 0 0 {name=l171 lab=cs2}
 C {lab_pin.sym} 2740 2900 0 0 {name=l172 lab=cs1}
 C {lab_pin.sym} 2780 2870 0 0 {name=l173 lab=vdd}
 C {lab_pin.sym} 2780 2900 0 0 {name=l174 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 3060 2900 0 0 {name=MC6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3060 2900 0 0 {name=MC6 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -500,7 +500,7 @@ T {as RC1} 3120 3190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3100 3230 0 0 {name=l221 lab=cno}
 C {lab_pin.sym} 3100 3170 0 0 {name=l222 lab=cn}
 C {lab_pin.sym} 3080 3200 0 0 {name=l223 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 3200 0 0 {name=MC13 L=0.15 W=1.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3400 3200 0 0 {name=MC13 L=0.35 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -509,7 +509,7 @@ C {lab_pin.sym} 3420 3230 0 0 {name=l224 lab=cno}
 C {lab_pin.sym} 3380 3200 0 0 {name=l225 lab=cn}
 C {lab_pin.sym} 3420 3170 0 0 {name=l226 lab=vdd}
 C {lab_pin.sym} 3420 3200 0 0 {name=l227 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3500 0 0 {name=MC14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 3500 0 0 {name=MC14 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
