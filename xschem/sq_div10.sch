@@ -60,7 +60,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 100 0 0 {name=MC4 L=0.15 W=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {low threshold, 2.5 times weaker than MC3} 2240 90 0 0 0.2 0.2 {}
+T {low threshold, 1 um against 2.5 um in MC3} 2240 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2220 70 0 0 {name=l18 lab=cb}
 C {lab_pin.sym} 2180 100 0 0 {name=l19 lab=cno}
 C {lab_pin.sym} 2220 130 0 0 {name=l20 lab=vss}

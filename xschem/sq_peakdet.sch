@@ -24,17 +24,17 @@ C {lab_pin.sym} 120 130 0 0 {name=l1 lab=vg}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 120 70 0 0 {name=l3 lab=vdd}
 C {lab_pin.sym} 120 100 0 0 {name=l4 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MB2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MB2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {replica of the rectifier devices} 440 90 0 0 0.2 0.2 {}
+T {replica of the rectifier devices, low threshold to leave room for vm under vg} 440 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 70 0 0 {name=l5 lab=vg}
 C {lab_pin.sym} 380 100 0 0 {name=l6 lab=vg}
 C {lab_pin.sym} 420 130 0 0 {name=l7 lab=vm}
 C {lab_pin.sym} 420 100 0 0 {name=l8 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=RM W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-T {sets vm, the cleared hold level} 820 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 100 0 0 {name=RM W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+T {sets vm, the cleared hold level, about 0.55 V at ss, -40 C, so the comparator pair is out of weak inversion} 820 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 130 0 0 {name=l9 lab=vss}
 C {lab_pin.sym} 800 70 0 0 {name=l10 lab=vm}
 C {lab_pin.sym} 780 100 0 0 {name=l11 lab=vss}
@@ -61,16 +61,16 @@ T {gate feed, equal to RI} 1100 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 630 0 0 {name=l21 lab=gq}
 C {lab_pin.sym} 1080 570 0 0 {name=l22 lab=vg}
 C {lab_pin.sym} 1060 600 0 0 {name=l23 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 600 0 0 {name=MRI L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1380 600 0 0 {name=MRI L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {follower on TI} 1420 590 0 0 0.2 0.2 {}
+T {follower on TI, low threshold as MB2} 1420 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1400 570 0 0 {name=l24 lab=vdd}
 C {lab_pin.sym} 1360 600 0 0 {name=l25 lab=gi}
 C {lab_pin.sym} 1400 630 0 0 {name=l26 lab=pk}
 C {lab_pin.sym} 1400 600 0 0 {name=l27 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 600 0 0 {name=MRQ L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 600 0 0 {name=MRQ L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
