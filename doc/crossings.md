@@ -36,54 +36,50 @@ A run fails when ngspice fails, when its log holds an error or a failed measure,
 the bench's figures is missing, printed twice or not a finite number. The runner then goes on
 with the next bench and exits non-zero at the end. Each run leaves its deck, log and
 measures.json (figures, commit, CPU time) in build/crossings/CONDITION/BENCH/, and
-`python3 benches/crossings.py --table` prints the tables of sections 3 and 6 from them. Those
-tables were printed by it, and two rows of section 3 for runs that were stopped unfinished were added to it.
+`python3 benches/crossings.py --table` prints the tables of sections 3, 4 and 6 from them.
+Those tables were printed by it.
 
 ## 3. Blocks of the crossings room
 
-The figures of sq_refbuf, sq_div2, sq_div10, sq_peakdet and sq_quadflop at each crossing, with
-tt for reference, are given below against their first-cut targets. sq_refbuf, sq_peakdet and
-sq_quadflop are unchanged since commit 5607708. The sq_div2 and sq_div10 rows marked 8bf7887 are
-those of the mend of section 4, which was taken back at a78ae80, so the dividers in the tree are
-those of 5607708 again and fail at ss_cold as section 4 describes.
+The figures of sq_refbuf, sq_div2, sq_div10, sq_peakdet, sq_quadflop and sq_outbuf at each
+crossing are given below against their first-cut targets. They were run by `make crossings` at
+ed012c0, on the blocks as merged at d67ba95, so sq_outbuf is its two-stage design and
+sq_peakdet takes the sq_bias of that merge. sq_div2, sq_div10 and sq_peakdet were mended after
+these runs (section 4).
 
 | Block | Condition | Figure | Target | Status | Run |
 |---|---|---|---|---|---|
-| sq_refbuf | tt | -72.5 fs/mV | under 50 fs/mV | unmet | refbuf, 8f98dd5 |
-| sq_refbuf | ss_cold | -157.9 fs/mV | under 50 fs/mV | unmet | refbuf, 5607708 |
-| sq_refbuf | ff_hot_low | -64.3 fs/mV | under 50 fs/mV | unmet | refbuf, 5607708 |
-| sq_refbuf | ss_rc_low | -122.5 fs/mV | under 50 fs/mV | unmet | refbuf, 5607708 |
-| sq_refbuf | ff_rc_high | -72.7 fs/mV | under 50 fs/mV | unmet | refbuf, 5607708 |
-| sq_div2 | ss_cold | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.15 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 8bf7887 |
-| sq_div2 | ss_rc_low | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.3 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 8bf7887 |
-| sq_div2 | ff_rc_high | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.15 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 8bf7887 |
-| sq_div2 | tt | run stopped unfinished in the 2.05 GHz run (1.8 GHz passed), no figures | divides by 2 from 1.8 to 2.3 GHz | unmet | div2, 8bf7887 |
-| sq_div2 | ff_hot_low | run stopped unfinished in the 2.05 GHz run (1.8 GHz passed), no figures | divides by 2 from 1.8 to 2.3 GHz | unmet | div2, 8bf7887 |
-| sq_div10 | tt | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 8bf7887 |
-| sq_div10 | ss_cold | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 8bf7887 |
-| sq_div10 | ff_hot_low | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 8bf7887 |
-| sq_div10 | ss_rc_low | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 8bf7887 |
-| sq_div10 | ff_rc_high | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 8bf7887 |
-| sq_peakdet | ss_cold | 100 %, clear 0 | 3 % swing change | unmet | peakdet, 5607708 |
-| sq_peakdet | ff_hot_low | 2 %, clear 1 | 3 % swing change | met | peakdet, 5607708 |
-| sq_peakdet | ss_rc_low | 2 %, clear 1 | 3 % swing change | met | peakdet, 5607708 |
-| sq_peakdet | ff_rc_high | 0.5 %, clear 1 | 3 % swing change | met | peakdet, 5607708 |
-| sq_quadflop | tt | 8 of 8 correct | every sense correct | met | quadflop, 8f98dd5 |
-| sq_quadflop | ss_cold | 8 of 8 correct | every sense correct | met | quadflop, 5607708 |
-| sq_quadflop | ff_hot_low | 8 of 8 correct | every sense correct | met | quadflop, 5607708 |
-| sq_quadflop | ss_rc_low | 8 of 8 correct | every sense correct | met | quadflop, 5607708 |
-| sq_quadflop | ff_rc_high | 8 of 8 correct | every sense correct | met | quadflop, 5607708 |
+| sq_refbuf | ss_cold | -158.0 fs/mV | under 50 fs/mV | unmet | refbuf, ed012c0 |
+| sq_refbuf | ff_hot_low | -64.3 fs/mV | under 50 fs/mV | unmet | refbuf, ed012c0 |
+| sq_refbuf | ss_rc_low | -122.6 fs/mV | under 50 fs/mV | unmet | refbuf, ed012c0 |
+| sq_refbuf | ff_rc_high | -72.7 fs/mV | under 50 fs/mV | unmet | refbuf, ed012c0 |
+| sq_div2 | ss_cold | run failed: ss_cold/div2/run.log, line 160: Error: measure  s2  when(WHEN) : out of interval | | unmet | div2, ed012c0 |
+| sq_div2 | ff_hot_low | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.2 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, ed012c0 |
+| sq_div2 | ss_rc_low | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.3 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, ed012c0 |
+| sq_div2 | ff_rc_high | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.15 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, ed012c0 |
+| sq_div10 | ss_cold | run failed: ss_cold/div10/run.log, line 161: Error: measure  t1  when(WHEN) : out of interval | | unmet | div10, ed012c0 |
+| sq_div10 | ff_hot_low | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, ed012c0 |
+| sq_div10 | ss_rc_low | run failed: ss_rc_low/div10/run.log, line 311: Error: measure  t2  when(WHEN) : out of interval | | unmet | div10, ed012c0 |
+| sq_div10 | ff_rc_high | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, ed012c0 |
+| sq_peakdet | ss_cold | 100 %, clear 0 | 3 % swing change | unmet | peakdet, ed012c0 |
+| sq_peakdet | ff_hot_low | 2 %, clear 1 | 3 % swing change | met | peakdet, ed012c0 |
+| sq_peakdet | ss_rc_low | 2 %, clear 1 | 3 % swing change | met | peakdet, ed012c0 |
+| sq_peakdet | ff_rc_high | 0.5 %, clear 1 | 3 % swing change | met | peakdet, ed012c0 |
+| sq_quadflop | ss_cold | 8 of 8 correct | every sense correct | met | quadflop, ed012c0 |
+| sq_quadflop | ff_hot_low | 8 of 8 correct | every sense correct | met | quadflop, ed012c0 |
+| sq_quadflop | ss_rc_low | 8 of 8 correct | every sense correct | met | quadflop, ed012c0 |
+| sq_quadflop | ff_rc_high | 8 of 8 correct | every sense correct | met | quadflop, ed012c0 |
+| sq_outbuf | ss_cold | 563 and 562 mVppd at 4.0 and 4.2 GHz | 400 mVppd | met | outbuf, ed012c0 |
+| sq_outbuf | ff_hot_low | 583 and 580 mVppd at 4.0 and 4.2 GHz | 400 mVppd | met | outbuf, ed012c0 |
+| sq_outbuf | ss_rc_low | 492 and 490 mVppd at 4.0 and 4.2 GHz | 400 mVppd | met | outbuf, ed012c0 |
+| sq_outbuf | ff_rc_high | 660 and 658 mVppd at 4.0 and 4.2 GHz | 400 mVppd | met | outbuf, ed012c0 |
 
-The peakdet bench at tt reads clear_ok 1 and a resolution of 1 % (`signoff sim` at 8f98dd5).
-The div2 bench on 8bf7887 passed at 1.8 GHz at tt and at ff_hot_low, and then stayed in the
-2.05 GHz run after ngspice's gmin and source stepping had failed and its transient operating
-point had started, for 8 CPU minutes at tt and 16 at ff_hot_low. Both runs were stopped unfinished
-and have no figures. The reduced div10 decks of the note carry the same sq_div2 with the same
-sources and ran at both conditions and all three frequencies with d2s toggling, and the same
-stepping failures appear in the div2 bench at tt before the mend. That points to the start of
-the div2 deck rather than to a divider that fails, but the full div2 bench has not passed at tt
-or ff_hot_low on 8bf7887, and the loop bench, which starts the whole IP from an operating point,
-has not been run with the mended dividers. Section 7 lists it.
+The failed runs have no figures. In the div2 run at ss_cold the CML latches divided at every
+frequency, but d2s never crossed half supply. In the div10 run at ss_cold the counter gave no
+div20 edge at any frequency. At ss_rc_low div10 counted at 0.9 GHz with l2 0.278 core periods
+after the Johnson bits, over the bench's 0.25, and gave no count at 1.025 and 1.15 GHz. In the
+peakdet run at ss_cold sq_bias started (the peak moved 0.497 mV per per cent of swing, as at tt),
+but the comparator never decided.
 
 The div2 figure is the number of failed runs of its four (1.8, 2.05 and 2.3 GHz at 0.6 V peak,
 2.05 GHz at 1 V peak) and the smallest source amplitude that still divides at every frequency.
@@ -93,48 +89,66 @@ of a core period from the Johnson bits.
 
 ## 4. Mends
 
-sq_div2 and sq_div10 failed at ss_cold, and sq_div10 at ss_rc_low, on the netlists of commit
-5607708. At ss_cold d2s never toggled and the divide-by-10 never counted, and at ss_rc_low the
-divide-by-10 missed a clock edge at 1.025 and 1.15 GHz. The self-biased inverters at the input
-of both CML-to-CMOS converters sat in weak inversion, because the two thresholds add up to
-nearly all of 1.71 V at -40 C. They, the squaring stage and clock driver of sq_div10, and the
-first two stages of the d2s delay chain are now low-threshold devices. The note
-doc/notes/div-converter-threshold.md gives the figures. At ss_hot, a sign-off corner, the reduced
-div10 deck of the note had also read an l2 skew of 0.27 core periods at 1.15 GHz against the
-bench's 0.25 before this change, and reads 0.04 after it.
+**Dividers.** The self-biased inverters at the input of both CML-to-CMOS converters sat in weak
+inversion at ss_cold, because the two thresholds add up to nearly all of 1.71 V at -40 C. They,
+the squaring stage and clock driver of sq_div10, and the first two stages of the d2s delay chain
+are low-threshold devices at d6de693, as in the first attempt (8bf7887), with one change. The
+squaring stage trips just below the first stage's bias (a ratio of 2.5 instead of 3), so that
+clk rests high while d2p and d2n are level. With a ratio of 3 clk rested near 1.1 V, the TSPC
+counter ran as a ring oscillator, and ngspice's transient operating point, which every div2 and
+div10 run reaches, did not end. That was the stall of the div2 bench and the loop at tt that had
+the first attempt taken back. The note doc/notes/div-converter-threshold.md gives the attempts
+and the figures at the sign-off corners. Both benches pass at tt, ss_hot and ff_cold, and the
+div10 bench at ss_hot, which failed before (l2 skew 0.268 core periods at 1.15 GHz), reads 0.094.
 
-The mend was taken back because a clean-clone CI run on the merged tree stalled in the loop
-bench's four free-running runs at tt, each past 4 CPU minutes in its transient operating
-point where the runs of the other corners had ended at about 3, and a div2 bench at tt started
-beside it stayed in the same state. That run was stopped unfinished, so the stall was not
-proven to come from the dividers, but it matched the div2 bench runs above.
+**Peak detector.** The cleared hold and the held peak sat near 0.48 V at ss_cold, where the
+comparator's low-threshold input pair carries almost nothing. At 5747aea the rectifier
+followers and their replica are nfet_01v8_lvt and RM is 30 um, which lifts the cleared level
+from 0.38 to 0.56 V there. The peakdet bench resolves 1 % at tt, ss_hot and ff_cold, as before.
+At the crossings it resolves 1 to 2 %, where it resolved 0.5 % at ff_rc_high before. The note
+doc/notes/peakdet-cold-common-mode.md gives the attempts.
+
+The crossings of the mended blocks are given below.
+
+| Block | Condition | Figure | Target | Status | Run |
+|---|---|---|---|---|---|
+| sq_div2 | ss_cold | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.15 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 5747aea-dirty |
+| sq_div2 | ff_hot_low | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.2 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 5747aea-dirty |
+| sq_div2 | ss_rc_low | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.3 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 5747aea-dirty |
+| sq_div2 | ff_rc_high | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.15 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 5747aea-dirty |
+| sq_div10 | ss_cold | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 5747aea-dirty |
+| sq_div10 | ff_hot_low | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 5747aea-dirty |
+| sq_div10 | ss_rc_low | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 5747aea-dirty |
+| sq_div10 | ff_rc_high | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 5747aea-dirty |
+| sq_peakdet | ss_cold | 1 %, clear 1 | 3 % swing change | met | peakdet, 5747aea-dirty |
+| sq_peakdet | ff_hot_low | 1 %, clear 1 | 3 % swing change | met | peakdet, 5747aea-dirty |
+| sq_peakdet | ss_rc_low | 2 %, clear 1 | 3 % swing change | met | peakdet, 5747aea-dirty |
+| sq_peakdet | ff_rc_high | 1 %, clear 1 | 3 % swing change | met | peakdet, 5747aea-dirty |
+
+The l2 skew of div10 at 0.9, 1.025 and 1.15 GHz is 0.085, 0.136 and 0.198 core periods at
+ss_cold, -0.072 to -0.076 at ff_hot_low, 0.027 to 0.114 at ss_rc_low and -0.041 to -0.056 at
+ff_rc_high. These runs were made with an uncommitted edit to a note in doc/notes/, so the runner
+marks them 5747aea-dirty. The netlists are those of 5747aea.
+
+The converters move the dividers' delays at tt (2.05 GHz, 0.6 V peak, div2 loaded by div10).
+Taken from core I, d2s comes 37.4 ps earlier (862.6 to 825.2 ps), while the Johnson bit q0 and
+div20 come 23.7 and 23.9 ps later (823.8 to 847.5 ps and 954.0 to 977.9 ps). The CML divider
+itself (core I to d2p - d2n) moves by 1.5 ps. The note gives the stages and the other corners.
 
 ## 5. Failures left in the room
 
 **sq_refbuf.** The delay moves with the supply at every crossing by more than the 50 fs per mV
 target, as it does at tt (-72.5 fs per mV, listed in signoff/pending as refbuf_supply_delay). The
-slope is worst at ss_cold (-157.9 fs per mV) and ss_rc_low (-122.5 fs per mV), where the OTA and
+slope is worst at ss_cold (-158.0 fs per mV) and ss_rc_low (-122.6 fs per mV), where the OTA and
 the skewed converter run closest to the pfet threshold. No mend was attempted here. The route
 that the block's notes leave open, a regulated rail, is a redesign of the block.
 
-**sq_peakdet.** At ss_cold the peak detector gives no decision (clear_ok 0, bigger never asserted,
-so resolve_pct reads 100). Two causes were found with probe decks. First, sq_bias does not start
-at ss_cold (section 6), so the rectifier bias sits near 0.04 V and the peak near 0.11 V. Second,
-with an ideal 50 uA mirror in place of sq_bias the peak and the cleared hold sit at 0.55 and
-0.45 V, and the nfet_01v8_lvt input pair (W = 2, L = 0.5) of the StrongARM then works in weak
-inversion. With 100 mV between its inputs, o1 had fallen only to 1.39 V at the end of the 20 ns
-evaluation, so the latch did not set. A mend needs more gate drive on the input pair, for
-example a higher cleared level and peak, which the replica bias (vg at 1.38 V at 1.71 V) has
-no headroom for with standard-threshold followers, or a shorter or wider input pair, which
-changes the hold's charge sharing and the pair's offset. It was not made in the time, and the
-failure is listed in section 7.
+## 6. Blocks of other rooms
 
-## 6. Pre-merge blocks
-
-sq_bias, sq_dac, sq_pulser, sq_bbd, sq_outbuf and the QVCO core are being redesigned in other
-rooms, so their benches were run on the designs of this branch as they stand, and the lead will
-rerun `make crossings` on the merged designs. The figures of the bias, DAC, pulser and output
-buffer benches are given below. The bbd and startup benches ran at ss_cold only, and both
+sq_bias, sq_dac, sq_pulser, sq_bbd and the QVCO core are being changed in other rooms, so their
+benches were not rerun here. The figures below are those of the pre-merge designs at fd6cbac,
+before the changes listed in section 7, and the lead will rerun `make crossings` on the merged
+designs. The figures of the bias, DAC and pulser benches are given below. The bbd and startup benches ran at ss_cold only, and both
 failed there. In the bbd bench every one of the 12 decisions had the wrong sign before its
 crossing (bbd_signs_ok 0). The startup bench stopped at its first run, because ngspice's model
 check, which the startup script's own ngspice runs keep on, rejected the start-up pfet of sq_bias
@@ -167,46 +181,38 @@ were not run in the time.
 | sq_pulser (pre-merge) | ss_rc_low | 22.91 %, centroids 18.98 ps apart | source and sink within 3 % and 3 ps | unmet | pulser, fd6cbac |
 | sq_pulser (pre-merge) | ff_rc_high | 72.7 ps | 40 to 80 ps | met | pulser, fd6cbac |
 | sq_pulser (pre-merge) | ff_rc_high | 19.70 %, centroids 13.90 ps apart | source and sink within 3 % and 3 ps | unmet | pulser, fd6cbac |
-| sq_outbuf (pre-merge) | ss_cold | 812 and 803 mVppd at 4.0 and 4.2 GHz | 400 mVppd | met | outbuf, fd6cbac |
-| sq_outbuf (pre-merge) | ff_hot_low | 751 and 742 mVppd at 4.0 and 4.2 GHz | 400 mVppd | met | outbuf, fd6cbac |
-| sq_outbuf (pre-merge) | ss_rc_low | 674 and 669 mVppd at 4.0 and 4.2 GHz | 400 mVppd | met | outbuf, fd6cbac |
-| sq_outbuf (pre-merge) | ff_rc_high | 871 and 860 mVppd at 4.0 and 4.2 GHz | 400 mVppd | met | outbuf, fd6cbac |
 
 The pulser at ss_cold delivers 7.0 fC on TI and 0.06 fC on TQ, against about 200 fC at tt, so
 its width figure there describes almost no pulse. The DAC's LSB is 13.36 mV at 1.71 V and
 14.06 mV at 1.8 V at every crossing, exactly vdd / 128, so its full scale follows the supply. The
 DAC bench does not judge that target (it is outside this room).
 
+
 ## 7. Items for the lead
 
-The pre-merge blocks of section 6 were changed after these runs (sq_pulser with one charge
-store, sq_outbuf with two stages, sq_dac with its full scale from a reference rail, the start-up
-device of sq_bias, and sq_qvco_core), and `make crossings` has not been run on them.
-
-The crossing results above ask for the following entries and changes outside this room.
+The blocks of section 6 were changed after their runs (sq_pulser with one charge store, sq_dac
+with its full scale from a reference rail, the start-up device of sq_bias, and sq_qvco_core),
+and `make crossings` has not been run on them. The results above ask for the following entries
+and changes outside this room.
 
 | Item | Finding | Run |
 |---|---|---|
-| sq_bias at ss_cold | the reference does not start: 3.7 and 6.6 uA from the two mirrors, start_ok 0, and a supply sweep that moves the current by 995 % | bias, ss_cold, fd6cbac |
+| loop bench at tt | the mended dividers move d2s 37.4 ps earlier and q0 and div20 about 24 ps later from core I at tt (section 4), and the loop bench has not been run with them; the settling run's div2 and div10 views keep their first-cut delays (pending row loop_divider_views) | delay probe at tt, d6de693 |
+| sq_refbuf | the supply slope misses 50 fs per mV at every crossing, up to -158.0 fs per mV at ss_cold | refbuf, ed012c0 |
+| sq_bias at ss_cold | the reference did not start before its start-up device was changed: 3.7 and 6.6 uA from the two mirrors, start_ok 0 | bias, ss_cold, fd6cbac |
 | sq_bias with the passives | 60.9 to 66.1 uA at ff_hot_low and ss_rc_low, 40.2 and 41.0 uA at ff_rc_high, against 50 uA within 10 % (a constant-gm reference follows its resistor) | bias, fd6cbac |
-| sq_peakdet at ss_cold | no decision, from sq_bias and from the input pair in weak inversion (section 5) | peakdet, ss_cold, 5607708 |
-| sq_refbuf | the supply slope misses 50 fs per mV at every crossing, up to -157.9 fs per mV | refbuf, 5607708 |
-| div2 bench at tt and ff_hot_low, mended dividers | the 2.05 GHz run does not finish after the transient operating point starts (stopped after 8 and 16 CPU minutes); run `make bench-div2` and `make bench-loop` at tt on 8bf7887 before CI, or revert 8bf7887 | div2, tt and ff_hot_low, 8bf7887 |
-| sq_pulser | source and sink charge 19.7 to 26.5 % apart and centroids 13.9 to 17.9 ps apart at ff_hot_low, ss_rc_low and ff_rc_high, almost no charge at ss_cold, and 88.7 ps wide at ff_hot_low | pulser, fd6cbac |
-| sq_dac | full scale proportional to vdd (13.36 mV per LSB at 1.71 V, 14.06 at 1.8 V) | dac, fd6cbac |
-| sq_bias start-up device | the pfet xms1 falls on a bin that the model check rejects at ss, -40 C (Pclm negative); sq_refbuf's local bias has the same device (MS1, L = 8, W = 0.42), which the refbuf deck runs with the check off | startup, ss_cold, fd6cbac |
+| sq_pulser | source and sink charge 19.7 to 26.5 % apart and centroids 13.9 to 17.9 ps apart at ff_hot_low, ss_rc_low and ff_rc_high, almost no charge at ss_cold, and 88.7 ps wide at ff_hot_low, before its charge store | pulser, fd6cbac |
+| sq_dac | full scale proportional to vdd (13.36 mV per LSB at 1.71 V, 14.06 at 1.8 V), before its reference rail | dac, fd6cbac |
+| sq_bias start-up device | the pfet xms1 fell on a bin that the model check rejects at ss, -40 C (Pclm negative); sq_refbuf's local bias has the same device (MS1, L = 8, W = 0.42), which the refbuf deck runs with the check off | startup, ss_cold, fd6cbac |
 | sq_bbd at ss_cold | every decision has the wrong sign before its crossing | bbd, ss_cold, fd6cbac |
-| model check | at ss and ff corners the kit's own minimum-width nfets and pfets (in the kit cells and in the TSPC stages) print Eta0 and A2 warnings with the model check on; no low-threshold device added here does | op decks of the div10 bench at seven conditions, 8bf7887 |
+| model check | with the check on, minimum-width nfet_01v8 and pfet_01v8 devices (in the kit cells, the TSPC stages, the standard stages of the d2s chain and the latches of sq_peakdet) print Eta0 and A2 warnings at ss_hot, ff_cold and the four crossings; none of the low-threshold devices of the dividers and the peak detector does | setup-only deck of sq_div2, sq_div10 and sq_peakdet at seven conditions, 5747aea |
 
-Suggested rows for signoff/pending, which this room does not edit:
+Suggested rows for signoff/pending, which this room does not edit. The rows div_ss_cold and
+crossing_peakdet can go, and crossing_refbuf and crossing_rerun change as follows.
 
 ```
-crossing_bias       sq_bias does not start at ss, -40 C, 1.71 V and reads 40 to 66 uA with the passives low or high, against 50 uA within 10 % (make crossings, bench bias)
-crossing_peakdet    sq_peakdet gives no decision at ss, -40 C, 1.71 V, from sq_bias and from its input pair in weak inversion at a 0.5 V common mode (make crossings, bench peakdet; doc/crossings.md)
-crossing_refbuf     the reference path's supply slope reaches -157.9 fs per mV at ss, -40 C, 1.71 V (make crossings, bench refbuf)
-crossing_pulser     the pulser's source and sink charge differ by 20 to 27 % at three crossings and it delivers almost no charge at ss, -40 C, 1.71 V (make crossings, bench pulser)
-crossing_bbd        sq_bbd gives the wrong sign on every decision at ss, -40 C, 1.71 V, and the bbd and startup benches have not been run at the other crossings (make crossings)
-crossing_modcheck   the start-up pfet of sq_bias (and MS1 of sq_refbuf) falls on a bin that the model check rejects at ss, -40 C, so the startup bench fails there (make crossings, bench startup)
+crossing_refbuf     the reference path's supply slope reaches -158.0 fs per mV at ss, -40 C, 1.71 V and -122.6 at ss with the passives low (make crossings at ed012c0, bench refbuf)
+crossing_rerun      make crossings has run the room's blocks at ed012c0 and the mended dividers and peak detector at 5747aea, but not sq_pulser, sq_dac, sq_bias, sq_bbd or sq_qvco_core as changed at this step (doc/crossings.md, section 7)
 ```
 
-The corner_crossings entry of signoff/pending can then go.
+The rows crossing_bias, crossing_pulser, crossing_bbd and crossing_modcheck stand as they are.

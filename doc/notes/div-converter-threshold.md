@@ -8,6 +8,12 @@ latches divided at every frequency, but d2s, the CMOS copy of the state, never c
 supply (each d2s measure failed, div2_failures 3). In div10 at ss_cold the counter did not run at
 any frequency (div20 missing, 25 uA drawn against 243 uA at tt). At ss_rc_low div10 counted at
 0.9 GHz with l2 0.28 core periods after the Johnson bits, and miscounted at 1.025 and 1.15 GHz.
+The rerun at ed012c0 failed in the same way. d2s never crossed at ss_cold, div10 gave no count
+there, and at ss_rc_low it counted only at 0.9 GHz (l2 skew 0.28 core periods).
+
+The same dividers also failed a sign-off corner. The div10 bench at ss_hot on the netlists of
+ed012c0 reads an l2 skew of 0.268 core periods at 1.15 GHz against the bench's 0.25
+(div10_failures 1).
 
 ## Cause
 
@@ -22,40 +28,82 @@ counter missed an edge in each cycle.
 
 ## Fix
 
-The self-biased inverters are now nfet_01v8_lvt and pfet_01v8_lvt (the pfet at its shortest
-length, 0.35 um), which carry 14 uA at ss_cold with a gain of 5.4. In sq_div10 the squaring stage
-and the clock driver are low-threshold as well, and the squaring stage has the first stage's
-ratio (W = 3 against 1), so it trips at the first stage's bias. The first two stages of the d2s
-delay chain in sq_div2 follow the same change (W = 1.26 against 0.42, then 0.84 against 0.42), so
-l2 keeps its place against the Johnson bits. The new devices raise no model-check warning at any
-of the seven conditions.
+The self-biased inverters are nfet_01v8_lvt and pfet_01v8_lvt (the pfet at its shortest length,
+0.35 um), which carry 14 uA at ss_cold with a gain of 5.4. In sq_div10 the squaring stage and the
+clock driver are low-threshold as well. The first two stages of the d2s delay chain in sq_div2
+follow the same change (W = 1.26 against 0.42, then 0.84 against 0.42), so l2 keeps its place
+against the Johnson bits. The new devices raise no model-check warning at any of the seven
+conditions.
 
-The l2 skew is given below in core periods at 1.8, 2.05 and 2.3 GHz. The column after the fix
-is from reduced div10 decks (the three frequencies, no recovery runs) on the netlists of commit
-8bf7887, with the ratio 10 and no state error everywhere. The column before it is from the
-div10 bench in the crossing runs at 5607708, at tt from `signoff sim` at 8f98dd5, and at ss_hot
-from the reduced deck on the netlists of 5607708. Removing two
-delay stages instead moved the skew to -0.17 at ff, 125 C, 1.71 V, and leaving the squaring stage
-at a ratio of 2 failed ss_rc_low at 1.15 GHz (ratio 11).
+The squaring stage of sq_div10 is at a ratio of 2.5 (W = 2.5 against 1), so it trips just below
+the bias of the first stage. With d2p and d2n level, as at the operating point, clk then rests
+high and the counter stands still. This is what the first version of the fix lacked.
 
-| Condition | Skew before | Skew after |
+## Operating point
+
+The first version of the fix (commit 8bf7887) put the squaring stage at the first stage's ratio
+of 3, so that it tripped exactly at the first stage's bias. It was taken back at a78ae80, because
+the div2 bench at tt and the loop's free-running runs at tt did not get through their transient
+operating point. The div2 bench at tt on the netlists of 8bf7887 was rerun here and was still in
+its first transient operating point after 3.2 CPU minutes, when it was stopped.
+
+A probe deck with the div2 bench's circuit, both cores held at their DC level and the transient
+started from the initial values (uic, 100 ns), shows the cause. With the ratio of 3, cb sat at
+0.85 V and clk at 1.09 to 1.11 V at tt, and q0 swung from 0 to 1.82 V, so the TSPC counter ran as
+a ring oscillator from a half-on clock. ngspice's transient operating point (10 us in 100 ns
+steps) then has to follow that oscillation and does not end. On the old dividers clk rests at
+1.80 V and q0 stays low. Gmin and source stepping fail on the old dividers as well, so every
+div2 and div10 run reaches the transient operating point, and it must find a circuit at rest.
+
+With the ratio of 2.5, the same probe reads clk between 1.67 and 1.82 V and q0 still at all seven
+conditions (tt, ss_hot, ff_cold and the four crossings), and the div2 bench at tt ran through in
+119 s of CPU, against 125 s on the old dividers (probe runs behind the sign-off header on
+the netlists of d6de693 and ed012c0).
+
+## Attempts
+
+Each attempt is listed below with the run that judged it.
+
+| Attempt | Result | Run |
 |---|---|---|
-| tt | 0.07, 0.08, 0.11 | -0.09, -0.09, -0.08 |
-| ss_hot | 0.16, 0.21, 0.27 | -0.03, 0.00, 0.04 |
-| ff_cold | not run | -0.07, -0.08, -0.09 |
-| ss_cold | no count | 0.05, 0.10, 0.15 |
-| ff_hot_low | 0.03, 0.04, 0.05 | -0.12, -0.13, -0.13 |
-| ss_rc_low | 0.28, miscount, miscount | -0.03, -0.01, 0.04 |
-| ff_rc_high | 0.04, 0.04, 0.04 | -0.08, -0.10, -0.10 |
+| Squaring stage at a ratio of 2 | ss_rc_low at 1.15 GHz counts 11 (5 state errors) | reduced div10 deck, ss_rc_low, netlists of 8bf7887 with that change |
+| Squaring stage at a ratio of 3 (8bf7887) | every crossing met, but the div2 bench at tt stays in its transient operating point | div2, tt, netlists of 8bf7887 (stopped after 3.2 CPU min) |
+| Clock driver pfet at W = 8 (ratio 4), squaring stage at 3 | clk rests at 1.24 V at ff_cold and q0 runs | DC probe, ff_cold, d6de693 with that change |
+| Squaring stage at a ratio of 2.5 (d6de693) | met at tt, ss_hot, ff_cold and the four crossings | tables below |
 
-Note that the "before" skew at ss_hot already exceeded the bench's 0.25 at 1.15 GHz, so div10
-failed a sign-off corner before this change. The full div2 and div10 benches at each crossing
-are in doc/crossings.md.
+## Results
 
-## Taken back
+The figures below compare the old dividers (netlists of ed012c0) with those of d6de693 at the
+sign-off corners. The div2 column gives div2_failures and the smallest source amplitude that
+still divides at 1.8, 2.05 and 2.3 GHz, and the div10 column gives the l2 skew in core periods at
+the same three frequencies. Every run recovered 7 of 7 illegal starts.
 
-The change was taken back at a78ae80. With it, the div2 bench's 2.05 GHz run at tt stayed in its
-transient operating point for 8 CPU minutes without ending, and a clean-clone CI run of the
-merged tree stalled in the loop bench's free-running runs at tt in the same way. The dividers in
-the tree are again those that fail at ss, -40 C, 1.71 V (div_ss_cold in signoff/pending), and
-the l2 skew of 0.27 core periods at ss_hot and 1.15 GHz in the reduced deck above stands.
+| Corner | div2 before | div2 after | div10 skew before | div10 skew after |
+|---|---|---|---|---|
+| tt | 0 failed, 0.2 / 0.15 / 0.15 V | 0 failed, 0.2 / 0.15 / 0.15 V | 0.070 / 0.082 / 0.107 | -0.038 / -0.037 / -0.026 |
+| ss_hot | 0 failed, 0.2 / 0.2 / 0.2 V | 0 failed, 0.2 / 0.2 / 0.2 V | 0.155 / 0.205 / 0.268 (fails) | 0.012 / 0.047 / 0.094 |
+| ff_cold | 0 failed, 0.2 / 0.15 / 0.15 V | 0 failed, 0.2 / 0.15 / 0.15 V | 0.043 / 0.055 / 0.061 | -0.027 / -0.029 / -0.034 |
+
+The "after" columns are from `signoff sim` at d6de693, and the "before" columns from the same
+benches behind the sign-off header on the netlists of ed012c0. The crossings are given in
+doc/crossings.md.
+
+## Delays
+
+The loop's timing depends on these delays, so they were measured at 2.05 GHz and 0.6 V peak in
+the div2 bench's circuit (div2 loaded by div10), from the rising crossing named first to the
+next edge named second, on the netlists of ed012c0 and of d6de693. Each is read from one edge
+after 19 ns.
+
+| Delay at tt (ps) | Before | After | Change |
+|---|---|---|---|
+| core I to d2p - d2n (div2) | 287.5 | 289.0 | +1.5 |
+| d2p - d2n to d2s (div2) | 575.1 | 536.2 | -38.9 |
+| d2p - d2n to clk (div10) | 345.6 | 364.3 | +18.7 |
+| clk to q0 (div10) | 190.7 | 194.2 | +3.5 |
+| clk to div20 (div10) | 320.9 | 324.6 | +3.7 |
+
+From core I, d2s comes 37.4 ps earlier (862.6 to 825.2 ps), and the Johnson bit q0 and div20
+come 23.7 and 23.9 ps later (823.8 to 847.5 ps and 954.0 to 977.9 ps). The CML divider itself
+moves by 1.5 ps. At ss_hot the same path gives d2s 27.8 ps earlier and q0 62.7 ps later, and at
+ff_cold d2s 21.6 ps earlier and q0 14.2 ps later.
