@@ -41,4 +41,13 @@ between them.
 The figures of the peakdet bench at the sign-off corners are given below, before (netlists of
 ed012c0) and after (5747aea).
 
-PEAKDET_TABLE
+| Corner | Before | After | vm and vg before | vm and vg after |
+|---|---|---|---|---|
+| tt | clear 1, 1 %, 0.481 mV per % | clear 1, 1 %, 0.490 mV per % | 0.501 and 1.353 V | not probed |
+| ss_hot | clear 1, 1 %, 0.475 mV per % | clear 1, 1 %, 0.479 mV per % | 0.548 and 1.404 V | 0.713 and 1.470 V |
+| ff_cold | clear 1, 1 %, 0.500 mV per % | clear 1, 1 %, 0.492 mV per % | 0.440 and 1.272 V | not probed |
+
+The "after" figures are from `signoff sim` at 5747aea, and the "before" figures and the levels
+from the bench behind the sign-off header, with a few extra reads, on the netlists of ed012c0
+and 5747aea. At ss_hot MB1 keeps 0.24 V under vg at 1.71 V, the least of any condition probed,
+and the bench still resolves 1 % there. The crossings are given in doc/crossings.md.
