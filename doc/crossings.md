@@ -97,7 +97,9 @@ squaring stage trips just below the first stage's bias (a ratio of 2.5 instead o
 clk rests high while d2p and d2n are level. With a ratio of 3 clk rested near 1.1 V, the TSPC
 counter ran as a ring oscillator, and ngspice's transient operating point, which every div2 and
 div10 run reaches, did not end. That was the stall of the div2 bench and the loop at tt that had
-the first attempt taken back. The note doc/notes/div-converter-threshold.md gives the attempts
+the first attempt taken back. With d6de693 one free-running run of the loop bench's own deck at
+tt (band 16, code 64, trim 1, the whole transistor IP) passed its transient operating point and
+ended in 2.2 CPU minutes, in quadrature at 2.0331 GHz. The note doc/notes/div-converter-threshold.md gives the attempts
 and the figures at the sign-off corners. Both benches pass at tt, ss_hot and ff_cold, and the
 div10 bench at ss_hot, which failed before (l2 skew 0.268 core periods at 1.15 GHz), reads 0.094.
 
@@ -197,7 +199,7 @@ and changes outside this room.
 
 | Item | Finding | Run |
 |---|---|---|
-| loop bench at tt | the mended dividers move d2s 37.4 ps earlier and q0 and div20 about 24 ps later from core I at tt (section 4), and the loop bench has not been run with them; the settling run's div2 and div10 views keep their first-cut delays (pending row loop_divider_views) | delay probe at tt, d6de693 |
+| loop bench at tt | the mended dividers move d2s 37.4 ps earlier and q0 and div20 about 24 ps later from core I at tt (section 4); one free-running run of the loop's deck ran through, but the whole loop bench has not been run with them, and the settling run's div2 and div10 views keep their first-cut delays (pending row loop_divider_views) | delay probe and free-running run at tt, d6de693 |
 | sq_refbuf | the supply slope misses 50 fs per mV at every crossing, up to -158.0 fs per mV at ss_cold | refbuf, ed012c0 |
 | sq_bias at ss_cold | the reference did not start before its start-up device was changed: 3.7 and 6.6 uA from the two mirrors, start_ok 0 | bias, ss_cold, fd6cbac |
 | sq_bias with the passives | 60.9 to 66.1 uA at ff_hot_low and ss_rc_low, 40.2 and 41.0 uA at ff_rc_high, against 50 uA within 10 % (a constant-gm reference follows its resistor) | bias, fd6cbac |

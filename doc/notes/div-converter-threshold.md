@@ -58,7 +58,10 @@ div2 and div10 run reaches the transient operating point, and it must find a cir
 With the ratio of 2.5, the same probe reads clk between 1.67 and 1.82 V and q0 still at all seven
 conditions (tt, ss_hot, ff_cold and the four crossings), and the div2 bench at tt ran through in
 119 s of CPU, against 125 s on the old dividers (probe runs behind the sign-off header on
-the netlists of d6de693 and ed012c0).
+the netlists of d6de693 and ed012c0). One free-running run of the loop bench's own deck at tt
+(band 16, code 64, trim 1), called through the bench's free_running function behind the
+sign-off header, passed its transient operating point and ended in 2.2 CPU minutes on d6de693,
+with the cores in quadrature at 2.0331 GHz. The whole loop bench has not been run.
 
 ## Attempts
 
