@@ -114,23 +114,22 @@ The crossings of the mended blocks are given below.
 
 | Block | Condition | Figure | Target | Status | Run |
 |---|---|---|---|---|---|
-| sq_div2 | ss_cold | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.15 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 5747aea-dirty |
-| sq_div2 | ff_hot_low | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.2 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 5747aea-dirty |
-| sq_div2 | ss_rc_low | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.3 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 5747aea-dirty |
-| sq_div2 | ff_rc_high | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.15 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 5747aea-dirty |
-| sq_div10 | ss_cold | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 5747aea-dirty |
-| sq_div10 | ff_hot_low | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 5747aea-dirty |
-| sq_div10 | ss_rc_low | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 5747aea-dirty |
-| sq_div10 | ff_rc_high | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 5747aea-dirty |
-| sq_peakdet | ss_cold | 1 %, clear 1 | 3 % swing change | met | peakdet, 5747aea-dirty |
-| sq_peakdet | ff_hot_low | 1 %, clear 1 | 3 % swing change | met | peakdet, 5747aea-dirty |
-| sq_peakdet | ss_rc_low | 2 %, clear 1 | 3 % swing change | met | peakdet, 5747aea-dirty |
-| sq_peakdet | ff_rc_high | 1 %, clear 1 | 3 % swing change | met | peakdet, 5747aea-dirty |
+| sq_div2 | ss_cold | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.15 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 879cc0c |
+| sq_div2 | ff_hot_low | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.2 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 879cc0c |
+| sq_div2 | ss_rc_low | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.3 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 879cc0c |
+| sq_div2 | ff_rc_high | 0 failed of 4 (1.8, 2.05, 2.3 GHz, 1 V peak), divides down to 0.15 V peak | divides by 2 from 1.8 to 2.3 GHz | met | div2, 879cc0c |
+| sq_div10 | ss_cold | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 879cc0c |
+| sq_div10 | ff_hot_low | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 879cc0c |
+| sq_div10 | ss_rc_low | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 879cc0c |
+| sq_div10 | ff_rc_high | 0 failed of 3 (0.9, 1.025, 1.15 GHz), 7 of 7 illegal starts recovered | divides by 10 from 0.9 to 1.15 GHz, latched states legal | met | div10, 879cc0c |
+| sq_peakdet | ss_cold | 1 %, clear 1 | 3 % swing change | met | peakdet, 879cc0c |
+| sq_peakdet | ff_hot_low | 1 %, clear 1 | 3 % swing change | met | peakdet, 879cc0c |
+| sq_peakdet | ss_rc_low | 2 %, clear 1 | 3 % swing change | met | peakdet, 879cc0c |
+| sq_peakdet | ff_rc_high | 1 %, clear 1 | 3 % swing change | met | peakdet, 879cc0c |
 
 The l2 skew of div10 at 0.9, 1.025 and 1.15 GHz is 0.085, 0.136 and 0.198 core periods at
 ss_cold, -0.072 to -0.076 at ff_hot_low, 0.027 to 0.114 at ss_rc_low and -0.041 to -0.056 at
-ff_rc_high. These runs were made with an uncommitted edit to a note in doc/notes/, so the runner
-marks them 5747aea-dirty. The netlists are those of 5747aea.
+ff_rc_high. These runs were made at 879cc0c, whose netlists are those of 5747aea.
 
 The converters move the dividers' delays at tt (2.05 GHz, 0.6 V peak, div2 loaded by div10).
 Taken from core I, d2s comes 37.4 ps earlier (862.6 to 825.2 ps), while the Johnson bit q0 and
@@ -205,7 +204,7 @@ and changes outside this room.
 | sq_bias with the passives | 60.9 to 66.1 uA at ff_hot_low and ss_rc_low, 40.2 and 41.0 uA at ff_rc_high, against 50 uA within 10 % (a constant-gm reference follows its resistor) | bias, fd6cbac |
 | sq_pulser | source and sink charge 19.7 to 26.5 % apart and centroids 13.9 to 17.9 ps apart at ff_hot_low, ss_rc_low and ff_rc_high, almost no charge at ss_cold, and 88.7 ps wide at ff_hot_low, before its charge store | pulser, fd6cbac |
 | sq_dac | full scale proportional to vdd (13.36 mV per LSB at 1.71 V, 14.06 at 1.8 V), before its reference rail | dac, fd6cbac |
-| sq_bias start-up device | the pfet xms1 fell on a bin that the model check rejects at ss, -40 C (Pclm negative); sq_refbuf's local bias has the same device (MS1, L = 8, W = 0.42), which the refbuf deck runs with the check off | startup, ss_cold, fd6cbac |
+| sq_bias start-up device | the pfet xms1 fell on a bin that the model check rejects at ss, -40 C (Pclm negative) before it was changed; the start-up pfet of sq_refbuf's local bias (MS1, L = 8, W = 0.42) passes the check at all seven conditions, where only the kit's minimum-width devices and the L = 0.15 devices of the OTA and driver print Eta0 and A2 warnings | startup, ss_cold, fd6cbac; setup-only deck of sq_refbuf at seven conditions, 879cc0c |
 | sq_bbd at ss_cold | every decision has the wrong sign before its crossing | bbd, ss_cold, fd6cbac |
 | model check | with the check on, minimum-width nfet_01v8 and pfet_01v8 devices (in the kit cells, the TSPC stages, the standard stages of the d2s chain and the latches of sq_peakdet) print Eta0 and A2 warnings at ss_hot, ff_cold and the four crossings; none of the low-threshold devices of the dividers and the peak detector does | setup-only deck of sq_div2, sq_div10 and sq_peakdet at seven conditions, 5747aea |
 
@@ -217,4 +216,5 @@ crossing_refbuf     the reference path's supply slope reaches -158.0 fs per mV a
 crossing_rerun      make crossings has run the room's blocks at ed012c0 and the mended dividers and peak detector at 5747aea, but not sq_pulser, sq_dac, sq_bias, sq_bbd or sq_qvco_core as changed at this step (doc/crossings.md, section 7)
 ```
 
-The rows crossing_bias, crossing_pulser, crossing_bbd and crossing_modcheck stand as they are.
+The rows crossing_bias, crossing_pulser and crossing_bbd stand as they are. In crossing_modcheck
+the part on MS1 of sq_refbuf can go, since that device passes the check at every condition.

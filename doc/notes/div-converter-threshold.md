@@ -33,7 +33,8 @@ The self-biased inverters are nfet_01v8_lvt and pfet_01v8_lvt (the pfet at its s
 clock driver are low-threshold as well. The first two stages of the d2s delay chain in sq_div2
 follow the same change (W = 1.26 against 0.42, then 0.84 against 0.42), so l2 keeps its place
 against the Johnson bits. The new devices raise no model-check warning at any of the seven
-conditions.
+conditions (a setup-only deck of sq_div2, sq_div10 and sq_peakdet with the check on, at
+5747aea), where the kit's minimum-width standard devices do.
 
 The squaring stage of sq_div10 is at a ratio of 2.5 (W = 2.5 against 1), so it trips just below
 the bias of the first stage. With d2p and d2n level, as at the operating point, clk then rests
@@ -55,7 +56,7 @@ steps) then has to follow that oscillation and does not end. On the old dividers
 1.80 V and q0 stays low. Gmin and source stepping fail on the old dividers as well, so every
 div2 and div10 run reaches the transient operating point, and it must find a circuit at rest.
 
-With the ratio of 2.5, the same probe reads clk between 1.67 and 1.82 V and q0 still at all seven
+With the ratio of 2.5, the same probe reads clk between 1.66 and 1.82 V and q0 still at all seven
 conditions (tt, ss_hot, ff_cold and the four crossings), and the div2 bench at tt ran through in
 119 s of CPU, against 125 s on the old dividers (probe runs behind the sign-off header on
 the netlists of d6de693 and ed012c0). One free-running run of the loop bench's own deck at tt
@@ -63,15 +64,19 @@ the netlists of d6de693 and ed012c0). One free-running run of the loop bench's o
 sign-off header, passed its transient operating point and ended in 2.2 CPU minutes on d6de693,
 with the cores in quadrature at 2.0331 GHz. The whole loop bench has not been run.
 
+In the same probe at ff_rc_high, d2p and d2n move together between 1.56 and 1.68 V, on the old
+dividers as on the new, so the CML divider rings in its common mode while the clocks are level.
+The counter stays still there, and the benches, which drive the clocks, are not affected.
+
 ## Attempts
 
 Each attempt is listed below with the run that judged it.
 
 | Attempt | Result | Run |
 |---|---|---|
-| Squaring stage at a ratio of 2 | ss_rc_low at 1.15 GHz counts 11 (5 state errors) | reduced div10 deck, ss_rc_low, netlists of 8bf7887 with that change |
+| Squaring stage at a ratio of 2 | ss_rc_low at 1.15 GHz counts 11 (5 state errors) | reduced div10 deck, ss_rc_low, first round before 8bf7887 |
 | Squaring stage at a ratio of 3 (8bf7887) | every crossing met, but the div2 bench at tt stays in its transient operating point | div2, tt, netlists of 8bf7887 (stopped after 3.2 CPU min) |
-| Clock driver pfet at W = 8 (ratio 4), squaring stage at 3 | clk rests at 1.24 V at ff_cold and q0 runs | DC probe, ff_cold, d6de693 with that change |
+| Clock driver pfet at W = 8 (ratio 4), squaring stage at 3 | clk rests at 1.24 V at ff_cold and q0 runs | DC probe, ff_cold, netlists of 8bf7887 with that change |
 | Squaring stage at a ratio of 2.5 (d6de693) | met at tt, ss_hot, ff_cold and the four crossings | tables below |
 
 ## Results

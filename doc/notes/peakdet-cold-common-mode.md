@@ -5,7 +5,7 @@
 The peakdet bench at ss, -40 C, 1.71 V (ss_cold) gave no decision in the crossing runs of
 5607708 and again at ed012c0 (clear_ok 0, resolve_pct 100). At ed012c0 sq_bias starts there, and
 the peak moves 0.497 mV per per cent of swing, close to the 0.48 mV of tt, so the rectifier
-works. The comparator does not: during the evaluation both o1 and o2 stayed at 1.699 V, and
+works. The comparator does not. During the evaluation both o1 and o2 stayed at 1.699 V, and
 bigger never changed.
 
 ## Cause
