@@ -213,8 +213,8 @@ BENCHES = {
         "quad_starts_band0", "quad_starts_band16", "quad_starts_band31", "quad_starts")),
 }
 
-ROOM = ("refbuf", "div2", "div10", "peakdet", "quadflop")
-PRE_MERGE = ("dac", "bias", "pulser", "bbd", "outbuf", "startup")
+ROOM = ("refbuf", "div2", "div10", "peakdet", "quadflop", "outbuf")
+PRE_MERGE = ("dac", "bias", "pulser", "bbd", "startup")
 
 
 # ------------------------------------------------------------------------------
@@ -285,7 +285,7 @@ def judge(bench, figures):
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 # ngspice's messages for a run that failed, a measure that found nothing among them
-FAILURE_TEXT = re.compile(r"^\s*Error|simulation interrupted|Timestep too small|"
+FAILURE_TEXT = re.compile(r"^[ \t]*Error|simulation interrupted|Timestep too small|"
                           r"meas\w*\s.*failed|out of interval|no such vector|unknown subckt",
                           flags=re.M | re.I)
 
