@@ -50,22 +50,22 @@ C {lab_pin.sym} 1220 100 0 0 {name=l14 lab=rb}
 C {lab_pin.sym} 1260 70 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 1260 100 0 0 {name=l16 lab=vdd}
 T {pulse width delay} 0 460 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=M5 L=0.38 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 600 0 0 {name=M5 L=0.37 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {sets the pulse width, drives M8 and M11; 0.38 um keeps 76 ps at tt behind the sharper rcp edge} 140 590 0 0 0.2 0.2 {}
+T {sets the pulse width, drives M8 and M11} 140 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 570 0 0 {name=l17 lab=w3}
-C {lab_pin.sym} 80 600 0 0 {name=l18 lab=rcp}
+C {lab_pin.sym} 80 600 0 0 {name=l18 lab=rc}
 C {lab_pin.sym} 120 630 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 120 600 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 560 600 0 0 {name=M6 L=0.38 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 560 600 0 0 {name=M6 L=0.37 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {delay stage, twice M5} 600 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 630 0 0 {name=l21 lab=w3}
-C {lab_pin.sym} 540 600 0 0 {name=l22 lab=rcp}
+C {lab_pin.sym} 540 600 0 0 {name=l22 lab=rc}
 C {lab_pin.sym} 580 570 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 580 600 0 0 {name=l24 lab=vdd}
 T {gate: rc, delayed rc inverted, inj_en} 0 960 0 0 0.3 0.3 {}
@@ -75,7 +75,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {rc nearest the output, the timed edge} 140 1090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 1070 0 0 {name=l25 lab=pb}
-C {lab_pin.sym} 80 1100 0 0 {name=l26 lab=rcp}
+C {lab_pin.sym} 80 1100 0 0 {name=l26 lab=rc}
 C {lab_pin.sym} 120 1130 0 0 {name=l27 lab=x1}
 C {lab_pin.sym} 120 1100 0 0 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 540 1100 0 0 {name=M8 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -102,7 +102,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {gate pull-up on rc} 1180 1090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1160 1130 0 0 {name=l37 lab=pb}
-C {lab_pin.sym} 1120 1100 0 0 {name=l38 lab=rcp}
+C {lab_pin.sym} 1120 1100 0 0 {name=l38 lab=rc}
 C {lab_pin.sym} 1160 1070 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 1160 1100 0 0 {name=l40 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1440 1100 0 0 {name=M11 L=0.15 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
@@ -226,14 +226,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {copy of M7, 8.5 um, the load on rc is part of the pulse timing} 140 2590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 2570 0 0 {name=l81 lab=sb}
-C {lab_pin.sym} 80 2600 0 0 {name=l82 lab=rcs}
+C {lab_pin.sym} 80 2600 0 0 {name=l82 lab=rc}
 C {lab_pin.sym} 120 2630 0 0 {name=l83 lab=y1}
 C {lab_pin.sym} 120 2600 0 0 {name=l84 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 760 2600 0 0 {name=M22 L=0.15 W=4.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {replica of M8, on at the edge, trim of the sample instant; sd ends sclk} 800 2590 0 0 0.2 0.2 {}
+T {replica of M8, on at the edge; 4.7 um places the null about 5 ps before the stable zero (tt); sd ends sclk} 800 2590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 780 2570 0 0 {name=l85 lab=y1}
 C {lab_pin.sym} 740 2600 0 0 {name=l86 lab=sd}
 C {lab_pin.sym} 780 2630 0 0 {name=l87 lab=y2}
@@ -253,7 +253,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 T {replica of M10} 1840 2590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 2630 0 0 {name=l93 lab=sb}
-C {lab_pin.sym} 1780 2600 0 0 {name=l94 lab=rcs}
+C {lab_pin.sym} 1780 2600 0 0 {name=l94 lab=rc}
 C {lab_pin.sym} 1820 2570 0 0 {name=l95 lab=vdd}
 C {lab_pin.sym} 1820 2600 0 0 {name=l96 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 2600 0 0 {name=M25 L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -284,16 +284,16 @@ C {lab_pin.sym} 2980 2600 0 0 {name=l132 lab=sd}
 C {lab_pin.sym} 3020 2570 0 0 {name=l133 lab=vdd}
 C {lab_pin.sym} 3020 2600 0 0 {name=l134 lab=vdd}
 T {sample clock length: rb delayed into sd, which ends sclk} 0 2760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 2900 0 0 {name=M40 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 100 2900 0 0 {name=M40 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {0.35 um: 0.26 ns of sclk at tt after the later rcs edge, a light load on rb} 140 2890 0 0 0.2 0.2 {}
+T {0.3 um: 0.32 ns of sclk at tt, a light load on rb} 140 2890 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 2870 0 0 {name=l135 lab=d1}
 C {lab_pin.sym} 80 2900 0 0 {name=l136 lab=rb}
 C {lab_pin.sym} 120 2930 0 0 {name=l137 lab=vss}
 C {lab_pin.sym} 120 2900 0 0 {name=l138 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 2900 0 0 {name=M41 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 2900 0 0 {name=M41 L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 420 2930 0 0 {name=l139 lab=d1}
 C {lab_pin.sym} 380 2900 0 0 {name=l140 lab=rb}
 C {lab_pin.sym} 420 2870 0 0 {name=l141 lab=vdd}
 C {lab_pin.sym} 420 2900 0 0 {name=l142 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 2900 0 0 {name=M42 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 700 2900 0 0 {name=M42 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -311,7 +311,7 @@ C {lab_pin.sym} 720 2870 0 0 {name=l143 lab=d2}
 C {lab_pin.sym} 680 2900 0 0 {name=l144 lab=d1}
 C {lab_pin.sym} 720 2930 0 0 {name=l145 lab=vss}
 C {lab_pin.sym} 720 2900 0 0 {name=l146 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 2900 0 0 {name=M43 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2900 0 0 {name=M43 L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -320,7 +320,7 @@ C {lab_pin.sym} 1020 2930 0 0 {name=l147 lab=d2}
 C {lab_pin.sym} 980 2900 0 0 {name=l148 lab=d1}
 C {lab_pin.sym} 1020 2870 0 0 {name=l149 lab=vdd}
 C {lab_pin.sym} 1020 2900 0 0 {name=l150 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2900 0 0 {name=M44 L=0.35 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2900 0 0 {name=M44 L=0.3 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -329,7 +329,7 @@ C {lab_pin.sym} 1320 2870 0 0 {name=l151 lab=d3}
 C {lab_pin.sym} 1280 2900 0 0 {name=l152 lab=d2}
 C {lab_pin.sym} 1320 2930 0 0 {name=l153 lab=vss}
 C {lab_pin.sym} 1320 2900 0 0 {name=l154 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2900 0 0 {name=M45 L=0.35 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2900 0 0 {name=M45 L=0.3 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -390,54 +390,3 @@ C {lab_pin.sym} 1000 3130 0 0 {name=l124 lab=vss}
 C {capa.sym} 1100 3100 0 0 {name=CW11 m=1 value=15f}
 C {lab_pin.sym} 1100 3070 0 0 {name=l125 lab=sclk}
 C {lab_pin.sym} 1100 3130 0 0 {name=l126 lab=vss}
-C {capa.sym} 1200 3100 0 0 {name=CW12 m=1 value=4f}
-C {lab_pin.sym} 1200 3070 0 0 {name=l177 lab=rcp}
-C {lab_pin.sym} 1200 3130 0 0 {name=l178 lab=vss}
-C {capa.sym} 1300 3100 0 0 {name=CW13 m=1 value=2f}
-C {lab_pin.sym} 1300 3070 0 0 {name=l179 lab=px}
-C {lab_pin.sym} 1300 3130 0 0 {name=l180 lab=vss}
-C {capa.sym} 1400 3100 0 0 {name=CW14 m=1 value=3f}
-C {lab_pin.sym} 1400 3070 0 0 {name=l181 lab=rcs}
-C {lab_pin.sym} 1400 3130 0 0 {name=l182 lab=vss}
-T {corner tracking: the pulse path slows with the corner like the samplers' aperture, the sample path less} 0 3260 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 3400 0 0 {name=M50 L=0.8 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {long channel, slower at ss_hot and faster at ff_cold than the short gates, as the aperture is; 1 um overshot ss_hot} 140 3390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 120 3370 0 0 {name=l183 lab=px}
-C {lab_pin.sym} 80 3400 0 0 {name=l184 lab=rc}
-C {lab_pin.sym} 120 3430 0 0 {name=l185 lab=vss}
-C {lab_pin.sym} 120 3400 0 0 {name=l186 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 3400 0 0 {name=M51 L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {short pull-up, only the rising rc edge is timed} 940 3390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 3430 0 0 {name=l187 lab=px}
-C {lab_pin.sym} 880 3400 0 0 {name=l188 lab=rc}
-C {lab_pin.sym} 920 3370 0 0 {name=l189 lab=vdd}
-C {lab_pin.sym} 920 3400 0 0 {name=l190 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 3400 0 0 {name=M52 L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {drives the gate M7, M10 and the width inverter} 1440 3390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 3370 0 0 {name=l191 lab=rcp}
-C {lab_pin.sym} 1380 3400 0 0 {name=l192 lab=px}
-C {lab_pin.sym} 1420 3430 0 0 {name=l193 lab=vss}
-C {lab_pin.sym} 1420 3400 0 0 {name=l194 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 3400 0 0 {name=M53 L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {twice M52, an edge on rcp as slow as rc had} 2040 3390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 3430 0 0 {name=l195 lab=rcp}
-C {lab_pin.sym} 1980 3400 0 0 {name=l196 lab=px}
-C {lab_pin.sym} 2020 3370 0 0 {name=l197 lab=vdd}
-C {lab_pin.sym} 2020 3400 0 0 {name=l198 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 2600 3400 0 0 {name=R1 W=0.35 L=5.7 model=res_high_po spiceprefix=X mult=1}
-T {about 6 kohm into M21 and M24: an RC delay that moves less with the corner than the gates; its length places the null} 2640 3390 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2600 3370 0 0 {name=l199 lab=rc}
-C {lab_pin.sym} 2600 3430 0 0 {name=l200 lab=rcs}
-C {lab_pin.sym} 2580 3400 0 0 {name=l201 lab=vss}
