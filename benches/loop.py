@@ -29,9 +29,10 @@ ROOT = Path.cwd()
 STEP = 10e-12            # fixed trap step of every oscillator bench
 BAND_STEP = 10e6         # first guess of a band step
 BAND_16_GUESS = 2.058e9  # first guess of band 16 at code 64
-# Where the search starts at each corner: the presets that it found in the clean-clone CI run
-# at 7e17137. A start that has gone stale costs rounds, not the result.
-SEARCH_START = {"tt": (14, 32), "ss_hot": (2, 51), "ff_cold": (31, 68)}
+# Where the search starts at each corner: the presets found in the clean-clone CI run at
+# 7e17137, moved by the shift that 100 ns probes gave for the core of fdf527f. A start that has
+# gone stale costs rounds, not the result.
+SEARCH_START = {"tt": (14, 39), "ss_hot": (2, 57), "ff_cold": (31, 28)}
 DAC_GAIN = 110e3         # first guess of the DAC gain a code (about 105 kHz at tt)
 MAX_SEARCH_ROUNDS = 6    # rounds of the preset search, each run side by side
 STOP = 1.6e-6            # run length
