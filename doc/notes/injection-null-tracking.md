@@ -11,7 +11,8 @@ bench, pulser at d67ba95), a ratio of 1.56 and 0.62 against tt. The lead of sclk
 centre was set by gates of the same kind in both paths, and it moved only 1.27 and 0.76 times.
 No single trim of M22 and M23 could serve all three corners (section 3).
 
-sq_pulser now delays its two paths by elements that scale differently with the corner. The
+The change of commit d7f7417 delayed the pulser's two paths by elements that scale differently
+with the corner. The
 pulse path takes rc through a long-channel inverter (M50, L = 0.8 um, with a short pull-up M51)
 and a driver (M52, M53) into rcp, which feeds the pulse gate (M7, M10) and the width inverter
 (M5, M6). The sample path takes rc through a res_high_po of 5.7 um (R1) into rcs, which feeds
@@ -146,3 +147,17 @@ The pulser bench's deck with the pulser of d7f7417 was run once at each corner w
 model check on (a scratch .spiceinit without ng_nomodcheck). Every run finished. The new
 devices M50, M52 and R1 gave no message, and M51 and M53 gave only the A2 and Eta0 warnings at
 ff_cold that every L = 0.15 um device of the kit gives there.
+
+## 7. Taken back in the loop
+
+The loop bench at ss_hot on corners-wip with this pulser (schematic of d7f7417, everything else
+as at d67ba95) did not confirm the placement. The kick runs put the lock point at 9.9 and 7.6 ps
+after the reference edge, but the plain ten-cycle run in sense 0 moved from 13.1 to 18.4 ps over
+its ten measured cycles, still rising 0.4 to 0.5 ps a cycle, so it failed its 5 ps bound at
+5.364 ps pk-pk. The detector read late on every edge of the stepped runs before the step, as it
+had with the old pulser. The settling run of the same bench, started 4 codes above the tracked
+code 51, held the code at 55 and 56 and slipped a core cycle about every 700 ns, with 118.8 ps of
+drift over its last 20 cycles, where the old pulser had given 55 to 56 and 16.4 ps. The
+schematic of sq_pulser was therefore returned to that of d67ba95. The injection bench keeps
+its presets, and now drives vtune from the transistor sq_dac and loads the tanks with div2, the
+quadrature flop and the peak detector, as sq_top does.
