@@ -55,14 +55,14 @@ gives the results against the specification's limits and the blocks' first-cut t
 | CPU time of the loop bench, every simulation | 54.5 min at tt, 51.7 at ss_hot, 67.3 at ff_cold | 60 min a corner | loop, clean-clone CI run at 7e17137 | over at ff_cold |
 | CPU time of the whole `signoff run`, both configurations | 216.2 min (user and system, 46.6 min of wall time on 8 cores; the tuning bench 439 to 466 s a corner) | 450 min | clean-clone CI run at 7e17137 | met |
 | Smallest free-running tank swing, bands 0 and 31, radio load | 1.886, 1.189 and 2.315 Vppd at tt, ss_hot and ff_cold | 1.0 Vppd | core/tt, ss_hot, ff_cold | met on the schematic |
-| Lowest and highest core frequency | 1.8931 and 2.2365 GHz at tt, 2.0045 and 2.3833 GHz at ff_cold | 2.00 and 2.10 GHz | tuning/tt, tuning/ff_cold | met at tt, band_low unmet at ff_cold |
-| Smallest overlap of adjacent bands | 2.40 MHz at tt, 1.84 MHz at ff_cold | 1 MHz | tuning/tt, tuning/ff_cold | met |
-| Band coverage at ss_hot | the bench stopped with runs off quadrature in the upper bands (bands 16 to 23, 28 and 29 at 123bd3f) | quadrature in every band | tuning/ss_hot | unmet |
+| Lowest and highest core frequency | 1.9009 and 2.2356 GHz at tt, 1.7905 and 2.1380 GHz at ss_hot, 2.0077 and 2.3848 GHz at ff_cold | 2.00 and 2.10 GHz | tuning at fdf527f, each corner | band_low unmet at ff_cold |
+| Smallest overlap of adjacent bands | 3.04, 5.61 and 2.56 MHz at tt, ss_hot and ff_cold | 1 MHz | tuning at fdf527f | met |
+| Band runs in quadrature | 64 of 64 at every corner, worst -74.5 degrees at ss_hot (band 28) | every run, within 20 degrees | tuning at fdf527f | met |
 | Peak DAC step and its ratio to the average, bands reaching 2.00 to 2.10 GHz | 152.4 kHz and 1.35 at tt, 102.7 kHz and 1.49 at ff_cold | 250 kHz and 1.3 | tuning/tt, tuning/ff_cold | ratio unmet |
 | Fine range over the band step | 0.98 at tt, -0.71 at ff_cold (band 0 does not tune monotonically) | 1.25 | tuning/tt, tuning/ff_cold | unmet |
 | Tank swing over the tuning runs | 1.393 to 1.874 Vppd at tt, 1.748 to 2.348 at ff_cold | 1.2 to 1.8 Vppd | tuning/tt, tuning/ff_cold | unmet |
-| Largest device voltage of the core | 1.830 V at tt, 1.918 V at ff_cold | 1.95 V | tuning/tt, tuning/ff_cold | met |
-| Starts ending in quadrature, bands 0, 16, 31 | 24 of 24 at tt and ff_cold, 16 of 24 at ss_hot (none in band 31) | every start | startup at 123bd3f | unmet at ss_hot |
+| Largest device voltage of the core | 1.851 V at tt, 1.762 V at ss_hot, 1.941 V at ff_cold | 1.95 V | tuning at fdf527f | met |
+| Starts ending in quadrature, bands 0, 16, 31 | 24 of 24 at tt, 20 of 24 at ss_hot (band 31: 4 of 8), 22 of 24 at ff_cold (band 0: 6 of 8) | every start | startup at fdf527f | unmet at ss_hot and ff_cold |
 | Realignment beta of one pulse | 0.0861 at tt, 0.1445 at ff_cold (core before this step) | 0.075 to 0.12 | injection at 7f344b9 | unmet at ff_cold |
 | Lock range at the cores, from beta and from the phase-transfer peak | 0.691 and 0.662 MHz at tt | 0.6 MHz | injection/tt at 7f344b9 | met |
 | Reference spur on out_p - out_n, held lock | -45.2 dBc at tt, -34.8 dBc at ff_cold (core before this step) | -40 dBc (model row) | injection at 7f344b9 | unmet at ff_cold |
@@ -70,9 +70,9 @@ gives the results against the specification's limits and the blocks' first-cut t
 | Output swing and the tail's 20 % amplitude step at the output | 574, 672 and 480 mVppd; 2.1, 8.9 and 0.9 % at tt, ss_hot and ff_cold | 400 mVppd, limiting | outbuf at 8deff22 | met |
 | Reference-path delay against supply | -72.5 fs per mV | 50 fs per mV | refbuf/tt | unmet |
 | Bias with the model check on | no rejected bin at tt, ss_hot and ff_cold | none | bias deck at c93cbf5 | met |
-| DAC monotonicity, DNL and settling | monotonic, 0.05, 0.10 and 0.39 LSB, 40, 31 and 70 ns at tt, ss_hot and ff_cold | monotonic, 20 ns | dac at 123bd3f | settling unmet |
-| Peak detector resolution | 1 % | 3 % | peakdet/tt | met |
-| Divide ratios, 1.8 to 2.3 GHz and 0.9 to 1.15 GHz | 2 and 10 at every point | 2 and 10 | div2/tt, div10/tt | met |
+| DAC monotonicity, DNL and settling to 1/16 LSB over the worst carry | monotonic, 0.10, 0.15 and 0.36 LSB, 33.2, 46.1 and 35.7 ns at tt, ss_hot and ff_cold | monotonic, 20 ns | dac at 9dadc02 | settling unmet |
+| Peak detector resolution | 1 % at tt, ss_hot and ff_cold and at ss, -40 C, 1.71 V | 3 % | peakdet at 5747aea, make crossings at 879cc0c | met |
+| Divide ratios, 1.8 to 2.3 GHz and 0.9 to 1.15 GHz | 2 and 10 at every point, at the three corners and the four crossings | 2 and 10 | div2 and div10 at d6de693, make crossings at 879cc0c | met |
 | Detector null without mismatch, worst | 0.85 ps | 1.4 ps (3 sigma) | bbd/tt | met |
 | Detector null under mismatch, 3 sigma of 7 samples | 5.1 ps | 1.4 ps | bbd deck at tt, 7 seeded mismatch samples run one at a time | unmet |
 | Quadrature sense, both senses, 1.9 to 2.21 GHz | 8 of 8 correct | every case | quadflop/tt | met |
