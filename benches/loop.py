@@ -83,8 +83,8 @@ SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
 # no reference step, since the ten-cycle runs take the step on transistors.
 SETTLING_STOP = 1.4e-6
 # The settling run starts this many codes from the tracked code, above or below by corner. The
-# loop settles 1 to 3 codes above the tracked code (pending row loop_null_offset), so a start
-# below must cross it.
+# loop settles above the tracked code, 2 codes at tt and 3 at ff_cold and more at ss_hot
+# (pending row loop_null_offset), so a start below must cross it.
 SETTLING_CODE_OFFSET = {"tt": 4, "ss_hot": 4, "ff_cold": -4}
 PULSE_CYCLES = TEN_LEAD + TEN_CYCLES + 0.6   # reference cycles of the pulse run
 LOCK_MEAN = 4            # last cycles of the pulse run that give the pulse's content

@@ -41,18 +41,18 @@ gives the results against the specification's limits and the blocks' first-cut t
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles before the step, settling run | 2.703 ps, locked 1, lost 0 | 5 ps | loop/tt, settling run (QVCO and dividers behavioural, fitted at tt), clean-clone CI run at 7e17137 and loop bench at a3acd1c | met |
-| DAC code of the settling run at tt, start, end and tracked | 36, 34 and 32 | moves towards the tracked code | loop/tt at a3acd1c | met |
-| Settling run at ff_cold, started 4 codes below | 64 to 72 against a tracked 68, 4.156 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, clean-clone CI run at 7e17137 | direction unmet |
-| Settling run at ss_hot, started 4 codes above | 55 to 56 against a tracked 51, 16.367 ps, locked 1 (a start below, 2.0 us alone on the view fitted at 451d687: 47 to 56, 10.09 ps) | moves towards the tracked code, 5 ps | loop/ss_hot, clean-clone CI run at 7e17137 | unmet |
-| Starting 2 f0 phase error of the settling run | 117.7 degrees at tt | at least 90 degrees | loop/tt at a3acd1c | met |
-| Lock point of the kick runs, core I after the edge, and beta, senses 1 and 0 | tt 197.1 and 198.0 ps, 0.107; ss_hot 111.6 and 110.5 ps, 0.126; ff_cold 77.1 and 76.9 ps, 0.108 | | loop/tt at a3acd1c, loop/ss_hot and ff_cold at 451d687, kick runs | |
-| Plain ten-cycle run, pk-pk over ten cycles after twelve lead-in cycles, senses 1 and 0 | tt 3.571 and 3.675 ps, ss_hot 3.864 and 3.887 ps, ff_cold 4.640 and 4.678 ps | 5 ps | loop, clean-clone CI run at 7e17137 | met |
-| Share of a +20 ps step followed by the seventh stepped edge, senses 1 and 0 | tt 0.577 and 0.557, ss_hot 0.547 and 0.552, ff_cold 0.425 and 0.438 | at least 0.374 | as above | met |
+| Core-to-reference phase drift, last 20 cycles, settling run | 2.564 ps at tt, locked 1, lost 0 | 5 ps | loop/tt, settling run (QVCO and dividers behavioural, fitted at tt), loop bench at 534538a | met |
+| DAC code of the settling run at tt, start, end and tracked | 43, 41 and 39 | moves towards the tracked code | loop/tt, loop bench at 534538a | met |
+| Settling run at ff_cold, started 4 codes below | 39 to 46 against a tracked 43, 6.045 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, loop bench at 534538a | drift unmet |
+| Settling run at ss_hot, started 4 codes above | 61 to 61 against a tracked 57, 5.916 ps, locked 1 | moves towards the tracked code, 5 ps | loop/ss_hot, loop bench at 534538a | unmet |
+| Starting 2 f0 phase error of the settling run, against where it settles | 118.4 degrees at tt, 89.3 at ss_hot, 117.7 at ff_cold (aimed at 135 degrees from the kick runs' lock point) | at least 90 degrees | loop, loop bench at 534538a | met at tt and ff_cold |
+| Lock point of the kick runs, core I after the edge, and beta, senses 1 and 0 | tt 199.8 and 199.8 ps, 0.111; ss_hot 114.6 and 113.4 ps, 0.127; ff_cold 61.8 and 61.2 ps, 0.122 | | loop, loop bench at 534538a, kick runs | |
+| Plain ten-cycle run, pk-pk over ten cycles after twelve lead-in cycles, senses 1 and 0 | tt 3.272 and 3.315 ps, ss_hot 4.326 and 4.434 ps, ff_cold 3.265 and 3.525 ps | 5 ps | loop bench at 534538a | met |
+| Share of a +20 ps step followed by the seventh stepped edge, senses 1 and 0 | tt 0.577 and 0.550, ss_hot 0.543 and 0.542, ff_cold 0.550 and 0.555 | at least 0.374 | as above | met |
 | Detector decision after the step, and the sense read against the kick | early in both senses, sense 1 and 0 as kicked | early, as kicked | loop/tt, ss_hot, ff_cold, as above | met |
 | Core cycles and div20 edges in each reference cycle, ten-cycle runs | 20 and 1 in every cycle | 20 and 1 | as above | met |
-| Supply power of the IP in lock | 24.28 mW (ss_hot 23.17, ff_cold 27.71) | 36 mW at tt | loop/tt at a3acd1c, ten-cycle runs | met |
-| CPU time of the loop bench, every simulation | 54.5 min at tt, 51.7 at ss_hot, 67.3 at ff_cold | 60 min a corner | loop, clean-clone CI run at 7e17137 | over at ff_cold |
+| Supply power of the IP in lock | 24.83 mW (ss_hot 23.46, ff_cold 28.18) | 36 mW at tt | loop, loop bench at 534538a, ten-cycle runs | met |
+| CPU time of the loop bench, every simulation | 75.3 min at tt, 71.9 at ss_hot, 88.9 at ff_cold, the three corners beside five other simulations on 8 cores (54.5, 51.7 and 67.3 on a quieter machine in the clean-clone CI run at 7e17137) | 60 min a corner | loop bench at 534538a | over |
 | CPU time of the whole `signoff run`, both configurations | 216.2 min (user and system, 46.6 min of wall time on 8 cores; the tuning bench 439 to 466 s a corner) | 450 min | clean-clone CI run at 7e17137 | met |
 | Smallest free-running tank swing, bands 0 and 31, radio load | 1.886, 1.189 and 2.315 Vppd at tt, ss_hot and ff_cold | 1.0 Vppd | core/tt, ss_hot, ff_cold | met on the schematic |
 | Lowest and highest core frequency | 1.9009 and 2.2356 GHz at tt, 1.7905 and 2.1380 GHz at ss_hot, 2.0077 and 2.3848 GHz at ff_cold | 2.00 and 2.10 GHz | tuning at fdf527f, each corner | band_low unmet at ff_cold |
