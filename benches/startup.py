@@ -3,16 +3,18 @@
 # ------------------------------------------------------------------------------
 
 import math
+import os
 import resource
-import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqmeasure  # noqa: E402
-from sqrun import BenchError, env  # noqa: E402
+from sqrun import BenchError, env, run_ngspice  # noqa: E402
+from sqmeasure import MeasureError  # noqa: E402
 
 ROOT = Path.cwd()
 
@@ -28,19 +30,41 @@ KICK_TANK = 0.05          # V on each tank side
 KICK_TAIL = 0.02          # V on each tail side
 BANDS = (0, 16, 31)
 TRIM = (1, 0)             # t0, t1: the reset code
-VTUNE = 0.45              # V, DAC code 64 of its 0.9 V full scale at tt
 LOAD = "30f"              # reader load on each tank node
 RADIO_LOAD = "75f"        # on each tank node
 RADIO_COUPLING = "10f"    # between the I and Q tanks
+TUNE_SOURCE = "5k"        # stands in for the DAC's output resistance
 QUADRATURE_TOLERANCE = 10.0
 SWING_RATIO = 0.5         # smaller over larger core swing of a quadrature start
+MIN_SAMPLES = 100
+WORKERS = min(os.cpu_count() or 1, 3)
+NAMES = ["ip", "in", "qp", "qn", "ti", "tq"]
 
+# The logic resets the DAC to code 64. sq_dac is no cell of this bench, so vtune comes from a
+# source at the DAC's code 64 output of the dac bench at commit 9dadc02 at each corner (design
+# note "sq_dac: settling after a code step", section 5).
+RESET_VTUNE = {"tt": 0.4479, "ss_hot": 0.5684, "ff_cold": 0.3741}
 
+# Bands that reach 2.10 GHz (lower number) and 2.00 GHz (higher number) at each corner, the
+# ends of the bands that reach into 2.00-2.10 GHz, from the tuning bench at commit 9a389a2
+# (core of fdf527f). At ff_cold no band reaches 2.00 GHz, so the lowest band stands there.
+END_BANDS = {
+    "tt":      (10, 20),
+    "ss_hot":  (2, 11),
+    "ff_cold": (21, 31),
+}
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+
+def bands(corner):
+    """Bands of the bench at a corner: BANDS and the corner's two end bands."""
+    if corner not in END_BANDS or corner not in RESET_VTUNE:
+        raise BenchError(f"no end bands or reset vtune for corner {corner}")
+    return sorted(set(BANDS) | set(END_BANDS[corner]))
+
 
 def kick(index, vdd):
     """Tank and tail offsets of one start.
@@ -57,7 +81,7 @@ def kick(index, vdd):
             f"v(ti)={0.9 + tail:.4f} v(tq)={0.9 - tail:.4f}")
 
 
-def deck(folder, vdd, band, index):
+def deck(folder, name, vdd, vtune, band, index):
     bits = "\n".join(f"vb{k} bs{k} 0 dc {vdd * ((band >> k) & 1)}\nrb{k} bs{k} b{k} 500" for k in range(5))
     trims = "\n".join(f"vt{k} ts{k} 0 dc {vdd * bit}\nrt{k} ts{k} t{k} 500" for k, bit in enumerate(TRIM))
     return f"""startup bench, band {band}, kick {index}
@@ -71,8 +95,8 @@ vsup vdd 0 dc {vdd}
 xbias vdd 0 vbn vbp sq_bias
 {bits}
 {trims}
-vtune vs 0 dc {VTUNE:.6f}
-rtune vs vtune 5k
+vtune vs 0 dc {vtune:.6f}
+rtune vs vtune {TUNE_SOURCE}
 
 * ---- oscillator, reader loads and the radio's load ------------------------------
 xvco vdd 0 vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1 sq_qvco
@@ -91,7 +115,7 @@ ciq ip qp {RADIO_COUPLING}
 .control
 set num_threads=1
 tran {STEP:g} {STOP:g} 0 {STEP:g}
-wrdata {folder}/startup_{band:02d}_{index}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq)
+wrdata {folder}/{name}.txt {" ".join(f"v({node})" for node in NAMES)}
 .endc
 .end
 """
@@ -101,57 +125,106 @@ wrdata {folder}/startup_{band:02d}_{index}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(t
 # Measurements
 # ------------------------------------------------------------------------------
 
-def final_state(path):
-    """I-Q phase (Q leading positive), ti-tq pk-pk, both core swings and f0 at the end."""
-    columns = sqmeasure.read_wrdata(path, ["ip", "in", "qp", "qn", "ti", "tq"])
-    time = columns["time"]
-    if time.size < 100:
-        raise BenchError(f"{path}: run too short")
-    core_i = columns["ip"] - columns["in"]
-    core_q = columns["qp"] - columns["qn"]
-    tail = columns["ti"] - columns["tq"]
+def final_state(columns):
+    """I-Q phase (Q leading positive), TI-TQ pk-pk, both core swings and f0 over the last WINDOW."""
+    try:
+        time = np.asarray(columns["time"], dtype=float)
+        core_i = columns["ip"] - columns["in"]
+        core_q = columns["qp"] - columns["qn"]
+        tail = columns["ti"] - columns["tq"]
+    except KeyError as error:
+        raise MeasureError(f"no column {error}") from error
     mask = time >= time[-1] - WINDOW
+    if np.count_nonzero(mask) < MIN_SAMPLES:
+        raise MeasureError(f"{np.count_nonzero(mask)} samples in the last {WINDOW:g} s, "
+                           f"at least {MIN_SAMPLES} needed")
     frequency = sqmeasure.frequency(time[mask], core_i[mask])
     edges_i = sqmeasure.crossings(time[mask], core_i[mask])
     edges_q = sqmeasure.crossings(time[mask], core_q[mask])
     edges_q = edges_q[edges_q <= edges_i[-1]]
     if edges_q.size == 0:
-        raise sqmeasure.MeasureError(f"{path}: core Q has no rising edge at the end")
+        raise MeasureError("core Q has no rising edge at the end")
     phase = ((edges_i[-1] - edges_q[-1]) * frequency * 360 + 180) % 360 - 180
-    swings = sorted((np.ptp(core_i[mask]), np.ptp(core_q[mask])))
-    return phase, np.ptp(tail[mask]), swings, frequency
+    swings = sorted((float(np.ptp(core_i[mask])), float(np.ptp(core_q[mask]))))
+    return float(phase), float(np.ptp(tail[mask])), swings, float(frequency)
+
+
+def in_quadrature(phase, smaller, larger):
+    """Within QUADRATURE_TOLERANCE of +-90 degrees, with neither core collapsed."""
+    values = (phase, smaller, larger)
+    if not all(np.isfinite(value) for value in values) or larger <= 0 or smaller < 0:
+        raise MeasureError(f"phase {phase}, swings {smaller} and {larger} cannot be judged")
+    return abs(abs(phase) - 90) <= QUADRATURE_TOLERANCE and smaller >= SWING_RATIO * larger
+
+
+def tally(results):
+    """(in quadrature, total, {band: in quadrature}) over {(band, kick): quadrature flag}."""
+    if not results:
+        raise MeasureError("no start to count")
+    per_band = {}
+    for (band, _), good in results.items():
+        per_band[band] = per_band.get(band, 0) + bool(good)
+    return sum(per_band.values()), len(results), per_band
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def measure(folder, name):
+    """One start's ngspice CPU and final state; runs in a worker."""
+    cpu = run_ngspice(folder / f"{name}.sp", folder / f"{name}.log")
+    columns = sqmeasure.read_wrdata(folder / f"{name}.txt", NAMES)
+    if columns["time"][-1] < STOP - STEP / 2:
+        raise MeasureError(f"{name}: run ends at {columns['time'][-1]:g} s, before {STOP:g} s")
+    return cpu, final_state(columns)
 
 
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    counts = {}
-    print(f"{'band':>4} {'kick':>4} {'phase_deg':>10} {'tail_mvpp':>10} {'swing_min':>11} {'swing_max':>11} {'f0_ghz':>8}")
-    for band in BANDS:
-        counts[band] = 0
+    corner = env("SIGNOFF_CORNER")
+    chosen = bands(corner)
+    vtune = RESET_VTUNE[corner]
+
+    cases = {}
+    for band in chosen:
         for index in range(KICKS):
             name = f"startup_{band:02d}_{index}"
-            (folder / f"{name}.sp").write_text(deck(folder, vdd, band, index))
-            result = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], capture_output=True, text=True)
-            (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-            if result.returncode != 0:
-                raise BenchError(f"ngspice failed, see {folder}/{name}.log")
-            phase, tail, (smaller, larger), frequency = final_state(folder / f"{name}.txt")
-            if abs(abs(phase) - 90) <= QUADRATURE_TOLERANCE and smaller >= SWING_RATIO * larger:
-                counts[band] += 1
-            print(f"{band:>4} {index:>4} {phase:>10.1f} {tail * 1e3:>10.0f} {smaller:>11.3f} {larger:>11.3f} "
-                  f"{frequency / 1e9:>8.4f}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for band in BANDS:
-        print(f"quad_starts_band{band} = {counts[band]}")
-    print(f"quad_starts = {min(counts.values())}")
-    print(f"cpu_s = {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.0f}")
+            (folder / name).mkdir(exist_ok=True)
+            (folder / name / f"{name}.sp").write_text(deck(folder / name, name, vdd, vtune, band, index))
+            cases[(band, index)] = name
+
+    # side by side, each ngspice on one thread in its own folder
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {key: pool.submit(measure, folder / name, name) for key, name in cases.items()}
+        results = {key: future.result() for key, future in futures.items()}
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    print(f"bands {', '.join(str(band) for band in chosen)} at vtune {vtune:.4f} V, trim code 1; "
+          f"end bands {END_BANDS[corner][0]} and {END_BANDS[corner][1]}")
+    print(f"{'band':>4} {'kick':>4} {'kick_deg':>8} {'phase_deg':>9} {'f0_ghz':>8} {'tail_mvpp':>9} "
+          f"{'swing_min':>9} {'swing_max':>9} {'quad':>4}")
+    flags = {}
+    for (band, index), (_, (phase, tail, (smaller, larger), frequency)) in results.items():
+        flags[(band, index)] = in_quadrature(phase, smaller, larger)
+        print(f"{band:>4} {index:>4} {360 * index / KICKS:>8.0f} {phase:>9.1f} {frequency / 1e9:>8.4f} "
+              f"{tail * 1e3:>9.0f} {smaller:>9.3f} {larger:>9.3f} {'yes' if flags[(band, index)] else 'no':>4}")
+
+    good, total, per_band = tally(flags)
+    for band in chosen:
+        print(f"starts_in_quadrature_band{band} = {per_band[band]}")
+    print(f"starts_in_quadrature = {good}")
+    print(f"starts_total = {total}")
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    if good < total:
+        off = ", ".join(f"band {band} kick {index}" for (band, index), flag in flags.items() if not flag)
+        raise BenchError(f"{total - good} of {total} starts end off quadrature: {off}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, sqmeasure.MeasureError) as error:
+    except (BenchError, MeasureError) as error:
         print(f"startup: {error}", file=sys.stderr)
         sys.exit(1)
