@@ -431,3 +431,26 @@ def test_swing_range_over_both_tanks_of_every_run(order):
 def test_swing_range_rejects_no_or_bad_swings(runs):
     with pytest.raises(MeasureError):
         core.swing_range(runs)
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def test_dac_ends_rise_at_every_corner():
+    for corner, ends in core.DAC_ENDS.items():
+        assert sorted(ends) == [0, 127]
+        assert 0.0 <= ends[0] < 0.1 < 0.5 < ends[127] < 1.3
+
+
+def test_deck_carries_the_band_vtune_and_probes(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = core.deck(tmp_path, "band24_code127", VDD, 24, core.DAC_ENDS["ss_hot"][127],
+                     ["v(ip)", "v(xvco.xcore.gi)"])
+    bits = {line.split()[0]: float(line.split()[4]) for line in text.splitlines() if line.startswith("vb")}
+    assert bits == {"vb0": 0.0, "vb1": 0.0, "vb2": 0.0, "vb3": VDD, "vb4": VDD}
+    assert "vtune vs 0 dc 1.124600" in text
+    assert "set num_threads=1" in text and ".options method=trap" in text
+    assert f"wrdata {tmp_path}/band24_code127.txt v(ip) v(xvco.xcore.gi)" in text
+    assert f"tran 1e-11 {core.trim_steps()[-1][2]:.4e}" in text
