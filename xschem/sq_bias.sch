@@ -50,13 +50,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 1440 100 0 0 {name=MN5 L=1 W=32 nf=4 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {cascode, holds MN2 drain at 0.25 V} 1480 90 0 0 0.2 0.2 {}
+T {cascode, holds MN2 drain near 0.2 V} 1480 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 70 0 0 {name=l17 lab=pg}
 C {lab_pin.sym} 1420 100 0 0 {name=l18 lab=vbn}
 C {lab_pin.sym} 1460 130 0 0 {name=l19 lab=nc}
 C {lab_pin.sym} 1460 100 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1860 100 0 0 {name=R1 W=1 L=7.3 model=res_high_po spiceprefix=X mult=1}
-T {sets 25 uA, gm of MN1 = 1/R} 1880 90 0 0 0.2 0.2 {}
+T {sets 25 uA with the K = 4 pair} 1880 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1860 130 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 1860 70 0 0 {name=l22 lab=rs}
 C {lab_pin.sym} 1840 100 0 0 {name=l23 lab=vss}
@@ -102,7 +102,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 100 1100 0 0 {name=MS1 L=15 W=0.5 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {weak pull-up, under 1 uA; W = 0.5 um off the bin that the model check rejects at ss, L = 15 um as 20 um lost the DC sweep at ff_cold} 140 1090 0 0 0.2 0.2 {}
+T {weak pull-up, about 1 uA; W = 0.5 um off the bin that the model check rejects at ss, L = 15 um as 20 um lost the DC sweep at ff_cold} 140 1090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 1130 0 0 {name=l40 lab=su}
 C {lab_pin.sym} 80 1100 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 120 1070 0 0 {name=l42 lab=vdd}
