@@ -177,3 +177,38 @@ def mean_power(time, i_supply, vdd, t_from, t_to):
                                    [np.interp(t_to, time, power)]))
     energy = np.sum(0.5 * (window_power[1:] + window_power[:-1]) * np.diff(window_time))
     return float(energy / (t_to - t_from))
+
+
+# ------------------------------------------------------------------------------
+# Harmonics
+# ------------------------------------------------------------------------------
+
+def harmonic(time, value, start, stop, frequency):
+    """Complex amplitude of value at frequency over [start, stop], as a cos(wt + phi) -> a e^(j phi).
+
+    The window should hold a whole number of periods of frequency, or the other components
+    leak into the result.
+    """
+    time = _samples("time", time, 2)
+    value = _samples("value", value, 2)
+    if time.shape != value.shape:
+        raise MeasureError("time and value must be equal arrays")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise")
+    frequency = _number("frequency", frequency)
+    start = _number("start", start)
+    stop = _number("stop", stop)
+    if frequency <= 0:
+        raise MeasureError(f"frequency {frequency:g} Hz is not positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty or outside "
+                           f"{time[0]:g} to {time[-1]:g} s")
+
+    # window ends interpolated, so the result does not depend on where samples fall
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_value = np.concatenate(([np.interp(start, time, value)], value[inside],
+                                   [np.interp(stop, time, value)]))
+    product = window_value * np.exp(-2j * np.pi * frequency * window_time)
+    integral = np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(window_time))
+    return complex(2 * integral / (stop - start))

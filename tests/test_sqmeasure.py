@@ -321,3 +321,50 @@ def test_mean_power_with_a_supply_waveform():
 def test_mean_power_rejects_bad_input(time, current, vdd, t_from, t_to):
     with pytest.raises(MeasureError):
         sqmeasure.mean_power(time, current, vdd, t_from, t_to)
+
+
+# ------------------------------------------------------------------------------
+# harmonic
+# ------------------------------------------------------------------------------
+
+def test_harmonic_amplitude_and_phase():
+    time = np.arange(0.0, 10 * NS, 10 * PS)
+    f0 = 2.05e9
+    value = np.cos(2 * math.pi * f0 * time) + 0.3 * np.cos(2 * math.pi * 2 * f0 * time + 0.5)
+    result = sqmeasure.harmonic(time, value, 1 * NS, 1 * NS + 12 / f0, 2 * f0)
+    assert abs(result) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(result) == pytest.approx(0.5, abs=2e-3)
+    result = sqmeasure.harmonic(time, -value, 1 * NS, 1 * NS + 12 / f0, 2 * f0)
+    assert np.angle(result) == pytest.approx(0.5 - math.pi, abs=2e-3)
+
+
+def test_harmonic_of_the_fundamental_ignores_a_dc_offset():
+    time = np.arange(0.0, 10 * NS, 10 * PS)
+    f0 = 1e9
+    value = 0.7 + 0.2 * np.sin(2 * math.pi * f0 * time)
+    result = sqmeasure.harmonic(time, value, 0.5 * NS, 8.5 * NS, f0)
+    assert abs(result) == pytest.approx(0.2, rel=1e-3)
+    assert np.angle(result) == pytest.approx(-math.pi / 2, abs=2e-3)
+
+
+@pytest.mark.parametrize("start, stop, frequency", [
+    (5 * NS, 5 * NS, 1e9),
+    (-1 * NS, 5 * NS, 1e9),
+    (1 * NS, 20 * NS, 1e9),
+    (1 * NS, 5 * NS, 0.0),
+    (1 * NS, 5 * NS, float("nan")),
+])
+def test_harmonic_rejects_bad_windows(start, stop, frequency):
+    time = np.arange(0.0, 10 * NS, 10 * PS)
+    with pytest.raises(MeasureError):
+        sqmeasure.harmonic(time, np.sin(time), start, stop, frequency)
+
+
+def test_harmonic_rejects_garbled_samples():
+    time = np.arange(0.0, 10 * NS, 10 * PS)
+    value = np.sin(2 * math.pi * 1e9 * time)
+    value[5] = np.nan
+    with pytest.raises(MeasureError):
+        sqmeasure.harmonic(time, value, 1 * NS, 5 * NS, 1e9)
+    with pytest.raises(MeasureError):
+        sqmeasure.harmonic(time[::-1], value, 1 * NS, 5 * NS, 1e9)
