@@ -37,7 +37,7 @@ CURVE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
 # a sizeable share of a 1-LSB step, so the staircase starts late.
 STAIR_SETTLE = 60e-9
 STAIR_DWELL = 20e-9        # sq_dac settles a 1-LSB step in about 12 ns
-STAIR_WINDOW = 8e-9
+STAIR_WINDOW = 6e-9
 VOLTAGE_FROM = 5e-9        # device voltages after the kick itself
 EDGE = 50e-12              # bit edges
 SOURCE = 500               # ohm, logic drivers of the band, trim and code bits
@@ -49,9 +49,9 @@ QUADRATURE_TOLERANCE = 10.0
 SETTLED_FREQUENCY = 150e3  # Hz between the last two windows
 SETTLED_SWING = 0.02       # share of the swing
 SETTLED_PHASE = 1.5        # degrees
-# No band tunes further than this, so a band that far under 2.00 GHz at code 0 cannot reach
-# the range and its code-127 run is skipped.
-REACH = 60e6
+# A band that far under 2.00 GHz at code 0 cannot reach the range, so its code-127 run is
+# skipped. 127 codes at the DAC's 250 kHz limit span 32 MHz.
+REACH = 40e6
 FMAX_BANDS = 3             # highest bands at code 0 that also get a code-127 run
 BANDS = 32
 POOL = min(os.cpu_count() or 1, 4)
@@ -545,9 +545,10 @@ class Bench:
         self.names = ["ip", "in", "qp", "qn", "ti", "tq", "vtune"] + self.nodes
         self.voltages = [0.0, 0.0, 0.0]
         self.rows = []
+        self.cpu = {}
 
-    def job(self, name, band, codes, trims, ends, window=WINDOW):
-        return {"name": name, "band": band, "codes": list(codes), "trims": list(trims), "ends": list(ends),
+    def job(self, kind, name, band, codes, trims, ends, window=WINDOW):
+        return {"kind": kind, "name": name, "band": band, "codes": list(codes), "trims": list(trims), "ends": list(ends),
                 "window": window, "vdd": self.vdd, "probes": self.probes, "names": self.names,
                 "nodes": self.nodes, "devices": self.devices}
 
@@ -555,15 +556,18 @@ class Bench:
         settle, dwell = (LONG_SETTLE, LONG_TRIM_DWELL) if long else (SETTLE, TRIM_DWELL)
         ends = [settle + dwell * index for index in range(len(TRIM_CODES))]
         name = f"band{band:02d}_trim" + ("_long" if long else "")
-        return self.job(name, band, [CODE_LOW] * len(ends), TRIM_CODES, ends)
+        return self.job("trim" + (" long" if long else ""), name, band, [CODE_LOW] * len(ends), TRIM_CODES, ends)
 
     def end_job(self, band, trim, code, long=False):
         name = f"band{band:02d}_code{code:03d}" + ("_long" if long else "")
-        return self.job(name, band, [code], [trim], [LONG_SETTLE if long else SETTLE])
+        kind = ("code 127" if code == CODE_HIGH else "curve") + (" long" if long else "")
+        return self.job(kind, name, band, [code], [trim], [LONG_SETTLE if long else SETTLE])
 
     def run(self, jobs):
         results = self.pool.map(simulate, jobs)
         for result in results:
+            kind = result["job"]["kind"]
+            self.cpu[kind] = self.cpu.get(kind, 0.0) + result.get("cpu", 0.0)
             if result["error"] is None:
                 self.voltages = [max(a, b) for a, b in zip(self.voltages, result["voltages"])]
         return results
@@ -645,7 +649,7 @@ class Bench:
     def staircase(self, band, trim, first, last):
         codes = list(range(first, last + 1)) + [last]
         ends = [STAIR_SETTLE + STAIR_DWELL * index for index in range(len(codes))]
-        result = self.run([self.job(f"band{band:02d}_stair", band, codes, [trim] * len(codes), ends,
+        result = self.run([self.job("staircase", f"band{band:02d}_stair", band, codes, [trim] * len(codes), ends,
                                     STAIR_WINDOW)])[0]
         if result["error"] is not None:
             raise BenchError(f"staircase run: {result['error']}")
@@ -657,13 +661,39 @@ class Bench:
         return codes[:-1], [r.frequency for r in readings[:-1]], readings[-1].frequency - readings[-2].frequency
 
 
+def dac_step(bench, band, index, curve_results):
+    """(first, last, peak, smallest, ratio, average, drift) from the coarse curve and the staircase."""
+    points = [(CODE_LOW, band.low)]
+    for code, result in zip(CURVE_CODES[1:-1], curve_results):
+        if result["error"] is not None:
+            raise BenchError(f"curve run at code {code}: {result['error']}")
+        r, ok = result["segments"][0]
+        bench.record("curve", index, code, band.trim, r, ok)
+        if not r.quadrature:
+            raise MeasureError(f"curve of band {index} off quadrature at code {code}")
+        points.append((code, r.frequency))
+    points.append((CODE_HIGH, band.top))
+    bench.record("curve", index, CODE_LOW, band.trim, band.readings[CODE_LOW], True)
+    bench.record("curve", index, CODE_HIGH, band.trim, band.readings[CODE_HIGH], True)
+    first, last, _ = steepest_chord([p[0] for p in points], [p[1] for p in points])
+    codes, frequencies, drift = bench.staircase(index, band.trim, first, last)
+    average = (band.top - band.low) / (CODE_HIGH - CODE_LOW)
+    return (first, last) + staircase_steps(codes, frequencies, average) + (average, drift)
+
+
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     pool = multiprocessing.get_context("fork").Pool(POOL)
     try:
         bench = Bench(pool)
-        switch_job = pool.apply_async(run_switches, ({"vdd": bench.vdd, "switches": switches(bench.devices), "ports": bench.ports},))
+        # A drawn core renumbers its devices, so the switches may not be found by name; the
+        # band figures must not depend on that.
+        try:
+            switch_job = pool.apply_async(run_switches, ({"vdd": bench.vdd, "switches": switches(bench.devices),
+                                                          "ports": bench.ports},))
+        except BenchError as error:
+            switch_job, ron = None, str(error)
 
         # every band at code 0, trim chosen
         bands = bench.trims()
@@ -676,26 +706,18 @@ def main():
         curve_results = bench.ends(bands, curve_jobs)
 
         # 1-LSB staircase across the steepest chord
-        dac = None
+        # The DAC step is no row, so a failure there is printed and the band figures still stand.
+        dac = "no band in quadrature"
         if dac_band is not None and bands[dac_band].good:
-            band = bands[dac_band]
-            points = [(CODE_LOW, band.low)]
-            for code, result in zip(CURVE_CODES[1:-1], curve_results):
-                if result["error"] is not None:
-                    raise BenchError(f"curve run at code {code}: {result['error']}")
-                r, ok = result["segments"][0]
-                bench.record("curve", dac_band, code, band.trim, r, ok)
-                if not r.quadrature:
-                    raise MeasureError(f"curve of band {dac_band} off quadrature at code {code}")
-                points.append((code, r.frequency))
-            points.append((CODE_HIGH, band.top))
-            bench.record("curve", dac_band, CODE_LOW, band.trim, band.readings[CODE_LOW], True)
-            bench.record("curve", dac_band, CODE_HIGH, band.trim, band.readings[CODE_HIGH], True)
-            first, last, _ = steepest_chord([p[0] for p in points], [p[1] for p in points])
-            codes, frequencies, drift = bench.staircase(dac_band, band.trim, first, last)
-            average = (band.top - band.low) / (CODE_HIGH - CODE_LOW)
-            dac = (first, last) + staircase_steps(codes, frequencies, average) + (average, drift)
-        ron = switch_job.get()
+            try:
+                dac = dac_step(bench, bands[dac_band], dac_band, curve_results)
+            except (BenchError, MeasureError) as error:
+                dac = str(error)
+        if switch_job is not None:
+            try:
+                ron = switch_job.get()
+            except (BenchError, MeasureError) as error:
+                ron = str(error)
     finally:
         pool.close()
         pool.join()
@@ -750,7 +772,7 @@ def main():
     print(f"bands_out_of_order = {len(out_of_order(bands))}")
     print(f"bands_reaching_range = {sum(reaches(b) for b in bands.values())}")
     print(f"fine_to_step = {fine_to_step(bands):.2f}")
-    if dac is not None:
+    if isinstance(dac, tuple):
         first, last, peak, smallest, ratio, average, drift = dac
         print(f"DAC in band {dac_band} at trim {bands[dac_band].trim}, staircase over codes {first} to {last}")
         print(f"khz_per_lsb = {peak / 1e3:.1f}")
@@ -758,11 +780,16 @@ def main():
         print(f"khz_per_lsb_average = {average / 1e3:.1f}")
         print(f"dac_peak_to_average = {ratio:.2f}")
         print(f"dac_drift_khz = {drift / 1e3:.1f}")
-    largest = max(ron, key=ron.get)
-    smallest_switch = min(ron, key=ron.get)
-    print(f"largest switch on-resistance {largest}, smallest {smallest_switch}")
-    print(f"switch_ron_max_ohm = {ron[largest]:.1f}")
-    print(f"switch_ron_min_ohm = {ron[smallest_switch]:.1f}")
+    else:
+        print(f"DAC step not measured: {dac}")
+    if isinstance(ron, dict):
+        largest = max(ron, key=ron.get)
+        smallest_switch = min(ron, key=ron.get)
+        print(f"largest switch on-resistance {largest}, smallest {smallest_switch}")
+        print(f"switch_ron_max_ohm = {ron[largest]:.1f}")
+        print(f"switch_ron_min_ohm = {ron[smallest_switch]:.1f}")
+    else:
+        print(f"switch on-resistance not measured: {ron}")
     print(f"vgs_max_v = {bench.voltages[0]:.3f}")
     print(f"vds_max_v = {bench.voltages[1]:.3f}")
     print(f"vgd_max_v = {bench.voltages[2]:.3f}")
@@ -771,6 +798,7 @@ def main():
         print(f"swing_vppd = {min(swings):.3f}")
         print(f"swing_max_vppd = {max(swings):.3f}")
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print("ngspice CPU by run kind: " + ", ".join(f"{kind} {seconds:.0f} s" for kind, seconds in sorted(bench.cpu.items())))
     print(f"cpu_s = {cpu:.0f}")
     if not good:
         raise BenchError("no band in quadrature")

@@ -239,8 +239,8 @@ def test_code_high_runs_cover_the_range_and_the_highest_bands():
     bands = bank(step=12 * MHZ, fine=18 * MHZ)
     bands[1].good = False
     chosen = tuning.code_high_bands(bands)
-    # code 0 of band k is 2.242 GHz - 12k MHz: 2.10 GHz at k = 11.8, 1.94 GHz at k = 25.2
-    assert chosen == [0, 2, 3] + list(range(12, 26))
+    # code 0 of band k is 2.242 GHz - 12k MHz: 2.10 GHz at k = 11.8, 1.96 GHz at k = 23.5
+    assert chosen == [0, 2, 3] + list(range(12, 24))
 
 
 def test_curve_band_is_the_highest_in_the_range():
