@@ -29,7 +29,7 @@ SETTLE = 28e-9             # kick to the first reading
 LONG_SETTLE = 64e-9        # rerun of a band that had not settled
 TRIM_DWELL = 12e-9         # each later trim code
 LONG_TRIM_DWELL = 16e-9
-WINDOW = 2e-9              # reading window, about four core periods
+WINDOW = 2.5e-9            # reading window, at least four core periods above 1.6 GHz
 TRIM_CODES = (0, 1, 2, 3)  # t0 is the LSB
 CODE_LOW, CODE_HIGH = 0, 127
 CURVE_CODES = (0, 16, 32, 48, 64, 80, 96, 112, 127)
@@ -254,8 +254,10 @@ def reading(time, columns, start, stop):
     swing_q = float(np.ptp(core_q[mask]))
     edges_i = sqmeasure.crossings(time[mask], core_i[mask])
     edges_q = sqmeasure.crossings(time[mask], core_q[mask])
-    if min(swing_i, swing_q) < MIN_SWING or edges_i.size < 4 or edges_q.size < 3:
+    if min(swing_i, swing_q) < MIN_SWING:
         return Reading(False, swing_i=swing_i, swing_q=swing_q)
+    if edges_i.size < 3 or edges_q.size < 2:
+        raise MeasureError(f"window {start:g} to {stop:g} s holds under two periods of a swinging core")
 
     # whole core periods, from I's first rising crossing to its last
     first, last = edges_i[0], edges_i[-1]

@@ -85,6 +85,21 @@ def test_reading_of_a_dead_core():
     assert not tuning.reading(time, columns, 2e-9, 10e-9).oscillating
 
 
+def test_reading_of_a_short_window_at_the_lowest_frequency():
+    # 2.5 ns at 1.6 GHz holds four periods, some of them cut by the window's ends
+    time, columns = cores(frequency=1.6 * GHZ, q_shift_deg=90.0)
+    for start in np.arange(2e-9, 3e-9, 0.1e-9):
+        r = tuning.reading(time, columns, start, start + tuning.WINDOW)
+        assert r.oscillating and r.quadrature
+        assert r.frequency == pytest.approx(1.6 * GHZ, rel=1e-4)
+
+
+def test_reading_needs_two_periods_of_a_swinging_core():
+    time, columns = cores()
+    with pytest.raises(MeasureError):
+        tuning.reading(time, columns, 2e-9, 2.6e-9)
+
+
 def test_reading_needs_samples_in_its_window():
     time, columns = cores()
     with pytest.raises(MeasureError):
