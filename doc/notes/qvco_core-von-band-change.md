@@ -19,7 +19,7 @@ closed switches had only about 1.1 V of gate drive, as on the corner pass.
 
 ## 3. Fix
 
-von now comes from a divider of res_high_po with 0.5 kohm to vss (about 0.36 mA from vdd), and
+von now comes from a divider of res_high_po with 0.5 kohm to vss (about 0.35 mA from vdd), and
 the complements of b3 and b4 have wider inverters. The same probe then dips to 0.68 Vppd at
-ss_hot and is back at 1.37 Vppd 20 ns after the step, with von at 0.31 V at most. At tt it dips
-to 1.34 Vppd and recovers in about 8 ns. The divider adds about 0.65 mW.
+ss_hot and is back at 1.37 Vppd 20 ns after the step, with von at 0.31 V at most (4 ns means). At tt it dips
+to 1.34 Vppd and recovers in about 8 ns. The divider adds about 0.6 mW.
