@@ -19,25 +19,25 @@ Each bit drives a small inverter inside the core, and the drain and source of ev
 that bit (both banks, the tail section and the tail trim) are tied to the inverter's output
 (cb0 to cb4, ct0 and ct1) through the res_high_po resistors that held them before. The port list
 of sq_qvco_core is unchanged. The inverters run between two rails of their own, which are given
-in the table below from the operating point of the core in band 31 (model check on, no bin
-rejected).
+in the table below from the operating point of the core in band 28 (model check on, no bin
+rejected, final core).
 
 | Rail | Made by | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| voff, bit off | nfet follower from vdd, 6 uA bleed from nbias | 1.09 V | 1.01 V | 1.18 V |
+| voff, bit off | 2 um nfet follower from vdd, 25 uA bleed from nbias | 0.90 V | 0.80 V | 1.01 V |
 | von, bit on | divider of res_high_po, 0.5 kohm to vss | 0.20 V | 0.19 V | 0.21 V |
 
-Neither rail is at a supply, because of the device voltage. An open channel swings about 0.6 V
-above voff with the tank while its gate sits at 0 V, so voff at vdd would put 2.4 V across the
-gate at ff_cold. A closed channel carries the tanks' 2 f0 common mode, 0.18 V peak at ff_cold,
+Neither rail is at a supply, because of the device voltage. An open channel swings up to 0.8 V
+above voff with the tank while its gate sits at 0 V, so voff at vdd would put about 2.6 V across
+the gate at ff_cold (note "QVCO core: open switches near 1.95 V at ff_cold"). A closed channel carries the tanks' 2 f0 common mode, 0.18 V peak at ff_cold,
 and with von at ground the closed bit-4 switch saw 2.07 V from gate to channel (probe of the
 tuning deck, ff_cold, band 16, first core of this step). Lifting von to about 0.2 V keeps every
 device under 1.95 V and costs 0.2 V of the 1.7 to 1.9 V of drive. The note "QVCO core: von held
 high after a band change" gives why von comes from a divider.
 
 With the full drive the switches were cut to 16 um a bank unit, 8 um a tail unit and 4 um a trim
-unit, all in 4 um fingers. The on-resistance from the same operating point (every bit set) is
-given in the table below.
+unit, all in 4 um fingers. The on-resistance from the operating point in band 31 (every bit set, commit 9ffc5d4, same
+switches) is given in the table below. The tuning bench reads 1.7 to 108.0 ohm at ff_cold.
 
 | Switch | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -47,4 +47,4 @@ given in the table below.
 | XMTT0, 4 um, trim bit 0 | 187 ohm | 298 ohm | 108 ohm |
 
 The bank switch at ss_hot conducts with 74 ohm at about half the width that gave 167 ohm before,
-and its open junctions sit at 0.4 to 1.8 V instead of 0.1 to 1.2 V.
+and its open junctions stay reverse-biased over the swing (0.3 V at least at ss_hot).
