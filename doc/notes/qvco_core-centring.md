@@ -79,3 +79,25 @@ The varactors' fine range at ss_hot (34 MHz in band 0) is about 2.6 times that a
 (13 MHz in band 27), so any size that closes the overlap at ff_cold puts the DAC step over its
 target at ss_hot. The swing still follows the corner, as on the corner pass, because the tail
 current is set by the bias current and not by the tank loss.
+
+## 6. Rewritten tuning bench
+
+The tuning bench of the branch that starts every band from its own kick and picks the trim code
+by the tail's 2 f0 was merged and run outside signoff, one corner at a time on three runs side
+by side. Its figures are given in the table below. tt was not run with it.
+
+| Figure | ff_cold, commit 4c82790 | ss_hot, final core |
+|---|---|---|
+| fmin_ghz | 1.9759 (margin 24.12 MHz) | SS_FMIN |
+| fmax_ghz | 2.3384 | SS_FMAX |
+| overlap_mhz | 1.71 (bands 27 and 28) | SS_OVERLAP |
+| bands in quadrature, of 32 | 32 | SS_QUAD |
+| trim code chosen | 0 in every band | SS_TRIM |
+| fine_to_step | 1.28 | SS_FINE |
+| khz_per_lsb, peak over average | 217.3, 1.70 (1-LSB staircase, band 18) | SS_DAC |
+| swing_vppd, smallest to largest | 2.267 to 2.518 | SS_SWING |
+| vgs, vds, vgd largest (V) | 1.966, 1.520, 1.945 | SS_VOLT |
+| cpu_s | 1837 | SS_CPU |
+
+At ff_cold the core of 4c82790 had voff 0.17 V higher than the final core (note "QVCO core: open
+switches near 1.95 V at ff_cold"), which is where its 1.966 V came from.

@@ -46,5 +46,4 @@ switches) is given in the table below. The tuning bench reads 1.7 to 108.0 ohm a
 | XMKS0, 8 um, tail bit 0 | 94 ohm | 149 ohm | 54 ohm |
 | XMTT0, 4 um, trim bit 0 | 187 ohm | 298 ohm | 108 ohm |
 
-The bank switch at ss_hot conducts with 74 ohm at about half the width that gave 167 ohm before,
-and its open junctions stay reverse-biased over the swing (0.3 V at least at ss_hot).
+The bank switch at ss_hot conducts with 74 ohm at about half the width that gave 167 ohm before.

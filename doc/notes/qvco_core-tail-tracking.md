@@ -51,6 +51,11 @@ peak detector picks code 0 in every band run here. The trim moves the phase by o
 degrees a code, so it cannot bracket the peak at any corner, and the lock window, not the trim,
 covers the spread of the corners.
 
+The rewritten tuning bench at ff_cold (commit 4c82790, every band from its own kick) chose trim
+code 0 in all 32 bands, held all 32 in quadrature (-89.7 to -90.0 degrees) and read the phase of
+TI-TQ against the drive, in its own frame, from -147.7 degrees in band 0 to -104.1 degrees in
+band 31, a spread of 44 degrees over the bands against 269 degrees on the corner pass.
+
 ## 5. Open
 
 The lock points and their step a trim code were not measured, because the injection bench is
