@@ -84,20 +84,22 @@ current is set by the bias current and not by the tank loss.
 
 The tuning bench of the branch that starts every band from its own kick and picks the trim code
 by the tail's 2 f0 was merged and run outside signoff, one corner at a time on three runs side
-by side. Its figures are given in the table below. tt was not run with it.
+by side. Its figures are given in the table below. tt was still running when this note was
+written, and ff_cold was not rerun on the final core.
 
-| Figure | ff_cold, commit 4c82790 | ss_hot, final core |
+| Figure | ff_cold, commit 4c82790 | ss_hot, commit 3995150 (final core) |
 |---|---|---|
-| fmin_ghz | 1.9759 (margin 24.12 MHz) | SS_FMIN |
-| fmax_ghz | 2.3384 | SS_FMAX |
-| overlap_mhz | 1.71 (bands 27 and 28) | SS_OVERLAP |
-| bands in quadrature, of 32 | 32 | SS_QUAD |
-| trim code chosen | 0 in every band | SS_TRIM |
-| fine_to_step | 1.28 | SS_FINE |
-| khz_per_lsb, peak over average | 217.3, 1.70 (1-LSB staircase, band 18) | SS_DAC |
-| swing_vppd, smallest to largest | 2.267 to 2.518 | SS_SWING |
-| vgs, vds, vgd largest (V) | 1.966, 1.520, 1.945 | SS_VOLT |
-| cpu_s | 1837 | SS_CPU |
+| fmin_ghz | 1.9759 (margin 24.12 MHz) | 1.7496 |
+| fmax_ghz | 2.3384 | 2.1159 (margin 15.88 MHz) |
+| overlap_mhz | 1.71 (bands 27 and 28) | 13.80 (bands 7 and 8) |
+| bands in quadrature, of 32 | 32 | 32 |
+| trim code chosen | 0 in every band | 0 in every band |
+| fine_to_step | 1.28 | 2.11 |
+| khz_per_lsb, peak over average | 217.3, 1.70 (1-LSB staircase, band 18) | 365.9, 1.39 (1-LSB staircase, band 0) |
+| swing_vppd, smallest to largest | 2.267 to 2.518 | 1.403 to 2.029 |
+| vgs, vds, vgd largest (V) | 1.966, 1.520, 1.945 | 1.793, 1.504, 1.793 |
+| cpu_s | 1837 | 1631 |
 
 At ff_cold the core of 4c82790 had voff 0.17 V higher than the final core (note "QVCO core: open
-switches near 1.95 V at ff_cold"), which is where its 1.966 V came from.
+switches near 1.95 V at ff_cold"), which is where its 1.966 V came from. A probe of band 28 at
+ff_cold on the final core reads 1.872 V at most.

@@ -54,7 +54,10 @@ covers the spread of the corners.
 The rewritten tuning bench at ff_cold (commit 4c82790, every band from its own kick) chose trim
 code 0 in all 32 bands, held all 32 in quadrature (-89.7 to -90.0 degrees) and read the phase of
 TI-TQ against the drive, in its own frame, from -147.7 degrees in band 0 to -104.1 degrees in
-band 31, a spread of 44 degrees over the bands against 269 degrees on the corner pass.
+band 31, a spread of 44 degrees over the bands against 269 degrees on the corner pass. At
+ss_hot on the final core it chose code 0 in all 32 bands as well, held all 32 within 1.1 degrees
+of quadrature and read -118.4 degrees in band 0 to -87.6 degrees in band 31 (31 degrees, against
+154 on the corner pass).
 
 ## 5. Open
 
