@@ -46,12 +46,12 @@ NAMES = ["ip", "in", "qp", "qn", "ti", "tq"]
 RESET_VTUNE = {"tt": 0.4479, "ss_hot": 0.5684, "ff_cold": 0.3741}
 
 # Bands that reach 2.10 GHz (lower number) and 2.00 GHz (higher number) at each corner, the
-# ends of the bands that reach into 2.00-2.10 GHz, from the tuning bench at commit 9a389a2
-# (core of fdf527f). At ff_cold no band reaches 2.00 GHz, so the lowest band stands there.
+# ends of the bands that reach into 2.00-2.10 GHz, from the tuning bench on the core of commit
+# b9f419f (design note "QVCO core: bank centred for band_low and band_high together", section 4).
 END_BANDS = {
-    "tt":      (10, 20),
-    "ss_hot":  (2, 11),
-    "ff_cold": (21, 31),
+    "tt":      (8, 17),
+    "ss_hot":  (0, 8),
+    "ff_cold": (18, 29),
 }
 
 
