@@ -565,14 +565,15 @@ class Bench:
         kind = ("code 127" if code == CODE_HIGH else "curve") + (" long" if long else "")
         return self.job(kind, name, band, [code], [trim], [LONG_SETTLE if long else SETTLE])
 
+    def collect(self, result):
+        kind = result["job"]["kind"]
+        self.cpu[kind] = self.cpu.get(kind, 0.0) + result.get("cpu", 0.0)
+        if result["error"] is None:
+            self.voltages = [max(a, b) for a, b in zip(self.voltages, result["voltages"])]
+        return result
+
     def run(self, jobs):
-        results = self.pool.map(simulate, jobs)
-        for result in results:
-            kind = result["job"]["kind"]
-            self.cpu[kind] = self.cpu.get(kind, 0.0) + result.get("cpu", 0.0)
-            if result["error"] is None:
-                self.voltages = [max(a, b) for a, b in zip(self.voltages, result["voltages"])]
-        return results
+        return [self.collect(result) for result in self.pool.map(simulate, jobs, chunksize=1)]
 
     def rerun(self, results, unsettled, remake):
         """Runs again, once and longer, each run that unsettled picks out."""
@@ -623,9 +624,8 @@ class Bench:
                                trim=TRIM_CODES[chosen], readings={CODE_LOW: r})
         return bands
 
-    def ends(self, bands, extra):
-        """Code-127 runs at the chosen trim, and the extra jobs (the coarse DAC curve) beside them."""
-        wanted = code_high_bands(bands)
+    def ends(self, bands, wanted, extra):
+        """Code-127 runs of the wanted bands at their chosen trim, and the extra jobs beside them."""
         jobs = [self.end_job(k, bands[k].trim, CODE_HIGH) for k in wanted] + extra
         results = self.run(jobs)
         results = self.rerun(results, lambda result: not result["segments"][0][1],
@@ -648,23 +648,26 @@ class Bench:
                 band.top = r.frequency
         return results[len(wanted):]
 
-    def staircase(self, band, trim, first, last):
+    def staircase_job(self, band, trim, first, last):
         codes = list(range(first, last + 1)) + [last]
         ends = [STAIR_SETTLE + STAIR_DWELL * index for index in range(len(codes))]
-        result = self.run([self.job("staircase", f"band{band:02d}_stair", band, codes, [trim] * len(codes), ends,
-                                    STAIR_WINDOW)])[0]
+        return self.job("staircase", f"band{band:02d}_stair", band, codes, [trim] * len(codes), ends, STAIR_WINDOW)
+
+    def staircase(self, result):
+        """Codes, their frequencies and the drift with the last code held, from a staircase run."""
+        job = result["job"]
         if result["error"] is not None:
             raise BenchError(f"staircase run: {result['error']}")
         readings = [r for r, _ in result["segments"]]
-        for code, (r, ok) in zip(codes, result["segments"]):
-            self.record("stair", band, code, trim, r, ok)
+        for code, (r, ok) in zip(job["codes"], result["segments"]):
+            self.record("stair", job["band"], code, job["trims"][0], r, ok)
         if not all(r.quadrature for r in readings):
-            raise MeasureError(f"staircase in band {band} left quadrature")
-        return codes[:-1], [r.frequency for r in readings[:-1]], readings[-1].frequency - readings[-2].frequency
+            raise MeasureError(f"staircase in band {job['band']} left quadrature")
+        return job["codes"][:-1], [r.frequency for r in readings[:-1]], readings[-1].frequency - readings[-2].frequency
 
 
-def dac_step(bench, band, index, curve_results):
-    """(first, last, peak, smallest, ratio, average, drift) from the coarse curve and the staircase."""
+def dac_chord(bench, band, index, curve_results):
+    """First and last code of the steepest chord of the band's coarse DAC curve."""
     points = [(CODE_LOW, band.low)]
     for code, result in zip(CURVE_CODES[1:-1], curve_results):
         if result["error"] is not None:
@@ -677,10 +680,14 @@ def dac_step(bench, band, index, curve_results):
     points.append((CODE_HIGH, band.top))
     bench.record("curve", index, CODE_LOW, band.trim, band.readings[CODE_LOW], True)
     bench.record("curve", index, CODE_HIGH, band.trim, band.readings[CODE_HIGH], True)
-    first, last, _ = steepest_chord([p[0] for p in points], [p[1] for p in points])
-    codes, frequencies, drift = bench.staircase(index, band.trim, first, last)
+    return steepest_chord([p[0] for p in points], [p[1] for p in points])[:2]
+
+
+def dac_step(bench, band, result):
+    """(first, last, peak, smallest, ratio, average, drift) from the staircase run."""
+    codes, frequencies, drift = bench.staircase(result)
     average = (band.top - band.low) / (CODE_HIGH - CODE_LOW)
-    return (first, last) + staircase_steps(codes, frequencies, average) + (average, drift)
+    return (codes[0], codes[-1]) + staircase_steps(codes, frequencies, average) + (average, drift)
 
 
 def main():
@@ -700,19 +707,29 @@ def main():
         # every band at code 0, trim chosen
         bands = bench.trims()
 
-        # code 127 where it counts, and the coarse DAC curve of one band beside it
+        # DAC band's code 127 and coarse curve first, so that its staircase runs beside the other bands
+        # The DAC step is no row, so a failure there is printed and the band figures still stand.
         dac_band = curve_band(bands)
-        curve_jobs = []
+        dac, staircase = "no band in quadrature", None
         if dac_band is not None:
-            curve_jobs = [bench.end_job(dac_band, bands[dac_band].trim, code) for code in CURVE_CODES[1:-1]]
-        curve_results = bench.ends(bands, curve_jobs)
+            band = bands[dac_band]
+            curve_jobs = [bench.end_job(dac_band, band.trim, code) for code in CURVE_CODES[1:-1]]
+            curve_results = bench.ends(bands, [dac_band], curve_jobs)
+            try:
+                if not band.good:
+                    raise MeasureError(f"band {dac_band} {band.status}")
+                first, last = dac_chord(bench, band, dac_band, curve_results)
+                staircase = pool.apply_async(simulate, (bench.staircase_job(dac_band, band.trim, first, last),))
+            except (BenchError, MeasureError) as error:
+                dac = str(error)
+
+        # code 127 of the other bands where it counts
+        bench.ends(bands, [k for k in code_high_bands(bands) if k != dac_band], [])
 
         # 1-LSB staircase across the steepest chord
-        # The DAC step is no row, so a failure there is printed and the band figures still stand.
-        dac = "no band in quadrature"
-        if dac_band is not None and bands[dac_band].good:
+        if staircase is not None:
             try:
-                dac = dac_step(bench, bands[dac_band], dac_band, curve_results)
+                dac = dac_step(bench, bands[dac_band], bench.collect(staircase.get()))
             except (BenchError, MeasureError) as error:
                 dac = str(error)
         if switch_job is not None:
