@@ -55,11 +55,13 @@ def main():
                 axis.plot([band], [2.0], marker="x", color="tab:red")
                 continue
             colour = "tab:blue" if status == "quadrature" else "tab:red"
-            axis.plot([band, band], [low, top if top is not None else low], color=colour, linewidth=3,
-                      solid_capstyle="butt")
+            if top is None:
+                axis.plot([band], [low], marker="o", markersize=3, color=colour)
+            else:
+                axis.plot([band, band], [low, top], color=colour, linewidth=3, solid_capstyle="butt")
         axis.axhspan(2.00, 2.10, color="0.9", zorder=0)
         axis.set_title(f"{corner}: bands, codes 0 to 127")
-        axis.set_xlabel("band (red: not in quadrature)")
+        axis.set_xlabel("band (dot: code 0 only, red: not in quadrature)")
         axis.grid(True, linewidth=0.3)
 
         # DAC curve
