@@ -92,6 +92,12 @@ dwell, with their I-Q phase 2 to 20 degrees off quadrature, and band 0 does not 
 code, even in its long run. The two staircases run at tt on the same band and chord read a peak
 step of 170.0 and 176.1 kHz with 8 ns and 6 ns windows, so a step is known to about 5 kHz.
 
+With fault_bank_bit applied to a copy of the same tree and rebuilt, the bench at tt (bench at
+243f571) printed overlap_mhz = -9.08, so band_overlap fails under the fault. Bands 0 to 15 and
+25 to 31 did not settle, with I-Q phases from -137 to +124 degrees in bands 0 to 15, and only
+bands 16 to 24 were in quadrature (fmax_ghz 2.0167, band_high also missed). That run took
+3660 s of CPU, 1928 s of it in the long reruns.
+
 ## 5. CPU
 
 The bench does not meet its 12 CPU minutes a corner. At tt it took 1883 s (31 minutes) of CPU
