@@ -5,15 +5,15 @@
 import os
 import re
 import resource
-import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqmeasure  # noqa: E402
-from sqrun import BenchError, env  # noqa: E402
+from sqrun import BenchError, env, run_ngspice  # noqa: E402
 from sqmeasure import MeasureError  # noqa: E402
 
 ROOT = Path.cwd()
@@ -23,23 +23,45 @@ ROOT = Path.cwd()
 # ------------------------------------------------------------------------------
 
 STEP = 10e-12            # fixed trap step of every oscillator bench
-SETTLE = 30e-9           # free run before the first pulse
-AFTER = 10.5e-9          # run after a single pulse
-SHIFT_FROM = 7e-9        # shift window after the pulse, about one reference period
-SHIFT_TO = 10e-9
-POINTS = 12              # pulse times over half a core period, one 2 f0 period
-BISECTIONS = 6           # halvings of the sweep step at the detector flip
+SETTLE = 16e-9           # free run before the first pulse
+SAVE_FROM = SETTLE - 4e-9
 RATIO = 20               # core periods per reference period
-EDGE_TO_CENTRE = 370e-12 # source edge to pulse centre, first guess for the sweep
-APERTURE_GUESS = 110e-12 # sclk to effective sample, only to pick the crossing
-HOLD = 1e-9              # decisions are read this long after sclk
-TRIM = (1, 0)            # t0, t1
 KICK = ".ic v(ip)=1.9 v(in)=1.7 v(qp)=1.85 v(qn)=1.75"
 RADIO_LOAD = "75f"       # on each tank node
 RADIO_COUPLING = "10f"   # between the I and Q tanks
-HOLD_PULSES = 10         # pulses of each steady lock
-SPUR_PERIODS = 5         # reference periods of the spur window, at the end of that run
 QUADRATURE_SPAN = 25.0   # degrees from 90 or 270 that still count as quadrature
+EDGE_TO_CENTRE = 370e-12 # refclk edge to pulse centre, first guess until a run measures it
+
+# Phase-transfer runs: one pulse a run, read against the free run of the same trim code
+# from the cores' crossings just before the pulse and about one reference period after it.
+# Several pulses in one run were tried and given up, because at some trim codes a pulse
+# leaves the I-Q phase relaxing for longer than the spacing, which moved the next
+# pulse's delay by up to 0.6 ps.
+SHIFT_BEFORE = (-1.0e-9, -0.15e-9)
+SHIFT_AFTER = (7.0e-9, 9.0e-9)
+PROBE_WIDTH = 3e-9       # refclk high time
+COARSE = 10              # pulses over one core period at the preset trim code
+HARMONICS = 4            # of the core frequency, in the fit of the coarse curve
+NEAR_PROBE = 1.5e-12     # probes either side of an estimate inside a bracket
+FAR_PROBE = 2.5e-12      # probes either side of an estimate outside any bracket
+RESOLUTION = 5e-12       # widest bracket read as a zero
+ROUNDS = 4               # bracket rounds at most
+TRIM_CODES = (0, 1, 2, 3)
+TRIM_PRESET = 1          # the logic's reset code, which the loop presets
+
+# Detector null: one pulse with the sample clock every NULL_SLOT, decisions read HOLD
+# after sclk rises
+NULL_SLOT = 4e-9
+NULL_WIDTH = 2e-9
+NULL_COARSE = 10         # pulses over one core period in the first run
+NULL_POINTS = 4          # pulses inside each flip's bracket in each later run
+NULL_ROUNDS = 2
+HOLD = 1e-9
+APERTURE_GUESS = 110e-12 # sclk to effective sample, only to pick the crossing
+
+HOLD_PULSES = 8          # pulses of each steady lock
+SPUR_PERIODS = 5         # reference periods of the spur window, at the end of that run
+WORKERS = min(os.cpu_count() or 1, 3)
 
 # Ideal pulse for the diagnostic form (INJECTION_PULSE=ideal): a balanced trapezoid
 # drawn from TI into TQ by a bench source, while the pulser works into copies of the
@@ -48,13 +70,14 @@ IDEAL_CHARGE = 0.2e-12
 IDEAL_RISE = 20e-12
 IDEAL_FLAT = 40e-12
 
-# Band and DAC code that the loop presets at each corner; the transistor sq_dac drives vtune
+# Band and DAC code that the loop presets at each corner (loop bench at 534538a); the
+# transistor sq_dac drives vtune
 PRESETS = {
-    "tt":      (14, 32),
-    "ss_hot":  (2,  51),
-    "ff_cold": (31, 68),
+    "tt":      (14, 39),
+    "ss_hot":  (2,  57),
+    "ff_cold": (31, 43),
 }
-SETUP_CODES = {"band": None, "code": None}
+SETUP = {"form": "pulser", "outbuf": None, "band": None, "code": None}
 
 NAMES = ["ip", "in", "qp", "qn", "ti", "tq", "isink", "sclk", "e_imq", "e_ipq", "e_i",
          "out_p", "out_n"]
@@ -68,7 +91,10 @@ def pulse_form():
 
 
 def placement_offsets():
-    """Lock-point offsets from the stable zero in s, from INJECTION_PLACEMENTS_PS."""
+    """Held offsets from the stable zero in s, from INJECTION_PLACEMENTS_PS.
+
+    An offset is read as a null offset, positive when it holds the cores slow.
+    """
     text = os.environ.get("INJECTION_PLACEMENTS_PS", "").strip()
     if not text:
         return []
@@ -95,6 +121,13 @@ def band_bits(band):
     return [(band >> k) & 1 for k in range(5)]
 
 
+def trim_bits(trim):
+    """Tail trim levels t0 (LSB) and t1."""
+    if not isinstance(trim, int) or not 0 <= trim <= 3:
+        raise BenchError(f"trim {trim!r} is not a 2-bit code")
+    return [trim & 1, trim >> 1]
+
+
 def outbuf_netlist():
     """The sq_outbuf netlist: the bench's own cell, or a design run's stated stand-in.
 
@@ -112,8 +145,6 @@ def outbuf_netlist():
     if not path.is_file():
         raise BenchError(f"INJECTION_OUTBUF_NETLIST {path} is not a file")
     return path
-
-
 
 
 # ------------------------------------------------------------------------------
@@ -158,16 +189,18 @@ vpti ti ti_i 0
 {ideal_source(enable, edges)}"""
 
 
-SETUP = {"form": "pulser", "outbuf": None}
+def deck(name, trim, enable, edges, width, stop, vdd, clocked=True):
+    """QVCO with the pulser on its tail, sq_bbd on its tanks and sq_outbuf into its load.
 
-
-def deck(name, enable, edges, width, stop, vdd):
-    """QVCO with the pulser on its tail, sq_bbd on its tanks and sq_outbuf into its load."""
+    Without clocked, sq_bbd's clock pin is held low, so the comparators load the tanks
+    alike in every run and a pulsed run can be read against the free run.
+    """
     form, outbuf = SETUP["form"], SETUP["outbuf"]
-    bits = "\n".join(f"vb{k} b{k} 0 {vdd * bit}" for k, bit in enumerate(band_bits(SETUP_CODES["band"])))
-    trims = "\n".join(f"vt{k} t{k} 0 {vdd * bit}" for k, bit in enumerate(TRIM))
-    codes = "\n".join(f"vd{k} d{k} 0 {vdd * ((SETUP_CODES['code'] >> k) & 1)}" for k in range(7))
+    bits = "\n".join(f"vb{k} b{k} 0 {vdd * bit}" for k, bit in enumerate(band_bits(SETUP["band"])))
+    trims = "\n".join(f"vt{k} t{k} 0 {vdd * bit}" for k, bit in enumerate(trim_bits(trim)))
+    codes = "\n".join(f"vd{k} d{k} 0 {vdd * ((SETUP['code'] >> k) & 1)}" for k in range(7))
     outbuf_line = f".include {outbuf}" if outbuf else ""
+    clock = "sclk" if clocked else "0"
     return f"""injection bench {name}
 .include {env('SIGNOFF_HEADER')}
 .include {env('SIGNOFF_NETLIST')}
@@ -214,7 +247,7 @@ xpul vdd 0 refclk inj_en pti ptq sclk sq_pulser
 {tail_hookup(form, enable, edges)}
 
 * ---- detector on the tanks, its outputs into logic inputs ----------------------
-xbbd vdd 0 vbp ip in qp qn sclk e_imq e_ipq e_i sq_bbd
+xbbd vdd 0 vbp ip in qp qn {clock} e_imq e_ipq e_i sq_bbd
 xl1  e_imq 0 0 vdd vdd l1 sky130_fd_sc_hd__buf_2
 xl2  e_ipq 0 0 vdd vdd l2 sky130_fd_sc_hd__buf_2
 xl3  e_i   0 0 vdd vdd l3 sky130_fd_sc_hd__buf_2
@@ -224,7 +257,7 @@ xl3  e_i   0 0 vdd vdd l3 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 option klu=0
-tran {STEP:.0e} {stop:.6e} 0 {STEP:.0e}
+tran {STEP:.0e} {stop:.6e} {SAVE_FROM:.6e} {STEP:.0e}
 let isink = i(vpti)
 wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq) isink v(sclk) v(e_imq) v(e_ipq) v(e_i) v(out_p) v(out_n)
 .endc
@@ -232,18 +265,17 @@ wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq) isink v(sclk) v(e_imq) v(e
 """
 
 
-def run(folder, name, text, stop):
-    deck_path = folder / f"{name}.sp"
+def simulate(folder, name, text, stop):
+    """One ngspice run in a folder of its own; returns its waves and CPU seconds."""
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    deck_path = place / f"{name}.sp"
     deck_path.write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], stdout=log,
-                                stderr=subprocess.STDOUT, cwd=folder)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {name}; see {name}.log")
-    waves = sqmeasure.read_wrdata(folder / f"{name}.txt", NAMES)
+    cpu = run_ngspice(deck_path, place / f"{name}.log")
+    waves = sqmeasure.read_wrdata(place / f"{name}.txt", NAMES)
     if waves["time"][-1] < stop - 2 * STEP:
         raise BenchError(f"{name} stopped at {waves['time'][-1]:.3e} s")
-    return waves
+    return waves, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -299,18 +331,6 @@ def nearest_crossing(time, value, instant):
         raise MeasureError("no zero crossing")
     index = int(np.argmin(np.abs(times - instant)))
     return float(times[index]), int(signs[index])
-
-
-def shift(reference, pulsed, t_from, t_to):
-    """Mean delay of the pulsed run's rising crossings against the reference run's."""
-    reference = sqmeasure._samples("reference", reference, 1)
-    pulsed = sqmeasure._samples("pulsed", pulsed, 1)
-    t_from, t_to = _window(t_from, t_to)
-    ref = reference[(reference > t_from) & (reference < t_to)]
-    if ref.size < 3:
-        raise MeasureError("too few crossings in the shift window")
-    nearest = np.array([pulsed[np.argmin(np.abs(pulsed - t))] for t in ref])
-    return float(np.mean(nearest - ref))
 
 
 def centroid(time, current, t_from, t_to):
@@ -485,6 +505,209 @@ def flip_bracket(tau, decisions, period, target, inverts=False):
     if best is None:
         raise MeasureError("the decision never changes over the period")
     return best[1], best[2]
+
+
+# ------------------------------------------------------------------------------
+# Lock points and trim steps
+# ------------------------------------------------------------------------------
+
+def crossing_differences(reference, pulsed):
+    """Reference crossings inside the pulsed run, each with the nearest pulsed crossing less it.
+
+    Both hold crossings of one kind (one signal, one direction). A difference beyond a
+    quarter of the crossings' spacing means that the runs have lost track of each other.
+    """
+    reference = sqmeasure._samples("reference", reference, 2)
+    pulsed = sqmeasure._samples("pulsed", pulsed, 2)
+    if np.any(np.diff(reference) <= 0) or np.any(np.diff(pulsed) <= 0):
+        raise MeasureError("crossings must increase")
+    spacing = float(np.median(np.diff(reference)))
+    reference = reference[(reference > pulsed[0] - spacing / 4) & (reference < pulsed[-1] + spacing / 4)]
+    if reference.size < 2:
+        raise MeasureError("the runs share fewer than two crossings")
+    index = np.clip(np.searchsorted(pulsed, reference), 1, pulsed.size - 1)
+    left, right = pulsed[index - 1], pulsed[index]
+    nearest = np.where(reference - left < right - reference, left, right)
+    difference = nearest - reference
+    if np.any(np.abs(difference) > spacing / 4):
+        raise MeasureError("a pulsed crossing lies more than a quarter period from its reference")
+    return reference, difference
+
+
+def slot_delays(times, differences, centres, before=SHIFT_BEFORE, after=SHIFT_AFTER):
+    """Delay that each pulse adds to the cores, the mean difference after it less before it.
+
+    times and differences come from crossing_differences, any number of kinds joined;
+    before and after are windows relative to each pulse centre.
+    """
+    times = sqmeasure._samples("times", times, 2)
+    differences = sqmeasure._samples("differences", differences, 2)
+    if times.shape != differences.shape:
+        raise MeasureError("times and differences must be equal arrays")
+    centres = sqmeasure._samples("centres", centres, 1)
+    delays = []
+    for centre in centres:
+        levels = []
+        for start, stop in (before, after):
+            inside = differences[(times >= centre + start) & (times < centre + stop)]
+            if inside.size < 3:
+                raise MeasureError(f"{inside.size} crossings from {start * 1e9:g} to "
+                                   f"{stop * 1e9:g} ns around the pulse at {centre:g} s")
+            levels.append(float(np.mean(inside)))
+        delays.append(levels[1] - levels[0])
+    return np.array(delays)
+
+
+def _fourier_basis(tau, period, harmonics):
+    angle = 2 * np.pi * np.asarray(tau, dtype=float) / period
+    columns = [np.ones_like(angle)]
+    for k in range(1, harmonics + 1):
+        columns += [np.cos(k * angle), np.sin(k * angle)]
+    return np.column_stack(columns)
+
+
+def fourier_fit(tau, delay, period, harmonics):
+    """Mean and harmonics of 1 / period fitted to a curve over one period, least squares."""
+    tau = sqmeasure._samples("tau", tau, 1)
+    delay = sqmeasure._samples("delay", delay, 1)
+    period = _period(period)
+    if tau.shape != delay.shape:
+        raise MeasureError("tau and delay must be equal arrays")
+    if not isinstance(harmonics, int) or harmonics < 1:
+        raise MeasureError(f"harmonics {harmonics!r} must be a positive integer")
+    if tau.size < 2 * harmonics + 2:
+        raise MeasureError(f"{tau.size} points cannot fit {harmonics} harmonics")
+    phase = np.sort(2 * np.pi * (tau % period) / period)
+    gaps = np.diff(np.append(phase, phase[0] + 2 * np.pi))
+    if gaps.max() > 2 * np.pi / (harmonics + 1):
+        raise MeasureError(f"the points leave {np.degrees(gaps.max()):.0f} degrees of the "
+                           f"period unsampled")
+    coefficients, *_ = np.linalg.lstsq(_fourier_basis(tau, period, harmonics), delay, rcond=None)
+    return coefficients
+
+
+def fourier_curve(coefficients, tau, period):
+    """A curve from fourier_fit at tau."""
+    coefficients = sqmeasure._samples("coefficients", coefficients, 3)
+    harmonics = (coefficients.size - 1) // 2
+    return _fourier_basis(tau, _period(period), harmonics) @ coefficients
+
+
+def lock_points(tau, delay, period):
+    """The two stable zeros of a curve over one core period, as (tau, slope) in tau order."""
+    zeros = stable_zeros(tau, delay, period)
+    if len(zeros) != 2:
+        raise MeasureError(f"{len(zeros)} stable zeros over one core period, expected two")
+    return sorted(zeros)
+
+
+def bracket_step(tau, delay, estimate, slope, period, near=NEAR_PROBE, far=FAR_PROBE):
+    """One step of the search for the stable zero near estimate.
+
+    The points are taken within a fifth of the period of estimate. With a rising pair
+    of neighbours around a zero, the zero is interpolated in the pair nearest estimate,
+    its width is the pair's spacing and the probes lie near either side of it inside the
+    pair. Without one, the zero is extrapolated from the point of smallest delay along
+    slope, the width is None and the probes lie far either side. Returns
+    (zero, width, probes), zero within [0, period).
+    """
+    tau = sqmeasure._samples("tau", tau, 1)
+    delay = sqmeasure._samples("delay", delay, 1)
+    if tau.shape != delay.shape:
+        raise MeasureError("tau and delay must be equal arrays")
+    period = _period(period)
+    estimate = sqmeasure._number("estimate", estimate)
+    slope = sqmeasure._number("slope", slope)
+    if slope <= 0:
+        raise MeasureError(f"slope {slope:g} of a stable zero must be positive")
+    near_tau = estimate + wrap(tau - estimate, period)
+    keep = np.abs(near_tau - estimate) < period / 5
+    if not np.any(keep):
+        raise MeasureError(f"no point within a fifth of the period of {estimate:g} s")
+    order = np.argsort(near_tau[keep])
+    u, d = near_tau[keep][order], delay[keep][order]
+    best = None
+    for j in range(u.size - 1):
+        if d[j] < 0 <= d[j + 1] and u[j + 1] > u[j]:
+            zero = u[j] + (u[j + 1] - u[j]) * -d[j] / (d[j + 1] - d[j])
+            if best is None or abs(zero - estimate) < abs(best[0] - estimate):
+                best = (zero, u[j], u[j + 1])
+    if best is None:
+        k = int(np.argmin(np.abs(d)))
+        zero = u[k] - d[k] / slope
+        return float(zero % period), None, [float(zero - far), float(zero + far)]
+    zero, low, high = best
+    probes = [max(zero - near, (low + zero) / 2), min(zero + near, (zero + high) / 2)]
+    return float(zero % period), float(high - low), [float(p) for p in probes]
+
+
+def largest_step(values):
+    """Largest change between neighbouring trim codes, as (step, lower code)."""
+    values = sqmeasure._samples("values", values, 2)
+    steps = np.abs(np.diff(values))
+    lower = int(np.argmax(steps))
+    return float(steps[lower]), lower
+
+
+def secant_slope(tau, delay, zero, period):
+    """Slope of the curve between the pulses either side of zero."""
+    tau = sqmeasure._samples("tau", tau, 2)
+    delay = sqmeasure._samples("delay", delay, 2)
+    if tau.shape != delay.shape:
+        raise MeasureError("tau and delay must be equal arrays")
+    zero = sqmeasure._number("zero", zero)
+    near = zero + wrap(tau - zero, period)
+    below, above = near <= zero, near > zero
+    if not np.any(below) or not np.any(above):
+        raise MeasureError(f"no pulse on each side of {zero:g} s")
+    low = int(np.flatnonzero(below)[np.argmax(near[below])])
+    high = int(np.flatnonzero(above)[np.argmin(near[above])])
+    return float((delay[high] - delay[low]) / (near[high] - near[low]))
+
+
+def centre_at(tau, centres, zero, period):
+    """Edge-to-centre delay at zero, interpolated between the pulses either side of it."""
+    tau = sqmeasure._samples("tau", tau, 2)
+    centres = sqmeasure._samples("centres", centres, 2)
+    if tau.shape != centres.shape:
+        raise MeasureError("tau and centres must be equal arrays")
+    zero = sqmeasure._number("zero", zero)
+    near = zero + wrap(tau - zero, period)
+    order = np.argsort(near)
+    if not near[order][0] <= zero <= near[order][-1]:
+        raise MeasureError(f"no pulse on each side of {zero:g} s")
+    return float(np.interp(zero, near[order], centres[order]))
+
+
+def neighbours(codes):
+    """Runs of consecutive codes, each of two or more."""
+    runs, run = [], []
+    for code in sorted(codes):
+        if run and code != run[-1] + 1:
+            runs.append(run)
+            run = []
+        run.append(code)
+    runs.append(run)
+    return [run for run in runs if len(run) > 1]
+
+
+def after_edge(tau, edge_to_centre, period):
+    """Core I's rising crossing after the reference edge, for a pulse centre tau after it."""
+    tau = sqmeasure._number("tau", tau)
+    edge_to_centre = sqmeasure._number("edge_to_centre", edge_to_centre)
+    return float((edge_to_centre - tau) % _period(period))
+
+
+def null_offset(lock, null, period):
+    """Null less lock point, both as core I's rising crossing after the reference edge.
+
+    Held on the null, core I crosses later after the edge than at the lock point when
+    the offset is positive, so the pulses must advance the cores, which are then slow
+    (below 20 fref). period is the range over which the two are compared.
+    """
+    lock = sqmeasure._number("lock", lock)
+    null = sqmeasure._number("null", null)
+    return float(wrap(null - lock, period))
 
 
 # ------------------------------------------------------------------------------
@@ -665,44 +888,151 @@ def quadrature_deg(i_rising, q_rising, period):
     return float((first + np.mean(wrap(delays - first, period))) / period * 360 % 360)
 
 
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
-def pulsed_point(folder, name, edge, reference, vdd, stop):
-    """One pulse on the free-running core: pulse time, charge, sample time and decisions.
+RUNS = {"count": 0, "cpu": 0.0}
 
-    reference is a run with the same refclk edge and inj_en low, or None when only
-    the sample and the decisions are wanted.
-    """
-    waves = run(folder, name, deck(name, 1, [edge], None, stop, vdd), stop)
+
+def run_all(pool, folder, jobs):
+    """Runs {name: (deck text, stop)} side by side; returns {name: waves}."""
+    futures = {name: pool.submit(simulate, str(folder), name, text, stop)
+               for name, (text, stop) in jobs.items()}
+    results = {}
+    for name, future in futures.items():
+        results[name], cpu = future.result()
+        RUNS["count"] += 1
+        RUNS["cpu"] += cpu
+    return results
+
+
+def core_crossings(waves):
+    """Zero crossings of core I and core Q by kind."""
     t = waves["time"]
-    point = dict(waves=waves, edge=edge)
-    if reference is not None:
-        # the switch drain capacitance carries tail current in both runs: take the difference
-        pulse = waves["isink"] - np.interp(t, reference["time"], reference["isink"])
-        point["centre"], point["charge"] = centroid(t, pulse, edge, edge + 1e-9)
-    sample = sqmeasure.crossings(t, waves["sclk"], vdd / 2, "rise")
-    sample = sample[sample > edge]
-    if sample.size == 0:
-        raise BenchError(f"{name}: no sclk edge")
-    point["sample"] = float(sample[0])
-    for key in ("e_imq", "e_ipq", "e_i"):
-        point[key] = decision(t, waves[key], point["sample"] + HOLD, vdd)
-    return point
+    kinds = {}
+    for core, value in (("i", waves["ip"] - waves["in"]), ("q", waves["qp"] - waves["qn"])):
+        for edge in ("rise", "fall"):
+            kinds[f"{core}_{edge}"] = sqmeasure.crossings(t, value, 0.0, edge)
+    return kinds
 
 
-def held_lock(folder, name, vdd, first, ref_period, edge_to_centre, period, half):
-    """Steady lock at one reference period: lock points, pulse against the tail peak, spur parts.
+def free_core(waves, trim):
+    """Period, quadrature and crossings of the cores running free at one trim code."""
+    kinds = core_crossings(waves)
+    rising = kinds["i_rise"]
+    late = rising[rising > SETTLE - 3e-9]
+    if late.size < 10:
+        raise BenchError(f"core I does not oscillate in the free run at trim {trim}")
+    period = float(np.mean(np.diff(late)))
+    quadrature = quadrature_deg(late, kinds["q_rise"][kinds["q_rise"] > SETTLE - 3e-9], period)
+    if min(abs(quadrature - 90), abs(quadrature - 270)) > QUADRATURE_SPAN:
+        raise BenchError(f"the cores are not in quadrature at trim {trim}: Q rises "
+                         f"{quadrature:.1f} degrees after I in the free run")
+    return dict(waves=waves, kinds=kinds, rising=rising, period=period, quadrature=quadrature,
+                anchor=float(late[np.argmin(np.abs(late - SETTLE))]))
+
+
+FREE_STOP = SETTLE + 1e-9 + SHIFT_AFTER[1] + 0.5e-9
+
+
+def probe_edge(rising, target, edge_to_centre):
+    """refclk edge that puts a pulse target after core I's rising crossing, near SETTLE."""
+    crossing = rising[np.argmin(np.abs(rising + target - SETTLE))]
+    return float(crossing + target - edge_to_centre)
+
+
+def probe_job(name, trim, edge, edge_to_centre, vdd):
+    """Deck and stop of a run with one pulse, read against the free run of its trim code."""
+    stop = edge + edge_to_centre + SHIFT_AFTER[1] + 0.3e-9
+    return deck(name, trim, 1, [edge], PROBE_WIDTH, stop, vdd, clocked=False), stop
+
+
+def null_edges(rising, period, frames, spacing, edge_to_centre, predict=None):
+    """refclk edges that core I's rising crossing follows by frames[k].
+
+    Pulse k sits near SETTLE + k spacing on the free run's crossing there, carried on by
+    whole periods past the end of that run; predict, when given, is the delay that a
+    pulse at a given frame adds, which moves the later ones.
+    """
+    edges, added = [], 0.0
+    for k, frame in enumerate(frames):
+        slot = SETTLE + k * spacing
+        wanted = slot + frame - edge_to_centre
+        nearest = rising[np.argmin(np.abs(rising - wanted))]
+        crossing = nearest + period * np.round((wanted - nearest) / period)
+        edges.append(crossing + added - frame)
+        if predict is not None:
+            added += predict(frame)
+    return np.array(edges)
+
+
+def null_slots(waves, edges, edge_to_centre, period, vdd):
+    """Core I's crossing after each edge, from the crossings just before its pulse, and
+    the detector's decisions on its sample clock."""
+    t = waves["time"]
+    rising = sqmeasure.crossings(t, waves["ip"] - waves["in"], 0.0, "rise")
+    samples = sqmeasure.crossings(t, waves["sclk"], vdd / 2, "rise")
+    rows = []
+    for edge in edges:
+        tau = phase_before(rising, edge + edge_to_centre, period, 1.2e-9)
+        after = samples[samples > edge]
+        if after.size == 0 or after[0] > edge + NULL_SLOT / 2:
+            raise BenchError(f"no sclk edge after the refclk edge at {edge:g} s")
+        row = dict(frame=after_edge(tau, edge_to_centre, period), sample=float(after[0]))
+        for key in ("e_imq", "e_ipq", "e_i"):
+            row[key] = decision(t, waves[key], row["sample"] + HOLD, vdd)
+        rows.append(row)
+    return rows
+
+
+def read_probe(free, waves, edge):
+    """Pulse centre after the edge, charge, time after core I's rising crossing, and the
+    delay that the pulse adds against the free run."""
+    t = waves["time"]
+    pulse = waves["isink"] - np.interp(t, free["waves"]["time"], free["waves"]["isink"])
+    baseline = float(np.mean(pulse[(t >= edge - 0.5e-9) & (t < edge)]))
+    centre, charge = centroid(t, pulse - baseline, edge, edge + 1e-9)
+    kinds = core_crossings(waves)
+    tau = phase_before(kinds["i_rise"], centre, free["period"], 1.2e-9) % free["period"]
+    pairs = [crossing_differences(free["kinds"][kind], kinds[kind]) for kind in kinds]
+    delay = slot_delays(np.concatenate([pair[0] for pair in pairs]),
+                        np.concatenate([pair[1] for pair in pairs]), [centre])[0]
+    return dict(tau=float(tau), delay=float(delay), centre=float(centre - edge), at=float(centre),
+                charge=float(charge), waves=waves)
+
+
+def centre_near(search, target, coarse_taus, coarse_centres, period):
+    """Edge-to-centre delay expected for a pulse at target: that of the search's nearest
+    pulse, or the coarse curve's at target before the search has one."""
+    if search["taus"]:
+        distance = np.abs(wrap(np.array(search["taus"]) - target, period))
+        return float(search["centres"][int(np.argmin(distance))])
+    return float(np.interp(target, coarse_taus, coarse_centres, period=period))
+
+
+def null_job(name, edges, edge_to_centre, vdd):
+    """Deck and stop of a run of the detector null, sq_bbd on the sample clock."""
+    stop = edges[-1] + edge_to_centre + HOLD + 1e-9
+    return deck(name, TRIM_PRESET, 1, edges, NULL_WIDTH, stop, vdd), stop
+
+
+def held_lock_job(name, vdd, first, ref_period):
+    """Deck of a steady lock at one reference period, its stop and its edges."""
+    edges = first + np.arange(HOLD_PULSES) * ref_period
+    stop = edges[-1] + 0.6 * ref_period + 0.5e-9
+    return (deck(name, TRIM_PRESET, 1, edges, 0.5 * ref_period, stop, vdd), stop), edges
+
+
+def held_lock(name, waves, edges, ref_period, edge_to_centre, period, half, vdd):
+    """Lock points, pulse against the tail peak and spur parts of a steady lock.
 
     The first pulse lands where the lock is expected, the run settles for the pulses
     ahead of the spur window, and the window is the last SPUR_PERIODS periods.
     """
-    edges = first + np.arange(HOLD_PULSES) * ref_period
     window_to = edges[-1] + 0.6 * ref_period
     window_from = window_to - SPUR_PERIODS * ref_period
-    stop = window_to + 0.5e-9
-    waves = run(folder, name, deck(name, 1, edges, 0.5 * ref_period, stop, vdd), stop)
     t = waves["time"]
     core_i = waves["ip"] - waves["in"]
     tail = waves["ti"] - waves["tq"]
@@ -738,42 +1068,65 @@ def held_lock(folder, name, vdd, first, ref_period, edge_to_centre, period, half
                 out_vppd=2 * spur["carrier"])
 
 
-def main():
-    folder = Path(env("SIGNOFF_DIR"))
-    vdd = float(env("SIGNOFF_VDD"))
-    SETUP["form"] = pulse_form()
-    SETUP["outbuf"] = outbuf_netlist()
-    SETUP_CODES["band"], SETUP_CODES["code"] = preset(env("SIGNOFF_CORNER"))
+def direct_disturbance(free, probe, ref_period, f0):
+    """Amplitude dip of core I and sidebands of the tail's disturbance by one pulse.
 
-    # free run: core period, quadrature, sense and the phase at the pulse times
-    stop_long = SETTLE + AFTER + 2e-9
-    free = run(folder, "free", deck("free", 0, [], None, stop_long, vdd), stop_long)
-    t = free["time"]
-    core_i = free["ip"] - free["in"]
-    core_q = free["qp"] - free["qn"]
-    rises = sqmeasure.crossings(t, core_i, 0.0, "rise")
-    late = rises[rises > SETTLE - 5e-9]
-    if late.size < 10:
-        raise BenchError("core I does not oscillate in the free run")
-    period = float(np.mean(np.diff(late)))
+    The tail of the free run is shifted by the cores' delay before and after the pulse,
+    and the difference is taken as zero from the end of the pulse's shift window on.
+    """
+    period = free["period"]
+    waves, centre = probe["waves"], probe["at"]
+    tf, tp = free["waves"]["time"], waves["time"]
+    tail_free = free["waves"]["ti"] - free["waves"]["tq"]
+    tail_pulsed = waves["ti"] - waves["tq"]
+    free_i = free["waves"]["ip"] - free["waves"]["in"]
+    pulsed_i = waves["ip"] - waves["in"]
+    dip = amplitude_dip(envelope(tf, free_i, centre - 1e-9, centre + 5e-9, period),
+                        envelope(tp, pulsed_i, centre - 1e-9, centre + 5e-9, period))
+    tail_free_rise = sqmeasure.crossings(tf, tail_free, 0.0, "rise")
+    tail_pulsed_rise = sqmeasure.crossings(tp, tail_pulsed, 0.0, "rise")
+    times, differences = crossing_differences(tail_free_rise, tail_pulsed_rise)
+    before = differences[(times >= centre + SHIFT_BEFORE[0]) & (times < centre + SHIFT_BEFORE[1])]
+    after = differences[(times >= centre + SHIFT_AFTER[0]) & (times < centre + SHIFT_AFTER[1])]
+    if before.size == 0 or after.size == 0:
+        raise BenchError("no tail crossing in a shift window of the direct disturbance")
+    grid = np.arange(centre - 0.5e-9, centre - 0.5e-9 + ref_period, STEP / 2)
+    shifted = np.where(grid < centre, np.mean(before), np.mean(after))
+    error = np.interp(grid, tp, tail_pulsed) - np.interp(grid - shifted, tf, tail_free)
+    error[grid > centre + SHIFT_AFTER[1]] = 0.0
+    window = (tf > centre - 3e-9) & (tf < centre)
+    carrier = float(np.ptp(tail_free[window])) / 2
+    return dip, sideband_dbc(grid, error, carrier, grid[0], ref_period, 2 * f0)
+
+
+def measure(pool, folder, vdd):
+    """Every run of the bench; returns the figures for printing."""
+    fref_guess = float(env("SIGNOFF_FREF"))
+
+    # free runs at every trim code, and a clocked run for the reference frequency
+    jobs = {f"free{trim}": (deck(f"free{trim}", trim, 0, [], None, FREE_STOP, vdd, clocked=False),
+                            FREE_STOP) for trim in TRIM_CODES}
+    clock_edges = SETTLE + np.arange(4) / fref_guess
+    stop = clock_edges[-1] + 0.5e-9
+    jobs["clocked"] = (deck("clocked", TRIM_PRESET, 0, clock_edges, 0.5 / fref_guess, stop, vdd), stop)
+    results = run_all(pool, folder, jobs)
+    free, lost = {}, {}
+    for trim in TRIM_CODES:
+        try:
+            free[trim] = free_core(results[f"free{trim}"], trim)
+        except BenchError as error:
+            if trim == TRIM_PRESET:
+                raise
+            lost[trim] = str(error)
+    codes = [trim for trim in TRIM_CODES if trim in free]
+    base = free[TRIM_PRESET]
+    period = base["period"]
+    half = period / 2
     f0 = 1 / period
-    anchor = float(late[np.argmin(np.abs(late - SETTLE))])
-    q_rise = sqmeasure.crossings(t, core_q, 0.0, "rise")
-    quadrature = quadrature_deg(late, q_rise[q_rise > SETTLE - 5e-9], period)
-    if min(abs(quadrature - 90), abs(quadrature - 270)) > QUADRATURE_SPAN:
-        raise BenchError(f"the cores are not in quadrature: Q rises {quadrature:.1f} degrees "
-                         f"after I in the free run")
-    q_lead = quadrature > 180
+    q_lead = base["quadrature"] > 180
     selected = "e_imq" if q_lead else "e_ipq"
     q_sign = -1 if q_lead else 1
-    half = period / 2
-
-    # clocked free run: sq_bbd loads the tanks differently while sclk is high, so the
-    # free-running frequency that the reference must match is taken with sclk running
-    clock_edges = SETTLE + np.arange(4) * RATIO * period
-    stop_clock = clock_edges[-1] + 0.5e-9
-    clocked = run(folder, "clocked", deck("clocked", 0, clock_edges, 0.5 * RATIO * period, stop_clock, vdd),
-                  stop_clock)
+    clocked = results["clocked"]
     clock_rise = sqmeasure.crossings(clocked["time"], clocked["ip"] - clocked["in"], 0.0, "rise")
     clock_rise = clock_rise[(clock_rise > clock_edges[1]) & (clock_rise < clock_edges[-1])]
     if clock_rise.size < RATIO:
@@ -781,212 +1134,372 @@ def main():
     f0_clocked = (clock_rise.size - 1) / (clock_rise[-1] - clock_rise[0])
     fref = f0_clocked / RATIO
     ref_period = 1 / fref
+    # delay that one sample clock adds to the cores, from the clocked run's frequency
+    sclk_step = RATIO * (1 / f0_clocked - 1 / f0)
 
-    # sweep: one pulse per run over one 2 f0 period, each against a run without charge
-    edges = anchor + np.arange(POINTS) * half / POINTS - EDGE_TO_CENTRE
-    rows = []
-    for k, edge in enumerate(edges):
-        reference = run(folder, f"ref{k:02d}", deck(f"ref{k:02d}", 0, [edge], None, stop_long, vdd), stop_long)
-        point = pulsed_point(folder, f"pul{k:02d}", edge, reference, vdd, stop_long)
-        waves, centre = point["waves"], point["centre"]
-        tr, tp = reference["time"], waves["time"]
-        ir = reference["ip"] - reference["in"]
-        ipl = waves["ip"] - waves["in"]
-        ref_rise = sqmeasure.crossings(tr, ir, 0.0, "rise")
-        pul_rise = sqmeasure.crossings(tp, ipl, 0.0, "rise")
-        tau = phase_before(ref_rise, centre, period, 2e-9)
-        delay = shift(ref_rise, pul_rise, centre + SHIFT_FROM, centre + SHIFT_TO)
-        early = shift(ref_rise, pul_rise, centre + 2e-9, centre + 4e-9)
-        dip = amplitude_dip(envelope(tr, ir, centre - 1e-9, centre + 5e-9, period),
-                            envelope(tp, ipl, centre - 1e-9, centre + 5e-9, period))
-        pull = sqmeasure.frequency(tr, ir, centre + 2e-9) - f0
-        rows.append(dict(point=point, reference=reference, tau=tau % half, delay=delay, early=early,
-                         dip=dip, pull=pull))
-    rows.sort(key=lambda row: row["tau"])
-    tau = np.array([row["tau"] for row in rows])
-    delay = np.array([row["delay"] for row in rows])
-    edge_to_centre = float(np.mean([row["point"]["centre"] - row["point"]["edge"] for row in rows]))
-    charge = float(np.mean([row["point"]["charge"] for row in rows]))
-    # core frequency after the pulse with sclk as the reference run clocks it, against the free run
-    sclk_pull = float(np.mean([row["pull"] for row in rows]))
+    # coarse curve over one core period, and the first run of the detector null, whose
+    # pulses are placed by core I's crossing after the edge
+    targets = (np.arange(COARSE) + 0.5) * period / COARSE
+    jobs, coarse_edges = {}, []
+    for k, target in enumerate(targets):
+        edge = probe_edge(base["rising"], target, EDGE_TO_CENTRE)
+        jobs[f"coarse{k}"] = probe_job(f"coarse{k}", TRIM_PRESET, edge, EDGE_TO_CENTRE, vdd)
+        coarse_edges.append(edge)
+    frames = (np.arange(NULL_COARSE) + 0.5) * period / NULL_COARSE
+    null_plans = {"null0": (frames, null_edges(base["rising"], period, frames, NULL_SLOT,
+                                               EDGE_TO_CENTRE))}
+    jobs["null0"] = null_job("null0", null_plans["null0"][1], EDGE_TO_CENTRE, vdd)
+    results = run_all(pool, folder, jobs)
+    coarse = [read_probe(base, results[f"coarse{k}"], edge) for k, edge in enumerate(coarse_edges)]
+    coarse_taus = np.array([probe["tau"] for probe in coarse])
+    coarse_delays = np.array([probe["delay"] for probe in coarse])
+    centre_preset = float(np.mean([probe["centre"] for probe in coarse]))
+    fit = fourier_fit(coarse_taus, coarse_delays, period, HARMONICS)
+    grid = np.arange(1024) * period / 1024
+    curve = fourier_curve(fit, grid, period)
+    fitted = lock_points(grid, curve, period)
+    lockrange = lock_range_hz(curve, f0, fref) / 1e6
 
-    zeros = stable_zeros(tau, delay, half)
-    if len(zeros) != 1:
-        raise BenchError(f"{len(zeros)} stable zeros over one 2 f0 period, expected one")
-    tau0, beta = zeros[0]
-    lockrange = lock_range_hz(delay, f0, fref) / 1e6
-    lockrange_beta = lock_range_beta_hz(beta, fref) / 1e6
+    def predict(target):
+        return float(fourier_curve(fit, [target], period)[0])
 
-    # stable zero against the zero crossings of I, Q, I-Q, I+Q and TI-TQ, and the
-    # TI-TQ peak (free run)
-    tail_free = free["ti"] - free["tq"]
-    signals = {"i": core_i, "q": core_q, "imq": core_i - core_q, "ipq": core_i + core_q,
-               "tail": tail_free}
-    offsets = {}
-    for name, value in signals.items():
-        crossing, sign = nearest_crossing(t, value, anchor + tau0)
-        offsets[name] = ((crossing - anchor - tau0) * 1e12, sign)
-    zero_peak, zero_peak_sign = nearest_peak(t, tail_free, anchor + tau0, 1.5e-9, half)
-    zero_to_peak = anchor + tau0 - zero_peak
+    # stable zeros, bracketed and narrowed: both lock points at the preset trim code and
+    # lock point a at the others, which start from one pulse on the preset's zero
+    searches = {}
+    for trim in codes:
+        for index, (zero, slope) in enumerate(fitted):
+            if trim != TRIM_PRESET and index == 1:
+                continue
+            search = dict(taus=[], delays=[], centres=[], estimate=zero, slope=slope, zero=None,
+                          width=None, probes=[zero])
+            if trim == TRIM_PRESET:
+                search.update(taus=list(coarse_taus), delays=list(coarse_delays),
+                              centres=[probe["centre"] for probe in coarse],
+                              probes=[zero - NEAR_PROBE, zero + NEAR_PROBE])
+                search["zero"], search["width"], _ = bracket_step(coarse_taus, coarse_delays, zero,
+                                                                  slope, period)
+            searches[(trim, index)] = search
 
-    # amplitude dip and direct disturbance at the pulse nearest the stable zero
-    nearest_row = rows[int(np.argmin(np.abs(wrap(tau - tau0, half))))]
-    dip = nearest_row["dip"]
-    pulsed = nearest_row["point"]["waves"]
-    reference = nearest_row["reference"]
-    centre = nearest_row["point"]["centre"]
-    tail_ref = reference["ti"] - reference["tq"]
-    tail_pul = pulsed["ti"] - pulsed["tq"]
-    tail_rise_ref = sqmeasure.crossings(reference["time"], tail_ref, 0.0, "rise")
-    tail_rise_pul = sqmeasure.crossings(pulsed["time"], tail_pul, 0.0, "rise")
-    tail_shift = shift(tail_rise_ref, tail_rise_pul, centre + SHIFT_FROM, centre + SHIFT_TO)
-    grid = np.arange(centre - 0.5e-9, centre - 0.5e-9 + ref_period, STEP / 2)
-    aligned = np.interp(grid - np.where(grid > centre, tail_shift, 0.0), reference["time"], tail_ref)
-    error = np.interp(grid, pulsed["time"], tail_pul) - aligned
-    window = (reference["time"] > centre - 3e-9) & (reference["time"] < centre)
-    carrier = float(np.ptp(tail_ref[window])) / 2
-    disturb = sideband_dbc(grid, error, carrier, grid[0], ref_period, 2 * f0)
+    null_points = []
 
-    # flip of the selected pair nearest the stable zero, bisected in edge time; the
-    # pair changes sign over half a core period, so the wrap inverts its decision
-    decisions = np.array([row["point"][selected] for row in rows])
-    before, after = flip_bracket(tau, decisions, half, tau0, inverts=True)
-    low, high = rows[before], rows[after]
-    wrapped = half if after == 0 else 0.0
-    ends = [(low["point"]["edge"], low["point"], low["tau"]),
-            (high["point"]["edge"] + wrapped, high["point"], high["tau"] + wrapped)]
-    stop_short = ends[1][0] + edge_to_centre + HOLD + 0.5e-9
-    for step in range(BISECTIONS):
-        edge = (ends[0][0] + ends[1][0]) / 2
-        point = pulsed_point(folder, f"bis{step}", edge, None, vdd, stop_short)
-        point_tau = ends[0][2] + (edge - ends[0][0])
-        slot = 0 if point[selected] == ends[0][1][selected] else 1
-        ends[slot] = (edge, point, point_tau)
-    tau_flip = float((ends[0][2] + ends[1][2]) / 2)
-    apertures = []
-    for _, point, _ in ends:
-        waves = point["waves"]
-        pair = (waves["ip"] - waves["in"]) + q_sign * (waves["qp"] - waves["qn"])
-        crossing, _ = nearest_crossing(waves["time"], pair, point["sample"] + APERTURE_GUESS)
-        apertures.append(crossing - point["sample"])
-    aperture = float(np.mean(apertures))
+    def add_null_points(name, waves):
+        """Adds a null run's pulses; returns each one's crossing after the edge less the
+        crossing that it was placed for."""
+        frames, edges = null_plans[name]
+        errors = []
+        for k, row in enumerate(null_slots(waves, edges, centre_preset, period, vdd)):
+            row.update(run=name, waves=waves)
+            null_points.append(row)
+            errors.append(float(wrap(row["frame"] - frames[k], period)))
+        return np.array(errors)
 
-    # early is asserted when the selected output equals e_i and must mean a core
-    # ahead of the pulse, which is the larger pulse time
-    early_low = int(ends[0][1][selected] == ends[0][1]["e_i"])
-    early_high = int(ends[1][1][selected] == ends[1][1]["e_i"])
-    polarity_ok = int(early_low == 0 and early_high == 1)
-    null_offset = float(wrap(tau0 - tau_flip, half))
-    null_detuning = detuning_hz(beta, null_offset, f0, fref)
+    def narrow_nulls():
+        brackets = {}
+        frames = np.array([row["frame"] for row in null_points])
+        order = np.argsort(frames)
+        keep = np.append(True, np.diff(frames[order]) > 0)
+        rows = [null_points[k] for k in order[keep]]
+        frames = frames[order][keep]
+        decisions = np.array([row[selected] for row in rows])
+        for index in (0, 1):
+            search = searches[(TRIM_PRESET, index)]
+            target = after_edge(search["zero"], centre_preset, period)
+            low, high = flip_bracket(frames, decisions, period, target)
+            width = frames[high] - frames[low] + (period if high < low else 0.0)
+            brackets[index] = dict(low=rows[low], high=rows[high], width=float(width),
+                                   frame=float((frames[low] + width / 2) % period))
+        if brackets[0]["low"] is brackets[1]["low"]:
+            raise BenchError("both lock points found the same detector flip")
+        return brackets
 
-    # steady lock at zero detuning, from the stable zero
-    zero_lock = held_lock(folder, "lock_zero", vdd, anchor + tau0 - edge_to_centre, ref_period,
-                          edge_to_centre, period, half)
-    lock_tau = [float(tau0 + wrap(value - tau0, half)) for value in zero_lock["taus"]]
-    lock_drift = lock_tau[-1] - lock_tau[-2]
-    lock = zero_lock["waves"]
-    lock_pair = (lock["ip"] - lock["in"]) + q_sign * (lock["qp"] - lock["qn"])
-    lock_crossing, _ = nearest_crossing(lock["time"], lock_pair, zero_lock["sample"] + aperture)
-    lock_offset = float(wrap(lock_tau[-1] - tau_flip, half))
-    null_offset_aperture = zero_lock["sample"] + aperture - lock_crossing
-    sclk_to_centre = zero_lock["sample"] - (zero_lock["edges"][-1] + edge_to_centre)
+    null_error = add_null_points("null0", results["null0"])
+    null_brackets = narrow_nulls()
+    for round_index in range(ROUNDS):
+        jobs, plans = {}, {}
+        for (trim, index), search in searches.items():
+            if search["width"] is not None and search["width"] <= RESOLUTION:
+                continue
+            for j, probe in enumerate(search["probes"]):
+                target = float(probe % period)
+                centre = centre_near(search, target, coarse_taus, [p["centre"] for p in coarse], period)
+                edge = probe_edge(free[trim]["rising"], target, centre)
+                name = f"trim{trim}{'ab'[index]}_{round_index}_{j}"
+                jobs[name] = probe_job(name, trim, edge, centre, vdd)
+                plans[name] = (trim, index, edge)
+        if round_index < NULL_ROUNDS:
+            name = f"null{round_index + 1}"
+            frames = []
+            for index in (0, 1):
+                bracket = null_brackets[index]
+                low = bracket["low"]["frame"]
+                frames += [float((low + bracket["width"] * (j + 1) / (NULL_POINTS + 1)) % period)
+                           for j in range(NULL_POINTS)]
+            # the previous run of this shape shows the shift that the model below misses
+            frames = np.array(frames)
+            if null_error.size == frames.size:
+                frames = frames - null_error
+            edges = null_edges(base["rising"], period, frames, NULL_SLOT, centre_preset,
+                               lambda frame: predict(centre_preset - frame) + sclk_step)
+            null_plans[name] = (frames, edges)
+            jobs[name] = null_job(name, edges, centre_preset, vdd)
+        if not jobs:
+            break
+        results = run_all(pool, folder, jobs)
+        for name, (trim, index, edge) in plans.items():
+            probe = read_probe(free[trim], results[name], edge)
+            search = searches[(trim, index)]
+            search["taus"].append(probe["tau"])
+            search["delays"].append(probe["delay"])
+            search["centres"].append(probe["centre"])
+        for search in searches.values():
+            if search["taus"] and (search["width"] is None or search["width"] > RESOLUTION):
+                zero, width, probes = bracket_step(search["taus"], search["delays"],
+                                                   search["estimate"], search["slope"], period)
+                search.update(zero=zero, width=width, probes=probes, estimate=zero)
+        for name in sorted(results):
+            if name.startswith("null"):
+                null_error = add_null_points(name, results[name])
+                null_brackets = narrow_nulls()
 
-    # steady lock at the detuning that holds the pulse on the detector null, which is
-    # where the tracking loop holds it
-    hold_detuning = -null_detuning
+    for (trim, index), search in searches.items():
+        if search["width"] is None:
+            raise BenchError(f"no bracket around lock point {'ab'[index]} at trim {trim} after "
+                             f"{ROUNDS} rounds; last estimate {search['zero'] * 1e12:.1f} ps")
+
+    # lock points against the TI-TQ peak at every trim code, each turned into core I's
+    # crossing after the edge by the edge-to-centre delay of the pulses that bracket it
+    table = {}
+    for (trim, index), search in searches.items():
+        core = free[trim]
+        tail = core["waves"]["ti"] - core["waves"]["tq"]
+        centre = centre_at(search["taus"], search["centres"], search["zero"], core["period"])
+        instant = core["anchor"] + 10 * core["period"] + search["zero"]
+        peak, sign = nearest_peak(core["waves"]["time"], tail, instant, 1.5e-9, core["period"] / 2)
+        table[(trim, index)] = dict(tau=search["zero"], width=search["width"], centre=centre,
+                                    lock=after_edge(search["zero"], centre, core["period"]),
+                                    to_peak=instant - peak, peak_sign=sign, f0=1 / core["period"])
+    steps = []
+    for run in neighbours(codes):
+        step, lower = largest_step([table[(trim, 0)]["to_peak"] for trim in run])
+        steps.append((step, run[lower]))
+    if not steps:
+        raise BenchError(f"no two neighbouring trim codes hold quadrature: {lost}")
+    trim_step = max(steps)
+
+    # beta, offsets and the detector null at the preset code
+    signals = {"i": base["waves"]["ip"] - base["waves"]["in"],
+               "q": base["waves"]["qp"] - base["waves"]["qn"]}
+    signals.update(imq=signals["i"] - signals["q"], ipq=signals["i"] + signals["q"],
+                   tail=base["waves"]["ti"] - base["waves"]["tq"])
+    points = []
+    for index in (0, 1):
+        row = table[(TRIM_PRESET, index)]
+        zero = row["tau"]
+        search = searches[(TRIM_PRESET, index)]
+        slope = secant_slope(search["taus"], search["delays"], zero, period)
+        instant = base["anchor"] + 10 * period + zero
+        offsets = {name: nearest_crossing(base["waves"]["time"], value, instant)
+                   for name, value in signals.items()}
+        bracket = null_brackets[index]
+        # early means the core ahead of the pulse, which is the earlier crossing after the edge
+        early_low = int(bracket["low"][selected] == bracket["low"]["e_i"])
+        early_high = int(bracket["high"][selected] == bracket["high"]["e_i"])
+        apertures = []
+        for end in (bracket["low"], bracket["high"]):
+            waves = end["waves"]
+            pair = (waves["ip"] - waves["in"]) + q_sign * (waves["qp"] - waves["qn"])
+            crossing, _ = nearest_crossing(waves["time"], pair, end["sample"] + APERTURE_GUESS)
+            apertures.append(crossing - end["sample"])
+        offset = null_offset(row["lock"], bracket["frame"], period)
+        points.append(dict(zero=zero, beta=slope, lock=row["lock"], null=bracket["frame"],
+                           offset=offset, to_peak=row["to_peak"], peak_sign=row["peak_sign"],
+                           crossings={name: (time - instant, sign)
+                                      for name, (time, sign) in offsets.items()},
+                           null_width=bracket["width"], aperture=float(np.mean(apertures)),
+                           polarity_ok=int(early_low == 1 and early_high == 0),
+                           detuning=detuning_hz(slope, offset, f0, fref)))
+    worse = max((0, 1), key=lambda index: abs(points[index]["to_peak"]))
+    chosen = points[worse]
+    nearest = int(np.argmin(np.abs(wrap(coarse_taus - chosen["zero"], period))))
+    dip, disturb = direct_disturbance(base, coarse[nearest], ref_period, f0)
+
+    # steady locks at the worse lock point: at zero detuning, at the detuning that holds
+    # the pulse on the detector null (where the tracking loop holds it), and at any
+    # placements asked for (INJECTION_PLACEMENTS_PS); core I crosses frame after an edge
+    # that comes frame before base's anchor
+    hold_detuning = -chosen["detuning"]
     hold_period = RATIO / (f0_clocked - hold_detuning)
-    null_lock = held_lock(folder, "lock_null", vdd, anchor + tau_flip - edge_to_centre, hold_period,
-                          edge_to_centre, period, half)
-    hold_tau = [float(tau_flip + wrap(value - tau_flip, half)) for value in null_lock["taus"]]
-
-    # optional placements of the lock point against the stable zero, for choosing the
-    # detector's null (INJECTION_PLACEMENTS_PS, a comma-separated list)
+    anchor = base["anchor"]
+    jobs, edges = {}, {}
+    jobs["lock_zero"], edges["lock_zero"] = held_lock_job("lock_zero", vdd, anchor - chosen["lock"],
+                                                          ref_period)
+    jobs["lock_null"], edges["lock_null"] = held_lock_job("lock_null", vdd, anchor - chosen["null"],
+                                                          hold_period)
     placements = []
     for k, offset in enumerate(placement_offsets()):
-        detuning = detuning_hz(beta, offset, f0, fref)
-        place_period = RATIO / (f0_clocked - detuning)
-        result = held_lock(folder, f"place{k}", vdd, anchor + tau0 + offset - edge_to_centre,
-                           place_period, edge_to_centre, period, half)
-        place_tau = float(tau0 + wrap(result["taus"][-1] - tau0, half))
-        placements.append((offset, detuning, place_tau, result))
+        detuning = detuning_hz(chosen["beta"], offset, f0, fref)
+        place_period = RATIO / (f0_clocked + detuning)
+        name = f"place{k}"
+        jobs[name], edges[name] = held_lock_job(name, vdd, anchor - chosen["lock"] - offset,
+                                                place_period)
+        placements.append((name, offset, detuning, place_period))
+    results = run_all(pool, folder, jobs)
+    zero_lock = held_lock("lock_zero", results["lock_zero"], edges["lock_zero"], ref_period,
+                          centre_preset, period, half, vdd)
+    null_lock = held_lock("lock_null", results["lock_null"], edges["lock_null"], hold_period,
+                          centre_preset, period, half, vdd)
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
+    def frames_of(result, start):
+        """Core I's crossing after each edge of a steady lock, unwrapped near start."""
+        values = [after_edge(tau, centre_preset, period) for tau in result["taus"]]
+        return [float(start + wrap(value - start, half)) for value in values]
 
-    def spur_lines(prefix, result):
-        spur, tail_spur = result["spur"], result["spur_tail"]
-        print(f"{prefix}_spur_dbc = {max(spur['lower'], spur['upper']):.1f}")
-        print(f"{prefix}_spur_lower_dbc = {spur['lower']:.1f}")
-        print(f"{prefix}_spur_upper_dbc = {spur['upper']:.1f}")
-        print(f"{prefix}_spur_phase_dbc = {spur['phase']:.1f}")
-        print(f"{prefix}_spur_amplitude_dbc = {spur['amplitude']:.1f}")
-        print(f"{prefix}_tail_spur_phase_dbc = {tail_spur['phase']:.1f}")
-        print(f"{prefix}_tail_spur_amplitude_dbc = {tail_spur['amplitude']:.1f}")
-        print(f"{prefix}_freq_error_khz = {spur['freq_error'] / 1e3:.1f}")
-        print(f"{prefix}_pulse_to_peak_ps = {float(np.mean(result['to_peak'])) * 1e12:.2f}")
-        print(f"{prefix}_pulse_to_peak_deg = {float(np.mean(result['to_peak'])) * 2 * f0 * 360:.1f}")
-        print(f"{prefix}_peak_sign = {result['peak_sign']}")
-        print(f"{prefix}_tail_amp_step_pct = {result['tail_step']:.2f}")
-        print(f"{prefix}_out_amp_step_pct = {result['out_step']:.2f}")
-        print(f"{prefix}_out_vppd = {result['out_vppd'] * 1e3:.0f}")
+    placed = []
+    for name, offset, detuning, place_period in placements:
+        result = held_lock(name, results[name], edges[name], place_period, centre_preset, period,
+                           half, vdd)
+        placed.append((offset, detuning, frames_of(result, chosen["lock"] + offset)[-1], result))
+    lock = zero_lock["waves"]
+    lock_pair = (lock["ip"] - lock["in"]) + q_sign * (lock["qp"] - lock["qn"])
+    lock_crossing, _ = nearest_crossing(lock["time"], lock_pair, zero_lock["sample"] + chosen["aperture"])
+    return dict(coarse=coarse, fit_zeros=fitted, points=points, worse=worse,
+                table=table, trim_step=trim_step, codes=codes, lost=lost,
+                f0=f0, f0_clocked=f0_clocked, fref=fref, sclk_step=sclk_step,
+                quadrature=base["quadrature"], q_lead=q_lead, lockrange=lockrange,
+                edge_to_centre=centre_preset, dip=dip, disturb=disturb,
+                lock_frames=frames_of(zero_lock, chosen["lock"]),
+                hold_frames=frames_of(null_lock, chosen["null"]),
+                aperture_lock=null_offset(lock_crossing, zero_lock["sample"] + chosen["aperture"],
+                                          half),
+                sclk_to_centre=zero_lock["sample"] - (zero_lock["edges"][-1] + centre_preset),
+                zero_lock=zero_lock, null_lock=null_lock, hold_detuning=hold_detuning,
+                hold_period=hold_period, placed=placed, period=period)
 
-    print(f"ideal_pulse = {int(SETUP['form'] == 'ideal')}")
-    print(f"band = {SETUP_CODES['band']}")
-    print(f"dac_code = {SETUP_CODES['code']}")
+
+def spur_lines(prefix, result, f0):
+    spur, tail_spur = result["spur"], result["spur_tail"]
+    return [f"{prefix}_spur_dbc = {max(spur['lower'], spur['upper']):.1f}",
+            f"{prefix}_spur_lower_dbc = {spur['lower']:.1f}",
+            f"{prefix}_spur_upper_dbc = {spur['upper']:.1f}",
+            f"{prefix}_spur_phase_dbc = {spur['phase']:.1f}",
+            f"{prefix}_spur_amplitude_dbc = {spur['amplitude']:.1f}",
+            f"{prefix}_tail_spur_phase_dbc = {tail_spur['phase']:.1f}",
+            f"{prefix}_tail_spur_amplitude_dbc = {tail_spur['amplitude']:.1f}",
+            f"{prefix}_freq_error_khz = {spur['freq_error'] / 1e3:.1f}",
+            f"{prefix}_pulse_to_peak_ps = {float(np.mean(result['to_peak'])) * 1e12:.2f}",
+            f"{prefix}_pulse_to_peak_deg = {float(np.mean(result['to_peak'])) * 2 * f0 * 360:.1f}",
+            f"{prefix}_peak_sign = {result['peak_sign']}",
+            f"{prefix}_tail_amp_step_pct = {result['tail_step']:.2f}",
+            f"{prefix}_out_amp_step_pct = {result['out_step']:.2f}",
+            f"{prefix}_out_vppd = {result['out_vppd'] * 1e3:.0f}"]
+
+
+def report(figures):
+    """Printed figures. Lock points and nulls are core I's rising crossing after the
+    reference edge; a distance to the TI-TQ peak is positive when the pulse at the lock
+    point comes after the peak; a null offset is positive when it holds the cores slow."""
+    f = figures
+    f0, period = f["f0"], f["period"]
+    lines = [f"ideal_pulse = {int(SETUP['form'] == 'ideal')}",
+             f"band = {SETUP['band']}",
+             f"dac_code = {SETUP['code']}",
+             f"trim_preset = {TRIM_PRESET}"]
     if SETUP["outbuf"] is not None:
-        print(f"note: sq_outbuf from {SETUP['outbuf']}, not a cell of this bench")
-    print("phase-transfer curve (pulse centre after I rising, core I delay after one reference period)")
-    print(f"{'tau_ps':>8} {'delay_ps':>9} {'delay_3ns_ps':>13} {'charge_pc':>10} {'dip_pct':>8} "
-          f"{'e_imq':>6} {'e_ipq':>6} {'e_i':>4}")
-    for row in rows:
-        point = row["point"]
-        print(f"{row['tau'] * 1e12:8.1f} {row['delay'] * 1e12:9.3f} {row['early'] * 1e12:13.3f} "
-              f"{point['charge'] * 1e12:10.3f} {row['dip']:8.2f} "
-              f"{point['e_imq']:6d} {point['e_ipq']:6d} {point['e_i']:4d}")
-    print(f"f0_ghz = {f0 / 1e9:.5f}")
-    print(f"f0_clocked_ghz = {f0_clocked / 1e9:.5f}")
-    print(f"sclk_high_pull_khz = {sclk_pull / 1e3:.1f}")
-    print(f"fref_mhz = {fref / 1e6:.4f}")
-    print(f"quadrature_deg = {quadrature:.1f}")
-    print(f"q_leads_i = {int(q_lead)}")
-    print(f"charge_pc = {charge * 1e12:.3f}")
-    print(f"edge_to_centre_ps = {edge_to_centre * 1e12:.1f}")
-    print(f"stable_zero_ps = {tau0 * 1e12:.1f}")
-    for name in signals:
-        value, sign = offsets[name]
-        print(f"zero_to_{name}_ps = {value:.1f}")
-        print(f"zero_{name}_edge = {sign}")
-    print(f"zero_to_tail_peak_ps = {zero_to_peak * 1e12:.2f}")
-    print(f"zero_to_tail_peak_deg = {zero_to_peak * 2 * f0 * 360:.1f}")
-    print(f"zero_tail_peak_sign = {zero_peak_sign}")
-    print(f"beta = {beta:.4f}")
-    print(f"lockrange_mhz = {lockrange:.3f}")
-    print(f"lockrange_beta_mhz = {lockrange_beta:.3f}")
-    print(f"amp_dip_pct = {dip:.2f}")
-    print(f"disturb_dbc = {disturb:.1f}")
-    print(f"flip_tau_ps = {tau_flip * 1e12:.2f}")
-    print(f"flip_resolution_ps = {abs(ends[1][2] - ends[0][2]) * 1e12:.2f}")
-    print(f"sample_aperture_ps = {aperture * 1e12:.1f}")
-    print(f"sclk_to_centre_ps = {sclk_to_centre * 1e12:.1f}")
-    print(f"early_polarity_ok = {polarity_ok}")
-    print(f"null_offset_ps = {null_offset * 1e12:.2f}")
-    print(f"null_detuning_khz = {null_detuning / 1e3:.1f}")
-    print(f"lock_tau_ps = {lock_tau[-1] * 1e12:.2f}")
-    print(f"lock_drift_ps = {lock_drift * 1e12:.2f}")
-    print(f"lock_offset_ps = {lock_offset * 1e12:.2f}")
-    print(f"null_offset_aperture_ps = {null_offset_aperture * 1e12:.2f}")
-    spur_lines("zero", zero_lock)
-    print(f"hold_detuning_khz = {hold_detuning / 1e3:.1f}")
-    print(f"hold_fref_mhz = {1 / hold_period / 1e6:.4f}")
-    print(f"hold_tau_ps = {hold_tau[-1] * 1e12:.2f}")
-    print(f"hold_drift_ps = {(hold_tau[-1] - hold_tau[-2]) * 1e12:.2f}")
-    print(f"hold_offset_ps = {float(wrap(hold_tau[-1] - tau_flip, half)) * 1e12:.2f}")
-    spur_lines("hold", null_lock)
-    for k, (offset, detuning, place_tau, result) in enumerate(placements):
-        print(f"place{k}_offset_ps = {offset * 1e12:.2f}")
-        print(f"place{k}_detuning_khz = {detuning / 1e3:.1f}")
-        print(f"place{k}_tau_ps = {place_tau * 1e12:.2f}")
-        spur_lines(f"place{k}", result)
+        lines.append(f"note: sq_outbuf from {SETUP['outbuf']}, not a cell of this bench")
+    lines += ["phase-transfer curve at the preset trim (pulse centre after core I rising, "
+              "delay of cores I and Q 7 to 9 ns after the pulse)",
+              f"{'tau_ps':>8} {'delay_ps':>9} {'charge_pc':>10}"]
+    for probe in sorted(f["coarse"], key=lambda probe: probe["tau"]):
+        lines.append(f"{probe['tau'] * 1e12:8.1f} {probe['delay'] * 1e12:9.3f} "
+                     f"{probe['charge'] * 1e12:10.3f}")
+    lines += [f"f0_ghz = {f0 / 1e9:.5f}",
+              f"f0_clocked_ghz = {f['f0_clocked'] / 1e9:.5f}",
+              f"sclk_pull_khz = {(f['f0_clocked'] - f0) / 1e3:.1f}",
+              f"sclk_step_ps = {f['sclk_step'] * 1e12:.3f}",
+              f"fref_mhz = {f['fref'] / 1e6:.4f}",
+              f"quadrature_deg = {f['quadrature']:.1f}",
+              f"q_leads_i = {int(f['q_lead'])}",
+              f"charge_pc = {float(np.mean([probe['charge'] for probe in f['coarse']])) * 1e12:.3f}",
+              f"edge_to_centre_ps = {f['edge_to_centre'] * 1e12:.1f}"]
+    for index, point in enumerate(f["points"]):
+        name = "ab"[index]
+        lines += [f"lock_{name}_ps = {point['lock'] * 1e12:.2f}",
+                  f"lock_{name}_to_tail_peak_ps = {point['to_peak'] * 1e12:.2f}",
+                  f"lock_{name}_tail_peak_sign = {point['peak_sign']}",
+                  f"lock_{name}_bracket_ps = {f['table'][(TRIM_PRESET, index)]['width'] * 1e12:.2f}",
+                  f"lock_{name}_fit_ps = {after_edge(f['fit_zeros'][index][0], f['table'][(TRIM_PRESET, index)]['centre'], period) * 1e12:.2f}",
+                  f"beta_{name} = {point['beta']:.4f}"]
+        for signal, (offset, sign) in point["crossings"].items():
+            lines += [f"lock_{name}_to_{signal}_ps = {offset * 1e12:.1f}",
+                      f"lock_{name}_{signal}_edge = {sign}"]
+    a, b = f["points"]
+    beta = (a["beta"] + b["beta"]) / 2
+    lines += [f"lock_points_apart_ps = {float(wrap(b['lock'] - a['lock'] - period / 2, period)) * 1e12:.2f}",
+              f"lock_to_peak_difference_ps = {(b['to_peak'] - a['to_peak']) * 1e12:.2f}",
+              f"lock_worse = {'ab'[f['worse']]}",
+              f"beta = {beta:.4f}",
+              f"lockrange_mhz = {f['lockrange']:.3f}",
+              f"lockrange_beta_mhz = {lock_range_beta_hz(min(a['beta'], b['beta']), f['fref']) / 1e6:.3f}",
+              f"amp_dip_pct = {f['dip']:.2f}",
+              f"disturb_dbc = {f['disturb']:.1f}",
+              "lock point a against tail trim code (core I after the reference edge, distance "
+              "to the TI-TQ peak)",
+              f"{'trim':>4} {'f0_ghz':>8} {'lock_a_ps':>10} {'a_peak_ps':>10} {'bracket_ps':>10}"]
+    for trim, reason in f["lost"].items():
+        lines.append(f"{trim:4d} lost: {reason}")
+    for trim in f["codes"]:
+        row = f["table"][(trim, 0)]
+        lines.append(f"{trim:4d} {row['f0'] / 1e9:8.5f} {row['lock'] * 1e12:10.2f} "
+                     f"{row['to_peak'] * 1e12:10.2f} {row['width'] * 1e12:10.2f}")
+    step, lower = f["trim_step"]
+    lines += [f"trim_step_max_ps = {step * 1e12:.2f}",
+              f"trim_step_max_codes = {lower} to {lower + 1}"]
+    for index, point in enumerate(f["points"]):
+        name = "ab"[index]
+        lines += [f"null_{name}_ps = {point['null'] * 1e12:.2f}",
+                  f"null_{name}_resolution_ps = {point['null_width'] * 1e12:.2f}",
+                  f"null_offset_{name}_ps = {point['offset'] * 1e12:.2f}",
+                  f"null_detuning_{name}_khz = {point['detuning'] / 1e3:.1f}",
+                  f"sample_aperture_{name}_ps = {point['aperture'] * 1e12:.1f}",
+                  f"early_polarity_{name}_ok = {point['polarity_ok']}"]
+    chosen = f["points"][f["worse"]]
+    lines += [f"null_offset_ps = {chosen['offset'] * 1e12:.2f}",
+              f"null_detuning_khz = {chosen['detuning'] / 1e3:.1f}",
+              f"sclk_to_centre_ps = {f['sclk_to_centre'] * 1e12:.1f}",
+              f"lock_held_ps = {f['lock_frames'][-1] * 1e12:.2f}",
+              f"lock_drift_ps = {(f['lock_frames'][-1] - f['lock_frames'][-2]) * 1e12:.2f}",
+              f"lock_offset_ps = {null_offset(f['lock_frames'][-1], chosen['null'], period / 2) * 1e12:.2f}",
+              f"null_offset_aperture_ps = {f['aperture_lock'] * 1e12:.2f}"]
+    lines += spur_lines("zero", f["zero_lock"], f0)
+    lines += [f"hold_detuning_khz = {f['hold_detuning'] / 1e3:.1f}",
+              f"hold_fref_mhz = {1 / f['hold_period'] / 1e6:.4f}",
+              f"hold_ps = {f['hold_frames'][-1] * 1e12:.2f}",
+              f"hold_drift_ps = {(f['hold_frames'][-1] - f['hold_frames'][-2]) * 1e12:.2f}",
+              f"hold_less_null_ps = {null_offset(chosen['null'], f['hold_frames'][-1], period / 2) * 1e12:.2f}"]
+    lines += spur_lines("hold", f["null_lock"], f0)
+    for k, (offset, detuning, place_frame, result) in enumerate(f["placed"]):
+        lines += [f"place{k}_offset_ps = {offset * 1e12:.2f}",
+                  f"place{k}_detuning_khz = {detuning / 1e3:.1f}",
+                  f"place{k}_ps = {place_frame * 1e12:.2f}"]
+        lines += spur_lines(f"place{k}", result, f0)
+    return lines
+
+
+def main():
+    folder = Path(env("SIGNOFF_DIR"))
+    vdd = float(env("SIGNOFF_VDD"))
+    SETUP["form"] = pulse_form()
+    SETUP["outbuf"] = outbuf_netlist()
+    SETUP["band"], SETUP["code"] = preset(env("SIGNOFF_CORNER"))
+    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+        figures = measure(pool, folder, vdd)
+    cpu = sum(usage.ru_utime + usage.ru_stime
+              for usage in (resource.getrusage(resource.RUSAGE_SELF),
+                            resource.getrusage(resource.RUSAGE_CHILDREN)))
+    print("\n".join(report(figures)))
+    print(f"workers = {WORKERS}")
+    print(f"runs = {RUNS['count']}")
+    print(f"ngspice_cpu_s = {RUNS['cpu']:.1f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -73,34 +73,6 @@ def test_nearest_crossing_rejects_garbled_wave():
 
 
 # ------------------------------------------------------------------------------
-# shift
-# ------------------------------------------------------------------------------
-
-def test_shift_is_pulsed_less_reference():
-    reference = np.arange(40) * PERIOD
-    assert injection.shift(reference, reference + 3 * PS, 5 * NS, 15 * NS) == pytest.approx(3 * PS)
-    assert injection.shift(reference, reference - 2 * PS, 5 * NS, 15 * NS) == pytest.approx(-2 * PS)
-
-
-def test_shift_uses_only_the_window():
-    reference = np.arange(40) * PERIOD
-    pulsed = reference + np.where(reference > 5 * NS, 4 * PS, 0.0)
-    assert injection.shift(reference, pulsed, 6 * NS, 15 * NS) == pytest.approx(4 * PS)
-
-
-def test_shift_needs_three_crossings():
-    reference = np.arange(40) * PERIOD
-    with pytest.raises(MeasureError):
-        injection.shift(reference, reference, 1.0 * NS, 1.5 * NS)
-
-
-@pytest.mark.parametrize("reference", [np.array([]), np.array([1.0, np.inf, 2.0]), "crossings"])
-def test_shift_rejects_garbled_crossings(reference):
-    with pytest.raises(MeasureError):
-        injection.shift(reference, np.arange(40) * PERIOD, 0.0, 15 * NS)
-
-
-# ------------------------------------------------------------------------------
 # centroid
 # ------------------------------------------------------------------------------
 
@@ -293,6 +265,258 @@ def test_detuning_is_the_product():
 def test_detuning_rejects_missing_beta():
     with pytest.raises(MeasureError):
         injection.detuning_hz(None, 1 * PS, F0, FREF)
+
+
+# ------------------------------------------------------------------------------
+# Slot delays
+# ------------------------------------------------------------------------------
+
+def test_crossing_differences_pair_each_reference_crossing():
+    reference = np.arange(60) * PERIOD
+    pulsed = reference + np.where(reference > 10 * NS, 3 * PS, 0.0)
+    times, differences = injection.crossing_differences(reference, pulsed[:40])
+    assert times.size == 40
+    assert differences[times < 10 * NS] / PS == pytest.approx(0.0, abs=1e-9)
+    assert differences[times > 10 * NS] / PS == pytest.approx(3.0)
+
+
+def test_crossing_differences_reject_a_lost_crossing():
+    reference = np.arange(40) * PERIOD
+    pulsed = reference + np.where(reference > 10 * NS, 0.4 * PERIOD, 0.0)
+    with pytest.raises(MeasureError):
+        injection.crossing_differences(reference, pulsed)
+
+
+@pytest.mark.parametrize("pulsed", [np.array([1.0, np.nan, 3.0]), np.arange(40)[::-1] * PERIOD, "edges"])
+def test_crossing_differences_reject_garbled_crossings(pulsed):
+    with pytest.raises(MeasureError):
+        injection.crossing_differences(np.arange(40) * PERIOD, pulsed)
+
+
+def test_slot_delays_are_steps_between_windows():
+    # rising and falling crossings of I and Q, joined
+    times = np.sort(np.concatenate([np.arange(40 * NS / PERIOD) * PERIOD + k * PERIOD / 4
+                                    for k in range(4)]))
+    centres = np.array([10 * NS, 20 * NS])
+    differences = np.where(times > centres[0], 3 * PS, 0.0) + np.where(times > centres[1], -5 * PS, 0.0)
+    delays = injection.slot_delays(times, differences, centres)
+    assert delays / PS == pytest.approx([3.0, -5.0])
+
+
+def test_slot_delays_need_crossings_in_both_windows():
+    times = np.arange(40 * NS / PERIOD) * PERIOD
+    with pytest.raises(MeasureError):
+        injection.slot_delays(times, np.zeros(times.size), [38 * NS])
+
+
+def test_slot_delays_reject_unequal_arrays():
+    times = np.arange(100) * PERIOD
+    with pytest.raises(MeasureError):
+        injection.slot_delays(times, np.zeros(99), [10 * NS])
+
+
+# ------------------------------------------------------------------------------
+# Lock points, brackets and trim steps
+# ------------------------------------------------------------------------------
+
+ZERO_A, FALL_A, ZERO_B, FALL_B = 60 * PS, 180 * PS, 305 * PS, 420 * PS
+
+
+def two_point_curve(tau, scale=8 * PS):
+    """Curve of one core period rising through ZERO_A and ZERO_B, falling through the others.
+
+    Four half-period sines make a trigonometric polynomial of the first two harmonics
+    with exactly these zeros; the lock points are 245 ps apart, not half a period.
+    """
+    tau = np.asarray(tau, dtype=float)
+    value = np.ones_like(tau)
+    for zero in (ZERO_A, FALL_A, ZERO_B, FALL_B):
+        value = value * np.sin(np.pi * (tau - zero) / PERIOD)
+    return -scale * value / 0.25
+
+
+def test_two_point_curve_rises_through_both_lock_points():
+    assert two_point_curve(ZERO_A - 1 * PS) < 0 < two_point_curve(ZERO_A + 1 * PS)
+    assert two_point_curve(ZERO_B - 1 * PS) < 0 < two_point_curve(ZERO_B + 1 * PS)
+    assert two_point_curve(FALL_A - 1 * PS) > 0 > two_point_curve(FALL_A + 1 * PS)
+
+
+def test_fit_of_a_coarse_curve_finds_both_lock_points():
+    tau = (np.arange(12) + 0.5) * PERIOD / 12
+    fit = injection.fourier_fit(tau, two_point_curve(tau), PERIOD, 4)
+    grid = np.arange(1024) * PERIOD / 1024
+    zeros = injection.lock_points(grid, injection.fourier_curve(fit, grid, PERIOD), PERIOD)
+    assert [zero / PS for zero, _ in zeros] == pytest.approx([60.0, 305.0], abs=0.05)
+    slope = (two_point_curve(ZERO_A + 0.01 * PS) - two_point_curve(ZERO_A - 0.01 * PS)) / (0.02 * PS)
+    assert zeros[0][1] == pytest.approx(slope, rel=0.01)
+
+
+def test_lock_points_need_two_stable_zeros():
+    grid = np.arange(1024) * PERIOD / 1024
+    with pytest.raises(MeasureError):
+        injection.lock_points(grid, np.sin(2 * math.pi * grid / PERIOD), PERIOD)
+
+
+def test_fourier_fit_rejects_a_gap_or_too_few_points():
+    tau = np.arange(12) * PERIOD / 24
+    with pytest.raises(MeasureError):
+        injection.fourier_fit(tau, two_point_curve(tau), PERIOD, 4)
+    with pytest.raises(MeasureError):
+        injection.fourier_fit(tau[:6] * 4, two_point_curve(tau[:6] * 4), PERIOD, 4)
+
+
+@pytest.mark.parametrize("delay", [np.full(12, np.nan), "curve", np.zeros(11)])
+def test_fourier_fit_rejects_garbled_curves(delay):
+    with pytest.raises(MeasureError):
+        injection.fourier_fit((np.arange(12) + 0.5) * PERIOD / 12, delay, PERIOD, 4)
+
+
+@pytest.mark.parametrize("zero, start", [(ZERO_A, 40 * PS), (ZERO_B, 330 * PS), (ZERO_B, 290 * PS)])
+def test_bracket_search_narrows_onto_each_lock_point(zero, start):
+    slope = 0.1
+    taus = list((np.arange(12) + 0.5) * PERIOD / 12)
+    delays = list(two_point_curve(taus))
+    estimate, width, probes = injection.bracket_step(taus, delays, start, slope, PERIOD)
+    for _ in range(4):
+        if width is not None and width <= 4 * PS:
+            break
+        taus += probes
+        delays += list(two_point_curve(probes))
+        estimate, width, probes = injection.bracket_step(taus, delays, estimate, slope, PERIOD)
+    assert width <= 4 * PS
+    assert estimate / PS == pytest.approx(zero / PS, abs=0.05)
+
+
+def test_bracket_step_extrapolates_without_a_bracket():
+    zero, width, probes = injection.bracket_step([66 * PS, 70 * PS], [0.6 * PS, 1.0 * PS],
+                                                 60 * PS, 0.1, PERIOD)
+    assert width is None
+    assert zero / PS == pytest.approx(60.0)
+    far = injection.FAR_PROBE / PS
+    assert [p / PS for p in probes] == pytest.approx([60.0 - far, 60.0 + far])
+
+
+def test_bracket_step_keeps_probes_inside_the_bracket():
+    zero, width, probes = injection.bracket_step([58 * PS, 60 * PS], [-0.1 * PS, 0.1 * PS],
+                                                 59 * PS, 0.1, PERIOD)
+    assert width / PS == pytest.approx(2.0)
+    assert zero / PS == pytest.approx(59.0)
+    assert [p / PS for p in probes] == pytest.approx([58.5, 59.5])
+
+
+def test_bracket_step_takes_the_bracket_across_the_wrap():
+    zero, width, _ = injection.bracket_step([PERIOD - 2 * PS, 2 * PS], [-0.2 * PS, 0.2 * PS],
+                                            1 * PS, 0.1, PERIOD)
+    assert zero / PS == pytest.approx(0.0, abs=1e-6)
+    assert width / PS == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("slope", [0.0, -0.1, float("nan")])
+def test_bracket_step_rejects_an_unstable_slope(slope):
+    with pytest.raises(MeasureError):
+        injection.bracket_step([58 * PS, 60 * PS], [-0.1 * PS, 0.1 * PS], 59 * PS, slope, PERIOD)
+
+
+def test_bracket_step_needs_points_near_the_estimate():
+    with pytest.raises(MeasureError):
+        injection.bracket_step([300 * PS], [0.1 * PS], 60 * PS, 0.1, PERIOD)
+
+
+@pytest.mark.parametrize("values, step, lower", [([0.0, 1.5, 4.5, 5.0], 3.0, 1),
+                                                 ([5.0, 4.5, 1.5, 0.0], 3.0, 1),
+                                                 ([2.0, -1.0, -1.5, -0.5], 3.0, 0),
+                                                 ([-0.5, -1.5, -1.0, 2.0], 3.0, 2)])
+def test_largest_step_over_codes_in_both_orders(values, step, lower):
+    assert injection.largest_step(np.array(values) * PS) == (pytest.approx(step * PS), lower)
+
+
+@pytest.mark.parametrize("codes, runs", [([0, 1, 2, 3], [[0, 1, 2, 3]]), ([0, 1, 3], [[0, 1]]),
+                                         ([0, 2], []), ([3, 1, 2], [[1, 2, 3]])])
+def test_neighbours_split_at_a_missing_code(codes, runs):
+    assert injection.neighbours(codes) == runs
+
+
+@pytest.mark.parametrize("values", [[1.0], [1.0, float("nan"), 2.0], "steps", None])
+def test_largest_step_rejects_missing_or_garbled_codes(values):
+    with pytest.raises(MeasureError):
+        injection.largest_step(values)
+
+
+def test_centre_at_interpolates_between_the_bracketing_pulses():
+    taus = np.array([300 * PS, 58 * PS, 61 * PS, 100 * PS])
+    centres = np.array([390 * PS, 376 * PS, 379 * PS, 385 * PS])
+    assert injection.centre_at(taus, centres, 60 * PS, PERIOD) == pytest.approx(378 * PS)
+
+
+def test_secant_slope_takes_the_pulses_either_side_of_the_zero():
+    taus = np.array([40 * PS, 58 * PS, 61 * PS, 100 * PS])
+    delays = np.array([-3.0, -0.2, 0.1, 4.0]) * PS
+    assert injection.secant_slope(taus, delays, 60 * PS, PERIOD) == pytest.approx(0.1)
+    assert injection.secant_slope(taus[::-1], delays[::-1], 60 * PS, PERIOD) == pytest.approx(0.1)
+
+
+def test_secant_slope_needs_pulses_on_both_sides():
+    with pytest.raises(MeasureError):
+        injection.secant_slope([58 * PS, 61 * PS], [-0.2 * PS, 0.1 * PS], 70 * PS, PERIOD)
+
+
+def test_centre_at_needs_pulses_on_both_sides():
+    with pytest.raises(MeasureError):
+        injection.centre_at([58 * PS, 61 * PS], [376 * PS, 379 * PS], 70 * PS, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# One frame for lock points and nulls
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("tau, crossing", [(100 * PS, 270 * PS), (400 * PS, 458 * PS)])
+def test_after_edge_is_core_i_after_the_reference_edge(tau, crossing):
+    assert injection.after_edge(tau, 370 * PS, PERIOD) == pytest.approx(crossing)
+
+
+def test_null_edges_put_core_i_the_frame_after_each_edge():
+    rising = 10 * NS + np.arange(30) * PERIOD
+    frames = np.array([50 * PS, 300 * PS, 470 * PS])
+    edges = injection.null_edges(rising, PERIOD, frames, 4 * NS, 370 * PS)
+    after = [(rising[rising > edge][0] if edge < rising[-1] else
+              rising[-1] + PERIOD * np.ceil((edge - rising[-1]) / PERIOD)) - edge for edge in edges]
+    assert np.array(after) / PS == pytest.approx(frames / PS)
+    assert (edges + 370 * PS - injection.SETTLE - np.arange(3) * 4 * NS) / PERIOD == \
+        pytest.approx(np.zeros(3), abs=0.51)
+
+
+def held_crossing(detuning, beta, lock_tau, edge_to_centre, cycles=400):
+    """Core I's crossing after the edge in steady lock, from the curve's slope alone.
+
+    Each reference period the core drifts by 20 of its own periods less the reference
+    period, and a pulse tau after core I's rising crossing delays it by beta (tau - lock_tau).
+    """
+    fref = FREF
+    f_core = RATIO * fref - detuning
+    crossing = injection.after_edge(lock_tau, edge_to_centre, 1 / f_core)
+    for _ in range(cycles):
+        tau = edge_to_centre - crossing
+        crossing += RATIO / f_core - 1 / fref + beta * (tau - lock_tau)
+    return crossing
+
+
+RATIO = 20
+
+
+@pytest.mark.parametrize("detuning", [150e3, -80e3])
+def test_null_offset_is_positive_for_slow_cores(detuning):
+    beta, lock_tau, edge_to_centre = 0.1, 60 * PS, 370 * PS
+    lock = injection.after_edge(lock_tau, edge_to_centre, PERIOD)
+    held = held_crossing(detuning, beta, lock_tau, edge_to_centre)
+    offset = injection.null_offset(lock, held, PERIOD / 2)
+    assert np.sign(offset) == np.sign(detuning)
+    assert injection.detuning_hz(beta, offset, F0, FREF) == pytest.approx(detuning, rel=0.01)
+
+
+@pytest.mark.parametrize("lock, null", [(None, 1 * PS), (1 * PS, float("nan")), ("a", 1 * PS)])
+def test_null_offset_rejects_garbled_input(lock, null):
+    with pytest.raises(MeasureError):
+        injection.null_offset(lock, null, PERIOD)
 
 
 # ------------------------------------------------------------------------------
@@ -584,6 +808,17 @@ def test_band_bits_are_least_significant_first(band, bits):
     assert injection.band_bits(band) == bits
 
 
+@pytest.mark.parametrize("trim, bits", [(0, [0, 0]), (1, [1, 0]), (2, [0, 1]), (3, [1, 1])])
+def test_trim_bits_are_t0_then_t1(trim, bits):
+    assert injection.trim_bits(trim) == bits
+
+
+@pytest.mark.parametrize("trim", [-1, 4, 1.0, None])
+def test_trim_bits_reject_other_codes(trim):
+    with pytest.raises(injection.BenchError):
+        injection.trim_bits(trim)
+
+
 @pytest.mark.parametrize("band", [-1, 32, 2.0, "14"])
 def test_band_bits_reject_other_codes(band):
     with pytest.raises(injection.BenchError):
@@ -591,9 +826,9 @@ def test_band_bits_reject_other_codes(band):
 
 
 def test_presets_follow_the_loop():
-    assert injection.preset("tt") == (14, 32)
-    assert injection.preset("ss_hot") == (2, 51)
-    assert injection.preset("ff_cold") == (31, 68)
+    assert injection.preset("tt") == (14, 39)
+    assert injection.preset("ss_hot") == (2, 57)
+    assert injection.preset("ff_cold") == (31, 43)
 
 
 def test_preset_unknown_corner_fails():
