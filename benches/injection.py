@@ -23,7 +23,10 @@ ROOT = Path.cwd()
 # ------------------------------------------------------------------------------
 
 STEP = 10e-12            # fixed trap step of every oscillator bench
-SETTLE = 16e-9           # free run before the first pulse
+SETTLE = 16e-9           # free run before the first pulse, at least
+SETTLE_TOLERANCE = 0.5e-12   # of the tail's crossing after core I's, for a settled run
+FREE_STOP = 52e-9        # free runs, long enough for a tail that settles slowly
+CLOCKED_FROM = 24e-9     # first sample clock edge of the clocked run
 SAVE_FROM = SETTLE - 4e-9
 RATIO = 20               # core periods per reference period
 KICK = ".ic v(ip)=1.9 v(in)=1.7 v(qp)=1.85 v(qn)=1.75"
@@ -44,7 +47,7 @@ COARSE = 10              # pulses over one core period at the preset trim code
 HARMONICS = 4            # of the core frequency, in the fit of the coarse curve
 NEAR_PROBE = 1.5e-12     # probes either side of an estimate inside a bracket
 FAR_PROBE = 2.5e-12      # probes either side of an estimate outside any bracket
-RESOLUTION = 5e-12       # widest bracket read as a zero
+RESOLUTION = 10e-12      # widest bracket read as a zero
 ROUNDS = 4               # bracket rounds at most
 TRIM_CODES = (0, 1, 2, 3)
 TRIM_PRESET = 1          # the logic's reset code, which the loop presets
@@ -665,6 +668,32 @@ def secant_slope(tau, delay, zero, period):
     return float((delay[high] - delay[low]) / (near[high] - near[low]))
 
 
+def settle_time(i_rising, tail_rising, period, start, stop, tolerance):
+    """Start of the first window of four core periods from which the tail's rising
+    crossing keeps within tolerance of its place after core I's in the run's last window."""
+    i_rising = sqmeasure._samples("i_rising", i_rising, 2)
+    tail_rising = sqmeasure._samples("tail_rising", tail_rising, 2)
+    period = _period(period)
+    window = 4 * period
+    starts = np.arange(sqmeasure._number("start", start), sqmeasure._number("stop", stop) - window,
+                       window)
+    if starts.size < 2:
+        raise MeasureError("the run holds fewer than two windows after its start")
+    places = []
+    for begin in starts:
+        tails = tail_rising[(tail_rising >= begin) & (tail_rising < begin + window)]
+        index = np.searchsorted(i_rising, tails) - 1
+        if tails.size == 0 or np.any(index < 0):
+            raise MeasureError(f"no tail crossing after a core I crossing from {begin:g} s")
+        offsets = (tails - i_rising[index]) % (period / 2)
+        places.append(offsets[0] + np.mean(wrap(offsets - offsets[0], period / 2)))
+    away = np.abs(wrap(np.array(places) - places[-1], period / 2)) > sqmeasure._number(
+        "tolerance", tolerance)
+    if not np.any(away):
+        return float(starts[0])
+    return float(starts[np.flatnonzero(away)[-1] + 1])
+
+
 def centre_at(tau, centres, zero, period):
     """Edge-to-centre delay at zero, interpolated between the pulses either side of it."""
     tau = sqmeasure._samples("tau", tau, 2)
@@ -919,27 +948,32 @@ def core_crossings(waves):
 
 
 def free_core(waves, trim):
-    """Period, quadrature and crossings of the cores running free at one trim code."""
+    """Settling time, period, quadrature and crossings of the cores running free at one
+    trim code. A pulse must come no earlier than the settling time, and its run must end
+    before the free run does."""
     kinds = core_crossings(waves)
     rising = kinds["i_rise"]
-    late = rising[rising > SETTLE - 3e-9]
-    if late.size < 10:
+    if rising[rising > SETTLE].size < 10:
         raise BenchError(f"core I does not oscillate in the free run at trim {trim}")
+    period = float(np.mean(np.diff(rising[rising > SETTLE])))
+    tail = sqmeasure.crossings(waves["time"], waves["ti"] - waves["tq"], 0.0, "rise")
+    settle = settle_time(rising, tail, period, SETTLE, waves["time"][-1], SETTLE_TOLERANCE)
+    latest = FREE_STOP - 1e-9 - SHIFT_AFTER[1] - 0.5e-9
+    if settle > latest:
+        raise BenchError(f"the tail at trim {trim} has not settled by {latest * 1e9:.1f} ns")
+    late = rising[rising > settle]
     period = float(np.mean(np.diff(late)))
-    quadrature = quadrature_deg(late, kinds["q_rise"][kinds["q_rise"] > SETTLE - 3e-9], period)
+    quadrature = quadrature_deg(late, kinds["q_rise"][kinds["q_rise"] > settle], period)
     if min(abs(quadrature - 90), abs(quadrature - 270)) > QUADRATURE_SPAN:
         raise BenchError(f"the cores are not in quadrature at trim {trim}: Q rises "
                          f"{quadrature:.1f} degrees after I in the free run")
     return dict(waves=waves, kinds=kinds, rising=rising, period=period, quadrature=quadrature,
-                anchor=float(late[np.argmin(np.abs(late - SETTLE))]))
+                settle=settle, anchor=float(late[0]))
 
 
-FREE_STOP = SETTLE + 1e-9 + SHIFT_AFTER[1] + 0.5e-9
-
-
-def probe_edge(rising, target, edge_to_centre):
-    """refclk edge that puts a pulse target after core I's rising crossing, near SETTLE."""
-    crossing = rising[np.argmin(np.abs(rising + target - SETTLE))]
+def probe_edge(rising, target, edge_to_centre, start):
+    """refclk edge that puts a pulse target after core I's rising crossing, just after start."""
+    crossing = rising[rising + target > start][0]
     return float(crossing + target - edge_to_centre)
 
 
@@ -949,16 +983,16 @@ def probe_job(name, trim, edge, edge_to_centre, vdd):
     return deck(name, trim, 1, [edge], PROBE_WIDTH, stop, vdd, clocked=False), stop
 
 
-def null_edges(rising, period, frames, spacing, edge_to_centre, predict=None):
+def null_edges(rising, period, frames, spacing, edge_to_centre, start, predict=None):
     """refclk edges that core I's rising crossing follows by frames[k].
 
-    Pulse k sits near SETTLE + k spacing on the free run's crossing there, carried on by
+    Pulse k sits near start + k spacing on the free run's crossing there, carried on by
     whole periods past the end of that run; predict, when given, is the delay that a
     pulse at a given frame adds, which moves the later ones.
     """
     edges, added = [], 0.0
     for k, frame in enumerate(frames):
-        slot = SETTLE + k * spacing
+        slot = start + k * spacing
         wanted = slot + frame - edge_to_centre
         nearest = rising[np.argmin(np.abs(rising - wanted))]
         crossing = nearest + period * np.round((wanted - nearest) / period)
@@ -1106,7 +1140,7 @@ def measure(pool, folder, vdd):
     # free runs at every trim code, and a clocked run for the reference frequency
     jobs = {f"free{trim}": (deck(f"free{trim}", trim, 0, [], None, FREE_STOP, vdd, clocked=False),
                             FREE_STOP) for trim in TRIM_CODES}
-    clock_edges = SETTLE + np.arange(4) / fref_guess
+    clock_edges = CLOCKED_FROM + np.arange(4) / fref_guess
     stop = clock_edges[-1] + 0.5e-9
     jobs["clocked"] = (deck("clocked", TRIM_PRESET, 0, clock_edges, 0.5 / fref_guess, stop, vdd), stop)
     results = run_all(pool, folder, jobs)
@@ -1142,12 +1176,12 @@ def measure(pool, folder, vdd):
     targets = (np.arange(COARSE) + 0.5) * period / COARSE
     jobs, coarse_edges = {}, []
     for k, target in enumerate(targets):
-        edge = probe_edge(base["rising"], target, EDGE_TO_CENTRE)
+        edge = probe_edge(base["rising"], target, EDGE_TO_CENTRE, base["settle"])
         jobs[f"coarse{k}"] = probe_job(f"coarse{k}", TRIM_PRESET, edge, EDGE_TO_CENTRE, vdd)
         coarse_edges.append(edge)
     frames = (np.arange(NULL_COARSE) + 0.5) * period / NULL_COARSE
     null_plans = {"null0": (frames, null_edges(base["rising"], period, frames, NULL_SLOT,
-                                               EDGE_TO_CENTRE))}
+                                               EDGE_TO_CENTRE, base["settle"]))}
     jobs["null0"] = null_job("null0", null_plans["null0"][1], EDGE_TO_CENTRE, vdd)
     results = run_all(pool, folder, jobs)
     coarse = [read_probe(base, results[f"coarse{k}"], edge) for k, edge in enumerate(coarse_edges)]
@@ -1222,7 +1256,7 @@ def measure(pool, folder, vdd):
             for j, probe in enumerate(search["probes"]):
                 target = float(probe % period)
                 centre = centre_near(search, target, coarse_taus, [p["centre"] for p in coarse], period)
-                edge = probe_edge(free[trim]["rising"], target, centre)
+                edge = probe_edge(free[trim]["rising"], target, centre, free[trim]["settle"])
                 name = f"trim{trim}{'ab'[index]}_{round_index}_{j}"
                 jobs[name] = probe_job(name, trim, edge, centre, vdd)
                 plans[name] = (trim, index, edge)
@@ -1239,7 +1273,7 @@ def measure(pool, folder, vdd):
             if null_error.size == frames.size:
                 frames = frames - null_error
             edges = null_edges(base["rising"], period, frames, NULL_SLOT, centre_preset,
-                               lambda frame: predict(centre_preset - frame) + sclk_step)
+                               base["settle"], lambda frame: predict(centre_preset - frame) + sclk_step)
             null_plans[name] = (frames, edges)
             jobs[name] = null_job(name, edges, centre_preset, vdd)
         if not jobs:
@@ -1277,7 +1311,8 @@ def measure(pool, folder, vdd):
         peak, sign = nearest_peak(core["waves"]["time"], tail, instant, 1.5e-9, core["period"] / 2)
         table[(trim, index)] = dict(tau=search["zero"], width=search["width"], centre=centre,
                                     lock=after_edge(search["zero"], centre, core["period"]),
-                                    to_peak=instant - peak, peak_sign=sign, f0=1 / core["period"])
+                                    to_peak=instant - peak, peak_sign=sign, f0=1 / core["period"],
+                                    settle=core["settle"])
     steps = []
     for run in neighbours(codes):
         step, lower = largest_step([table[(trim, 0)]["to_peak"] for trim in run])
@@ -1444,13 +1479,15 @@ def report(figures):
               f"disturb_dbc = {f['disturb']:.1f}",
               "lock point a against tail trim code (core I after the reference edge, distance "
               "to the TI-TQ peak)",
-              f"{'trim':>4} {'f0_ghz':>8} {'lock_a_ps':>10} {'a_peak_ps':>10} {'bracket_ps':>10}"]
+              f"{'trim':>4} {'f0_ghz':>8} {'settle_ns':>9} {'lock_a_ps':>10} {'a_peak_ps':>10} "
+              f"{'bracket_ps':>10}"]
     for trim, reason in f["lost"].items():
         lines.append(f"{trim:4d} lost: {reason}")
     for trim in f["codes"]:
         row = f["table"][(trim, 0)]
-        lines.append(f"{trim:4d} {row['f0'] / 1e9:8.5f} {row['lock'] * 1e12:10.2f} "
-                     f"{row['to_peak'] * 1e12:10.2f} {row['width'] * 1e12:10.2f}")
+        lines.append(f"{trim:4d} {row['f0'] / 1e9:8.5f} {row['settle'] * 1e9:9.1f} "
+                     f"{row['lock'] * 1e12:10.2f} {row['to_peak'] * 1e12:10.2f} "
+                     f"{row['width'] * 1e12:10.2f}")
     step, lower = f["trim_step"]
     lines += [f"trim_step_max_ps = {step * 1e12:.2f}",
               f"trim_step_max_codes = {lower} to {lower + 1}"]

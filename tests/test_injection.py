@@ -442,6 +442,29 @@ def test_largest_step_rejects_missing_or_garbled_codes(values):
         injection.largest_step(values)
 
 
+@pytest.mark.parametrize("step_at, settled", [(30 * NS, 16 * NS + 32 * PERIOD), (14 * NS, 16 * NS)])
+def test_settle_time_waits_for_the_tail_to_stop_moving(step_at, settled):
+    i_rising = np.arange(120) * PERIOD
+    tail_rising = np.sort(np.concatenate([i_rising + 150 * PS, i_rising + 150 * PS + PERIOD / 2]))
+    tail_rising = tail_rising + np.where(tail_rising < step_at, 10 * PS, 0.0)
+    start = injection.settle_time(i_rising, tail_rising, PERIOD, 16 * NS, 55 * NS, 0.5 * PS)
+    assert start / NS == pytest.approx(settled / NS, abs=1e-6)
+    assert start >= step_at
+
+
+def test_settle_time_ignores_a_move_within_tolerance():
+    i_rising = np.arange(120) * PERIOD
+    tail_rising = i_rising + 150 * PS + np.where(i_rising < 30 * NS, 0.4 * PS, 0.0)
+    assert injection.settle_time(i_rising, tail_rising, PERIOD, 16 * NS, 55 * NS, 0.5 * PS) == \
+        pytest.approx(16 * NS)
+
+
+@pytest.mark.parametrize("tail", [np.array([]), np.array([1.0, np.nan]), "tail"])
+def test_settle_time_rejects_a_missing_tail(tail):
+    with pytest.raises(MeasureError):
+        injection.settle_time(np.arange(120) * PERIOD, tail, PERIOD, 16 * NS, 55 * NS, 0.5 * PS)
+
+
 def test_centre_at_interpolates_between_the_bracketing_pulses():
     taus = np.array([300 * PS, 58 * PS, 61 * PS, 100 * PS])
     centres = np.array([390 * PS, 376 * PS, 379 * PS, 385 * PS])
@@ -477,11 +500,11 @@ def test_after_edge_is_core_i_after_the_reference_edge(tau, crossing):
 def test_null_edges_put_core_i_the_frame_after_each_edge():
     rising = 10 * NS + np.arange(30) * PERIOD
     frames = np.array([50 * PS, 300 * PS, 470 * PS])
-    edges = injection.null_edges(rising, PERIOD, frames, 4 * NS, 370 * PS)
+    edges = injection.null_edges(rising, PERIOD, frames, 4 * NS, 370 * PS, 16 * NS)
     after = [(rising[rising > edge][0] if edge < rising[-1] else
               rising[-1] + PERIOD * np.ceil((edge - rising[-1]) / PERIOD)) - edge for edge in edges]
     assert np.array(after) / PS == pytest.approx(frames / PS)
-    assert (edges + 370 * PS - injection.SETTLE - np.arange(3) * 4 * NS) / PERIOD == \
+    assert (edges + 370 * PS - 16 * NS - np.arange(3) * 4 * NS) / PERIOD == \
         pytest.approx(np.zeros(3), abs=0.51)
 
 
