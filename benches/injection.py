@@ -1362,8 +1362,8 @@ def measure(pool, folder, vdd):
     # the pulse on the detector null (where the tracking loop holds it), and at any
     # placements asked for (INJECTION_PLACEMENTS_PS); core I crosses frame after an edge
     # that comes frame before base's anchor
-    hold_detuning = -chosen["detuning"]
-    hold_period = RATIO / (f0_clocked - hold_detuning)
+    hold_detuning = chosen["detuning"]
+    hold_period = RATIO / (f0_clocked + hold_detuning)
     anchor = base["anchor"]
     jobs, edges = {}, {}
     jobs["lock_zero"], edges["lock_zero"] = held_lock_job("lock_zero", vdd, anchor - chosen["lock"],
@@ -1482,7 +1482,7 @@ def report(figures):
               f"{'trim':>4} {'f0_ghz':>8} {'settle_ns':>9} {'lock_a_ps':>10} {'a_peak_ps':>10} "
               f"{'bracket_ps':>10}"]
     for trim, reason in f["lost"].items():
-        lines.append(f"{trim:4d} lost: {reason}")
+        lines.append(f"{trim:4d} not measured: {reason}")
     for trim in f["codes"]:
         row = f["table"][(trim, 0)]
         lines.append(f"{trim:4d} {row['f0'] / 1e9:8.5f} {row['settle'] * 1e9:9.1f} "

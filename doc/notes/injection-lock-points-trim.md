@@ -1,0 +1,117 @@
+# Injection lock points of a core period and the tail-trim step
+
+## 1. Method
+
+The injection bench finds the stable zeros of the phase-transfer curve over a whole core period,
+which holds two of them (lock points a and b), at the loop's preset band and DAC code. It does
+so at the preset tail-trim code for both lock points and at the other three codes for lock point
+a. Every pulse is given a run of its own and is read against a free run of the same trim code
+without refclk edges. sq_bbd's clock pin is held low in both runs, so its comparators load the
+tanks alike and the difference between the runs is the pulse's alone. The delay of a pulse is
+the mean shift of every zero crossing of cores I and Q from 7 to 9 ns after the pulse centre,
+less their mean shift in the nanosecond before it, which is the delay that the next pulse of a
+steady lock would find.
+
+The search runs in rounds, and every run of a round is independent, so the runs go to a pool of
+min(cpu count, 3) worker processes, each ngspice in a folder of its own on one thread. The
+rounds are as follows.
+
+| Round | Preset trim code | Other trim codes |
+|---|---|---|
+| free | free run of 52 ns | free run of 52 ns |
+| coarse | ten pulses over one core period, a fit of the mean and four harmonics of f0 for the lock range and a first estimate of each zero | none |
+| first | two pulses 1.5 ps either side of each estimate | one pulse at the preset's lock point a, its zero extrapolated along the preset's slope |
+| later | two pulses either side of the estimate, 1.5 ps inside a bracket or 2.5 ps outside one, up to four rounds in all | as for the preset |
+
+A zero is interpolated in the narrowest pair of pulses around it once that pair is 10 ps or
+narrower. Near the zero the curve is close to straight, and at tt at trim code 2 a bracket of 15 ps and one of
+3 ps gave the same zero within 0.13 ps. A zero left without any bracket fails the bench.
+
+Each trim code's pulses start once its tail has settled, which is when the tail's rising
+crossing keeps within 0.5 ps of its final place after core I's rising crossing (the free run's
+last 2 ns). In 80 ns free runs of the bench's decks at tt, the preset code settled by about
+20 ns and code 3 only by about 38 ns, where the tail's swing is 0.79 V against 1.15 V at the
+preset.
+
+The detector null is found in runs with the sample clock on sq_bbd and a pulse every 4 ns:
+ten pulses over one core period, then two runs of four pulses inside each of the two flips'
+brackets. Its pulses are placed by core I's crossing after the edge, and each run corrects the
+next for the shift that the curve and the sample clock's pull leave unpredicted.
+
+## 2. Frame
+
+Every lock point and null is stated as core I's rising crossing after the reference edge (the
+edge of the bench's refclk driver). A null offset is the null less the lock point in that frame,
+so it is positive when the null holds the cores slow (below 20 fref): held there, core I crosses
+later after the edge than at the lock point, and the pulses must advance the cores. The held
+detuning is beta times the offset times f0 fref. INJECTION_PLACEMENTS_PS is read in the same
+frame, so its offsets now have the opposite sign to those of section 3 of the note "Injection
+spur". The printed figures are listed below.
+
+| Figure | Content |
+|---|---|
+| lock_a_ps, lock_b_ps | lock points, core I's rising crossing after the reference edge |
+| lock_a_to_tail_peak_ps, lock_b_to_tail_peak_ps | pulse centre at the lock point less the nearest TI-TQ peak of the free run, positive when the pulse comes after the peak (the peak's sign is printed next) |
+| lock_to_peak_difference_ps | b less a |
+| lock_points_apart_ps | b less a, less half a core period |
+| beta_a, beta_b, beta | slope of the curve between the pulses either side of each zero, and their mean |
+| trim table, trim_step_max_ps | lock point a and its distance to the TI-TQ peak at trim codes 0 to 3 (t0 the LSB), and the largest change of that distance between neighbouring codes |
+| null_a_ps, null_offset_a_ps (and b) | null and null offset in the frame above |
+| cpu_s | CPU time of the bench and every ngspice run it started |
+
+## 3. Results on the core of 9a389a2
+
+The figures below are from the bench on the core of 9a389a2 at the loop's presets of 534538a
+(band 14 and DAC code 39 at tt, band 2 and code 57 at ss_hot) and trim code 1. The ss_hot run
+is that of the bench at 0067e3c, and the tt run predates it only by the settle column of the
+trim table. ff_cold was not run on this core.
+
+| Figure | tt | ss_hot | Target |
+|---|---|---|---|
+| lock point a, core I after the edge | 299.26 ps | 404.81 ps | |
+| lock point b, core I after the edge | 55.46 ps | 166.53 ps | |
+| a from the TI-TQ peak (a minimum) | -10.58 ps | -29.08 ps | |
+| b from the TI-TQ peak (a minimum) | -10.51 ps | -29.12 ps | |
+| b less a | 0.07 ps | -0.04 ps | within 1 ps |
+| b less a, less half a core period | 0.09 ps | -0.01 ps | |
+| beta a, b | 0.1191, 0.1146 | 0.1091, 0.1148 | 0.075 to 0.12 |
+| lock range from the curve, from beta | 1.173, 0.935 MHz | 0.914, 0.911 MHz | at least 0.6 MHz |
+| null offset a, b | -1.14, -2.97 ps | 3.65, 2.68 ps | |
+| spur at the lock point, at the null | -47.4, -46.3 dBc | -35.4, -35.6 dBc | |
+| CPU | 880 s | 753 s | 600 s |
+
+The stable zero against the tail-trim code is given below (same runs). At ss_hot the tail at
+code 3 had not settled by 41.5 ns, the latest start that the 52 ns free run allows, so code 3
+was not measured there.
+
+| Trim code | tt f0 | tt a from the peak | ss_hot f0 | ss_hot settled | ss_hot a from the peak |
+|---|---|---|---|---|---|
+| 0 | 2.05820 GHz | -8.48 ps | 2.10127 GHz | 19.8 ns | -23.97 ps |
+| 1 (preset) | 2.05014 GHz | -10.58 ps | 2.09845 GHz | 29.3 ns | -29.08 ps |
+| 2 | 2.04200 GHz | -13.27 ps | 2.09746 GHz | 40.8 ns | -37.40 ps |
+| 3 | 2.03572 GHz | -21.33 ps | | not settled | |
+
+The largest step is 8.06 ps between codes 2 and 3 at tt and 8.32 ps between codes 1 and 2 at
+ss_hot, against at most 2 ps a code.
+
+## 4. What fails
+
+**Tail-trim step.** The stable zero's distance from the TI-TQ peak moves 2.1 to 8.1 ps a code
+at tt and 5.1 to 8.3 ps a code at ss_hot (bench at 0067e3c on the core of 9a389a2), against at
+most 2 ps. Over the four codes at tt lock point a stays within 14 ps of its place after core I,
+while the TI-TQ peak moves with the tail's tuning. The tail also settles more slowly at the
+higher codes (38 ns at code 3 at tt, over 41.5 ns at ss_hot), where its swing is smaller. The
+fix belongs to the core (a smaller trim step, or a tail centred on 2 f0 at the preset code). At
+ss_hot the stable zero lies 29 ps before the TI-TQ peak at the preset code, which sets the
+-35.4 dBc spur. The two lock points of a core period meet their target at both corners.
+
+**Several pulses in one run.** The first form of this bench placed four to twelve pulses 7.5 ns
+apart in one run. At trim code 3 a pulse left the I and Q crossings moving apart by about
+1.2 ps, and the I-Q phase relaxed over more than 10 ns, so each pulse's delay carried the
+previous one's relaxation (0.6 ps, that is 6 ps of zero at a slope of 0.1). The bench now gives
+every pulse a run of its own.
+
+**CPU.** The bench takes 880 s at tt and 753 s at ss_hot on a machine running other benches,
+against 600 s. The largest parts are the phase-transfer runs (about 25 runs of 30 to 50 ns,
+more than half of each the settle), the two steady locks (about 100 ns each) and the null's
+three runs. The form before it took 840 s at tt for one lock point at one trim code.
