@@ -110,6 +110,24 @@ def placement_offsets():
     return values
 
 
+def survey_points():
+    """Band and DAC code pairs of a free-running survey, from INJECTION_SURVEY ("14:39,15:64")."""
+    text = os.environ.get("INJECTION_SURVEY", "").strip()
+    if not text:
+        return []
+    points = []
+    for word in text.split(","):
+        try:
+            band, code = (int(part) for part in word.split(":"))
+        except ValueError as error:
+            raise BenchError(f"INJECTION_SURVEY={text!r}: expected band:code pairs") from error
+        band_bits(band)
+        if not 0 <= code <= 127:
+            raise BenchError(f"INJECTION_SURVEY={text!r}: DAC code {code} is not a 7-bit code")
+        points.append((band, code))
+    return points
+
+
 def preset(corner):
     """Band and DAC code of the loop's preset at a corner."""
     if corner not in PRESETS:
@@ -1522,11 +1540,39 @@ def report(figures):
     return lines
 
 
+def survey(pool, folder, vdd, points):
+    """Free-running f0 at the preset trim code for each band and DAC code; returns lines."""
+    jobs = {}
+    for band, code in points:
+        SETUP["band"], SETUP["code"] = band, code
+        name = f"survey_b{band}_c{code}"
+        jobs[name] = (deck(name, TRIM_PRESET, 0, [], None, FREE_STOP, vdd, clocked=False), FREE_STOP)
+    results = run_all(pool, folder, jobs)
+    lines = [f"target_f0_ghz = {RATIO * float(env('SIGNOFF_FREF')) / 1e9:.5f}",
+             f"{'band':>4} {'code':>4} {'f0_ghz':>8} {'settle_ns':>9} {'quadrature_deg':>14}"]
+    for (band, code), name in zip(points, jobs):
+        try:
+            core = free_core(results[name], TRIM_PRESET)
+        except BenchError as error:
+            lines.append(f"{band:4d} {code:4d} {error}")
+            continue
+        lines.append(f"{band:4d} {code:4d} {1 / core['period'] / 1e9:8.5f} {core['settle'] * 1e9:9.1f} "
+                     f"{core['quadrature']:14.1f}")
+    return lines
+
+
 def main():
     folder = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
     SETUP["form"] = pulse_form()
     SETUP["outbuf"] = outbuf_netlist()
+    points = survey_points()
+    if points:
+        with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+            lines = survey(pool, folder, vdd, points)
+        print("\n".join(lines))
+        print(f"cpu_s = {RUNS['cpu']:.1f}")
+        return
     SETUP["band"], SETUP["code"] = preset(env("SIGNOFF_CORNER"))
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
         figures = measure(pool, folder, vdd)

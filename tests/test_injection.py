@@ -784,6 +784,23 @@ def test_placements_reject_garbled_lists(monkeypatch, text):
         injection.placement_offsets()
 
 
+def test_survey_reads_band_and_code_pairs(monkeypatch):
+    monkeypatch.setenv("INJECTION_SURVEY", "14:39, 15:64")
+    assert injection.survey_points() == [(14, 39), (15, 64)]
+
+
+def test_survey_defaults_to_none(monkeypatch):
+    monkeypatch.delenv("INJECTION_SURVEY", raising=False)
+    assert injection.survey_points() == []
+
+
+@pytest.mark.parametrize("text", ["14", "14:39:1", "32:10", "14:128", "a:b"])
+def test_survey_rejects_garbled_pairs(monkeypatch, text):
+    monkeypatch.setenv("INJECTION_SURVEY", text)
+    with pytest.raises(injection.BenchError):
+        injection.survey_points()
+
+
 def test_pulse_form_rejects_an_unknown_form(monkeypatch):
     monkeypatch.setenv("INJECTION_PULSE", "square")
     with pytest.raises(injection.BenchError):
