@@ -944,9 +944,9 @@ RUNS = {"count": 0, "cpu": 0.0}
 
 
 def run_all(pool, folder, jobs):
-    """Runs {name: (deck text, stop)} side by side; returns {name: waves}."""
-    futures = {name: pool.submit(simulate, str(folder), name, text, stop)
-               for name, (text, stop) in jobs.items()}
+    """Runs {name: (deck text, stop)} side by side, longest first; returns {name: waves}."""
+    order = sorted(jobs, key=lambda name: -jobs[name][1])
+    futures = {name: pool.submit(simulate, str(folder), name, *jobs[name]) for name in order}
     results = {}
     for name, future in futures.items():
         results[name], cpu = future.result()

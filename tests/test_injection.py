@@ -536,6 +536,22 @@ def test_null_offset_is_positive_for_slow_cores(detuning):
     assert injection.detuning_hz(beta, offset, F0, FREF) == pytest.approx(detuning, rel=0.01)
 
 
+def test_loop_bench_holds_a_slow_core_on_the_same_side():
+    # the loop bench's kick runs read the same curve as core I's crossing after the edge
+    import loop
+
+    beta, lock_tau, edge_to_centre, detuning = 0.1, 60 * PS, 370 * PS, 150e3
+    taus = (np.arange(12) + 0.5) * PERIOD / 24
+    shifts = beta * PERIOD / 2 / (2 * math.pi) * np.sin(2 * math.pi * (taus - lock_tau) / (PERIOD / 2))
+    frames = np.array([injection.after_edge(tau, edge_to_centre, PERIOD) for tau in taus])
+    slip = 1 / FREF - RATIO / (RATIO * FREF - detuning)
+    held, _, _ = loop.kick_lock_point(frames, shifts, PERIOD / 2, slip=slip)
+    lock = injection.after_edge(lock_tau, edge_to_centre, PERIOD)
+    offset = injection.null_offset(lock, held, PERIOD / 2)
+    assert offset > 0
+    assert injection.detuning_hz(beta, offset, F0, FREF) == pytest.approx(detuning, rel=0.05)
+
+
 @pytest.mark.parametrize("lock, null", [(None, 1 * PS), (1 * PS, float("nan")), ("a", 1 * PS)])
 def test_null_offset_rejects_garbled_input(lock, null):
     with pytest.raises(MeasureError):
