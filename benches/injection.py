@@ -29,7 +29,8 @@ FREE_STOP = 52e-9        # free runs, long enough for a tail that settles slowly
 CLOCKED_FROM = 24e-9     # first sample clock edge of the clocked run
 SAVE_FROM = SETTLE - 4e-9
 RATIO = 20               # core periods per reference period
-KICK = ".ic v(ip)=1.9 v(in)=1.7 v(qp)=1.85 v(qn)=1.75"
+KICK = 12e-3             # start kick, about 1 pC into each tank
+KICK_WIDTH = 80e-12
 RADIO_LOAD = "75f"       # on each tank node
 RADIO_COUPLING = "10f"   # between the I and Q tanks
 QUADRATURE_SPAN = 25.0   # degrees from 90 or 270 that still count as quadrature
@@ -210,6 +211,17 @@ vpti ti ti_i 0
 {ideal_source(enable, edges)}"""
 
 
+def kick_lines(fref):
+    """Start kick: a short charge into each tank, core Q a quarter period after core I.
+
+    An .ic on the tank nodes fights the coils in the operating point, which at ff_cold then
+    fell back to a transient operating point of more than five CPU minutes a run.
+    """
+    quarter = 1 / (RATIO * fref) / 4
+    return (f"ikick_i in ip pulse(0 {KICK} 0 20p 20p {KICK_WIDTH} 1)\n"
+            f"ikick_q qn qp pulse(0 {KICK} {quarter:.4e} 20p 20p {KICK_WIDTH} 1)")
+
+
 def deck(name, trim, enable, edges, width, stop, vdd, clocked=True):
     """QVCO with the pulser on its tail, sq_bbd on its tanks and sq_outbuf into its load.
 
@@ -273,7 +285,7 @@ xl1  e_imq 0 0 vdd vdd l1 sky130_fd_sc_hd__buf_2
 xl2  e_ipq 0 0 vdd vdd l2 sky130_fd_sc_hd__buf_2
 xl3  e_i   0 0 vdd vdd l3 sky130_fd_sc_hd__buf_2
 
-{KICK}
+{kick_lines(float(env('SIGNOFF_FREF')))}
 .options method=trap
 .control
 set num_threads=1

@@ -630,6 +630,12 @@ def test_refclk_source_edges_in_time_order():
     assert levels[3:5] == [0.0, 1.8]
 
 
+def test_kick_puts_core_q_a_quarter_period_after_core_i():
+    lines = injection.kick_lines(100e6).splitlines()
+    assert lines[0].startswith("ikick_i in ip pulse(0 0.012 0 ")
+    assert lines[1].startswith("ikick_q qn qp pulse(0 0.012 1.2500e-10 ")
+
+
 def test_refclk_source_without_edges_holds_refclk_low():
     assert injection.refclk_source([], None, 1.8) == "vdrv drv 0 1.8"
 
