@@ -5,6 +5,7 @@
 import os
 import re
 import resource
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -13,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import sqmeasure  # noqa: E402
-from sqrun import BenchError, env, run_ngspice  # noqa: E402
+from sqrun import BenchError, env  # noqa: E402
 from sqmeasure import MeasureError  # noqa: E402
 
 ROOT = Path.cwd()
@@ -298,13 +299,33 @@ wrdata {name}.txt v(ip) v(in) v(qp) v(qn) v(ti) v(tq) isink v(sclk) v(e_imq) v(e
 """
 
 
+def run_failed(log, status, stop):
+    """Whether an ngspice run failed, from its log and exit status.
+
+    ngspice can give up on the very last step of a run (at ff_cold: time = stop, step
+    1e-23), after which its data is whole, so such a run is not a failure.
+    """
+    last = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", log)
+    ended = last is not None and float(last.group(1)) >= stop - STEP
+    if re.search(r"simulation interrupted", log, flags=re.I) or (last is not None and not ended):
+        return True
+    return not ended and (status != 0 or re.search(r"^\s*Error", log, flags=re.M) is not None)
+
+
 def simulate(folder, name, text, stop):
     """One ngspice run in a folder of its own; returns its waves and CPU seconds."""
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     deck_path = place / f"{name}.sp"
     deck_path.write_text(text)
-    cpu = run_ngspice(deck_path, place / f"{name}.log")
+    log_path = place / f"{name}.log"
+    with open(log_path, "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", deck_path.name], stdout=log,
+                                   stderr=subprocess.STDOUT, cwd=place)
+        _, status, usage = os.wait4(process.pid, 0)
+    cpu = usage.ru_utime + usage.ru_stime
+    if run_failed(log_path.read_text(errors="replace"), status, stop):
+        raise BenchError(f"ngspice failed on {deck_path.name}; see {log_path}")
     waves = sqmeasure.read_wrdata(place / f"{name}.txt", NAMES)
     if waves["time"][-1] < stop - 2 * STEP:
         raise BenchError(f"{name} stopped at {waves['time'][-1]:.3e} s")
@@ -1342,7 +1363,9 @@ def measure(pool, folder, vdd):
         table[(trim, index)] = dict(tau=search["zero"], width=search["width"], centre=centre,
                                     lock=after_edge(search["zero"], centre, core["period"]),
                                     to_peak=instant - peak, peak_sign=sign, f0=1 / core["period"],
-                                    settle=core["settle"])
+                                    settle=core["settle"],
+                                    beta=secant_slope(search["taus"], search["delays"],
+                                                      search["zero"], core["period"]))
     steps = []
     for run in neighbours(codes):
         step, lower = largest_step([table[(trim, 0)]["to_peak"] for trim in run])
@@ -1510,14 +1533,14 @@ def report(figures):
               "lock point a against tail trim code (core I after the reference edge, distance "
               "to the TI-TQ peak)",
               f"{'trim':>4} {'f0_ghz':>8} {'settle_ns':>9} {'lock_a_ps':>10} {'a_peak_ps':>10} "
-              f"{'bracket_ps':>10}"]
+              f"{'bracket_ps':>10} {'beta':>7}"]
     for trim, reason in f["lost"].items():
         lines.append(f"{trim:4d} not measured: {reason}")
     for trim in f["codes"]:
         row = f["table"][(trim, 0)]
         lines.append(f"{trim:4d} {row['f0'] / 1e9:8.5f} {row['settle'] * 1e9:9.1f} "
                      f"{row['lock'] * 1e12:10.2f} {row['to_peak'] * 1e12:10.2f} "
-                     f"{row['width'] * 1e12:10.2f}")
+                     f"{row['width'] * 1e12:10.2f} {row['beta']:7.4f}")
     step, lower = f["trim_step"]
     lines += [f"trim_step_max_ps = {step * 1e12:.2f}",
               f"trim_step_max_codes = {lower} to {lower + 1}"]

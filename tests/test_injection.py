@@ -636,6 +636,25 @@ def test_kick_puts_core_q_a_quarter_period_after_core_i():
     assert lines[1].startswith("ikick_q qn qp pulse(0 0.012 1.2500e-10 ")
 
 
+LAST_STEP = """doAnalyses: TRAN:  Timestep too small; time = 5.2e-08, timestep = 1.25e-23: trouble
+tran simulation(s) aborted
+Error: incomplete or empty netlist
+"""
+
+
+def test_run_kept_after_giving_up_on_its_last_step():
+    assert not injection.run_failed(LAST_STEP, 1, 52 * NS)
+    assert not injection.run_failed("No. of Data Rows : 4000\n", 0, 52 * NS)
+
+
+@pytest.mark.parametrize("log, status", [(LAST_STEP.replace("5.2e-08", "3.1e-08"), 1),
+                                         ("Error: unknown subckt sq_bbd\n", 0),
+                                         ("No. of Data Rows : 4000\n", 1),
+                                         ("simulation interrupted due to error!\n", 0)])
+def test_run_fails_on_an_early_stop_or_an_error(log, status):
+    assert injection.run_failed(log, status, 52 * NS)
+
+
 def test_refclk_source_without_edges_holds_refclk_low():
     assert injection.refclk_source([], None, 1.8) == "vdrv drv 0 1.8"
 

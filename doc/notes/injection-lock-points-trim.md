@@ -111,6 +111,14 @@ apart in one run. At trim code 3 a pulse left the I and Q crossings moving apart
 previous one's relaxation (0.6 ps, that is 6 ps of zero at a slope of 0.1). The bench now gives
 every pulse a run of its own.
 
+**Start kick at ff_cold.** With the cores started by an .ic on the tank nodes, every free run
+at ff_cold (core of 9a389a2, band 31, DAC code 43) failed gmin and source stepping and was still
+in ngspice's transient operating point after more than five CPU minutes. The .ic holds a
+difference across each tank coil during the operating point. The cores are now started as in the
+loop bench, by 80 ps of 12 mA into each tank, core Q a quarter period after core I. A free run
+at ff_cold then settled by 16 ns in quadrature (90.1 degrees). The tt and ss_hot figures of
+section 3 are from the .ic start.
+
 **CPU.** The bench takes 880 s at tt and 753 s at ss_hot on a machine running other benches,
 against 600 s. The largest parts are the phase-transfer runs (about 25 runs of 30 to 50 ns,
 more than half of each the settle), the two steady locks (about 100 ns each) and the null's
