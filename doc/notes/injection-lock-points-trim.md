@@ -94,6 +94,14 @@ was not measured there.
 The largest step is 8.06 ps between codes 2 and 3 at tt and 8.32 ps between codes 1 and 2 at
 ss_hot, against at most 2 ps a code.
 
+At ff_cold (band 31, DAC code 43, bench at b998cf4 with the start kick of section 4) lock points
+a and b lie 11.49 and 11.52 ps before the TI-TQ peak (b less a -0.03 ps), beta is 0.1050 at
+both, the null offsets are -0.06 and -1.21 ps, and the spur is -52.2 dBc at the lock point.
+Trim code 0 moves lock point a 0.41 ps against the preset code. Codes 2 and 3 were not
+measured, because their tail never settles. Their free runs swing between 1.98 and 2.03 GHz
+with a period of about 16 ns, so the tail does not hold the cores there. The run took 1024 s
+of CPU.
+
 ## 4. What fails
 
 **Tail-trim step.** The stable zero's distance from the TI-TQ peak moves 2.1 to 8.1 ps a code
