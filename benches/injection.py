@@ -75,12 +75,13 @@ IDEAL_CHARGE = 0.2e-12
 IDEAL_RISE = 20e-12
 IDEAL_FLAT = 40e-12
 
-# Band and DAC code that the loop presets at each corner (loop bench at 534538a); the
+# Band and DAC code at each corner: the band whose code for 20 fref lies nearest mid-code, from
+# this bench's INJECTION_SURVEY at codes 32 and 96 on the core of 893f546 (trim code 1); the
 # transistor sq_dac drives vtune
 PRESETS = {
-    "tt":      (14, 39),
-    "ss_hot":  (2,  57),
-    "ff_cold": (31, 43),
+    "tt":      (12, 68),
+    "ss_hot":  (0,  70),
+    "ff_cold": (28, 61),
 }
 SETUP = {"form": "pulser", "outbuf": None, "band": None, "code": None}
 

@@ -906,10 +906,10 @@ def test_band_bits_reject_other_codes(band):
         injection.band_bits(band)
 
 
-def test_presets_follow_the_loop():
-    assert injection.preset("tt") == (14, 39)
-    assert injection.preset("ss_hot") == (2, 57)
-    assert injection.preset("ff_cold") == (31, 43)
+def test_presets_of_the_survey():
+    assert injection.preset("tt") == (12, 68)
+    assert injection.preset("ss_hot") == (0, 70)
+    assert injection.preset("ff_cold") == (28, 61)
 
 
 def test_preset_unknown_corner_fails():
