@@ -59,7 +59,58 @@ spur". The printed figures are listed below.
 | null_a_ps, null_offset_a_ps (and b) | null and null offset in the frame above |
 | cpu_s | CPU time of the bench and every ngspice run it started |
 
-## 3. Results on the core of 9a389a2
+## 3. Presets on the final core
+
+The loop's presets had not been found again on the final core (893f546), so the bench's own
+survey (INJECTION_SURVEY, free runs of this bench at trim code 1) gave them. For each corner the
+band is the one whose code for 20 fref, interpolated between codes 32 and 96, lies nearest
+mid-code. The survey's figures are given below (bench at adbfe6b, the merge of the final core).
+
+| Corner | 20 fref | Band | f0 at code 32 | f0 at code 96 | Code for 20 fref | Preset |
+|---|---|---|---|---|---|---|
+| tt | 2.050 GHz | 11 | 2.05438 GHz | 2.06918 GHz | 13 | |
+| tt | | 12 | 2.04204 GHz | 2.05608 GHz | 68 | band 12, code 68 |
+| tt | | 13 | 2.03132 GHz | 2.04508 GHz | 119 | |
+| ss_hot | 2.100 GHz | 0 | 2.08768 GHz | 2.10857 GHz | 70 | band 0, code 70 |
+| ss_hot | | 1 | 2.07418 GHz | 2.09459 GHz | 113 | |
+| ff_cold | 2.000 GHz | 28 | 1.99685 GHz | 2.00387 GHz | 61 | band 28, code 61 |
+| ff_cold | | 29 | 1.98870 GHz | 1.99564 GHz | 136 | |
+
+## 4. Results on the final core
+
+The figures below are from the bench at 6645f9b (the final core of 893f546 merged, the presets
+of section 3, trim code 1 at the preset), one corner at a time.
+
+| Figure | tt | ss_hot | ff_cold | Target |
+|---|---|---|---|---|
+| lock point a, core I after the edge | 316.61 ps | 416.78 ps | 240.58 ps | |
+| lock point b, core I after the edge | 72.73 ps | 178.88 ps | 490.48 ps | |
+| a from the TI-TQ peak (a minimum) | -23.20 ps | -27.04 ps | -24.07 ps | |
+| b from the TI-TQ peak (a minimum) | -23.21 ps | -27.06 ps | -24.10 ps | |
+| b less a | -0.01 ps | -0.02 ps | -0.03 ps | within 1 ps |
+| b less a, less half a core period | -0.10 ps | 0.02 ps | 0.02 ps | |
+| largest trim step of lock point a | 0.69 ps (codes 1 to 2) | 0.48 ps (codes 1 to 2) | 0.82 ps (codes 0 to 1) | at most 2 ps a code |
+| beta a, b | 0.1045, 0.1007 | 0.0783, 0.0865 | 0.1013, 0.1016 | 0.075 to 0.12 |
+| lock range from the curve, from beta | 0.856, 0.822 MHz | 0.680, 0.655 MHz | 0.998, 0.806 MHz | at least 0.6 MHz |
+| null offset a, b | -5.85, -6.74 ps | -0.62, -1.58 ps | -17.32, -18.12 ps | |
+| detuning held on the null of the worse point | -142.7 kHz | -30.2 kHz | -368.4 kHz | |
+| spur at the lock point, at the null | -41.9, -38.4 dBc | -38.5, -38.1 dBc | -44.2, -35.5 dBc | |
+| CPU | 928 s | 863 s | 1003 s | 600 s |
+
+Every trim code settled by 16 ns at tt and ss_hot and by 20 ns at ff_cold. Lock point a and its
+distance from the TI-TQ peak at each trim code are given below (same runs).
+
+| Trim code | tt f0 | tt a | tt a from the peak | ss_hot f0 | ss_hot a | ss_hot a from the peak |
+|---|---|---|---|---|---|---|
+| 0 | 2.05296 GHz | 317.42 ps | -22.55 ps | 2.10271 GHz | 417.09 ps | -26.62 ps |
+| 1 (preset) | 2.05104 GHz | 316.61 ps | -23.20 ps | 2.10152 GHz | 416.78 ps | -27.04 ps |
+| 2 | 2.04909 GHz | 315.66 ps | -23.89 ps | 2.10033 GHz | 416.58 ps | -27.52 ps |
+| 3 | 2.04750 GHz | 314.97 ps | -24.47 ps | 2.09939 GHz | 416.49 ps | -27.94 ps |
+
+At ff_cold lock point a lies 23.25, 24.07, 24.72 and 25.34 ps before the TI-TQ peak at codes 0
+to 3 (f0 2.00323, 2.00091, 1.99850 and 1.99643 GHz), so the largest step there is 0.82 ps.
+
+## 5. Results on the core of 9a389a2
 
 The figures below are from the bench on the core of 9a389a2 at the loop's presets of 534538a
 (band 14 and DAC code 39 at tt, band 2 and code 57 at ss_hot) and trim code 1. The ss_hot run
@@ -94,7 +145,7 @@ was not measured there.
 The largest step is 8.06 ps between codes 2 and 3 at tt and 8.32 ps between codes 1 and 2 at
 ss_hot, against at most 2 ps a code.
 
-At ff_cold (band 31, DAC code 43, bench at b998cf4 with the start kick of section 4) lock points
+At ff_cold (band 31, DAC code 43, bench at b998cf4 with the start kick of section 6) lock points
 a and b lie 11.49 and 11.52 ps before the TI-TQ peak (b less a -0.03 ps), beta is 0.1050 at
 both, the null offsets are -0.06 and -1.21 ps, and the spur is -52.2 dBc at the lock point.
 Trim code 0 moves lock point a 0.41 ps against the preset code. Codes 2 and 3 were not
@@ -102,16 +153,27 @@ measured, because their tail never settles. Their free runs swing between 1.98 a
 with a period of about 16 ns, so the tail does not hold the cores there. The run took 1024 s
 of CPU.
 
-## 4. What fails
+## 6. What fails
 
-**Tail-trim step.** The stable zero's distance from the TI-TQ peak moves 2.1 to 8.1 ps a code
-at tt and 5.1 to 8.3 ps a code at ss_hot (bench at 0067e3c on the core of 9a389a2), against at
-most 2 ps. Over the four codes at tt lock point a stays within 14 ps of its place after core I,
-while the TI-TQ peak moves with the tail's tuning. The tail also settles more slowly at the
-higher codes (38 ns at code 3 at tt, over 41.5 ns at ss_hot), where its swing is smaller. The
-fix belongs to the core (a smaller trim step, or a tail centred on 2 f0 at the preset code). At
-ss_hot the stable zero lies 29 ps before the TI-TQ peak at the preset code, which sets the
--35.4 dBc spur. The two lock points of a core period meet their target at both corners.
+**Tail-trim step on the core of 9a389a2.** The stable zero's distance from the TI-TQ peak moved
+2.1 to 8.1 ps a code at tt and 5.1 to 8.3 ps a code at ss_hot (bench at 0067e3c), against at
+most 2 ps, and codes 2 and 3 at ff_cold never settled. The lock point stayed within 14 ps of its
+place after core I, while the TI-TQ peak moved with the tail's tuning. The final core, whose
+tail section is built in proportion to the bank, moves it 0.48 to 0.82 ps a code at the three
+corners, and every code settles by 20 ns (section 4).
+
+**Stable zero far from the TI-TQ peak on the final core.** Both lock points lie 23 to 27 ps
+before the TI-TQ minimum at every corner (bench at 6645f9b), against 10.6 ps at tt on the core
+of 9a389a2. The direct disturbance of a pulse there gives a spur of -41.9 dBc at tt, -38.5 dBc
+at ss_hot and -44.2 dBc at ff_cold at the lock point, against the 1.5 ps from the peak that the
+spur budget allows. The detector's null does not help. It lies 5.9 to 6.7 ps from the lock
+points at tt and 17.3 to 18.1 ps at ff_cold, on the side that holds the cores fast, and holding
+the pulse there asks -142.7 kHz at tt and -368.4 kHz at ff_cold of detuning. The distance is
+set by the tail's tuning against 2 f0, which is the core's, and the null's placement is the
+sample-delay trim's (neither is changed here).
+
+**Beta at ss_hot.** Lock point a has a beta of 0.0783 at ss_hot, close to the lower bound of
+0.075, and the lock range from the curve is 0.680 MHz.
 
 **Several pulses in one run.** The first form of this bench placed four to twelve pulses 7.5 ns
 apart in one run. At trim code 3 a pulse left the I and Q crossings moving apart by about
@@ -125,9 +187,10 @@ in ngspice's transient operating point after more than five CPU minutes. The .ic
 difference across each tank coil during the operating point. The cores are now started as in the
 loop bench, by 80 ps of 12 mA into each tank, core Q a quarter period after core I. A free run
 at ff_cold then settled by 16 ns in quadrature (90.1 degrees). The tt and ss_hot figures of
-section 3 are from the .ic start.
+section 5 are from the .ic start.
 
-**CPU.** The bench takes 880 s at tt and 753 s at ss_hot on a machine running other benches,
-against 600 s. The largest parts are the phase-transfer runs (about 25 runs of 30 to 50 ns,
-more than half of each the settle), the two steady locks (about 100 ns each) and the null's
-three runs. The form before it took 840 s at tt for one lock point at one trim code.
+**CPU.** The bench takes 928 s at tt, 863 s at ss_hot and 1003 s at ff_cold on the final core
+(33 runs each, bench at 6645f9b, on a machine running other benches), against 600 s. The
+largest parts are the 28 pulse and free runs of 26 to 52 ns, more than half of each the settle,
+the two steady locks of about 100 ns each and the null's three runs. The form before it took
+840 s at tt for one lock point at one trim code.
