@@ -98,11 +98,42 @@ With fault_bank_bit applied to a copy of the same tree and rebuilt, the bench at
 bands 16 to 24 were in quadrature (fmax_ghz 2.0167, band_high also missed). That run took
 3660 s of CPU, 1928 s of it in the long reruns.
 
-## 5. CPU
+## 5. Results on the final core
 
-The bench does not meet its 12 CPU minutes a corner. At tt it took 1883 s (31 minutes) of CPU
-and about 15 minutes of wall time. Of the ngspice CPU, the 32 trim runs took 1005 s, the long
-reruns of bands 0 to 2 159 s, the code-127 runs 354 s, the curve 126 s and the staircase 205 s.
+The bench's figures on the core of 893f546 (merged at 58d5503, bench at 6ae42c9) are given in
+the table below, one corner at a time.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fmin_ghz | 1.8604 | 1.7496 | 1.9759 |
+| fmax_ghz | 2.2235 | 2.1159 | 2.3360 |
+| band_low_margin_mhz | 139.59 | 250.42 | 24.14 |
+| band_high_margin_mhz | 123.51 | 15.88 | 235.95 |
+| overlap_mhz | 8.63 (bands 15, 16) | 13.80 (bands 7, 8) | 1.75 (bands 27, 28) |
+| bands in quadrature, reaching the range | 32, 10 | 32, 9 | 32, 12 |
+| fine_to_step | 1.81 | 2.11 | 1.29 |
+| DAC band, staircase codes | 8, 32 to 48 | 0, 32 to 48 | 18, 0 to 16 |
+| khz_per_lsb, khz_per_lsb_min | 291.3, 159.6 | 365.9, 244.2 | 217.8, 140.3 |
+| khz_per_lsb_average, dac_peak_to_average | 200.4, 1.45 | 263.9, 1.39 | 127.6, 1.71 |
+| dac_drift_khz | 13.0 | 74.3 | 51.2 |
+| switch_ron_max_ohm (XMTT0), switch_ron_min_ohm (XMIS4) | 187.4, 2.9 | 297.9, 4.6 | 108.0, 1.7 |
+| largest gate-source, drain-source, gate-drain voltage | 1.771, 1.558, 1.809 V | 1.793, 1.504, 1.793 V | 1.872, 1.519, 1.897 V |
+| swing_vppd, swing_max_vppd | 1.825, 2.226 | 1.403, 2.029 | 2.265, 2.518 |
+| tail phase against the drive | -131 to -94 degrees | -118 to -88 degrees | -149 to -104 degrees |
+| cpu_s | 2289 | 1772 | 2300 |
+
+Every band settled and held quadrature at every corner, and the chosen trim is code 0 in every
+band at every corner. The peak DAC step exceeds 250 kHz at tt and ss_hot and the ratio exceeds
+1.3 at every corner. At ss_hot and ff_cold the frequency still drifted by 74 and 51 kHz over the
+20 ns hold at the end of the staircase, so each step there reads high by up to that much. The
+swing exceeds 1.8 Vppd at every corner.
+
+## 6. CPU
+
+The bench does not meet its 12 CPU minutes a corner. On the final core it took 1772 to 2300 s
+(30 to 38 minutes) of CPU a corner and 12 to 19 minutes of wall time, 2.5 to 3.2 times the
+budget. At tt the 32 trim runs took 1535 s of the ngspice CPU, the code-127 runs 329 s, the curve
+156 s and the staircase 228 s, with no long rerun.
 A run of the QVCO with its readers, the DAC and the radio's load costs about 0.4 s of CPU a
 nanosecond on an idle machine and 0.5 to 0.65 s with the machine's other benches running beside
 it, the kick's first nanoseconds costing the most. The 32 kicks with their trim codes alone are
