@@ -29,10 +29,9 @@ ROOT = Path.cwd()
 STEP = 10e-12            # fixed trap step of every oscillator bench
 BAND_STEP = 10e6         # first guess of a band step
 BAND_16_GUESS = 2.058e9  # first guess of band 16 at code 64
-# Where the search starts at each corner: the presets found in the clean-clone CI run at
-# 7e17137, moved by the shift that 100 ns probes gave for the core of fdf527f. A start that has
-# gone stale costs rounds, not the result.
-SEARCH_START = {"tt": (14, 39), "ss_hot": (2, 57), "ff_cold": (31, 28)}
+# Where the search starts at each corner: the injection bench's free-running survey on the core
+# of 893f546. A start that has gone stale costs rounds, not the result.
+SEARCH_START = {"tt": (12, 68), "ss_hot": (0, 70), "ff_cold": (28, 61)}
 DAC_GAIN = 110e3         # first guess of the DAC gain a code (about 105 kHz at tt)
 MAX_SEARCH_ROUNDS = 6    # rounds of the preset search, each run side by side
 STOP = 1.6e-6            # run length
@@ -69,10 +68,12 @@ KICK_SETTLE = 2.5e-9     # core crossings this long after an edge still carry th
 # The detector's clock pulls the cores about 2 MHz low while it is high, so the crossings
 # wander about 1 ps rms about a steady phase within each reference period.
 KICK_RESIDUAL = 2e-12    # rms misfit of the kick run's crossings, above which the run fails
-# The cores' varactor biases settle over the first tens of ns after the start kick, which
-# moved core I by 5.6 ps at the first pulse of a run started at its lock point and by 1.8 ps at
-# the second (design note "Loop bench: runs in lock need a lead-in").
-TEN_LEAD = 12            # reference cycles after the first edge, not measured
+# The cores' biases settle over the first 200 ns after the start from the operating point: on
+# the core of 893f546 at tt the tail gates' replica fell 130 mV with a time constant of about
+# 50 ns and core I rose 0.6 ps a reference cycle from cycle 8 to 30 (design note "Loop bench:
+# runs in lock need a lead-in"). The measured cycles must still end before the warm start's first
+# acquire update at the eighth clk_logic edge, about 315 ns at tt.
+TEN_LEAD = 20            # reference cycles after the first edge, not measured
 TEN_CYCLES = 10          # measured reference cycles
 TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
 TEN_PK_PK = 5e-12        # plain run in lock: core I offsets within this
@@ -82,10 +83,11 @@ SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
 # 0.9 us, and the locked phase settles over about 200 ns after the last step. The run carries
 # no reference step, since the ten-cycle runs take the step on transistors.
 SETTLING_STOP = 1.4e-6
-# The settling run starts this many codes from the tracked code, above or below by corner. The
-# loop settles above the tracked code, 2 codes at tt and 3 at ff_cold and more at ss_hot
-# (pending row loop_null_offset), so a start below must cross it.
-SETTLING_CODE_OFFSET = {"tt": 4, "ss_hot": 4, "ff_cold": -4}
+# The settling run starts this far in free-running frequency from the tracked code, above or below
+# by corner, rounded to whole codes at the search's DAC gain. 0.42 MHz is the 4 codes of the
+# first cut's DAC; on the core of 893f546 a code moves f0 by up to 366 kHz, and 4 codes put the
+# start outside the 0.6 to 0.8 MHz lock range, where the cores slip and the decisions average out.
+SETTLING_DETUNING = {"tt": 0.42e6, "ss_hot": 0.42e6, "ff_cold": -0.42e6}
 PULSE_CYCLES = TEN_LEAD + TEN_CYCLES + 0.6   # reference cycles of the pulse run
 LOCK_MEAN = 4            # last cycles of the pulse run that give the pulse's content
 
@@ -1081,8 +1083,8 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     gain, tank and tail levels), to the plain ten-cycle run (lock point), to the stepped one
     (beta) and to the pulse run (the transistor pulser's charge and shape).
     """
-    if corner not in SETTLING_CODE_OFFSET:
-        raise BenchError(f"no settling start code is set for corner {corner}")
+    if corner not in SETTLING_DETUNING:
+        raise BenchError(f"no settling start detuning is set for corner {corner}")
     core = fit_core(runs, band, code, gain, fref, vdd, dac_levels(folder, runs))
     free = sqmeasure.read_wrdata(folder / f"free_{band}_{code}.dat", FREE_COLUMNS)
     core.update(tank_fit(free, SEARCH_FROM))
@@ -1160,7 +1162,8 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     print("settling run parameters: "
           + " ".join(f"{name}:{value:.9g}" for name, value in core.items()))
     try:
-        settling_run(folder, fref, vdd, band, code, code + SETTLING_CODE_OFFSET[corner], trim,
+        settling_run(folder, fref, vdd, band, code,
+                     code + settling_offset(SETTLING_DETUNING[corner], gain), trim,
                      FIRST_DELAY, core, SETTLING_VIEWS)
     except BenchError as error:
         if failures:
@@ -1168,6 +1171,14 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
         raise
     if failures:
         raise BenchError("ten-cycle runs: " + "; ".join(failures))
+
+
+def settling_offset(detuning, gain):
+    """Whole DAC codes of a start detuning at a DAC gain in Hz a code, at least one code."""
+    if not np.isfinite(gain) or gain <= 0:
+        raise BenchError(f"no DAC gain to place the settling run's start: {gain}")
+    codes = max(1, int(round(abs(detuning) / gain)))
+    return codes if detuning > 0 else -codes
 
 
 def settling_run(folder, fref, vdd, band, code, start_code, trim, delay, core, views):

@@ -741,3 +741,21 @@ def test_search_from_a_start_runs_three_then_one():
     assert (band_found, code_found) == (band, code)
     assert len(calls[0]) == 3 and all(len(points) == 1 for points in calls[1:])
     assert loop.measured_band_step({k: v for k, v in runs.items() if v}, 0) == pytest.approx(10.4e6)
+
+
+def test_settling_start_holds_its_detuning_at_any_dac_gain():
+    assert loop.settling_offset(0.42e6, 105e3) == 4
+    assert loop.settling_offset(0.42e6, 234e3) == 2
+    assert loop.settling_offset(-0.42e6, 218e3) == -2
+    assert loop.settling_offset(0.42e6, 366e3) == 1
+
+
+def test_settling_start_is_at_least_one_code_from_the_tracked_code():
+    assert loop.settling_offset(0.42e6, 2e6) == 1
+    assert loop.settling_offset(-0.42e6, 2e6) == -1
+
+
+def test_settling_start_without_a_dac_gain_fails():
+    for gain in (0.0, -105e3, float("nan")):
+        with pytest.raises(loop.BenchError, match="gain"):
+            loop.settling_offset(0.42e6, gain)

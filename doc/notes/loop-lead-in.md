@@ -39,3 +39,23 @@ thirty-first), so the cores' frequency still settles over hundreds of ns after t
 The runs now take twelve lead-in cycles, and the ten cycles after them spanned 3.6 ps in that
 deck. The settling
 itself belongs to the core and is listed in signoff/pending (loop_start_settling).
+
+## Lead-in on the core of the second corner pass
+
+On the core of 893f546 the plain ten-cycle runs at tt (band 12, code 63, loop bench with the
+search starts of this step) held core I within 1.2 ps for eight cycles and then rose 0.6 ps a
+cycle, so the ten cycles after twelve lead-in cycles spanned 5.68 ps in sense 1 and 5.75 ps in
+sense 0, over the bench's 5 ps. The same deck with more nodes written and run on to 345 ns
+showed the tail gates' replica bias (vgt) falling from 1.214 to 1.085 V with a time constant of
+about 50 ns and the tail's shared source (ts) following it from 0.385 to 0.274 V, while voff,
+von, the band complements and vtune held within 2 mV after 20 ns. The replica node carries
+about 4 pF of tail gate and coupling capacitance behind 0.9 kohm and sees the tail's 2 f0
+through it, so its level moves when the tail starts to swing. That is inferred from the
+waveforms and was not isolated in a separate run. The rise slows to 0.3 ps a cycle by the
+thirtieth cycle, and the warm start's first acquire update at about 318 ns moves core I by
+3.5 ps.
+
+The runs now take twenty lead-in cycles. In the 345 ns probe the ten cycles after them span
+3.76 ps (sense 1), and they end about 20 ns before the first acquire update at tt. At 105 MHz
+(ss_hot) the margin to that update is about 5 ns. The settling of the tail's bias belongs to
+the core and stays listed in signoff/pending (loop_start_settling).
