@@ -338,3 +338,96 @@ run that covers it.
      - moderate
      - Not built at this step; the closing window belongs to the sequencer.
      - Later: the model's cold_start row and the logic bench.
+
+5. Review of the corner pass
+============================
+
+The review of the corner pass re-read the landed tree and its CI run and raised the ten
+findings below. C1 to C5 concern the core and its benches and are built at this step; C6 to C10
+concern the detector null and the loop bench and come with the sample-delay trim.
+
+.. list-table:: Findings of the review of the corner pass
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - C1
+     - The bank switches barely conduct at ss_hot, with their channels at a shared 0.73 V.
+     - serious
+     - Each switch's drain and source sit on the complement of its own bit through the res_high_po resistors, between voff (0.80 to 1.01 V) and von (about 0.2 V), so a closed switch sees about 1.5 V of drive and an open one reverse-biased junctions. The switches were cut to 16 um a bank unit, 8 um a tail unit and 4 um a trim unit (design note "QVCO core: bank switches biased from their own bit").
+     - Tuning at 6ae42c9 on the core of 893f546, each corner: largest and smallest on-resistance 187.4 and 2.9 ohm at tt, 297.9 and 4.6 at ss_hot, 108.0 and 1.7 at ff_cold; every band in quadrature at every corner.
+   * - C2
+     - The tail walks across its lock window with band and corner.
+     - serious
+     - The tail section is built from the core's own MIM unit in the bank's proportion and switched by the band bits; the b3-AND-b4 patch is removed (design note "QVCO core: tail section in proportion to the bank"). The tail sits below 2 f0 at every trim code, so the peak detector picks code 0 in every band and the trim never brackets a peak (tail_trim_range in signoff/pending).
+     - Tuning as above: tail phase against the push-push drive -149 to -88 degrees over every band and corner, against a 250 degree walk before; startup at a34717c, every start in quadrature.
+   * - C3
+     - The bank has almost no room for band_low and band_high together.
+     - serious
+     - Bank unit 5.1 um, fixed tank and tail lowered, varactor slices of 5-4-4-4-5 fingers (design note "QVCO core: bank centred for band_low and band_high together").
+     - Tuning as above: 1.9759 GHz at ff_cold (24.1 MHz of margin) and 2.1159 GHz at ss_hot (15.9 MHz), overlap at least 1.75 MHz; band_low is met at every corner.
+   * - C4
+     - The tuning bench misses failures and blocked a valid fix.
+     - serious
+     - Every band runs from its own kick, its readings judged for settling, quadrature within 10 degrees, the trim chosen by the tail's 2 f0, bands off quadrature or out of order inside the range counted as gaps that make the overlap negative, and a 1-LSB staircase at the steepest chord (design note "Tuning bench: every band from its own kick"). The bench takes 30 to 38 CPU minutes a corner against 12 (tuning_cpu).
+     - Tuning at every corner; tests/test_tuning.py; fault_bank_bit on the core of 9a389a2 at tt gave overlap_mhz = -9.08.
+   * - C5
+     - The swing row looks only where the core works.
+     - moderate
+     - The core bench reads both cores at bands 0, 8, 16, 24 and 31 at both DAC ends and the chosen trim, with the smallest against the row and 1.2 to 1.8 Vppd as goals. The largest swing is over 1.8 Vppd at every corner (design note "QVCO core: tank swing at the chosen trim").
+     - Core at e416443 on the core of 893f546: 1.870 to 2.261 Vppd at tt, 1.444 to 2.062 at ss_hot, 2.376 to 2.506 at ff_cold, largest device voltage 1.898 V at ff_cold.
+   * - C6
+     - The injection bench and the loop bench state the null in opposite frames.
+     - serious
+     - The injection bench states every lock point and null as core I's crossing after the reference edge, with a null offset positive when it holds the cores slow, and a test checks that the loop bench's kick lock point agrees in sign. The loop bench's own reports come with the sample-delay trim.
+     - tests/test_injection.py; injection at every corner.
+   * - C7
+     - The settling run ends while tracking still slews.
+     - serious
+     - Not built at this step. The settling run's start is now set as 0.42 MHz of detuning, because 4 codes of the present DAC lie beyond the lock range.
+     - Later: the loop bench ending on early/late balance.
+   * - C8
+     - The settling run's QVCO view moves the null.
+     - serious
+     - Not built at this step.
+     - Later: the loop bench's view check.
+   * - C9
+     - No check sees the residual detuning.
+     - serious
+     - The injection bench prints the null offset and its held detuning at every corner (-142.7 kHz at tt, -368.4 kHz at ff_cold on the core of 893f546); the trim that removes it is not built.
+     - Later: the loop bench's null bracket and residual detuning.
+   * - C10
+     - The null differs between the senses, and only sense 1 settles.
+     - moderate
+     - Not built at this step.
+     - Later: settling runs alternating the sense.
+
+6. Review of the self-aligned null
+==================================
+
+The review of the revised plan raised nine findings, of which one concerns the core and is
+covered at this step. The others concern the logic, the model and the loop bench.
+
+.. list-table:: Findings of the review of the self-aligned null
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - N5
+     - The spur budget assumed one lock point on the TI-TQ peak.
+     - serious
+     - The injection bench finds both lock points of a core period and the stable zero at every trim code. On the core of 893f546 the two lock points agree within 0.03 ps and the trim moves them at most 0.82 ps a code, both targets met, but both sit 23 to 27 ps before the TI-TQ minimum against the 1.5 ps that the spur budget allows, and the spur at the lock point is -38.5 dBc at ss_hot (injection_spur).
+     - Injection at 6645f9b on the core of 893f546, each corner.
+   * - N1 to N4, N6 to N9
+     - Zero search, band hop, trim time, limit cycle, time-outs, null lock, trim step and CPU table.
+     - serious or moderate
+     - Not built at this step.
+     - Later: the logic bench, the model and the pulser bench.

@@ -30,13 +30,13 @@ logic in SystemVerilog.
 
 Every figure below is from the transistor schematic in ngspice, trap at a fixed 10 ps step,
 unless the row says otherwise. A run is named as `bench/corner`, the bench of
-signoff/soar_quad.toml (core, of signoff/qvco_core.toml) that made it. The loop figures are from
-runs of the loop bench on this step's branch, named by commit, and the tuning and core figures
-from a clean-clone CI run at commit 2e8966b on the same core, and the block figures from the
-bench runs named in the table. Nothing here is from the model or an extracted layout
-yet, because neither exists. The loop's settling run has the QVCO and the dividers on their
-behavioural views, as the specification allows for it, and says so. The injection figures come
-from the core before this step's redesign and have not been run on the new core. The table below
+signoff/soar_quad.toml (core, of signoff/qvco_core.toml) that made it, with the commit of the
+bench. The core, tuning, startup and injection figures are from the core of commit 893f546, run
+outside CI one corner at a time. The loop figures are from the loop bench at 534538a on the core
+before it, because the loop on the present core has run at tt only outside CI (design note
+"Loop bench: runs in lock need a lead-in"). Nothing here is from the model or an extracted
+layout yet, because neither exists. The loop's settling run has the QVCO and the dividers on
+their behavioural views, as the specification allows for it, and says so. The table below
 gives the results against the specification's limits and the blocks' first-cut targets.
 
 | Figure | Result | Limit or target | Run | Status |
@@ -54,18 +54,22 @@ gives the results against the specification's limits and the blocks' first-cut t
 | Supply power of the IP in lock | 24.83 mW (ss_hot 23.46, ff_cold 28.18) | 36 mW at tt | loop, loop bench at 534538a, ten-cycle runs | met |
 | CPU time of the loop bench, every simulation | 75.3 min at tt, 71.9 at ss_hot, 88.9 at ff_cold, the three corners beside five other simulations on 8 cores (54.5, 51.7 and 67.3 on a quieter machine in the clean-clone CI run at 7e17137) | 60 min a corner | loop bench at 534538a | over |
 | CPU time of the whole `signoff run`, both configurations | 216.2 min (user and system, 46.6 min of wall time on 8 cores; the tuning bench 439 to 466 s a corner) | 450 min | clean-clone CI run at 7e17137 | met |
-| Smallest free-running tank swing, bands 0 and 31, radio load | 1.886, 1.189 and 2.315 Vppd at tt, ss_hot and ff_cold | 1.0 Vppd | core/tt, ss_hot, ff_cold | met on the schematic |
-| Lowest and highest core frequency | 1.9009 and 2.2356 GHz at tt, 1.7905 and 2.1380 GHz at ss_hot, 2.0077 and 2.3848 GHz at ff_cold | 2.00 and 2.10 GHz | tuning at fdf527f, each corner | band_low unmet at ff_cold |
-| Smallest overlap of adjacent bands | 3.04, 5.61 and 2.56 MHz at tt, ss_hot and ff_cold | 1 MHz | tuning at fdf527f | met |
-| Band runs in quadrature | 64 of 64 at every corner, worst -74.5 degrees at ss_hot (band 28) | every run, within 20 degrees | tuning at fdf527f | met |
-| Peak DAC step and its ratio to the average, bands reaching 2.00 to 2.10 GHz | 152.4 kHz and 1.35 at tt, 102.7 kHz and 1.49 at ff_cold | 250 kHz and 1.3 | tuning/tt, tuning/ff_cold | ratio unmet |
-| Fine range over the band step | 0.98 at tt, -0.71 at ff_cold (band 0 does not tune monotonically) | 1.25 | tuning/tt, tuning/ff_cold | unmet |
-| Tank swing over the tuning runs | 1.393 to 1.874 Vppd at tt, 1.748 to 2.348 at ff_cold | 1.2 to 1.8 Vppd | tuning/tt, tuning/ff_cold | unmet |
-| Largest device voltage of the core | 1.851 V at tt, 1.762 V at ss_hot, 1.941 V at ff_cold | 1.95 V | tuning at fdf527f | met |
-| Starts ending in quadrature, bands 0, 16, 31 | 24 of 24 at tt, 20 of 24 at ss_hot (band 31: 4 of 8), 22 of 24 at ff_cold (band 0: 6 of 8) | every start | startup at fdf527f | unmet at ss_hot and ff_cold |
-| Realignment beta of one pulse | 0.0861 at tt, 0.1445 at ff_cold (core before this step) | 0.075 to 0.12 | injection at 7f344b9 | unmet at ff_cold |
-| Lock range at the cores, from beta and from the phase-transfer peak | 0.691 and 0.662 MHz at tt | 0.6 MHz | injection/tt at 7f344b9 | met |
-| Reference spur on out_p - out_n, held lock | -45.2 dBc at tt, -34.8 dBc at ff_cold (core before this step) | -40 dBc (model row) | injection at 7f344b9 | unmet at ff_cold |
+| Smallest and largest tank swing, both cores, bands 0, 8, 16, 24, 31 at both DAC ends, chosen trim | 1.870 to 2.261 Vppd at tt, 1.444 to 2.062 at ss_hot, 2.376 to 2.506 at ff_cold | 1.0 Vppd (limit), 1.2 to 1.8 Vppd (goal) | core at e416443 on the core of 893f546, each corner | limit met, goal's 1.8 unmet |
+| Lowest and highest core frequency, and the margins to 2.00 and 2.10 GHz | 1.8604 and 2.2235 GHz at tt, 1.7496 and 2.1159 GHz at ss_hot (15.9 MHz), 1.9759 (24.1 MHz) and 2.3360 GHz at ff_cold | 2.00 and 2.10 GHz, 10 MHz of margin | tuning at 6ae42c9 on the core of 893f546, each corner | met |
+| Smallest overlap of adjacent bands reaching 2.00 to 2.10 GHz | 8.63, 13.80 and 1.75 MHz at tt, ss_hot and ff_cold | 1 MHz | as above | met |
+| Bands in quadrature, each from its own kick, at the chosen trim | 32 of 32 at every corner, within 10 degrees | every band | as above | met |
+| Trim code with the largest tail 2 f0, and the tail's phase against the push-push drive | code 0 in every band at every corner; -149 to -88 degrees over bands and corners | a peak inside the trim's reach | as above | unmet |
+| Peak DAC step from a 1-LSB staircase, and its ratio to the band's average step | 291.3 kHz and 1.45 at tt, 365.9 kHz and 1.39 at ss_hot, 217.8 kHz and 1.71 at ff_cold | 250 kHz and 1.3 | as above | unmet |
+| Fine range over the band step, smallest | 1.81 at tt, 2.11 at ss_hot, 1.29 at ff_cold | 1.25 | as above | met |
+| Switch on-resistance, largest (XMTT0, 4 um) and smallest (XMIS4, 256 um), every bit set | 187.4 and 2.9 ohm at tt, 297.9 and 4.6 at ss_hot, 108.0 and 1.7 at ff_cold | | as above | |
+| Largest device voltage of the core | 1.809 V at tt, 1.793 V at ss_hot, 1.897 V at ff_cold | 1.95 V | as above | met |
+| Starts ending in quadrature, bands 0, 16, 31 and the corner's end bands, eight kick phases | 40 of 40 at tt, 32 of 32 at ss_hot, 40 of 40 at ff_cold | every start | startup at a34717c on the core of 893f546 | met |
+| Lock points of a core period against the TI-TQ minimum, and their difference | -23.20 and -23.21 ps at tt, -27.04 and -27.06 ps at ss_hot, -24.07 and -24.10 ps at ff_cold | within 1 ps of each other | injection at 6645f9b on the core of 893f546, loop's band | met |
+| Largest move of the stable zero a tail-trim code | 0.69 ps at tt, 0.48 ps at ss_hot, 0.82 ps at ff_cold | 2 ps | as above | met |
+| Realignment beta at the two lock points | 0.1045 and 0.1007 at tt, 0.0783 and 0.0865 at ss_hot, 0.1013 and 0.1016 at ff_cold | 0.075 to 0.12 | as above | met |
+| Lock range at the cores, from the phase-transfer curve and from beta | 0.856 and 0.822 MHz at tt, 0.680 and 0.655 at ss_hot, 0.998 and 0.806 at ff_cold | 0.6 MHz | as above | met |
+| Reference spur on out_p - out_n with the pulse at the lock point | -41.9 dBc at tt, -38.5 dBc at ss_hot, -44.2 dBc at ff_cold | -40 dBc (model row) | as above | unmet at ss_hot |
+| CPU time of the tuning and injection benches | tuning 2289, 1772 and 2300 s; injection 928, 863 and 1003 s at tt, ss_hot and ff_cold | 12 and 10 min a corner | as above | over |
 | Pulser source over sink charge, centroid gap, sclk high | 0.989, 1.63 ps, 334 ps at tt; 0.997, 2.58 ps, 425 ps at ss_hot; 0.986, 1.69 ps, 258 ps at ff_cold | 3 %, 3 ps, 0.5 ns | pulser at 6d14289 | met |
 | Output swing and the tail's 20 % amplitude step at the output | 574, 672 and 480 mVppd; 2.1, 8.9 and 0.9 % at tt, ss_hot and ff_cold | 400 mVppd, limiting | outbuf at 8deff22 | met |
 | Reference-path delay against supply | -72.5 fs per mV | 50 fs per mV | refbuf/tt | unmet |
@@ -102,7 +106,7 @@ Four runs of the whole transistor IP with the logic in d_cosim then start at tha
 plain run and one with a +20 ps reference step after four measured cycles in each sense. The
 reference sits at zero through the operating point and each code pin is held at the preset until
 the logic drives it, so the DAC and the reference path start settled (design note "Loop bench:
-the reference path and the DAC settled over the first 200 ns"). Twelve lead-in cycles are not
+the reference path and the DAC settled over the first 200 ns"). Twenty lead-in cycles are not
 judged, because the cores' frequency still settles over the first hundreds of ns (design note
 "Loop bench: runs in lock need a lead-in"). The runs fail unless the plain run stays within 5 ps pk-pk, every
 reference cycle holds 20 core cycles and one div20 edge, core I follows at least
@@ -116,7 +120,8 @@ ten-cycle runs take the step on transistors.
 Its QVCO view is fitted at the corner to the bench's own transistor runs, including each tank
 node's 2 f0 common mode, which moves the detector's null (design note "Loop bench: the
 behavioural tanks without their 2 f0 common mode"), and it starts 135 degrees of 2 f0 from the
-lock point with the DAC 4 codes above the tracked code (below at ff_cold). It fails unless the code ends nearer the tracked code and every reference cycle of
+lock point with the DAC 0.42 MHz of free-running detuning above the tracked code (below at
+ff_cold), rounded to whole codes at the search's DAC gain. It fails unless the code ends nearer the tracked code and every reference cycle of
 the drift window holds 20 core cycles. It gives the drift over its last 20 cycles and the flags.
 
 The full form, 1.6 us of the whole transistor IP from the kick runs' lock point, runs with
