@@ -32,27 +32,25 @@ Every figure below is from the transistor schematic in ngspice, trap at a fixed 
 unless the row says otherwise. A run is named as `bench/corner`, the bench of
 signoff/soar_quad.toml (core, of signoff/qvco_core.toml) that made it, with the commit of the
 bench. The core, tuning, startup and injection figures are from the core of commit 893f546, run
-outside CI one corner at a time. The loop figures are from the loop bench at 534538a on the core
-before it, because the loop on the present core has run at tt only outside CI (design note
-"Loop bench: runs in lock need a lead-in"). Nothing here is from the model or an extracted
+outside CI one corner at a time. The loop figures are from the clean-clone CI run at 9923b7c on
+the same core. Nothing here is from the model or an extracted
 layout yet, because neither exists. The loop's settling run has the QVCO and the dividers on
 their behavioural views, as the specification allows for it, and says so. The table below
 gives the results against the specification's limits and the blocks' first-cut targets.
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles, settling run | 2.564 ps at tt, locked 1, lost 0 | 5 ps | loop/tt, settling run (QVCO and dividers behavioural, fitted at tt), loop bench at 534538a | met |
-| DAC code of the settling run at tt, start, end and tracked | 43, 41 and 39 | moves towards the tracked code | loop/tt, loop bench at 534538a | met |
-| Settling run at ff_cold, started 4 codes below | 39 to 46 against a tracked 43, 6.045 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, loop bench at 534538a | drift unmet |
-| Settling run at ss_hot, started 4 codes above | 61 to 61 against a tracked 57, 5.916 ps, locked 1 | moves towards the tracked code, 5 ps | loop/ss_hot, loop bench at 534538a | unmet |
-| Starting 2 f0 phase error of the settling run, against where it settles | 118.4 degrees at tt, 89.3 at ss_hot, 117.7 at ff_cold (aimed at 135 degrees from the kick runs' lock point) | at least 90 degrees | loop, loop bench at 534538a | met at tt and ff_cold |
-| Lock point of the kick runs, core I after the edge, and beta, senses 1 and 0 | tt 199.8 and 199.8 ps, 0.111; ss_hot 114.6 and 113.4 ps, 0.127; ff_cold 61.8 and 61.2 ps, 0.122 | | loop, loop bench at 534538a, kick runs | |
-| Plain ten-cycle run, pk-pk over ten cycles after twelve lead-in cycles, senses 1 and 0 | tt 3.272 and 3.315 ps, ss_hot 4.326 and 4.434 ps, ff_cold 3.265 and 3.525 ps | 5 ps | loop bench at 534538a | met |
-| Share of a +20 ps step followed by the seventh stepped edge, senses 1 and 0 | tt 0.577 and 0.550, ss_hot 0.543 and 0.542, ff_cold 0.550 and 0.555 | at least 0.374 | as above | met |
-| Detector decision after the step, and the sense read against the kick | early in both senses, sense 1 and 0 as kicked | early, as kicked | loop/tt, ss_hot, ff_cold, as above | met |
-| Core cycles and div20 edges in each reference cycle, ten-cycle runs | 20 and 1 in every cycle | 20 and 1 | as above | met |
-| Supply power of the IP in lock | 24.83 mW (ss_hot 23.46, ff_cold 28.18) | 36 mW at tt | loop, loop bench at 534538a, ten-cycle runs | met |
-| CPU time of the loop bench, every simulation | 75.3 min at tt, 71.9 at ss_hot, 88.9 at ff_cold, the three corners beside five other simulations on 8 cores (54.5, 51.7 and 67.3 on a quieter machine in the clean-clone CI run at 7e17137) | 60 min a corner | loop bench at 534538a | over |
+| Core-to-reference phase drift, last 20 cycles, settling run | 1.398 ps at tt, locked 1 | 5 ps | loop/tt, settling run (QVCO and dividers behavioural, fitted at tt), clean-clone CI run at 9923b7c | met |
+| DAC code of the settling run at tt, start, end and tracked | 65, 64 and 63 (band 12, 234.3 kHz a code) | moves towards the tracked code | loop/tt, clean-clone CI run at 9923b7c | met |
+| Settling run at ff_cold, started 0.42 MHz below | 46 to 53 against a tracked 49, 6.192 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, clean-clone CI run at 9923b7c | unmet |
+| Settling run at ss_hot, started 0.42 MHz above | stopped at 1.034 us with a time step too small on the source that holds trim pin t0 | 5 ps | loop/ss_hot, clean-clone CI run at 9923b7c | unmet |
+| Lock point of the kick runs, core I after the edge, and beta, senses 1 and 0 | tt 213.6 and 215.8 ps, 0.110 and 0.114; ss_hot 122.4 and 122.4 ps, 0.093 and 0.092; ff_cold 105.9 and 106.6 ps, 0.131 and 0.131 | | loop, clean-clone CI run at 9923b7c, kick runs | |
+| Plain ten-cycle run, pk-pk over ten cycles after twenty lead-in cycles, senses 1 and 0 | tt 3.782 and 3.764 ps, ss_hot 4.903 and 4.943 ps, ff_cold 1.795 and 1.777 ps | 5 ps | loop, clean-clone CI run at 9923b7c | met |
+| Share of a +20 ps step followed by the seventh stepped edge, senses 1 and 0 | tt 0.500 and 0.506, ss_hot 0.441 and 0.432, ff_cold 0.573 and 0.573 | at least 0.374 | as above | met |
+| Detector decision after the step, and the sense read against the kick | early in both senses at tt and in sense 0 at ss_hot, late in sense 1 at ss_hot and in both senses at ff_cold; sense read as kicked at every corner | early, as kicked | as above | unmet at ss_hot and ff_cold |
+| Core cycles and div20 edges in each reference cycle, ten-cycle runs | 20 and 1 in every cycle at every corner | 20 and 1 | as above | met |
+| Supply power of the IP in lock | 25.12 mW (ss_hot 23.81, ff_cold 28.34) | 36 mW at tt | loop, clean-clone CI run at 9923b7c, ten-cycle runs | met |
+| CPU time of the loop bench, every simulation | 74.7 min at tt, 65.0 at ss_hot (stopped in its settling run), 80.4 at ff_cold, the three corners side by side with the tuning benches on 8 cores | 90 min a corner | loop, clean-clone CI run at 9923b7c | met |
 | CPU time of the whole `signoff run`, both configurations | 216.2 min (user and system, 46.6 min of wall time on 8 cores; the tuning bench 439 to 466 s a corner) | 450 min | clean-clone CI run at 7e17137 | met |
 | Smallest and largest tank swing, both cores, bands 0, 8, 16, 24, 31 at both DAC ends, chosen trim | 1.870 to 2.261 Vppd at tt, 1.444 to 2.062 at ss_hot, 2.376 to 2.506 at ff_cold | 1.0 Vppd (limit), 1.2 to 1.8 Vppd (goal) | core at e416443 on the core of 893f546, each corner | limit met, goal's 1.8 unmet |
 | Lowest and highest core frequency, and the margins to 2.00 and 2.10 GHz | 1.8604 and 2.2235 GHz at tt, 1.7496 and 2.1159 GHz at ss_hot (15.9 MHz), 1.9759 (24.1 MHz) and 2.3360 GHz at ff_cold | 2.00 and 2.10 GHz, 10 MHz of margin | tuning at 6ae42c9 on the core of 893f546, each corner | met |
