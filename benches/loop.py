@@ -17,6 +17,7 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import injection  # noqa: E402
 import sqmeasure  # noqa: E402
 from sqrun import BenchError, env, run_ngspice  # noqa: E402
 
@@ -77,17 +78,25 @@ TEN_LEAD = 20            # reference cycles after the first edge, not measured
 TEN_CYCLES = 10          # measured reference cycles
 TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
 TEN_PK_PK = 5e-12        # plain run in lock: core I offsets within this
+# The plain run starts this much early of the lock point and the stepped run this much late, so
+# that the injection pulls core I through the detector's null from both sides in the lead-in.
+TEN_START = 10e-12
+DETUNING_MAX = 100e3     # held detuning that a null bracket may imply, either sign
 BETA_MIN = 0.075         # lowest beta of the injection path, which sets the followed share's bound
 SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
-# The warm start's acquire steps every 156 ns from about 300 ns, so four codes take until about
-# 0.9 us, and the locked phase settles over about 200 ns after the last step. The run carries
-# no reference step, since the ten-cycle runs take the step on transistors.
-SETTLING_STOP = 1.4e-6
-# The settling run starts this far in free-running frequency from the tracked code, above or below
-# by corner, rounded to whole codes at the search's DAC gain. 0.42 MHz is the 4 codes of the
-# first cut's DAC; on the core of 893f546 a code moves f0 by up to 366 kHz, and 4 codes put the
-# start outside the 0.6 to 0.8 MHz lock range, where the cores slip and the decisions average out.
-SETTLING_DETUNING = {"tt": 0.42e6, "ss_hot": 0.42e6, "ff_cold": -0.42e6}
+# The settling run passes through the null lock (128 reference cycles) and a null trim from bit 4
+# at 4 updates a bit, about 2.8 us at 100 MHz, and ends when the shim sees early and late
+# balanced. It carries no reference step, since the ten-cycle runs take the step on transistors.
+SETTLING_CAP = 3.2e-6
+NULL_TRIM = {"bitcount": 4, "flush": 2, "firstbit": 4, "balance": 8}
+SD_NOMINAL = 32          # sample delay of every run before the trim
+SD_START = 8             # trim steps between the settling run's start and the code on the lock
+SD_STEP_CODES = (16, 48) # codes of the sample-delay run, which gives ps a code at the corner
+# The view check sweeps the view's core I through the detector's null, its pulse step off.
+VIEW_LEAD = 6            # reference cycles before the sweep is read
+VIEW_SWEEP = 1e-12       # crossing move a reference cycle
+VIEW_SPAN = 30e-12       # swept range, centred on the transistor null
+VIEW_TOLERANCE = 2e-12   # view's null from the transistor bracket
 PULSE_CYCLES = TEN_LEAD + TEN_CYCLES + 0.6   # reference cycles of the pulse run
 LOCK_MEAN = 4            # last cycles of the pulse run that give the pulse's content
 
@@ -100,10 +109,10 @@ CELLS = ["sq_bias", "sq_refbuf", "sq_pulser", "sq_qvco", "sq_outbuf", "sq_div2",
 
 
 
-def simulate(deck_path, log_path):
+def simulate(deck_path, log_path, stop_when=False):
     """One ngspice run, with a line as it starts and ends so that make loop shows progress."""
     print(f"run {deck_path.stem}: started", flush=True)
-    cpu = run_ngspice(deck_path, log_path)
+    cpu = run_ngspice(deck_path, log_path, stop_when)
     print(f"run {deck_path.stem}: ended, CPU {cpu / 60:.1f} min", flush=True)
     return cpu
 
@@ -132,8 +141,11 @@ def top_netlist(views=None, core=None):
         includes.append(f".include {ROOT}/spice/behavioural/{cell}.spice")
     if "sq_qvco" in views:
         # the tail's readers move to the view's unsensed taps, so only the pulser injects
-        text = re.sub(r"^(xvco\s.*\bt0 t1)(\s+sq_qvco_bhv)", r"\1 tir tqr\2", text, flags=re.M)
+        text = re.sub(r"^(xvco\s.*\bt0 t1)(\s+sq_qvco_bhv)", r"\1 tir tqr ipb inb qpb qnb\2", text,
+                      flags=re.M)
         text = re.sub(r"^(x(?:out|pd)\s+vdd vss vbp) ti tq ", r"\1 tir tqr ", text, flags=re.M)
+        # the detector reads the view's own copies of the tanks, which carry any fitted null offset
+        text = re.sub(r"^(xbbd\s+vdd vss vbp) ip in qp qn ", r"\1 ipb inb qpb qnb ", text, flags=re.M)
         includes.append(f".include {ROOT}/spice/behavioural/sq_qvco_core.spice")
         if core:
             values = " ".join(f"{name}={value:.6g}" for name, value in core.items())
@@ -163,21 +175,21 @@ def reference_from_starts(starts, period):
     return text, starts + EDGE / 2
 
 
-def reference_pwl(fref, delay, stop, step_at=STEP_AT):
-    """Reference edges one period apart from delay to stop, the later ones PHASE_STEP late."""
+def reference_pwl(fref, delay, stop, step_at=STEP_AT, step=PHASE_STEP):
+    """Reference edges one period apart from delay to stop, those from step_at on step late."""
     period = 1.0 / fref
     starts = []
     k = 0
     while delay + k * period <= stop:
-        starts.append(delay + k * period + (PHASE_STEP if delay + k * period >= step_at else 0.0))
+        starts.append(delay + k * period + (step if delay + k * period >= step_at else 0.0))
         k += 1
     return reference_from_starts(starts, period)
 
 
 def common_deck(title, fref, vdd, delay, stop, views=None, core=None, step_at=STEP_AT,
-                starts=None):
+                starts=None, step=PHASE_STEP):
     if starts is None:
-        pwl, edges = reference_pwl(fref, delay, stop, step_at)
+        pwl, edges = reference_pwl(fref, delay, stop, step_at, step)
     else:
         pwl, edges = reference_from_starts(starts, 1.0 / fref)
     half = REF_VPPD / 4
@@ -204,7 +216,7 @@ rref_n ref_ns ref_n 50
 xip vdd 0 ref_p ref_n out_p out_n ip in qp qn
 + clk_logic div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger
 + lg_b0 lg_b1 lg_b2 lg_b3 lg_b4 lg_d0 lg_d1 lg_d2 lg_d3 lg_d4 lg_d5 lg_d6
-+ lg_t0 lg_t1 lg_inj lg_pdc lg_pdl sq_top
++ lg_t0 lg_t1 lg_inj lg_pdc lg_pdl lg_s0 lg_s1 lg_s2 lg_s3 lg_s4 lg_s5 sq_top
 xload out_p out_n vload 0 sq_injload
 
 * ---- the radio's load on the tanks ---------------------------------------------
@@ -253,7 +265,7 @@ def free_running(folder, fref, vdd, band, code, trim):
     deck, _ = common_deck(f"free-running f0, band {band}, code {code}", fref, vdd, 5e-9,
                           SEARCH_STOP)
     data = folder / f"free_{band}_{code}.dat"
-    deck += cosim_lines(band, code, trim, warm=False)
+    deck += cosim_lines(band, code, trim, SD_NOMINAL, warm=False)
     deck += f"""
 {initial_conditions(fref)}.options method=trap noopalter=1
 .control
@@ -410,28 +422,41 @@ def preset_search(folder, fref, vdd, trim, measure=run_points, start=None):
 # Closed-loop run
 # ------------------------------------------------------------------------------
 
-def cosim_lines(band, code, trim, warm=True):
+def cosim_lines(band, code, trim, sd, warm=True, fraction=0, null_trim=False):
     """The logic in d_cosim with its presets, and the code pins held until it drives them.
 
-    Without warm the logic stays idle: the presets on the code pins and the injection off.
+    Without warm the logic stays idle: the presets on the code pins and the injection off. With
+    null_trim the warm start passes through the null lock and the null trim, at the bench's
+    trim settings, and the shim raises balanced once early and late have balanced after it.
     """
     vvp = ROOT / "build" / "rtl" / "sq_logic_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run make rtl")
+    if not 0 <= sd <= 63 or not 0 <= fraction <= 63:
+        raise BenchError(f"sample delay {sd} or DAC fraction {fraction} outside 0 to 63")
     extra = " ".join(f'"{arg}"' for arg in os.environ.get("LOOP_PLUSARGS", "").split())
+    plusargs = [f"+band={band}", f"+dac={code}", f"+frac={fraction}", f"+trim={trim}",
+                f"+sd={sd}", "+trace"]
+    if warm:
+        plusargs.append("+warm")
+    if null_trim:
+        plusargs += ["+nulltrim"] + [f"+{name}={value}" for name, value in NULL_TRIM.items()]
     # The operating point is solved without event-driven passes (noopalter), so the bridges
     # give 0 there. Each code pin is held at the preset until the logic drives the same value
-    # from its reset release, so the DAC and the band switches start settled.
+    # from its reset release, so the DAC, the band switches and the sample delay start settled.
     held = {f"lg_b{k}": bit for k, bit in enumerate(bits(band, 5))}
     held.update({f"lg_d{k}": bit for k, bit in enumerate(bits(code, 7))})
     held.update({f"lg_t{k}": bit for k, bit in enumerate(bits(trim, 2))})
+    held.update({f"lg_s{k}": bit for k, bit in enumerate(bits(sd, 6))})
     release = RESET_TIME + HOLD_AFTER_RESET
     holds = "\n".join(f"b{pin} {pin} 0 v = time < {release:.3e} ? {{vdd}} * {bit} : v(raw_{pin})"
                       for pin, bit in held.items())
-    outputs = " ".join(f"raw_{pin}" if pin in held else pin
-                       for pin in ["cal_fail", "lost", "locked", "lg_pdl", "lg_pdc", "lg_inj",
-                                   "lg_t1", "lg_t0", "lg_d6", "lg_d5", "lg_d4", "lg_d3", "lg_d2",
-                                   "lg_d1", "lg_d0", "lg_b4", "lg_b3", "lg_b2", "lg_b1", "lg_b0"])
+    pins = (["balanced"] + [f"lg_s{k}" for k in range(5, -1, -1)]
+            + ["cal_fail", "lost", "locked", "lg_pdl", "lg_pdc", "lg_inj", "lg_t1", "lg_t0"]
+            + [f"lg_d{k}" for k in range(6, -1, -1)] + [f"lg_b{k}" for k in range(4, -1, -1)])
+    outputs = " ".join(f"raw_{pin}" if pin in held else pin for pin in pins)
+    digital = " ".join(f"dq{k}" for k in range(len(pins)))
+    args = " ".join(f'"{arg}"' for arg in plusargs)
     # ivlng maps the first node of a vector to its highest bit, so both lists run from the top bit.
     return f"""
 * ---- logic through d_cosim -------------------------------------------------------
@@ -440,11 +465,11 @@ aadc [clk_logic rst_a div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger]
 +    [dclk drst ddiv dj0 dj1 dj2 dj3 dj4 dl2 dimq dipq di dsense dbigger] to_logic
 .model to_logic adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p)
 alogic [dbigger dsense di dipq dimq dl2 dj4 dj3 dj2 dj1 dj0 ddiv drst dclk]
-+      [dcal dlost dlocked dpdl dpdc dinj dt1 dt0 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db4 db3 db2 db1 db0]
++      [{digital}]
 +      sq_logic
 .model sq_logic d_cosim(simulation="ivlng" delay=300p
-+      sim_args=["{vvp}"{' "+warm"' if warm else ""} "+band={band}" "+dac={code}" "+trim={trim}" {extra}])
-adac [dcal dlost dlocked dpdl dpdc dinj dt1 dt0 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db4 db3 db2 db1 db0]
++      sim_args=["{vvp}" {args} {extra}])
+adac [{digital}]
 +    [{outputs}] from_logic
 .model from_logic dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p)
 {holds}
@@ -452,17 +477,23 @@ adac [dcal dlost dlocked dpdl dpdc dinj dt1 dt0 dd6 dd5 dd4 dd3 dd2 dd1 dd0 db4 
 
 
 def closed_loop(folder, name, fref, vdd, band, code, trim, delay, stop, views=None, core=None,
-                step_at=STEP_AT, extra=None, sense=None):
+                step_at=STEP_AT, extra=None, sense=None, sd=None, step=PHASE_STEP, logic=None):
     """One closed-loop run from a warm start; returns its waves, reference edges and CPU in s.
 
-    extra maps more column names to the vectors that wrdata writes for them.
+    extra maps more column names to the vectors that wrdata writes for them. logic holds more
+    keyword arguments of cosim_lines (fraction, null_trim, warm); with null_trim the run stops
+    when the shim's balanced rises, or at stop.
     """
     extra = extra or {}
+    logic = logic or {}
+    sd = SD_NOMINAL if sd is None else sd
     deck, edges = common_deck(f"soar-quad closed loop from a warm start ({name})", fref, vdd,
-                              delay, stop, views, core, step_at)
+                              delay, stop, views, core, step_at, step=step)
     data = folder / f"{name}.dat"
     dac_bits = " ".join(f"v(lg_d{i})" for i in range(7))
-    deck += cosim_lines(band, code, trim)
+    sd_bits = " ".join(f"v(lg_s{i})" for i in range(6))
+    deck += cosim_lines(band, code, trim, sd, **logic)
+    until = "stop when v(balanced) > {vdd/2}\n" if logic.get("null_trim") else ""
     deck += f"""
 {initial_conditions(fref, views, sense)}* noopalter: no analog and event-driven alternations in the operating point, each of which
 * solves the whole IP's analog operating point again (design note "Loop bench: the whole
@@ -470,17 +501,18 @@ def closed_loop(folder, name, fref, vdd, band, code, trim, delay, stop, views=No
 .options method=trap noopalter=1
 .control
 set num_threads=1
-tran {STEP} {stop} 0 {STEP}
-wrdata {data} v(ip)-v(in) i(vdd) v(locked) v(lost) {dac_bits} v(lg_inj) v(div20) {" ".join(extra.values())}
+{until}tran {STEP} {stop} 0 {STEP}
+wrdata {data} v(ip)-v(in) i(vdd) v(locked) v(lost) {dac_bits} v(lg_inj) v(div20) {sd_bits} v(balanced) v(cal_fail) {" ".join(extra.values())}
 .endc
 .end
 """
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    cpu = simulate(path, folder / f"{name}.log")
+    cpu = simulate(path, folder / f"{name}.log", stop_when=bool(until))
     names = (["i", "idd", "locked", "lost"] + [f"d{i}" for i in range(7)] + ["inj", "div20"]
-             + list(extra))
+             + [f"s{i}" for i in range(6)] + ["balanced", "cal_fail"] + list(extra))
     wave = sqmeasure.read_wrdata(data, names)
+    edges = edges[edges <= wave["time"][-1]]
     return wave, edges, cpu
 
 
@@ -738,7 +770,7 @@ def kick_run(folder, name, fref, vdd, band, code, trim, sense, f0):
     deck, edges = common_deck(f"kick run, band {band}, code {code}, sense {sense}", fref, vdd,
                               FIRST_DELAY, stop, starts=starts)
     data = folder / f"{name}.dat"
-    deck += cosim_lines(band, code, trim)
+    deck += cosim_lines(band, code, trim, SD_NOMINAL)
     deck += f"""
 {initial_conditions(fref, [], sense)}.options method=trap noopalter=1
 .control
@@ -898,23 +930,100 @@ def ten_cycle_failures(measured, shares, kick_senses):
     return failures
 
 
-def ten_cycles(folder, fref, vdd, band, code, trim, delays):
-    """Plain and stepped runs of the whole transistor IP in lock, in each quadrature sense.
+def around(offsets, centre, period):
+    """Offsets moved by whole periods into the period centred on centre."""
+    offsets = np.asarray(offsets, dtype=float)
+    return centre + (offsets - centre + period / 2) % period - period / 2
 
-    delays maps each sense to the reference delay that meets its lock point.
+
+def null_bracket(offsets, early):
+    """Core I offsets after the edge that bracket the detector's null, as (low, high).
+
+    The detector calls the cores early while core I crosses before the null, so the bracket runs
+    from the latest early call to the earliest late one. Where the calls mix, it is the mixed
+    zone, from the earliest late call to the latest early one.
+    """
+    offsets = sqmeasure._samples("offsets", offsets, 2)
+    early = np.asarray(early)
+    if early.shape != offsets.shape or not np.all((early == 0) | (early == 1)):
+        raise sqmeasure.MeasureError("early must be 0 or 1 for every offset")
+    called_early, called_late = offsets[early == 1], offsets[early == 0]
+    if called_early.size == 0 or called_late.size == 0:
+        called = "late" if called_early.size == 0 else "early"
+        raise sqmeasure.MeasureError(f"every cycle from {offsets.min() * 1e12:.1f} to "
+                                     f"{offsets.max() * 1e12:.1f} ps was called {called}, so the "
+                                     f"null is not bracketed")
+    if called_early.min() > called_late.max():
+        raise sqmeasure.MeasureError("every early call lies after every late call: the "
+                                     "detector's sign is reversed")
+    if called_early.max() < called_late.min():
+        return float(called_early.max()), float(called_late.min())
+    return float(called_late.min()), float(called_early.max())
+
+
+def sample_delay_code(nominal, null, zero, step, half):
+    """Sample-delay code that puts the null on the stable zero, from the null at a nominal code.
+
+    A later sample moves the null later by the step a code, so a null after the zero needs a
+    lower code. Returns the code, limited to 0 to 63, and whether the limit cut it.
+    """
+    step = sqmeasure._number("step", step)
+    if not step > 0:
+        raise sqmeasure.MeasureError(f"sample-delay step {step:g} s is not positive")
+    wanted = nominal - injection.null_offset(zero, null, half) / step
+    code = int(np.clip(round(wanted), 0, 63))
+    return code, not 0 <= round(wanted) <= 63
+
+
+def trim_start(code, distance=SD_START):
+    """Sample delay distance codes from code, on the side that keeps bit 5 of the code.
+
+    The settling run's trim starts at bit 4, so bit 5 stays at the preset.
+    """
+    if not 0 <= code <= 63:
+        raise BenchError(f"sample-delay code {code} outside 0 to 63")
+    below = code - distance
+    return below if below >= 0 and below // 32 == code // 32 else code + distance
+
+
+def read_trace(path):
+    """The logic's sq_trace lines of a run log, one dict a clk_logic cycle."""
+    pattern = re.compile(r"^sq_trace t=(\d+) state=(\S+) sd=(\d+) early=([01]) acc=(\d+) "
+                         r"locked=([01]) cal_fail=([01])\s*$")
+    rows = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.startswith("sq_trace"):
+            match = pattern.match(line)
+            if not match:
+                raise sqmeasure.MeasureError(f"{path}: unparsed trace line {line!r}")
+            t, state, sd, early, acc, locked, cal_fail = match.groups()
+            rows.append({"time": int(t) * 1e-12, "state": state, "sd": int(sd),
+                         "early": int(early), "acc": int(acc), "locked": int(locked),
+                         "cal_fail": int(cal_fail)})
+    if not rows:
+        raise sqmeasure.MeasureError(f"{path}: no sq_trace line")
+    return rows
+
+
+def ten_cycles(folder, fref, vdd, band, code, trim, plans):
+    """Runs of the whole transistor IP in lock, named in plans.
+
+    plans maps a name to (sense, delay, sd, start, stepped): delay meets the kick run's lock point
+    at the first edge, start moves core I's first crossing after the edge that much later, and a
+    stepped run takes a PHASE_STEP reference step after TEN_STEP_AFTER measured cycles.
     """
     period = 1.0 / fref
     jobs = {}
-    for sense, delay in delays.items():
-        stop = delay + EDGE / 2 + (TEN_LEAD + TEN_CYCLES) * period + period
-        step_at = delay + (TEN_LEAD + TEN_STEP_AFTER - 0.5) * period
-        jobs[f"ten_plain_{sense}"] = (sense, delay, stop, stop + 1.0)
-        jobs[f"ten_step_{sense}"] = (sense, delay, stop, step_at)
+    for name, (sense, delay, sd, start, stepped) in plans.items():
+        first = delay - start
+        stop = first + EDGE / 2 + (TEN_LEAD + TEN_CYCLES) * period + period
+        step_at = first + (TEN_LEAD + TEN_STEP_AFTER - 0.5) * period if stepped else np.inf
+        jobs[name] = (sense, first, stop, step_at, sd)
     extra = {"imq": "v(e_imq)", "ipq": "v(e_ipq)", "ei": "v(e_i)", "sense": "v(sense)"}
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futures = {name: pool.submit(closed_loop, folder, name, fref, vdd, band, code, trim,
-                                     delay, stop, [], None, at, extra, sense)
-                   for name, (sense, delay, stop, at) in jobs.items()}
+                                     first, stop, [], None, at, extra, sense, sd)
+                   for name, (sense, first, stop, at, sd) in jobs.items()}
         results = {name: future.result() for name, future in futures.items()}
 
     t0 = 1.0 / (20 * fref)
@@ -925,27 +1034,42 @@ def ten_cycles(folder, fref, vdd, band, code, trim, delays):
             raise BenchError(f"{name} has {edges.size} reference edges, not "
                              f"{TEN_LEAD + TEN_CYCLES + 1}")
         every = sqmeasure.phase_at_edges(wave["time"], wave["i"], edges, t0)
-        edges = edges[TEN_LEAD:]
+        calls = early_decisions(wave, edges[:-1], vdd, period)
+        measured_edges = edges[TEN_LEAD:]
         core = sqmeasure.crossings(wave["time"], wave["i"])
         div20 = sqmeasure.crossings(wave["time"], wave["div20"], vdd / 2)
         measured[name] = {
-            "core": counts_per_reference(core, edges, t0),
-            "div20": counts_per_reference(div20, edges, 1.0 / fref),
+            "core": counts_per_reference(core, measured_edges, t0),
+            "div20": counts_per_reference(div20, measured_edges, 1.0 / fref),
             "offsets": every[TEN_LEAD:],
             "lead": every[:TEN_LEAD],
-            "decisions": early_decisions(wave, edges[:-1], vdd, period),
+            "every": every[:-1],
+            "early": np.array([row[4] for row in calls]),
+            "decisions": calls[TEN_LEAD:],
             "sense": int(wave["sense"][-1] > vdd / 2),
-            "power": sqmeasure.mean_power(wave["time"], wave["idd"], vdd, edges[0], edges[-1]),
+            "sd": sum(int(wave[f"s{i}"][-1] > vdd / 2) << i for i in range(6)),
+            "power": sqmeasure.mean_power(wave["time"], wave["idd"], vdd, measured_edges[0],
+                                          measured_edges[TEN_STEP_AFTER]),
             "codes": sorted({sum(int(value > vdd / 2) << i for i, value in
                                  enumerate(wave[f"d{i}"][k] for i in range(7)))
                              for k in range(0, wave["time"].size, 100)}),
             "cpu": cpu,
         }
-    shares = {sense: followed_share(measured[f"ten_plain_{sense}"]["offsets"],
-                                    measured[f"ten_step_{sense}"]["offsets"],
-                                    TEN_STEP_AFTER, PHASE_STEP)
-              for sense in delays}
-    return measured, shares
+    return measured
+
+
+def sense_bracket(measured, names, zero, t0):
+    """Null bracket of one sense from the named runs, every offset taken near zero."""
+    offsets = np.concatenate([around(measured[name]["every"], zero, t0) for name in names])
+    early = np.concatenate([measured[name]["early"] for name in names])
+    return null_bracket(offsets, early)
+
+
+def print_run(name, run):
+    print(f"core I crossing after each reference edge and the detector's call (1 early), {name}, "
+          f"sample delay {run['sd']}: "
+          + " ".join(f"{offset * 1e12:.1f}:{call}" for offset, call in
+                     zip(run["every"], run["early"])) + " ps")
 
 
 # ------------------------------------------------------------------------------
@@ -1041,7 +1165,8 @@ def pulse_run(folder, fref, vdd, band, code, trim, delay, core, lock_offset):
 
 
 def kick_lock(folder, fref, vdd, band, code, trim, f0):
-    """Lock point, beta and in-lock delay in each quadrature sense, from two kick runs."""
+    """Lock point, stable zero, beta and in-lock delay in each quadrature sense, from two kick
+    runs."""
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {sense: pool.submit(kick_run, folder, f"kick_{sense}", fref, vdd, band, code,
                                       trim, sense, f0)
@@ -1056,10 +1181,12 @@ def kick_lock(folder, fref, vdd, band, code, trim, f0):
                              f"shift a pulse by {residual * 1e12:.2f} ps rms")
         slip = 1 / fref - 20 * period
         lock, beta, zeros = kick_lock_point(offsets, shifts, period / 2, slip)
+        zero, _, _ = kick_lock_point(offsets, shifts, period / 2, 0.0)
         last, local = free_phase(crossings, edges[0])
         delay = in_lock_delay(last, local, lock, FIRST_DELAY + EDGE / 2)
-        found[sense] = {"lock": lock, "beta": beta, "zeros": zeros, "delay": delay,
-                        "period": period, "sense": int(wave["sense"][-1] > vdd / 2), "cpu": cpu,
+        found[sense] = {"lock": lock, "zero": zero, "beta": beta, "zeros": zeros,
+                        "delay": delay, "period": period,
+                        "sense": int(wave["sense"][-1] > vdd / 2), "cpu": cpu,
                         "residual": residual}
         print(f"kick run, sense {sense}: {KICK_PULSES} pulses across {KICK_SPAN} 2 f0 periods, CPU "
               f"{cpu / 60:.1f} min; f0 {1 / period / 1e9:.6f} GHz, misfit "
@@ -1069,22 +1196,140 @@ def kick_lock(folder, fref, vdd, band, code, trim, f0):
               + " ps")
         print(f"kick run, sense {sense}: lock point {lock * 1e12:.1f} ps after the edge, where "
               f"a pulse makes up the {slip * 1e12:.2f} ps that 20 free-running core periods "
-              f"fall short of the reference period ({zeros} such points), beta {beta:.4f}, "
+              f"fall short of the reference period ({zeros} such points); stable zero "
+              f"{zero * 1e12:.1f} ps, where a pulse moves nothing; beta {beta:.4f}, "
               f"quadrature flop reads {found[sense]['sense']}")
     return found
 
 
-def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
-    """Kick runs, ten cycles on transistors and a pulse run, then the settling run.
+def sample_delay_run(folder, fref, vdd, sd):
+    """Delay from refclk to sclk at one sample-delay code: bias, reference path and pulser.
 
-    The kick runs find the lock point in each quadrature sense, and the ten-cycle runs start
-    there. The settling run takes the QVCO and the dividers behavioural and every other block
-    on transistors. Its QVCO is fitted to the search's free-running runs (f0, band step, DAC
-    gain, tank and tail levels), to the plain ten-cycle run (lock point), to the stepped one
-    (beta) and to the pulse run (the transistor pulser's charge and shape).
+    The pulser drives the detector's clock input with the tanks idle, and the injection is off.
+    Returns the delay at the last reference edge and the CPU time.
     """
-    if corner not in SETTLING_DETUNING:
-        raise BenchError(f"no settling start detuning is set for corner {corner}")
+    period = 1.0 / fref
+    stop = FIRST_DELAY + 3.5 * period
+    pwl, _ = reference_pwl(fref, FIRST_DELAY, stop, np.inf)
+    half = REF_VPPD / 4
+    codes = "\n".join(f"vsd{k} sd{k} 0 {vdd * bit}" for k, bit in enumerate(bits(sd, 6)))
+    name = f"sample_delay_{sd}"
+    data = folder / f"{name}.dat"
+    deck = f"""* sample delay of sq_pulser at code {sd}
+.include {env('SIGNOFF_HEADER')}
+.include {env('SIGNOFF_NETLIST')}
+
+vdd   vdd   0 {vdd}
+vsig  refd 0 pwl({pwl})
+eref_p ref_ps 0 vol = '{REF_CM} + {half} * v(refd)'
+eref_n ref_ns 0 vol = '{REF_CM} - {half} * v(refd)'
+rref_p ref_ps ref_p 50
+rref_n ref_ns ref_n 50
+
+xbias vdd 0 vbn vbp sq_bias
+xref  vdd 0 ref_p ref_n refclk clk_logic sq_refbuf
+vinj  inj 0 0
+{codes}
+xpul  vdd 0 vbp refclk inj sd0 sd1 sd2 sd3 sd4 sd5 ti tq sclk sq_pulser
+xbbd  vdd 0 vbp vdd vdd vdd vdd sclk e_imq e_ipq e_i sq_bbd
+
+* ---- tail stand-in: 1 pF a side, Lt across, DC path to 0.9 V ----------------
+cti ti 0 1p
+ctq tq 0 1p
+rti ti vt 1k
+rtq tq vt 1k
+vt  vt 0 0.9
+lt  ti lm 1.5n
+rlt lm tq 4
+
+.options method=trap
+.control
+set num_threads=1
+tran 1p {stop} 0 1p
+wrdata {data} v(refclk) v(sclk)
+.endc
+.end
+"""
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    cpu = simulate(path, folder / f"{name}.log")
+    wave = sqmeasure.read_wrdata(data, ["refclk", "sclk"])
+    refclk = sqmeasure.crossings(wave["time"], wave["refclk"], vdd / 2)
+    sclk = sqmeasure.crossings(wave["time"], wave["sclk"], vdd / 2)
+    if refclk.size < 2 or sclk.size < 2:
+        raise BenchError(f"{name}: {refclk.size} refclk and {sclk.size} sclk edges, 2 needed")
+    last = refclk[-1]
+    after = sclk[sclk > last]
+    if after.size == 0 or after[0] - last > period / 2:
+        raise BenchError(f"{name}: no sclk edge within half a period of the last refclk edge")
+    return float(after[0] - last), cpu
+
+
+def view_null(folder, fref, vdd, band, code, trim, sd, core, centre, name):
+    """The detector's null on the fitted view, its pulse step off, swept through centre.
+
+    The view runs VIEW_SWEEP a reference cycle fast, so core I crosses that much earlier after
+    each edge, from VIEW_SPAN / 2 after centre to as much before it. The logic stays idle, so the
+    presets hold the DAC and the sample delay. Returns the bracket, the run's measures and the CPU.
+    """
+    period = 1.0 / fref
+    t0 = 1.0 / (20 * fref)
+    cycles = VIEW_LEAD + int(round(VIEW_SPAN / VIEW_SWEEP)) + 1
+    stop = FIRST_DELAY + (cycles + 1) * period
+    first_edge = reference_pwl(fref, FIRST_DELAY, FIRST_DELAY + 1e-9)[1][0]
+    detuning = VIEW_SWEEP * fref / t0
+    preset = core["fbase"] + (31 - band) * core["fstep"]
+    start = centre + VIEW_SPAN / 2 + VIEW_LEAD * VIEW_SWEEP
+    swept = dict(core, beta=0.0, fshift=core.get("fshift", 0.0) + 20 * fref + detuning - preset,
+                 phase0=(-np.pi / 2 - 2 * np.pi * (20 * fref + detuning) * (first_edge + start))
+                 % (2 * np.pi))
+    extra = {"imq": "v(e_imq)", "ipq": "v(e_ipq)", "ei": "v(e_i)", "sense": "v(sense)"}
+    wave, edges, cpu = closed_loop(folder, name, fref, vdd, band, code, trim, FIRST_DELAY, stop,
+                                   SETTLING_VIEWS, swept, extra=extra, sd=sd,
+                                   logic={"warm": False})
+    edges = edges[:cycles + 1]
+    if edges.size != cycles + 1:
+        raise BenchError(f"{name} has {edges.size} reference edges, not {cycles + 1}")
+    every = around(sqmeasure.phase_at_edges(wave["time"], wave["i"], edges, t0), centre, t0)
+    calls = early_decisions(wave, edges[:-1], vdd, period)
+    early = np.array([row[4] for row in calls])
+    run = {"every": every[:-1], "early": early, "sd": sd, "cpu": cpu,
+           "sense": int(wave["sense"][-1] > vdd / 2)}
+    bracket = null_bracket(every[VIEW_LEAD:-1], early[VIEW_LEAD:])
+    return bracket, run
+
+
+def view_error(view, transistor):
+    """Distance of the view's null (its bracket's middle) from the transistor bracket, 0 inside."""
+    middle = sum(view) / 2
+    low, high = transistor
+    return max(low - middle, middle - high, 0.0)
+
+
+def pulse_and_steps(folder, fref, vdd, band, code, trim, core, zero):
+    """The pulse run and the sample-delay runs, side by side."""
+    with ThreadPoolExecutor(max_workers=1 + len(SD_STEP_CODES)) as pool:
+        pulses = pool.submit(pulse_run, folder, fref, vdd, band, code, trim, FIRST_DELAY, core,
+                             zero)
+        delays = {sd: pool.submit(sample_delay_run, folder, fref, vdd, sd)
+                  for sd in SD_STEP_CODES}
+        return pulses.result(), {sd: future.result() for sd, future in delays.items()}
+
+
+def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
+    """Kick runs, ten cycles on transistors, the view check and the settling run with its trim.
+
+    The kick runs find the lock point and the stable zero in each quadrature sense and the
+    zero-detuning code. Sweep runs of the whole transistor IP at the nominal sample delay
+    bracket the detector's null in each sense, which gives the code that puts it on the stable
+    zero. The settling run takes the QVCO and the dividers behavioural and every other block on
+    transistors, starts at the zero-detuning code with the sample delay SD_START codes off, and
+    lets the logic's null lock and null trim run. Plain and stepped ten-cycle runs then bracket
+    the null in each sense at the trimmed code.
+    """
+    t0 = 1.0 / (20 * fref)
+    half = t0 / 2
+    failures = []
     core = fit_core(runs, band, code, gain, fref, vdd, dac_levels(folder, runs))
     free = sqmeasure.read_wrdata(folder / f"free_{band}_{code}.dat", FREE_COLUMNS)
     core.update(tank_fit(free, SEARCH_FROM))
@@ -1093,52 +1338,53 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
                          f"the kicked sense {SENSE}")
     kicks = kick_lock(folder, fref, vdd, band, code, trim, runs[band, code])
 
+    # zero-detuning code from the kick runs, which the view then meets at the preset
+    f_kick = float(np.mean([1.0 / kick["period"] for kick in kicks.values()]))
+    zero_code = code + (20 * fref - f_kick) / gain
+    core["fbase"] += f_kick - runs[band, code]
+    print(f"zero-detuning code {zero_code:.3f}: the kick runs' f0 {f_kick / 1e9:.6f} GHz at code "
+          f"{code} (free-running run {runs[band, code] / 1e9:.6f} GHz), {gain / 1e3:.1f} kHz a "
+          f"code")
+    if not 0 <= zero_code < 127:
+        raise BenchError(f"the zero-detuning code {zero_code:.2f} is outside the DAC")
+
+    # sweeps through the null at the nominal sample delay, with the pulse and delay runs
+    sweeps = {f"ten_sweep_{sense}": (sense, kick["delay"], SD_NOMINAL, TEN_START, True)
+              for sense, kick in kicks.items()}
     with ThreadPoolExecutor(max_workers=2) as pool:
-        pulses = pool.submit(pulse_run, folder, fref, vdd, band, code, trim, FIRST_DELAY, core,
-                             kicks[SENSE]["lock"])
-        ten = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim,
-                          {sense: kick["delay"] for sense, kick in kicks.items()})
-        idle, harmonic, pulse_cpu = pulses.result()
-        measured, shares = ten.result()
+        side = pool.submit(pulse_and_steps, folder, fref, vdd, band, code, trim, core,
+                           kicks[SENSE]["zero"])
+        nominal = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim, sweeps)
+        ((idle, harmonic, pulse_cpu), delays), swept = side.result(), nominal.result()
+    low, high = SD_STEP_CODES
+    sd_step = (delays[high][0] - delays[low][0]) / (high - low)
+    print(f"sample delay: refclk to sclk {delays[low][0] * 1e12:.2f} ps at code {low} and "
+          f"{delays[high][0] * 1e12:.2f} ps at code {high}, {sd_step * 1e12:.3f} ps a code")
+    print(f"sd_step_ps = {sd_step * 1e12:.3f}")
 
-    for sense in (1, 0):
-        plain, stepped = measured[f"ten_plain_{sense}"], measured[f"ten_step_{sense}"]
-        share = shares[sense]
-        print(f"ten-cycle runs, sense {sense}: whole transistor IP from band {band}, code {code} "
-              f"at the kick run's lock point, plain and with a +{PHASE_STEP * 1e12:.0f} ps "
-              f"reference step after {TEN_STEP_AFTER} cycles; CPU {plain['cpu'] / 60:.1f} and "
-              f"{stepped['cpu'] / 60:.1f} min; DAC codes {plain['codes']} and {stepped['codes']}")
-        print(f"core I crossing after each reference edge, plain run, sense {sense}, "
-              f"{TEN_LEAD} lead-in cycles first: "
-              + " ".join(f"{offset * 1e12:.1f}" for offset in
-                         np.concatenate([plain["lead"], plain["offsets"]])) + " ps")
-        print(f"ten_pk_pk_ps_{sense} = {np.ptp(plain['offsets']) * 1e12:.3f}")
-        for index, value in enumerate(share):
-            print(f"step followed, sense {sense}, cycle {index + 1}: {value:.3f} of the step "
-                  f"(at least {share_bound(index + 1):.3f})")
-        print(f"step_followed_share_{sense} = {share[-1]:.3f}")
-        print(f"detector after each edge, sense {sense}, stepped run (e_imq e_ipq e_i sense "
-              f"early): " + "  ".join(" ".join(str(v) for v in row)
-                                       for row in stepped["decisions"]))
-        print(f"early_after_step_{sense} = {stepped['decisions'][TEN_STEP_AFTER][4]}")
-        print(f"sense_read_{sense} = {plain['sense']} (kick run {kicks[sense]['sense']})")
-    counts = np.concatenate([run["core"] for run in measured.values()])
-    divided = np.concatenate([run["div20"] for run in measured.values()])
-    print(f"core_cycles_min = {counts.min()}")
-    print(f"core_cycles_max = {counts.max()}")
-    print(f"div20_edges_min = {divided.min()}")
-    print(f"div20_edges_max = {divided.max()}")
-    print(f"power_mw = {measured[f'ten_plain_{SENSE}']['power'] * 1e3:.3f}")
-    # A ten-cycle failure is reported after the settling run, so that one CI run gives both.
-    failures = ten_cycle_failures(measured, shares, {s: k["sense"] for s, k in kicks.items()})
-    for failure in failures:
-        print(f"ten-cycle runs failed: {failure}")
+    codes, nominal_brackets = {}, {}
+    for sense, kick in kicks.items():
+        name = f"ten_sweep_{sense}"
+        print_run(name, swept[name])
+        try:
+            bracket = sense_bracket(swept, [name], kick["zero"], t0)
+        except sqmeasure.MeasureError as error:
+            raise BenchError(f"{name}: {error}") from error
+        nominal_brackets[sense] = bracket
+        middle = sum(bracket) / 2
+        codes[sense], limited = sample_delay_code(SD_NOMINAL, middle, kick["zero"], sd_step, half)
+        offset = injection.null_offset(kick["zero"], middle, half)
+        print(f"null at sample delay {SD_NOMINAL}, sense {sense}: {bracket[0] * 1e12:.1f} to "
+              f"{bracket[1] * 1e12:.1f} ps after the edge, {offset * 1e12:+.1f} ps from the stable "
+              f"zero ({injection.detuning_hz(kick['beta'], offset, f_kick, fref) / 1e3:+.0f} kHz "
+              f"held, positive slow); code on the zero {codes[sense]}"
+              + (" (at the trim's limit)" if limited else ""))
+        if limited:
+            failures.append(f"sense {sense}: the null needs a sample delay past the trim's range")
 
-    # QVCO view fitted to the transistor runs
-    plain, share = measured[f"ten_plain_{SENSE}"], shares[SENSE]
-    beta = fit_beta(share)
-    lock_offset = float(np.mean(plain["offsets"][-LOCK_MEAN:]))
-    core.update(fit_injection(harmonic, lock_offset, beta, fref))
+    # QVCO view fitted to the transistor runs, locking on the kick runs' stable zero
+    beta = kicks[SENSE]["beta"]
+    core.update(fit_injection(harmonic, kicks[SENSE]["zero"], beta, fref))
     core.update({"iidle": idle[0], "gidle": idle[1], "cidle": idle[2]})
     first_edge = reference_pwl(fref, FIRST_DELAY, FIRST_DELAY + 1e-9)[1][0]
     core["phase0"] = start_phase(harmonic, core["theta_lock"], first_edge, ERROR_DEG, fref)
@@ -1147,6 +1393,31 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
           f"{np.degrees(np.angle(harmonic)):.1f} degrees of 2 f0 from the reference edge; "
           f"steady tail current {idle[0] * 1e6:.2f} uA, {idle[1] * 1e6:.2f} uS, "
           f"{idle[2] * 1e15:.2f} fF")
+
+    # view check at the nominal sample delay, and the fitted null offset if it misses
+    target = nominal_brackets[SENSE]
+    bracket, run = view_null(folder, fref, vdd, band, code, trim, SD_NOMINAL, core,
+                             sum(target) / 2, "view_check")
+    print_run("view check", run)
+    error = view_error(bracket, target)
+    print(f"view check, sense {SENSE}, sample delay {SD_NOMINAL}: the view's null "
+          f"{bracket[0] * 1e12:.1f} to {bracket[1] * 1e12:.1f} ps against the transistor bracket "
+          f"{target[0] * 1e12:.1f} to {target[1] * 1e12:.1f} ps, {error * 1e12:.2f} ps outside it; "
+          f"CPU {run['cpu'] / 60:.1f} min")
+    if error > VIEW_TOLERANCE:
+        core["tnull"] = sum(bracket) / 2 - sum(target) / 2
+        bracket, run = view_null(folder, fref, vdd, band, code, trim, SD_NOMINAL, core,
+                                 sum(target) / 2, "view_recheck")
+        print_run("view recheck", run)
+        error = view_error(bracket, target)
+        print(f"view recheck with a fitted null offset of {core['tnull'] * 1e12:.2f} ps at the "
+              f"detector's inputs: the view's null {bracket[0] * 1e12:.1f} to "
+              f"{bracket[1] * 1e12:.1f} ps, {error * 1e12:.2f} ps outside the transistor bracket")
+    print(f"view_null_error_ps = {error * 1e12:.2f}")
+    if error > VIEW_TOLERANCE:
+        failures.append(f"the view places the null {error * 1e12:.2f} ps outside the transistor "
+                        f"bracket, over {VIEW_TOLERANCE * 1e12:.0f} ps")
+
     print(f"settling run: QVCO, div2 and div10 behavioural, every other block on transistors; "
           f"QVCO fitted at {corner}: fbase {core['fbase'] / 1e9:.6f} GHz, band step "
           f"{core['fstep'] / 1e6:.3f} MHz, kv {core['kv'] / 1e6:.3f} MHz/V at "
@@ -1154,71 +1425,175 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
           f"it) with {2 * core['acm']:.3f} Vpp of 2 f0 common mode at "
           f"{np.degrees(core['pcm']):.1f} degrees, tail {core['vtail']:.3f} V "
           f"and {4 * core['atail']:.3f} Vppd at {np.degrees(core['ptail']):.1f} degrees, qsense "
-          f"{core['qsense']}, beta {beta:.4f} (stepped run, sense {SENSE}; kick run "
-          f"{kicks[SENSE]['beta']:.4f}), lock point {lock_offset * 1e12:.1f} ps (plain run; "
-          f"kick run {kicks[SENSE]['lock'] * 1e12:.1f} ps), theta_lock "
+          f"{core['qsense']}, beta {beta:.4f} (kick run, sense {SENSE}), stable zero "
+          f"{kicks[SENSE]['zero'] * 1e12:.1f} ps (kick run), theta_lock "
           f"{np.degrees(core['theta_lock']):.1f} degrees")
-
     print("settling run parameters: "
           + " ".join(f"{name}:{value:.9g}" for name, value in core.items()))
-    try:
-        settling_run(folder, fref, vdd, band, code,
-                     code + settling_offset(SETTLING_DETUNING[corner], gain), trim,
-                     FIRST_DELAY, core, SETTLING_VIEWS)
-    except BenchError as error:
-        if failures:
-            raise BenchError("ten-cycle runs: " + "; ".join(failures) + f"; {error}") from error
-        raise
+
+    start_sd = trim_start(codes[SENSE])
+    trimmed, settling_failures = settling_run(folder, fref, vdd, band, zero_code, trim, start_sd,
+                                              core, SETTLING_VIEWS, gain)
+    failures += settling_failures
+
+    # ten cycles on transistors at the trimmed sample delay in each sense
+    delays_in = {sense: trimmed if sense == SENSE else codes[sense] for sense in kicks}
+    plans = {}
+    for sense, kick in kicks.items():
+        plans[f"ten_plain_{sense}"] = (sense, kick["delay"], delays_in[sense], -TEN_START, False)
+        plans[f"ten_step_{sense}"] = (sense, kick["delay"], delays_in[sense], TEN_START, True)
+    measured = ten_cycles(folder, fref, vdd, band, code, trim, plans)
+    shares = {sense: followed_share(measured[f"ten_plain_{sense}"]["offsets"],
+                                    measured[f"ten_step_{sense}"]["offsets"],
+                                    TEN_STEP_AFTER, PHASE_STEP)
+              for sense in kicks}
+    failures += report_ten_cycles(measured, shares, kicks, delays_in, band, code, f_kick, fref,
+                                  t0)
     if failures:
-        raise BenchError("ten-cycle runs: " + "; ".join(failures))
+        raise BenchError("; ".join(failures))
 
 
-def settling_offset(detuning, gain):
-    """Whole DAC codes of a start detuning at a DAC gain in Hz a code, at least one code."""
-    if not np.isfinite(gain) or gain <= 0:
-        raise BenchError(f"no DAC gain to place the settling run's start: {gain}")
-    codes = max(1, int(round(abs(detuning) / gain)))
-    return codes if detuning > 0 else -codes
+def report_ten_cycles(measured, shares, kicks, delays_in, band, code, f0, fref, t0):
+    """Prints the ten-cycle runs at the trimmed sample delay; returns their failures."""
+    failures = []
+    for sense in (1, 0):
+        plain, stepped = measured[f"ten_plain_{sense}"], measured[f"ten_step_{sense}"]
+        share = shares[sense]
+        how = "trimmed by the logic in the settling run" if sense == SENSE else \
+            "placed from the sweep run's bracket"
+        print(f"ten-cycle runs, sense {sense}: whole transistor IP from band {band}, code {code}, "
+              f"sample delay {delays_in[sense]} ({how}), plain from {TEN_START * 1e12:.0f} ps "
+              f"before the kick run's lock point and stepped from as much after it with a "
+              f"+{PHASE_STEP * 1e12:.0f} ps reference step after {TEN_STEP_AFTER} measured "
+              f"cycles; CPU {plain['cpu'] / 60:.1f} and {stepped['cpu'] / 60:.1f} min; DAC codes "
+              f"{plain['codes']} and {stepped['codes']}")
+        print_run(f"plain run, sense {sense}", plain)
+        print_run(f"stepped run, sense {sense}", stepped)
+        print(f"ten_pk_pk_ps_{sense} = {np.ptp(plain['offsets']) * 1e12:.3f}")
+        for index, value in enumerate(share):
+            print(f"step followed, sense {sense}, cycle {index + 1}: {value:.3f} of the step "
+                  f"(at least {share_bound(index + 1):.3f})")
+        print(f"step_followed_share_{sense} = {share[-1]:.3f}")
+        print(f"early_after_step_{sense} = {stepped['decisions'][TEN_STEP_AFTER][4]}")
+        print(f"sense_read_{sense} = {plain['sense']} (kick run {kicks[sense]['sense']})")
+        try:
+            low, high = sense_bracket(measured, [f"ten_plain_{sense}", f"ten_step_{sense}"],
+                                      kicks[sense]["zero"], t0)
+        except sqmeasure.MeasureError as error:
+            failures.append(f"sense {sense} at sample delay {delays_in[sense]}: {error}")
+            continue
+        offset = injection.null_offset(kicks[sense]["zero"], (low + high) / 2, t0 / 2)
+        held = injection.detuning_hz(kicks[sense]["beta"], offset, f0, fref)
+        edge = max(abs(injection.detuning_hz(kicks[sense]["beta"],
+                                             injection.null_offset(kicks[sense]["zero"], value,
+                                                                   t0 / 2), f0, fref))
+                   for value in (low, high))
+        print(f"null bracket, sense {sense}, sample delay {delays_in[sense]}: {low * 1e12:.1f} to "
+              f"{high * 1e12:.1f} ps after the edge, its middle {offset * 1e12:+.2f} ps from the "
+              f"stable zero {kicks[sense]['zero'] * 1e12:.1f} ps; held detuning "
+              f"{held / 1e3:+.1f} kHz (positive slow), {edge / 1e3:.1f} kHz at the bracket's "
+              f"farther end")
+        print(f"null_detuning_khz_{sense} = {held / 1e3:.1f}")
+        if abs(held) > DETUNING_MAX:
+            failures.append(f"sense {sense}: the null at sample delay {delays_in[sense]} holds "
+                            f"{held / 1e3:+.1f} kHz, over {DETUNING_MAX / 1e3:.0f}")
+    counts = np.concatenate([run["core"] for run in measured.values()])
+    divided = np.concatenate([run["div20"] for run in measured.values()])
+    print(f"core_cycles_min = {counts.min()}")
+    print(f"core_cycles_max = {counts.max()}")
+    print(f"div20_edges_min = {divided.min()}")
+    print(f"div20_edges_max = {divided.max()}")
+    print(f"power_mw = {measured[f'ten_plain_{SENSE}']['power'] * 1e3:.3f}")
+    for failure in ten_cycle_failures(measured, shares, {s: k["sense"] for s, k in kicks.items()}):
+        failures.append(f"ten-cycle runs: {failure}")
+    return failures
 
 
-def settling_run(folder, fref, vdd, band, code, start_code, trim, delay, core, views):
-    """The settling run and its report.
+def settling_run(folder, fref, vdd, band, zero_code, trim, start_sd, core, views, gain):
+    """The settling run through the null lock and null trim, and its report.
 
-    It starts from start_code, and fails unless the code ends nearer the tracked code and every
-    cycle of the drift window counts 20.
+    It starts at the zero-detuning code and fraction and ends when the shim sees early and late
+    balanced, or at SETTLING_CAP. Returns the trimmed sample delay and the failures.
     """
-    if not 0 <= start_code <= 127:
-        raise BenchError(f"the settling run's start code {start_code} is outside the DAC")
+    code = int(np.floor(zero_code))
+    fraction = int(round((zero_code - code) * 64))
+    if fraction == 64:
+        code, fraction = code + 1, 0
     t0 = 1.0 / (20 * fref)
-    wave, edges, cpu = closed_loop(folder, "settling", fref, vdd, band, start_code, trim, delay,
-                                   SETTLING_STOP, views, core, step_at=np.inf)
+    period = 1.0 / fref
+    print(f"settling run: from code {code} and {fraction}/64, sample delay {start_sd}, sense "
+          f"{SENSE}, the logic's null lock and null trim at "
+          + " ".join(f"{name} {value}" for name, value in NULL_TRIM.items()))
+    wave, edges, cpu = closed_loop(folder, "settling", fref, vdd, band, code, trim, FIRST_DELAY,
+                                   SETTLING_CAP, views, core, step_at=np.inf, sd=start_sd,
+                                   extra={"sense": "v(sense)"},
+                                   logic={"fraction": fraction, "null_trim": True})
     np.savetxt(folder / "edges.txt", edges)
-    print(f"settling run: CPU {cpu / 60:.1f} min")
-    lines, _ = report_settling(wave, edges, fref, vdd, start_code, np.inf, with_power=False)
-    print("\n".join(lines))
-    final = sum(int(wave[f"d{i}"][-1] > vdd / 2) << i for i in range(7))
-    print(f"dac_code_tracked = {code}")
+    trace = read_trace(folder / "settling.log")
+    end = wave["time"][-1]
+    balanced = bool(wave["balanced"][-1] > vdd / 2)
+    print(f"settling run: CPU {cpu / 60:.1f} min, ended at {end * 1e6:.3f} us "
+          + ("when early and late balanced" if balanced else "at its cap, unbalanced"))
+    states = []
+    for row in trace:
+        if not states or states[-1][1] != row["state"]:
+            states.append((row["time"], row["state"]))
+    print("settling run, logic states: "
+          + ", ".join(f"{state} from {time * 1e6:.3f} us" for time, state in states))
+    trims = []
+    for row in trace:
+        if row["state"].lower().find("trim") >= 0 and (not trims or trims[-1] != row["sd"]):
+            trims.append(row["sd"])
+    print("settling run, sample delay through the trim: " + " ".join(str(sd) for sd in trims))
 
-    window = edges[-21:]
+    failures = []
+    # the drift window is the last 20 reference cycles whose core crossing lies in the record
+    usable = edges[edges < end - t0]
+    if usable.size < 21:
+        raise BenchError(f"the settling run ended after {usable.size} reference cycles, 21 needed")
+    window = usable[-21:]
+    offsets = sqmeasure.phase_at_edges(wave["time"], wave["i"], usable, t0)
+    drift = sqmeasure.drift(offsets, 20)
     settled = counts_per_reference(sqmeasure.crossings(wave["time"], wave["i"]), window, t0)
+    last = trace[-1]
+    final = last["acc"] / 64
+    residual = (zero_code - final) * gain
+    first = offsets[0]
+    error_deg = ((first - offsets[-20:].mean()) / (t0 / 2) * 360 + 180) % 360 - 180
+    print(f"core I crossing after the reference edge: {first * 1e12:.1f} ps at the first edge, "
+          f"{offsets[-20:].mean() * 1e12:.1f} ps over the last 20 cycles")
+    print(f"initial_error_deg = {abs(error_deg):.1f}")
+    print(f"phase_drift_ps = {drift * 1e12:.3f}")
     print(f"settling run, core cycles a reference cycle over the drift window: "
           f"{settled.min()} to {settled.max()}")
-    failures = []
+    print(f"dac_code_start = {code + fraction / 64:.4f}")
+    print(f"dac_code_end = {final:.4f}")
+    print(f"residual_detuning_khz = {residual / 1e3:.1f}")
+    print(f"sd_trim_code = {last['sd']}")
+    print(f"sense = {SENSE} (quadrature flop {int(wave['sense'][-1] > vdd / 2)})")
+    print(f"locked = {int(wave['locked'][-1] > vdd / 2)}")
+    print(f"lost = {int(wave['lost'][-1] > vdd / 2)}")
+    print(f"cal_fail = {last['cal_fail']}")
+    if not balanced:
+        failures.append(f"settling run: early and late had not balanced by "
+                        f"{SETTLING_CAP * 1e6:.1f} us")
+    if last["cal_fail"]:
+        failures.append("settling run: the logic failed calibration")
     if settled.min() != 20 or settled.max() != 20:
-        failures.append(f"core I made {settled.min()} to {settled.max()} cycles a reference "
-                        f"cycle in the drift window")
-    if start_code != code and not abs(final - code) < abs(start_code - code):
-        failures.append(f"the DAC code went from {start_code} to {final}, not towards the "
-                        f"tracked code {code}")
-    if failures:
-        raise BenchError("settling run: " + "; ".join(failures))
+        failures.append(f"settling run: core I made {settled.min()} to {settled.max()} cycles a "
+                        f"reference cycle in the drift window")
+    if abs(error_deg) < 90:
+        failures.append(f"settling run: started {abs(error_deg):.1f} degrees of 2 f0 from where it "
+                        f"settled, under 90")
+    return last["sd"], failures
 
 
 def settling_form(folder, fref, vdd, band, code, trim, corner):
     """The settling run alone (LOOP_FORM=settling), for swapping blocks while designing.
 
-    LOOP_CORE gives the QVCO view's parameters, as the two-run form prints them, and
-    LOOP_VIEWS the blocks taken behavioural (default: the QVCO and the dividers).
+    LOOP_CORE gives the QVCO view's parameters, as the two-run form prints them, LOOP_VIEWS the
+    blocks taken behavioural (default: the QVCO and the dividers), LOOP_ZERO the zero-detuning
+    code, LOOP_GAIN the DAC gain in Hz a code and LOOP_SD the sample delay at the start.
     """
     core = {}
     for word in os.environ.get("LOOP_CORE", "").split():
@@ -1232,9 +1607,17 @@ def settling_form(folder, fref, vdd, band, code, trim, corner):
     views = BEHAVIOURAL or SETTLING_VIEWS
     if "sq_qvco" not in views:
         raise BenchError("the settling run needs the behavioural QVCO in LOOP_VIEWS")
-    start_code = code + int(os.environ.get("LOOP_CODE_OFFSET", "0"))
-    print(f"settling run alone: behavioural {' '.join(views)}, from code {start_code}")
-    settling_run(folder, fref, vdd, band, code, start_code, trim, FIRST_DELAY, core, views)
+    try:
+        zero = float(os.environ.get("LOOP_ZERO", code))
+        gain = float(os.environ["LOOP_GAIN"])
+        start_sd = int(os.environ.get("LOOP_SD", SD_NOMINAL))
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"LOOP_FORM=settling needs LOOP_GAIN and numbers in LOOP_ZERO and "
+                         f"LOOP_SD ({error})") from error
+    print(f"settling run alone: behavioural {' '.join(views)}, from code {zero:.3f}")
+    _, failures = settling_run(folder, fref, vdd, band, zero, trim, start_sd, core, views, gain)
+    if failures:
+        raise BenchError("; ".join(failures))
 
 
 # ------------------------------------------------------------------------------

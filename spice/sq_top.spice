@@ -7,12 +7,12 @@
 .subckt sq_top vdd vss ref_p ref_n out_p out_n ip in qp qn
 + clk_logic div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger
 + lg_b0 lg_b1 lg_b2 lg_b3 lg_b4 lg_d0 lg_d1 lg_d2 lg_d3 lg_d4 lg_d5 lg_d6
-+ lg_t0 lg_t1 lg_inj lg_pdc lg_pdl
++ lg_t0 lg_t1 lg_inj lg_pdc lg_pdl lg_s0 lg_s1 lg_s2 lg_s3 lg_s4 lg_s5
 
 * ---- bias and reference path -------------------------------------------------
 xbias  vdd vss vbn vbp                                   sq_bias
 xref   vdd vss ref_p ref_n refclk clk_logic              sq_refbuf
-xpul   vdd vss refclk inj_en ti tq sclk                  sq_pulser
+xpul   vdd vss vbp refclk inj_en sd0 sd1 sd2 sd3 sd4 sd5 ti tq sclk sq_pulser
 
 * ---- oscillator and output ---------------------------------------------------
 xvco   vdd vss vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1 sq_qvco
@@ -44,5 +44,11 @@ xdt1   lg_t1  vss vss vdd vdd t1       sky130_fd_sc_hd__buf_2
 xdinj  lg_inj vss vss vdd vdd inj_en   sky130_fd_sc_hd__buf_2
 xdpdc  lg_pdc vss vss vdd vdd pd_clear sky130_fd_sc_hd__buf_2
 xdpdl  lg_pdl vss vss vdd vdd pd_load  sky130_fd_sc_hd__buf_2
+xds0   lg_s0  vss vss vdd vdd sd0      sky130_fd_sc_hd__buf_2
+xds1   lg_s1  vss vss vdd vdd sd1      sky130_fd_sc_hd__buf_2
+xds2   lg_s2  vss vss vdd vdd sd2      sky130_fd_sc_hd__buf_2
+xds3   lg_s3  vss vss vdd vdd sd3      sky130_fd_sc_hd__buf_2
+xds4   lg_s4  vss vss vdd vdd sd4      sky130_fd_sc_hd__buf_2
+xds5   lg_s5  vss vss vdd vdd sd5      sky130_fd_sc_hd__buf_2
 
 .ends sq_top

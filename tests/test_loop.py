@@ -743,19 +743,105 @@ def test_search_from_a_start_runs_three_then_one():
     assert loop.measured_band_step({k: v for k, v in runs.items() if v}, 0) == pytest.approx(10.4e6)
 
 
-def test_settling_start_holds_its_detuning_at_any_dac_gain():
-    assert loop.settling_offset(0.42e6, 105e3) == 4
-    assert loop.settling_offset(0.42e6, 234e3) == 2
-    assert loop.settling_offset(-0.42e6, 218e3) == -2
-    assert loop.settling_offset(0.42e6, 366e3) == 1
+# ------------------------------------------------------------------------------
+# Null bracket, sample-delay code and the logic's trace
+# ------------------------------------------------------------------------------
+
+PS = 1e-12
 
 
-def test_settling_start_is_at_least_one_code_from_the_tracked_code():
-    assert loop.settling_offset(0.42e6, 2e6) == 1
-    assert loop.settling_offset(-0.42e6, 2e6) == -1
+def test_null_bracket_runs_from_the_latest_early_call_to_the_earliest_late_one():
+    offsets = np.array([5, -3, 12, 1, -8, 3]) * PS
+    early = np.array([0, 1, 0, 1, 1, 0])
+    assert loop.null_bracket(offsets, early) == pytest.approx((1 * PS, 3 * PS))
 
 
-def test_settling_start_without_a_dac_gain_fails():
-    for gain in (0.0, -105e3, float("nan")):
-        with pytest.raises(loop.BenchError, match="gain"):
-            loop.settling_offset(0.42e6, gain)
+def test_null_bracket_of_mixed_calls_is_the_mixed_zone():
+    offsets = np.array([-6, -2, 0, 2, 6]) * PS
+    early = np.array([1, 0, 1, 1, 0])
+    assert loop.null_bracket(offsets, early) == pytest.approx((-2 * PS, 2 * PS))
+
+
+@pytest.mark.parametrize("call", [0, 1])
+def test_null_bracket_of_one_call_only_fails(call):
+    with pytest.raises(loop.sqmeasure.MeasureError, match="not bracketed"):
+        loop.null_bracket(np.array([1, 2, 3]) * PS, np.full(3, call))
+
+
+def test_null_bracket_with_early_after_late_fails():
+    with pytest.raises(loop.sqmeasure.MeasureError, match="reversed"):
+        loop.null_bracket(np.array([-4, -2, 2, 4]) * PS, np.array([0, 0, 1, 1]))
+
+
+def test_null_bracket_with_garbled_calls_fails():
+    with pytest.raises(loop.sqmeasure.MeasureError):
+        loop.null_bracket(np.array([1, 2]) * PS, np.array([1, 2]))
+    with pytest.raises(loop.sqmeasure.MeasureError):
+        loop.null_bracket(np.array([1, np.nan]) * PS, np.array([1, 0]))
+
+
+def test_offsets_are_taken_into_the_period_around_the_zero():
+    period = 476 * PS
+    moved = loop.around(np.array([470, 5, 230]) * PS, 2 * PS, period)
+    assert moved == pytest.approx(np.array([-6, 5, 230]) * PS)
+
+
+def test_a_null_after_the_zero_needs_an_earlier_sample():
+    half = 238 * PS
+    code, limited = loop.sample_delay_code(32, 110 * PS, 100 * PS, 1.25 * PS, half)
+    assert (code, limited) == (24, False)
+    code, limited = loop.sample_delay_code(32, 95 * PS, 100 * PS, 1.25 * PS, half)
+    assert (code, limited) == (36, False)
+
+
+def test_a_null_past_the_trim_range_is_cut_at_the_limit():
+    half = 238 * PS
+    assert loop.sample_delay_code(32, 160 * PS, 100 * PS, 1.25 * PS, half) == (0, True)
+    assert loop.sample_delay_code(32, 40 * PS, 100 * PS, 1.25 * PS, half) == (63, True)
+
+
+def test_sample_delay_code_needs_a_rising_delay():
+    with pytest.raises(loop.sqmeasure.MeasureError):
+        loop.sample_delay_code(32, 110 * PS, 100 * PS, -1.25 * PS, 238 * PS)
+
+
+@pytest.mark.parametrize("code, start", [(20, 12), (5, 13), (40, 48), (60, 52), (31, 23), (32, 40)])
+def test_trim_start_keeps_bit_5(code, start):
+    assert loop.trim_start(code) == start
+    assert start // 32 == code // 32 and abs(start - code) == loop.SD_START
+
+
+def test_trim_start_outside_the_code_fails():
+    with pytest.raises(loop.BenchError):
+        loop.trim_start(64)
+
+
+def test_trace_lines_are_read_in_order(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("ngspice line\n"
+                   "sq_trace t=40000 state=NULL_LOCK sd=40 early=1 acc=4032 locked=0 cal_fail=0\n"
+                   "sq_trace t=80000 state=NULL_TRIM sd=48 early=0 acc=4032 locked=0 cal_fail=0\n")
+    rows = loop.read_trace(log)
+    assert [row["state"] for row in rows] == ["NULL_LOCK", "NULL_TRIM"]
+    assert rows[1]["time"] == pytest.approx(80e-9) and rows[1]["sd"] == 48
+    assert rows[0]["acc"] == 4032 and rows[0]["early"] == 1
+
+
+def test_a_garbled_trace_line_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("sq_trace t=40000 state=TRACK sd=x early=1 acc=1 locked=0 cal_fail=0\n")
+    with pytest.raises(loop.sqmeasure.MeasureError, match="unparsed"):
+        loop.read_trace(log)
+
+
+def test_a_log_without_trace_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("no logic here\n")
+    with pytest.raises(loop.sqmeasure.MeasureError, match="no sq_trace"):
+        loop.read_trace(log)
+
+
+def test_view_error_is_zero_inside_the_bracket_and_grows_outside():
+    assert loop.view_error((4 * PS, 5 * PS), (2 * PS, 8 * PS)) == 0.0
+    assert loop.view_error((10 * PS, 12 * PS), (2 * PS, 8 * PS)) == pytest.approx(3 * PS)
+    assert loop.view_error((-2 * PS, 0), (2 * PS, 8 * PS)) == pytest.approx(3 * PS)

@@ -21,11 +21,12 @@
 * side of ti and tq would read as a 4 MHz shift of the core frequency.
 
 .subckt sq_qvco_core_bhv vdd vss vbp ip in qp qn ti tq vtune b0 b1 b2 b3 b4 t0 t1 tir tqr
++ ipb inb qpb qnb
 + fnom=2.05e9 fbase=1.90e9 fstep=10e6 kv=10.667e6 vmid=0.9
 + ftrim=-1.5e6 fshift=0 amp=0.4 atail=0.15 vtail=0.9 trim_gain=0.05
 + qsense=1 beta=0.1 qref=0.2e-12 kshape=1.23 theta_lock=-1.5707963
 + phase0=0 rsense=1 tstart=0 ptail=4.712389 iidle=0 gidle=0 cidle=0
-+ qgain=1 acm=0 pcm=0
++ qgain=1 acm=0 pcm=0 tnull=0
 
 * ------------------------------------------------------------------------------
 * Codes
@@ -90,6 +91,19 @@ bqp   qps  vss v = v(vdd,vss)+{(1-2*qsense)*qgain*amp}*sin(6.2831853*{fnom}*time
 +                  -v(cmi,vss)
 bqn   qns  vss v = v(vdd,vss)-{(1-2*qsense)*qgain*amp}*sin(6.2831853*{fnom}*time+v(acc,vss)+{phase0})
 +                  -v(cmi,vss)
+* The detector takes its own copies of the tank nodes, tnull later than the tanks: a fitted null
+* offset, set when the view's detector null misses the transistor one.
+bipb  ipbs vss v = v(vdd,vss)+{amp}*cos(6.2831853*{fnom}*(time-{tnull})+v(acc,vss)+{phase0})+v(cmib,vss)
+binb  inbs vss v = v(vdd,vss)-{amp}*cos(6.2831853*{fnom}*(time-{tnull})+v(acc,vss)+{phase0})+v(cmib,vss)
+bqpb  qpbs vss v = v(vdd,vss)+{(1-2*qsense)*qgain*amp}*sin(6.2831853*{fnom}*(time-{tnull})+v(acc,vss)+{phase0})
++                  -v(cmib,vss)
+bqnb  qnbs vss v = v(vdd,vss)-{(1-2*qsense)*qgain*amp}*sin(6.2831853*{fnom}*(time-{tnull})+v(acc,vss)+{phase0})
++                  -v(cmib,vss)
+bcmib cmib vss v = {acm}*cos(2*(6.2831853*{fnom}*(time-{tnull})+v(acc,vss)+{phase0})+{pcm})
+ripb  ipbs ipb 10
+rinb  inbs inb 10
+rqpb  qpbs qpb 10
+rqnb  qnbs qnb 10
 rip   ips  ip  10
 rin   ins  in  10
 rqp   qps  qp  10

@@ -25,7 +25,8 @@ xpulser vdd vss refclk inj_en ti tq sclk sq_pulser_bhv qpulse={qpulse} sample_de
 * Oscillator and output
 * ------------------------------------------------------------------------------
 
-xqvco   vdd vss vbp i_p i_n q_p q_n ti tq vtune b0 b1 b2 b3 b4 t0 t1 tir tqr sq_qvco_bhv
+xqvco   vdd vss vbp i_p i_n q_p q_n ti tq vtune b0 b1 b2 b3 b4 t0 t1 tir tqr
++ i_p i_n q_p q_n sq_qvco_bhv
 + qsense={qsense} beta={beta} kshape={kshape} theta_lock={theta_lock}
 + phase0={phase0} fshift={fshift} fnom={fnom} tstart={tstart}
 xoutbuf vdd vss vbp tir tqr out_p out_n sq_outbuf_bhv
