@@ -805,7 +805,7 @@ def test_sample_delay_code_needs_a_rising_delay():
         loop.sample_delay_code(32, 110 * PS, 100 * PS, -1.25 * PS, 238 * PS)
 
 
-@pytest.mark.parametrize("code, start", [(20, 12), (5, 13), (40, 48), (60, 52), (31, 23), (32, 40)])
+@pytest.mark.parametrize("code, start", [(20, 12), (5, 13), (40, 32), (60, 52), (31, 23), (32, 40)])
 def test_trim_start_keeps_bit_5(code, start):
     assert loop.trim_start(code) == start
     assert start // 32 == code // 32 and abs(start - code) == loop.SD_START
