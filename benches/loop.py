@@ -51,7 +51,10 @@ KICK = 12e-3             # start kick, about 1 pC into each tank
 KICK_WIDTH = 80e-12
 QUADRATURE_TOLERANCE = 20.0   # degrees from 90 in the free-running runs
 MIN_SWING = 0.4          # Vppd, below which a core is taken as not oscillating
-SENSE = int(os.environ.get("LOOP_SENSE", "1"))   # 1: core Q leads core I
+# The settling run's quadrature sense (1: core Q leads core I) alternates over the corners;
+# LOOP_SENSE overrides it while designing.
+SENSE_AT = {"tt": 1, "ss_hot": 0, "ff_cold": 1}
+SENSE = int(os.environ.get("LOOP_SENSE", "1"))
 ERROR_DEG = 135.0        # starting 2 f0 phase error from the lock point
 LOCK_POINT = float(os.environ.get("LOOP_LOCK_POINT_PS", "0")) * 1e-12   # full form, extra delay
 
@@ -1631,6 +1634,12 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
     trim = int(os.environ.get("LOOP_TRIM", "1"))
+    global SENSE
+    if "LOOP_SENSE" not in os.environ:
+        if corner not in SENSE_AT:
+            raise BenchError(f"no quadrature sense is set for corner {corner}")
+        SENSE = SENSE_AT[corner]
+    print(f"quadrature sense of the settling run: {SENSE}")
     if FORM not in ("two", "full", "settling"):
         raise BenchError(f"LOOP_FORM must be two, full or settling, not {FORM}")
 

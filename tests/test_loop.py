@@ -845,3 +845,16 @@ def test_view_error_is_zero_inside_the_bracket_and_grows_outside():
     assert loop.view_error((4 * PS, 5 * PS), (2 * PS, 8 * PS)) == 0.0
     assert loop.view_error((10 * PS, 12 * PS), (2 * PS, 8 * PS)) == pytest.approx(3 * PS)
     assert loop.view_error((-2 * PS, 0), (2 * PS, 8 * PS)) == pytest.approx(3 * PS)
+
+
+def test_loop_and_injection_benches_state_a_slow_null_in_one_frame():
+    # core I held on a null 5 ps after the stable zero crosses late, so the pulses advance it
+    # and the cores run slow; both benches call that a positive offset and a positive detuning
+    zero, period = 100 * PS, 476 * PS
+    offsets = zero + np.array([-12, -8, -4, 0, 2, 4, 6, 8, 12]) * PS
+    early = (offsets < zero + 5 * PS).astype(int)
+    measured = {"run": {"every": offsets, "early": early}}
+    low, high = loop.sense_bracket(measured, ["run"], zero, period)
+    offset = loop.injection.null_offset(zero, (low + high) / 2, period / 2)
+    assert offset == pytest.approx(5 * PS)
+    assert loop.injection.detuning_hz(0.1, offset, 2.05e9, FREF) > 0
