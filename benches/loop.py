@@ -452,7 +452,11 @@ def cosim_lines(band, code, trim, sd, warm=True, fraction=0, null_trim=False):
     held.update({f"lg_t{k}": bit for k, bit in enumerate(bits(trim, 2))})
     held.update({f"lg_s{k}": bit for k, bit in enumerate(bits(sd, 6))})
     release = RESET_TIME + HOLD_AFTER_RESET
-    holds = "\n".join(f"b{pin} {pin} 0 v = time < {release:.3e} ? {{vdd}} * {bit} : v(raw_{pin})"
+    # Each hold drives its pin through 100 ohm: the ideal source straight onto the driver's
+    # gate stopped a settling run with a time step too small on it (ss_hot, clean-clone CI
+    # run at 9923b7c).
+    holds = "\n".join(f"b{pin} hold_{pin} 0 v = time < {release:.3e} ? {{vdd}} * {bit} : "
+                      f"v(raw_{pin})\nr{pin} hold_{pin} {pin} 100"
                       for pin, bit in held.items())
     pins = (["balanced"] + [f"lg_s{k}" for k in range(5, -1, -1)]
             + ["cal_fail", "lost", "locked", "lg_pdl", "lg_pdc", "lg_inj", "lg_t1", "lg_t0"]
