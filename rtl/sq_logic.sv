@@ -32,6 +32,7 @@ module sq_logic
   output logic [4:0]  band,
   output logic [6:0]  dac,
   output logic [1:0]  trim,
+  output logic [5:0]  sd,
   output logic        inj_en,
   output logic        pd_clear,
   output logic        pd_load,
@@ -81,58 +82,87 @@ module sq_logic
   // Registers
   // ----------------------------------------------------------------------------
 
-  logic        warm, inject, track, polarity, pair_swap;
+  logic        warm, inject, track, polarity, pair_swap, null_trim;
   logic [4:0]  preset_band;
   logic [6:0]  preset_dac;
+  logic [5:0]  preset_fraction;
   logic [1:0]  preset_trim;
   logic [7:0]  window_cold, window_warm, rail_window;
+  logic [5:0]  stored_sd;
+  logic        stored_sense;
+  logic [4:0]  bit_count;
+  logic [2:0]  flush;
+  logic [2:0]  first_bit;
+  logic [4:0]  balance;
   logic        lost_clear;
+  logic        sd_store;
+  logic [5:0]  trial_sd;
   logic        tracking;
-  logic [10:0] accumulator;
+  logic        trimming;
+  logic [12:0] accumulator;
   logic [3:0]  count;
 
   sq_regs #(
     .EARLY_POLARITY (EARLY_POLARITY),
     .PAIR_SWAP      (PAIR_SWAP)
   ) u_regs (
-    .clk_logic     (clk_logic),
-    .rst_n         (rst_n),
-    .reg_addr      (reg_addr),
-    .reg_wdata     (reg_wdata),
-    .reg_we        (reg_we),
-    .reg_rdata     (reg_rdata),
-    .warm          (warm),
-    .inject        (inject),
-    .track         (track),
-    .polarity      (polarity),
-    .pair_swap     (pair_swap),
-    .preset_band   (preset_band),
-    .preset_dac    (preset_dac),
-    .preset_trim   (preset_trim),
-    .window_cold   (window_cold),
-    .window_warm   (window_warm),
-    .rail_window   (rail_window),
-    .lost_clear    (lost_clear),
-    .locked        (locked),
-    .lost          (lost),
-    .cal_fail      (cal_fail),
-    .sense         (sense_sync),
-    .tracking      (tracking),
-    .bigger        (bigger_sync),
-    .accumulator   (accumulator),
-    .count         (count),
-    .divider_state (divider_state)
+    .clk_logic       (clk_logic),
+    .rst_n           (rst_n),
+    .reg_addr        (reg_addr),
+    .reg_wdata       (reg_wdata),
+    .reg_we          (reg_we),
+    .reg_rdata       (reg_rdata),
+    .warm            (warm),
+    .inject          (inject),
+    .track           (track),
+    .polarity        (polarity),
+    .pair_swap       (pair_swap),
+    .null_trim       (null_trim),
+    .preset_band     (preset_band),
+    .preset_dac      (preset_dac),
+    .preset_fraction (preset_fraction),
+    .preset_trim     (preset_trim),
+    .window_cold     (window_cold),
+    .window_warm     (window_warm),
+    .rail_window     (rail_window),
+    .stored_sd       (stored_sd),
+    .stored_sense    (stored_sense),
+    .bit_count       (bit_count),
+    .flush           (flush),
+    .first_bit       (first_bit),
+    .balance         (balance),
+    .lost_clear      (lost_clear),
+    .sd_store        (sd_store),
+    .trimmed_sd      (trial_sd),
+    .trimmed_sense   (sense_sync),
+    .locked          (locked),
+    .lost            (lost),
+    .cal_fail        (cal_fail),
+    .sense           (sense_sync),
+    .tracking        (tracking),
+    .bigger          (bigger_sync),
+    .trimming        (trimming),
+    .accumulator     (accumulator),
+    .count           (count),
+    .divider_state   (divider_state)
   );
 
   // ----------------------------------------------------------------------------
   // Sequencer
   // ----------------------------------------------------------------------------
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     SEQ_IDLE,
+    SEQ_NULL_LOCK,
+    SEQ_NULL_TRIM,
     SEQ_ACQUIRE,
-    SEQ_TRACK
+    SEQ_TRACK,
+    SEQ_FAIL
   } seq_state_t;
+
+  // 128 reference cycles, so that a start 170 degrees of 2 f0 off has settled
+  // within 3 ps at beta 0.075 before the first trim bit is judged
+  localparam logic [4:0] NULL_LOCK_CYCLES = 5'd31;
 
   // The first update waits for the sign synchroniser to carry a decision made
   // after entry. Acquire ends at the first reversal of the decision. Between
@@ -152,6 +182,10 @@ module sq_logic
   localparam logic [2:0] ACQUIRE_FIRST   = 3'd4;
 
   seq_state_t state;
+  logic [4:0] null_lock;
+  logic       trim_finished;
+  logic       trim_balanced;
+  logic       fail;
   logic [1:0] settle;
   logic [4:0] acquire_updates;
   logic [2:0] dwell;
@@ -166,8 +200,13 @@ module sq_logic
   logic       inj_reg;
   logic [4:0] band_code;
   logic [1:0] trim_code;
+  logic [5:0] sd_code;
+  logic       active;
 
-  assign tracking  = state != SEQ_IDLE;
+  assign active    = state != SEQ_IDLE;
+  assign tracking  = state == SEQ_ACQUIRE || state == SEQ_TRACK;
+  assign trimming  = state == SEQ_NULL_LOCK || state == SEQ_NULL_TRIM;
+  assign sd_store  = state == SEQ_NULL_TRIM && trim_finished && trim_balanced;
   assign acquiring = state == SEQ_ACQUIRE;
   assign armed     = tracking && settle == SETTLE_CYCLES;
 
@@ -180,6 +219,8 @@ module sq_logic
   always_ff @(posedge clk_logic or negedge rst_n) begin
     if (!rst_n) begin
       state           <= SEQ_IDLE;
+      null_lock       <= '0;
+      fail            <= 1'b0;
       settle          <= '0;
       acquire_updates <= '0;
       dwell           <= '0;
@@ -188,21 +229,47 @@ module sq_logic
       warm_start      <= 1'b0;
       band_code       <= BAND_RESET;
       trim_code       <= TRIM_RESET;
+      sd_code         <= SD_RESET;
       inj_reg         <= 1'b0;
     end else begin
+      if (state != SEQ_ACQUIRE && state != SEQ_TRACK) begin
+        settle          <= '0;
+        acquire_updates <= '0;
+        dwell           <= ACQUIRE_FIRST;
+        reversed        <= 1'b0;
+      end
+
       case (state)
         SEQ_IDLE: begin
-          band_code       <= preset_band;
-          trim_code       <= preset_trim;
-          settle          <= '0;
-          acquire_updates <= '0;
-          dwell           <= ACQUIRE_FIRST;
-          reversed        <= 1'b0;
-          inj_reg         <= 1'b0;
+          band_code <= preset_band;
+          trim_code <= preset_trim;
+          sd_code   <= stored_sd;
+          null_lock <= '0;
+          inj_reg   <= 1'b0;
           if (warm) begin
-            state      <= SEQ_ACQUIRE;
             warm_start <= 1'b1;
+            if (null_trim) state <= SEQ_NULL_LOCK;
+            else           state <= SEQ_ACQUIRE;
             inj_reg    <= inject;
+          end
+        end
+        SEQ_NULL_LOCK: begin
+          inj_reg   <= inject;
+          null_lock <= null_lock + 5'd1;
+          if (null_lock == NULL_LOCK_CYCLES)
+            state <= SEQ_NULL_TRIM;
+        end
+        SEQ_NULL_TRIM: begin
+          inj_reg <= inject;
+          sd_code <= trial_sd;
+          if (trim_finished) begin
+            if (trim_balanced) begin
+              state <= SEQ_ACQUIRE;
+            end else begin
+              // unbalanced at a limit of the trim or away from it: calibration fails
+              state <= SEQ_FAIL;
+              fail  <= 1'b1;
+            end
           end
         end
         SEQ_ACQUIRE: begin
@@ -230,6 +297,9 @@ module sq_logic
         SEQ_TRACK: begin
           inj_reg <= inject;
         end
+        SEQ_FAIL: begin
+          inj_reg <= inject;
+        end
         default: state <= SEQ_IDLE;
       endcase
     end
@@ -240,14 +310,34 @@ module sq_logic
   // the outputs at once.
   logic [6:0] track_code;
 
-  assign band   = tracking ? band_code  : preset_band;
-  assign trim   = tracking ? trim_code  : preset_trim;
-  assign dac    = tracking ? track_code : preset_dac;
-  assign inj_en = tracking ? inj_reg    : warm && inject;
+  assign band   = active ? band_code  : preset_band;
+  assign trim   = active ? trim_code  : preset_trim;
+  assign dac    = active ? track_code : preset_dac;
+  assign inj_en = active ? inj_reg    : warm && inject;
+  assign sd     = state == SEQ_NULL_TRIM ? trial_sd : active ? sd_code : stored_sd;
 
   assign pd_clear = 1'b0;
   assign pd_load  = 1'b0;
-  assign cal_fail = 1'b0;
+  assign cal_fail = fail;
+
+  // ----------------------------------------------------------------------------
+  // Null trim
+  // ----------------------------------------------------------------------------
+
+  sq_null u_null (
+    .clk_logic (clk_logic),
+    .rst_n     (rst_n),
+    .run       (state == SEQ_NULL_TRIM),
+    .early     (early),
+    .preset_sd (stored_sd),
+    .first_bit (first_bit),
+    .bit_count (bit_count),
+    .flush     (flush),
+    .balance   (balance),
+    .sd        (trial_sd),
+    .finished  (trim_finished),
+    .balanced  (trim_balanced)
+  );
 
   // ----------------------------------------------------------------------------
   // Tracking
@@ -258,16 +348,17 @@ module sq_logic
   assign early = sq_early(e_imq_sync, e_ipq_sync, e_i_sync, sense_sync, pair_swap, polarity);
 
   sq_track u_track (
-    .clk_logic   (clk_logic),
-    .rst_n       (rst_n),
-    .load        (!tracking),
-    .preset      (preset_dac),
-    .update      (acquiring ? acquire_step : armed && track),
-    .coarse      (acquiring),
-    .early       (early),
-    .accumulator (accumulator),
-    .code        (track_code),
-    .at_rail     (at_rail)
+    .clk_logic       (clk_logic),
+    .rst_n           (rst_n),
+    .load            (!active),
+    .preset          (preset_dac),
+    .preset_fraction (preset_fraction),
+    .update          (acquiring ? acquire_step : armed && track),
+    .coarse          (acquiring),
+    .early           (early),
+    .accumulator     (accumulator),
+    .code            (track_code),
+    .at_rail         (at_rail)
   );
 
   // ----------------------------------------------------------------------------
@@ -292,7 +383,7 @@ module sq_logic
     .rst_n       (rst_n),
     .run         (armed),
     .counting    (counting),
-    .code        (accumulator[10:4]),
+    .code        (accumulator[12:6]),
     .at_rail     (at_rail),
     .slip        (slip),
     .window      (warm_start ? window_warm : window_cold),

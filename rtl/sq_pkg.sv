@@ -15,9 +15,11 @@ package sq_pkg;
   localparam logic [3:0] ADDR_WINDOW_COLD = 4'd4;
   localparam logic [3:0] ADDR_WINDOW_WARM = 4'd5;
   localparam logic [3:0] ADDR_RAIL_WINDOW = 4'd6;
+  localparam logic [3:0] ADDR_SD          = 4'd7;
   localparam logic [3:0] ADDR_STATUS      = 4'd8;
   localparam logic [3:0] ADDR_CODE        = 4'd9;
   localparam logic [3:0] ADDR_COUNT       = 4'd10;
+  localparam logic [3:0] ADDR_NULL_TRIM   = 4'd11;
 
   // control bits
   localparam int CTRL_WARM      = 0;
@@ -25,6 +27,19 @@ package sq_pkg;
   localparam int CTRL_TRACK     = 2;
   localparam int CTRL_POLARITY  = 3;
   localparam int CTRL_PAIR_SWAP = 4;
+  localparam int CTRL_NULL_TRIM = 5;
+
+  // DAC fields
+  localparam int DAC_FRACTION_LSB = 8;
+
+  // sample-delay fields
+  localparam int SD_SENSE = 8;
+
+  // null trim fields
+  localparam int NULL_TRIM_COUNT_LSB   = 0;
+  localparam int NULL_TRIM_FLUSH_LSB   = 5;
+  localparam int NULL_TRIM_FIRST_LSB   = 8;
+  localparam int NULL_TRIM_BALANCE_LSB = 11;
 
   // status bits
   localparam int STATUS_LOCKED   = 0;
@@ -33,6 +48,7 @@ package sq_pkg;
   localparam int STATUS_SENSE    = 3;
   localparam int STATUS_TRACKING = 4;
   localparam int STATUS_BIGGER   = 5;
+  localparam int STATUS_TRIMMING = 6;
 
   // ----------------------------------------------------------------------------
   // Reset values
@@ -40,10 +56,16 @@ package sq_pkg;
 
   localparam logic [4:0] BAND_RESET        = 5'd16;
   localparam logic [6:0] DAC_RESET         = 7'd64;
+  localparam logic [5:0] FRACTION_RESET    = 6'd0;
+  localparam logic [5:0] SD_RESET          = 6'd32;
   localparam logic [1:0] TRIM_RESET        = 2'd1;
   localparam logic [7:0] WINDOW_COLD_RESET = 8'd64;
   localparam logic [7:0] WINDOW_WARM_RESET = 8'd16;
   localparam logic [7:0] RAIL_WINDOW_RESET = 8'd64;
+  localparam logic [4:0] BIT_COUNT_RESET   = 5'd16;
+  localparam logic [2:0] FLUSH_RESET       = 3'd2;
+  localparam logic [2:0] FIRST_BIT_RESET   = 3'd5;
+  localparam logic [4:0] BALANCE_RESET     = 5'd16;
 
   // ----------------------------------------------------------------------------
   // Tracking decision

@@ -16,13 +16,14 @@ module reset_test;
   logic [4:0]  band;
   logic [6:0]  dac;
   logic [1:0]  trim;
+  logic [5:0]  sd;
   logic        inj_en, pd_clear, pd_load, locked, lost, cal_fail;
 
   sq_logic dut (
     .clk_logic, .rst_n, .div20, .j0, .j1, .j2, .j3, .j4, .l2,
     .e_imq, .e_ipq, .e_i, .sense, .bigger,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .band, .dac, .trim, .inj_en, .pd_clear, .pd_load, .locked, .lost, .cal_fail
+    .band, .dac, .trim, .sd, .inj_en, .pd_clear, .pd_load, .locked, .lost, .cal_fail
   );
 
   // ----------------------------------------------------------------------------
@@ -31,7 +32,7 @@ module reset_test;
 
   localparam int ASYNC_BITS  = 12;
   localparam int INPUT_BITS  = ASYNC_BITS + 21;
-  localparam int OUTPUT_BITS = 36;
+  localparam int OUTPUT_BITS = 42;
 
   logic [INPUT_BITS-1:0]  inputs;
   logic [OUTPUT_BITS-1:0] outputs;
@@ -39,7 +40,7 @@ module reset_test;
   assign {reg_we, reg_wdata, reg_addr,
           bigger, sense, e_i, e_ipq, e_imq, l2, j4, j3, j2, j1, j0, div20_level} = inputs;
   assign div20   = div20_level ^ div20_flip;
-  assign outputs = {reg_rdata, band, dac, trim, inj_en, pd_clear, pd_load, locked, lost, cal_fail};
+  assign outputs = {reg_rdata, band, dac, trim, sd, inj_en, pd_clear, pd_load, locked, lost, cal_fail};
 
   int unknowns = 0;
   int checks   = 0;

@@ -25,6 +25,7 @@ module track_test;
   logic [4:0]  band;
   logic [6:0]  dac;
   logic [1:0]  trim;
+  logic [5:0]  sd;
   logic        inj_en, pd_clear, pd_load, locked, lost, cal_fail;
 
   sq_logic dut (
@@ -32,7 +33,7 @@ module track_test;
     .j0 (johnson[0]), .j1 (johnson[1]), .j2 (johnson[2]), .j3 (johnson[3]), .j4 (johnson[4]),
     .l2, .e_imq, .e_ipq, .e_i, .sense, .bigger,
     .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-    .band, .dac, .trim, .inj_en, .pd_clear, .pd_load, .locked, .lost, .cal_fail
+    .band, .dac, .trim, .sd, .inj_en, .pd_clear, .pd_load, .locked, .lost, .cal_fail
   );
 
   // ----------------------------------------------------------------------------
@@ -135,7 +136,7 @@ module track_test;
   endtask
 
   logic [15:0] value;
-  logic [10:0] accumulator_before;
+  logic [12:0] accumulator_before;
   logic [6:0]  dac_before;
   int          locked_at;
   int          sum;
@@ -165,28 +166,28 @@ module track_test;
     check(dac >= 7'd69 && dac <= 7'd71, "code held while dithering");
     alternate = 1'b0;
 
-    // early held lowers the code by one LSB every 16 updates
+    // early held lowers the code by one LSB every 64 updates
     hold_early();
     cycles(4);
     read_reg(ADDR_CODE, value);
-    accumulator_before = value[10:0];
+    accumulator_before = value[12:0];
     dac_before         = dac;
-    cycles(63);
+    cycles(255);
     read_reg(ADDR_CODE, value);
-    check(value[10:0] == accumulator_before - 11'd64,
-          $sformatf("early held: accumulator %0d after %0d", value[10:0], accumulator_before));
+    check(value[12:0] == accumulator_before - 13'd256,
+          $sformatf("early held: accumulator %0d after %0d", value[12:0], accumulator_before));
     check(dac <= dac_before - 7'd3, $sformatf("early held: code %0d after %0d", dac, dac_before));
 
     // late held raises it
     hold_late();
     cycles(4);
     read_reg(ADDR_CODE, value);
-    accumulator_before = value[10:0];
+    accumulator_before = value[12:0];
     dac_before         = dac;
-    cycles(63);
+    cycles(255);
     read_reg(ADDR_CODE, value);
-    check(value[10:0] == accumulator_before + 11'd64,
-          $sformatf("late held: accumulator %0d after %0d", value[10:0], accumulator_before));
+    check(value[12:0] == accumulator_before + 13'd256,
+          $sformatf("late held: accumulator %0d after %0d", value[12:0], accumulator_before));
     check(dac >= dac_before + 7'd3, $sformatf("late held: code %0d after %0d", dac, dac_before));
 
     // the other sense takes early from I+Q, and the other lock point inverts it
@@ -196,21 +197,21 @@ module track_test;
     e_i   = 1'b0;
     cycles(4);
     read_reg(ADDR_CODE, value);
-    accumulator_before = value[10:0];
+    accumulator_before = value[12:0];
     cycles(15);
     read_reg(ADDR_CODE, value);
-    check(value[10:0] == accumulator_before + 11'd16,
+    check(value[12:0] == accumulator_before + 13'd16,
           $sformatf("sense 0, I+Q high at the I low point is late: %0d after %0d",
-                    value[10:0], accumulator_before));
+                    value[12:0], accumulator_before));
     e_i = 1'b1;
     cycles(4);
     read_reg(ADDR_CODE, value);
-    accumulator_before = value[10:0];
+    accumulator_before = value[12:0];
     cycles(15);
     read_reg(ADDR_CODE, value);
-    check(value[10:0] == accumulator_before - 11'd16,
+    check(value[12:0] == accumulator_before - 13'd16,
           $sformatf("sense 0, I+Q high at the I high point is early: %0d after %0d",
-                    value[10:0], accumulator_before));
+                    value[12:0], accumulator_before));
 
     // a warm start acquires at one LSB an update, an update every fourth cycle,
     // until the decision reverses
@@ -223,28 +224,31 @@ module track_test;
     hold_late();
     cycles(8);
     read_reg(ADDR_CODE, value);
-    accumulator_before = value[10:0];
+    accumulator_before = value[12:0];
     cycles(15);
     read_reg(ADDR_CODE, value);
-    check(value[10:0] == accumulator_before + 11'd16,
-          $sformatf("tracking after the reversal: accumulator %0d after %0d", value[10:0],
+    check(value[12:0] == accumulator_before + 13'd16,
+          $sformatf("tracking after the reversal: accumulator %0d after %0d", value[12:0],
                     accumulator_before));
 
-    // sigma-delta mean equals the accumulator over 16 updates
-    for (int fraction = 0; fraction < 16; fraction += 5) begin
-      warm_start(7'd40);
-      hold_early();
-      cycles(5 + 16 - fraction);
+    // sigma-delta mean equals the preset code and fraction over 64 updates,
+    // with tracking off so that the accumulator holds
+    for (int fraction = 0; fraction < 64; fraction += 21) begin
+      reset_dut();
+      write_reg(ADDR_DAC,  {2'd0, 6'(fraction), 1'b0, 7'd40});
       write_reg(ADDR_CTRL, 16'h0003);
+      cycles(2);
       read_reg(ADDR_CODE, value);
+      check(value[12:0] == {7'd40, 6'(fraction)},
+            $sformatf("preset fraction %0d in the accumulator %0d", fraction, value[12:0]));
       sum = 0;
-      for (int i = 0; i < 16; i++) begin
+      for (int i = 0; i < 64; i++) begin
         @(posedge clk_logic);
         #1;
         sum += dac;
       end
-      check(sum - value[10:0] <= 1 && value[10:0] - sum <= 1,
-            $sformatf("dither mean %0d/16 against accumulator %0d", sum, value[10:0]));
+      check(sum == 64 * 40 + fraction,
+            $sformatf("dither sum %0d/64 against code 40 and fraction %0d", sum, fraction));
     end
 
     // div20 edges right on the sampling edge give no false slip

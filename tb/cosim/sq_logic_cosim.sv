@@ -6,13 +6,15 @@
 
 module sq_logic_cosim (
   input  wire [13:0] din,
-  output wire [19:0] dout
+  output wire [26:0] dout
 );
 
   wire [4:0] band;
   wire [6:0] dac;
   wire [1:0] trim;
+  wire [5:0] sd;
   wire       inj_en, pd_clear, pd_load, locked, lost, cal_fail;
+  reg        balanced;
 
   sq_logic u_logic (
     .clk_logic (din[0]),
@@ -36,6 +38,7 @@ module sq_logic_cosim (
     .band      (band),
     .dac       (dac),
     .trim      (trim),
+    .sd        (sd),
     .inj_en    (inj_en),
     .pd_clear  (pd_clear),
     .pd_load   (pd_load),
@@ -44,24 +47,91 @@ module sq_logic_cosim (
     .cal_fail  (cal_fail)
   );
 
-  assign dout = {cal_fail, lost, locked, pd_load, pd_clear, inj_en, trim, dac, band};
+  assign dout = {balanced, sd, cal_fail, lost, locked, pd_load, pd_clear, inj_en, trim, dac, band};
 
   // ----------------------------------------------------------------------------
   // Warm-start backdoor
   // ----------------------------------------------------------------------------
 
-  // Test shim only: the plusargs +band= +dac= +trim= +polarity= +pair_swap= and
-  // +warm are written straight into the preset and control registers as reset
-  // is released, because the loop run has no register port driver.
+  // Test shim only: the plusargs are written straight into the preset and
+  // control registers as reset is released, because the loop run has no
+  // register port driver. +dac without +frac gives fraction 0.
   integer value;
 
   always @(posedge din[1]) begin
-    if ($value$plusargs("band=%d", value))      u_logic.u_regs.preset_band = value[4:0];
-    if ($value$plusargs("dac=%d", value))       u_logic.u_regs.preset_dac  = value[6:0];
-    if ($value$plusargs("trim=%d", value))      u_logic.u_regs.preset_trim = value[1:0];
-    if ($value$plusargs("polarity=%d", value))  u_logic.u_regs.polarity    = value[0];
-    if ($value$plusargs("pair_swap=%d", value)) u_logic.u_regs.pair_swap   = value[0];
-    if ($test$plusargs("warm"))                 u_logic.u_regs.warm        = 1'b1;
+    if ($value$plusargs("band=%d", value))      u_logic.u_regs.preset_band     = value[4:0];
+    if ($value$plusargs("dac=%d", value))       u_logic.u_regs.preset_dac      = value[6:0];
+    if ($value$plusargs("frac=%d", value))      u_logic.u_regs.preset_fraction = value[5:0];
+    if ($value$plusargs("trim=%d", value))      u_logic.u_regs.preset_trim     = value[1:0];
+    if ($value$plusargs("sd=%d", value))        u_logic.u_regs.stored_sd       = value[5:0];
+    if ($value$plusargs("polarity=%d", value))  u_logic.u_regs.polarity        = value[0];
+    if ($value$plusargs("pair_swap=%d", value)) u_logic.u_regs.pair_swap       = value[0];
+    if ($value$plusargs("bitcount=%d", value))  u_logic.u_regs.bit_count       = value[4:0];
+    if ($value$plusargs("flush=%d", value))     u_logic.u_regs.flush           = value[2:0];
+    if ($value$plusargs("firstbit=%d", value))  u_logic.u_regs.first_bit       = value[2:0];
+    if ($value$plusargs("balance=%d", value))   u_logic.u_regs.balance         = value[4:0];
+    if ($test$plusargs("nulltrim"))             u_logic.u_regs.null_trim       = 1'b1;
+    if ($test$plusargs("warm"))                 u_logic.u_regs.warm            = 1'b1;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Balance after the null trim
+  // ----------------------------------------------------------------------------
+
+  // Bench output only: balanced rises once the last 32 decisions of acquire
+  // and track after a successful null trim hold early and late within 4 of
+  // each other, and then stays high.
+  reg [31:0] decisions;
+  reg [31:0] window;
+  reg [5:0]  decided;
+  reg        trimmed;
+
+  always @(posedge din[0] or negedge din[1]) begin
+    if (!din[1]) begin
+      decisions <= 32'd0;
+      decided   <= 6'd0;
+      trimmed   <= 1'b0;
+      balanced  <= 1'b0;
+    end else begin
+      if (u_logic.sd_store)
+        trimmed <= 1'b1;
+      if (trimmed && u_logic.tracking) begin
+        window     = {decisions[30:0], u_logic.early};
+        decisions <= window;
+        if (decided != 6'd32)
+          decided <= decided + 6'd1;
+        if (decided >= 6'd31 && $countones(window) >= 14 && $countones(window) <= 18)
+          balanced <= 1'b1;
+      end
+    end
+  end
+
+  // ----------------------------------------------------------------------------
+  // Trace
+  // ----------------------------------------------------------------------------
+
+  reg [8*9-1:0] state_name;
+
+  always @* begin
+    case (u_logic.state)
+      u_logic.SEQ_IDLE:      state_name = "idle";
+      u_logic.SEQ_NULL_LOCK: state_name = "null_lock";
+      u_logic.SEQ_NULL_TRIM: state_name = "null_trim";
+      u_logic.SEQ_ACQUIRE:   state_name = "acquire";
+      u_logic.SEQ_TRACK:     state_name = "track";
+      u_logic.SEQ_FAIL:      state_name = "fail";
+      default:               state_name = "unknown";
+    endcase
+  end
+
+  reg trace;
+
+  initial trace = $test$plusargs("trace");
+
+  always @(posedge din[0]) begin
+    if (trace && din[1])
+      $display("sq_trace t=%0d state=%0s sd=%0d early=%0d acc=%0d locked=%0d cal_fail=%0d",
+               $time, state_name, sd, u_logic.early, u_logic.accumulator, locked, cal_fail);
   end
 
 endmodule
