@@ -86,6 +86,14 @@ module sq_logic_cosim (
   reg [5:0]  decided;
   reg        trimmed;
 
+  // ivlng starts rst_n at 0 with no falling edge, so the flags start cleared
+  initial begin
+    decisions = 32'd0;
+    decided   = 6'd0;
+    trimmed   = 1'b0;
+    balanced  = 1'b0;
+  end
+
   always @(posedge din[0] or negedge din[1]) begin
     if (!din[1]) begin
       decisions <= 32'd0;

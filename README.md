@@ -155,16 +155,18 @@ register addressed in the previous cycle, and unlisted addresses read 0. The map
 
 | Address | Name | Bits | Access | Reset |
 |---|---|---|---|---|
-| 0 | CTRL | 0 warm start, 1 injection, 2 tracking, 3 early polarity, 4 pair swap | rw | 0x0006 |
+| 0 | CTRL | 0 warm start, 1 injection, 2 tracking, 3 early polarity, 4 pair swap, 5 null lock and null trim before acquire | rw | 0x0006 |
 | 1 | BAND | [4:0] preset band | rw | 16 |
-| 2 | DAC | [6:0] preset DAC code | rw | 64 |
+| 2 | DAC | [6:0] preset DAC code, [13:8] preset fraction in 1/64 code | rw | 64 |
 | 3 | TRIM | [1:0] preset tail trim | rw | 1 |
 | 4 | WINDOW_COLD | [7:0] lock window of a cold start, in updates | rw | 64 |
 | 5 | WINDOW_WARM | [7:0] lock window of a warm start, in updates | rw | 16 |
 | 6 | RAIL_WINDOW | [7:0] updates at a DAC rail before lost | rw | 64 |
-| 8 | STATUS | 0 locked, 1 lost (write 1 to clear), 2 cal_fail, 3 quadrature sense, 4 tracking, 5 bigger | r | 0 |
-| 9 | CODE | [10:0] tracking accumulator, 4 fractional bits | r | 0x400 |
+| 7 | SD | [5:0] preset sample-delay code, replaced by the trimmed code, 8 quadrature sense stored with it | rw | 32 |
+| 8 | STATUS | 0 locked, 1 lost (write 1 to clear), 2 cal_fail, 3 quadrature sense, 4 tracking, 5 bigger, 6 null lock or null trim running | r | 0 |
+| 9 | CODE | [12:0] tracking accumulator, 6 fractional bits | r | 0x1000 |
 | 10 | COUNT | [3:0] div20 count, [13:8] latched l2 and Johnson state | r | 0 |
+| 11 | NULL_TRIM | [4:0] updates counted a bit, [7:5] flush updates, [10:8] first bit, [15:11] updates of the balance check | rw | 0x8550 |
 
 Early is formed from the I-Q detector when Q leads I (sense 1) and from the I+Q detector when Q
 lags, and is asserted when that decision equals the I detector's. Early lowers the DAC code. A
