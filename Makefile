@@ -79,6 +79,7 @@ loop-full: netlists rtl
 test: all
 	bash tb/track_test.sh
 	bash tb/null_trim_test.sh
+	bash tb/cosim_test.sh
 	python3 -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
