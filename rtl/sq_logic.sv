@@ -160,9 +160,10 @@ module sq_logic
     SEQ_FAIL
   } seq_state_t;
 
-  // 128 reference cycles, so that a start 170 degrees of 2 f0 off has settled
-  // within 3 ps at beta 0.075 before the first trim bit is judged
-  localparam logic [4:0] NULL_LOCK_CYCLES = 5'd31;
+  // The null lock lasts 32 cycles (128 reference cycles), so that a start
+  // 170 degrees of 2 f0 off has settled within 3 ps at beta 0.075 before the
+  // first trim bit is judged.
+  localparam logic [4:0] NULL_LOCK_LAST = 5'd31;
 
   // The first update waits for the sign synchroniser to carry a decision made
   // after entry. Acquire ends at the first reversal of the decision. Between
@@ -248,15 +249,15 @@ module sq_logic
           inj_reg   <= 1'b0;
           if (warm) begin
             warm_start <= 1'b1;
+            inj_reg    <= inject;
             if (null_trim) state <= SEQ_NULL_LOCK;
             else           state <= SEQ_ACQUIRE;
-            inj_reg    <= inject;
           end
         end
         SEQ_NULL_LOCK: begin
           inj_reg   <= inject;
           null_lock <= null_lock + 5'd1;
-          if (null_lock == NULL_LOCK_CYCLES)
+          if (null_lock == NULL_LOCK_LAST)
             state <= SEQ_NULL_TRIM;
         end
         SEQ_NULL_TRIM: begin
@@ -266,7 +267,7 @@ module sq_logic
             if (trim_balanced) begin
               state <= SEQ_ACQUIRE;
             end else begin
-              // unbalanced at a limit of the trim or away from it: calibration fails
+              // An unbalanced trim fails calibration, at a limit of sd or away from it.
               state <= SEQ_FAIL;
               fail  <= 1'b1;
             end

@@ -78,7 +78,8 @@ module sq_null (
       position    <= last ? '0 : position + 6'd1;
       early_count <= last ? '0 : early_total;
       if (last && !checking) begin
-        // more early than late: the sample is too late, so the bit is cleared
+        // More early than late means that the cores cross before the sample
+        // instant, so the sample is too late and the bit is cleared.
         if (twice_early > {2'd0, bit_count})
           sd[bit_index] <= 1'b0;
         if (bit_index == 3'd0) begin
@@ -88,7 +89,7 @@ module sq_null (
           bit_index            <= bit_index - 3'd1;
         end
       end else if (last) begin
-        // early and late within a quarter of the check apart
+        // balanced when early and late differ by a quarter of the check at most
         finished <= 1'b1;
         balanced <= (difference <= {4'd0, balance[4:2]});
       end
