@@ -87,11 +87,13 @@ TEN_START = 10e-12
 DETUNING_MAX = 100e3     # held detuning that a null bracket may imply, either sign
 BETA_MIN = 0.075         # lowest beta of the injection path, which sets the followed share's bound
 SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
-# The settling run passes through the null lock (128 reference cycles) and a null trim from bit 4
-# at 4 updates a bit, about 2.8 us at 100 MHz, and ends when the shim sees early and late
-# balanced. It carries no reference step, since the ten-cycle runs take the step on transistors.
-SETTLING_CAP = 3.2e-6
-NULL_TRIM = {"bitcount": 4, "flush": 2, "firstbit": 4, "balance": 8}
+# The settling run passes through a null lock of 64 reference cycles, which brings a start
+# 135 degrees of 2 f0 off within 1 ps at beta 0.075, and a null trim from bit 4 at 4 updates a
+# bit (41 updates with the balance check). It ends when the shim has seen early and late within
+# 4 of each other over the 32 decisions since the balance check began, about 3.2 us at 100 MHz,
+# and carries no reference step, since the ten-cycle runs take the step on transistors.
+SETTLING_CAP = 3.5e-6
+NULL_TRIM = {"nulllock": 16, "bitcount": 4, "flush": 2, "firstbit": 4, "balance": 8}
 SD_NOMINAL = 32          # sample delay of every run before the trim
 SD_START = 8             # trim steps between the settling run's start and the code on the lock
 SD_STEP_CODES = (16, 48) # codes of the sample-delay run, which gives ps a code at the corner

@@ -94,6 +94,7 @@ module sq_logic
   logic [2:0]  flush;
   logic [2:0]  first_bit;
   logic [4:0]  balance;
+  logic [5:0]  null_lock_cycles;
   logic        lost_clear;
   logic        sd_store;
   logic [5:0]  trial_sd;
@@ -131,6 +132,7 @@ module sq_logic
     .flush           (flush),
     .first_bit       (first_bit),
     .balance         (balance),
+    .null_lock_cycles (null_lock_cycles),
     .lost_clear      (lost_clear),
     .sd_store        (sd_store),
     .trimmed_sd      (trial_sd),
@@ -160,10 +162,9 @@ module sq_logic
     SEQ_FAIL
   } seq_state_t;
 
-  // The null lock lasts 32 cycles (128 reference cycles), so that a start
-  // 170 degrees of 2 f0 off has settled within 3 ps at beta 0.075 before the
-  // first trim bit is judged.
-  localparam logic [4:0] NULL_LOCK_LAST = 5'd31;
+  // The null lock lasts null_lock_cycles (32 by default, 128 reference
+  // cycles), so that a start 170 degrees of 2 f0 off has settled within 3 ps
+  // at beta 0.075 before the first trim bit is judged.
 
   // The first update waits for the sign synchroniser to carry a decision made
   // after entry. Acquire ends at the first reversal of the decision. Between
@@ -183,7 +184,7 @@ module sq_logic
   localparam logic [2:0] ACQUIRE_FIRST   = 3'd4;
 
   seq_state_t state;
-  logic [4:0] null_lock;
+  logic [5:0] null_lock;
   logic       trim_finished;
   logic       trim_balanced;
   logic       fail;
@@ -256,16 +257,18 @@ module sq_logic
         end
         SEQ_NULL_LOCK: begin
           inj_reg   <= inject;
-          null_lock <= null_lock + 5'd1;
-          if (null_lock == NULL_LOCK_LAST)
+          null_lock <= null_lock + 6'd1;
+          if (null_lock + 6'd1 >= null_lock_cycles)
             state <= SEQ_NULL_TRIM;
         end
         SEQ_NULL_TRIM: begin
           inj_reg <= inject;
           sd_code <= trial_sd;
           if (trim_finished) begin
+            // The zero-detuning code and the trimmed null leave nothing for acquire,
+            // whose first whole-code step would move the held phase about 10 ps.
             if (trim_balanced) begin
-              state <= SEQ_ACQUIRE;
+              state <= SEQ_TRACK;
             end else begin
               // An unbalanced trim fails calibration, at a limit of sd or away from it.
               state <= SEQ_FAIL;
@@ -297,6 +300,8 @@ module sq_logic
         end
         SEQ_TRACK: begin
           inj_reg <= inject;
+          if (settle != SETTLE_CYCLES)
+            settle <= settle + 2'd1;
         end
         SEQ_FAIL: begin
           inj_reg <= inject;

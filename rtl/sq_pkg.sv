@@ -20,6 +20,7 @@ package sq_pkg;
   localparam logic [3:0] ADDR_CODE        = 4'd9;
   localparam logic [3:0] ADDR_COUNT       = 4'd10;
   localparam logic [3:0] ADDR_NULL_TRIM   = 4'd11;
+  localparam logic [3:0] ADDR_NULL_LOCK   = 4'd12;
 
   // control bits
   localparam int CTRL_WARM      = 0;
@@ -66,6 +67,7 @@ package sq_pkg;
   localparam logic [2:0] FLUSH_RESET       = 3'd2;
   localparam logic [2:0] FIRST_BIT_RESET   = 3'd5;
   localparam logic [4:0] BALANCE_RESET     = 5'd16;
+  localparam logic [5:0] NULL_LOCK_RESET   = 6'd32;
 
   // ----------------------------------------------------------------------------
   // Tracking decision

@@ -36,6 +36,7 @@ module sq_regs
   output logic [2:0]  flush,
   output logic [2:0]  first_bit,
   output logic [4:0]  balance,
+  output logic [5:0]  null_lock_cycles,
   output logic        lost_clear,
 
   // null trim result
@@ -80,6 +81,7 @@ module sq_regs
       bit_count       <= BIT_COUNT_RESET;
       flush           <= FLUSH_RESET;
       first_bit       <= FIRST_BIT_RESET;
+      null_lock_cycles <= NULL_LOCK_RESET;
       balance         <= BALANCE_RESET;
     end else if (reg_we) begin
       case (reg_addr)
@@ -110,6 +112,7 @@ module sq_regs
           first_bit <= reg_wdata[NULL_TRIM_FIRST_LSB +: 3];
           balance   <= reg_wdata[NULL_TRIM_BALANCE_LSB +: 5];
         end
+        ADDR_NULL_LOCK: null_lock_cycles <= reg_wdata[5:0];
         default: ;
       endcase
     end else if (sd_store) begin
@@ -171,6 +174,7 @@ module sq_regs
         read_value[NULL_TRIM_FIRST_LSB +: 3]   = first_bit;
         read_value[NULL_TRIM_BALANCE_LSB +: 5] = balance;
       end
+      ADDR_NULL_LOCK: read_value[5:0] = null_lock_cycles;
       default: ;
     endcase
   end

@@ -31,14 +31,15 @@ module cosim_test;
   // Detector
   // ----------------------------------------------------------------------------
 
-  // Until acquire the crossing sits 0.3 ps after the null of code 45 with an
-  // alternating 0.7 ps dither, as in the null trim test. From acquire on,
+  // Until tracking the crossing sits 0.3 ps after the null of code 45 with a
+  // dither of +0.7, 0 and -0.7 ps in turn, which the balance check's
+  // alternating codes do not follow in step. From tracking on,
   // the detector repeats a 16-update pattern of pattern_early early
   // decisions, so that every 32 consecutive decisions hold twice as many.
   localparam real SD_STEP = 1.26;
   localparam int  TARGET  = 45;
 
-  bit dither_phase  = 1'b0;
+  int dither_phase  = 0;
   bit early_held    = 1'b0;
   bit patterned     = 1'b0;
   int pattern_early = 8;
@@ -47,15 +48,48 @@ module cosim_test;
   always @(posedge din[0]) begin
     logic early;
     #2;
-    dither_phase = ~dither_phase;
+    dither_phase = (dither_phase + 1) % 3;
     if (patterned) begin
       early         = pattern_index < pattern_early;
       pattern_index = (pattern_index + 1) % 16;
     end else begin
-      early = SD_STEP * TARGET + 0.3 + (dither_phase ? 0.7 : -0.7) < SD_STEP * sd;
+      early = SD_STEP * TARGET + 0.3 + 0.7 * (dither_phase - 1) < SD_STEP * sd;
     end
     din[9]  = early_held || early;
     din[10] = early_held || early;
+  end
+
+  // ----------------------------------------------------------------------------
+  // Reference of the balance flag
+  // ----------------------------------------------------------------------------
+
+  // The logic's state and decision are taken half a cycle before each edge,
+  // where the shim reads them. The window opens at the edge after the balance
+  // check starts and counts every decision of the check and of tracking.
+  bit [31:0] window_ref   = '0;
+  int        decided_ref  = 0;
+  bit        opened_ref   = 1'b0;
+  bit        expected     = 1'b0;
+  bit        early_now, checking_now, trimming_now, tracking_now;
+
+  always @(negedge din[0]) begin
+    early_now    = shim.u_logic.early;
+    checking_now = shim.u_logic.u_null.checking;
+    trimming_now = shim.u_logic.state == shim.u_logic.SEQ_NULL_TRIM;
+    tracking_now = shim.u_logic.tracking;
+  end
+
+  always @(posedge din[0]) begin
+    if (din[1]) begin
+      if (opened_ref && (trimming_now || tracking_now)) begin
+        window_ref  = {window_ref[30:0], early_now};
+        decided_ref = decided_ref + 1;
+        if (decided_ref >= 32 && tracking_now && $countones(window_ref) >= 14
+            && $countones(window_ref) <= 18)
+          expected = 1'b1;
+      end
+      if (trimming_now && checking_now) opened_ref = 1'b1;
+    end
   end
 
   // ----------------------------------------------------------------------------
@@ -77,7 +111,8 @@ module cosim_test;
 
   int fraction;
   int sum;
-  int acquire_at;
+  int check_at;
+  int track_at;
   int balanced_at;
   int cycle;
 
@@ -110,19 +145,23 @@ module cosim_test;
     check(sum - 32 * 52 == 31 * fraction / 64,
           $sformatf("DAC sum %0d over the null lock for fraction %0d", sum, fraction));
 
-    // trim, then acquire and the balance flag
-    acquire_at  = -1;
+    // trim, its balance check, tracking and the balance flag
+    check_at    = -1;
+    track_at    = -1;
     balanced_at = -1;
     for (cycle = 0; cycle < 400; cycle++) begin
       @(posedge din[0]);
       #1;
-      if (acquire_at < 0 && shim.u_logic.state == shim.u_logic.SEQ_ACQUIRE) begin
-        acquire_at = cycle;
-        patterned  = 1'b1;
+      if (check_at < 0 && shim.u_logic.u_null.checking) check_at = cycle;
+      if (track_at < 0 && shim.u_logic.state == shim.u_logic.SEQ_TRACK) begin
+        track_at  = cycle;
+        patterned = 1'b1;
         check(!balanced, "balanced low at the end of the trim");
       end
       if (balanced && balanced_at < 0) balanced_at = cycle;
       check(!(balanced_at >= 0 && !balanced), "balanced falls again");
+      check(balanced == expected, $sformatf("balanced %0d against the reference %0d", balanced,
+                                            expected));
     end
 
     if (early_held) begin
@@ -130,20 +169,17 @@ module cosim_test;
             $sformatf("early held: cal_fail %0d balanced at %0d sd %0d", cal_fail, balanced_at,
                       sd));
     end else begin
-      check(acquire_at > 0 && sd == 6'(TARGET) && !cal_fail,
-            $sformatf("trim to sd %0d, acquire at %0d", sd, acquire_at));
-      // every 32 decisions hold twice the pattern's early count, so 7 to 9 balance
+      check(check_at > 0 && track_at > check_at && sd == 6'(TARGET) && !cal_fail,
+            $sformatf("trim to sd %0d, check at %0d, tracking at %0d", sd, check_at, track_at));
+      // a full window of the pattern holds twice its early count, so 7 to 9 balance by the
+      // time the check's calls have left it
       if (pattern_early >= 7 && pattern_early <= 9)
-        check(balanced_at - acquire_at >= 32 && balanced_at - acquire_at <= 34,
-              $sformatf("pattern %0d/16: balanced %0d cycles after acquire", pattern_early,
-                        balanced_at - acquire_at));
+        check(balanced_at >= check_at + 32 && balanced_at <= track_at + 34,
+              $sformatf("pattern %0d/16: balanced %0d cycles after the check", pattern_early,
+                        balanced_at - check_at));
       else
-        check(balanced_at < 0,
+        check(balanced_at < 0 || balanced_at >= check_at + 32,
               $sformatf("pattern %0d/16: balanced at %0d", pattern_early, balanced_at));
-      if (pattern_early == 8)
-        check(balanced_at - acquire_at == 32,
-              $sformatf("even pattern: balanced %0d cycles after acquire",
-                        balanced_at - acquire_at));
     end
 
     $display("failures = %0d", failures);

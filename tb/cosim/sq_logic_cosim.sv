@@ -70,6 +70,7 @@ module sq_logic_cosim (
     if ($value$plusargs("flush=%d", value))     u_logic.u_regs.flush           = value[2:0];
     if ($value$plusargs("firstbit=%d", value))  u_logic.u_regs.first_bit       = value[2:0];
     if ($value$plusargs("balance=%d", value))   u_logic.u_regs.balance         = value[4:0];
+    if ($value$plusargs("nulllock=%d", value))  u_logic.u_regs.null_lock_cycles = value[5:0];
     if ($test$plusargs("nulltrim"))             u_logic.u_regs.null_trim       = 1'b1;
     if ($test$plusargs("warm"))                 u_logic.u_regs.warm            = 1'b1;
   end
@@ -78,9 +79,11 @@ module sq_logic_cosim (
   // Balance after the null trim
   // ----------------------------------------------------------------------------
 
-  // Bench output only: balanced rises once the last 32 decisions of acquire
-  // and track after a successful null trim hold early and late within 4 of
-  // each other, and then stays high.
+  // Bench output only: balanced rises once the last 32 decisions from the
+  // null trim's balance check on hold early and late within 4 of each other,
+  // with the trim passed and the logic tracking, and then stays high. The
+  // check alternates the two codes round the null, so its decisions already
+  // show the trimmed null.
   reg [31:0] decisions;
   reg [31:0] window;
   reg [5:0]  decided;
@@ -101,14 +104,15 @@ module sq_logic_cosim (
       trimmed   <= 1'b0;
       balanced  <= 1'b0;
     end else begin
-      if (u_logic.sd_store)
+      if (u_logic.state == u_logic.SEQ_NULL_TRIM && u_logic.u_null.checking)
         trimmed <= 1'b1;
-      if (trimmed && u_logic.tracking) begin
+      if (trimmed && (u_logic.state == u_logic.SEQ_NULL_TRIM || u_logic.tracking)) begin
         window     = {decisions[30:0], u_logic.early};
         decisions <= window;
         if (decided != 6'd32)
           decided <= decided + 6'd1;
-        if (decided >= 6'd31 && $countones(window) >= 14 && $countones(window) <= 18)
+        if (decided >= 6'd31 && u_logic.tracking && $countones(window) >= 14
+            && $countones(window) <= 18)
           balanced <= 1'b1;
       end
     end
