@@ -100,7 +100,7 @@ SD_STEP_CODES = (16, 48) # codes of the sample-delay run, which gives ps a code 
 # The view check sweeps the view's core I through the detector's null, its pulse step off.
 VIEW_LEAD = 6            # reference cycles before the sweep is read
 VIEW_SWEEP = 1e-12       # crossing move a reference cycle
-VIEW_SPAN = 30e-12       # swept range, centred on the transistor null
+VIEW_SPAN = 24e-12       # swept range, centred on the transistor null
 VIEW_TOLERANCE = 2e-12   # view's null from the transistor bracket
 PULSE_CYCLES = TEN_LEAD + TEN_CYCLES + 0.6   # reference cycles of the pulse run
 LOCK_MEAN = 4            # last cycles of the pulse run that give the pulse's content
@@ -1440,18 +1440,24 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     print("settling run parameters: "
           + " ".join(f"{name}:{value:.9g}" for name, value in core.items()))
 
-    start_sd = trim_start(codes[SENSE])
-    trimmed, settling_failures = settling_run(folder, fref, vdd, band, zero_code, trim, start_sd,
-                                              core, SETTLING_VIEWS, gain)
+    # The settling run trims the sense of the corner, and the other sense's ten-cycle runs go
+    # beside it at the code that the sweep run's bracket gives. Ten cycles on transistors at
+    # the trimmed code follow.
+    def plans(sense, sd):
+        delay = kicks[sense]["delay"]
+        return {f"ten_plain_{sense}": (sense, delay, sd, -TEN_START, False),
+                f"ten_step_{sense}": (sense, delay, sd, TEN_START, True)}
+    other = 1 - SENSE
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, folder, fref, vdd, band, zero_code, trim,
+                               trim_start(codes[SENSE]), core, SETTLING_VIEWS, gain)
+        beside = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim,
+                             plans(other, codes[other]))
+        trimmed, settling_failures = settling.result()
+        measured = beside.result()
     failures += settling_failures
-
-    # ten cycles on transistors at the trimmed sample delay in each sense
-    delays_in = {sense: trimmed if sense == SENSE else codes[sense] for sense in kicks}
-    plans = {}
-    for sense, kick in kicks.items():
-        plans[f"ten_plain_{sense}"] = (sense, kick["delay"], delays_in[sense], -TEN_START, False)
-        plans[f"ten_step_{sense}"] = (sense, kick["delay"], delays_in[sense], TEN_START, True)
-    measured = ten_cycles(folder, fref, vdd, band, code, trim, plans)
+    measured.update(ten_cycles(folder, fref, vdd, band, code, trim, plans(SENSE, trimmed)))
+    delays_in = {SENSE: trimmed, other: codes[other]}
     shares = {sense: followed_share(measured[f"ten_plain_{sense}"]["offsets"],
                                     measured[f"ten_step_{sense}"]["offsets"],
                                     TEN_STEP_AFTER, PHASE_STEP)
