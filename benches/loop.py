@@ -502,7 +502,7 @@ def closed_loop(folder, name, fref, vdd, band, code, trim, delay, stop, views=No
     dac_bits = " ".join(f"v(lg_d{i})" for i in range(7))
     sd_bits = " ".join(f"v(lg_s{i})" for i in range(6))
     deck += cosim_lines(band, code, trim, sd, **logic)
-    until = "stop when v(balanced) > {vdd/2}\n" if logic.get("null_trim") else ""
+    until = f"stop when v(balanced) > {vdd / 2:.4f}\n" if logic.get("null_trim") else ""
     deck += f"""
 {initial_conditions(fref, views, sense)}* noopalter: no analog and event-driven alternations in the operating point, each of which
 * solves the whole IP's analog operating point again (design note "Loop bench: the whole
