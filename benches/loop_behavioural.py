@@ -42,6 +42,11 @@ START = 2e-9
 LOCK_DELAY = 40e-12
 THETA_LOCK = -math.pi / 2
 
+# Sample-delay code held on sd[5:0], with the code-0 delay that keeps the
+# sample 36 ps after the reference crossing, as before the trim pins
+SAMPLE_CODE = 26
+SAMPLE_DELAY = 3.25e-12
+
 # name: quadrature sense (1 = Q leads), warm DAC code, initial 2 f0 error in degrees
 CASES = {
     "lead":       (1, 64, 120.0),
@@ -177,6 +182,8 @@ def deck(case, logic, buffers, signoff, folder):
     code = "+".join(f"{2 ** k}*(v(d{k}) > {{vdd/2}})" for k in range(7))
     vectors = " ".join(expression for _, expression in PROBES)
     data = folder / f"{case}.dat"
+    sample_bits = "\n".join(
+        f"vsd{k} sd{k} 0 {{{'vdd' if (SAMPLE_CODE >> k) & 1 else 0}}}" for k in range(6))
 
     return f"""soar-quad behavioural loop, {case}, {logic} logic
 * ------------------------------------------------------------------------------
@@ -194,9 +201,11 @@ vdd vdd 0 {{vdd}}
 {reference_source(fref)}
 
 xtop vdd 0 ref_p ref_n out_p out_n i_p i_n q_p q_n
-+ b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 t0 t1 inj_en pd_clear pd_load
++ b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 t0 t1 inj_en sd0 sd1 sd2 sd3 sd4 sd5 pd_clear pd_load
 + clk_logic div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger
 + sq_top_bhv qsense={qsense} phase0={phase0:.6f} fnom={{20*fref}} tstart={START:g}
++ sample_delay={SAMPLE_DELAY:g}
+{sample_bits}
 
 * injection-stage load, 60 fF of wire each side
 cout_p out_p 0 60f

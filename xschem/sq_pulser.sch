@@ -7,11 +7,18 @@ E {}
 T {sq_pulser: charge pulse across the tail resonator and sample clock} -400 -500 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -420 0 0 {name=p2 lab=vss}
-C {ipin.sym} -400 -400 0 0 {name=p3 lab=refclk}
-C {ipin.sym} -400 -380 0 0 {name=p4 lab=inj_en}
-C {iopin.sym} -400 -360 0 0 {name=p5 lab=ti}
-C {iopin.sym} -400 -340 0 0 {name=p6 lab=tq}
-C {opin.sym} -400 -320 0 0 {name=p7 lab=sclk}
+C {ipin.sym} -400 -400 0 0 {name=p3 lab=vbp}
+C {ipin.sym} -400 -380 0 0 {name=p4 lab=refclk}
+C {ipin.sym} -400 -360 0 0 {name=p5 lab=inj_en}
+C {ipin.sym} -400 -340 0 0 {name=p6 lab=sd0}
+C {ipin.sym} -400 -320 0 0 {name=p7 lab=sd1}
+C {ipin.sym} -400 -300 0 0 {name=p8 lab=sd2}
+C {ipin.sym} -400 -280 0 0 {name=p9 lab=sd3}
+C {ipin.sym} -400 -260 0 0 {name=p10 lab=sd4}
+C {ipin.sym} -400 -240 0 0 {name=p11 lab=sd5}
+C {iopin.sym} -400 -220 0 0 {name=p12 lab=ti}
+C {iopin.sym} -400 -200 0 0 {name=p13 lab=tq}
+C {opin.sym} -400 -180 0 0 {name=p14 lab=sclk}
 T {input buffer} 0 -40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M31 L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -11,8 +11,17 @@ vdrv  drv  0 pulse({vdd} 0 2n 60p 60p {tref/2} {tref})
 xdrv  drv  0 0 vdd vdd refclk sky130_fd_sc_hd__inv_2
 xen   en   0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
 
+* ---- bias and sample-delay code ------------------------------------------------
+xbias vdd 0 vbn vbp sq_bias
+vsd0  sd0  0 dc 0
+vsd1  sd1  0 dc 0
+vsd2  sd2  0 dc 0
+vsd3  sd3  0 dc 0
+vsd4  sd4  0 dc 0
+vsd5  sd5  0 dc {vdd}
+
 * ---- pulser -------------------------------------------------------------------
-xdut  vdd 0 refclk inj_en tin tqn sclk sq_pulser
+xdut  vdd 0 vbp refclk inj_en sd0 sd1 sd2 sd3 sd4 sd5 tin tqn sclk sq_pulser
 
 * ---- tail stand-in: 1 pF a side, Lt across, DC path to 0.9 V ----------------
 vpti  tin  ti  0
@@ -26,7 +35,6 @@ lt    ti   lm  1.5n
 rlt   lm   tq  4
 
 * ---- sample clock load: the detector, tank inputs idle -----------------------
-vbp   vbp  0 {vdd-0.8}
 xbbd  vdd 0 vbp vdd vdd vdd vdd sclk e_imq e_ipq e_i sq_bbd
 
 .csparam vddv = {vdd}

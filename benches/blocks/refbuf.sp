@@ -16,9 +16,12 @@ rsn   sn ref_n 50
 * ---- buffer ---------------------------------------------------------------------
 xdut  vdd 0 ref_p ref_n refclk clk_logic sq_refbuf
 
-* ---- loads: pulser, div10 latch clock, logic clock input ---------------------
+* ---- loads: pulser at sample-delay code 32, div10 latch clock, logic clock ---
+* vbp as sq_bias gives it, one 50 uA unit in a diode
+ibp   vbp 0 50u
+xmbp  vbp vbp vddl vddl sky130_fd_pr__pfet_01v8 L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0
 xen   vddl 0 0 vddl vddl inj_en sky130_fd_sc_hd__buf_2
-xpul  vddl 0 refclk inj_en ti tq sclk sq_pulser
+xpul  vddl 0 vbp refclk inj_en 0 0 0 0 0 vddl ti tq sclk sq_pulser
 vti   ti 0 0.9
 vtq   tq 0 0.9
 csclk sclk 0 30f

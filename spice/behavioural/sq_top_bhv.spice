@@ -8,10 +8,10 @@
 * the _bhv suffix; drop the instance parameters then.
 
 .subckt sq_top_bhv vdd vss ref_p ref_n out_p out_n i_p i_n q_p q_n
-+ b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 t0 t1 inj_en pd_clear pd_load
++ b0 b1 b2 b3 b4 d0 d1 d2 d3 d4 d5 d6 t0 t1 inj_en sd0 sd1 sd2 sd3 sd4 sd5 pd_clear pd_load
 + clk_logic div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger
 + qsense=1 beta=0.1 kshape=1.23 theta_lock=-1.5707963 phase0=0 fshift=0 fnom=2.05e9 tstart=0
-+ qpulse=0.2e-12 sample_delay=36p
++ qpulse=0.2e-12 sample_delay=4p sample_step=1.25p
 
 * ------------------------------------------------------------------------------
 * Bias and reference path
@@ -19,7 +19,8 @@
 
 xbias   vdd vss vbn vbp sq_bias_bhv
 xrefbuf vdd vss ref_p ref_n refclk clk_logic sq_refbuf_bhv
-xpulser vdd vss refclk inj_en ti tq sclk sq_pulser_bhv qpulse={qpulse} sample_delay={sample_delay}
+xpulser vdd vss vbp refclk inj_en sd0 sd1 sd2 sd3 sd4 sd5 ti tq sclk sq_pulser_bhv
++ qpulse={qpulse} sample_delay={sample_delay} sample_step={sample_step}
 
 * ------------------------------------------------------------------------------
 * Oscillator and output
