@@ -136,7 +136,8 @@ vlost lost 0 0
     inputs = "clk_logic rst_n div20 j0 j1 j2 j3 j4 l2 e_imq e_ipq e_i sense bigger".split()
     outputs = ["b0", "b1", "b2", "b3", "b4", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "t0", "t1",
                "inj_en", "pd_clear", "pd_load", "locked", "lost", "cal_fail",
-               "sd0", "sd1", "sd2", "sd3", "sd4", "sd5", "balanced"]
+               "logic_sd0", "logic_sd1", "logic_sd2", "logic_sd3", "logic_sd4", "logic_sd5",
+               "balanced"]
     digital_in = " ".join(f"l_{name}" for name in inputs)
     # ivlng maps the first node of a vector to its highest bit, hence the reversed order
     logic_in = " ".join(f"l_{name}" for name in reversed(inputs))
