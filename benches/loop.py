@@ -98,9 +98,11 @@ SD_NOMINAL = 32          # sample delay of every run before the trim
 SD_START = 8             # trim steps between the settling run's start and the code on the lock
 SD_STEP_CODES = (16, 48) # codes of the sample-delay run, which gives ps a code at the corner
 # The view check sweeps the view's core I through the detector's null, its pulse step off.
+# The first sweep is wide, since the view's null fell 10 ps and more from the transistor one
+# (loop bench at tt on branch loop-null at 398f0de, the view's calls all late from 197 to
+# 220 ps against a transistor null at 207 ps); the recheck is fine.
 VIEW_LEAD = 6            # reference cycles before the sweep is read
-VIEW_SWEEP = 1e-12       # crossing move a reference cycle
-VIEW_SPAN = 24e-12       # swept range, centred on the transistor null
+VIEW_SWEEPS = {"view_check": (2e-12, 64e-12), "view_recheck": (1e-12, 24e-12)}
 VIEW_TOLERANCE = 2e-12   # view's null from the transistor bracket
 PULSE_CYCLES = TEN_LEAD + TEN_CYCLES + 0.6   # reference cycles of the pulse run
 LOCK_MEAN = 4            # last cycles of the pulse run that give the pulse's content
@@ -1277,18 +1279,20 @@ wrdata {data} v(refclk) v(sclk)
 def view_null(folder, fref, vdd, band, code, trim, sd, core, centre, name):
     """The detector's null on the fitted view, its pulse step off, swept through centre.
 
-    The view runs VIEW_SWEEP a reference cycle fast, so core I crosses that much earlier after
-    each edge, from VIEW_SPAN / 2 after centre to as much before it. The logic stays idle, so the
-    presets hold the DAC and the sample delay. Returns the bracket, the run's measures and the CPU.
+    The view runs fast by the sweep of VIEW_SWEEPS[name] a reference cycle, so core I crosses
+    that much earlier after each edge, from half the span after centre to as much before it.
+    The logic stays idle, so the presets hold the DAC and the sample delay. Returns the bracket
+    and the run's measures, or None for the bracket when the sweep misses the null.
     """
+    sweep, span = VIEW_SWEEPS[name]
     period = 1.0 / fref
     t0 = 1.0 / (20 * fref)
-    cycles = VIEW_LEAD + int(round(VIEW_SPAN / VIEW_SWEEP)) + 1
+    cycles = VIEW_LEAD + int(round(span / sweep)) + 1
     stop = FIRST_DELAY + (cycles + 1) * period
     first_edge = reference_pwl(fref, FIRST_DELAY, FIRST_DELAY + 1e-9)[1][0]
-    detuning = VIEW_SWEEP * fref / t0
+    detuning = sweep * fref / t0
     preset = core["fbase"] + (31 - band) * core["fstep"]
-    start = centre + VIEW_SPAN / 2 + VIEW_LEAD * VIEW_SWEEP
+    start = centre + span / 2 + VIEW_LEAD * sweep
     swept = dict(core, beta=0.0, fshift=core.get("fshift", 0.0) + 20 * fref + detuning - preset,
                  phase0=(-np.pi / 2 - 2 * np.pi * (20 * fref + detuning) * (first_edge + start))
                  % (2 * np.pi))
@@ -1304,7 +1308,11 @@ def view_null(folder, fref, vdd, band, code, trim, sd, core, centre, name):
     early = np.array([row[4] for row in calls])
     run = {"every": every[:-1], "early": early, "sd": sd, "cpu": cpu,
            "sense": int(wave["sense"][-1] > vdd / 2)}
-    bracket = null_bracket(every[VIEW_LEAD:-1], early[VIEW_LEAD:])
+    try:
+        bracket = null_bracket(every[VIEW_LEAD:-1], early[VIEW_LEAD:])
+    except sqmeasure.MeasureError as error:
+        print(f"{name}: {error}")
+        bracket = None
     return bracket, run
 
 
@@ -1408,6 +1416,9 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     bracket, run = view_null(folder, fref, vdd, band, code, trim, SD_NOMINAL, core,
                              sum(target) / 2, "view_check")
     print_run("view check", run)
+    if bracket is None:
+        raise BenchError(f"the view check's sweep of {VIEW_SWEEPS['view_check'][1] * 1e12:.0f} ps "
+                         f"missed the view's null")
     error = view_error(bracket, target)
     print(f"view check, sense {SENSE}, sample delay {SD_NOMINAL}: the view's null "
           f"{bracket[0] * 1e12:.1f} to {bracket[1] * 1e12:.1f} ps against the transistor bracket "
@@ -1418,6 +1429,8 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
         bracket, run = view_null(folder, fref, vdd, band, code, trim, SD_NOMINAL, core,
                                  sum(target) / 2, "view_recheck")
         print_run("view recheck", run)
+        if bracket is None:
+            raise BenchError("the view recheck's sweep missed the view's null")
         error = view_error(bracket, target)
         print(f"view recheck with a fitted null offset of {core['tnull'] * 1e12:.2f} ps at the "
               f"detector's inputs: the view's null {bracket[0] * 1e12:.1f} to "
