@@ -255,7 +255,7 @@ C {lab_pin.sym} 1400 2600 0 0 {name=l90 lab=rb}
 C {lab_pin.sym} 1440 2630 0 0 {name=l91 lab=vs}
 C {lab_pin.sym} 1440 2600 0 0 {name=l92 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 2600 0 0 {name=CR model=cap_mim_m3_1 W=3.25 L=3.25 MF=1 spiceprefix=X}
-T {ramp load, 21 fF: with 100 uA and the parasitics on rx, about 0.18 ps per mV of start level} 1820 2590 0 0 0.2 0.2 {}
+T {ramp load, about 24 fF: 0.19 ps per mV of start level at tt with 100 uA and the parasitics on rx} 1820 2590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1800 2570 0 0 {name=l93 lab=rx}
 C {lab_pin.sym} 1800 2630 0 0 {name=l94 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 2600 0 0 {name=CV model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
@@ -322,7 +322,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 100 3200 0 0 {name=M21 L=0.15 W=8.5 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {the old replica gate device on rc, kept so that the pulse path sees the same load} 140 3190 0 0 0.2 0.2 {}
+T {the old replica's device on rc, same gate as before; first inverter of the sd chain} 140 3190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 3170 0 0 {name=l201 lab=rcb}
 C {lab_pin.sym} 80 3200 0 0 {name=l202 lab=rc}
 C {lab_pin.sym} 120 3230 0 0 {name=l203 lab=vss}
@@ -331,7 +331,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 500 3200 0 0 {name=M24 L=0.15 W=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {as M21, the old replica pull-up on rc} 540 3190 0 0 0.2 0.2 {}
+T {the old replica's pull-up on rc, same gate as before} 540 3190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 3230 0 0 {name=l205 lab=rcb}
 C {lab_pin.sym} 480 3200 0 0 {name=l206 lab=rc}
 C {lab_pin.sym} 520 3170 0 0 {name=l207 lab=vdd}
@@ -340,7 +340,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 3200 0 0 {name=M42 L=0.2 W=0.42 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {L = 0.2 um sets sclk high near 0.3 ns at tt} 940 3190 0 0 0.2 0.2 {}
+T {L = 0.2 um: sclk high 0.26 to 0.43 ns at tt; at 0.15 um sd cut into the last codes} 940 3190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 3170 0 0 {name=l209 lab=d2}
 C {lab_pin.sym} 880 3200 0 0 {name=l210 lab=rcb}
 C {lab_pin.sym} 920 3230 0 0 {name=l211 lab=vss}
@@ -578,7 +578,7 @@ C {lab_pin.sym} 1700 4410 0 0 {name=l322 lab=vs}
 C {lab_pin.sym} 1700 4470 0 0 {name=l323 lab=n4}
 C {lab_pin.sym} 1680 4440 0 0 {name=l324 lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 2300 4440 0 0 {name=RC W=0.35 L=17.5 model=res_xhigh_po spiceprefix=X mult=6}
-T {six units in parallel: 0.246 of the ladder, 6.9 mV a code at 1.8 V} 2320 4430 0 0 0.2 0.2 {}
+T {six units in parallel: 0.25 of the ladder, 7.0 mV a code at 1.8 V} 2320 4430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2300 4410 0 0 {name=l325 lab=vs}
 C {lab_pin.sym} 2300 4470 0 0 {name=l326 lab=vss}
 C {lab_pin.sym} 2280 4440 0 0 {name=l327 lab=vss}
