@@ -94,7 +94,12 @@ SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
 # and carries no reference step, since the ten-cycle runs take the step on transistors.
 SETTLING_CAP = 3.5e-6
 NULL_TRIM = {"nulllock": 16, "bitcount": 4, "flush": 2, "firstbit": 4, "balance": 8}
-SD_NOMINAL = 32          # sample delay of every run before the trim
+# Sample delay of every run before the trim. The sweep runs move it by SD_HOP codes when every
+# cycle falls on one side of the null, since on the pulser of 94971b2 code 32 held the null
+# beyond the sweep (loop bench at tt on branch loop-null at 566ebcd).
+SD_NOMINAL = 8
+SD_HOP = 20
+SD_ROUNDS = 3
 SD_START = 8             # trim steps between the settling run's start and the code on the lock
 SD_STEP_CODES = (16, 48) # codes of the sample-delay run, which gives ps a code at the corner
 # The view check sweeps the view's core I through the detector's null, its pulse step off.
@@ -1379,19 +1384,44 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
           f"{delays[high][0] * 1e12:.2f} ps at code {high}, {sd_step * 1e12:.3f} ps a code")
     print(f"sd_step_ps = {sd_step * 1e12:.3f}")
 
-    codes, nominal_brackets = {}, {}
+    # a sweep that leaves every cycle on one side of the null runs again SD_HOP codes towards it
+    codes, nominal_brackets, swept_at = {}, {}, {}
+    pending = {sense: SD_NOMINAL for sense in kicks}
+    for _ in range(SD_ROUNDS):
+        for sense, sd in pending.items():
+            name = f"ten_sweep_{sense}"
+            print_run(name, swept[name])
+            early = swept[name]["early"]
+            try:
+                nominal_brackets[sense] = sense_bracket(swept, [name], kicks[sense]["zero"], t0)
+                swept_at[sense] = sd
+            except sqmeasure.MeasureError as error:
+                print(f"{name} at sample delay {sd}: {error}")
+                if not np.all(early == early[0]):
+                    raise BenchError(f"{name}: {error}") from error
+                # all early: the null lies after every offset, so the sample must come earlier
+                hop = -SD_HOP if early[0] == 1 else SD_HOP
+                if not 0 <= sd + hop <= 63 and sd in (0, 63):
+                    raise BenchError(f"{name}: the null lies beyond the trim's range") from error
+                pending[sense] = int(np.clip(sd + hop, 0, 63))
+                continue
+        pending = {sense: sd for sense, sd in pending.items() if sense not in nominal_brackets}
+        if not pending:
+            break
+        swept = ten_cycles(folder, fref, vdd, band, code, trim,
+                           {f"ten_sweep_{sense}": (sense, kicks[sense]["delay"], sd, TEN_START,
+                                                   True)
+                            for sense, sd in pending.items()})
+    if pending:
+        raise BenchError(f"no sweep bracketed the null in sense {sorted(pending)} within "
+                         f"{SD_ROUNDS} rounds")
+
     for sense, kick in kicks.items():
-        name = f"ten_sweep_{sense}"
-        print_run(name, swept[name])
-        try:
-            bracket = sense_bracket(swept, [name], kick["zero"], t0)
-        except sqmeasure.MeasureError as error:
-            raise BenchError(f"{name}: {error}") from error
-        nominal_brackets[sense] = bracket
+        bracket, at = nominal_brackets[sense], swept_at[sense]
         middle = sum(bracket) / 2
-        codes[sense], limited = sample_delay_code(SD_NOMINAL, middle, kick["zero"], sd_step, half)
+        codes[sense], limited = sample_delay_code(at, middle, kick["zero"], sd_step, half)
         offset = injection.null_offset(kick["zero"], middle, half)
-        print(f"null at sample delay {SD_NOMINAL}, sense {sense}: {bracket[0] * 1e12:.1f} to "
+        print(f"null at sample delay {at}, sense {sense}: {bracket[0] * 1e12:.1f} to "
               f"{bracket[1] * 1e12:.1f} ps after the edge, {offset * 1e12:+.1f} ps from the stable "
               f"zero ({injection.detuning_hz(kick['beta'], offset, f_kick, fref) / 1e3:+.0f} kHz "
               f"held, positive slow); code on the zero {codes[sense]}"
@@ -1412,21 +1442,21 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
           f"{idle[2] * 1e15:.2f} fF")
 
     # view check at the nominal sample delay, and the fitted null offset if it misses
-    target = nominal_brackets[SENSE]
-    bracket, run = view_null(folder, fref, vdd, band, code, trim, SD_NOMINAL, core,
+    target, view_sd = nominal_brackets[SENSE], swept_at[SENSE]
+    bracket, run = view_null(folder, fref, vdd, band, code, trim, view_sd, core,
                              sum(target) / 2, "view_check")
     print_run("view check", run)
     if bracket is None:
         raise BenchError(f"the view check's sweep of {VIEW_SWEEPS['view_check'][1] * 1e12:.0f} ps "
                          f"missed the view's null")
     error = view_error(bracket, target)
-    print(f"view check, sense {SENSE}, sample delay {SD_NOMINAL}: the view's null "
+    print(f"view check, sense {SENSE}, sample delay {view_sd}: the view's null "
           f"{bracket[0] * 1e12:.1f} to {bracket[1] * 1e12:.1f} ps against the transistor bracket "
           f"{target[0] * 1e12:.1f} to {target[1] * 1e12:.1f} ps, {error * 1e12:.2f} ps outside it; "
           f"CPU {run['cpu'] / 60:.1f} min")
     if error > VIEW_TOLERANCE:
         core["tnull"] = sum(bracket) / 2 - sum(target) / 2
-        bracket, run = view_null(folder, fref, vdd, band, code, trim, SD_NOMINAL, core,
+        bracket, run = view_null(folder, fref, vdd, band, code, trim, view_sd, core,
                                  sum(target) / 2, "view_recheck")
         print_run("view recheck", run)
         if bracket is None:
