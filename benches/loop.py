@@ -102,6 +102,7 @@ SD_HOP = 20
 SD_ROUNDS = 3
 SD_START = 8             # trim steps between the settling run's start and the code on the lock
 SD_STEP_CODES = (16, 48) # codes of the sample-delay run, which gives ps a code at the corner
+SD_STEP_MIN = 0.5e-12    # smallest step a code with which the null trim can run
 # The view check sweeps the view's core I through the detector's null, its pulse step off.
 # The first sweep is wide, since the view's null fell 10 ps and more from the transistor one
 # (loop bench at tt on branch loop-null at 398f0de, the view's calls all late from 197 to
@@ -1328,16 +1329,6 @@ def view_error(view, transistor):
     return max(low - middle, middle - high, 0.0)
 
 
-def pulse_and_steps(folder, fref, vdd, band, code, trim, core, zero):
-    """The pulse run and the sample-delay runs, side by side."""
-    with ThreadPoolExecutor(max_workers=1 + len(SD_STEP_CODES)) as pool:
-        pulses = pool.submit(pulse_run, folder, fref, vdd, band, code, trim, FIRST_DELAY, core,
-                             zero)
-        delays = {sd: pool.submit(sample_delay_run, folder, fref, vdd, sd)
-                  for sd in SD_STEP_CODES}
-        return pulses.result(), {sd: future.result() for sd, future in delays.items()}
-
-
 def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     """Kick runs, ten cycles on transistors, the view check and the settling run with its trim.
 
@@ -1370,19 +1361,27 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     if not 0 <= zero_code < 127:
         raise BenchError(f"the zero-detuning code {zero_code:.2f} is outside the DAC")
 
-    # sweeps through the null at the nominal sample delay, with the pulse and delay runs
-    sweeps = {f"ten_sweep_{sense}": (sense, kick["delay"], SD_NOMINAL, TEN_START, True)
-              for sense, kick in kicks.items()}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        side = pool.submit(pulse_and_steps, folder, fref, vdd, band, code, trim, core,
-                           kicks[SENSE]["zero"])
-        nominal = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim, sweeps)
-        ((idle, harmonic, pulse_cpu), delays), swept = side.result(), nominal.result()
+    # the sample delay's step at the corner, then sweeps through the null at the nominal code
+    # beside the pulse run
+    with ThreadPoolExecutor(max_workers=len(SD_STEP_CODES)) as pool:
+        delays = dict(zip(SD_STEP_CODES, pool.map(
+            lambda sd: sample_delay_run(folder, fref, vdd, sd), SD_STEP_CODES)))
     low, high = SD_STEP_CODES
     sd_step = (delays[high][0] - delays[low][0]) / (high - low)
     print(f"sample delay: refclk to sclk {delays[low][0] * 1e12:.2f} ps at code {low} and "
           f"{delays[high][0] * 1e12:.2f} ps at code {high}, {sd_step * 1e12:.3f} ps a code")
     print(f"sd_step_ps = {sd_step * 1e12:.3f}")
+    if not sd_step >= SD_STEP_MIN:
+        raise BenchError(f"the sample delay moves {sd_step * 1e12:.3f} ps a code, under "
+                         f"{SD_STEP_MIN * 1e12:.1f}: sq_pulser's trim does not act, so the null "
+                         f"trim cannot run")
+    sweeps = {f"ten_sweep_{sense}": (sense, kick["delay"], SD_NOMINAL, TEN_START, True)
+              for sense, kick in kicks.items()}
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        pulses = pool.submit(pulse_run, folder, fref, vdd, band, code, trim, FIRST_DELAY, core,
+                             kicks[SENSE]["zero"])
+        nominal = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim, sweeps)
+        (idle, harmonic, pulse_cpu), swept = pulses.result(), nominal.result()
 
     # a sweep that leaves every cycle on one side of the null runs again SD_HOP codes towards it
     codes, nominal_brackets, swept_at = {}, {}, {}

@@ -1,6 +1,6 @@
-sq_pulser testbench: charge pulse, width, sample clock placement and trim
+sq_pulser testbench: charge pulse, width and sample clock placement
 * ------------------------------------------------------------------------------
-* pulser.sp: charge pulse, charge, sample clock placement and sample-delay trim
+* pulser.sp: charge pulse, charge and sample clock placement
 * ------------------------------------------------------------------------------
 
 * ---- supplies and refclk driver -----------------------------------------------
@@ -44,9 +44,7 @@ xbbd  vdd 0 vbp vdd vdd vdd vdd sclk e_imq e_ipq e_i sq_bbd
 set num_threads=1
 option klu=0
 
-* the third pulse is measured, so that the charge store has refilled as in lock;
-* keep holds its sclk edge in the const plot for the trim sweep below
-let keep = vector(2)
+* the third pulse is measured, so that the charge store has refilled as in lock
 let t_from = 1.9n + 2 * trefv
 let t_to   = t_from + 1.0n
 let t_stop = t_from + 3n
@@ -96,8 +94,6 @@ let sdelay  = (tsclk - centre) * 1e12
 let edge_to_centre = (centre - tref_edge) * 1e12
 let sclk_high = (tsclk_fall - tsclk) * 1e12
 let charge_ratio = qtq / qti
-let sclk_from_refclk = (tsclk - tref_edge) * 1e12
-let keep[0] = sclk_from_refclk
 echo "pulse_ps = $&pulse"
 echo "charge_pc = $&qpc_ti"
 echo "charge_tq_pc = $&qpc_tq"
@@ -106,7 +102,6 @@ echo "sink_source_skew_ps = $&skew"
 echo "sclk_high_ps = $&sclk_high"
 echo "sclk_delay_ps = $&sdelay"
 echo "refclk_to_centre_ps = $&edge_to_centre"
-echo "sclk_from_refclk_ps = $&sclk_from_refclk"
 
 * inj_en low: no charge
 alter ven dc = 0
@@ -120,70 +115,5 @@ if qoff eq -1
 end
 let qoff_fc = qoff * 1e15
 echo "charge_off_fc = $&qoff_fc"
-alter ven dc = vddv
-
-* ---- sample-delay trim: first sclk edge after the operating point, every code --
-* Each code starts from its own operating point, so one short run a code is
-* enough; the code-32 run is compared with the third pulse above. The sweep's
-* vectors live in the const plot, so that each new run leaves them in reach.
-setplot const
-let codes = vector(64)
-let code = 0
-let mid = vddv / 2
-let high_max = 0
-let high_min = 1e6
-while code < 64
-  alter vsd0 dc = vddv * (code % 2)
-  alter vsd1 dc = vddv * (floor(code / 2) % 2)
-  alter vsd2 dc = vddv * (floor(code / 4) % 2)
-  alter vsd3 dc = vddv * (floor(code / 8) % 2)
-  alter vsd4 dc = vddv * (floor(code / 16) % 2)
-  alter vsd5 dc = vddv * (floor(code / 32) % 2)
-  tran 1p 2.9n
-  let tr0 = -1
-  let ts0 = -1
-  let tf0 = -1
-  meas tran tr0 when v(refclk)=$&mid rise=1 from=1.9n > /dev/null
-  meas tran ts0 when v(sclk)=$&mid rise=1 from=1.9n > /dev/null
-  meas tran tf0 when v(sclk)=$&mid fall=1 from=1.9n > /dev/null
-  if tr0 lt 0 or ts0 lt tr0 or tf0 lt ts0
-    echo "pulser: no sclk edge at sample-delay code $&code"
-    quit 1
-  end
-  let codes[code] = (ts0 - tr0) * 1e12
-  let high = (tf0 - ts0) * 1e12
-  if high gt high_max
-    let high_max = high
-  end
-  if high lt high_min
-    let high_min = high
-  end
-  let now = codes[code]
-  echo "sd code $&code: sclk $&now ps after refclk, high $&high ps"
-  let code = code + 1
-end
-
-let steps = codes[1,63] - codes[0,62]
-let step_min = vecmin(steps)
-let step_max = vecmax(steps)
-let monotonic = 0
-if step_min gt 0
-  let monotonic = 1
-end
-let delay_code0 = codes[0]
-let delay_code32 = codes[32]
-let delay_code63 = codes[63]
-let trim_range = codes[63] - codes[0]
-let first_edge_offset = codes[32] - keep[0]
-echo "sd_delay_code0_ps = $&delay_code0"
-echo "sd_delay_code32_ps = $&delay_code32"
-echo "sd_delay_code63_ps = $&delay_code63"
-echo "sd_range_ps = $&trim_range"
-echo "sd_step_min_ps = $&step_min"
-echo "sd_step_max_ps = $&step_max"
-echo "sd_monotonic = $&monotonic"
-echo "sd_first_edge_less_third_ps = $&first_edge_offset"
-echo "sd_sclk_high_max_ps = $&high_max"
-echo "sd_sclk_high_min_ps = $&high_min"
 .endc
 .end

@@ -1,4 +1,11 @@
-# Pulser sample-delay trim
+# Pulser sample-delay trim: first attempt, not landed
+
+The transistor sq_pulser in the tree carries the trim's pins (sd[5:0] and vbp) but not the trim:
+its sample clock still comes from the replica of the pulse path, and the code does not move it.
+The first attempt at the trim, described below, is on branch pulser-sd at commit 94971b2 and
+was not landed, because it fails the sample clock's own limits and pulls the cores at the codes
+that the nulls need. A second attempt is recorded in the section that follows this note's last
+when it has run.
 
 ## 1. Design
 
@@ -77,3 +84,17 @@ not been mended.
 sclk stays high for 524 ps at code 0 at ss_hot, over the 0.5 ns limit. With M42 to M45 at
 L = 0.15 um it fell to 484 ps, but the last codes then stepped by up to 3.5 ps, because sd fell
 during their sclk (pulser bench on an uncommitted change of 94971b2), so L = 0.2 um was kept.
+
+## 5. Why it was not landed
+
+The loop bench at tt on branch loop-null at 65e0f16 swept the whole transistor IP through the
+detector's null at code 8: core I's crossing ran from 231.7 to 270.3 ps after the edge, about
+2 ps a cycle, instead of settling near the kick runs' lock point at 213.3 ps, and every call was
+early. The same sweep at code 32 (566ebcd) settled at 222 ps. A deck of the bias, the
+reference path, the pulser and the detector's clock load at tt (the loop bench's sample-delay
+deck with the code changed) showed why: at code 8 sclk is high for 1.85 ns of each reference
+period, at code 48 for 0.36 ns, so at low codes the detector's comparators load the tanks for a
+fifth of the period and pull the cores. The ramp's start level at low codes lies close to the
+NAND's threshold while sd is high. The same deck showed 8 mV pk-pk of ripple on the shared vbp,
+which the cores' tail mirrors also take. The nulls at tt need codes 0 to 4 of this circuit and
+those at ss_hot lie below code 0, so the trim could not serve the loop at either corner.
