@@ -343,8 +343,8 @@ run that covers it.
 ============================
 
 The review of the corner pass re-read the landed tree and its CI run and raised the ten
-findings below. C1 to C5 concern the core and its benches and are built at this step; C6 to C10
-concern the detector null and the loop bench and come with the sample-delay trim.
+findings below. C1 to C5 concern the core and its benches; C6 to C10 concern the detector null
+and the loop bench and come with the sample-delay trim.
 
 .. list-table:: Findings of the review of the corner pass
    :header-rows: 1
@@ -383,34 +383,35 @@ concern the detector null and the loop bench and come with the sample-delay trim
    * - C6
      - The injection bench and the loop bench state the null in opposite frames.
      - serious
-     - The injection bench states every lock point and null as core I's crossing after the reference edge, with a null offset positive when it holds the cores slow, and a test checks that the loop bench's kick lock point agrees in sign. The loop bench's own reports come with the sample-delay trim.
-     - tests/test_injection.py; injection at every corner.
+     - Both benches state every lock point and null as core I's crossing after the reference edge with a null offset positive when it holds the cores slow; the loop bench takes the injection bench's own null_offset and detuning_hz, and the design notes that used the other frame were rewritten.
+     - tests/test_loop.py (a slow null reads positive in both benches) and tests/test_injection.py.
    * - C7
      - The settling run ends while tracking still slews.
      - serious
-     - Not built at this step. The settling run's start is now set as 0.42 MHz of detuning, because 4 codes of the present DAC lie beyond the lock range.
-     - Later: the loop bench ending on early/late balance.
+     - The settling run runs through the null lock and the null trim and ends when the shim has seen early and late within 4 of each other over the 32 decisions since the trim's balance check, capped at 3.5 us; its drift is taken over the last 20 cycles before that end.
+     - Not yet run on transistors: the loop bench stops after its sample-delay runs, because the transistor pulser does not carry the trim (pulser_sd_trim, loop_settling_end).
    * - C8
      - The settling run's QVCO view moves the null.
      - serious
-     - Not built at this step.
-     - Later: the loop bench's view check.
+     - The view check sweeps the fitted view, its pulse step off, through the null at the sample delay of the transistor sweep and fails above 2 ps; a miss sets a fitted null offset at the view's detector inputs, which a finer recheck must confirm.
+     - Loop at tt on branch loop-null at 1c41856, outside CI: the view's null 198.8 to 202.5 ps against the transistor bracket 206.0 to 208.2 ps, 5.38 ps outside; the recheck has not run (loop_view_check).
    * - C9
      - No check sees the residual detuning.
      - serious
-     - The injection bench prints the null offset and its held detuning at every corner (-142.7 kHz at tt, -368.4 kHz at ff_cold on the core of 893f546); the trim that removes it is not built.
-     - Later: the loop bench's null bracket and residual detuning.
+     - Sweep runs and the ten-cycle runs bracket the null in each sense and print the detuning it implies, failing above 100 kHz; the settling run prints its residual detuning against the kick runs' zero. The null trim that removes the offset is built in the logic, but the pulser's trim circuit is not (pulser_sd_trim).
+     - Loop at tt on branch loop-null at 398f0de, outside CI: the null 13.3 ps (sense 1) and 7.0 ps (sense 0) before the stable zero, 308 and 167 kHz held (loop_null_offset).
    * - C10
      - The null differs between the senses, and only sense 1 settles.
      - moderate
-     - Not built at this step.
-     - Later: settling runs alternating the sense.
+     - The trim code is stored with the sense, the settling run's sense alternates over the corners (1 at tt and ff_cold, 0 at ss_hot), and the ten-cycle runs bracket the null in both senses, the other sense at the code that its sweep gives.
+     - Not yet run: as C7.
 
 6. Review of the self-aligned null
 ==================================
 
-The review of the revised plan raised nine findings, of which one concerns the core and is
-covered at this step. The others concern the logic, the model and the loop bench.
+The review of the revised plan raised nine findings. N5 concerns the core; N3, N4, N7 and N8
+come with the sample-delay trim and the logic's null trim; the others wait for the logic bench and
+the model.
 
 .. list-table:: Findings of the review of the self-aligned null
    :header-rows: 1
@@ -426,8 +427,28 @@ covered at this step. The others concern the logic, the model and the loop bench
      - serious
      - The injection bench finds both lock points of a core period and the stable zero at every trim code. On the core of 893f546 the two lock points agree within 0.03 ps and the trim moves them at most 0.82 ps a code, both targets met, but both sit 23 to 27 ps before the TI-TQ minimum against the 1.5 ps that the spur budget allows, and the spur at the lock point is -38.5 dBc at ss_hot (injection_spur).
      - Injection at 6645f9b on the core of 893f546, each corner.
-   * - N1 to N4, N6 to N9
-     - Zero search, band hop, trim time, limit cycle, time-outs, null lock, trim step and CPU table.
+   * - N3
+     - The settling run cannot end in 3 us.
+     - serious
+     - The count a bit, the flush, the first bit, the balance check's length and the null lock's length are registers; the bench sets 4, 2, bit 4, 8 and 64 reference cycles, which bring the trim's end to about 2.3 us and the balance end to about 3.2 us at 100 MHz. With the trim the bench would take about 115 CPU minutes a corner against 90 (loop_cpu).
+     - tb/null_trim_test.sv (74 clk_logic cycles to tracking at the bench's setting with a 32-cycle null lock); loop stage times at tt outside CI.
+   * - N4
+     - No share for the bang-bang limit cycle.
+     - serious
+     - The tracking accumulator carries 6 fractional bits with a first-order sigma-delta on the LSB; the model's measurement of the limit cycle waits for the model.
+     - tb/track_test.sv (the dither's sum over 64 updates equals the code and fraction).
+   * - N7
+     - The null lock is too short at low beta.
+     - moderate
+     - The null lock lasts 128 reference cycles by default and a warm start with CTRL bit 5 passes through it before the trim.
+     - tb/null_trim_test.sv, tb/cosim_test.sv.
+   * - N8
+     - Six bits at 0.5 ps cannot span 64 ps.
+     - moderate
+     - Not met. The first attempt at a 1.02 to 1.5 ps step from a bias current into a MIM stepped 0.924 to 1.871 ps over the corners and was not landed (design note "Pulser sample-delay trim: first attempt, not landed"); a second attempt is on branch pulser-sd2.
+     - Pulser on branch pulser-sd at 94971b2, each corner.
+   * - N1, N2, N6, N9
+     - Zero search, band hop, time-outs and the CPU table.
      - serious or moderate
      - Not built at this step.
-     - Later: the logic bench, the model and the pulser bench.
+     - Later: the logic bench and the model.

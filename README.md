@@ -33,14 +33,20 @@ unless the row says otherwise. A run is named as `bench/corner`, the bench of
 signoff/soar_quad.toml (core, of signoff/qvco_core.toml) that made it, with the commit of the
 bench. The core, tuning, startup and injection figures are from the core of commit 893f546, run
 outside CI one corner at a time. The loop figures are from the clean-clone CI run at 9923b7c on
-the same core. Nothing here is from the model or an extracted
+the same core, made by the loop bench as it stood before the sample-delay trim. The loop bench
+as it stands now needs that trim, which the transistor pulser does not carry yet, so it stops
+after its sample-delay runs; its sweep and view-check figures at tt are from runs outside CI,
+named in their rows. Nothing here is from the model or an extracted
 layout yet, because neither exists. The loop's settling run has the QVCO and the dividers on
 their behavioural views, as the specification allows for it, and says so. The table below
 gives the results against the specification's limits and the blocks' first-cut targets.
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles, settling run | 1.398 ps at tt, locked 1 | 5 ps | loop/tt, settling run (QVCO and dividers behavioural, fitted at tt), clean-clone CI run at 9923b7c | met |
+| Core-to-reference phase drift, last 20 cycles, settling run | 1.398 ps at tt, locked 1, with the null about 13 ps from the stable zero | 5 ps | loop/tt before the trim, settling run (QVCO and dividers behavioural, fitted at tt), clean-clone CI run at 9923b7c | not measured by the present bench |
+| Detector null at the replica sample instant, from the stable zero, sweep runs | -13.3 ps in sense 1 and -7.0 ps in sense 0 at tt, holding the cores 308 and 167 kHz fast | on the zero after the trim, within 100 kHz | loop/tt on branch loop-null at 398f0de, outside CI | trim not built |
+| View check, the fitted view's null against the transistor bracket | 198.8 to 202.5 ps against 206.0 to 208.2 ps at tt, 5.38 ps outside; recheck with the fitted offset not run | 2 ps | loop/tt on branch loop-null at 1c41856, outside CI | unmet |
+| Sample-delay trim of sq_pulser | not in the tree; the first attempt stepped 0.924 to 1.871 ps over the corners and held sclk high 1.85 ns at code 8 at tt | monotonic, 1.02 to 1.5 ps a code, range 64 ps round the nulls | pulser on branch pulser-sd at 94971b2 | unmet |
 | DAC code of the settling run at tt, start, end and tracked | 65, 64 and 63 (band 12, 234.3 kHz a code) | moves towards the tracked code | loop/tt, clean-clone CI run at 9923b7c | met |
 | Settling run at ff_cold, started 0.42 MHz below | 46 to 53 against a tracked 49, 6.192 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, clean-clone CI run at 9923b7c | unmet |
 | Settling run at ss_hot, started 0.42 MHz above | stopped at 1.034 us with a time step too small on the source that holds trim pin t0 | 5 ps | loop/ss_hot, clean-clone CI run at 9923b7c | unmet |
@@ -88,42 +94,42 @@ The block benches at conditions between the sign-off corners are in doc/crossing
 ### 2.1 Loop run
 
 The loop bench first finds the preset band and DAC code from free-running runs of the whole
-transistor IP (50 ns each, injection off). The search starts from the corner's last preset: it
-runs that point, the code 8 towards the middle of the DAC and the neighbouring band, then one
-code at a time. The DAC's own vtune at each code, the tanks' swing and their 2 f0 common mode
-are read from the same runs. Two kick runs follow, one in each quadrature sense: the whole IP
-free-running at the preset with the injection on, its eleven pulses swept across 1.25 periods
-of 2 f0. Every transistor run of the bench carries the logic in d_cosim, idle in the search
-and from a warm start otherwise, because the bridges' events cut the trap step and move f0
-(design note "Loop bench: kick and free runs without the logic's events"). Each pulse's
-phase shift against core I's offset after its edge gives the lock point, where a pulse makes up
-the difference between the reference period and 20 free-running core periods, and the slope
-there gives beta.
+transistor IP (50 ns each, injection off), starting from the corner's last preset. Two kick runs
+follow, one in each quadrature sense: the whole IP free-running at the preset with the injection
+on, its pulses swept across 1.25 periods of 2 f0. Each pulse's phase shift against core I's
+offset after its edge gives the lock point at the preset's detuning, the stable zero (where a
+pulse moves nothing) and beta, and the kick runs' f0 gives the zero-detuning code and fraction
+at the search's DAC gain. Every transistor run carries the logic in d_cosim. Every null and lock
+point is stated as core I's rising crossing after the reference edge, and a null offset is
+positive when it holds the cores slow, in this bench as in the injection bench.
 
-Four runs of the whole transistor IP with the logic in d_cosim then start at that lock point, a
-plain run and one with a +20 ps reference step after four measured cycles in each sense. The
-reference sits at zero through the operating point and each code pin is held at the preset until
-the logic drives it, so the DAC and the reference path start settled (design note "Loop bench:
-the reference path and the DAC settled over the first 200 ns"). Twenty lead-in cycles are not
-judged, because the cores' frequency still settles over the first hundreds of ns (design note
-"Loop bench: runs in lock need a lead-in"). The runs fail unless the plain run stays within 5 ps pk-pk, every
-reference cycle holds 20 core cycles and one div20 edge, core I follows at least
-1 - (1 - 0.075)^(k - 1) of the step by the k-th stepped edge, the detector calls the cores early
-after the step, and the quadrature flop reads the sense that the kick set. A pulse run of the
-transistor pulser into the QVCO view runs beside them.
+Two runs of the bias, the reference path and the pulser give the sample delay's step at codes
+16 and 48, and the bench stops when the delay moves less than 0.5 ps a code. Sweep runs of the
+whole transistor IP then start 10 ps after the lock point and take a +20 ps reference step after
+the lead-in, so core I passes the detector's null from both sides; the null bracket, the code
+that puts the null on the stable zero and the detuning held there are printed for each sense. A
+sweep that leaves every cycle on one side runs again 20 codes towards the null. A pulse run of
+the transistor pulser into the fitted QVCO view runs beside them.
 
-The settling run follows: 1.4 us with the logic in d_cosim, the QVCO and both dividers on their
-behavioural views and every other block on transistors. It carries no reference step, since the
-ten-cycle runs take the step on transistors.
-Its QVCO view is fitted at the corner to the bench's own transistor runs, including each tank
-node's 2 f0 common mode, which moves the detector's null (design note "Loop bench: the
-behavioural tanks without their 2 f0 common mode"), and it starts 135 degrees of 2 f0 from the
-lock point with the DAC 0.42 MHz of free-running detuning above the tracked code (below at
-ff_cold), rounded to whole codes at the search's DAC gain. It fails unless the code ends nearer the tracked code and every reference cycle of
-the drift window holds 20 core cycles. It gives the drift over its last 20 cycles and the flags.
+The view check sweeps the fitted view, its pulse step off, through the null at the same sample
+delay, and fails when its null lies more than 2 ps from the transistor bracket; a miss sets a
+null offset at the detector's inputs of the view, which a finer recheck must confirm. The
+settling run then takes the QVCO and the dividers behavioural and every other block on
+transistors. It starts at the zero-detuning code and fraction, 135 degrees of 2 f0 from the lock
+point, with the sample delay 8 codes from the code that puts the null on the zero, so that the
+logic's null lock (64 reference cycles) and null trim (4 updates a bit from bit 4) run in it. It
+ends when the shim has seen early and late within 4 of each other over the 32 decisions since
+the trim's balance check, capped at 3.5 us, and prints the drift over its last 20 cycles with a
+count check, the residual detuning of its final code and fraction against the kick runs' zero,
+the trim code and the sense. The sense is 1 at tt and ff_cold and 0 at ss_hot. Plain and
+stepped ten-cycle runs of the whole transistor IP, started 10 ps before and after the lock point,
+follow at the trimmed code (the other sense at the code that its sweep gives); they check 20 core
+cycles and one div20 edge in every reference cycle, the share of the step followed and the
+early call after it, and bracket the null in each sense, failing when the detuning that it
+implies is over 100 kHz.
 
 The full form, 1.6 us of the whole transistor IP from the kick runs' lock point, runs with
-`make loop-full`. It was last run at commit bc968fd, on the core before this step, and
+`make loop-full`. It was last run at commit bc968fd, on the core before the corner pass, and
 doc/plots/lock_transient.png is from that run.
 
 ## 3. Ports
@@ -167,16 +173,29 @@ register addressed in the previous cycle, and unlisted addresses read 0. The map
 | 9 | CODE | [12:0] tracking accumulator, 6 fractional bits | r | 0x1000 |
 | 10 | COUNT | [3:0] div20 count, [13:8] latched l2 and Johnson state | r | 0 |
 | 11 | NULL_TRIM | [4:0] updates counted a bit, [7:5] flush updates, [10:8] first bit, [15:11] updates of the balance check | rw | 0x8550 |
+| 12 | NULL_LOCK | [5:0] length of the null lock in clk_logic cycles (four reference cycles each) | rw | 32 |
 
 Early is formed from the I-Q detector when Q leads I (sense 1) and from the I+Q detector when Q
 lags, and is asserted when that decision equals the I detector's. Early lowers the DAC code. A
 warm start puts the preset codes and the injection enable on the outputs as soon as CTRL is
-written, and acquires at one LSB an update, an update every fourth clk_logic cycle, until a
-decision goes against the acquire direction (at most 24 updates), then tracks at one sixteenth
-of an LSB every cycle. The first acquire update comes at the eighth clk_logic edge after the
-warm start, so that the injection has pulled the phase in and the decision follows the
-frequency error (design note "Loop: the warm start's acquire ran past the lock range"). The cold-start sequencer is not built yet, so a cold start stays
-idle at the preset codes with injection off.
+written. Without CTRL bit 5 it acquires at one LSB an update, an update every fourth clk_logic
+cycle, until a decision goes against the acquire direction (at most 24 updates), then tracks at
+1/64 LSB every cycle, with a first-order sigma-delta on the LSB. The first acquire update comes
+at the eighth clk_logic edge after the warm start (design note "Loop: the warm start's acquire
+ran past the lock range").
+
+With CTRL bit 5 the warm start holds the DAC at the preset code and fraction with the injection
+on for the null lock, then trims the sample delay by successive approximation from the first bit
+down. Each bit is set, the flush updates pass, and the bit is cleared when more than half of the
+counted updates call early, because the sample then comes after the cores' crossing. A balance
+check follows, in which the code alternates with the next one up; it passes when early and late
+each make at least an eighth of its updates, so a null between the two codes passes whatever
+the detector's noise and a trim run into a limit fails (design note "Null trim: the balance
+check failed a good trim"). A passed trim stores the code with the quadrature sense in SD and
+enters tracking directly, since acquire's first whole-code step would move the held phase about
+10 ps (design note "Null trim: acquire after the trim undid it"). A failed trim sets cal_fail
+and holds locked low. The cold-start sequencer is not built yet, so a cold start stays idle at
+the preset codes with injection off.
 
 ## 5. Use
 
@@ -201,8 +220,9 @@ the whole transistor IP from the kick runs' lock point instead. The tests, inclu
 which takes about 80 minutes on 8 cores. Other benches run one at a time with
 `make bench-NAME CORNER=tt`, where NAME is a bench of signoff/soar_quad.toml, or with
 CONFIG=signoff/qvco_core.toml for the bench core. While the blocks are swapped, the settling run
-alone runs with LOOP_FORM=settling, LOOP_PRESET, LOOP_VIEWS and the view's parameters as the
-two-run form prints them in LOOP_CORE (design note "Loop closure: behavioural views swapped for
+alone runs with LOOP_FORM=settling, LOOP_PRESET, LOOP_VIEWS, the view's parameters as the
+two-run form prints them in LOOP_CORE, and the zero-detuning code, the DAC gain and the start's
+sample delay in LOOP_ZERO, LOOP_GAIN and LOOP_SD (design note "Loop closure: behavioural views swapped for
 transistors").
 
 ## 6. Files
