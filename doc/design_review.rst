@@ -445,7 +445,7 @@ the model.
    * - N8
      - Six bits at 0.5 ps cannot span 64 ps.
      - moderate
-     - Not met. The first attempt at a 1.02 to 1.5 ps step from a bias current into a MIM stepped 0.924 to 1.871 ps over the corners and was not landed (design note "Pulser sample-delay trim: first attempt, not landed"); a second attempt is on branch pulser-sd2.
+     - Not met. The first attempt at a 1.02 to 1.5 ps step from a bias current into a MIM stepped 0.924 to 1.871 ps over the corners and was not landed (design note "Pulser sample-delay trim: first attempt, not landed"); a second attempt in probe decks placed code 0 56 ps late at tt (same note, section 6).
      - Pulser on branch pulser-sd at 94971b2, each corner.
    * - N1, N2, N6, N9
      - Zero search, band hop, time-outs and the CPU table.

@@ -98,3 +98,18 @@ fifth of the period and pull the cores. The ramp's start level at low codes lies
 NAND's threshold while sd is high. The same deck showed 8 mV pk-pk of ripple on the shared vbp,
 which the cores' tail mirrors also take. The nulls at tt need codes 0 to 4 of this circuit and
 those at ss_hot lie below code 0, so the trim could not serve the loop at either corner.
+
+## 6. Second attempt
+
+The second attempt (branch pulser-sd2, design note there, section 5) ran only in probe decks
+beside the unchanged pulse path and reached no design for the schematic. Its ramp fell from
+refclk itself, with a local mirror off vbp and the start level released before the current was
+steered into the ramp node at every code. The range then spread 58.9 to 69.9 ps over the corners
+(mean step 0.93 to 1.11 ps, codes 0, 32 and 63 only, first three cycles) against 67.2 to 104.4 ps
+before, and vbp moved at most 37 uV. It failed on placement: code 0 landed 56 ps after the
+replica edge at tt, because the inverter that reads the ramp reaches mid-rail only at 0.56 V and
+slews slowly. sclk also fired a second time after refclk fell at codes 0 and 32, the start level
+sagged 33 to 46 mV in steady state (which also explains the first attempt's 10 ps between its
+first and third edges), and sclk stayed high 508 ps at ss_hot. The trim needs a detector that
+trips within about 0.1 V of the code-0 level and switches in a few tens of ps, a NAND held off
+while refclk is low, and a start level that does not sag.
