@@ -26,8 +26,8 @@ ROOT = Path.cwd()
 STEP = 10e-12            # fixed trap step of every oscillator bench
 SETTLE = 16e-9           # free run before the first pulse, at least
 SETTLE_TOLERANCE = 0.5e-12   # of the tail's crossing after core I's, for a settled run
-FREE_STOP = 52e-9        # free runs, long enough for a tail that settles slowly
-CLOCKED_FROM = 24e-9     # first sample clock edge of the clocked run
+FREE_STOP = 36e-9        # free runs, long enough for a tail that settles by 25 ns
+CLOCKED_FROM = 18e-9     # first sample clock edge of the clocked run, which has three
 SAVE_FROM = SETTLE - 4e-9
 RATIO = 20               # core periods per reference period
 KICK = 12e-3             # start kick, about 1 pC into each tank
@@ -45,28 +45,55 @@ EDGE_TO_CENTRE = 370e-12 # refclk edge to pulse centre, first guess until a run 
 SHIFT_BEFORE = (-1.0e-9, -0.15e-9)
 SHIFT_AFTER = (7.0e-9, 9.0e-9)
 PROBE_WIDTH = 3e-9       # refclk high time
-COARSE = 10              # pulses over one core period at the preset trim code
-HARMONICS = 4            # of the core frequency, in the fit of the coarse curve
+# The curve repeats every half core period within 0.01 ps (a pulse sees the tail at 2 f0), so
+# the coarse pulses cover half a period and the fit takes harmonics of 2 f0.
+COARSE = 6               # pulses over half a core period at the preset trim code
+HARMONICS = 2            # of 2 f0, in the fit of the coarse curve
 NEAR_PROBE = 1.5e-12     # probes either side of an estimate inside a bracket
 FAR_PROBE = 2.5e-12      # probes either side of an estimate outside any bracket
+WIDE_PROBE = 4.5e-12     # first probes either side of the coarse fit's estimate
 RESOLUTION = 10e-12      # widest bracket read as a zero
 ROUNDS = 4               # bracket rounds at most
 TRIM_CODES = (0, 1, 2, 3)
 TRIM_PRESET = 1          # the logic's reset code, which the loop presets
 
-# Detector null: one pulse with the sample clock every NULL_SLOT, decisions read HOLD
-# after sclk rises
-NULL_SLOT = 4e-9
-NULL_WIDTH = 2e-9
-NULL_COARSE = 10         # pulses over one core period in the first run
-NULL_POINTS = 4          # pulses inside each flip's bracket in each later run
-NULL_ROUNDS = 2
+# Detector null: one pulse with the sample clock every reference period, refclk high for
+# half of it as in the loop, decisions read HOLD after sclk rises; LEAD_IN edges with inj_en
+# low come first. The sample-delay trim misfires on refclk's falling edge when refclk is high
+# for 2 to 5 ns or its edges come 4 to 8 ns apart, and its sclk delay settles over about five
+# edges, so the scans keep the loop's edge rate and start after a lead-in.
+LEAD_IN = 2
+
+# The first scan of each sense runs at code 0, where the sample comes earliest, over null
+# offsets of FIRST_SHIFT +- FIRST_HALF at both lock points
+FIRST_CODE = 0
+FIRST_SLOTS = 10
+FIRST_SHIFT = 0.0
+FIRST_HALF = 45e-12
 HOLD = 1e-9
 APERTURE_GUESS = 110e-12 # sclk to effective sample, only to pick the crossing
 
-HOLD_PULSES = 8          # pulses of each steady lock
+HOLD_PULSES = 8          # pulses of the steady lock
 SPUR_PERIODS = 5         # reference periods of the spur window, at the end of that run
-WORKERS = min(os.cpu_count() or 1, 3)
+
+# Sample-delay trim: every run at SD_BASE but the null's scans, each a run of SCAN_SLOTS
+# pulses over the predicted null +- SCAN_HALF, widened once when it holds no flip
+SD_BASE = 32
+SD_TOP = 63
+SD_STEP_GUESS = 1.4e-12  # sclk delay a code, only to place the scans
+SD_SPAN = 12             # spread of the two fine scans in each sense
+SCAN_SLOTS = 10
+SCAN_HALF = 9e-12
+SCAN_WIDEN = 2
+WIDE_HALF = 22.5e-12
+SLIP = 20e-12            # a slot this far from the scan's median miss is left out of its line
+HOLD_REACH = 0.8         # share of the lock range that the steady lock may be held at
+
+# Null against temperature at tt: the null at the trimmed code and the lock point again with
+# .temp changed, against the corner's own runs
+TEMPERATURES = {"tt": 85.0}
+WORKERS = min(os.cpu_count() or 1, 4)
+CPU_BUDGET = 600.0       # s a corner, the injection row of the CPU table
 
 # Ideal pulse for the diagnostic form (INJECTION_PULSE=ideal): a balanced trapezoid
 # drawn from TI into TQ by a bench source, while the pulser works into copies of the
@@ -75,15 +102,14 @@ IDEAL_CHARGE = 0.2e-12
 IDEAL_RISE = 20e-12
 IDEAL_FLAT = 40e-12
 
-# Band and DAC code at each corner: the band whose code for 20 fref lies nearest mid-code, from
-# this bench's INJECTION_SURVEY at codes 32 and 96 on the core of 893f546 (trim code 1); the
-# transistor sq_dac drives vtune
+# Band and DAC code at each corner: the loop bench's presets, which its search reaches from
+# SEARCH_START (clean-clone CI run at 9923b7c, trim code 1); the transistor sq_dac drives vtune
 PRESETS = {
-    "tt":      (12, 68),
-    "ss_hot":  (0,  70),
-    "ff_cold": (28, 61),
+    "tt":      (12, 63),
+    "ss_hot":  (0,  66),
+    "ff_cold": (28, 49),
 }
-SETUP = {"form": "pulser", "outbuf": None, "band": None, "code": None}
+SETUP = {"form": "pulser", "outbuf": None, "band": None, "code": None, "temp": None}
 
 NAMES = ["ip", "in", "qp", "qn", "ti", "tq", "isink", "sclk", "e_imq", "e_ipq", "e_i",
          "out_p", "out_n"]
@@ -152,6 +178,20 @@ def trim_bits(trim):
     return [trim & 1, trim >> 1]
 
 
+def header_temperature(text):
+    """Temperature in C of the corner's header, from its last .temp line."""
+    found = re.findall(r"^\s*\.temp\s+(\S+)", text, flags=re.M | re.I)
+    if not found:
+        raise BenchError("the corner's header sets no temperature")
+    try:
+        value = float(found[-1])
+    except ValueError as error:
+        raise BenchError(f"the header's temperature {found[-1]!r} is not a number") from error
+    if not -60 <= value <= 175:
+        raise BenchError(f"the header's temperature {value:g} C is out of range")
+    return value
+
+
 def outbuf_netlist():
     """The sq_outbuf netlist: the bench's own cell, or a design run's stated stand-in.
 
@@ -213,31 +253,53 @@ vpti ti ti_i 0
 {ideal_source(enable, edges)}"""
 
 
-def kick_lines(fref):
-    """Start kick: a short charge into each tank, core Q a quarter period after core I.
+def kick_lines(fref, mirrored=False):
+    """Start kick: a short charge into each tank, core Q a quarter period after core I, or
+    three quarters after it when mirrored, which starts the cores in the other sense.
 
     An .ic on the tank nodes fights the coils in the operating point, which at ff_cold then
     fell back to a transient operating point of more than five CPU minutes a run.
     """
     quarter = 1 / (RATIO * fref) / 4
+    delay = 3 * quarter if mirrored else quarter
     return (f"ikick_i in ip pulse(0 {KICK} 0 20p 20p {KICK_WIDTH} 1)\n"
-            f"ikick_q qn qp pulse(0 {KICK} {quarter:.4e} 20p 20p {KICK_WIDTH} 1)")
+            f"ikick_q qn qp pulse(0 {KICK} {delay:.4e} 20p 20p {KICK_WIDTH} 1)")
 
 
-def deck(name, trim, enable, edges, width, stop, vdd, clocked=True):
+def sd_bits(code):
+    """Sample-delay levels sd0 (LSB) to sd5."""
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= SD_TOP:
+        raise BenchError(f"sample-delay code {code!r} is not a 6-bit code")
+    return [(code >> k) & 1 for k in range(6)]
+
+
+def deck(name, trim, enable, edges, width, stop, vdd, clocked=True, sd=SD_BASE, mirrored=False,
+         temp=None, enable_from=None):
     """QVCO with the pulser on its tail, sq_bbd on its tanks and sq_outbuf into its load.
 
     Without clocked, sq_bbd's clock pin is held low, so the comparators load the tanks
-    alike in every run and a pulsed run can be read against the free run.
+    alike in every run and a pulsed run can be read against the free run. temp, when given,
+    replaces the corner's temperature, and enable_from, when given, holds inj_en low until
+    then.
     """
     form, outbuf = SETUP["form"], SETUP["outbuf"]
     bits = "\n".join(f"vb{k} b{k} 0 {vdd * bit}" for k, bit in enumerate(band_bits(SETUP["band"])))
     trims = "\n".join(f"vt{k} t{k} 0 {vdd * bit}" for k, bit in enumerate(trim_bits(trim)))
     codes = "\n".join(f"vd{k} d{k} 0 {vdd * ((SETUP['code'] >> k) & 1)}" for k in range(7))
+    delays = "\n".join(f"vsd{k} sdr{k} 0 {vdd * bit}\nxsd{k} sdr{k} 0 0 vdd vdd sd{k} "
+                       f"sky130_fd_sc_hd__buf_2" for k, bit in enumerate(sd_bits(sd)))
     outbuf_line = f".include {outbuf}" if outbuf else ""
     clock = "sclk" if clocked else "0"
+    # a second .temp after the header's overrides it
+    temp_line = f".temp {temp:g}" if temp is not None else ""
+    if enable_from is None:
+        enable_line = f"venb enb 0 {vdd * enable}"
+    else:
+        enable_line = (f"venb enb 0 pwl(0 0 {enable_from:.6e} 0 {enable_from + 60e-12:.6e} "
+                       f"{vdd * enable})")
     return f"""injection bench {name}
 .include {env('SIGNOFF_HEADER')}
+{temp_line}
 .include {env('SIGNOFF_NETLIST')}
 {outbuf_line}
 .include {ROOT}/spice/sq_coil.spice
@@ -276,9 +338,10 @@ xload out_p out_n vload 0 sq_injload
 * ---- pulser, refclk from a kit inverter, probe on the sink ---------------------
 {refclk_source(edges, width, vdd)}
 xdrv drv 0 0 vdd vdd refclk sky130_fd_sc_hd__inv_2
-venb enb 0 {vdd * enable}
+{enable_line}
 xen  enb 0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
-xpul vdd 0 refclk inj_en pti ptq sclk sq_pulser
+{delays}
+xpul vdd 0 vbp refclk inj_en sd0 sd1 sd2 sd3 sd4 sd5 pti ptq sclk sq_pulser
 {tail_hookup(form, enable, edges)}
 
 * ---- detector on the tanks, its outputs into logic inputs ----------------------
@@ -287,8 +350,10 @@ xl1  e_imq 0 0 vdd vdd l1 sky130_fd_sc_hd__buf_2
 xl2  e_ipq 0 0 vdd vdd l2 sky130_fd_sc_hd__buf_2
 xl3  e_i   0 0 vdd vdd l3 sky130_fd_sc_hd__buf_2
 
-{kick_lines(float(env('SIGNOFF_FREF')))}
-.options method=trap
+{kick_lines(float(env('SIGNOFF_FREF')), mirrored)}
+* noopiter: the kit's res_xhigh_po body source overflows in the operating point's first
+* Newton step at some sample-delay codes, which gmin stepping alone never meets
+.options method=trap noopiter
 .control
 set num_threads=1
 option klu=0
@@ -529,39 +594,6 @@ def decision(time, value, instant, vdd):
     return int(level > vdd / 2)
 
 
-def flip_bracket(tau, decisions, period, target, inverts=False):
-    """The pair of neighbouring pulse times where decisions change, nearest target.
-
-    tau is sorted within one period; the pair from the last point to the first
-    wraps over the period, and inverts says that the decision changes sign over
-    it (a pair of core signals over half a core period). Returns the indices
-    (before, after).
-    """
-    tau = sqmeasure._samples("tau", tau, 2)
-    decisions = sqmeasure._samples("decisions", decisions, 2)
-    period = _period(period)
-    target = sqmeasure._number("target", target)
-    if tau.shape != decisions.shape:
-        raise MeasureError("tau and decisions must be equal arrays")
-    if np.any(np.diff(tau) <= 0) or tau[-1] - tau[0] >= period:
-        raise MeasureError("tau must increase within one period")
-    if not np.all((decisions == 0) | (decisions == 1)):
-        raise MeasureError("decisions must be 0 or 1")
-    best = None
-    for j in range(tau.size):
-        k = (j + 1) % tau.size
-        next_decision = 1 - decisions[k] if (k == 0 and inverts) else decisions[k]
-        if decisions[j] == next_decision:
-            continue
-        after = tau[k] + (period if k == 0 else 0.0)
-        distance = abs(float(wrap((tau[j] + after) / 2 - target, period)))
-        if best is None or distance < best[0]:
-            best = (distance, j, k)
-    if best is None:
-        raise MeasureError("the decision never changes over the period")
-    return best[1], best[2]
-
-
 # ------------------------------------------------------------------------------
 # Lock points and trim steps
 # ------------------------------------------------------------------------------
@@ -792,6 +824,93 @@ def null_offset(lock, null, period):
 
 
 # ------------------------------------------------------------------------------
+# Null against the sample delay and the temperature
+# ------------------------------------------------------------------------------
+
+def scan_frames(centre, half_width, count, period):
+    """Frames of a null scan, evenly over centre +- half_width, folded into [0, period)."""
+    centre = sqmeasure._number("centre", centre)
+    half_width = sqmeasure._number("half_width", half_width)
+    period = _period(period)
+    if half_width <= 0 or not isinstance(count, int) or count < 2:
+        raise MeasureError("a scan needs a positive width and at least two slots")
+    return np.linspace(centre - half_width, centre + half_width, count) % period
+
+
+def window_flip(frames, decisions, period, target):
+    """The change of decision nearest target among frames of one window, which never wraps.
+
+    Returns (null, width, low, high): the middle of the two neighbouring frames that differ,
+    folded into [0, period), their spacing, and their indices in frames.
+    """
+    frames = sqmeasure._samples("frames", frames, 2)
+    decisions = sqmeasure._samples("decisions", decisions, 2)
+    period = _period(period)
+    target = sqmeasure._number("target", target)
+    if frames.shape != decisions.shape:
+        raise MeasureError("frames and decisions must be equal arrays")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    near = target + wrap(frames - target, period)
+    order = np.argsort(near)
+    near, decisions = near[order], decisions[order]
+    if np.any(np.diff(near) <= 0):
+        raise MeasureError("two slots of the scan share a frame")
+    changes = np.flatnonzero(np.diff(decisions) != 0)
+    if changes.size == 0:
+        raise MeasureError("the decision never changes over the scan")
+    middles = (near[changes] + near[changes + 1]) / 2
+    k = int(changes[np.argmin(np.abs(middles - target))])
+    return (float(((near[k] + near[k + 1]) / 2) % period), float(near[k + 1] - near[k]),
+            int(order[k]), int(order[k + 1]))
+
+
+def null_line(codes, offsets):
+    """Least-squares line of the null offset against the sample-delay code.
+
+    Returns (slope a code, offset at code 0).
+    """
+    codes = sqmeasure._samples("codes", codes, 2)
+    offsets = sqmeasure._samples("offsets", offsets, 2)
+    if codes.shape != offsets.shape:
+        raise MeasureError("codes and offsets must be equal arrays")
+    if np.unique(codes).size < 2:
+        raise MeasureError("the null needs two different codes")
+    slope, intercept = np.polyfit(codes, offsets, 1)
+    if abs(slope) < 1e-15:
+        raise MeasureError("the null moves under 0.001 ps a code")
+    return float(slope), float(intercept)
+
+
+def trim_code(codes, offsets, top=SD_TOP):
+    """Sample-delay code nearest the one that puts the null on the lock point.
+
+    The offset left at that code is carried along the line's slope from the measured code
+    nearest it. Returns (code, offset left, whether the line's zero lies within the codes).
+    """
+    slope, intercept = null_line(codes, offsets)
+    codes = np.asarray(codes, dtype=float)
+    ideal = -intercept / slope
+    code = int(np.clip(np.round(ideal), 0, top))
+    nearest = int(np.argmin(np.abs(codes - code)))
+    left = float(offsets[nearest] + slope * (code - codes[nearest]))
+    return code, left, bool(-0.5 <= ideal <= top + 0.5)
+
+
+def temperature_slope(temperatures, values):
+    """Change of a figure from the colder to the hotter of two temperatures, and per degree."""
+    temperatures = sqmeasure._samples("temperatures", temperatures, 2)
+    values = sqmeasure._samples("values", values, 2)
+    if temperatures.size != 2 or values.size != 2:
+        raise MeasureError("exactly two temperatures and two values are needed")
+    if temperatures[0] == temperatures[1]:
+        raise MeasureError("the two temperatures must differ")
+    order = np.argsort(temperatures)
+    move = float(values[order[1]] - values[order[0]])
+    return move, move / float(temperatures[order[1]] - temperatures[order[0]])
+
+
+# ------------------------------------------------------------------------------
 # Spur and envelope
 # ------------------------------------------------------------------------------
 
@@ -999,25 +1118,25 @@ def core_crossings(waves):
     return kinds
 
 
-def free_core(waves, trim):
-    """Settling time, period, quadrature and crossings of the cores running free at one
-    trim code. A pulse must come no earlier than the settling time, and its run must end
+def free_core(waves, label):
+    """Settling time, period, quadrature and crossings of the cores running free in one
+    setting. A pulse must come no earlier than the settling time, and its run must end
     before the free run does."""
     kinds = core_crossings(waves)
     rising = kinds["i_rise"]
     if rising[rising > SETTLE].size < 10:
-        raise BenchError(f"core I does not oscillate in the free run at trim {trim}")
+        raise BenchError(f"core I does not oscillate in the free run {label}")
     period = float(np.mean(np.diff(rising[rising > SETTLE])))
     tail = sqmeasure.crossings(waves["time"], waves["ti"] - waves["tq"], 0.0, "rise")
     settle = settle_time(rising, tail, period, SETTLE, waves["time"][-1], SETTLE_TOLERANCE)
     latest = FREE_STOP - 1e-9 - SHIFT_AFTER[1] - 0.5e-9
     if settle > latest:
-        raise BenchError(f"the tail at trim {trim} has not settled by {latest * 1e9:.1f} ns")
+        raise BenchError(f"the tail in the free run {label} has not settled by {latest * 1e9:.1f} ns")
     late = rising[rising > settle]
     period = float(np.mean(np.diff(late)))
     quadrature = quadrature_deg(late, kinds["q_rise"][kinds["q_rise"] > settle], period)
     if min(abs(quadrature - 90), abs(quadrature - 270)) > QUADRATURE_SPAN:
-        raise BenchError(f"the cores are not in quadrature at trim {trim}: Q rises "
+        raise BenchError(f"the cores are not in quadrature in the free run {label}: Q rises "
                          f"{quadrature:.1f} degrees after I in the free run")
     return dict(waves=waves, kinds=kinds, rising=rising, period=period, quadrature=quadrature,
                 settle=settle, anchor=float(late[0]))
@@ -1029,10 +1148,21 @@ def probe_edge(rising, target, edge_to_centre, start):
     return float(crossing + target - edge_to_centre)
 
 
-def probe_job(name, trim, edge, edge_to_centre, vdd):
-    """Deck and stop of a run with one pulse, read against the free run of its trim code."""
+def setting(trim=TRIM_PRESET, mirrored=False, temp=None):
+    """Trim code, kick and temperature of a free run and of every run read against it."""
+    return dict(trim=trim, mirrored=mirrored, temp=temp)
+
+
+def setting_deck(name, where, enable, edges, width, stop, vdd, clocked=True, sd=SD_BASE,
+                 enable_from=None):
+    return deck(name, where["trim"], enable, edges, width, stop, vdd, clocked=clocked, sd=sd,
+                mirrored=where["mirrored"], temp=where["temp"], enable_from=enable_from)
+
+
+def probe_job(name, where, edge, edge_to_centre, vdd):
+    """Deck and stop of a run with one pulse, read against the free run of its setting."""
     stop = edge + edge_to_centre + SHIFT_AFTER[1] + 0.3e-9
-    return deck(name, trim, 1, [edge], PROBE_WIDTH, stop, vdd, clocked=False), stop
+    return setting_deck(name, where, 1, [edge], PROBE_WIDTH, stop, vdd, clocked=False), stop
 
 
 def null_edges(rising, period, frames, spacing, edge_to_centre, start, predict=None):
@@ -1054,7 +1184,7 @@ def null_edges(rising, period, frames, spacing, edge_to_centre, start, predict=N
     return np.array(edges)
 
 
-def null_slots(waves, edges, edge_to_centre, period, vdd):
+def null_slots(waves, edges, edge_to_centre, period, vdd, slot):
     """Core I's crossing after each edge, from the crossings just before its pulse, and
     the detector's decisions on its sample clock."""
     t = waves["time"]
@@ -1064,7 +1194,7 @@ def null_slots(waves, edges, edge_to_centre, period, vdd):
     for edge in edges:
         tau = phase_before(rising, edge + edge_to_centre, period, 1.2e-9)
         after = samples[samples > edge]
-        if after.size == 0 or after[0] > edge + NULL_SLOT / 2:
+        if after.size == 0 or after[0] > edge + slot / 2:
             raise BenchError(f"no sclk edge after the refclk edge at {edge:g} s")
         row = dict(frame=after_edge(tau, edge_to_centre, period), sample=float(after[0]))
         for key in ("e_imq", "e_ipq", "e_i"):
@@ -1098,17 +1228,20 @@ def centre_near(search, target, coarse_taus, coarse_centres, period):
     return float(np.interp(target, coarse_taus, coarse_centres, period=period))
 
 
-def null_job(name, edges, edge_to_centre, vdd):
-    """Deck and stop of a run of the detector null, sq_bbd on the sample clock."""
+def null_job(name, edges, edge_to_centre, vdd, where, slot, sd=SD_BASE):
+    """Deck and stop of a run of the detector null, sq_bbd on the sample clock, LEAD_IN
+    edges without injection ahead of the measured ones."""
     stop = edges[-1] + edge_to_centre + HOLD + 1e-9
-    return deck(name, TRIM_PRESET, 1, edges, NULL_WIDTH, stop, vdd), stop
+    lead = edges[0] - slot * np.arange(LEAD_IN, 0, -1)
+    return setting_deck(name, where, 1, np.concatenate([lead, edges]), slot / 2, stop, vdd,
+                        sd=sd, enable_from=edges[0] - slot / 2), stop
 
 
-def held_lock_job(name, vdd, first, ref_period):
+def held_lock_job(name, vdd, first, ref_period, sd=SD_BASE):
     """Deck of a steady lock at one reference period, its stop and its edges."""
     edges = first + np.arange(HOLD_PULSES) * ref_period
     stop = edges[-1] + 0.6 * ref_period + 0.5e-9
-    return (deck(name, TRIM_PRESET, 1, edges, 0.5 * ref_period, stop, vdd), stop), edges
+    return (deck(name, TRIM_PRESET, 1, edges, 0.5 * ref_period, stop, vdd, sd=sd), stop), edges
 
 
 def held_lock(name, waves, edges, ref_period, edge_to_centre, period, half, vdd):
@@ -1185,257 +1318,440 @@ def direct_disturbance(free, probe, ref_period, f0):
     return dip, sideband_dbc(grid, error, carrier, grid[0], ref_period, 2 * f0)
 
 
-def measure(pool, folder, vdd):
+def lock_row(free, search, edge_to_centre):
+    """Lock point of a search as core I's crossing after the edge, its distance from the
+    TI-TQ peak of the free run and its slope; the edge-to-centre delay is that of the pulses
+    either side of the zero, or of the search's own pulses while it has no bracket."""
+    period = free["period"]
+    try:
+        centre = centre_at(search["taus"], search["centres"], search["zero"], period)
+    except MeasureError:
+        centre = float(np.mean(search["centres"])) if search["centres"] else edge_to_centre
+    tail = free["waves"]["ti"] - free["waves"]["tq"]
+    instant = free["anchor"] + 10 * period + search["zero"]
+    peak, sign = nearest_peak(free["waves"]["time"], tail, instant, 1.5e-9, period / 2)
+    try:
+        beta = secant_slope(search["taus"], search["delays"], search["zero"], period)
+    except MeasureError:
+        beta = search["slope"]
+    return dict(tau=search["zero"], width=search["width"], centre=centre,
+                lock=after_edge(search["zero"], centre, period), to_peak=instant - peak,
+                peak_sign=sign, f0=1 / period, settle=free["settle"], beta=beta)
+
+
+def measure(pool, folder, vdd, hot):
     """Every run of the bench; returns the figures for printing."""
     fref_guess = float(env("SIGNOFF_FREF"))
 
-    # free runs at every trim code, and a clocked run for the reference frequency
-    jobs = {f"free{trim}": (deck(f"free{trim}", trim, 0, [], None, FREE_STOP, vdd, clocked=False),
-                            FREE_STOP) for trim in TRIM_CODES}
-    clock_edges = CLOCKED_FROM + np.arange(4) / fref_guess
+    # ------------------------------------------------------------------------------
+    # free runs and the reference frequency
+    # ------------------------------------------------------------------------------
+
+    # every trim code in the sense that the kick gives, the preset trim code with the mirrored
+    # kick and at the hot temperature, and a clocked run for the reference frequency
+    settings = {f"k{trim}": setting(trim) for trim in TRIM_CODES}
+    settings["o1"] = setting(mirrored=True)
+    if hot is not None:
+        settings["hot"] = setting(temp=hot)
+    jobs = {f"free_{key}": (setting_deck(f"free_{key}", where, 0, [], None, FREE_STOP, vdd,
+                                         clocked=False), FREE_STOP)
+            for key, where in settings.items()}
+    clock_edges = CLOCKED_FROM + np.arange(3) / fref_guess
     stop = clock_edges[-1] + 0.5e-9
-    jobs["clocked"] = (deck("clocked", TRIM_PRESET, 0, clock_edges, 0.5 / fref_guess, stop, vdd), stop)
+    jobs["clocked"] = (deck("clocked", TRIM_PRESET, 0, clock_edges, 0.5 / fref_guess, stop, vdd),
+                       stop)
     results = run_all(pool, folder, jobs)
     free, lost = {}, {}
-    for trim in TRIM_CODES:
+    for key, where in settings.items():
         try:
-            free[trim] = free_core(results[f"free{trim}"], trim)
+            free[key] = free_core(results[f"free_{key}"], key)
         except BenchError as error:
-            if trim == TRIM_PRESET:
+            if not key.startswith("k") or key == "k1":
                 raise
-            lost[trim] = str(error)
-    codes = [trim for trim in TRIM_CODES if trim in free]
-    base = free[TRIM_PRESET]
+            lost[where["trim"]] = str(error)
+    codes = [trim for trim in TRIM_CODES if f"k{trim}" in free]
+    base = free["k1"]
     period = base["period"]
     half = period / 2
     f0 = 1 / period
-    q_lead = base["quadrature"] > 180
-    selected = "e_imq" if q_lead else "e_ipq"
-    q_sign = -1 if q_lead else 1
-    clocked = results["clocked"]
-    clock_rise = sqmeasure.crossings(clocked["time"], clocked["ip"] - clocked["in"], 0.0, "rise")
-    clock_rise = clock_rise[(clock_rise > clock_edges[1]) & (clock_rise < clock_edges[-1])]
-    if clock_rise.size < RATIO:
-        raise BenchError("too few core cycles in the clocked run")
-    f0_clocked = (clock_rise.size - 1) / (clock_rise[-1] - clock_rise[0])
+
+    # quadrature senses: 1 when Q leads I, which selects I-Q
+    sense = int(base["quadrature"] > 180)
+    senses = {sense: "k1", 1 - sense: "o1"}
+    for key in [key for key in ("o1", "hot") if key in free]:
+        wanted = 1 - sense if key == "o1" else sense
+        if int(free[key]["quadrature"] > 180) != wanted:
+            raise BenchError(f"the free run {key} started the cores in sense "
+                             f"{1 - wanted}, not {wanted}")
+    selected = {1: "e_imq", 0: "e_ipq"}
+    pair_sign = {1: -1, 0: 1}
+
+    def clocked_f0(clocked):
+        """Core frequency between the second and last edges of a clocked run."""
+        rise = sqmeasure.crossings(clocked["time"], clocked["ip"] - clocked["in"], 0.0, "rise")
+        rise = rise[(rise > clock_edges[1]) & (rise < clock_edges[-1])]
+        if rise.size < RATIO:
+            raise BenchError("too few core cycles in a clocked run")
+        return (rise.size - 1) / (rise[-1] - rise[0])
+
+    f0_clocked = clocked_f0(results["clocked"])
     fref = f0_clocked / RATIO
     ref_period = 1 / fref
     # delay that one sample clock adds to the cores, from the clocked run's frequency
     sclk_step = RATIO * (1 / f0_clocked - 1 / f0)
 
-    # coarse curve over one core period, and the first run of the detector null, whose
-    # pulses are placed by core I's crossing after the edge
-    targets = (np.arange(COARSE) + 0.5) * period / COARSE
+    # ------------------------------------------------------------------------------
+    # coarse curve over half a core period
+    # ------------------------------------------------------------------------------
+
+    targets = (np.arange(COARSE) + 0.5) * half / COARSE
     jobs, coarse_edges = {}, []
     for k, target in enumerate(targets):
         edge = probe_edge(base["rising"], target, EDGE_TO_CENTRE, base["settle"])
-        jobs[f"coarse{k}"] = probe_job(f"coarse{k}", TRIM_PRESET, edge, EDGE_TO_CENTRE, vdd)
+        jobs[f"coarse{k}"] = probe_job(f"coarse{k}", settings["k1"], edge, EDGE_TO_CENTRE, vdd)
         coarse_edges.append(edge)
-    frames = (np.arange(NULL_COARSE) + 0.5) * period / NULL_COARSE
-    null_plans = {"null0": (frames, null_edges(base["rising"], period, frames, NULL_SLOT,
-                                               EDGE_TO_CENTRE, base["settle"]))}
-    jobs["null0"] = null_job("null0", null_plans["null0"][1], EDGE_TO_CENTRE, vdd)
     results = run_all(pool, folder, jobs)
     coarse = [read_probe(base, results[f"coarse{k}"], edge) for k, edge in enumerate(coarse_edges)]
     coarse_taus = np.array([probe["tau"] for probe in coarse])
     coarse_delays = np.array([probe["delay"] for probe in coarse])
-    centre_preset = float(np.mean([probe["centre"] for probe in coarse]))
-    fit = fourier_fit(coarse_taus, coarse_delays, period, HARMONICS)
+    coarse_centres = [probe["centre"] for probe in coarse]
+    centre_preset = float(np.mean(coarse_centres))
+    fit = fourier_fit(coarse_taus % half, coarse_delays, half, HARMONICS)
     grid = np.arange(1024) * period / 1024
-    curve = fourier_curve(fit, grid, period)
+    curve = fourier_curve(fit, grid, half)
     fitted = lock_points(grid, curve, period)
     lockrange = lock_range_hz(curve, f0, fref) / 1e6
 
-    def predict(target):
-        return float(fourier_curve(fit, [target], period)[0])
+    def predict(frame):
+        """Delay that a pulse at a frame adds to the cores, sample clock included."""
+        return float(fourier_curve(fit, [centre_preset - frame], half)[0]) + sclk_step
 
-    # stable zeros, bracketed and narrowed: both lock points at the preset trim code and
-    # lock point a at the others, which start from one pulse on the preset's zero
+    # ------------------------------------------------------------------------------
+    # stable zeros, bracketed and narrowed
+    # ------------------------------------------------------------------------------
+
     searches = {}
-    for trim in codes:
-        for index, (zero, slope) in enumerate(fitted):
-            if trim != TRIM_PRESET and index == 1:
-                continue
-            search = dict(taus=[], delays=[], centres=[], estimate=zero, slope=slope, zero=None,
-                          width=None, probes=[zero])
-            if trim == TRIM_PRESET:
-                search.update(taus=list(coarse_taus), delays=list(coarse_delays),
-                              centres=[probe["centre"] for probe in coarse],
-                              probes=[zero - NEAR_PROBE, zero + NEAR_PROBE])
-                search["zero"], search["width"], _ = bracket_step(coarse_taus, coarse_delays, zero,
-                                                                  slope, period)
-            searches[(trim, index)] = search
 
-    null_points = []
+    def start_search(key, index, estimate, slope, spread):
+        searches[(key, index)] = dict(taus=[], delays=[], centres=[], estimate=estimate,
+                                      slope=slope, zero=estimate, width=None, rounds=0,
+                                      probes=[estimate - spread, estimate + spread])
 
-    def add_null_points(name, waves):
-        """Adds a null run's pulses; returns each one's crossing after the edge less the
-        crossing that it was placed for."""
-        frames, edges = null_plans[name]
-        errors = []
-        for k, row in enumerate(null_slots(waves, edges, centre_preset, period, vdd)):
-            row.update(run=name, waves=waves)
-            null_points.append(row)
-            errors.append(float(wrap(row["frame"] - frames[k], period)))
-        return np.array(errors)
+    def done(search):
+        return search["width"] is not None and search["width"] <= RESOLUTION
 
-    def narrow_nulls():
-        brackets = {}
-        frames = np.array([row["frame"] for row in null_points])
-        order = np.argsort(frames)
-        keep = np.append(True, np.diff(frames[order]) > 0)
-        rows = [null_points[k] for k in order[keep]]
-        frames = frames[order][keep]
-        decisions = np.array([row[selected] for row in rows])
-        for index in (0, 1):
-            search = searches[(TRIM_PRESET, index)]
-            target = after_edge(search["zero"], centre_preset, period)
-            low, high = flip_bracket(frames, decisions, period, target)
-            width = frames[high] - frames[low] + (period if high < low else 0.0)
-            brackets[index] = dict(low=rows[low], high=rows[high], width=float(width),
-                                   frame=float((frames[low] + width / 2) % period))
-        if brackets[0]["low"] is brackets[1]["low"]:
-            raise BenchError("both lock points found the same detector flip")
-        return brackets
-
-    null_error = add_null_points("null0", results["null0"])
-    null_brackets = narrow_nulls()
-    for round_index in range(ROUNDS):
+    def search_jobs(tag):
         jobs, plans = {}, {}
-        for (trim, index), search in searches.items():
-            if search["width"] is not None and search["width"] <= RESOLUTION:
+        for (key, index), search in searches.items():
+            if done(search) or search["rounds"] >= ROUNDS:
                 continue
+            core = free[key]
             for j, probe in enumerate(search["probes"]):
-                target = float(probe % period)
-                centre = centre_near(search, target, coarse_taus, [p["centre"] for p in coarse], period)
-                edge = probe_edge(free[trim]["rising"], target, centre, free[trim]["settle"])
-                name = f"trim{trim}{'ab'[index]}_{round_index}_{j}"
-                jobs[name] = probe_job(name, trim, edge, centre, vdd)
-                plans[name] = (trim, index, edge)
-        if round_index < NULL_ROUNDS:
-            name = f"null{round_index + 1}"
-            frames = []
-            for index in (0, 1):
-                bracket = null_brackets[index]
-                low = bracket["low"]["frame"]
-                frames += [float((low + bracket["width"] * (j + 1) / (NULL_POINTS + 1)) % period)
-                           for j in range(NULL_POINTS)]
-            # the previous run of this shape shows the shift that the model below misses
-            frames = np.array(frames)
-            if null_error.size == frames.size:
-                frames = frames - null_error
-            edges = null_edges(base["rising"], period, frames, NULL_SLOT, centre_preset,
-                               base["settle"], lambda frame: predict(centre_preset - frame) + sclk_step)
-            null_plans[name] = (frames, edges)
-            jobs[name] = null_job(name, edges, centre_preset, vdd)
-        if not jobs:
-            break
-        results = run_all(pool, folder, jobs)
-        for name, (trim, index, edge) in plans.items():
-            probe = read_probe(free[trim], results[name], edge)
-            search = searches[(trim, index)]
+                target = float(probe % core["period"])
+                centre = centre_near(search, target, coarse_taus, coarse_centres, core["period"])
+                edge = probe_edge(core["rising"], target, centre, core["settle"])
+                name = f"probe_{key}{'ab'[index]}_{tag}_{j}"
+                jobs[name] = probe_job(name, settings[key], edge, centre, vdd)
+                plans[name] = ((key, index), edge)
+            search["rounds"] += 1
+        return jobs, plans
+
+    def search_update(results, plans):
+        for name, ((key, index), edge) in plans.items():
+            probe = read_probe(free[key], results[name], edge)
+            search = searches[(key, index)]
             search["taus"].append(probe["tau"])
             search["delays"].append(probe["delay"])
             search["centres"].append(probe["centre"])
-        for search in searches.values():
-            if search["taus"] and (search["width"] is None or search["width"] > RESOLUTION):
-                zero, width, probes = bracket_step(search["taus"], search["delays"],
-                                                   search["estimate"], search["slope"], period)
-                search.update(zero=zero, width=width, probes=probes, estimate=zero)
-        for name in sorted(results):
-            if name.startswith("null"):
-                null_error = add_null_points(name, results[name])
-                null_brackets = narrow_nulls()
+        for key, index in {plan[0] for plan in plans.values()}:
+            search = searches[(key, index)]
+            zero, width, probes = bracket_step(search["taus"], search["delays"],
+                                               search["estimate"], search["slope"],
+                                               free[key]["period"])
+            search.update(zero=zero, width=width, probes=probes, estimate=zero)
 
-    for (trim, index), search in searches.items():
-        if search["width"] is None:
-            raise BenchError(f"no bracket around lock point {'ab'[index]} at trim {trim} after "
-                             f"{ROUNDS} rounds; last estimate {search['zero'] * 1e12:.1f} ps")
+    def row_of(key, index):
+        return lock_row(free[key], searches[(key, index)], centre_preset)
 
-    # lock points against the TI-TQ peak at every trim code, each turned into core I's
-    # crossing after the edge by the edge-to-centre delay of the pulses that bracket it
-    table = {}
-    for (trim, index), search in searches.items():
-        core = free[trim]
-        tail = core["waves"]["ti"] - core["waves"]["tq"]
-        centre = centre_at(search["taus"], search["centres"], search["zero"], core["period"])
-        instant = core["anchor"] + 10 * core["period"] + search["zero"]
-        peak, sign = nearest_peak(core["waves"]["time"], tail, instant, 1.5e-9, core["period"] / 2)
-        table[(trim, index)] = dict(tau=search["zero"], width=search["width"], centre=centre,
-                                    lock=after_edge(search["zero"], centre, core["period"]),
-                                    to_peak=instant - peak, peak_sign=sign, f0=1 / core["period"],
-                                    settle=core["settle"],
-                                    beta=secant_slope(search["taus"], search["delays"],
-                                                      search["zero"], core["period"]))
+    # ------------------------------------------------------------------------------
+    # detector null scans: pulses placed by core I's crossing after the edge
+    # ------------------------------------------------------------------------------
+
+    pending = {}
+    slot = ref_period
+    # each scan's pulses land off their frames by a line in the slot index that the curve and
+    # sclk_step miss (13 to 32 ps over 16 slots at tt at code 0), so every scan corrects the
+    # next of its free run by the line that it measured
+    drift = {}
+
+    def scan_job(name, key, side, code, centres, width, slots, corrected=True):
+        """A run of the null in one sense at one code, slots pulses around each centre."""
+        core = free[key]
+        frames = np.concatenate([scan_frames(centre, width, slots, core["period"])
+                                 for centre in centres])
+        line = drift.get(key, drift.get(senses[side], (0.0, 0.0))) if corrected else (0.0, 0.0)
+        placed = frames - (line[0] + line[1] * np.arange(frames.size))
+        start = max(core["settle"], LEAD_IN * slot + 1e-9)
+        edges = null_edges(core["rising"], core["period"], placed, slot, centre_preset, start,
+                           predict)
+        pending[name] = dict(key=key, side=side, code=code, centres=list(centres), width=width,
+                             slots=slots, edges=edges, frames=frames, line=line)
+        return null_job(name, edges, centre_preset, vdd, settings[key], slot, sd=code)
+
+    def read_scan(name, waves):
+        """The flip nearest each centre of a scan, or the plan when one holds none."""
+        plan = pending.pop(name)
+        core_period = free[plan["key"]]["period"]
+        rows = null_slots(waves, plan["edges"], centre_preset, core_period, vdd, slot)
+        # a slot that slipped far (170 ps at ss_hot) would bend the line, so it is left out
+        misses = wrap(np.array([row["frame"] for row in rows]) - plan["frames"], core_period)
+        index = np.arange(misses.size)
+        keep = np.abs(misses - np.median(misses)) < SLIP
+        if np.count_nonzero(keep) >= 3:
+            slope, offset = np.polyfit(index[keep], misses[keep], 1)
+            drift[plan["key"]] = (plan["line"][0] + offset, plan["line"][1] + slope)
+        found = []
+        for k, centre in enumerate(plan["centres"]):
+            group = rows[k * plan["slots"]:(k + 1) * plan["slots"]]
+            frames = np.array([row["frame"] for row in group])
+            decisions = np.array([row[selected[plan["side"]]] for row in group])
+            try:
+                null, width, low, high = window_flip(frames, decisions, core_period, centre)
+            except MeasureError:
+                return plan
+            if width > 3 * 2 * plan["width"] / (plan["slots"] - 1):
+                return plan
+            for row in group:
+                row["waves"] = waves
+            found.append(dict(null=null, width=width, low=group[low], high=group[high], run=name))
+        return dict(plan, found=found)
+
+    # first round: both lock points bracketed and the first scan of each sense
+    for index, (zero, slope) in enumerate(fitted):
+        start_search("k1", index, zero, slope, WIDE_PROBE)
+    jobs, plans = search_jobs("r0")
+    first_frames = [after_edge(zero, centre_preset, period) + FIRST_SHIFT for zero, _ in fitted]
+    for side, key in senses.items():
+        name = f"scan{side}_sd{FIRST_CODE}"
+        jobs[name] = scan_job(name, key, side, FIRST_CODE, first_frames, FIRST_HALF, FIRST_SLOTS)
+    results = run_all(pool, folder, jobs)
+    search_update(results, plans)
+    first, again = {}, []
+    for side in senses:
+        found = read_scan(f"scan{side}_sd{FIRST_CODE}", results[f"scan{side}_sd{FIRST_CODE}"])
+        if "found" in found:
+            first[side] = found["found"]
+        else:
+            again.append(side)
+
+    # the worse lock point of the preset is the one of the other sense, the hot run, the
+    # null's trim and the steady lock
+    worse = max((0, 1), key=lambda index: abs(row_of("k1", index)["to_peak"]))
+    preset_zero = searches[("k1", worse)]
+    scans = {side: {} for side in senses}
+    for trim in codes:
+        if trim != TRIM_PRESET:
+            start_search(f"k{trim}", 0, searches[("k1", 0)]["zero"],
+                         searches[("k1", 0)]["slope"], FAR_PROBE)
+    start_search("o1", worse, preset_zero["zero"], preset_zero["slope"], FAR_PROBE)
+    if hot is not None:
+        start_search("hot", worse, preset_zero["zero"], preset_zero["slope"], WIDE_PROBE)
+
+    def scan_codes(side, lock):
+        """The code that the first scan predicts for the lock point, and a second one at
+        least SD_SPAN from it."""
+        offset = null_offset(lock, first[side][worse]["null"], period)
+        target = int(np.clip(np.round(FIRST_CODE - offset / SD_STEP_GUESS), 0, SD_TOP))
+        spread = target - SD_SPAN if target >= SD_SPAN else target + SD_SPAN
+        return target, spread
+
+    def guess(side, code):
+        return first[side][worse]["null"] + SD_STEP_GUESS * (code - FIRST_CODE)
+
+    def plan_scans(side, key, lock):
+        jobs = {}
+        for code in scan_codes(side, lock):
+            name = f"fine{side}_sd{code}"
+            jobs[name] = scan_job(name, key, side, code, [guess(side, code)], SCAN_HALF,
+                                  SCAN_SLOTS)
+        return jobs
+
+    def keep_scans(results):
+        missed = []
+        for name in [name for name in results if name in pending]:
+            found = read_scan(name, results[name])
+            if "found" not in found:
+                missed.append(found)
+            elif found["key"] == "hot":
+                hot_scan.update(found["found"][0], code=found["code"])
+            else:
+                scans[found["side"]][found["code"]] = found["found"][0]
+        return missed
+
+    # second round: the trim codes, the other sense and the hot run bracketed, and a first
+    # scan that missed run again on its own drift
+    hot_scan = {}
+    jobs, plans = search_jobs("r1")
+    for side in again:
+        name = f"again{side}_sd{FIRST_CODE}"
+        jobs[name] = scan_job(name, senses[side], side, FIRST_CODE, first_frames, FIRST_HALF,
+                              FIRST_SLOTS)
+    results = run_all(pool, folder, jobs)
+    search_update(results, plans)
+    for side in again:
+        found = read_scan(f"again{side}_sd{FIRST_CODE}", results[f"again{side}_sd{FIRST_CODE}"])
+        if "found" not in found:
+            raise BenchError(f"sense {side}: no flip of the detector at code {FIRST_CODE} within "
+                             f"{(FIRST_SHIFT - FIRST_HALF) * 1e12:.1f} to "
+                             f"{(FIRST_SHIFT + FIRST_HALF) * 1e12:.1f} ps of a lock point")
+        first[side] = found["found"]
+
+    # third round: each sense scanned at two more codes from its own lock point, and the hot
+    # run at the first code of the kicked sense
+    jobs, plans = search_jobs("r2")
+    kicked_codes = scan_codes(sense, row_of("k1", worse)["lock"])
+    jobs.update(plan_scans(sense, "k1", row_of("k1", worse)["lock"]))
+    jobs.update(plan_scans(1 - sense, "o1", row_of("o1", worse)["lock"]))
+    if hot is not None:
+        jobs["scan_hot"] = scan_job("scan_hot", "hot", sense, kicked_codes[0],
+                                    [guess(sense, kicked_codes[0])], SCAN_HALF, SCAN_SLOTS)
+    results = run_all(pool, folder, jobs)
+    search_update(results, plans)
+    missed = keep_scans(results)
+
+    # a scan that holds no flip runs again, wider, without the drift line, which misplaced the
+    # fine scans at ss_hot by about 14 ps
+    jobs, plans = search_jobs("r3")
+    for plan in missed:
+        name = f"wide{plan['side']}_{plan['key']}_sd{plan['code']}"
+        jobs[name] = scan_job(name, plan["key"], plan["side"], plan["code"], plan["centres"],
+                              WIDE_HALF, SCAN_WIDEN * SCAN_SLOTS, corrected=False)
+    if jobs:
+        results = run_all(pool, folder, jobs)
+        search_update(results, plans)
+        for plan in keep_scans(results):
+            raise BenchError(f"sense {plan['side']}, code {plan['code']}: no flip of the detector "
+                             f"within {plan['width'] * 1e12:.1f} ps of "
+                             f"{plan['centres'][0] * 1e12:.1f} ps")
+    for round_index in range(4, ROUNDS + 2):
+        jobs, plans = search_jobs(f"r{round_index}")
+        if not jobs:
+            break
+        results = run_all(pool, folder, jobs)
+        search_update(results, plans)
+    for (key, index), search in searches.items():
+        if not done(search):
+            raise BenchError(f"no bracket around lock point {'ab'[index]} in the free run {key} "
+                             f"after {ROUNDS} rounds; last estimate {search['zero'] * 1e12:.1f} ps")
+
+    # ------------------------------------------------------------------------------
+    # figures
+    # ------------------------------------------------------------------------------
+
+    # lock points against the TI-TQ peak, each as core I's crossing after the edge
+    table = {(key, index): row_of(key, index) for key, index in searches}
     steps = []
     for run in neighbours(codes):
-        step, lower = largest_step([table[(trim, 0)]["to_peak"] for trim in run])
+        step, lower = largest_step([table[(f"k{trim}", 0)]["to_peak"] for trim in run])
         steps.append((step, run[lower]))
     if not steps:
         raise BenchError(f"no two neighbouring trim codes hold quadrature: {lost}")
     trim_step = max(steps)
 
-    # beta, offsets and the detector null at the preset code
+    # the null's trim in each sense from the two fine scans: offsets against the lock point of
+    # that sense
+    trims = {}
+    for side, key in senses.items():
+        row = table[(key, worse)]
+        measured = sorted(scans[side])
+        offsets = [null_offset(row["lock"], scans[side][code]["null"], period) for code in measured]
+        slope, _ = null_line(measured, offsets)
+        code, left, reached = trim_code(measured, offsets)
+        trims[side] = dict(key=key, lock=row["lock"], beta=row["beta"], codes=measured,
+                           offsets=offsets, slope=slope, code=code, left=left, reached=reached,
+                           detuning=detuning_hz(row["beta"], left, f0, fref),
+                           first=null_offset(row["lock"], first[side][worse]["null"], period))
+
+    # null against temperature at the first code scanned in the kicked sense
+    temperature = []
+    if hot is not None:
+        if "null" not in hot_scan:
+            raise BenchError(f"no null found at {hot:g} C")
+        code = hot_scan["code"]
+        for temp, key, null in ((SETUP["temp"], "k1", scans[sense][code]["null"]),
+                                (hot, "hot", hot_scan["null"])):
+            row = table[(key, worse)]
+            offset = null_offset(row["lock"], null, period)
+            temperature.append(dict(temp=temp, code=code, f0=row["f0"], lock=row["lock"],
+                                    null=null, offset=offset, beta=row["beta"],
+                                    detuning=detuning_hz(row["beta"], offset, row["f0"], fref)))
+
+    # both lock points at the preset trim code, kicked sense, with the first scan's nulls
     signals = {"i": base["waves"]["ip"] - base["waves"]["in"],
                "q": base["waves"]["qp"] - base["waves"]["qn"]}
     signals.update(imq=signals["i"] - signals["q"], ipq=signals["i"] + signals["q"],
                    tail=base["waves"]["ti"] - base["waves"]["tq"])
     points = []
     for index in (0, 1):
-        row = table[(TRIM_PRESET, index)]
-        zero = row["tau"]
-        search = searches[(TRIM_PRESET, index)]
-        slope = secant_slope(search["taus"], search["delays"], zero, period)
-        instant = base["anchor"] + 10 * period + zero
+        row = table[("k1", index)]
+        instant = base["anchor"] + 10 * period + row["tau"]
         offsets = {name: nearest_crossing(base["waves"]["time"], value, instant)
                    for name, value in signals.items()}
-        bracket = null_brackets[index]
+        found = first[sense][index]
         # early means the core ahead of the pulse, which is the earlier crossing after the edge
-        early_low = int(bracket["low"][selected] == bracket["low"]["e_i"])
-        early_high = int(bracket["high"][selected] == bracket["high"]["e_i"])
+        ends = (found["low"], found["high"])
+        early_low = int(ends[0][selected[sense]] == ends[0]["e_i"])
+        early_high = int(ends[1][selected[sense]] == ends[1]["e_i"])
         apertures = []
-        for end in (bracket["low"], bracket["high"]):
+        for end in ends:
             waves = end["waves"]
-            pair = (waves["ip"] - waves["in"]) + q_sign * (waves["qp"] - waves["qn"])
+            pair = (waves["ip"] - waves["in"]) + pair_sign[sense] * (waves["qp"] - waves["qn"])
             crossing, _ = nearest_crossing(waves["time"], pair, end["sample"] + APERTURE_GUESS)
             apertures.append(crossing - end["sample"])
-        offset = null_offset(row["lock"], bracket["frame"], period)
-        points.append(dict(zero=zero, beta=slope, lock=row["lock"], null=bracket["frame"],
-                           offset=offset, to_peak=row["to_peak"], peak_sign=row["peak_sign"],
+        offset = null_offset(row["lock"], found["null"], period)
+        points.append(dict(zero=row["tau"], beta=row["beta"], lock=row["lock"],
+                           null=found["null"], offset=offset, to_peak=row["to_peak"],
+                           peak_sign=row["peak_sign"],
                            crossings={name: (time - instant, sign)
                                       for name, (time, sign) in offsets.items()},
-                           null_width=bracket["width"], aperture=float(np.mean(apertures)),
+                           null_width=found["width"], aperture=float(np.mean(apertures)),
                            polarity_ok=int(early_low == 1 and early_high == 0),
-                           detuning=detuning_hz(slope, offset, f0, fref)))
-    worse = max((0, 1), key=lambda index: abs(points[index]["to_peak"]))
+                           detuning=detuning_hz(row["beta"], offset, f0, fref)))
     chosen = points[worse]
-    nearest = int(np.argmin(np.abs(wrap(coarse_taus - chosen["zero"], period))))
+    nearest = int(np.argmin(np.abs(wrap(coarse_taus - chosen["zero"], half))))
     dip, disturb = direct_disturbance(base, coarse[nearest], ref_period, f0)
 
-    # steady locks at the worse lock point: at zero detuning, at the detuning that holds
-    # the pulse on the detector null (where the tracking loop holds it), and at any
-    # placements asked for (INJECTION_PLACEMENTS_PS); core I crosses frame after an edge
-    # that comes frame before base's anchor
-    hold_detuning = chosen["detuning"]
-    hold_period = RATIO / (f0_clocked + hold_detuning)
+    # steady lock on the null at the trimmed code of the kicked sense, at the detuning left
+    # there; core I crosses frame after an edge that comes frame before base's anchor
+    # when the trim cannot reach the lock point and what it leaves is beyond HOLD_REACH of the
+    # lock range, the lock is held at zero detuning instead, where the cores sit on the lock
+    # point whatever the sample delay
+    held = trims[sense]
+    hold_reach = HOLD_REACH * lock_range_beta_hz(chosen["beta"], fref)
+    held_on_null = held["reached"] or abs(held["detuning"]) <= hold_reach
+    hold_null = chosen["lock"] + (held["left"] if held_on_null else 0.0)
+    hold_detuning = held["detuning"] if held_on_null else 0.0
+    # the sample clock's load on the tanks changes with the code, so the held period comes from
+    # a clocked run at the held code
+    name = f"clocked_sd{held['code']}"
+    run = {name: (deck(name, TRIM_PRESET, 0, clock_edges, 0.5 / fref_guess, clock_edges[-1] + 0.5e-9,
+                       vdd, sd=held["code"]), clock_edges[-1] + 0.5e-9)}
+    f0_held = clocked_f0(run_all(pool, folder, run)[name])
+    hold_period = RATIO / (f0_held + hold_detuning)
     anchor = base["anchor"]
-    jobs, edges = {}, {}
-    jobs["lock_zero"], edges["lock_zero"] = held_lock_job("lock_zero", vdd, anchor - chosen["lock"],
-                                                          ref_period)
-    jobs["lock_null"], edges["lock_null"] = held_lock_job("lock_null", vdd, anchor - chosen["null"],
-                                                          hold_period)
+    jobs, edges_of = {}, {}
+    jobs["lock_null"], edges_of["lock_null"] = held_lock_job("lock_null", vdd, anchor - hold_null,
+                                                             hold_period, sd=held["code"])
     placements = []
     for k, offset in enumerate(placement_offsets()):
         detuning = detuning_hz(chosen["beta"], offset, f0, fref)
         place_period = RATIO / (f0_clocked + detuning)
         name = f"place{k}"
-        jobs[name], edges[name] = held_lock_job(name, vdd, anchor - chosen["lock"] - offset,
-                                                place_period)
+        jobs[name], edges_of[name] = held_lock_job(name, vdd, anchor - chosen["lock"] - offset,
+                                                   place_period)
         placements.append((name, offset, detuning, place_period))
     results = run_all(pool, folder, jobs)
-    zero_lock = held_lock("lock_zero", results["lock_zero"], edges["lock_zero"], ref_period,
-                          centre_preset, period, half, vdd)
-    null_lock = held_lock("lock_null", results["lock_null"], edges["lock_null"], hold_period,
+    null_lock = held_lock("lock_null", results["lock_null"], edges_of["lock_null"], hold_period,
                           centre_preset, period, half, vdd)
 
     def frames_of(result, start):
@@ -1445,24 +1761,29 @@ def measure(pool, folder, vdd):
 
     placed = []
     for name, offset, detuning, place_period in placements:
-        result = held_lock(name, results[name], edges[name], place_period, centre_preset, period,
-                           half, vdd)
+        result = held_lock(name, results[name], edges_of[name], place_period, centre_preset,
+                           period, half, vdd)
         placed.append((offset, detuning, frames_of(result, chosen["lock"] + offset)[-1], result))
-    lock = zero_lock["waves"]
-    lock_pair = (lock["ip"] - lock["in"]) + q_sign * (lock["qp"] - lock["qn"])
-    lock_crossing, _ = nearest_crossing(lock["time"], lock_pair, zero_lock["sample"] + chosen["aperture"])
+    lock = null_lock["waves"]
+    lock_pair = (lock["ip"] - lock["in"]) + pair_sign[sense] * (lock["qp"] - lock["qn"])
+    lock_crossing, _ = nearest_crossing(lock["time"], lock_pair, null_lock["sample"] + chosen["aperture"])
+    table_k = {(int(key[1:]), index): row for (key, index), row in table.items()
+               if key.startswith("k")}
     return dict(coarse=coarse, fit_zeros=fitted, points=points, worse=worse,
-                table=table, trim_step=trim_step, codes=codes, lost=lost,
+                table=table_k, trim_step=trim_step, codes=codes, lost=lost,
                 f0=f0, f0_clocked=f0_clocked, fref=fref, sclk_step=sclk_step,
-                quadrature=base["quadrature"], q_lead=q_lead, lockrange=lockrange,
+                quadrature=base["quadrature"], other_quadrature=free["o1"]["quadrature"],
+                sense=sense, q_lead=bool(sense), lockrange=lockrange,
                 edge_to_centre=centre_preset, dip=dip, disturb=disturb,
-                lock_frames=frames_of(zero_lock, chosen["lock"]),
-                hold_frames=frames_of(null_lock, chosen["null"]),
-                aperture_lock=null_offset(lock_crossing, zero_lock["sample"] + chosen["aperture"],
+                hold_frames=frames_of(null_lock, hold_null), hold_null=hold_null,
+                aperture_lock=null_offset(lock_crossing, null_lock["sample"] + chosen["aperture"],
                                           half),
-                sclk_to_centre=zero_lock["sample"] - (zero_lock["edges"][-1] + centre_preset),
-                zero_lock=zero_lock, null_lock=null_lock, hold_detuning=hold_detuning,
-                hold_period=hold_period, placed=placed, period=period)
+                sclk_to_centre=null_lock["sample"] - (null_lock["edges"][-1] + centre_preset),
+                null_lock=null_lock, hold_detuning=hold_detuning, held_on_null=held_on_null,
+                f0_held=f0_held,
+                hold_reach=hold_reach,
+                hold_period=hold_period, placed=placed, period=period, scans=scans,
+                first=first, trims=trims, temperature=temperature)
 
 
 def spur_lines(prefix, result, f0):
@@ -1483,6 +1804,69 @@ def spur_lines(prefix, result, f0):
             f"{prefix}_out_vppd = {result['out_vppd'] * 1e3:.0f}"]
 
 
+def sd_lines(f):
+    """The null against the sample-delay code in each sense, and the code of the lock point."""
+    f0, fref = f["f0"], f["fref"]
+    lines = []
+    for side in (f["sense"], 1 - f["sense"]):
+        trim = f["trims"][side]
+        start = "kick" if side == f["sense"] else "mirrored kick"
+        lines += [f"null against the sample-delay code, sense {side} ({start}), lock point "
+                  f"{'ab'[f['worse']]} at {trim['lock'] * 1e12:.2f} ps; the line from the two "
+                  f"fine scans, not the first",
+                  f"{'sd':>4} {'null_ps':>9} {'width_ps':>9} {'offset_ps':>10} {'detuning_khz':>13} "
+                  f"{'run':>12}"]
+        start_scan = f["first"][side][f["worse"]]
+        lines.append(f"{FIRST_CODE:4d} {start_scan['null'] * 1e12:9.2f} {start_scan['width'] * 1e12:9.2f} "
+                     f"{trim['first'] * 1e12:10.2f} "
+                     f"{detuning_hz(trim['beta'], trim['first'], f0, fref) / 1e3:13.1f} "
+                     f"{start_scan['run']:>12}")
+        for code, offset in zip(trim["codes"], trim["offsets"]):
+            scan = f["scans"][side][code]
+            lines.append(f"{code:4d} {scan['null'] * 1e12:9.2f} {scan['width'] * 1e12:9.2f} "
+                         f"{offset * 1e12:10.2f} {detuning_hz(trim['beta'], offset, f0, fref) / 1e3:13.1f} "
+                         f"{scan['run']:>12}")
+        lines += [f"sd_slope_{side}_ps = {trim['slope'] * 1e12:.3f}",
+                  f"sd_code_{side} = {trim['code']}",
+                  f"sd_code_{side}_in_range = {int(trim['reached'])}",
+                  f"sd_offset_{side}_ps = {trim['left'] * 1e12:.2f}",
+                  f"sd_detuning_{side}_khz = {trim['detuning'] / 1e3:.1f}",
+                  f"lock_{side}_ps = {trim['lock'] * 1e12:.2f}",
+                  f"beta_{side} = {trim['beta']:.4f}"]
+    lines.append(f"sd_code_senses_apart = {f['trims'][1]['code'] - f['trims'][0]['code']}")
+    return lines
+
+
+def temperature_lines(f):
+    """The null and the lock point at two temperatures, the corner's own settings otherwise."""
+    rows = f["temperature"]
+    if not rows:
+        return []
+    lines = [f"null against temperature, sense {f['sense']}, sample-delay code {rows[0]['code']}, "
+             f"lock point {'ab'[f['worse']]}: the first row from the corner's own runs, the "
+             f"second from runs with .temp changed",
+             f"{'temp_c':>6} {'f0_ghz':>8} {'lock_ps':>8} {'null_ps':>8} {'offset_ps':>9} "
+             f"{'beta':>7} {'detuning_khz':>12}"]
+    for row in rows:
+        lines.append(f"{row['temp']:6.1f} {row['f0'] / 1e9:8.5f} {row['lock'] * 1e12:8.2f} "
+                     f"{row['null'] * 1e12:8.2f} {row['offset'] * 1e12:9.2f} {row['beta']:7.4f} "
+                     f"{row['detuning'] / 1e3:12.1f}")
+    temps = [row["temp"] for row in rows]
+    period = f["period"]
+    null_move = wrap(rows[1]["null"] - rows[0]["null"], period)
+    lock_move = wrap(rows[1]["lock"] - rows[0]["lock"], period)
+    null_move, _ = temperature_slope(temps, [0.0, null_move])
+    lock_move, _ = temperature_slope(temps, [0.0, lock_move])
+    move, per_degree = temperature_slope(temps, [row["offset"] for row in rows])
+    _, detuning_per_degree = temperature_slope(temps, [row["detuning"] for row in rows])
+    lines += [f"temperature_null_move_ps = {null_move * 1e12:.2f}",
+              f"temperature_lock_move_ps = {lock_move * 1e12:.2f}",
+              f"temperature_offset_move_ps = {move * 1e12:.2f}",
+              f"temperature_offset_ps_per_c = {per_degree * 1e12:.4f}",
+              f"temperature_detuning_khz_per_c = {detuning_per_degree / 1e3:.3f}"]
+    return lines
+
+
 def report(figures):
     """Printed figures. Lock points and nulls are core I's rising crossing after the
     reference edge; a distance to the TI-TQ peak is positive when the pulse at the lock
@@ -1490,6 +1874,7 @@ def report(figures):
     f = figures
     f0, period = f["f0"], f["period"]
     lines = [f"ideal_pulse = {int(SETUP['form'] == 'ideal')}",
+             f"temp_c = {SETUP['temp']:g}",
              f"band = {SETUP['band']}",
              f"dac_code = {SETUP['code']}",
              f"trim_preset = {TRIM_PRESET}"]
@@ -1508,6 +1893,9 @@ def report(figures):
               f"fref_mhz = {f['fref'] / 1e6:.4f}",
               f"quadrature_deg = {f['quadrature']:.1f}",
               f"q_leads_i = {int(f['q_lead'])}",
+              f"sense = {f['sense']}",
+              f"other_sense_quadrature_deg = {f['other_quadrature']:.1f}",
+              f"sd_base = {SD_BASE}",
               f"charge_pc = {float(np.mean([probe['charge'] for probe in f['coarse']])) * 1e12:.3f}",
               f"edge_to_centre_ps = {f['edge_to_centre'] * 1e12:.1f}"]
     for index, point in enumerate(f["points"]):
@@ -1557,16 +1945,26 @@ def report(figures):
     lines += [f"null_offset_ps = {chosen['offset'] * 1e12:.2f}",
               f"null_detuning_khz = {chosen['detuning'] / 1e3:.1f}",
               f"sclk_to_centre_ps = {f['sclk_to_centre'] * 1e12:.1f}",
-              f"lock_held_ps = {f['lock_frames'][-1] * 1e12:.2f}",
-              f"lock_drift_ps = {(f['lock_frames'][-1] - f['lock_frames'][-2]) * 1e12:.2f}",
-              f"lock_offset_ps = {null_offset(f['lock_frames'][-1], chosen['null'], period / 2) * 1e12:.2f}",
               f"null_offset_aperture_ps = {f['aperture_lock'] * 1e12:.2f}"]
-    lines += spur_lines("zero", f["zero_lock"], f0)
-    lines += [f"hold_detuning_khz = {f['hold_detuning'] / 1e3:.1f}",
+    lines += sd_lines(f)
+    lines += temperature_lines(f)
+    held = f["trims"][f["sense"]]
+    if f["held_on_null"]:
+        kind = "on the null at the detuning that the code leaves"
+    else:
+        kind = (f"at zero detuning, on the lock point, because the code leaves "
+                f"{held['detuning'] / 1e3:.1f} kHz, beyond {f['hold_reach'] / 1e3:.0f} kHz")
+    lines += [f"steady lock at sample-delay code {held['code']}, sense {f['sense']}, {kind} "
+              f"(replaces the locks at zero detuning and on the null of one fixed placement)",
+              f"hold_on_null = {int(f['held_on_null'])}",
+              f"hold_sd_code = {held['code']}",
+              f"hold_f0_clocked_ghz = {f['f0_held'] / 1e9:.5f}",
+              f"hold_detuning_khz = {f['hold_detuning'] / 1e3:.1f}",
               f"hold_fref_mhz = {1 / f['hold_period'] / 1e6:.4f}",
+              f"hold_null_ps = {f['hold_null'] * 1e12:.2f}",
               f"hold_ps = {f['hold_frames'][-1] * 1e12:.2f}",
               f"hold_drift_ps = {(f['hold_frames'][-1] - f['hold_frames'][-2]) * 1e12:.2f}",
-              f"hold_less_null_ps = {null_offset(chosen['null'], f['hold_frames'][-1], period / 2) * 1e12:.2f}"]
+              f"hold_less_null_ps = {null_offset(f['hold_null'], f['hold_frames'][-1], period / 2) * 1e12:.2f}"]
     lines += spur_lines("hold", f["null_lock"], f0)
     for k, (offset, detuning, place_frame, result) in enumerate(f["placed"]):
         lines += [f"place{k}_offset_ps = {offset * 1e12:.2f}",
@@ -1609,9 +2007,11 @@ def main():
         print("\n".join(lines))
         print(f"cpu_s = {RUNS['cpu']:.1f}")
         return
-    SETUP["band"], SETUP["code"] = preset(env("SIGNOFF_CORNER"))
+    corner = env("SIGNOFF_CORNER")
+    SETUP["band"], SETUP["code"] = preset(corner)
+    SETUP["temp"] = header_temperature(Path(env("SIGNOFF_HEADER")).read_text(errors="replace"))
     with ProcessPoolExecutor(max_workers=WORKERS) as pool:
-        figures = measure(pool, folder, vdd)
+        figures = measure(pool, folder, vdd, TEMPERATURES.get(corner))
     cpu = sum(usage.ru_utime + usage.ru_stime
               for usage in (resource.getrusage(resource.RUSAGE_SELF),
                             resource.getrusage(resource.RUSAGE_CHILDREN)))
@@ -1620,6 +2020,7 @@ def main():
     print(f"runs = {RUNS['count']}")
     print(f"ngspice_cpu_s = {RUNS['cpu']:.1f}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_over_budget_s = {cpu - CPU_BUDGET:.1f}")
 
 
 if __name__ == "__main__":

@@ -351,6 +351,23 @@ def test_fit_of_a_coarse_curve_finds_both_lock_points():
     assert zeros[0][1] == pytest.approx(slope, rel=0.01)
 
 
+def test_fit_over_half_a_period_repeats_its_lock_point():
+    half = PERIOD / 2
+    tau = (np.arange(6) + 0.5) * half / 6
+    curve = -6 * PS * np.sin(2 * np.pi * (tau - 60 * PS) / half) \
+        - 1 * PS * np.cos(4 * np.pi * (tau - 60 * PS) / half)
+    fit = injection.fourier_fit(tau, curve + 1 * PS, half, 2)
+    grid = np.arange(1024) * PERIOD / 1024
+    zeros = injection.lock_points(grid, injection.fourier_curve(fit, grid, half), PERIOD)
+    ideal = [z for z in np.arange(0, PERIOD, 0.01 * PS)
+             if -6 * np.sin(2 * np.pi * (z - 60 * PS) / half)
+             - np.cos(4 * np.pi * (z - 60 * PS) / half) + 1 < 0 <=
+             -6 * np.sin(2 * np.pi * (z + 0.01 * PS - 60 * PS) / half)
+             - np.cos(4 * np.pi * (z + 0.01 * PS - 60 * PS) / half) + 1]
+    assert zeros[1][0] - zeros[0][0] == pytest.approx(half, abs=0.01 * PS)
+    assert zeros[0][0] / PS == pytest.approx(ideal[0] / PS, abs=0.05)
+
+
 def test_lock_points_need_two_stable_zeros():
     grid = np.arange(1024) * PERIOD / 1024
     with pytest.raises(MeasureError):
@@ -559,7 +576,7 @@ def test_null_offset_rejects_garbled_input(lock, null):
 
 
 # ------------------------------------------------------------------------------
-# decision and flip_bracket
+# decision
 # ------------------------------------------------------------------------------
 
 def test_decision_reads_logic_levels():
@@ -581,43 +598,6 @@ def test_decision_rejects_instant_outside_run():
         injection.decision(time, np.zeros(time.size), 2 * NS, 1.8)
 
 
-TAU = np.arange(12) * 40 * PS
-
-
-def test_flip_bracket_picks_the_change_nearest_target():
-    decisions = np.array([0, 0, 1, 1, 1, 1, 1, 1, 0, 0, 0, 0])
-    assert injection.flip_bracket(TAU, decisions, 480 * PS, 70 * PS) == (1, 2)
-    assert injection.flip_bracket(TAU, decisions, 480 * PS, 300 * PS) == (7, 8)
-
-
-def test_flip_bracket_wraps_from_last_to_first():
-    decisions = np.array([1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 0])
-    assert injection.flip_bracket(TAU, decisions, 480 * PS, 470 * PS) == (11, 0)
-
-
-def test_flip_bracket_inverts_over_the_wrap_for_a_pair():
-    # a pair of core signals changes sign over half a core period
-    decisions = np.array([0, 0, 0, 1, 1, 1, 1, 1, 1, 1, 1, 1])
-    assert injection.flip_bracket(TAU, decisions, 480 * PS, 470 * PS, inverts=True) == (2, 3)
-    assert injection.flip_bracket(TAU, decisions, 480 * PS, 470 * PS) == (11, 0)
-    decisions = np.array([1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1, 1])
-    assert injection.flip_bracket(TAU, decisions, 480 * PS, 100 * PS, inverts=True) == (11, 0)
-
-
-def test_flip_bracket_needs_a_change():
-    with pytest.raises(MeasureError):
-        injection.flip_bracket(TAU, np.ones(12), 480 * PS, 0.0)
-
-
-@pytest.mark.parametrize("decisions", [np.array([0, 2] * 6), np.array([0, 1] * 5)])
-def test_flip_bracket_rejects_garbled_decisions(decisions):
-    with pytest.raises(MeasureError):
-        injection.flip_bracket(TAU, decisions, 480 * PS, 0.0)
-
-
-# ------------------------------------------------------------------------------
-# refclk stimulus
-# ------------------------------------------------------------------------------
 
 def test_refclk_source_edges_in_time_order():
     text = injection.refclk_source([1 * NS, 11 * NS], 5 * NS, 1.8)
@@ -634,6 +614,12 @@ def test_kick_puts_core_q_a_quarter_period_after_core_i():
     lines = injection.kick_lines(100e6).splitlines()
     assert lines[0].startswith("ikick_i in ip pulse(0 0.012 0 ")
     assert lines[1].startswith("ikick_q qn qp pulse(0 0.012 1.2500e-10 ")
+
+
+def test_mirrored_kick_puts_core_q_three_quarters_after_core_i():
+    lines = injection.kick_lines(100e6, mirrored=True).splitlines()
+    assert lines[0].startswith("ikick_i in ip pulse(0 0.012 0 ")
+    assert lines[1].startswith("ikick_q qn qp pulse(0 0.012 3.7500e-10 ")
 
 
 LAST_STEP = """doAnalyses: TRAN:  Timestep too small; time = 5.2e-08, timestep = 1.25e-23: trouble
@@ -805,6 +791,153 @@ def test_quadrature_needs_q_after_i():
 
 
 # ------------------------------------------------------------------------------
+# Null against the sample delay and the temperature
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("code, bits", [(0, [0, 0, 0, 0, 0, 0]), (1, [1, 0, 0, 0, 0, 0]),
+                                        (32, [0, 0, 0, 0, 0, 1]), (37, [1, 0, 1, 0, 0, 1]),
+                                        (63, [1, 1, 1, 1, 1, 1])])
+def test_sd_bits_are_least_significant_first(code, bits):
+    assert injection.sd_bits(code) == bits
+
+
+@pytest.mark.parametrize("code", [-1, 64, 3.0, True, "5", None])
+def test_sd_bits_reject_other_codes(code):
+    with pytest.raises(injection.BenchError):
+        injection.sd_bits(code)
+
+
+def test_scan_frames_cover_the_window_and_fold():
+    frames = injection.scan_frames(2 * PS, 6 * PS, 5, PERIOD)
+    assert frames / PS == pytest.approx([484, 487, 2, 5, 8])
+
+
+@pytest.mark.parametrize("width, count", [(0.0, 5), (6 * PS, 1), (6 * PS, 4.0)])
+def test_scan_frames_reject_a_bad_window(width, count):
+    with pytest.raises(MeasureError):
+        injection.scan_frames(2 * PS, width, count, PERIOD)
+
+
+def flip_scan(null, frames, rising=True):
+    frames = np.asarray(frames)
+    decisions = (injection.wrap(frames - null, PERIOD) > 0).astype(float)
+    return decisions if rising else 1 - decisions
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_window_flip_finds_the_change_between_slots(rising):
+    frames = np.arange(100, 113, 1.5) * PS
+    null, width, low, high = injection.window_flip(frames, flip_scan(105.2 * PS, frames, rising),
+                                                   PERIOD, 106 * PS)
+    assert null / PS == pytest.approx(105.25)
+    assert width / PS == pytest.approx(1.5)
+    assert (low, high) == (3, 4)
+
+
+def test_window_flip_takes_slots_in_any_order_across_the_wrap():
+    frames = np.array([3, 486, 0, 480, 483, 6]) * PS
+    null, width, low, high = injection.window_flip(frames, flip_scan(1 * PS, frames), PERIOD, 0.0)
+    assert null / PS == pytest.approx(1.5)
+    assert width / PS == pytest.approx(3.0)
+    assert (low, high) == (2, 0)
+
+
+def test_window_flip_takes_the_change_nearest_the_target():
+    frames = np.arange(0, 40, 2.0) * PS + 200 * PS
+    decisions = ((frames > 209 * PS) & (frames < 231 * PS)).astype(float)
+    assert injection.window_flip(frames, decisions, PERIOD, 228 * PS)[0] / PS == pytest.approx(231)
+    assert injection.window_flip(frames, decisions, PERIOD, 212 * PS)[0] / PS == pytest.approx(209)
+
+
+@pytest.mark.parametrize("frames, decisions", [([1 * PS, 2 * PS], [0, 0]),
+                                               ([1 * PS, 2 * PS], [0, 0.5]),
+                                               ([1 * PS, 1 * PS], [0, 1]),
+                                               ([1 * PS, 2 * PS, 3 * PS], [0, 1]),
+                                               ([1 * PS, float("nan")], [0, 1])])
+def test_window_flip_rejects_garbled_scans(frames, decisions):
+    with pytest.raises(MeasureError):
+        injection.window_flip(frames, decisions, PERIOD, 1 * PS)
+
+
+def test_null_line_reads_ps_a_code():
+    slope, intercept = injection.null_line([32, 16], [8.5 * PS, -11.66 * PS])
+    assert slope / PS == pytest.approx(1.26)
+    assert intercept / PS == pytest.approx(8.5 - 32 * 1.26)
+
+
+@pytest.mark.parametrize("codes, offsets", [([32], [1 * PS]), ([32, 32], [1 * PS, 2 * PS]),
+                                            ([32, 16], [1 * PS]), ([32, 16], [1 * PS, 1 * PS]),
+                                            ([32, None], [1 * PS, 2 * PS])])
+def test_null_line_rejects_garbled_codes(codes, offsets):
+    with pytest.raises(MeasureError):
+        injection.null_line(codes, offsets)
+
+
+@pytest.mark.parametrize("codes", [[32, 16], [16, 32], [48, 32, 16]])
+def test_trim_code_is_the_nearest_code_and_what_it_leaves(codes):
+    slope, zero = 1.25 * PS, 25.3
+    offsets = [slope * (code - zero) for code in codes]
+    code, left, reached = injection.trim_code(codes, offsets)
+    assert code == 25
+    assert left / PS == pytest.approx(-0.375)
+    assert reached
+
+
+def test_trim_code_follows_a_falling_null():
+    code, left, _ = injection.trim_code([20, 40], [-5 * PS, -30 * PS])
+    assert code == 16
+    assert left / PS == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("offsets, code", [([40 * PS, 60 * PS], 0), ([-90 * PS, -70 * PS], 63)])
+def test_trim_code_out_of_reach_is_clipped_and_flagged(offsets, code):
+    found, left, reached = injection.trim_code([16, 32], offsets)
+    assert found == code and not reached
+    assert left == pytest.approx(offsets[0] + 1.25 * PS * (code - 16))
+
+
+@pytest.mark.parametrize("temperatures, values", [([27, 85], [1.0 * PS, 4.48 * PS]),
+                                                  ([85, 27], [4.48 * PS, 1.0 * PS])])
+def test_temperature_slope_runs_from_cold_to_hot(temperatures, values):
+    move, per_degree = injection.temperature_slope(temperatures, values)
+    assert move / PS == pytest.approx(3.48)
+    assert per_degree / PS == pytest.approx(0.06)
+
+
+@pytest.mark.parametrize("temperatures, values", [([27, 27], [1.0, 2.0]), ([27], [1.0]),
+                                                  ([27, 85, 125], [1.0, 2.0, 3.0]),
+                                                  ([27, 85], [1.0, float("nan")])])
+def test_temperature_slope_rejects_garbled_pairs(temperatures, values):
+    with pytest.raises(MeasureError):
+        injection.temperature_slope(temperatures, values)
+
+
+def test_header_temperature_takes_the_last_line():
+    assert injection.header_temperature("* tt\n.temp 25\n.param vdd=1.8\n.TEMP 85\n") == 85.0
+
+
+@pytest.mark.parametrize("text", ["* tt\n.param vdd=1.8\n", ".temp hot\n", ".temp 400\n"])
+def test_header_temperature_rejects_a_missing_or_garbled_line(text):
+    with pytest.raises(injection.BenchError):
+        injection.header_temperature(text)
+
+
+def test_deck_drives_the_sample_delay_and_the_temperature(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_FREF", "1e8")
+    monkeypatch.setitem(injection.SETUP, "band", 12)
+    monkeypatch.setitem(injection.SETUP, "code", 63)
+    text = injection.deck("scan", 1, 1, [20 * NS], 2 * NS, 30 * NS, 1.8, sd=37, temp=85.0)
+    assert "xpul vdd 0 vbp refclk inj_en sd0 sd1 sd2 sd3 sd4 sd5 pti ptq sclk sq_pulser" in text
+    levels = [float(line.split()[3]) for line in text.splitlines() if line.startswith("vsd")]
+    assert levels == [1.8, 0.0, 1.8, 0.0, 0.0, 1.8]
+    lines = text.splitlines()
+    assert lines.index(".temp 85") == lines.index(f".include {tmp_path / 'header.spice'}") + 1
+    assert ".temp" not in injection.deck("free", 1, 0, [], None, 30 * NS, 1.8)
+
+
+# ------------------------------------------------------------------------------
 # Bench settings
 # ------------------------------------------------------------------------------
 
@@ -906,10 +1039,10 @@ def test_band_bits_reject_other_codes(band):
         injection.band_bits(band)
 
 
-def test_presets_of_the_survey():
-    assert injection.preset("tt") == (12, 68)
-    assert injection.preset("ss_hot") == (0, 70)
-    assert injection.preset("ff_cold") == (28, 61)
+def test_presets_of_the_loop_bench():
+    assert injection.preset("tt") == (12, 63)
+    assert injection.preset("ss_hot") == (0, 66)
+    assert injection.preset("ff_cold") == (28, 49)
 
 
 def test_preset_unknown_corner_fails():

@@ -5,8 +5,9 @@
 In the first open-loop injection run on the behavioural views (band 16, DAC 64, zero detuning,
 reference at 102.5 MHz, trap at 10 ps), the detector's sample clock sat 30 ps after refclk, at
 the nominal centre of the 60 ps pulse. Once the injection had locked the cores, the held I-Q at
-each sample read 86 mV, which is 5.9 ps ahead of the injection's stable zero. In closed loop
-that null offset would hold a residual detuning of about 120 kHz (beta dt f0 fref). The same run
+each sample read 86 mV, so the sample came 5.9 ps before I-Q crossed zero at the injection's
+stable zero. That is a null offset of -5.9 ps (core I's crossing after the reference edge, null
+less lock point), which in closed loop would hold the cores about 120 kHz fast (beta dt f0 fref). The same run
 gave a small-signal realignment of 0.095 a pulse against the intended beta of 0.1.
 
 ## Cause

@@ -8,9 +8,9 @@ half a core period, over which the phase-transfer curve repeats) and finds the s
 before. Each pulsed run also gives the detector's decisions on its one sampling edge. Between
 the two neighbouring pulse times where the selected output (e_imq when Q leads I, e_ipq when Q
 lags) changes, the refclk edge is bisected six times, to 0.3 ps. The detector null is the pulse
-time of that change, and null_offset_ps is the stable zero less the null, positive when the
-detector samples after the zero crossing of the selected pair. The held detuning is
-beta * offset * f0 * fref.
+time of that change. null_offset_ps is the null less the stable zero, both stated as core I's
+rising crossing after the reference edge, so it is positive when the null holds the cores slow
+(below 20 fref). The held detuning is beta * offset * f0 * fref, with the same sign.
 
 The same bisection gives the effective sample instant as the crossing of the selected pair
 against sclk at the change (sample_aperture_ps). A final run locks the core with a pulse every

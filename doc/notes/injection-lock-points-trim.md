@@ -166,9 +166,9 @@ corners, and every code settles by 20 ns (section 4).
 before the TI-TQ minimum at every corner (bench at 6645f9b), against 10.6 ps at tt on the core
 of 9a389a2. The direct disturbance of a pulse there gives a spur of -41.9 dBc at tt, -38.5 dBc
 at ss_hot and -44.2 dBc at ff_cold at the lock point, against the 1.5 ps from the peak that the
-spur budget allows. The detector's null does not help. It lies 5.9 to 6.7 ps from the lock
-points at tt and 17.3 to 18.1 ps at ff_cold, on the side that holds the cores fast, and holding
-the pulse there asks -142.7 kHz at tt and -368.4 kHz at ff_cold of detuning. The distance is
+spur budget allows. The detector's null does not help. Its offsets from the lock points are
+-5.85 and -6.74 ps at tt and -17.32 and -18.12 ps at ff_cold, which hold the cores fast, and
+holding the pulse there asks -142.7 kHz at tt and -368.4 kHz at ff_cold of detuning. The distance is
 set by the tail's tuning against 2 f0, which is the core's, and the null's placement is the
 sample-delay trim's (neither is changed here).
 

@@ -44,8 +44,9 @@ Every injection run below holds the loop's preset band and DAC code at its corne
 code 32, ss_hot band 2 code 51, ff_cold band 31 code 68) with vtune from a source at the voltage
 that sq_dac gives at that code (0.22368, 0.45444 and 0.39702 V, operating point of sq_bias and
 sq_dac in a scratch deck with the dac bench's corner header). sq_dac is not among the injection
-bench's cells. The null offset is positive when the null lies before the stable zero, and the
-held detuning is beta times the offset times f0 fref.
+bench's cells. The null offset is the null less the stable zero, both as core I's rising
+crossing after the reference edge, so it is positive when the null holds the cores slow, and the
+held detuning is beta times the offset times f0 fref, with the same sign.
 
 | Figure (injection bench) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
@@ -70,7 +71,7 @@ held detuning is beta times the offset times f0 fref.
 | held lock: spur, phase, amplitude (dBc) | -48.9, -51.5, -60.2 | -52.9, -54.9, -59.7 | -37.5, -39.4, -44.8 | -37.8, -41.6, -45.8 | -41.2, -41.5, -70.1 | -47.4, -48.2, -68.5 |
 | held lock: lower, upper sideband (dBc) | -48.9, -54.8 | -52.9, -54.7 | -37.5, -39.3 | -37.8, -46.0 | -41.2, -41.8 | -47.4, -49.0 |
 | held lock: pulse less TI-TQ peak (ps, degrees) | -9.75, -14.5 | -19.79, -29.4 | -37.87, -57.6 | -21.84, -33.2 | 1.57, 2.3 | -6.12, -8.9 |
-| held lock: offset from null (ps), drift (ps a period) | 0.88, -0.14 | -0.88, -0.24 | 0.95, 0.14 | 2.14, 0.19 | -1.90, -0.47 | -0.15, -0.34 |
+| held lock: null less held crossing (ps), drift (ps a period) | 0.88, -0.14 | -0.88, -0.24 | 0.95, 0.14 | 2.14, 0.19 | -1.90, -0.47 | -0.15, -0.34 |
 | held lock: frequency error (kHz) | -34.5 | -86.6 | 39.4 | 72.0 | -161.1 | -100.3 |
 | tail amplitude step, output step (%) | 13.77, 1.69 | 14.02, 1.64 | 25.66, 7.42 | 27.16, 7.55 | 8.59, 0.84 | 8.98, 0.77 |
 | out_vppd (mV) | 693 | 693 | 818 | 818 | 589 | 589 |
@@ -80,9 +81,9 @@ The runs were the injection bench through signoff sim at a305c92 (blocks of d67b
 "before" and at d7f7417 for "after", each at one corner with one ngspice thread.
 
 The tracking brought the spread of the null over the three corners from 29.0 to 10.6 ps. The
-null now lies 3.72 ps before the stable zero at tt (83.3 kHz) and 0.81 ps before it at ss_hot
-(20.5 kHz), inside the 4 ps and 100 kHz of the detuning budget, but 6.92 ps after it at ff_cold
-(129.6 kHz), which misses both. A common shift of sclk cannot close the gap, because the spread
+null offset is now +3.72 ps at tt (83.3 kHz, cores held slow) and +0.81 ps at ss_hot
+(20.5 kHz), inside the 4 ps and 100 kHz of the detuning budget, but -6.92 ps at ff_cold
+(-129.6 kHz, cores held fast), which misses both. A common shift of sclk cannot close the gap, because the spread
 is more than twice the 4 ps allowed; the best common shift (1.1 ps later) gives about 108 kHz at
 both tt and ff_cold. The pulse path's new delay moved the pulse by more at ff_cold in the
 injection bench than the pulser bench had predicted, so the pulser bench's sclk-to-centre is only
@@ -95,11 +96,11 @@ by the placement. At tt and ff_cold the held spur is -52.9 and -47.4 dBc.
 
 ## 3. Attempts
 
-Attempt 1 kept the placement of d67ba95 (M22 and M23 at 4.7 um). It put the null 1.13 ps after
-the stable zero at tt (24.7 kHz), but 12.25 ps before it at ss_hot (295.0 kHz) and 16.74 ps after
-it at ff_cold (268.0 kHz). The needed sclk lead was 111.0, 154.7 and 68.0 ps (tt, ss_hot,
-ff_cold) against 112.1, 142.4 and 84.7 ps, so a fixed trim would leave at least 14.5 ps at
-ss_hot and ff_cold together.
+Attempt 1 kept the placement of d67ba95 (M22 and M23 at 4.7 um). It gave null offsets of
+-1.13 ps at tt (-24.7 kHz, cores held fast), +12.25 ps at ss_hot (295.0 kHz, held slow) and
+-16.74 ps at ff_cold (-268.0 kHz, held fast). The needed sclk lead was 111.0, 154.7 and
+68.0 ps (tt, ss_hot, ff_cold) against 112.1, 142.4 and 84.7 ps, so a fixed trim would leave at
+least 14.5 ps at ss_hot and ff_cold together.
 
 Attempt 2 (scratch decks, not committed) compared stage types by their delay at ss_hot and
 ff_cold against tt, each driving an inverter of 4/8 um. Short gates gave 1.31 and 0.77, a 5 um
@@ -108,7 +109,7 @@ stack 1.54 and 0.67, and an inverter with a diode-connected device in its source
 The diode-connected stage left its output at about one threshold above ground at ss_hot, so the
 next stage never turned off and the pulse collapsed to 0.07 pC, and it was dropped. A first
 pulser with M50 at L = 1 um (pulser bench, uncommitted) gave sclk-to-centre figures that
-predicted the null at -11.8, -21.0 and -14.9 ps (tt, ss_hot, ff_cold): the long channel's
+predicted null offsets of -11.8, -21.0 and -14.9 ps (tt, ss_hot, ff_cold): the long channel's
 junction and gate capacitance overshot ss_hot. L = 0.8 um and R1 at 5.7 um predicted 2.8, 3.1
 and -1.4 ps from the pulser bench, with the null assumed to follow sclk one for one.
 
@@ -134,9 +135,10 @@ refclk (the refclk edge placement of the kick, pulse and settling runs, the fitt
 must be taken again from the transistor pulser. The placement was made in the injection bench,
 whose refclk comes from a kit inv_2 and whose detector outputs drive kit buffers. The loop bench
 drives the pulser from sq_refbuf and the detector into the logic. Its ten-cycle runs at tt put
-the null between 174 and 194 ps after the reference edge and the lock point at 194 to 205 ps
-(clean-clone CI run at 2e8966b, note "Loop bench: the behavioural tanks without their 2 f0
-common mode"), where this bench put the null 1.1 ps after the stable zero with the same pulser.
+the null between 174 and 194 ps after the reference edge and the lock point at 194 to 205 ps,
+a null offset of 0 to -31 ps that holds the cores fast (clean-clone CI run at 2e8966b, note
+"Loop bench: the behavioural tanks without their 2 f0 common mode"), where this bench gave a null
+offset of -1.13 ps with the same pulser.
 That difference lies outside the pulser and must be found in the loop's decks.
 The aperture belongs to sq_bbd, so any change to its input stage, clock buffer or chopping moves
 the null, and the placement must be checked again with this bench at every corner.

@@ -19,8 +19,11 @@ run (the core still drifts 30 ns after its start, about 160 to 200 kHz at 2 f0 a
 part of the spur. The pulse is also placed against the TI-TQ peak, which is projected from the
 peaks in the 1.5 ns before each pulse.
 
-INJECTION_PLACEMENTS_PS runs further steady locks with the pulse held at given offsets from the
-stable zero, each at the detuning that holds it there (beta times offset times f0 fref).
+INJECTION_PLACEMENTS_PS runs further steady locks with the pulse held at given null offsets
+from the stable zero, each at the detuning that holds it there (beta times offset times f0
+fref). Every offset and detuning in this note is stated in one frame: core I's rising crossing
+after the reference edge, held place less stable zero, positive when it holds the cores slow
+(below 20 fref).
 
 ## 2. Attempts at tt
 
@@ -28,14 +31,14 @@ Every row below is the injection bench at tt (band 20, vtune 1.2 V, trim code 1,
 QVCO core). The commit is that of the blocks. The pulse-to-peak figure is negative when the
 pulse comes before the TI-TQ peak, and in every run the peak is a minimum of TI-TQ.
 
-| Run | Blocks | Lock | Detuning (kHz) | Pulse to peak (ps) | Spur (dBc) | Phase part | Amplitude part |
+| Run | Blocks | Lock | Held detuning (kHz) | Pulse to peak (ps) | Spur (dBc) | Phase part | Amplitude part |
 |---|---|---|---|---|---|---|---|
 | 1 | 8f98dd5 | zero | 0 | -12.3 | -40.4 | -52.6 | -41.7 |
-| 1 | 8f98dd5 | null | 20.3 | -11.2 | -40.4 | -53.7 | -41.9 |
+| 1 | 8f98dd5 | null | -20.3 | -11.2 | -40.4 | -53.7 | -41.9 |
 | 2 | 78fb0af | zero | 0 | -9.0 | -38.8 | -44.4 | -43.2 |
-| 2 | 78fb0af | null | -159.4 | -17.2 | -41.5 | -55.5 | -42.0 |
+| 2 | 78fb0af | null | 159.4 | -17.2 | -41.5 | -55.5 | -42.0 |
 | 3 | 8deff22 | zero | 0 | -3.0 | -42.3 | -43.3 | -57.9 |
-| 3 | 8deff22 | null | -204.5 | -14.4 | -51.4 | -57.3 | -56.3 |
+| 3 | 8deff22 | null | 204.5 | -14.4 | -51.4 | -57.3 | -56.3 |
 
 Run 1 is the first bench with sq_outbuf (bench at af7d060). The tail's amplitude stepped by
 22.9 % at each pulse and the single-stage buffer passed 21.0 %, so the amplitude part set the
@@ -48,36 +51,37 @@ fell by 14 to 15 dB and the phase part now sets the spur.
 ## 3. Placement of the detector's null
 
 Further steady locks of run 3 (blocks at 8deff22, bench at 5d77b14 through
-INJECTION_PLACEMENTS_PS) gave the figures below. The offset is the lock point less the stable
-zero. The TI-TQ minimum lies 2.2 ps after the stable zero in this run.
+INJECTION_PLACEMENTS_PS) gave the figures below. The offset is the held place less the stable
+zero in the frame of section 1. The pulse at the stable zero comes 2.2 ps before the TI-TQ
+minimum in this run.
 
-| Offset (ps) | Detuning (kHz) | Pulse to peak (ps) | Spur (dBc) | Phase part | Amplitude part |
+| Offset (ps) | Held detuning (kHz) | Pulse to peak (ps) | Spur (dBc) | Phase part | Amplitude part |
 |---|---|---|---|---|---|
-| +4.0 | 69.8 | +0.9 | -40.1 | -40.9 | -58.6 |
+| -4.0 | -69.8 | +0.9 | -40.1 | -40.9 | -58.6 |
 | 0 | 0 | -3.0 | -42.3 | -43.3 | -57.9 |
-| -4.0 | -69.8 | -6.8 | -45.3 | -46.6 | -57.2 |
-| -8.0 | -139.5 | -10.7 | -50.0 | -52.0 | -56.7 |
-| -11.7 (null of run 3) | -204.5 | -14.4 | -51.4 | -57.3 | -56.3 |
-| -16.0 | -279.0 | -18.7 | -47.0 | -50.6 | -56.0 |
+| +4.0 | 69.8 | -6.8 | -45.3 | -46.6 | -57.2 |
+| +8.0 | 139.5 | -10.7 | -50.0 | -52.0 | -56.7 |
+| +11.7 (null of run 3) | 204.5 | -14.4 | -51.4 | -57.3 | -56.3 |
+| +16.0 | 279.0 | -18.7 | -47.0 | -50.6 | -56.0 |
 
-The phase part is largest with the pulse on the TI-TQ peak and falls as the pulse moves earlier,
-down to about 12 ps before the stable zero, where the held detuning's sawtooth and the pulse's
-own phase disturbance partly cancel. The architecture's model, in which the direct part goes
+The phase part is largest with the pulse on the TI-TQ peak (offset -4 ps) and falls as the
+offset rises to about +12 ps, where the held detuning's sawtooth and the pulse's own phase
+disturbance partly cancel. The architecture's model, in which the direct part goes
 with the sine of the pulse's distance from the peak and the peak is the best place, does not
 hold for this core and pulser: on the peak the phase part is -41 dBc, not near zero. The spur is
-therefore best between 8 and 16 ps before the stable zero, on the side away from the peak, at
-140 to 280 kHz of held detuning, which is over the 100 kHz share of the null's placement in the
+therefore best at offsets of +8 to +16 ps, on the side away from the peak, where the cores are
+held 140 to 280 kHz slow, which is over the 100 kHz share of the null's placement in the
 detuning budget.
 
 The null was first moved with the pulser's M22 and M23 narrowed from 4 to 3.5 um (commit
-6485152), which delays sclk by 6.4 ps. That moved the null the wrong way, to 18.5 ps before the
-stable zero (null_detuning_khz 320.4, hold spur -44.7 dBc, phase part -47.2, amplitude part
+6485152), which delays sclk by 6.4 ps. That moved the null the wrong way, to an offset of
++18.5 ps (null_detuning_khz 320.4, hold spur -44.7 dBc, phase part -47.2, amplitude part
 -55.8, injection at tt), because a later sample meets the same crossing of the cores with an
-earlier pulse. M22 and M23 were then widened to 4.7 um instead (commit 6d14289), which moves
-sclk 6.6 ps earlier than at 4 um. The rerun at tt put the null 3.9 ps before the stable zero,
-with 68.9 kHz of held detuning and a spur of -45.2 dBc in the held lock (section 5). The choice
-is a trade that the lead may change: the null 8 to 12 ps before the zero gives -50 to -51 dBc for
-140 to 205 kHz.
+earlier pulse, so core I crosses later after the edge. M22 and M23 were then widened to 4.7 um
+instead (commit 6d14289), which moves sclk 6.6 ps earlier than at 4 um. The rerun at tt gave an
+offset of +3.9 ps, with 68.9 kHz of held detuning and a spur of -45.2 dBc in the held lock
+(section 5). The choice is a trade: an offset of +8 to +12 ps gives -50 to -51 dBc for 140 to
+205 kHz.
 
 Every steady lock above ran with the core drifting (freq_error about -160 to -200 kHz at 2 f0
 at tt), so the lock point moved by about 0.4 ps per reference period. The figures are therefore
@@ -112,9 +116,9 @@ from the peak on this core, and in neither case is the distance the spur's main 
 ss_hot cannot run on the old core, which falls off quadrature there: the bench stops with "the
 cores are not in quadrature: Q rises 7.6 degrees after I in the free run" (blocks at 6485152).
 The placement of the null does not track between tt and ff_cold. The table below gives the
-null (null_offset_ps, positive when the null lies before the stable zero), the detuning that
-holds the pulse there (null_detuning_khz) and the spur of that held lock, for three widths of
-the pulser's M22 and M23.
+null offset (null_offset_ps, in the frame of section 1), the detuning that holds the pulse
+there (null_detuning_khz) and the spur of that held lock, for three widths of the pulser's M22
+and M23.
 
 | M22, M23 | Blocks | tt | ff_cold |
 |---|---|---|---|
@@ -148,7 +152,7 @@ The full figures of the blocks at 6d14289 (bench at 7f344b9) are listed below.
 | early_polarity_ok | 1 | 1 |
 | zero lock: spur, phase, amplitude (dBc) | -42.3, -43.3, -57.8 | -45.8, -46.6, -62.3 |
 | zero lock: pulse to TI-TQ minimum (ps) | -2.93 | -28.89 |
-| held lock: detuning (kHz), offset from null (ps) | -68.9, -0.44 | 696.9, -11.06 |
+| held lock: held detuning (kHz), null less held crossing (ps) | 68.9, -0.44 | -696.9, -11.06 |
 | held lock: spur, lower, upper (dBc) | -45.2, -45.2, -47.6 | -34.8, -34.8, -35.3 |
 | held lock: phase, amplitude part (dBc) | -46.6, -57.2 | -35.0, -63.7 |
 | held lock: pulse to TI-TQ minimum (ps, degrees) | -6.72, -9.7 | -10.51, -16.2 |

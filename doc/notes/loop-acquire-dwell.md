@@ -34,8 +34,9 @@ and the next decision ended the acquire one code further from the target (loop b
 on corners-wip at 6acdca7, probe of its settling deck with the detector's outputs written out).
 The first acquire update now waits four more cycles, to the eighth edge. In the run that
 followed (451d687) the code rose one code an update from 47 to 55 and the core crossing moved
-from 390 ps to 307 ps, because the loop settles where the detector's null is, about 24 ps
-before the view's lock point and three codes above the tracked 51. The acquire was still
+from 390 ps to 307 ps, because the loop settles where the detector's null is, at a null
+offset of about -24 ps from the view's lock point (core I's crossing after the edge), which
+holds the cores fast, three codes above the tracked 51. The acquire was still
 stepping at the 1.4 us reference step. A settling run of 2.0 us from the same start (the
 view of that run, LOOP_FORM=settling) went from 47 to 56 and drifted 10.09 ps over the last 20
 cycles before its step at 1.8 us, and one started 4 codes below at ff_cold went from 64 to 73

@@ -52,7 +52,7 @@ sclk now falls 0.26 to 0.43 ns after it rises, on every pulse, and no longer fol
 falling edge. Its rising edge comes 110.8 ps before the pulse centre at tt, against 110.2 ps
 with the separate switches of commit 8f98dd5 (pulser bench, first pulse). M22 and M23, the trim
 of the sample instant, were widened from 4 to 4.7 um, which moves sclk 6.6 ps earlier and the
-detector's null 6.6 ps later in pulse time. The pulse centre is 302.2 ps after refclk at tt.
+null offset 6.6 ps lower (towards holding the cores fast). The pulse centre is 302.2 ps after refclk at tt.
 The placement of the null is given in the note "Injection spur".
 
 ## 4. Later change

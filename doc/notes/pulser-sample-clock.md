@@ -23,7 +23,7 @@ bench as the mean of the TI and TQ centroids.
 | sclk 50 % to pulse centre | pulser | -113.8 ps |
 | sclk 50 % to pulse centre | injection | -107.2 ps |
 | sclk 50 % to effective sample of I+Q, from the decisions | injection | 122.4 ps |
-| detector null less stable zero (null_offset_ps) | injection | 0.55 ps |
+| null offset, null less stable zero as core I's crossing after the edge (null_offset_ps) | injection | 0.55 ps |
 | detuning held by that offset (null_detuning_khz) | injection | 9.7 kHz |
 | beta | injection | 0.0849 |
 | lockrange_mhz | injection | 0.678 MHz |
@@ -44,21 +44,21 @@ tank, and a 20 to 30 % change in gate delay over corners would move the sample b
 The first sample path took sclk four stages after the gate copy, through a 1.2/2.4 um inverter
 into a 4/8 um driver, and was placed for an assumed 30 ps detector aperture. The aperture of
 sq_bbd is 141 ps with a slow sclk edge (a kit inv_2 in the bbd bench, or the old driver), so the
-detector sampled about 110 ps after the lock point and would have held a detuning of about
-2 MHz, beyond the lock range. The last two stages were removed. With the sharper edge of the
+detector sampled about 110 ps late, a null offset of about +110 ps that would have held the
+cores about 2 MHz slow, beyond the lock range. The last two stages were removed. With the sharper edge of the
 6/12 um driver the aperture is shorter (128 ps at tt in the injection bench), because part of it
 is the detector's first clock inverter waiting for a slow input. The aperture therefore depends
 on the sclk edge, and the placement must be checked again once the sclk wire is drawn.
 
-The copy of the gate at the same 6 um width as M7 to M9 left the sample 11.7 ps after the lock
-point at tt (injection bench). Widening the stack to 8.5 um moves the sample earlier by about
+The copy of the gate at the same 6 um width as M7 to M9 left a null offset of +11.7 ps at tt
+(injection bench), which holds the cores slow. Widening the stack to 8.5 um moves the sample earlier by about
 13 ps, partly because sb falls sooner and partly because M21 loads rc, which moves the pulse
 centre later by about 4 ps. The slower rc edge also widens the pulse from 68.9 to 70.6 ps and
 raises the charge from 0.234 to 0.251 pC (pulser bench), which raises beta from 0.110 to 0.117
 (injection bench).
 
-The second-round core left the sample 25.2 ps before the lock point at tt (null_offset_ps
--25.15, null_detuning_khz -438.6, injection bench). sclk stayed at -129.5 ps against the pulse
+The second-round core left a null offset of -25.15 ps at tt (null_detuning_khz -438.6, cores
+held fast, injection bench). sclk stayed at -129.5 ps against the pulse
 centre and the aperture on the new tanks is 6.5 ps shorter (121.2 against 127.7 ps), so about
 17 ps of the move lies between the new core's stable zero and the zero crossing of I+Q.
 Narrowing M22 and M23 from 8.5 to 4 um delays the fall of sb and moves sclk 22.3 ps later, and
