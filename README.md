@@ -47,6 +47,7 @@ gives the results against the specification's limits and the blocks' first-cut t
 | Detector null at the replica sample instant, from the stable zero, sweep runs | -13.3 ps in sense 1 and -7.0 ps in sense 0 at tt, holding the cores 308 and 167 kHz fast | on the zero after the trim, within 100 kHz | loop/tt on branch loop-null at 398f0de, outside CI | trim not built |
 | View check, the fitted view's null against the transistor bracket | 198.8 to 202.5 ps against 206.0 to 208.2 ps at tt, 5.38 ps outside; recheck with the fitted offset not run | 2 ps | loop/tt on branch loop-null at 1c41856, outside CI | unmet |
 | Sample-delay trim of sq_pulser | not in the tree; the first attempt stepped 0.924 to 1.871 ps over the corners and held sclk high 1.85 ns at code 8 at tt | monotonic, 1.02 to 1.5 ps a code, range 64 ps round the nulls | pulser on branch pulser-sd at 94971b2 | unmet |
+| Settling run through the null lock and null trim, with a behavioural delay of 1.25 ps a code added to the replica sample clock in place of the trim | ended on balance at 3.391 us, trim code 31, drift 3.149 ps over the last 20 cycles, 20 core cycles in each, final code 62.36 against a zero of 62.39 (7 kHz), locked 1 | ends on balance by 3.5 us, 5 ps | settling form at tt on branch loop-null at 65e0f16 with the QVCO view of the CI run at 9923b7c, outside CI; not a figure of the IP, since the delay is not a transistor circuit | mechanism shown |
 | DAC code of the settling run at tt, start, end and tracked | 65, 64 and 63 (band 12, 234.3 kHz a code) | moves towards the tracked code | loop/tt, clean-clone CI run at 9923b7c | met |
 | Settling run at ff_cold, started 0.42 MHz below | 46 to 53 against a tracked 49, 6.192 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, clean-clone CI run at 9923b7c | unmet |
 | Settling run at ss_hot, started 0.42 MHz above | stopped at 1.034 us with a time step too small on the source that holds trim pin t0 | 5 ps | loop/ss_hot, clean-clone CI run at 9923b7c | unmet |
@@ -56,8 +57,8 @@ gives the results against the specification's limits and the blocks' first-cut t
 | Detector decision after the step, and the sense read against the kick | early in both senses at tt and in sense 0 at ss_hot, late in sense 1 at ss_hot and in both senses at ff_cold; sense read as kicked at every corner | early, as kicked | as above | unmet at ss_hot and ff_cold |
 | Core cycles and div20 edges in each reference cycle, ten-cycle runs | 20 and 1 in every cycle at every corner | 20 and 1 | as above | met |
 | Supply power of the IP in lock | 25.12 mW (ss_hot 23.81, ff_cold 28.34) | 36 mW at tt | loop, clean-clone CI run at 9923b7c, ten-cycle runs | met |
-| CPU time of the loop bench, every simulation | 74.7 min at tt, 65.0 at ss_hot (stopped in its settling run), 80.4 at ff_cold, the three corners side by side with the tuning benches on 8 cores | 90 min a corner | loop, clean-clone CI run at 9923b7c | met |
-| CPU time of the whole `signoff run`, both configurations | 480.3 min (user and system; 77.3 min of wall time on 8 cores, the faults' tuning reruns 19.2 min of it) | 540 min | clean-clone CI run at 9923b7c | met |
+| CPU time of the loop bench, every simulation | 21.0 min at tt, 19.3 at ss_hot, 23.6 at ff_cold, stopping after the sample-delay runs; with the trim about 115 min a corner from stage times at tt | 90 min a corner | loop, clean-clone CI run at a1d1b39; stage times on branch loop-null at 566ebcd and 65e0f16, outside CI | over with the trim (loop_cpu) |
+| CPU time of the whole `signoff run`, both configurations | 331.8 min (user and system; 47.4 min of wall time on 8 cores, fault_bank_bit's tuning reruns 1254 s of wall time in it) | 540 min | clean-clone CI run at a1d1b39 | met, with the loop bench stopping early |
 | Smallest and largest tank swing, both cores, bands 0, 8, 16, 24, 31 at both DAC ends, chosen trim | 1.870 to 2.261 Vppd at tt, 1.444 to 2.062 at ss_hot, 2.376 to 2.506 at ff_cold | 1.0 Vppd (limit), 1.2 to 1.8 Vppd (goal) | core at e416443 on the core of 893f546, each corner | limit met, goal's 1.8 unmet |
 | Lowest and highest core frequency, and the margins to 2.00 and 2.10 GHz | 1.8604 and 2.2235 GHz at tt, 1.7496 and 2.1159 GHz at ss_hot (15.9 MHz), 1.9759 (24.1 MHz) and 2.3360 GHz at ff_cold | 2.00 and 2.10 GHz, 10 MHz of margin | tuning at 6ae42c9 on the core of 893f546, each corner | met |
 | Smallest overlap of adjacent bands reaching 2.00 to 2.10 GHz | 8.63, 13.80 and 1.75 MHz at tt, ss_hot and ff_cold | 1 MHz | as above | met |
@@ -217,7 +218,7 @@ the whole transistor IP from the kick runs' lock point instead. The tests, inclu
 
     make test-all
 
-which takes about 80 minutes on 8 cores. Other benches run one at a time with
+which takes about 50 minutes on 8 cores while the loop bench stops after its sample-delay runs. Other benches run one at a time with
 `make bench-NAME CORNER=tt`, where NAME is a bench of signoff/soar_quad.toml, or with
 CONFIG=signoff/qvco_core.toml for the bench core. While the blocks are swapped, the settling run
 alone runs with LOOP_FORM=settling, LOOP_PRESET, LOOP_VIEWS, the view's parameters as the
