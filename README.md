@@ -56,7 +56,7 @@ gives the results against the specification's limits and the blocks' first-cut t
 | Share of a +20 ps step followed by the seventh stepped edge, senses 1 and 0 | tt 0.500 and 0.506, ss_hot 0.441 and 0.432, ff_cold 0.573 and 0.573 | at least 0.374 | as above | met |
 | Detector decision after the step, and the sense read against the kick | early in both senses at tt and in sense 0 at ss_hot, late in sense 1 at ss_hot and in both senses at ff_cold; sense read as kicked at every corner | early, as kicked | as above | unmet at ss_hot and ff_cold |
 | Core cycles and div20 edges in each reference cycle, ten-cycle runs | 20 and 1 in every cycle at every corner | 20 and 1 | as above | met |
-| Supply power of the IP in lock | 25.12 mW (ss_hot 23.81, ff_cold 28.34) | 36 mW at tt | loop, clean-clone CI run at 9923b7c, ten-cycle runs | met |
+| Supply power of the IP in lock | 25.12 mW (ss_hot 23.81, ff_cold 28.34) | 36 mW at tt | loop, clean-clone CI run at 9923b7c, ten-cycle runs | met before the trim; no value from the present bench (pending) |
 | CPU time of the loop bench, every simulation | 21.0 min at tt, 19.3 at ss_hot, 23.6 at ff_cold, stopping after the sample-delay runs; with the trim about 115 min a corner from stage times at tt | 90 min a corner | loop, clean-clone CI run at a1d1b39; stage times on branch loop-null at 566ebcd and 65e0f16, outside CI | over with the trim (loop_cpu) |
 | CPU time of the whole `signoff run`, both configurations | 331.8 min (user and system; 47.4 min of wall time on 8 cores, fault_bank_bit's tuning reruns 1254 s of wall time in it) | 540 min | clean-clone CI run at a1d1b39 | met, with the loop bench stopping early |
 | Smallest and largest tank swing, both cores, bands 0, 8, 16, 24, 31 at both DAC ends, chosen trim | 1.870 to 2.261 Vppd at tt, 1.444 to 2.062 at ss_hot, 2.376 to 2.506 at ff_cold | 1.0 Vppd (limit), 1.2 to 1.8 Vppd (goal) | core at e416443 on the core of 893f546, each corner | limit met, goal's 1.8 unmet |
