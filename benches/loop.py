@@ -92,7 +92,7 @@ SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
 # bit (41 updates with the balance check). It ends when the shim has seen early and late within
 # 4 of each other over the 32 decisions since the balance check began, about 3.2 us at 100 MHz,
 # and carries no reference step, since the ten-cycle runs take the step on transistors.
-SETTLING_CAP = 3.5e-6
+SETTLING_CAP = 4.0e-6
 NULL_TRIM = {"nulllock": 16, "bitcount": 4, "flush": 2, "firstbit": 4, "balance": 8}
 # Sample delay of every run before the trim. The sweep runs move it by SD_HOP codes when every
 # cycle falls on one side of the null, since on the pulser of 94971b2 code 32 held the null
@@ -435,7 +435,7 @@ def preset_search(folder, fref, vdd, trim, measure=run_points, start=None):
 # Closed-loop run
 # ------------------------------------------------------------------------------
 
-def cosim_lines(band, code, trim, sd, warm=True, fraction=0, null_trim=False):
+def cosim_lines(band, code, trim, sd, warm=True, fraction=0, null_trim=False, trace=None):
     """The logic in d_cosim with its presets, and the code pins held until it drives them.
 
     Without warm the logic stays idle: the presets on the code pins and the injection off. With
@@ -449,7 +449,9 @@ def cosim_lines(band, code, trim, sd, warm=True, fraction=0, null_trim=False):
         raise BenchError(f"sample delay {sd} or DAC fraction {fraction} outside 0 to 63")
     extra = " ".join(f'"{arg}"' for arg in os.environ.get("LOOP_PLUSARGS", "").split())
     plusargs = [f"+band={band}", f"+dac={code}", f"+frac={fraction}", f"+trim={trim}",
-                f"+sd={sd}", "+trace"]
+                f"+sd={sd}"]
+    if trace is not None:
+        plusargs.append(f"+tracefile={trace}")
     if warm:
         plusargs.append("+warm")
     if null_trim:
@@ -509,7 +511,7 @@ def closed_loop(folder, name, fref, vdd, band, code, trim, delay, stop, views=No
     data = folder / f"{name}.dat"
     dac_bits = " ".join(f"v(lg_d{i})" for i in range(7))
     sd_bits = " ".join(f"v(lg_s{i})" for i in range(6))
-    deck += cosim_lines(band, code, trim, sd, **logic)
+    deck += cosim_lines(band, code, trim, sd, trace=folder / f"{name}.trace", **logic)
     until = f"stop when v(balanced) > {vdd / 2:.4f}\n" if logic.get("null_trim") else ""
     deck += f"""
 {initial_conditions(fref, views, sense)}* noopalter: no analog and event-driven alternations in the operating point, each of which
@@ -1586,7 +1588,7 @@ def settling_run(folder, fref, vdd, band, zero_code, trim, start_sd, core, views
                                    extra={"sense": "v(sense)"},
                                    logic={"fraction": fraction, "null_trim": True})
     np.savetxt(folder / "edges.txt", edges)
-    trace = read_trace(folder / "settling.log")
+    trace = read_trace(folder / "settling.trace")
     end = wave["time"][-1]
     balanced = bool(wave["balanced"][-1] > vdd / 2)
     print(f"settling run: CPU {cpu / 60:.1f} min, ended at {end * 1e6:.3f} us "

@@ -388,7 +388,7 @@ and the loop bench and come with the sample-delay trim.
    * - C7
      - The settling run ends while tracking still slews.
      - serious
-     - The settling run runs through the null lock and the null trim and ends when the shim has seen early and late within 4 of each other over the 32 decisions since the trim's balance check, capped at 3.5 us; its drift is taken over the last 20 cycles before that end.
+     - The settling run runs through the null lock and the null trim and ends when the shim has seen early and late within 4 of each other over the 32 decisions since the trim's balance check, capped at 4 us; its drift is taken over the last 20 cycles before that end.
      - Not yet run on transistors: the loop bench stops after its sample-delay runs, because the transistor pulser does not carry the trim (pulser_sd_trim, loop_settling_end).
    * - C8
      - The settling run's QVCO view moves the null.

@@ -34,6 +34,8 @@ run_case early10   +pattern=10
 run_case late7     +pattern=7
 run_case late6     +pattern=6
 run_case held      +held
+rm -f build/rtl/cosim_test.trace
+run_case tracefile +pattern=8 +frac=19 +tracefile=build/rtl/cosim_test.trace
 
 # trace: one line a clk_logic cycle in the documented form
 trace=build/rtl/cosim_test_even.log
@@ -44,6 +46,13 @@ if [ "$lines" -lt 400 ] || [ "$good" -ne "$lines" ] \
    || ! grep -qE '^sq_trace t=[0-9]+ state=null_lock sd=32 ' "$trace" \
    || ! grep -qE '^sq_trace t=[0-9]+ state=track sd=45 .* locked=1 ' "$trace"; then
   echo "trace: $good of $lines lines in the documented form"
+  failed=$((failed + 1))
+fi
+
+# the trace file of +tracefile holds the same lines as standard output under +trace
+if ! [ -s build/rtl/cosim_test.trace ] \
+   || ! cmp -s build/rtl/cosim_test.trace <(grep '^sq_trace ' "$trace"); then
+  echo "trace file: missing or not the same lines as the trace on standard output"
   failed=$((failed + 1))
 fi
 

@@ -136,14 +136,32 @@ module sq_logic_cosim (
     endcase
   end
 
-  reg trace;
+  // +trace writes the trace to standard output. +tracefile=PATH writes it to a
+  // file of its own, flushed every line, because under ngspice the simulator's
+  // own messages split lines of standard output.
+  reg          trace;
+  integer      trace_file;
+  reg [8*512-1:0] trace_path;
 
-  initial trace = $test$plusargs("trace");
+  initial begin
+    trace      = $test$plusargs("trace");
+    trace_file = 0;
+    if ($value$plusargs("tracefile=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0) $fatal(1, "cannot open the trace file");
+    end
+  end
 
   always @(posedge din[0]) begin
     if (trace && din[1])
       $display("sq_trace t=%0d state=%0s sd=%0d early=%0d acc=%0d locked=%0d cal_fail=%0d",
                $time, state_name, sd, u_logic.early, u_logic.accumulator, locked, cal_fail);
+    if (trace_file != 0 && din[1]) begin
+      $fdisplay(trace_file,
+                "sq_trace t=%0d state=%0s sd=%0d early=%0d acc=%0d locked=%0d cal_fail=%0d",
+                $time, state_name, sd, u_logic.early, u_logic.accumulator, locked, cal_fail);
+      $fflush(trace_file);
+    end
   end
 
 endmodule

@@ -120,7 +120,7 @@ transistors. It starts at the zero-detuning code and fraction, 135 degrees of 2 
 point, with the sample delay 8 codes from the code that puts the null on the zero, so that the
 logic's null lock (64 reference cycles) and null trim (4 updates a bit from bit 4) run in it. It
 ends when the shim has seen early and late within 4 of each other over the 32 decisions since
-the trim's balance check, capped at 3.5 us, and prints the drift over its last 20 cycles with a
+the trim's balance check, capped at 4 us, and prints the drift over its last 20 cycles with a
 count check, the residual detuning of its final code and fraction against the kick runs' zero,
 the trim code and the sense. The sense is 1 at tt and ff_cold and 0 at ss_hot. Plain and
 stepped ten-cycle runs of the whole transistor IP, started 10 ps before and after the lock point,
