@@ -451,7 +451,8 @@ def cosim_lines(band, code, trim, sd, warm=True, fraction=0, null_trim=False, tr
     plusargs = [f"+band={band}", f"+dac={code}", f"+frac={fraction}", f"+trim={trim}",
                 f"+sd={sd}"]
     if trace is not None:
-        plusargs.append(f"+tracefile={trace}")
+        # no equals sign before a path, which ngspice reads as a parameter expression
+        plusargs.append(f"+tracefile{trace}")
     if warm:
         plusargs.append("+warm")
     if null_trim:

@@ -35,7 +35,7 @@ run_case late7     +pattern=7
 run_case late6     +pattern=6
 run_case held      +held
 rm -f build/rtl/cosim_test.trace
-run_case tracefile +pattern=8 +frac=19 +tracefile=build/rtl/cosim_test.trace
+run_case tracefile +pattern=8 +frac=19 +tracefilebuild/rtl/cosim_test.trace
 
 # trace: one line a clk_logic cycle in the documented form
 trace=build/rtl/cosim_test_even.log

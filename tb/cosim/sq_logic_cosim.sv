@@ -136,9 +136,10 @@ module sq_logic_cosim (
     endcase
   end
 
-  // +trace writes the trace to standard output. +tracefile=PATH writes it to a
+  // +trace writes the trace to standard output. +tracefilePATH writes it to a
   // file of its own, flushed every line, because under ngspice the simulator's
-  // own messages split lines of standard output.
+  // own messages split lines of standard output. The path follows the name
+  // without an equals sign, which ngspice would read as a parameter.
   reg          trace;
   integer      trace_file;
   reg [8*512-1:0] trace_path;
@@ -146,7 +147,7 @@ module sq_logic_cosim (
   initial begin
     trace      = $test$plusargs("trace");
     trace_file = 0;
-    if ($value$plusargs("tracefile=%s", trace_path)) begin
+    if ($value$plusargs("tracefile%s", trace_path)) begin
       trace_file = $fopen(trace_path, "w");
       if (trace_file == 0) $fatal(1, "cannot open the trace file");
     end
