@@ -47,7 +47,6 @@ gives the results against the specification's limits and the blocks' first-cut t
 | Detector null at the replica sample instant, from the stable zero, sweep runs | -13.3 ps in sense 1 and -7.0 ps in sense 0 at tt, holding the cores 308 and 167 kHz fast | on the zero after the trim, within 100 kHz | loop/tt on branch loop-null at 398f0de, outside CI | trim not built |
 | View check, the fitted view's null against the transistor bracket | 198.8 to 202.5 ps against 206.0 to 208.2 ps at tt, 5.38 ps outside; recheck with the fitted offset not run | 2 ps | loop/tt on branch loop-null at 1c41856, outside CI | unmet |
 | Sample-delay trim of sq_pulser | not in the tree; the first attempt stepped 0.924 to 1.871 ps over the corners and held sclk high 1.85 ns at code 8 at tt | monotonic, 1.02 to 1.5 ps a code, range 64 ps round the nulls | pulser on branch pulser-sd at 94971b2 | unmet |
-| Settling run through the null lock and null trim, with a behavioural delay of 1.25 ps a code added to the replica sample clock in place of the trim | ended on balance at 3.391 us, trim code 31, drift 3.149 ps over the last 20 cycles, 20 core cycles in each, final code 62.36 against a zero of 62.39 (7 kHz), locked 1 | ends on balance by 3.5 us, 5 ps | settling form at tt on branch loop-null at 65e0f16 with the QVCO view of the CI run at 9923b7c, outside CI; not a figure of the IP, since the delay is not a transistor circuit | mechanism shown |
 | DAC code of the settling run at tt, start, end and tracked | 65, 64 and 63 (band 12, 234.3 kHz a code) | moves towards the tracked code | loop/tt, clean-clone CI run at 9923b7c | met |
 | Settling run at ff_cold, started 0.42 MHz below | 46 to 53 against a tracked 49, 6.192 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, clean-clone CI run at 9923b7c | unmet |
 | Settling run at ss_hot, started 0.42 MHz above | stopped at 1.034 us with a time step too small on the source that holds trim pin t0 | 5 ps | loop/ss_hot, clean-clone CI run at 9923b7c | unmet |

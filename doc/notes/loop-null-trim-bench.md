@@ -1,0 +1,22 @@
+# Loop bench: three faults met while building it around the null trim
+
+## Sweep at the nominal code missed the null
+
+With the first attempt at the pulser's trim, the sweep runs at code 32 called every cycle early
+(offsets 208.7 to 228.4 ps, loop bench at tt on branch loop-null at 566ebcd), because that
+circuit's code 32 lay about 50 ps after the replica edge. Fix: a sweep that leaves every cycle on
+one side runs again 20 codes towards the null, up to three rounds, and fails at the trim's limit.
+
+## The view's null missed the transistor bracket
+
+The view check at tt put the view's null at 198.8 to 202.5 ps against the transistor bracket of
+206.0 to 208.2 ps (1c41856), and the first, narrow sweep missed it entirely (398f0de). Cause not
+traced; the view also swept 3.7 ps a cycle where 2 were set. Fix so far: a wide first sweep and a
+fitted null offset at the view's detector inputs with a fine recheck, which has not run
+(loop_view_check).
+
+## ngspice split the logic's trace
+
+In a settling-form probe (65e0f16) ngspice's "condition met" message landed inside a trace line
+on standard output, and the trace reader failed. Fix: the shim writes the trace to a file of its
+own, flushed every line (+tracefile), checked by tb/cosim_test (a1af3bd).
