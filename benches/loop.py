@@ -435,6 +435,22 @@ def preset_search(folder, fref, vdd, trim, measure=run_points, start=None):
 # Closed-loop run
 # ------------------------------------------------------------------------------
 
+def logic_image(root):
+    """The logic's compiled image for d_cosim, which must be newer than every source.
+
+    A run on an image older than the shim once read the DAC at 48 where the preset was 63.
+    """
+    vvp = root / "build" / "rtl" / "sq_logic_cosim.vvp"
+    if not vvp.exists():
+        raise BenchError(f"{vvp} is missing: run make rtl")
+    sources = sorted((root / "rtl").glob("*.sv")) + [root / "tb" / "cosim" / "sq_logic_cosim.sv"]
+    built = vvp.stat().st_mtime
+    stale = [source.name for source in sources if source.exists() and source.stat().st_mtime > built]
+    if stale:
+        raise BenchError(f"{vvp} is older than {', '.join(stale)}: run make rtl")
+    return vvp
+
+
 def cosim_lines(band, code, trim, sd, warm=True, fraction=0, null_trim=False, trace=None):
     """The logic in d_cosim with its presets, and the code pins held until it drives them.
 
@@ -442,9 +458,7 @@ def cosim_lines(band, code, trim, sd, warm=True, fraction=0, null_trim=False, tr
     null_trim the warm start passes through the null lock and the null trim, at the bench's
     trim settings, and the shim raises balanced once early and late have balanced after it.
     """
-    vvp = ROOT / "build" / "rtl" / "sq_logic_cosim.vvp"
-    if not vvp.exists():
-        raise BenchError(f"{vvp} is missing: run make rtl")
+    vvp = logic_image(ROOT)
     if not 0 <= sd <= 63 or not 0 <= fraction <= 63:
         raise BenchError(f"sample delay {sd} or DAC fraction {fraction} outside 0 to 63")
     extra = " ".join(f'"{arg}"' for arg in os.environ.get("LOOP_PLUSARGS", "").split())

@@ -858,3 +858,38 @@ def test_loop_and_injection_benches_state_a_slow_null_in_one_frame():
     offset = loop.injection.null_offset(zero, (low + high) / 2, period / 2)
     assert offset == pytest.approx(5 * PS)
     assert loop.injection.detuning_hz(0.1, offset, 2.05e9, FREF) > 0
+
+
+# ------------------------------------------------------------------------------
+# Logic image
+# ------------------------------------------------------------------------------
+
+def logic_tree(root, image_age, source_age):
+    import os
+    (root / "rtl").mkdir()
+    (root / "tb" / "cosim").mkdir(parents=True)
+    (root / "build" / "rtl").mkdir(parents=True)
+    files = {root / "rtl" / "sq_logic.sv": source_age,
+             root / "tb" / "cosim" / "sq_logic_cosim.sv": source_age,
+             root / "build" / "rtl" / "sq_logic_cosim.vvp": image_age}
+    for path, age in files.items():
+        path.write_text("x\n")
+        os.utime(path, (1.0e9 - age, 1.0e9 - age))
+
+
+def test_a_logic_image_newer_than_its_sources_is_taken(tmp_path):
+    logic_tree(tmp_path, image_age=10, source_age=100)
+    assert loop.logic_image(tmp_path).name == "sq_logic_cosim.vvp"
+
+
+def test_a_logic_image_older_than_a_source_fails(tmp_path):
+    logic_tree(tmp_path, image_age=100, source_age=10)
+    with pytest.raises(loop.BenchError, match="older than"):
+        loop.logic_image(tmp_path)
+
+
+def test_a_missing_logic_image_fails(tmp_path):
+    logic_tree(tmp_path, image_age=10, source_age=100)
+    (tmp_path / "build" / "rtl" / "sq_logic_cosim.vvp").unlink()
+    with pytest.raises(loop.BenchError, match="missing"):
+        loop.logic_image(tmp_path)

@@ -10,10 +10,17 @@ one side runs again 20 codes towards the null, up to three rounds, and fails at 
 ## The view's null missed the transistor bracket
 
 The view check at tt put the view's null at 198.8 to 202.5 ps against the transistor bracket of
-206.0 to 208.2 ps (1c41856), and the first, narrow sweep missed it entirely (398f0de). Cause not
-traced; the view also swept 3.7 ps a cycle where 2 were set. Fix so far: a wide first sweep and a
-fitted null offset at the view's detector inputs with a fine recheck, which has not run
+206.0 to 208.2 ps (1c41856), and the first, narrow sweep missed it entirely (398f0de). The view
+also swept 3.7 ps a cycle where 2 were set. Fix so far: a wide first sweep and a fitted null
+offset at the view's detector inputs with a fine recheck, which has not run on transistors
 (loop_view_check).
+
+The sweep rate was not reproduced later. A probe of the view check alone at tt (8be1029, the
+view's parameters from an earlier settling deck) swept 1.99 ps a cycle on a freshly built logic
+image. Its first try had used an image older than the shim, and that image drove the DAC at 48
+and the trim at 3 where the presets were 63 and 1. The run at 1c41856 may have had a stale image
+as well, which was not checked. Fix: the bench now fails when the logic image is older than any
+of its sources.
 
 ## ngspice split the logic's trace
 
