@@ -78,6 +78,9 @@ KICK_RESIDUAL = 2e-12    # rms misfit of the kick run's crossings, above which t
 # runs in lock need a lead-in"). The measured cycles must still end before the warm start's first
 # acquire update at the eighth clk_logic edge, about 315 ns at tt.
 TEN_LEAD = 20            # reference cycles after the first edge, not measured
+# The sweep runs read only where the detector's call flips, which the cores' slow settling does
+# not move, so they take a shorter lead-in.
+SWEEP_LEAD = 10
 TEN_CYCLES = 10          # measured reference cycles
 TEN_STEP_AFTER = 4       # measured cycles before the step of the stepped run
 TEN_PK_PK = 5e-12        # plain run in lock: core I offsets within this
@@ -1039,19 +1042,20 @@ def read_trace(path):
     return rows
 
 
-def ten_cycles(folder, fref, vdd, band, code, trim, plans):
+def ten_cycles(folder, fref, vdd, band, code, trim, plans, lead=TEN_LEAD):
     """Runs of the whole transistor IP in lock, named in plans.
 
     plans maps a name to (sense, delay, sd, start, stepped): delay meets the kick run's lock point
     at the first edge, start moves core I's first crossing after the edge that much later, and a
-    stepped run takes a PHASE_STEP reference step after TEN_STEP_AFTER measured cycles.
+    stepped run takes a PHASE_STEP reference step after TEN_STEP_AFTER measured cycles. lead
+    reference cycles come before the measured ones.
     """
     period = 1.0 / fref
     jobs = {}
     for name, (sense, delay, sd, start, stepped) in plans.items():
         first = delay - start
-        stop = first + EDGE / 2 + (TEN_LEAD + TEN_CYCLES) * period + period
-        step_at = first + (TEN_LEAD + TEN_STEP_AFTER - 0.5) * period if stepped else np.inf
+        stop = first + EDGE / 2 + (lead + TEN_CYCLES) * period + period
+        step_at = first + (lead + TEN_STEP_AFTER - 0.5) * period if stepped else np.inf
         jobs[name] = (sense, first, stop, step_at, sd)
     extra = {"imq": "v(e_imq)", "ipq": "v(e_ipq)", "ei": "v(e_i)", "sense": "v(sense)"}
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
@@ -1063,23 +1067,23 @@ def ten_cycles(folder, fref, vdd, band, code, trim, plans):
     t0 = 1.0 / (20 * fref)
     measured = {}
     for name, (wave, edges, cpu) in results.items():
-        edges = edges[:TEN_LEAD + TEN_CYCLES + 1]
-        if edges.size != TEN_LEAD + TEN_CYCLES + 1:
+        edges = edges[:lead + TEN_CYCLES + 1]
+        if edges.size != lead + TEN_CYCLES + 1:
             raise BenchError(f"{name} has {edges.size} reference edges, not "
-                             f"{TEN_LEAD + TEN_CYCLES + 1}")
+                             f"{lead + TEN_CYCLES + 1}")
         every = sqmeasure.phase_at_edges(wave["time"], wave["i"], edges, t0)
         calls = early_decisions(wave, edges[:-1], vdd, period)
-        measured_edges = edges[TEN_LEAD:]
+        measured_edges = edges[lead:]
         core = sqmeasure.crossings(wave["time"], wave["i"])
         div20 = sqmeasure.crossings(wave["time"], wave["div20"], vdd / 2)
         measured[name] = {
             "core": counts_per_reference(core, measured_edges, t0),
             "div20": counts_per_reference(div20, measured_edges, 1.0 / fref),
-            "offsets": every[TEN_LEAD:],
-            "lead": every[:TEN_LEAD],
+            "offsets": every[lead:],
+            "lead": every[:lead],
             "every": every[:-1],
             "early": np.array([row[4] for row in calls]),
-            "decisions": calls[TEN_LEAD:],
+            "decisions": calls[lead:],
             "sense": int(wave["sense"][-1] > vdd / 2),
             "sd": sum(int(wave[f"s{i}"][-1] > vdd / 2) << i for i in range(6)),
             "power": sqmeasure.mean_power(wave["time"], wave["idd"], vdd, measured_edges[0],
@@ -1397,7 +1401,8 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
     with ThreadPoolExecutor(max_workers=2) as pool:
         pulses = pool.submit(pulse_run, folder, fref, vdd, band, code, trim, FIRST_DELAY, core,
                              kicks[SENSE]["zero"])
-        nominal = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim, sweeps)
+        nominal = pool.submit(ten_cycles, folder, fref, vdd, band, code, trim, sweeps,
+                              SWEEP_LEAD)
         (idle, harmonic, pulse_cpu), swept = pulses.result(), nominal.result()
 
     # a sweep that leaves every cycle on one side of the null runs again SD_HOP codes towards it
@@ -1427,7 +1432,7 @@ def two_run_form(folder, fref, vdd, band, code, trim, runs, gain, corner):
         swept = ten_cycles(folder, fref, vdd, band, code, trim,
                            {f"ten_sweep_{sense}": (sense, kicks[sense]["delay"], sd, TEN_START,
                                                    True)
-                            for sense, sd in pending.items()})
+                            for sense, sd in pending.items()}, SWEEP_LEAD)
     if pending:
         raise BenchError(f"no sweep bracketed the null in sense {sorted(pending)} within "
                          f"{SD_ROUNDS} rounds")
