@@ -1,6 +1,6 @@
-sq_pulser testbench: charge pulse, width and sample clock placement
+sq_pulser testbench: charge pulse, width, sample clock placement and trim
 * ------------------------------------------------------------------------------
-* pulser.sp: charge pulse, charge and sample clock placement
+* pulser.sp: charge pulse, sample clock placement and sample-delay trim
 * ------------------------------------------------------------------------------
 
 * ---- supplies and refclk driver -----------------------------------------------
@@ -13,12 +13,15 @@ xen   en   0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
 
 * ---- bias and sample-delay code ------------------------------------------------
 xbias vdd 0 vbn vbp sq_bias
-vsd0  sd0  0 dc 0
-vsd1  sd1  0 dc 0
-vsd2  sd2  0 dc 0
-vsd3  sd3  0 dc 0
-vsd4  sd4  0 dc 0
-vsd5  sd5  0 dc {vdd}
+* code 32 until tsweep, then every code for three reference periods (tcode)
+.param tsweep = {2n + 3.75 * tref}
+.param tcode  = {3 * tref}
+vsd0  sd0  0 pulse(0 {vdd} {tsweep + 1 * tcode} 200p 200p {1 * tcode - 200p} {2 * tcode})
+vsd1  sd1  0 pulse(0 {vdd} {tsweep + 2 * tcode} 200p 200p {2 * tcode - 200p} {4 * tcode})
+vsd2  sd2  0 pulse(0 {vdd} {tsweep + 4 * tcode} 200p 200p {4 * tcode - 200p} {8 * tcode})
+vsd3  sd3  0 pulse(0 {vdd} {tsweep + 8 * tcode} 200p 200p {8 * tcode - 200p} {16 * tcode})
+vsd4  sd4  0 pulse(0 {vdd} {tsweep + 16 * tcode} 200p 200p {16 * tcode - 200p} {32 * tcode})
+vsd5  sd5  0 pwl(0 {vdd} {tsweep} {vdd} {tsweep + 200p} 0 {tsweep + 32 * tcode} 0 {tsweep + 32 * tcode + 200p} {vdd})
 
 * ---- pulser -------------------------------------------------------------------
 xdut  vdd 0 vbp refclk inj_en sd0 sd1 sd2 sd3 sd4 sd5 tin tqn sclk sq_pulser
@@ -39,6 +42,8 @@ xbbd  vdd 0 vbp vdd vdd vdd vdd sclk e_imq e_ipq e_i sq_bbd
 
 .csparam vddv = {vdd}
 .csparam trefv = {1/fref}
+.csparam tsweepv = {tsweep}
+.csparam tcodev = {tcode}
 
 .control
 set num_threads=1
@@ -115,5 +120,104 @@ if qoff eq -1
 end
 let qoff_fc = qoff * 1e15
 echo "charge_off_fc = $&qoff_fc"
+alter ven dc = vddv
+
+* ---- sample-delay trim: every code, read in its third reference period --------
+* The 5 ps step limit keeps the sweep to minutes; the edges are placed by the
+* truncation-error control, and the code-32 edge agrees with a 1 ps run to 0.1 ps.
+setplot const
+let half    = vddv / 2
+let codes   = vector(64)
+let firsts  = vector(64)
+let highs   = vector(64)
+let extra   = 0
+let t_sweep = tsweepv
+let t_end   = tsweepv + 64 * tcodev
+save sclk refclk vbp i(vsup) @m.xdut.xmu.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmds1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmts1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb0p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb2p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb4p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb5p.msky130_fd_pr__pfet_01v8[id]
+tran 1p $&t_end 0 5p
+let code = 0
+while code < 64
+  let t_code = t_sweep + code * tcodev
+  let t_third = t_code + 2 * trefv
+  let t_next = t_code + tcodev
+  let tr1 = -1
+  let ts1 = -1
+  let tr3 = -1
+  let ts3 = -1
+  let tf3 = -1
+  let ts4 = -1
+  meas tran tr1 when v(refclk)=$&half rise=1 from=$&t_code > /dev/null
+  meas tran ts1 when v(sclk)=$&half rise=1 from=$&t_code > /dev/null
+  meas tran tr3 when v(refclk)=$&half rise=1 from=$&t_third > /dev/null
+  meas tran ts3 when v(sclk)=$&half rise=1 from=$&t_third > /dev/null
+  meas tran tf3 when v(sclk)=$&half fall=1 from=$&ts3 > /dev/null
+  meas tran ts4 when v(sclk)=$&half rise=4 from=$&t_code > /dev/null
+  if tr1 lt 0 or ts1 lt tr1 or tr3 lt 0 or ts3 lt tr3 or tf3 lt ts3 or ts3 gt t_next
+    echo "pulser: no sclk edge in the third period of sample-delay code $&code"
+    quit 1
+  end
+  if ts4 gt 0 and ts4 lt t_next
+    let extra = extra + 1
+  end
+  let firsts[code] = (ts1 - tr1) * 1e12
+  let codes[code] = (ts3 - tr3) * 1e12
+  let highs[code] = (tf3 - ts3) * 1e12
+  let code = code + 1
+end
+
+* the trim's own supply paths: vbp unit, local diode, ramp and ladder
+let itrim = @m.xdut.xmu.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmds1.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmts1.msky130_fd_pr__pfet_01v8[id]
+let itrim = itrim + @m.xdut.xmb0p.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmb1p.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmb2p.msky130_fd_pr__pfet_01v8[id]
+let itrim = itrim + @m.xdut.xmb3p.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmb4p.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmb5p.msky130_fd_pr__pfet_01v8[id]
+let i_avg = -1
+let vbp_max = -1
+let vbp_min = -1
+meas tran i_avg avg itrim from=$&t_sweep to=$&t_end > /dev/null
+meas tran vbp_max max v(vbp) from=$&t_sweep to=$&t_end > /dev/null
+meas tran vbp_min min v(vbp) from=$&t_sweep to=$&t_end > /dev/null
+if i_avg le 0 or vbp_min le 0
+  echo "pulser: the trim's current or vbp measure failed"
+  quit 1
+end
+
+let steps = codes[1,63] - codes[0,62]
+let step_min = vecmin(steps)
+let step_max = vecmax(steps)
+let monotonic = 0
+if step_min gt 0
+  let monotonic = 1
+end
+let d0  = codes[0]
+let d32 = codes[32]
+let d63 = codes[63]
+let f0  = firsts[0]
+let f32 = firsts[32]
+let f63 = firsts[63]
+let g0  = f0 - d0
+let g32 = f32 - d32
+let g63 = f63 - d63
+let trim_range = d63 - d0
+let high_min = vecmin(highs)
+let high_max = vecmax(highs)
+let i_trim_ma = abs(i_avg) * 1e3
+let vbp_pp_mv = (vbp_max - vbp_min) * 1e3
+echo "sd_delay_code0_ps = $&d0"
+echo "sd_delay_code32_ps = $&d32"
+echo "sd_delay_code63_ps = $&d63"
+echo "sd_first_code0_ps = $&f0"
+echo "sd_first_code32_ps = $&f32"
+echo "sd_first_code63_ps = $&f63"
+echo "sd_first_less_steady_code0_ps = $&g0"
+echo "sd_first_less_steady_code32_ps = $&g32"
+echo "sd_first_less_steady_code63_ps = $&g63"
+echo "sd_range_ps = $&trim_range"
+echo "sd_step_min_ps = $&step_min"
+echo "sd_step_max_ps = $&step_max"
+echo "sd_monotonic = $&monotonic"
+echo "sd_sclk_high_min_ps = $&high_min"
+echo "sd_sclk_high_max_ps = $&high_max"
+echo "sd_extra_sclk = $&extra"
+echo "sd_vbp_pp_mv = $&vbp_pp_mv"
+echo "sd_trim_current_ma = $&i_trim_ma"
 .endc
 .end
