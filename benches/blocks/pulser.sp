@@ -13,15 +13,17 @@ xen   en   0 0 vdd vdd inj_en sky130_fd_sc_hd__buf_2
 
 * ---- bias and sample-delay code ------------------------------------------------
 xbias vdd 0 vbn vbp sq_bias
-* code 32 until tsweep, then every code for three reference periods (tcode)
+* code 32 until tsweep, then every code for three reference periods (tcode).
+* The bit edges are staggered by 30 ps, since coincident source breakpoints
+* stopped the ff_cold run with a time step too small.
 .param tsweep = {2n + 3.75 * tref}
 .param tcode  = {3 * tref}
-vsd0  sd0  0 pulse(0 {vdd} {tsweep + 1 * tcode} 200p 200p {1 * tcode - 200p} {2 * tcode})
-vsd1  sd1  0 pulse(0 {vdd} {tsweep + 2 * tcode} 200p 200p {2 * tcode - 200p} {4 * tcode})
-vsd2  sd2  0 pulse(0 {vdd} {tsweep + 4 * tcode} 200p 200p {4 * tcode - 200p} {8 * tcode})
-vsd3  sd3  0 pulse(0 {vdd} {tsweep + 8 * tcode} 200p 200p {8 * tcode - 200p} {16 * tcode})
-vsd4  sd4  0 pulse(0 {vdd} {tsweep + 16 * tcode} 200p 200p {16 * tcode - 200p} {32 * tcode})
-vsd5  sd5  0 pwl(0 {vdd} {tsweep} {vdd} {tsweep + 200p} 0 {tsweep + 32 * tcode} 0 {tsweep + 32 * tcode + 200p} {vdd})
+vsd0  sd0  0 pulse(0 {vdd} {tsweep + 1 * tcode + 0p} 200p 200p {1 * tcode - 200p} {2 * tcode})
+vsd1  sd1  0 pulse(0 {vdd} {tsweep + 2 * tcode + 30p} 200p 200p {2 * tcode - 200p} {4 * tcode})
+vsd2  sd2  0 pulse(0 {vdd} {tsweep + 4 * tcode + 60p} 200p 200p {4 * tcode - 200p} {8 * tcode})
+vsd3  sd3  0 pulse(0 {vdd} {tsweep + 8 * tcode + 90p} 200p 200p {8 * tcode - 200p} {16 * tcode})
+vsd4  sd4  0 pulse(0 {vdd} {tsweep + 16 * tcode + 120p} 200p 200p {16 * tcode - 200p} {32 * tcode})
+vsd5  sd5  0 pwl(0 {vdd} {tsweep + 150p} {vdd} {tsweep + 350p} 0 {tsweep + 32 * tcode + 150p} 0 {tsweep + 32 * tcode + 350p} {vdd})
 
 * ---- pulser -------------------------------------------------------------------
 xdut  vdd 0 vbp refclk inj_en sd0 sd1 sd2 sd3 sd4 sd5 tin tqn sclk sq_pulser
@@ -125,6 +127,8 @@ alter ven dc = vddv
 * ---- sample-delay trim: every code, read in its third reference period --------
 * The 5 ps step limit keeps the sweep to minutes; the edges are placed by the
 * truncation-error control, and the code-32 edge agrees with a 1 ps run to 0.1 ps.
+* Delays are read with trig and targ, since an absolute time near 2 us keeps
+* only about 1 ps in a measure's result.
 setplot const
 let half    = vddv / 2
 let codes   = vector(64)
@@ -132,7 +136,7 @@ let firsts  = vector(64)
 let highs   = vector(64)
 let extra   = 0
 let t_sweep = tsweepv
-let t_end   = tsweepv + 64 * tcodev
+let t_end   = tsweepv + 64 * tcodev + trefv
 save sclk refclk vbp i(vsup) @m.xdut.xmu.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmds1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmts1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb0p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb1p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb2p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb3p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb4p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xmb5p.msky130_fd_pr__pfet_01v8[id]
 tran 1p $&t_end 0 5p
 let code = 0
@@ -140,28 +144,26 @@ while code < 64
   let t_code = t_sweep + code * tcodev
   let t_third = t_code + 2 * trefv
   let t_next = t_code + tcodev
-  let tr1 = -1
-  let ts1 = -1
-  let tr3 = -1
+  let d1 = -1
+  let d3 = -1
+  let h3 = -1
   let ts3 = -1
-  let tf3 = -1
   let ts4 = -1
-  meas tran tr1 when v(refclk)=$&half rise=1 from=$&t_code > /dev/null
-  meas tran ts1 when v(sclk)=$&half rise=1 from=$&t_code > /dev/null
-  meas tran tr3 when v(refclk)=$&half rise=1 from=$&t_third > /dev/null
+  meas tran d1 trig v(refclk) val=$&half rise=1 td=$&t_code targ v(sclk) val=$&half rise=1 td=$&t_code > /dev/null
+  meas tran d3 trig v(refclk) val=$&half rise=1 td=$&t_third targ v(sclk) val=$&half rise=1 td=$&t_third > /dev/null
   meas tran ts3 when v(sclk)=$&half rise=1 from=$&t_third > /dev/null
-  meas tran tf3 when v(sclk)=$&half fall=1 from=$&ts3 > /dev/null
+  meas tran h3 trig v(sclk) val=$&half rise=1 td=$&t_third targ v(sclk) val=$&half fall=1 td=$&t_third > /dev/null
   meas tran ts4 when v(sclk)=$&half rise=4 from=$&t_code > /dev/null
-  if tr1 lt 0 or ts1 lt tr1 or tr3 lt 0 or ts3 lt tr3 or tf3 lt ts3 or ts3 gt t_next
+  if d1 le 0 or d3 le 0 or h3 le 0 or ts3 gt t_next
     echo "pulser: no sclk edge in the third period of sample-delay code $&code"
     quit 1
   end
-  if ts4 gt 0 and ts4 lt t_next
+  if ts4 lt t_next
     let extra = extra + 1
   end
-  let firsts[code] = (ts1 - tr1) * 1e12
-  let codes[code] = (ts3 - tr3) * 1e12
-  let highs[code] = (tf3 - ts3) * 1e12
+  let firsts[code] = d1 * 1e12
+  let codes[code] = d3 * 1e12
+  let highs[code] = h3 * 1e12
   let code = code + 1
 end
 
@@ -172,9 +174,10 @@ let itrim = itrim + @m.xdut.xmb3p.msky130_fd_pr__pfet_01v8[id] + @m.xdut.xmb4p.m
 let i_avg = -1
 let vbp_max = -1
 let vbp_min = -1
-meas tran i_avg avg itrim from=$&t_sweep to=$&t_end > /dev/null
-meas tran vbp_max max v(vbp) from=$&t_sweep to=$&t_end > /dev/null
-meas tran vbp_min min v(vbp) from=$&t_sweep to=$&t_end > /dev/null
+let t_last = t_sweep + 64 * tcodev
+meas tran i_avg avg itrim from=$&t_sweep to=$&t_last > /dev/null
+meas tran vbp_max max v(vbp) from=$&t_sweep to=$&t_last > /dev/null
+meas tran vbp_min min v(vbp) from=$&t_sweep to=$&t_last > /dev/null
 if i_avg le 0 or vbp_min le 0
   echo "pulser: the trim's current or vbp measure failed"
   quit 1
