@@ -113,3 +113,110 @@ sagged 33 to 46 mV in steady state (which also explains the first attempt's 10 p
 first and third edges), and sclk stayed high 508 ps at ss_hot. The trim needs a detector that
 trips within about 0.1 V of the code-0 level and switches in a few tens of ps, a NAND held off
 while refclk is low, and a start level that does not sag.
+
+## 7. Third attempt, variant A
+
+### 7.1 Design
+
+The third attempt with a rising ramp is on branch pulser-sd3a. The ramp node rx is held at the
+code's start level vs by MRS while rb is high, and MRS lets go as rb falls. The ramp current is
+switched at the source of the current mirror MPR by MTS1, whose gate d1b falls two gates after
+rb (M40, M41 and MD1), so that rx is always released before the current starts and the start
+does not depend on vs. MPR is four times a local diode MPD, which takes one vbp unit through MU
+and the nfet pair MND, MNM, so vbp carries only the DC load of MU. The ramp load is a 2.5 by
+2.5 um MIM beside the gate of MNX and the drain of MPR. The start level comes from the first
+attempt's R-2R ladder of res_xhigh_po with 50 kohm legs, divided by RC to 2/7 of vdd, about 8 mV a
+code, with the code inverted so that a higher code starts lower and trips later.
+
+The trip is read by a precharged node. sb is precharged by MPC and discharged by the wide
+low-threshold MNX, whose gate is rx, through the footer MNF. The evaluate window ev is the NOR of
+d1b and qd, so sb is precharged while refclk is low. The latch q is set by MQS as sb falls and
+cleared while refclk is low. qq (the NAND of sb and q inverted) turns MTS2 off as soon as sb falls and
+keeps it off for the rest of the cycle, so the ramp stops just after the trip. qd follows q and
+closes the window, so that MPC ends sclk, and ev stays low until the next rising edge, so sclk
+rises once a cycle. The sclk driver M25, M26 and its load are as before.
+
+The old replica NAND (M21 to M24, M27) stays on rc with its gates held as sd held them at the
+rising edge, and its output carries a copy of the sclk driver (MDL1, MDL2). Without them the
+pulse was 2.34 ps shorter and its charge 4.3 % lower at tt (pulser bench at e9abdf7). M40 and M41
+at L = 0.15 um together with MRS take about the gate area that M40 and M41 took on rb before.
+
+### 7.2 Trim figures
+
+The table below gives the trim at the three corners from the pulser bench at 92eba28 (signoff
+sim, schematic). The bench sweeps all 64 codes in one run, three reference periods a code, and
+reads each code in its third period (steady state) and in its first, with a 5 ps step limit.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| code 0, first and third period (ps) | 407.49, 405.78 | 489.71, 482.65 | 338.87, 336.62 |
+| code 32, first and third period (ps) | 447.16, 447.21 | 530.80, 530.89 | 375.83, 375.89 |
+| code 63, first and third period (ps) | 487.13, 487.17 | 572.89, 572.96 | 412.81, 412.83 |
+| first less third period at codes 0, 32, 63 (ps) | 1.70, -0.05, -0.04 | 7.06, -0.09, -0.06 | 2.25, -0.06, -0.03 |
+| range, code 0 to 63 (ps) | 81.39 | 90.31 | 76.22 |
+| smallest and largest step (ps) | 1.174, 1.329 | 1.239, 1.867 | 1.114, 1.242 |
+| monotonic | yes | yes | yes |
+| sclk high over the codes (ps) | 317.4 to 317.8 | 398.7 to 399.5 | 246.3 to 246.7 |
+| sclk rises beyond one a period | 0 | 0 | 0 |
+| vbp peak to peak (mV) | 0.0002 | 0.0003 | 0.0002 |
+| trim current (mA) | 0.150 | 0.147 | 0.161 |
+| limit on code 0, on code 63 (ps) | 180, 215 | 228, 262 | 145, 178 |
+
+Delays are from the refclk rise to the sclk rise. Code 0 follows code 32 in the sweep, so its
+first period includes the ladder's settling from code 32. The trim current is the average over
+the sweep of the vbp unit, the local diode's leg, the ramp and the ladder's bit drivers, and it
+leaves out the switching current of the trim's logic.
+
+### 7.3 Pulse path and reference path
+
+The pulse figures at tt are compared below with main's netlist run in this worktree (pulser bench
+at 8be1029).
+
+| Figure | main, 8be1029 | 92eba28 |
+|---|---|---|
+| pulse width (ps) | 77.48 | 77.44 |
+| sink charge (pC) | 0.23278 | 0.23254 |
+| source over sink charge | 0.99068 | 0.99068 |
+| source less sink centroid (ps) | 2.44 | 2.43 |
+| refclk to pulse centre (ps) | 297.18 | 298.50 |
+
+At ss_hot the pulse centre moved from 395.12 to 396.66 ps and at ff_cold from 234.41 to 235.49
+ps, with the width within 0.02 ps at both (pulser bench at 8be1029 and 92eba28).
+
+The refbuf bench at tt, whose deck carries the pulser, gave delays of 233.44, 226.05 and 220.39 ps
+at 1.71, 1.80 and 1.89 V, a supply slope of -72.5 fs/mV and 0.5649 mA (refbuf bench at e9abdf7),
+the same as before the trim.
+
+### 7.4 What is not met
+
+The placement is not met at any corner. Code 0 lands 405.8, 482.7 and 336.6 ps after refclk at
+tt, ss_hot and ff_cold against limits of 180, 228 and 145 ps, so every null lies below the trim's
+range. A node probe of the committed netlist at tt and code 32 (at 92eba28, with main's bench
+header) shows where the time goes, counted from the refclk rise: rb falls at 48.5 ps, d1 rises at
+99.7 ps, d1b falls at 144.4 ps, ev rises at 230.3 ps, sb falls at 403.4 ps and sclk rises at
+447.5 ps. The start is slow because M40 and M41 must stay within the old gate area on rb, and the
+ramp then climbs from the start level (0.26 V at code 32) to a trip near 1 V. MNX needs that much
+gate drive to pull sb, which carries the sclk driver's gates, within a few tens of ps, and the
+start level at code 0 (0.51 V at tt) already sits near the threshold of MNX, so it cannot simply
+be raised.
+A design that meets the placement needs the current started within about 50 ps of refclk and a
+detector that trips within about 0.1 V of the code-0 level.
+
+The largest step at ss_hot is 1.867 ps, above the 1.5 ps limit, while the mean step there is
+1.43 ps. An earlier sizing with about 0.75 mA through MPR at L = 0.25 um spread the mean step
+from 0.76 ps (ff_cold) to 1.97 ps (ss_hot) (probes of uncommitted sizes, codes 0, 32 and 63),
+which points to MPR leaving saturation near the trip at ss_hot; this was not checked directly. At
+about 0.2 mA through MPR at L = 0.5 um the mean step spreads from 1.21 to 1.43 ps (table above).
+The codes that carry the large steps at ss_hot have not been looked at.
+
+The pulse centre moved 1.32 ps at tt, against 0.5 ps allowed. Width, charge, charge ratio and
+centroid difference are within the limits. A probe at tt with M40 and M41 restored to their old
+sizes (L = 0.3 um, with the old load on d1) and MRS taken off rb put the centre at 297.11 ps, so
+the shift comes from the new gate load on rb. MRS needs a gate that falls before d1b, and none was
+found in the time that loads rb as before. Without the old NAND on rc the width had fallen to
+75.14 ps and the charge to 0.2228 pC (pulser bench at e9abdf7), the same loss as the first
+attempt's.
+
+What was not run: the loop bench, the injection bench and the model check with this pulser, and
+the refbuf bench at ss_hot and ff_cold. The trim sweep runs with a 5 ps step limit, and its
+code-32 edge agreed with a 1 ps run to 0.12 ps (probe at tt on 794e7c2).
