@@ -97,10 +97,12 @@ SETTLING_VIEWS = ["sq_qvco", "sq_div2", "sq_div10"]
 # and carries no reference step, since the ten-cycle runs take the step on transistors.
 SETTLING_CAP = 4.0e-6
 NULL_TRIM = {"nulllock": 16, "bitcount": 4, "flush": 2, "firstbit": 4, "balance": 8}
-# Sample delay of every run before the trim. The sweep runs move it by SD_HOP codes when every
-# cycle falls on one side of the null, since on the pulser of 94971b2 code 32 held the null
-# beyond the sweep (loop bench at tt on branch loop-null at 566ebcd).
-SD_NOMINAL = 8
+# Sample delay of every run before the trim. The pulser's sample clock rises about 406 to 487 ps
+# after refclk at tt, so the detector samples half a core period after the crossing it aligns,
+# where every comparator's input is inverted and the early decode is unchanged. The nulls near
+# 200 ps then fall near code 32 at tt. The sweep runs move the code by SD_HOP when every cycle
+# falls on one side of the null.
+SD_NOMINAL = 32
 SD_HOP = 20
 SD_ROUNDS = 3
 SD_START = 8             # trim steps between the settling run's start and the code on the lock

@@ -164,6 +164,9 @@ while code < 64
   let firsts[code] = d1 * 1e12
   let codes[code] = d3 * 1e12
   let highs[code] = h3 * 1e12
+  let now = codes[code]
+  let high = highs[code]
+  echo "sd code $&code: sclk $&now ps after refclk in the third period, high $&high ps"
   let code = code + 1
 end
 

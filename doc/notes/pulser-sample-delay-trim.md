@@ -1,11 +1,10 @@
-# Pulser sample-delay trim: first attempt, not landed
+# Pulser sample-delay trim
 
-The transistor sq_pulser in the tree carries the trim's pins (sd[5:0] and vbp) but not the trim:
-its sample clock still comes from the replica of the pulse path, and the code does not move it.
-The first attempt at the trim, described below, is on branch pulser-sd at commit 94971b2 and
-was not landed, because it fails the sample clock's own limits and pulls the cores at the codes
-that the nulls need. A second attempt is recorded in the section that follows this note's last
-when it has run.
+The trim in the tree is the third attempt's rising-ramp variant (section 7, merged from branch
+pulser-sd3a). It misses its placement, its step at ss_hot and the pulse path's centre, and it is
+used by sampling half a core period later than the earlier attempts aimed for (section 7.5). The
+first attempt (sections 1 to 5, branch pulser-sd at 94971b2) and the second (section 6, probe
+decks only) were not landed. The third attempt's falling-ramp variant is in section 8.
 
 ## 1. Design
 
@@ -220,3 +219,17 @@ attempt's.
 What was not run: the loop bench, the injection bench and the model check with this pulser, and
 the refbuf bench at ss_hot and ff_cold. The trim sweep runs with a 5 ps step limit, and its
 code-32 edge agreed with a 1 ps run to 0.12 ps (probe at tt on 794e7c2).
+
+### 7.5 Sampling half a core period later
+
+The logic's early decode is the inverse of e_i XOR the pair comparator (I-Q or I+Q), then XOR the
+polarity. Half a core period after the crossing that the earlier attempts aimed for, I, I-Q and
+I+Q have all changed sign, so the decode gives the same call for the same phase error, and the
+detector aligns the same crossing. The 2 f0 common mode on the tank nodes does not change sign
+there, so the null's offset from the sample instant differs, which the null trim takes up. With
+the nulls measured near 198 to 205 ps after refclk at tt by the loop bench on the replica edge, and
+half a core period of 244 ps at 2.05 GHz, the nulls fall about 442 to 449 ps after refclk, near
+code 30 of this trim at tt. At ss_hot (nulls near 247 ps) and ff_cold (near 163 ps) the same sum
+gives codes near 6 and 58, and half a core period moves by about 6 ps over the 2.00 to 2.10 GHz
+range, so the nulls may sit near the trim's ends there. This is worked out from the figures above
+and the decode; the loop bench's sweeps measure it.
