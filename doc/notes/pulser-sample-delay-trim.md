@@ -233,3 +233,123 @@ code 30 of this trim at tt. At ss_hot (nulls near 247 ps) and ff_cold (near 163 
 gives codes near 6 and 58, and half a core period moves by about 6 ps over the 2.00 to 2.10 GHz
 range, so the nulls may sit near the trim's ends there. This is worked out from the figures above
 and the decode; the loop bench's sweeps measure it.
+
+## 8. Third attempt, variant B
+
+Variant B of the third attempt is on branch pulser-sd3b, in xschem/sq_pulser.sch at commit
+7bb23eb (ae4d07a changes only two device comments). Its placement, monotonicity, sclk length and
+vbp ripple meet their limits at all three corners. Its smallest steps, its largest step at ss_hot
+and its effect on the pulse path and refclk do not, as section 8.4 lists. It was not landed, because it moves the pulse path.
+
+### 8.1 Circuit
+
+The ramp node rx falls from a start level vs, which rises with the code, through the threshold of
+an lvt pfet M50 (W = 16 um, L = 0.35 um, nf = 4) with its source at vdd. M50 charges dt, which M40
+precharges low from rb while refclk is low. dt drives M22 in the stack that pulls sb down, and sclk
+follows through M25 and M26, whose sizes and load are unchanged. The ramp current is 300 uA from
+six nfet units (M45) of a local mirror. The mirror's diode M48 takes one vbp unit (M47, L = 1 um,
+W = 10 um) and is decoupled by a 10 by 10 um MIM. The ramp's load is a 4.4 by 4.4 um MIM.
+
+M44, whose gate is refclk, connects rx to the mirror's drain md. md sits at vss between cycles, so
+at the edge rx first drops by a share of vs that the capacitance of md sets. The drop is in
+proportion to vs, so it scales the step and does not bend it. In the probe it brought code 0 about
+60 ps earlier at tt than a switch at the mirror's source. M46, driven from dt through an inverter,
+stops the current once dt trips. Two more inverters (M53 to M56) give se about 240 ps after dt at
+tt. se ends sclk through M23 and M27 and turns on M42, which restores rx to vs until se rises again
+after refclk falls. rx is released about 5 ns before the next edge, so before the current starts at
+every code. A long pfet M43 defines rx at the operating point. M21 and M41 are dummies that keep
+the old replica's gate area on rc and rb.
+
+vs comes from an R-2R ladder of res_xhigh_po units (23 kohm), each leg driven by two inverters
+from its bit, with RB (7.9 kohm) to vdd at the output. vs is about 0.75 vdd at code 0 and rises
+7.1 mV a code at tt.
+
+### 8.2 Trim figures
+
+The pulser bench now runs every code from its own operating point for three reference cycles and
+reads sclk's rise after refclk's rise in the first and third cycle. It counts codes with other than
+one sclk rise a cycle, and prints the sclk high time, vbp's peak-to-peak and the pulser's supply
+current in the third cycle. The table below gives the figures, from the pulser bench at 672ce31.
+Signoff passes the tt and ss_hot runs. At ff_cold it marks the run as failed, because ngspice
+reported four times that a power was out of range (a value near 1e154 to 1e216 raised to 2) during
+the sweep, although every figure printed. The cause has not been traced. The same figures came from
+7bb23eb at all three corners, where only the run length differs.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| code 0, first and steady cycle (ps) | 168.7, 167.5 | 214.1, 208.8 | 127.5, 127.3 |
+| code 32, first and steady cycle (ps) | 201.6, 204.0 | 252.4, 251.8 | 155.4, 157.4 |
+| code 63, first and steady cycle (ps) | 239.6, 244.5 | 295.1, 298.5 | 189.4, 193.1 |
+| first less steady at codes 0, 32, 63 (ps) | 1.2, -2.3, -5.0 | 5.2, 0.6, -3.4 | 0.2, -2.0, -3.7 |
+| code 0 limit, at most (ps) | 180 | 228 | 145 |
+| code 63 limit, at least (ps) | 215 | 262 | 178 |
+| range (ps) | 77.0 | 89.6 | 65.7 |
+| smallest and largest step (ps) | 0.75, 1.44 | 0.71, 1.59 | 0.69, 1.30 |
+| monotonic | yes | yes | yes |
+| codes with an extra or missing sclk pulse | 0 | 0 | 0 |
+| sclk high over the codes (ps) | 321 to 325 | 436 to 442 | 242 to 245 |
+| vbp peak-to-peak (uV) | 70 | 169 | 72 |
+| pulser supply, third cycle, code 0 (uA) | 233 | 244 | 255 |
+| pulser supply, third cycle, code 63 (uA) | 178 | 187 | 186 |
+| pulser supply, third cycle, largest over the codes (uA) | 257 | 263 | 284 |
+
+The smallest steps fall where bits change (at tt 0.75 ps from code 31 to 32, 0.91 ps from 15 to
+16, 1.05 ps from 47 to 48), so the higher bits weigh about 1.3 % less than binary against the
+lower ones. Between those points the step grows with the code, from 1.07 ps at code 1 to 1.44 ps
+at code 63 at tt. The pulser's supply current in the bench includes the pulse path. The trim's
+own share was not separated, because main's pulser was not run with this bench.
+
+### 8.3 Pulse path and reference path
+
+The table below compares the pulser bench (third pulse) and the refbuf bench with main's netlist,
+all run in this worktree (main at 8be1029, variant B at 7bb23eb).
+
+| Figure | main, tt | variant B, tt | main, ss_hot | variant B, ss_hot | main, ff_cold | variant B, ff_cold |
+|---|---|---|---|---|---|---|
+| pulse width (ps) | 77.48 | 74.10 | 111.9 | 108.28 | 68.92 | 66.42 |
+| sink charge (pC) | 0.2328 | 0.2186 | 0.3007 | 0.2857 | 0.2676 | 0.2537 |
+| source over sink charge | 0.9907 | 0.9904 | 0.9931 | 0.9937 | 0.9858 | 0.9861 |
+| source less sink centroid (ps) | 2.44 | 2.21 | 1.59 | 1.76 | 1.23 | 1.53 |
+| refclk to pulse centre (ps) | 297.18 | 306.97 | 395.12 | 405.41 | 234.41 | 239.36 |
+| sclk high, third pulse (ps) | 333.8 | 323.8 | 425.1 | 441.6 | 257.9 | 244.7 |
+
+The refbuf bench at tt gave the following with variant B's pulser as its load, against main.
+
+| Figure | main | variant B |
+|---|---|---|
+| delay at 1.71, 1.80, 1.89 V (ps) | 233.44, 226.05, 220.39 | 234.81, 227.36, 221.65 |
+| supply slope (fs/mV) | -72.5 | -73.1 |
+| supply current (mA) | 0.5649 | 0.5653 |
+
+### 8.4 What is not met
+
+The step leaves its 1.02 to 1.5 ps window at every corner. The bit transitions give 0.75 ps (tt),
+0.71 ps (ss_hot) and 0.69 ps (ff_cold), the top codes reach 1.59 ps at ss_hot, and at ff_cold
+most steps below code 23 lie under 1.02 ps. The transitions point to the ladder's leg
+drivers and the R-2R ratio, and the growth with the code to the ramp's start region. Neither has
+been traced.
+
+The pulse moved. At tt the centre is 9.8 ps later, the width 3.4 ps shorter and the charge 6 %
+lower. A probe with M44's gate tied to vss (main's pulser deck on the 7bb23eb netlist, not
+committed) put the centre at 298.99 ps, the width at 73.77 ps and the charge at 0.2167 pC. The
+3 um gate of M44 on refclk therefore gives about 8 ps of the centre's shift, because the bench
+drives refclk from an inv_2. The width and charge follow the dummies M21 and M41, whose drains no
+longer swing as the old replica's did while rc and rb switch. The same gate moves the refbuf
+bench's delay by 1.3 ps. Moving the start from an inverter on rb to refclk was one of the changes
+that brought code 0 from 352 to 165 ps at tt in the probe (section 8.5), so a start from rb or rc
+is expected to put code 0 past its limit. That was not run on this circuit.
+
+The trim's own current was not measured. vbp's ripple (170 uV at most) meets its limit. The
+first-cycle and steady edges differ by up to 5.2 ps, so the start level keeps its place from
+cycle to cycle.
+
+### 8.5 How the probe reached this circuit
+
+The first probe of this variant started the ramp from rb through an inverter and precharged dt
+from a later stage. Code 0 landed at 352 ps at tt. The lvt pfet is weak near its threshold (a DC
+probe of a W = 8 um, L = 0.35 um device at tt with 0.9 V across it gave 10.6 uA at a gate 0.4 V
+below vdd, 58 uA at 0.6 V and 155 uA at 0.8 V), so dt reached mid-rail only about 0.45 V below
+the code-0 start. Starting the ramp on refclk, precharging dt from rb, taking the three-high stack
+down to two and placing the switch at the mirror's drain brought code 0 to 165 ps at tt (probe
+decks under build/probe at 8be1029). A feedback nfet from dt onto rx, tried for a sharper trip,
+lost sclk pulses and was dropped.
