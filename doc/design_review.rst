@@ -445,8 +445,8 @@ the model.
    * - N8
      - Six bits at 0.5 ps cannot span 64 ps.
      - moderate
-     - Not met. The first attempt at a 1.02 to 1.5 ps step from a bias current into a MIM stepped 0.924 to 1.871 ps over the corners and was not landed (design note "Pulser sample-delay trim: first attempt, not landed"); a second attempt in probe decks placed code 0 56 ps late at tt (same note, section 6).
-     - Pulser on branch pulser-sd at 94971b2, each corner.
+     - Partly met after three attempts (design note "Pulser sample-delay trim"). The trim in the tree, a ramp on a MIM from a code-set start level with its current from a local mirror, is monotonic with one sample clock a cycle and steps 1.174 to 1.329 ps at tt and 1.114 to 1.242 ps at ff_cold, but up to 1.867 ps at ss_hot. Its sample clock comes about 240 ps later than the nulls of the replica edge, so the detector samples half a core period after the crossing it aligns, where the early decode is unchanged. The falling-ramp variant met the placement but moved the pulse path, and the first two attempts were not landed (pulser_sd_trim).
+     - Pulser at 92eba28 (tree) and on branch pulser-sd3b at 672ce31, each corner.
    * - N1, N2, N6, N9
      - Zero search, band hop, time-outs and the CPU table.
      - serious or moderate
