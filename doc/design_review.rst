@@ -445,8 +445,8 @@ the model.
    * - N8
      - Six bits at 0.5 ps cannot span 64 ps.
      - moderate
-     - Partly met after three attempts (design note "Pulser sample-delay trim"). The trim in the tree, a ramp on a MIM from a code-set start level with its current from a local mirror, is monotonic with one sample clock a cycle and steps 1.174 to 1.329 ps at tt and 1.114 to 1.242 ps at ff_cold, but up to 1.867 ps at ss_hot. Its sample clock comes about 240 ps later than the nulls of the replica edge, so the detector samples half a core period after the crossing it aligns, where the early decode is unchanged. The falling-ramp variant met the placement but moved the pulse path, and the first two attempts were not landed (pulser_sd_trim).
-     - Pulser at 92eba28 (tree) and on branch pulser-sd3b at 672ce31, each corner.
+     - Partly met after three attempts (design note "Pulser sample-delay trim"). The trim in the tree, a ramp on a MIM from a code-set start level with its current from a local mirror, is monotonic with one sample clock a cycle and steps 1.156 to 1.326 ps at tt and 1.088 to 1.250 ps at ff_cold, but up to 1.906 ps at ss_hot. Its sample clock comes about 240 ps later than the nulls of the replica edge, so the detector samples half a core period after the crossing it aligns, where the early decode is unchanged. The falling-ramp variant met the placement but moved the pulse path, and the first two attempts were not landed (pulser_sd_trim).
+     - Pulser at 60785b7 (tree) and on branch pulser-sd3b at 672ce31, each corner.
    * - N1, N2, N6, N9
      - Zero search, band hop, time-outs and the CPU table.
      - serious or moderate

@@ -234,6 +234,27 @@ gives codes near 6 and 58, and half a core period moves by about 6 ps over the 2
 range, so the nulls may sit near the trim's ends there. This is worked out from the figures above
 and the decode; the loop bench's sweeps measure it.
 
+### 7.6 Ladder on res_high_po
+
+In the loop bench at tt the pulse run's operating point printed "out of range for ^" from the
+voltage term of an res_xhigh_po ladder unit, and the sweep runs at ss_hot the same, so those runs
+failed (clean-clone CI run at 9afd307, stopped before its end). That model raises a term of the
+voltage across the unit to a power, which overflows while ngspice's first Newton iterations carry
+huge node voltages. The ladder now uses res_high_po units of W = 0.35 um and L = 63.7 um, which
+have no voltage term and the same 64.3 kohm as the old units at tt (DC probe of one unit of each),
+and the pulse run of that deck then ran without the message. The table below gives the trim with
+the new ladder (pulser bench at 60785b7). The pulse path is unchanged (width 77.43 ps, sink charge
+0.23254 pC, centre 298.50 ps after refclk at tt).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| code 0, 32, 63, third period (ps) | 405.64, 447.07, 486.87 | 481.34, 530.23, 572.43 | 336.60, 375.85, 412.46 |
+| range (ps) | 81.23 | 91.10 | 75.86 |
+| smallest and largest step (ps) | 1.156, 1.326 | 1.235, 1.906 | 1.088, 1.250 |
+| monotonic, extra sclk rises | yes, 0 | yes, 0 | yes, 0 |
+| sclk high (ps) | 317.4 to 317.9 | 398.7 to 399.5 | 246.3 to 246.7 |
+| trim current (mA) | 0.150 | 0.147 | 0.161 |
+
 ## 8. Third attempt, variant B
 
 Variant B of the third attempt is on branch pulser-sd3b, in xschem/sq_pulser.sch at commit
