@@ -32,25 +32,24 @@ Every figure below is from the transistor schematic in ngspice, trap at a fixed 
 unless the row says otherwise. A run is named as `bench/corner`, the bench of
 signoff/soar_quad.toml (core, of signoff/qvco_core.toml) that made it, with the commit of the
 bench. The core, tuning, startup and injection figures are from the core of commit 893f546, run
-outside CI one corner at a time. The loop figures are from the clean-clone CI run at 9923b7c on
-the same core, made by the loop bench as it stood before the sample-delay trim. The loop bench
-as it stands now needs that trim, which the transistor pulser does not carry yet, so it stops
-after its sample-delay runs; its sweep and view-check figures at tt are from runs outside CI,
-named in their rows. Nothing here is from the model or an extracted
-layout yet, because neither exists. The loop's settling run has the QVCO and the dividers on
-their behavioural views, as the specification allows for it, and says so. The table below
-gives the results against the specification's limits and the blocks' first-cut targets.
+outside CI one corner at a time. The loop figures are from a clean-clone run of CI at 60785b7, the
+first with the sample-delay trim in the transistor pulser, which was stopped before its faults;
+rows from older runs say so. In CI the loop bench now stops at its 70-minute cap (loop_cpu).
+Nothing here is from the model or an extracted layout yet, because neither exists. The loop's
+settling run has the QVCO and the dividers on their behavioural views, as the specification
+allows for it, and says so. The table below gives the results against the specification's limits
+and the blocks' first-cut targets.
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
 | Core-to-reference phase drift, last 20 cycles, settling run | 1.398 ps at tt, locked 1, with the null about 13 ps from the stable zero | 5 ps | loop/tt before the trim, settling run (QVCO and dividers behavioural, fitted at tt), clean-clone CI run at 9923b7c | not measured by the present bench |
-| Detector null at the replica sample instant, from the stable zero, sweep runs | -13.3 ps in sense 1 and -7.0 ps in sense 0 at tt, holding the cores 308 and 167 kHz fast | on the zero after the trim, within 100 kHz | loop/tt on branch loop-null at 398f0de, outside CI | trim not built |
-| View check, the fitted view's null against the transistor bracket | 198.8 to 202.5 ps against 206.0 to 208.2 ps at tt, 5.38 ps outside; recheck with the fitted offset not run | 2 ps | loop/tt on branch loop-null at 1c41856, outside CI | unmet |
-| Sample-delay trim of sq_pulser | not in the tree; the first attempt stepped 0.924 to 1.871 ps over the corners and held sclk high 1.85 ns at code 8 at tt | monotonic, 1.02 to 1.5 ps a code, range 64 ps round the nulls | pulser on branch pulser-sd at 94971b2 | unmet |
+| Detector null at the sweep's sample delay, from the stable zero, sweep runs | tt at code 32: -0.8 ps in sense 1 and -4.8 ps in sense 0 (codes on the zero 33 and 36); ss_hot at code 12 after a hop from 32: -6.3 and +2.1 ps (codes 16 and 11); ff_cold: every cycle called late at codes 32 and 52 | on the zero after the trim, within 100 kHz | loop at 60785b7, clean-clone CI run stopped before its faults | beyond the trim's range at ff_cold |
+| View check, the fitted view's null against the transistor bracket | tt: 205.6 to 207.6 ps against 217.2 to 223.1 ps, 10.68 ps outside, then with a fitted offset of -13.60 ps 0.00 ps outside; ss_hot: fitted offset -16.34 ps, recheck 0.00 ps outside | 2 ps | tt at 60785b7 as above; ss_hot in the run at 9afd307, stopped before its end | met with the fitted offset at tt and ss_hot |
+| Sample-delay trim of sq_pulser, third attempt | monotonic; 1.156 to 1.326 ps a code at tt, 1.235 to 1.906 at ss_hot, 1.088 to 1.250 at ff_cold; code 0 at 405.6, 481.3 and 336.6 ps after refclk, so the detector samples half a core period after the crossing it aligns; sclk high 317, 399 and 246 ps, one a cycle | monotonic, 1.02 to 1.5 ps a code, range 64 ps round the nulls | pulser at 60785b7 (signoff sim) | unmet at ss_hot (step) and ff_cold (range) |
 | DAC code of the settling run at tt, start, end and tracked | 65, 64 and 63 (band 12, 234.3 kHz a code) | moves towards the tracked code | loop/tt, clean-clone CI run at 9923b7c | met |
 | Settling run at ff_cold, started 0.42 MHz below | 46 to 53 against a tracked 49, 6.192 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, clean-clone CI run at 9923b7c | unmet |
 | Settling run at ss_hot, started 0.42 MHz above | stopped at 1.034 us with a time step too small on the source that holds trim pin t0 | 5 ps | loop/ss_hot, clean-clone CI run at 9923b7c | unmet |
-| Lock point of the kick runs, core I after the edge, and beta, senses 1 and 0 | tt 213.6 and 215.8 ps, 0.110 and 0.114; ss_hot 122.4 and 122.4 ps, 0.093 and 0.092; ff_cold 105.9 and 106.6 ps, 0.131 and 0.131 | | loop, clean-clone CI run at 9923b7c, kick runs | |
+| Lock point of the kick runs, core I after the edge, and beta, senses 1 and 0 | tt 213.2 and 215.1 ps, 0.111 and 0.114; ss_hot 122.5 and 122.3 ps, 0.094 and 0.094; ff_cold 110.2 and 110.7 ps, 0.131 and 0.129 | | loop at 60785b7, kick runs | |
 | Plain ten-cycle run, pk-pk over ten cycles after twenty lead-in cycles, senses 1 and 0 | tt 3.782 and 3.764 ps, ss_hot 4.903 and 4.943 ps, ff_cold 1.795 and 1.777 ps | 5 ps | loop, clean-clone CI run at 9923b7c | met |
 | Share of a +20 ps step followed by the seventh stepped edge, senses 1 and 0 | tt 0.500 and 0.506, ss_hot 0.441 and 0.432, ff_cold 0.573 and 0.573 | at least 0.374 | as above | met |
 | Detector decision after the step, and the sense read against the kick | early in both senses at tt and in sense 0 at ss_hot, late in sense 1 at ss_hot and in both senses at ff_cold; sense read as kicked at every corner | early, as kicked | as above | unmet at ss_hot and ff_cold |
