@@ -394,12 +394,12 @@ and the loop bench and come with the sample-delay trim.
      - The settling run's QVCO view moves the null.
      - serious
      - The view check sweeps the fitted view, its pulse step off, through the null at the sample delay of the transistor sweep and fails above 2 ps; a miss sets a fitted null offset at the view's detector inputs, which a finer recheck must confirm.
-     - Loop at tt on branch loop-null at 1c41856, outside CI: the view's null 198.8 to 202.5 ps against the transistor bracket 206.0 to 208.2 ps, 5.38 ps outside; the recheck has not run (loop_view_check).
+     - Loop at 60785b7 (clean-clone CI run stopped before its faults): at tt the view's null lay 10.68 ps from the transistor bracket, and with a fitted offset of -13.60 ps the recheck was 0.00 ps outside; at ss_hot (run at 9afd307) -16.34 ps and 0.00 ps. The offset is fitted, not traced (loop_view_check).
    * - C9
      - No check sees the residual detuning.
      - serious
-     - Sweep runs and the ten-cycle runs bracket the null in each sense and print the detuning it implies, failing above 100 kHz; the settling run prints its residual detuning against the kick runs' zero. The null trim that removes the offset is built in the logic, but the pulser's trim circuit is not (pulser_sd_trim).
-     - Loop at tt on branch loop-null at 398f0de, outside CI: the null 13.3 ps (sense 1) and 7.0 ps (sense 0) before the stable zero, 308 and 167 kHz held (loop_null_offset).
+     - Sweep runs and the ten-cycle runs bracket the null in each sense and print the detuning it implies, failing above 100 kHz; the settling run prints its residual detuning against the kick runs' zero. The null trim is built in the logic and the sample-delay trim in the pulser, whose range misses the nulls at ff_cold (pulser_sd_trim).
+     - Loop at 60785b7 as above: with the trim in the pulser the sweep runs put the null 0.8 ps (sense 1) and 4.8 ps (sense 0) before the stable zero at code 32 at tt, 18 and 114 kHz held, with codes 33 and 36 on the zero; at ss_hot -6.3 and +2.1 ps at code 12 (codes 16 and 11); at ff_cold the null lies beyond code 63.
    * - C10
      - The null differs between the senses, and only sense 1 settles.
      - moderate
