@@ -103,8 +103,10 @@ point is stated as core I's rising crossing after the reference edge, and a null
 positive when it holds the cores slow, in this bench as in the injection bench.
 
 Two runs of the bias, the reference path and the pulser give the sample delay's step at codes
-16 and 48, and the bench stops when the delay moves less than 0.5 ps a code. Sweep runs of the
-whole transistor IP then start 10 ps after the lock point and take a +20 ps reference step after
+16 and 48, and the bench stops when the delay moves less than 0.5 ps a code. The pulser's sample
+clock rises about 400 to 490 ps after refclk at tt, so the detector samples half a core period
+after the crossing that it aligns, where the logic's early decode is unchanged. Sweep runs of the
+whole transistor IP at code 32 then start 10 ps after the lock point and take a +20 ps reference step after
 the lead-in, so core I passes the detector's null from both sides; the null bracket, the code
 that puts the null on the stable zero and the detuning held there are printed for each sense. A
 sweep that leaves every cycle on one side runs again 20 codes towards the null. A pulse run of
@@ -126,6 +128,9 @@ follow at the trimmed code (the other sense at the code that its sweep gives); t
 cycles and one div20 edge in every reference cycle, the share of the step followed and the
 early call after it, and bracket the null in each sense, failing when the detuning that it
 implies is over 100 kHz.
+
+In CI the bench is capped at 70 minutes of wall time a corner, which with the trim stops it in
+its settling run (loop_cpu).
 
 The full form, 1.6 us of the whole transistor IP from the kick runs' lock point, runs with
 `make loop-full`. It was last run at commit bc968fd, on the core before the corner pass, and
