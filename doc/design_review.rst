@@ -398,8 +398,8 @@ and the loop bench and come with the sample-delay trim.
    * - C9
      - No check sees the residual detuning.
      - serious
-     - Sweep runs and the ten-cycle runs bracket the null in each sense and print the detuning it implies, failing above 100 kHz; the settling run prints its residual detuning against the kick runs' zero. The null trim is built in the logic and the sample-delay trim in the pulser, whose range misses the nulls at ff_cold (pulser_sd_trim).
-     - Loop at 60785b7 as above: with the trim in the pulser the sweep runs put the null 0.8 ps (sense 1) and 4.8 ps (sense 0) before the stable zero at code 32 at tt, 18 and 114 kHz held, with codes 33 and 36 on the zero; at ss_hot -6.3 and +2.1 ps at code 12 (codes 16 and 11); at ff_cold the null lies beyond code 63.
+     - Sweep runs and the ten-cycle runs bracket the null in each sense and print the detuning it implies, failing above 100 kHz; the settling run prints its residual detuning against the kick runs' zero. The null trim is built in the logic and the sample-delay trim in the pulser, whose range ends at the nulls at ff_cold (pulser_sd_trim).
+     - Loop at 60785b7 as above: with the trim in the pulser the sweep runs put the null 0.8 ps (sense 1) and 4.8 ps (sense 0) before the stable zero at code 32 at tt, 18 and 114 kHz held, with codes 33 and 36 on the zero; at ss_hot -6.3 and +2.1 ps at code 12 (codes 16 and 11); at ff_cold +0.1 and +2.2 ps at code 63 (codes 63 and 61), the top of the trim's range.
    * - C10
      - The null differs between the senses, and only sense 1 settles.
      - moderate

@@ -232,7 +232,9 @@ half a core period of 244 ps at 2.05 GHz, the nulls fall about 442 to 449 ps aft
 code 30 of this trim at tt. At ss_hot (nulls near 247 ps) and ff_cold (near 163 ps) the same sum
 gives codes near 6 and 58, and half a core period moves by about 6 ps over the 2.00 to 2.10 GHz
 range, so the nulls may sit near the trim's ends there. This is worked out from the figures above
-and the decode; the loop bench's sweeps measure it.
+and the decode. The loop bench's sweep runs then put the nulls on the stable zero at codes 33 and 36 at tt,
+16 and 11 at ss_hot, and 63 and 61 at ff_cold (senses 1 and 0, clean-clone CI run at 60785b7), so at
+ff_cold the range ends at the nulls.
 
 ### 7.6 Ladder on res_high_po
 
