@@ -27,3 +27,15 @@ of its sources.
 In a settling-form probe (65e0f16) ngspice's "condition met" message landed inside a trace line
 on standard output, and the trace reader failed. Fix: the shim writes the trace to a file of its
 own, flushed every line (+tracefile), checked by tb/cosim_test (a1af3bd).
+
+## The trim from bit 4 cannot cross code 32
+
+In the first settling run with the trim in the pulser (tt, clean-clone CI run at 60785b7) the
+sweep runs put the null on the stable zero at code 33 (sense 1), so the run started at code 41
+and the logic trimmed from bit 4 with bit 5 kept. Every update from code 48 down to 33 was called
+early, the balance check at codes 32 and 33 saw early only, and the trim ended in its fail state
+at code 32 with cal_fail high after 2.57 us. With bit 5 kept the trim can only reach codes 32 to
+63, so a null at or just below 32 in the settling run, where the QVCO view carries a fitted null
+offset of -13.60 ps, is out of its reach. At ss_hot the same run trimmed to code 10 against a
+prediction of 11 and went on to track. Fix, not yet made: start from bit 5 when the predicted
+code lies within SD_START of 32 (one more bit, six updates), or always.
