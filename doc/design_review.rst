@@ -394,7 +394,7 @@ and the loop bench and come with the sample-delay trim.
      - The settling run's QVCO view moves the null.
      - serious
      - The view check sweeps the fitted view, its pulse step off, through the null at the sample delay of the transistor sweep and fails above 2 ps; a miss sets a fitted null offset at the view's detector inputs, which a finer recheck must confirm.
-     - Loop at 60785b7 (clean-clone CI run stopped before its faults): at tt the view's null lay 10.68 ps from the transistor bracket, and with a fitted offset of -13.60 ps the recheck was 0.00 ps outside; at ss_hot (run at 9afd307) -16.34 ps and 0.00 ps. The offset is fitted, not traced (loop_view_check).
+     - Loop at 60785b7 (clean-clone CI run stopped before its faults): at tt the view's null lay 10.68 ps from the transistor bracket, and with a fitted offset of -13.60 ps the recheck was 0.00 ps outside; at ss_hot 15.70 ps, then -19.01 ps and 0.00 ps. The offset is fitted, not traced (loop_view_check).
    * - C9
      - No check sees the residual detuning.
      - serious

@@ -44,7 +44,7 @@ and the blocks' first-cut targets.
 |---|---|---|---|---|
 | Core-to-reference phase drift, last 20 cycles, settling run | 1.398 ps at tt, locked 1, with the null about 13 ps from the stable zero | 5 ps | loop/tt before the trim, settling run (QVCO and dividers behavioural, fitted at tt), clean-clone CI run at 9923b7c | not measured by the present bench |
 | Detector null at the sweep's sample delay, from the stable zero, sweep runs | tt at code 32: -0.8 ps in sense 1 and -4.8 ps in sense 0 (codes on the zero 33 and 36); ss_hot at code 12 after a hop from 32: -6.3 and +2.1 ps (codes 16 and 11); ff_cold at code 63, after every cycle was called late at codes 32 and 52: +0.1 and +2.2 ps (codes 63 and 61) | on the zero after the trim, within 100 kHz | loop at 60785b7, clean-clone CI run stopped before its faults | inside the trim's range, at its top end at ff_cold |
-| View check, the fitted view's null against the transistor bracket | tt: 205.6 to 207.6 ps against 217.2 to 223.1 ps, 10.68 ps outside, then with a fitted offset of -13.60 ps 0.00 ps outside; ss_hot: fitted offset -16.34 ps, recheck 0.00 ps outside | 2 ps | tt at 60785b7 as above; ss_hot in the run at 9afd307, stopped before its end | met with the fitted offset at tt and ss_hot |
+| View check, the fitted view's null against the transistor bracket | tt: 205.6 to 207.6 ps against 217.2 to 223.1 ps, 10.68 ps outside, then with a fitted offset of -13.60 ps 0.00 ps outside; ss_hot: 15.70 ps outside, then with -19.01 ps 0.00 ps outside | 2 ps | loop at 60785b7, as above | met with the fitted offset at tt and ss_hot |
 | Sample-delay trim of sq_pulser, third attempt | monotonic; 1.156 to 1.326 ps a code at tt, 1.235 to 1.906 at ss_hot, 1.088 to 1.250 at ff_cold; code 0 at 405.6, 481.3 and 336.6 ps after refclk, so the detector samples half a core period after the crossing it aligns; sclk high 317, 399 and 246 ps, one a cycle | monotonic, 1.02 to 1.5 ps a code, range 64 ps round the nulls | pulser at 60785b7 (signoff sim) | unmet at ss_hot (step) and ff_cold (range) |
 | DAC code of the settling run at tt, start, end and tracked | 65, 64 and 63 (band 12, 234.3 kHz a code) | moves towards the tracked code | loop/tt, clean-clone CI run at 9923b7c | met |
 | Settling run at ff_cold, started 0.42 MHz below | 46 to 53 against a tracked 49, 6.192 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, clean-clone CI run at 9923b7c | unmet |
