@@ -42,13 +42,13 @@ and the blocks' first-cut targets.
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Core-to-reference phase drift, last 20 cycles, settling run | 1.398 ps at tt, locked 1, with the null about 13 ps from the stable zero | 5 ps | loop/tt before the trim, settling run (QVCO and dividers behavioural, fitted at tt), clean-clone CI run at 9923b7c | not measured by the present bench |
+| Settling run through the null lock and the null trim | tt (sense 1, from code 41): every update called early from code 48 down to 33, the balance check at 32 and 33 early only, so the trim failed at code 32 (bit 5 kept) with cal_fail high after 2.57 us; ss_hot (sense 0, from code 3): trimmed to code 10 against a predicted 11, then tracking; ff_cold started from code 55 | trim on the null, then a drift under 5 ps | loop at 60785b7, settling runs (QVCO and dividers behavioural, fitted), stopped before they ended | unmet at tt (design note "Loop bench: three faults met while building it round the null trim") |
 | Detector null at the sweep's sample delay, from the stable zero, sweep runs | tt at code 32: -0.8 ps in sense 1 and -4.8 ps in sense 0 (codes on the zero 33 and 36); ss_hot at code 12 after a hop from 32: -6.3 and +2.1 ps (codes 16 and 11); ff_cold at code 63, after every cycle was called late at codes 32 and 52: +0.1 and +2.2 ps (codes 63 and 61) | on the zero after the trim, within 100 kHz | loop at 60785b7, clean-clone CI run stopped before its faults | inside the trim's range, at its top end at ff_cold |
 | View check, the fitted view's null against the transistor bracket | tt: 205.6 to 207.6 ps against 217.2 to 223.1 ps, 10.68 ps outside, then with a fitted offset of -13.60 ps 0.00 ps outside; ss_hot: 15.70 ps outside, then with -19.01 ps 0.00 ps outside | 2 ps | loop at 60785b7, as above | met with the fitted offset at tt and ss_hot |
 | Sample-delay trim of sq_pulser, third attempt | monotonic; 1.156 to 1.326 ps a code at tt, 1.235 to 1.906 at ss_hot, 1.088 to 1.250 at ff_cold; code 0 at 405.6, 481.3 and 336.6 ps after refclk, so the detector samples half a core period after the crossing it aligns; sclk high 317, 399 and 246 ps, one a cycle | monotonic, 1.02 to 1.5 ps a code, range 64 ps round the nulls | pulser at 60785b7 (signoff sim) | unmet at ss_hot (step) and ff_cold (range) |
-| DAC code of the settling run at tt, start, end and tracked | 65, 64 and 63 (band 12, 234.3 kHz a code) | moves towards the tracked code | loop/tt, clean-clone CI run at 9923b7c | met |
-| Settling run at ff_cold, started 0.42 MHz below | 46 to 53 against a tracked 49, 6.192 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, clean-clone CI run at 9923b7c | unmet |
-| Settling run at ss_hot, started 0.42 MHz above | stopped at 1.034 us with a time step too small on the source that holds trim pin t0 | 5 ps | loop/ss_hot, clean-clone CI run at 9923b7c | unmet |
+| Before the trim: DAC code of the settling run at tt, start, end and tracked | 65, 64 and 63 (band 12, 234.3 kHz a code) | moves towards the tracked code | loop/tt, clean-clone CI run at 9923b7c | met |
+| Before the trim: settling run at ff_cold, started 0.42 MHz below | 46 to 53 against a tracked 49, 6.192 ps of drift, locked 1 | moves towards the tracked code, 5 ps | loop/ff_cold, clean-clone CI run at 9923b7c | unmet |
+| Before the trim: settling run at ss_hot, started 0.42 MHz above | stopped at 1.034 us with a time step too small on the source that holds trim pin t0 | 5 ps | loop/ss_hot, clean-clone CI run at 9923b7c | unmet |
 | Lock point of the kick runs, core I after the edge, and beta, senses 1 and 0 | tt 213.2 and 215.1 ps, 0.111 and 0.114; ss_hot 122.5 and 122.3 ps, 0.094 and 0.094; ff_cold 110.2 and 110.7 ps, 0.131 and 0.129 | | loop at 60785b7, kick runs | |
 | Plain ten-cycle run, pk-pk over ten cycles after twenty lead-in cycles, senses 1 and 0 | tt 3.782 and 3.764 ps, ss_hot 4.903 and 4.943 ps, ff_cold 1.795 and 1.777 ps | 5 ps | loop, clean-clone CI run at 9923b7c | met |
 | Share of a +20 ps step followed by the seventh stepped edge, senses 1 and 0 | tt 0.500 and 0.506, ss_hot 0.441 and 0.432, ff_cold 0.573 and 0.573 | at least 0.374 | as above | met |
