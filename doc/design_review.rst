@@ -389,7 +389,7 @@ and the loop bench and come with the sample-delay trim.
      - The settling run ends while tracking still slews.
      - serious
      - The settling run runs through the null lock and the null trim and ends when the shim has seen early and late within 4 of each other over the 32 decisions since the trim's balance check, capped at 4 us; its drift is taken over the last 20 cycles before that end.
-     - Not yet run on transistors: the loop bench stops after its sample-delay runs, because the transistor pulser does not carry the trim (pulser_sd_trim, loop_settling_end).
+     - Loop at 60785b7 (clean-clone CI run stopped before its faults): at ss_hot the trim reached code 10 and the run went on to track; at tt the trim failed at code 32, the lowest it can reach from bit 4, so the run ran to its cap. In CI the bench stops at its 70-minute cap (loop_cpu).
    * - C8
      - The settling run's QVCO view moves the null.
      - serious
@@ -404,7 +404,7 @@ and the loop bench and come with the sample-delay trim.
      - The null differs between the senses, and only sense 1 settles.
      - moderate
      - The trim code is stored with the sense, the settling run's sense alternates over the corners (1 at tt and ff_cold, 0 at ss_hot), and the ten-cycle runs bracket the null in both senses, the other sense at the code that its sweep gives.
-     - Not yet run: as C7.
+     - Loop at 60785b7: the other sense's ten-cycle runs ran beside the settling run at tt (sense 0) and ss_hot (sense 1); their brackets were not printed before the run was stopped.
 
 6. Review of the self-aligned null
 ==================================
