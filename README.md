@@ -42,7 +42,7 @@ and the blocks' first-cut targets.
 
 | Figure | Result | Limit or target | Run | Status |
 |---|---|---|---|---|
-| Settling run through the null lock and the null trim | tt (sense 1, from code 41): every update called early from code 48 down to 33, the balance check at 32 and 33 early only, so the trim failed at code 32 (bit 5 kept) with cal_fail high after 2.57 us; ss_hot (sense 0, from code 3): trimmed to code 10 against a predicted 11, then tracking; ff_cold started from code 55 | trim on the null, then a drift under 5 ps | loop at 60785b7, settling runs (QVCO and dividers behavioural, fitted), stopped before they ended | unmet at tt (design note "Loop bench: three faults met while building it round the null trim") |
+| Settling run through the null lock and the null trim | tt (sense 1, from code 41): every update called early from code 48 down to 33, the balance check at 32 and 33 early only, so the trim failed at code 32 (bit 5 kept) with cal_fail high after 2.57 us; ss_hot (sense 0, from code 3): trimmed to code 10 against a predicted 11, tracking from 2.244 us, ended on balance at 3.121 us with 4.171 ps of drift over the last 20 cycles, 20 core cycles in each, 7.1 kHz of residual detuning and locked high (44.5 CPU min); ff_cold started from code 55 | trim on the null, then a drift under 5 ps | loop at 60785b7, settling runs (QVCO and dividers behavioural, fitted), stopped before they ended | unmet at tt (design note "Loop bench: three faults met while building it round the null trim") |
 | Detector null at the sweep's sample delay, from the stable zero, sweep runs | tt at code 32: -0.8 ps in sense 1 and -4.8 ps in sense 0 (codes on the zero 33 and 36); ss_hot at code 12 after a hop from 32: -6.3 and +2.1 ps (codes 16 and 11); ff_cold at code 63, after every cycle was called late at codes 32 and 52: +0.1 and +2.2 ps (codes 63 and 61) | on the zero after the trim, within 100 kHz | loop at 60785b7, clean-clone CI run stopped before its faults | inside the trim's range, at its top end at ff_cold |
 | View check, the fitted view's null against the transistor bracket | tt: 205.6 to 207.6 ps against 217.2 to 223.1 ps, 10.68 ps outside, then with a fitted offset of -13.60 ps 0.00 ps outside; ss_hot: 15.70 ps outside, then with -19.01 ps 0.00 ps outside | 2 ps | loop at 60785b7, as above | met with the fitted offset at tt and ss_hot |
 | Sample-delay trim of sq_pulser, third attempt | monotonic; 1.156 to 1.326 ps a code at tt, 1.235 to 1.906 at ss_hot, 1.088 to 1.250 at ff_cold; code 0 at 405.6, 481.3 and 336.6 ps after refclk, so the detector samples half a core period after the crossing it aligns; sclk high 317, 399 and 246 ps, one a cycle | monotonic, 1.02 to 1.5 ps a code, range 64 ps round the nulls | pulser at 60785b7 (signoff sim) | unmet at ss_hot (step) and ff_cold (range) |
