@@ -39,3 +39,14 @@ at code 32 with cal_fail high after 2.57 us. With bit 5 kept the trim can only r
 offset of -13.60 ps, is out of its reach. At ss_hot the same run trimmed to code 10 against a
 prediction of 11 and went on to track. Fix, not yet made: start from bit 5 when the predicted
 code lies within SD_START of 32 (one more bit, six updates), or always.
+
+## The bench with the trim outgrew CI
+
+With the trim in the pulser the bench ran its whole chain for the first time (clean-clone CI run
+at 60785b7). Its stages took about 140 CPU minutes a corner at tt, and its serial chain (search,
+kick runs, sweeps, view check and recheck, settling run, ten-cycle runs) about 100 minutes of
+wall time with the three corners side by side, so CI with the fault's tuning reruns would have
+passed its 120 minutes. The run was stopped. Fix so far: the bench is capped at 70 minutes a
+corner in signoff/soar_quad.toml, so in CI it stops in its settling run and the lock rows stay
+pending (loop_cpu). The cut itself (a sweep code a corner, the view check beside the sweeps, a
+shorter recheck and null lock) is not made.
