@@ -188,6 +188,13 @@ cycle, until a decision goes against the acquire direction (at most 24 updates),
 at the eighth clk_logic edge after the warm start (design note "Loop: the warm start's acquire
 ran past the lock range").
 
+Without CTRL bit 5 the detector's null stays at the SD preset, so SD must hold the corner's
+code on the zero for the quadrature sense that the cores take (section 2); the reset code 32
+suits tt only. A warm start needs a band and DAC code that put the free-running f0 within the
+lock range of 20 fref at the user's own conditions, measured once the IP has settled after
+power-up. The codes in section 2 are the zero of the loop bench's own deck at its 10 ps step
+and do not carry over to another deck or to silicon.
+
 With CTRL bit 5 the warm start holds the DAC at the preset code and fraction with the injection
 on for the null lock, then trims the sample delay by successive approximation from the first bit
 down. Each bit is set, the flush updates pass, and the bit is cleared when more than half of the

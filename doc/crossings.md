@@ -200,7 +200,7 @@ and changes outside this room.
 |---|---|---|
 | loop bench at tt | the mended dividers move d2s 37.4 ps earlier and q0 and div20 about 24 ps later from core I at tt (section 4); one free-running run of the loop's deck ran through, but the whole loop bench has not been run with them, and the settling run's div2 and div10 views keep their first-cut delays (pending row loop_divider_views) | delay probe and free-running run at tt, d6de693 |
 | sq_refbuf | the supply slope misses 50 fs per mV at every crossing, up to -158.0 fs per mV at ss_cold | refbuf, ed012c0 |
-| sq_bias at ss_cold | the reference did not start before its start-up device was changed: 3.7 and 6.6 uA from the two mirrors, start_ok 0 | bias, ss_cold, fd6cbac |
+| sq_bias at ss_cold | with its present start-up device sq_bias does not start from a supply ramp: MS3 pulls pg onto ng, ng settles below the threshold of MS2, so su stays high and MS3 never lets go, and the loop rests with pg and ng tied; from an operating point it starts, so a bench that begins at a DC solution does not show it (the device before its change is in section 6) | sq_bias alone from supply ramps of 1 ns and 10 us with no initial condition, outside the benches |
 | sq_bias with the passives | 60.9 to 66.1 uA at ff_hot_low and ss_rc_low, 40.2 and 41.0 uA at ff_rc_high, against 50 uA within 10 % (a constant-gm reference follows its resistor) | bias, fd6cbac |
 | sq_pulser | source and sink charge 19.7 to 26.5 % apart and centroids 13.9 to 17.9 ps apart at ff_hot_low, ss_rc_low and ff_rc_high, almost no charge at ss_cold, and 88.7 ps wide at ff_hot_low, before its charge store | pulser, fd6cbac |
 | sq_dac | full scale proportional to vdd (13.36 mV per LSB at 1.71 V, 14.06 at 1.8 V), before its reference rail | dac, fd6cbac |
@@ -213,7 +213,7 @@ crossing_peakdet can go, and crossing_refbuf and crossing_rerun change as follow
 
 ```
 crossing_refbuf     the reference path's supply slope reaches -158.0 fs per mV at ss, -40 C, 1.71 V and -122.6 at ss with the passives low (make crossings at ed012c0, bench refbuf)
-crossing_rerun      make crossings has run the room's blocks at ed012c0 and the mended dividers and peak detector at 5747aea, but not sq_pulser, sq_dac, sq_bias, sq_bbd or sq_qvco_core as changed at this step (doc/crossings.md, section 7)
+crossing_rerun      make crossings has run the room's blocks at ed012c0 and the mended dividers and peak detector at 5747aea, but not sq_pulser, sq_dac, sq_bbd or sq_qvco_core as changed at this step (doc/crossings.md, section 7)
 ```
 
 The rows crossing_bias, crossing_pulser and crossing_bbd stand as they are. In crossing_modcheck
