@@ -56,7 +56,7 @@ and the blocks' first-cut targets.
 | Core cycles and div20 edges in each reference cycle, ten-cycle runs | 20 and 1 in every cycle at every corner | 20 and 1 | as above | met |
 | Supply power of the IP in lock | 25.12 mW (ss_hot 23.81, ff_cold 28.34) | 36 mW at tt | loop, clean-clone CI run at 9923b7c, ten-cycle runs | met before the trim; no value from the present bench (pending) |
 | CPU time of the loop bench, every simulation | at tt: search 12.3, kick runs 10.2, sample-delay runs 2.5, sweep runs 16.0 (29.8 at ss_hot with a hop), pulse run 5.2, view check and recheck 12.7, settling run about 14 min a microsecond, four ten-cycle runs about 10 each; about 140 min a corner | 90 min a corner | loop at 60785b7, clean-clone CI run stopped before its faults | over (loop_cpu); capped at 70 minutes of wall time a corner in CI |
-| CPU time of the whole `signoff run`, both configurations | not measured with the trim: the run at 60785b7 was stopped before its faults; 331.8 min at a1d1b39, when the loop bench stopped after its sample-delay runs | 540 min | clean-clone CI run at a1d1b39 | not known; the loop bench's cap keeps CI within 120 minutes |
+| CPU time of the whole `signoff run`, both configurations | 580.3 min of user and system time (qvco_core 8.7, soar_quad 571.6), 95.5 min of wall time on 8 cores, with the loop bench stopped at its 70-minute cap at every corner | 540 min | clean-clone CI run at a56393e | over (loop_cpu) |
 | Smallest and largest tank swing, both cores, bands 0, 8, 16, 24, 31 at both DAC ends, chosen trim | 1.870 to 2.261 Vppd at tt, 1.444 to 2.062 at ss_hot, 2.376 to 2.506 at ff_cold | 1.0 Vppd (limit), 1.2 to 1.8 Vppd (goal) | core at e416443 on the core of 893f546, each corner | limit met, goal's 1.8 unmet |
 | Lowest and highest core frequency, and the margins to 2.00 and 2.10 GHz | 1.8604 and 2.2235 GHz at tt, 1.7496 and 2.1159 GHz at ss_hot (15.9 MHz), 1.9759 (24.1 MHz) and 2.3360 GHz at ff_cold | 2.00 and 2.10 GHz, 10 MHz of margin | tuning at 6ae42c9 on the core of 893f546, each corner | met |
 | Smallest overlap of adjacent bands reaching 2.00 to 2.10 GHz | 8.63, 13.80 and 1.75 MHz at tt, ss_hot and ff_cold | 1 MHz | as above | met |
@@ -228,7 +228,8 @@ the whole transistor IP from the kick runs' lock point instead. The tests, inclu
 
     make test-all
 
-which takes about 50 minutes on 8 cores while the loop bench stops after its sample-delay runs. Other benches run one at a time with
+which took 96 minutes on 8 cores in the clean-clone CI run at a56393e, with the loop bench
+stopped at its 70-minute cap. Other benches run one at a time with
 `make bench-NAME CORNER=tt`, where NAME is a bench of signoff/soar_quad.toml, or with
 CONFIG=signoff/qvco_core.toml for the bench core. While the blocks are swapped, the settling run
 alone runs with LOOP_FORM=settling, LOOP_PRESET, LOOP_VIEWS, the view's parameters as the
